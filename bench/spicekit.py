@@ -1,0 +1,143 @@
+"""Corner, kit cells and ngspice runs for the command benches."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+KIT_NETLIST = "asap7/netlist/asap7sc7p5t_28_L.sp"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def fail(message):
+    print(f"error: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+class Corner:
+    """What signoff hands a command bench through the environment."""
+
+    def __init__(self, env=None):
+        env = os.environ if env is None else env
+        missing = [k for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+                               "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+                   if not env.get(k)]
+        if missing:
+            raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
+        self.name = env["SIGNOFF_CORNER"]
+        self.process = env.get("SIGNOFF_PROCESS", "")
+        self.header = Path(env["SIGNOFF_HEADER"])
+        self.netlist = Path(env["SIGNOFF_NETLIST"])
+        self.dir = Path(env["SIGNOFF_DIR"])
+        self.vdd = float(env["SIGNOFF_VDD"])
+        self.temp = float(env["SIGNOFF_TEMP"])
+        self.res_scale = float(env.get("SIGNOFF_RES_SCALE", "1"))
+        self.cap_scale = float(env.get("SIGNOFF_CAP_SCALE", "1"))
+        self.cwire = float(env.get("SIGNOFF_CWIRE", "0.15e-15"))
+        self.sigma_vt1 = float(env.get("SIGNOFF_SIGMA_VT1", "0.015"))
+        ratio = env.get("SIGNOFF_RATIO")
+        self.ratio = int(ratio) if ratio else None
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"{path} is missing")
+
+    def includes(self):
+        return f".include {self.header}\n.include {self.netlist}\n"
+
+
+def kit_cells(names, dest):
+    """Write the kit's LVT cells `names`, with their parasitics, as OSDI devices."""
+    source = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_NETLIST
+    if not source.is_file():
+        raise BenchError(f"kit netlist {source} is missing")
+    text = source.read_text()
+    blocks = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends[^\n]*\n", text, re.M | re.S | re.I):
+        blocks[match.group(1)] = match.group(0)
+
+    wanted, order = list(names), []
+    while wanted:
+        name = wanted.pop()
+        if name in order:
+            continue
+        if name not in blocks:
+            raise BenchError(f"kit cell {name} not in {source}")
+        order.append(name)
+        joined = re.sub(r"\n\+", " ", blocks[name])
+        for call in re.findall(r"^x\S*\s.*\s(\S+)\s*$", joined, re.M | re.I):
+            if call in blocks:
+                wanted.append(call)
+
+    lines = []
+    for name in reversed(order):
+        for line in blocks[name].splitlines():
+            if re.match(r"^M\S*\s", line):
+                line = "N" + line
+                line = re.sub(r"\s[Ww]=\S+", "", line)
+                line = re.sub(r"\sL=", " l=", line)
+            lines.append(line)
+    Path(dest).write_text("* kit cells, devices renamed for OSDI\n" + "\n".join(lines) + "\n")
+    return Path(dest)
+
+
+def run(deck, workdir, name, tstop=None, timeout=None):
+    """Run one deck in batch mode; raise unless it ran to the end."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck_path = workdir / f"{name}.sp"
+    log_path = workdir / f"{name}.log"
+    deck_path.write_text(deck)
+    try:
+        proc = subprocess.run(["ngspice", "-b", deck_path.name, "-o", log_path.name],
+                              cwd=workdir, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: ngspice timed out")
+    log = log_path.read_text(errors="replace") if log_path.exists() else ""
+    if proc.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited {proc.returncode}; see {log_path}")
+    bad = [l for l in log.splitlines()
+           if re.search(r"\berror\b|aborted|timestep too small|singular matrix", l, re.I)
+           and "no error" not in l.lower()]
+    if bad:
+        raise BenchError(f"{name}: {bad[0].strip()} (see {log_path})")
+    if tstop is not None:
+        end = measures(log).get("sia_tend")
+        if end is None or end < tstop * (1 - 1e-6):
+            raise BenchError(f"{name}: transient stopped at {end} of {tstop}; see {log_path}")
+    return log
+
+
+def measures(log):
+    """Every 'name = number' line of a log, the last one winning."""
+    values = {}
+    for match in re.finditer(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M):
+        try:
+            values[match.group(1).lower()] = float(match.group(2))
+        except ValueError:
+            pass
+    return values
+
+
+def end_marker():
+    """Control lines that print the last simulated time as sia_tend."""
+    return "let sia_tend = time[length(time)-1]\necho \"sia_tend = $&sia_tend\"\n"
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file (x y pairs) as a dict with 'time'."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(names):
+        raise BenchError(f"{path}: {data.shape[1]} columns for {len(names)} vectors")
+    out = {"time": data[:, 0]}
+    for i, name in enumerate(names):
+        out[name] = data[:, 2 * i + 1]
+    return out
