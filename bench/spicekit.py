@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 KIT_NETLIST = "asap7/netlist/asap7sc7p5t_28_L.sp"
+KIT_SCHEMATIC = "asap7/netlist/asap7sc7p5t_28_L.cdl"
 
 
 class BenchError(RuntimeError):
@@ -42,13 +43,38 @@ class Corner:
         self.cwire = float(env.get("SIGNOFF_CWIRE", "0.15e-15"))
         self.sigma_vt1 = float(env.get("SIGNOFF_SIGMA_VT1", "0.015"))
         ratio = env.get("SIGNOFF_RATIO")
-        self.ratio = int(ratio) if ratio else None
+        self.ratio = int(round(float(ratio))) if ratio else None
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise BenchError(f"{path} is missing")
 
     def includes(self):
         return f".include {self.header}\n.include {self.netlist}\n"
+
+
+def kit_schematics(names, dest):
+    """Write the kit's LVT cells `names` without parasitics, ports in the order of the kit's SPICE.
+
+    Bench drivers use these: the extracted cells' milliohm resistors cost the solver
+    far more time than the whole ring."""
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    extracted = (root / KIT_NETLIST).read_text()
+    text = (root / KIT_SCHEMATIC).read_text()
+    lines = ["* kit cells without parasitics, devices renamed for OSDI"]
+    for name in names:
+        header = re.search(rf"^\.subckt\s+{name}\s+([^\n]*)$", extracted, re.M | re.I)
+        body = re.search(rf"^\.SUBCKT\s+{name}\s[^\n]*\n(.*?)^\.ENDS", text, re.M | re.S | re.I)
+        if not header or not body:
+            raise BenchError(f"kit cell {name} not found")
+        lines.append(f".subckt {name} {header.group(1).strip()}")
+        for line in body.group(1).splitlines():
+            if re.match(r"^M\S*\s", line):
+                line = "N" + line
+                line = re.sub(r"\s[Ww]=\S+", "", line)
+            lines.append(line)
+        lines.append(f".ends {name}")
+    Path(dest).write_text("\n".join(lines) + "\n")
+    return Path(dest)
 
 
 def kit_cells(names, dest):
@@ -137,6 +163,9 @@ def read_wrdata(path, names):
     data = np.loadtxt(path, ndmin=2)
     if data.shape[1] != 2 * len(names):
         raise BenchError(f"{path}: {data.shape[1]} columns for {len(names)} vectors")
+    # event-driven parts repeat a time point: keep its last sample
+    keep = np.append(np.diff(data[:, 0]) > 0, True)
+    data = data[keep]
     out = {"time": data[:, 0]}
     for i, name in enumerate(names):
         out[name] = data[:, 2 * i + 1]

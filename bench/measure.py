@@ -1,0 +1,233 @@
+"""Edges, periods and loop figures from simulated waveforms."""
+
+import math
+
+import numpy as np
+
+
+def _series(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise ValueError("time and value must be equal 1-D arrays of two or more points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("waveform holds NaN or infinity")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time does not increase")
+    return t, v
+
+
+def _times(x, name):
+    x = np.asarray(x, dtype=float)
+    if x.ndim != 1:
+        raise ValueError(f"{name} must be a 1-D array")
+    if not np.all(np.isfinite(x)):
+        raise ValueError(f"{name} holds NaN or infinity")
+    if np.any(np.diff(x) <= 0):
+        raise ValueError(f"{name} does not increase")
+    return x
+
+
+def _number(x, name):
+    try:
+        x = float(x)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} must be a number, not {x!r}")
+    if not math.isfinite(x):
+        raise ValueError(f"{name} must be finite")
+    return x
+
+
+def _count(n, name, least):
+    if isinstance(n, bool) or int(n) != n or n < least:
+        raise ValueError(f"{name} must be a whole number of at least {least}, not {n!r}")
+    return int(n)
+
+
+def crossings(t, v, level, edge="rise"):
+    """Times at which v crosses level, linearly interpolated."""
+    t, v = _series(t, v)
+    level = _number(level, "level")
+    above = v >= level
+    if edge == "rise":
+        idx = np.nonzero(~above[:-1] & above[1:])[0]
+    elif edge == "fall":
+        idx = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise ValueError(f"edge must be rise or fall, not {edge!r}")
+    v0, v1 = v[idx], v[idx + 1]
+    return t[idx] + (level - v0) * (t[idx + 1] - t[idx]) / (v1 - v0)
+
+
+def frequency(t, v, level, skip=2):
+    """Mean frequency from rising crossings, dropping the first `skip` of them."""
+    skip = _count(skip, "skip", 0)
+    edges = crossings(t, v, level, "rise")[skip:]
+    if edges.size < 3:
+        raise ValueError(f"only {edges.size} usable rising edges")
+    return float((edges.size - 1) / (edges[-1] - edges[0]))
+
+
+def window_errors(t, ref, fb, sel, level):
+    """Phase error t_fb - t_ref in every complete select window.
+
+    Returns the window times (the reference edge, or the window's start when
+    the reference has no edge in it) and the errors, NaN where an edge is missing.
+    """
+    t, ref = _series(t, ref)
+    _, fb = _series(t, fb)
+    _, sel = _series(t, sel)
+
+    opens = crossings(t, sel, level, "rise")
+    closes = crossings(t, sel, level, "fall")
+    ref_edges = crossings(t, ref, level, "rise")
+    fb_edges = crossings(t, fb, level, "rise")
+
+    # Pair each opening with the next closing
+    times, errors = [], []
+    for start in opens:
+        later = closes[closes > start]
+        if later.size == 0:
+            break
+        stop = later[0]
+        ref_in = ref_edges[(ref_edges >= start) & (ref_edges <= stop)]
+        fb_in = fb_edges[(fb_edges >= start) & (fb_edges <= stop)]
+        if ref_in.size and fb_in.size:
+            errors.append(fb_in[0] - ref_in[0])
+        else:
+            errors.append(np.nan)
+        times.append(ref_in[0] if ref_in.size else start)
+
+    if not times:
+        raise ValueError("no complete select window")
+    return np.array(times), np.array(errors)
+
+
+def lock_time(t_windows, errors, tolerance=2e-12, tail=10, hold=20):
+    """Time from which every error stays within tolerance of the settled error.
+
+    Returns None when the run never settles, is too short to judge, or has
+    fewer than `hold` cycles after the lock point.
+    """
+    t_windows = _times(t_windows, "window times")
+    errors = np.asarray(errors, dtype=float)
+    if errors.shape != t_windows.shape:
+        raise ValueError("window times and errors differ in shape")
+    if errors.size == 0:
+        raise ValueError("no windows")
+    if np.any(np.isinf(errors)):
+        raise ValueError("errors hold infinity")
+    tolerance = _number(tolerance, "tolerance")
+    if tolerance <= 0:
+        raise ValueError("tolerance must be positive")
+    tail = _count(tail, "tail", 1)
+    hold = _count(hold, "hold", 0)
+
+    if errors.size < tail + hold + 1:
+        return None
+    last = errors[-tail:]
+    if np.any(np.isnan(last)):
+        return None
+    settled = last.mean()
+
+    # NaN compares false, so a missing edge counts as outside
+    outside = np.nonzero(~(np.abs(errors - settled) <= tolerance))[0]
+    k = outside[-1] + 1 if outside.size else 0
+    if errors.size - 1 - k < hold:
+        return None
+    return float(t_windows[k])
+
+
+def injected_error(t_edges, t_ref, cycles=10):
+    """Mean injected period minus mean of the other periods, in seconds."""
+    t_edges = _times(t_edges, "output edges")
+    t_ref = _times(t_ref, "reference edges")
+    cycles = _count(cycles, "cycles", 1)
+    if t_edges.size < 2 or t_ref.size < 2:
+        raise ValueError("too few edges")
+
+    # Usable references have an output edge before them and a full cycle after
+    usable = [i for i in range(t_ref.size - 1)
+              if t_edges[0] < t_ref[i] and t_edges[-1] > t_ref[i + 1]]
+    if len(usable) < cycles:
+        raise ValueError(f"only {len(usable)} usable reference cycles, {cycles} needed")
+    injected = np.searchsorted(t_edges, t_ref[usable[-cycles:]], side="right")
+    if np.any(np.diff(injected) <= 0):
+        raise ValueError("two reference edges share one injected edge")
+
+    periods = np.diff(t_edges)
+    inside = np.zeros(periods.size, dtype=bool)
+    inside[injected[0]:injected[-1]] = True
+    inside[injected - 1] = False
+    if not np.any(inside):
+        raise ValueError("no periods between injected edges")
+    return float(periods[injected - 1].mean() - periods[inside].mean())
+
+
+def mean_power(t, current, vdd, t_start, t_stop):
+    """Mean of vdd * current over [t_start, t_stop], trapezoidal.
+
+    The current is positive when drawn from the supply. An ngspice source
+    current has the opposite sign, so negate it before the call.
+    """
+    t, current = _series(t, current)
+    vdd = _number(vdd, "vdd")
+    if vdd <= 0:
+        raise ValueError("vdd must be positive")
+    t_start = _number(t_start, "t_start")
+    t_stop = _number(t_stop, "t_stop")
+    if t_stop <= t_start:
+        raise ValueError("power window is empty or reversed")
+    if t_start < t[0] or t_stop > t[-1]:
+        raise ValueError("power window lies outside the data")
+
+    inner = (t > t_start) & (t < t_stop)
+    times = np.concatenate(([t_start], t[inner], [t_stop]))
+    values = np.concatenate(([np.interp(t_start, t, current)], current[inner],
+                             [np.interp(t_stop, t, current)]))
+    charge = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))
+    return float(vdd * charge / (t_stop - t_start))
+
+
+def loop_gain(errors, tail=10, floor=3e-12):
+    """Loop gain G from the decay e[k+1] - e_inf = (1 - G) (e[k] - e_inf)."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1:
+        raise ValueError("errors must be a 1-D array")
+    if np.any(np.isinf(errors)):
+        raise ValueError("errors hold infinity")
+    tail = _count(tail, "tail", 1)
+    floor = _number(floor, "floor")
+    if floor < 0:
+        raise ValueError("floor must not be negative")
+    if errors.size < tail + 1:
+        raise ValueError(f"only {errors.size} errors")
+    last = errors[-tail:]
+    if np.any(np.isnan(last)):
+        raise ValueError("settled errors hold NaN")
+    settled = last.mean()
+
+    x = errors[:-1] - settled
+    y = errors[1:] - settled
+    keep = np.isfinite(x) & np.isfinite(y) & (np.abs(x) > floor)
+    if np.count_nonzero(keep) < 3:
+        raise ValueError(f"only {np.count_nonzero(keep)} cycles above the floor")
+    x, y = x[keep], y[keep]
+    return float(1.0 - np.dot(x, y) / np.dot(x, x))
+
+
+def bandwidth_hz(G, f_ref=500e6):
+    """-3 dB frequency of H(z) = G z^-1 / (1 - (1 - G) z^-1)."""
+    G = _number(G, "G")
+    f_ref = _number(f_ref, "f_ref")
+    if not 0 < G < 2:
+        raise ValueError(f"loop gain {G} is not stable")
+    if f_ref <= 0:
+        raise ValueError("f_ref must be positive")
+
+    # |H| = 1/sqrt(2) where sin(wT/2) = G / (2 sqrt(1 - G)). Above G = 2 (sqrt(2) - 1)
+    # the response stays above -3 dB up to f_ref / 2, so there is no bandwidth to give.
+    s = G / (2.0 * math.sqrt(1.0 - G)) if G < 1 else math.inf
+    if s > 1:
+        raise ValueError(f"loop gain {G} has no -3 dB point below f_ref / 2")
+    return float(f_ref * math.asin(s) / math.pi)

@@ -1,0 +1,341 @@
+#!/usr/bin/env python3
+"""Phase detector and charge pump bench: lock window, pump matching and charge gain."""
+
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spicekit  # noqa: E402
+from measure import crossings  # noqa: E402
+from spicekit import BenchError  # noqa: E402
+
+REF_PERIOD = 2e-9
+FIRST_EDGE = 0.3e-9
+RING_PERIOD = 250e-12
+EDGE = 20e-12
+SEL_LEAD = 60e-12
+SEL_LAG = 70e-12
+
+GAIN_ERRORS_PS = [0, 3, -3, 8, -8, 15, -15, 25, -25, 40, -40]
+WINDOW_LIMITS_PS = (16.0, 30.0)
+WINDOW_ROUNDS = 2
+WINDOW_SPLIT = 3
+
+# Pump deck: DC sweep points over the compliance window, and the capacitance probe
+COMPLIANCE = np.linspace(0.3, 0.7, 9)
+PROBE_CURRENT = 2e-6
+PROBE_START, PROBE_STOP = 40e-9, 50e-9
+LEAK_START, LEAK_STOP = 30e-9, 1030e-9
+
+DRIVERS = ["BUFx2_ASAP7_75t_L", "INVx1_ASAP7_75t_L"]
+
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def pulse_train(spans, vdd, t_stop):
+    """PWL of (start, stop) pulses with EDGE ramps, starting low and cut at t_stop."""
+    points = [(0.0, 0.0)]
+    for start, stop in spans:
+        if start + EDGE >= t_stop:
+            break
+        points += [(start - EDGE / 2, 0.0), (start + EDGE / 2, vdd)]
+        if stop + EDGE >= t_stop:
+            break
+        points += [(stop - EDGE / 2, vdd), (stop + EDGE / 2, 0.0)]
+    points.append((t_stop, points[-1][1]))
+    return pwl(points)
+
+
+def level(name, value):
+    """A static logic input, through a kit buffer."""
+    return (f"v{name}_src {name}_src 0 {value}\n"
+            f"Xd{name} 0 vdd {name}_src {name} BUFx2_ASAP7_75t_L\n")
+
+
+def kit_file(corner):
+    """Bench drivers not already in the signoff netlist, which may carry the same cells."""
+    present = set(re.findall(r"^\.subckt\s+(\S+)", corner.netlist.read_text(), re.M | re.I))
+    missing = [name for name in DRIVERS if name not in present]
+    path = corner.dir / "pfd_drivers.sp"
+    if missing:
+        spicekit.kit_schematics(missing, path)
+    else:
+        path.write_text("* bench drivers come with the netlist\n")
+    return path
+
+
+def sweep_deck(corner, drivers, name, errors, preset_cycles):
+    """One select window per reference cycle, each with its own error.
+
+    fb is a 4 GHz ring clock (N = 8) whose phase steps with the error. The
+    first `preset_cycles` cycles hold vctrl at mid-rail with no window, while
+    the bias and the dump buffer settle.
+    """
+    vdd = corner.vdd
+    cycles = preset_cycles + len(errors)
+    ref_rises = [FIRST_EDGE + k * REF_PERIOD for k in range(cycles)]
+    fb_spans, windows = [], []
+    for k, ref_rise in enumerate(ref_rises):
+        error = errors[k - preset_cycles] * 1e-12 if k >= preset_cycles else 0.0
+        fb_spans += [(ref_rise + error + j * RING_PERIOD, ref_rise + error + (j + 0.5) * RING_PERIOD)
+                     for j in range(8)]
+        if k >= preset_cycles:
+            windows.append((min(ref_rise, ref_rise + error) - SEL_LEAD,
+                            max(ref_rise, ref_rise + error) + SEL_LAG))
+
+    # The last window's far is read 600 ps after it closes
+    t_stop = windows[-1][1] + 700e-12
+    preset_end = max(FIRST_EDGE + preset_cycles * REF_PERIOD - REF_PERIOD / 2, 0.1e-9)
+
+    deck = f"""* pfd bench: phase offset sweep at {corner.name}
+{corner.includes()}.include {drivers}
+.options method=trap klu abstol=1e-10
+
+* The kit flops' parasitics make the operating point fail at ff, so the deck powers up from zero
+vsup vdd 0 PWL(0 0 100p {vdd})
+vmid vmid 0 {vdd / 2}
+
+* clocks and window through kit buffers
+vref_src ref_src 0 {pulse_train([(t, t + REF_PERIOD / 2) for t in ref_rises], vdd, t_stop)}
+vfb_src fb_src 0 {pulse_train(fb_spans, vdd, t_stop)}
+vsel_src sel_src 0 {pulse_train(windows, vdd, t_stop)}
+vpre_src preset_src 0 PWL(0 {vdd} {preset_end:.6g} {vdd} {preset_end + EDGE:.6g} 0)
+Xdref 0 vdd ref_src ref BUFx2_ASAP7_75t_L
+Xdfb 0 vdd fb_src fb BUFx2_ASAP7_75t_L
+Xdsel 0 vdd sel_src sel BUFx2_ASAP7_75t_L
+Xdpre 0 vdd preset_src preset BUFx2_ASAP7_75t_L
+{level("en", vdd)}
+* blocks
+Xvi vmid en vbp vbn icp vdd 0 sia_vi
+Xpfd ref fb sel en up upb dn dnb far vdd 0 sia_pfd
+Xcp up upb dn dnb en preset icp vctrl vdd 0 sia_cp
+Xfarload 0 vdd far farb INVx1_ASAP7_75t_L
+
+.ic v(vctrl)={vdd / 2}
+.save v(vctrl) v(sel) v(up) v(dn) v(far)
+.tran 1p {t_stop:.6g} 0 1p uic
+
+.control
+run
+wrdata {name}.dat v(vctrl) v(sel) v(up) v(dn) v(far)
+{spicekit.end_marker()}.endc
+.end
+"""
+    return deck, windows, t_stop
+
+
+def pump_deck(corner, drivers):
+    vdd = corner.vdd
+    t_stop = LEAK_STOP + 1e-9
+    probe = pwl([(0, 0), (PROBE_START, 0), (PROBE_START + 10e-12, PROBE_CURRENT),
+                 (PROBE_STOP, PROBE_CURRENT), (PROBE_STOP + 10e-12, 0), (t_stop, 0)])
+    preset = f"PWL(0 {vdd} 20n {vdd} 20.02n 0)"
+    deck = f"""* pfd bench: pump currents, filter capacitance and leakage at {corner.name}
+{corner.includes()}.include {drivers}
+.options method=trap
+
+vsup vdd 0 {vdd}
+vmid vmid 0 {vdd / 2}
+{level("hi", vdd)}{level("lo", 0)}
+* up alone and down alone into a forced vctrl
+vforce force 0 {vdd / 2}
+vup_meter vup force 0
+vdn_meter force vdn 0
+vicp_meter icp_up icp_up_vi 0
+Xviu vmid hi vbpu vbnu icp_up_vi vdd 0 sia_vi
+Xcpu hi lo lo hi hi lo icp_up vup vdd 0 sia_cp
+Xvid vmid hi vbpd vbnd icp_dn vdd 0 sia_vi
+Xcpd lo hi hi lo hi lo icp_dn vdn vdd 0 sia_cp
+
+* pump disabled: capacitance probe and leakage
+vpre_src preset_src 0 {preset}
+Xdpre 0 vdd preset_src preset BUFx2_ASAP7_75t_L
+Xvic vmid hi vbpc vbnc icp_c vdd 0 sia_vi
+Xcpc lo hi lo hi lo preset icp_c vcap vdd 0 sia_cp
+iprobe 0 vcap {probe}
+Xvil vmid hi vbpl vbnl icp_l vdd 0 sia_vi
+Xcpl lo hi lo hi lo preset icp_l vleak vdd 0 sia_cp
+.save v(vcap) v(vleak) i(vup_meter) i(vdn_meter) i(vicp_meter)
+
+.control
+op
+let iup = i(vup_meter)
+let idn = i(vdn_meter)
+let iicp = i(vicp_meter)
+print iup idn iicp
+dc vforce {COMPLIANCE[0] * vdd:.6g} {COMPLIANCE[-1] * vdd + 1e-6:.6g} {(COMPLIANCE[1] - COMPLIANCE[0]) * vdd:.6g}
+wrdata pfd_pump_dc.dat i(vup_meter) i(vdn_meter)
+tran 10p {t_stop:.6g} 0 1n
+meas tran cap_v0 find v(vcap) at={PROBE_START - 1e-9:.6g}
+meas tran cap_v1 find v(vcap) at={PROBE_STOP + 1e-9:.6g}
+meas tran ref_v0 find v(vleak) at={PROBE_START - 1e-9:.6g}
+meas tran ref_v1 find v(vleak) at={PROBE_STOP + 1e-9:.6g}
+meas tran leak_v0 find v(vleak) at={LEAK_START:.6g}
+meas tran leak_v1 find v(vleak) at={LEAK_STOP:.6g}
+{spicekit.end_marker()}.endc
+.end
+"""
+    return deck, t_stop
+
+
+def pump_figures(corner, log):
+    values = spicekit.measures(log)
+    names = ["iup", "idn", "iicp",
+             "cap_v0", "cap_v1", "ref_v0", "ref_v1", "leak_v0", "leak_v1"]
+    missing = [n for n in names if n not in values]
+    if missing:
+        raise BenchError("pump deck: no value for " + ", ".join(missing))
+
+    i_up, i_dn, i_icp = values["iup"], values["idn"], values["iicp"]
+    if min(i_up, i_dn, i_icp) <= 0:
+        raise BenchError(f"pump deck: currents up {i_up}, down {i_dn}, icp {i_icp} not all positive")
+
+    data = spicekit.read_wrdata(corner.dir / "pfd_pump_dc.dat", ["up", "dn"])
+    if data["time"].size != COMPLIANCE.size:
+        raise BenchError(f"pump deck: {data['time'].size} DC points, {COMPLIANCE.size} expected")
+    up, dn = data["up"], data["dn"]
+    mismatch = 200 * (up - dn) / (up + dn)
+
+    step = (values["cap_v1"] - values["cap_v0"]) - (values["ref_v1"] - values["ref_v0"])
+    if step <= 0:
+        raise BenchError(f"pump deck: capacitance probe moved vctrl by {step} V")
+    cap = PROBE_CURRENT * (PROBE_STOP - PROBE_START) / step
+
+    return {
+        "i_cp": 0.5 * (i_up + i_dn),
+        "i_icp": i_icp,
+        "mismatch_pct": float(np.max(np.abs(mismatch))),
+        "cap": cap,
+        "droop": values["leak_v1"] - values["leak_v0"],
+    }
+
+
+def window_results(corner, name, windows):
+    """vctrl step, far and the up and dn pulse widths of every window."""
+    vdd = corner.vdd
+    data = spicekit.read_wrdata(corner.dir / f"{name}.dat", ["vctrl", "sel", "up", "dn", "far"])
+    t = data["time"]
+
+    # Every window must show up on the block's sel pin where the stimulus put it
+    opens = crossings(t, data["sel"], vdd / 2, "rise")
+    closes = crossings(t, data["sel"], vdd / 2, "fall")
+    if opens.size != len(windows) or closes.size != len(windows):
+        raise BenchError(f"{name}: {opens.size} sel rises and {closes.size} falls for {len(windows)} windows")
+    planned = np.array(windows)
+    if np.max(np.abs(opens - planned[:, 0])) > 40e-12 or np.max(np.abs(closes - planned[:, 1])) > 40e-12:
+        raise BenchError(f"{name}: sel edges are off their planned times")
+
+    before = np.interp(opens - 20e-12, t, data["vctrl"])
+    after = np.interp(closes + 300e-12, t, data["vctrl"])
+    far_level = np.interp(closes + 600e-12, t, data["far"])
+    if np.any((far_level > 0.1 * vdd) & (far_level < 0.9 * vdd)):
+        raise BenchError(f"{name}: far is not at a logic level in the middle of a cycle")
+
+    widths = {}
+    for pulse in ("up", "dn"):
+        widths[pulse] = []
+        for start, stop in zip(opens, closes):
+            inside = (t >= start) & (t <= stop + 150e-12)
+            rises = crossings(t[inside], data[pulse][inside], vdd / 2, "rise")
+            falls = crossings(t[inside], data[pulse][inside], vdd / 2, "fall")
+            if rises.size == 1 and falls.size == 1 and falls[0] > rises[0]:
+                widths[pulse].append(falls[0] - rises[0])
+            elif rises.size == 0 and falls.size == 0:
+                widths[pulse].append(0.0)
+            else:
+                raise BenchError(f"{name}: {rises.size} {pulse} rises and {falls.size} falls in one window")
+    return after - before, far_level > vdd / 2, np.array(widths["up"]), np.array(widths["dn"])
+
+
+def window_edges(errors, far):
+    """Per sign, the largest |error| without far and the smallest with it."""
+    bounds = {}
+    for sign in (1, -1):
+        pick = (np.sign(errors) == sign)
+        magnitude, flags = np.abs(errors[pick]), far[pick]
+        order = np.argsort(magnitude)
+        magnitude, flags = magnitude[order], flags[order]
+        if flags.size == 0 or not flags[-1]:
+            raise BenchError(f"far never set for errors of sign {sign:+d} up to {magnitude.max()} ps")
+        first = int(np.argmax(flags))
+        if np.any(flags[:first]) or not np.all(flags[first:]):
+            raise BenchError(f"far is not monotonic in the error: {list(zip(magnitude, flags.astype(int)))}")
+        bounds[sign] = (magnitude[first - 1] if first else 0.0, magnitude[first])
+    return bounds
+
+
+def gain_figures(errors, charge):
+    """Charge gain and offset around zero, and the dead zone between the outer lines."""
+    inner = np.abs(errors) <= 8
+    slope, intercept = np.polyfit(errors[inner], charge[inner], 1)
+    if slope <= 0:
+        raise BenchError(f"charge falls with the error ({slope} C/ps)")
+    crossing = {}
+    for sign in (1, -1):
+        outer = (np.sign(errors) == sign) & (np.abs(errors) >= 8)
+        a, b = np.polyfit(errors[outer], charge[outer], 1)
+        crossing[sign] = -b / a
+    return slope, -intercept / slope, crossing[1] - crossing[-1]
+
+
+def main():
+    try:
+        corner = spicekit.Corner()
+        drivers = kit_file(corner)
+
+        deck, t_stop = pump_deck(corner, drivers)
+        log = spicekit.run(deck, corner.dir, "pfd_pump", tstop=t_stop)
+        pump = pump_figures(corner, log)
+
+        # Gain sweep from mid-rail
+        errors = np.array(GAIN_ERRORS_PS, dtype=float)
+        deck, windows, t_stop = sweep_deck(corner, drivers, "pfd_gain", GAIN_ERRORS_PS, 2)
+        spicekit.run(deck, corner.dir, "pfd_gain", tstop=t_stop)
+        step, far, up, dn = window_results(corner, "pfd_gain", windows)
+        slope, offset, dead_zone = gain_figures(errors, step * pump["cap"])
+        zero = np.nonzero(errors == 0)[0][0]
+        if up[zero] <= 0 or dn[zero] <= 0:
+            raise BenchError(f"pfd_gain: up {up[zero]} s and dn {dn[zero]} s at zero error, both expected")
+
+        # Lock window: split each sign's bracket a few times
+        for round_ in range(WINDOW_ROUNDS):
+            bounds = window_edges(errors, far)
+            probe = []
+            for sign in (1, -1):
+                low, high = bounds[sign]
+                probe += [sign * (low + (high - low) * i / WINDOW_SPLIT) for i in range(1, WINDOW_SPLIT)]
+            name = f"pfd_window{round_ + 1}"
+            deck, windows, t_stop = sweep_deck(corner, drivers, name, probe, 1)
+            spicekit.run(deck, corner.dir, name, tstop=t_stop)
+            _, far_more, _, _ = window_results(corner, name, windows)
+            errors = np.concatenate([errors, probe])
+            far = np.concatenate([far, far_more])
+        bounds = window_edges(errors, far)
+    except (BenchError, ValueError, OSError) as err:
+        spicekit.fail(str(err))
+
+    low, high = WINDOW_LIMITS_PS
+    late, early = bounds[1][1], bounds[-1][1]
+    worst = min((late, early), key=lambda w: min(w - low, high - w))
+
+    print(f"window_ps = {worst:.2f}")
+    print(f"window_late_ps = {late:.2f}")
+    print(f"window_early_ps = {early:.2f}")
+    print(f"up_dn_mismatch_pct = {pump['mismatch_pct']:.3f}")
+    print(f"charge_gain_fc_per_ps = {slope * 1e15:.5f}")
+    print(f"dead_zone_ps = {dead_zone:.2f}")
+    print(f"offset_ps = {offset:.2f}")
+    print(f"reset_pulse_ps = {min(up[zero], dn[zero]) * 1e12:.1f}")
+    print(f"cp_current_ua = {pump['i_cp'] * 1e6:.3f}")
+    print(f"cp_per_icp = {pump['i_cp'] / pump['i_icp']:.4f}")
+    print(f"filter_cap_ff = {pump['cap'] * 1e15:.1f}")
+    print(f"droop_1us_mv = {pump['droop'] * 1e3:.3f}")
+
+
+if __name__ == "__main__":
+    main()
