@@ -190,7 +190,10 @@ def mean_power(t, current, vdd, t_start, t_stop):
 
 
 def loop_gain(errors, tail=10, floor=3e-12):
-    """Loop gain G from the decay e[k+1] - e_inf = (1 - G) (e[k] - e_inf)."""
+    """Loop gain G from the decay e[k+1] - e_inf = (1 - G) (e[k] - e_inf).
+
+    e_inf is fitted together with G, so a run that has not quite settled still gives
+    the right gain; pairs within `floor` of e_inf are left out as noise."""
     errors = np.asarray(errors, dtype=float)
     if errors.ndim != 1:
         raise ValueError("errors must be a 1-D array")
@@ -202,18 +205,25 @@ def loop_gain(errors, tail=10, floor=3e-12):
         raise ValueError("floor must not be negative")
     if errors.size < tail + 1:
         raise ValueError(f"only {errors.size} errors")
-    last = errors[-tail:]
-    if np.any(np.isnan(last)):
+    if np.any(np.isnan(errors[-tail:])):
         raise ValueError("settled errors hold NaN")
-    settled = last.mean()
 
-    x = errors[:-1] - settled
-    y = errors[1:] - settled
-    keep = np.isfinite(x) & np.isfinite(y) & (np.abs(x) > floor)
-    if np.count_nonzero(keep) < 3:
-        raise ValueError(f"only {np.count_nonzero(keep)} cycles above the floor")
-    x, y = x[keep], y[keep]
-    return float(1.0 - np.dot(x, y) / np.dot(x, x))
+    x, y = errors[:-1], errors[1:]
+    valid = np.isfinite(x) & np.isfinite(y)
+    x, y = x[valid], y[valid]
+    settled = None
+    for _ in range(2):
+        if settled is None:
+            keep = np.ones(x.size, dtype=bool)
+        else:
+            keep = np.abs(x - settled) > floor
+        if np.count_nonzero(keep) < 3 or np.ptp(x[keep]) <= floor:
+            raise ValueError(f"only {np.count_nonzero(keep)} cycles above the floor")
+        slope, offset = np.polyfit(x[keep], y[keep], 1)
+        if slope == 1:
+            raise ValueError("errors do not decay")
+        settled = offset / (1 - slope)
+    return float(1.0 - slope)
 
 
 def bandwidth_hz(G, f_ref=500e6):

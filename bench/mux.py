@@ -14,21 +14,18 @@ T_REF = 2e-9
 KIT = ["BUFx2_ASAP7_75t_L"]
 PROBES = ["ref", "out", "fb", "sel", "selb", "pfd_en"]
 
-# Static flops of sia_ctr: latch nodes and output for each mode flop.
-FLOPS = {"pk": "parkbr", "ij": "injbr", "hd": "hold", "pe": None}
-
-
+# Mode latches of sia_ctr: storage node and its level for park high or low.
 def initial_state(parked, vdd):
     """Node settings that start sia_ctr parked (hold high) or free-running, inject low."""
-    data = {"pk": 1 if parked else 0, "ij": 0, "hd": 0 if parked else 1, "pe": 1}
-    lines = []
-    for flop, d in data.items():
-        for node, level in (("m", 1 - d), ("mi", d), ("s", 1 - d), ("si", d)):
-            lines.append(f"v(xctr.{flop}{node})={level * vdd:.4f}")
-        out = FLOPS[flop]
-        if out:
-            lines.append(f"v(xctr.{out})={(1 - d) * vdd:.4f}")
-    lines += [f"v(selb)={(0 if parked else 1) * vdd:.4f}", "v(xctr.fc)=0"]
+    park = 1 if parked else 0
+    levels = {
+        "pa": park, "pak": park, "pab": 1 - park,
+        "holdb": 1 - park, "hdk": 1 - park, "hold": park,
+        "ia": 0, "iak": 0, "iab": 1, "ib": 1, "ibk": 1, "injr": 0,
+        "pm": 0, "pmk": 0, "pmb": 1, "ps": 1, "psk": 1, "c": 1,
+    }
+    lines = [f"v(xctr.{node})={level * vdd:.4f}" for node, level in levels.items()]
+    lines += [f"v(pfd_en)=0", f"v(selb)={(1 - park) * vdd:.4f}"]
     return ".ic " + " ".join(lines)
 
 
@@ -188,7 +185,7 @@ def skew_and_level(w, vdd, after):
 def main():
     try:
         corner = spicekit.Corner()
-        kit = spicekit.kit_cells(KIT, corner.dir / "kit_cells.sp")
+        kit = spicekit.kit_schematics(KIT, corner.dir / "kit.sp")
         code, vctrl = tune(corner, kit, 4.0e9, 8)
         print(f"# band {code}, vctrl {vctrl:.4f} V for 4.0 GHz free-running", file=sys.stderr)
 

@@ -58,7 +58,7 @@ def main():
     try:
         corner = spicekit.Corner()
         vdd = corner.vdd
-        kit = spicekit.kit_cells(mux.KIT, corner.dir / "kit_cells.sp")
+        kit = spicekit.kit_schematics(mux.KIT, corner.dir / "kit.sp")
         tuned = {}
         for ratio in (6, 8):
             code, vctrl = mux.tune(corner, kit, ratio / T_REF, ratio)

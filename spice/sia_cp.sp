@@ -2,7 +2,7 @@
 .subckt sia_cp up upb dn dnb en preset icp vctrl vdd vss
 
 * filter capacitor
-Cf vctrl vss {250f*cap_scale}                       $ loop gain knob: with I_cp near 24 uA at tt, G = 0.19 * k_rel
+Cf vctrl vss {100f*cap_scale}                       $ loop gain knob: the loop at tt measured G = 0.12 with 130 fF, so 100 fF for 0.156
 
 * bias: the V-I sinks I_icp out of this diode
 Npd icp icp vdd vdd pmos_lvt l=40n nfin=3           $ pump gain knob: I_cp is about I_icp * 6/nfin

@@ -318,6 +318,13 @@ def test_loop_gain_decay(e0):
     assert loop_gain(decay(60, e0, 0.156)) == pytest.approx(0.156, abs=1e-3)
 
 
+def test_loop_gain_unsettled():
+    # 30 cycles of G = 0.1 toward -10 ps: the tail mean is still 2 ps off e_inf
+    errors = -10 * PS + 80 * PS * 0.9 ** np.arange(30)
+    assert loop_gain(errors) == pytest.approx(0.1, abs=1e-3)
+    assert loop_gain(-errors) == pytest.approx(0.1, abs=1e-3)
+
+
 def test_loop_gain_ringing():
     assert loop_gain(decay(60, 40 * PS, 1.5)) == pytest.approx(1.5, abs=1e-3)
 

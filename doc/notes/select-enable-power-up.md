@@ -6,4 +6,4 @@ pfd_en is clocked only when sel falls, and sel stays high for the whole of park.
 
 ## Fix
 
-The enable's output gate also takes the park hold, so pfd_en is low whenever the counter is parked. It still changes only on a sel falling edge once park is released.
+The enable's output gate also takes the park hold, so pfd_en is low whenever the counter is parked. The slave keeper is driven from that output, so the cleared state is written back into the slave during park, and pfd_en stays low after the park release until the next sel fall.
