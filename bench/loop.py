@@ -278,20 +278,34 @@ def main():
     t_win, errors = compared(corner, wave)
     lock = measure.lock_time(t_win, errors)
     settled = float(np.mean(errors[-10:]))
-    gain = measure.loop_gain(errors)
     t_ref = measure.crossings(t, wave["ref"], half, "rise")
     t_out = measure.crossings(t, wave["clk_out"], half, "fall")
-    injected = measure.injected_error(t_out, t_ref)
-    power = measure.mean_power(t, -wave["i(vdd)"], corner.vdd, stop - 10 * T_REF, stop)
+    power = measure.mean_power(t, -wave["i(vdd)"], corner.vdd, t[-1] - 10 * T_REF, t[-1])
+
+    # a loop that has not settled has no gain or injected error to give
+    try:
+        gain = measure.loop_gain(errors)
+    except ValueError as error:
+        gain = None
+        print(f"loop gain: {error}", file=sys.stderr)
+    try:
+        injected = measure.injected_error(t_out, t_ref)
+    except ValueError as error:
+        injected = None
+        print(f"injected error: {error}", file=sys.stderr)
 
     print(f"band_code = {code}")
     print(f"vctrl_lock_v = {v_lock:.4f}")
     print(f"vctrl_start_v = {v_start:.4f}")
     print(f"probe_error_ps = {np.mean(probe) * 1e12:.2f}")
     print(f"kvco_ghz_per_v = {slope / 1e9:.4f}")
-    print(f"start_error_ps = {errors[0] * 1e12:.2f}")
-    print(f"settled_error_ps = {settled * 1e12:.3f}")
-    print(f"loop_gain = {gain:.4f}")
+    if np.any(np.isfinite(errors)):
+        print(f"start_error_ps = {errors[np.isfinite(errors)][0] * 1e12:.2f}")
+    print(f"missing_windows = {int(np.sum(~np.isfinite(errors)))}")
+    if np.isfinite(settled):
+        print(f"settled_error_ps = {settled * 1e12:.3f}")
+    if gain is not None:
+        print(f"loop_gain = {gain:.4f}")
     print(f"ring_runs = {ring.runs}")
     print(f"preset_seconds = {preset_s:.0f}")
     print(f"loop_seconds = {loop_s:.0f}")
@@ -300,7 +314,8 @@ def main():
         print("lock: not settled to 2 ps with 20 cycles after it", file=sys.stderr)
     else:
         print(f"{prefix}lock_ns = {lock * 1e9:.2f}")
-    print(f"{prefix}injected_error_ps = {abs(injected) * 1e12:.3f}")
+    if injected is not None:
+        print(f"{prefix}injected_error_ps = {abs(injected) * 1e12:.3f}")
     print(f"{prefix}power_mw = {power * 1e3:.4f}")
     np.savetxt(workdir / "errors.txt", np.column_stack([t_win, errors]), header="t_s error_s")
     return 0
