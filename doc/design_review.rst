@@ -58,29 +58,31 @@ row says the model. Each names the bench that made it.
      - high
      - The counter retimes park and inject on the reference falling edge and opens the PFD only
        on a sel falling edge.
-     - Select bench ``first_error_ps`` and ``count_errors`` from park, N = 6 and 8. The loop
-       bench starts from park.
+     - Select bench ``first_error_ps`` and ``count_errors`` from park, N = 6 and 8 (11.7, 30.9
+       and 11.8 ps at tt, ss and ff, no miscounted cycle). The loop bench starts from park.
    * - R7
      - sel and selb overlap at the sel rise and pull the mux output low.
      - high
      - selb comes straight from the counter's stage and sel is its inverse.
-     - Mux bench ``least_level_frac``.
+     - Mux bench ``least_level_frac`` (0.938, 0.936 and 0.949 of vdd at tt, ss and ff).
    * - R8
      - The mux's ref and fb paths see different inner-node charge.
      - medium
      - Two OAI22 halves with opposite stacking. Skews are budgeted as a worst-case sum.
-     - Mux bench ``ref_fb_skew_ps``, loop bench ``injected_error_ps``.
+     - Mux bench ``ref_fb_skew_ps``, loop bench ``injected_error_ps``. The skew is 5.8 to 7.8 ps,
+       still open: the reference reaches the mux with far sharper edges than fb.
    * - R9
      - A lost reference stops the ring and freezes lock.
      - high
      - A starved fallback delay in the counter retires sel without a reference edge, and the
        PFD is reset when sel falls. The watchdog is logic.
-     - Select bench ``lost_ref_edges``. The logic-bench case is not built yet.
+     - Select bench ``lost_ref_edges`` (30, 27 and 33 ring edges in the 10 ns after the reference
+       stops). The logic-bench case is not built yet.
    * - R10
      - A 100 ns loop run is too short to print lock_ns at the bandwidth floor.
      - high
-     - Runs of 230 ns at a 1 ps step.
-     - Loop bench at tt. The simulator's rate is recorded in ``doc/cpu.md``.
+     - Runs of 200 ns at a 1 ps step.
+     - Loop bench at tt, ss and ff. The simulator's rate is recorded in ``doc/cpu.md``.
    * - R11
      - CI holds far more loop-run equivalents than one run.
      - medium
@@ -97,3 +99,31 @@ row says the model. Each names the bench that made it.
      - low
      - dcd_pct in points of duty, worst of 20 seeds.
      - Buffer bench at tt, ss and ff over 20 seeds.
+   * - C1
+     - The lock window (16 ps at ff) is smaller than ripple, pump offset and 5 sigma of random
+       jitter together (about 26 ps), so a healthy loop can report cal_fail.
+     - high
+     - Set the window from the full sum at each corner, or judge lock on a filtered early/late
+       average.
+     - Not built yet (logic and model).
+   * - C2
+     - Injected-cycle error is judged on matched devices, although pump mismatch alone can
+       take 3.5 ps at one sigma.
+     - high
+     - Fixed-seed mismatch runs of the mux, detector and pump benches, with the worst combined
+       offset added to the injected-cycle error.
+     - Not built yet.
+   * - C3
+     - A band search can leave one step plus one count (about 82 ps at ss), more than the 56 ps
+       the select windows were sized for. A slow ring then loses an edge at the first
+       injection.
+     - high
+     - Retire sel after the later of the reference and fb edges.
+     - Start-error sweep on the select counter at tt and N = 8: clean from -272 ps (ring early)
+       to +66 ps (ring late), broken at +83 ps. Still open.
+   * - C4
+     - After the reference stops and returns, lock can be declared again with the pump off.
+     - high
+     - Latch the watchdog event, set lock_lost and irq when clk returns, restart under
+       auto_relock, and hold the lock counter in reset while cp_en is low.
+     - Not built yet (logic).

@@ -21,7 +21,26 @@ The ring is the injection mux and four current-starved inverters, five inversion
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from transistors on the schematic (every block as hand-written SPICE on the kit's LVT devices, estimated wire loads, no layout), run by the benches named in the last column through `signoff sim` on this tree. No figure comes from the model or from an extracted layout, and none is a random-jitter estimate.
+
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| Lowest frequency, any band (GHz) | at most 3.0 | 1.47 | 0.88 | 2.47 | line |
+| Highest frequency, any band (GHz) | at least 4.0 | 7.15 | 5.12 | 9.68 | line |
+| Least band overlap (steps) | at least 0.333 | 0.536 | **0.299** | 0.761 | line |
+| Lock on transistors, N = 8 (ns) | at most 150 | 41.0 | 59.0 | **not settled** | loop |
+| Injected-cycle period error, N = 8 (ps) | at most 10 | 3.6 | 5.6 | **58** | loop |
+| Power at 4 GHz (mW) | at most 8 (tt) | 0.20 | | | loop |
+| Buffer duty-cycle distortion, worst of 20 seeds (%) | at most 2 | 1.86 | 1.92 | 1.64 | buffer |
+| Loop gain G from the phase-error decay | 0.0956 to 0.2677 | 0.179 | 0.140 | | loop |
+| Lock window (ps) | 16 to 30 | 22.8 | 26.7 | 19.4 | pfd |
+| Mux ref-to-fb skew (ps) | at most 2 | **6.4** | **7.8** | **5.8** | mux |
+
+Bold figures miss their limit and stand in `signoff/pending` with their reasons. Lock time with the band search, loop bandwidth, random jitter, supply-induced jitter and the model's agreement need the loop model, the ripple bench and the control logic, which are not built yet, so those rows are open too. At ff the loop does not settle: every other select window misses the ring's edge and the phase error stays near -40 ps (see `doc/notes/loop-ff-stuck.md`).
+
+![Lock transient at tt](doc/img/lock_transient_tt.png)
+
+The lock transient above is the loop bench at tt and N = 8, plotted by `bench/plot_loop.py` from that run's waveforms. The loop starts from park with vctrl preset to make the ring 10 degrees (55.6 ps) slow. The first regular window after the start-up cycles shows 54 ps, the error is within 2 ps of its settled value from 41 ns on, and the settled error is -10 ps (the ring edge arrives 10 ps before the reference).
 
 ## Using it
 
