@@ -87,7 +87,7 @@ def control(net, steps):
 
 
 class Ring:
-    """Free-running core at one corner: short runs give f(code, vctrl)."""
+    """Free-running line at one corner: short runs give f(code, vctrl)."""
 
     def __init__(self, corner, kit, ratio, workdir, aids):
         self.corner, self.kit, self.ratio = corner, kit, ratio
