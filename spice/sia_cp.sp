@@ -1,75 +1,76 @@
 * sia_cp: current-steering charge pump with replica bias and loop filter
+.include junction.sp
 .subckt sia_cp up upb dn dnb en preset icp vctrl vdd vss
 
 * filter capacitor
 Cf vctrl vss {100f*cap_scale}                       $ loop gain knob: the loop at tt measured G = 0.12 with 130 fF, so 100 fF for 0.156
 
 * bias: the V-I sinks I_icp out of this diode
-Npd icp icp vdd vdd pmos_lvt l=40n nfin=3           $ pump gain knob: I_cp is about I_icp * 6/nfin
+Npd icp icp vdd vdd pmos_lvt l=40n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)}           $ pump gain knob: I_cp is about I_icp * 6/nfin
 
 * enable
-Nenbn enb en vss vss nmos_lvt l=20n nfin=1          $ enable inverter
-Nenbp enb en vdd vdd pmos_lvt l=20n nfin=1          $ enable inverter
-Ngun gu en icp vss nmos_lvt l=20n nfin=1            $ passes the bias to the up source, no DC current
-Ngup gu enb icp vdd pmos_lvt l=20n nfin=1           $ passes the bias to the up source, no DC current
-Nguoff gu en vdd vdd pmos_lvt l=20n nfin=1          $ holds the up source off
-Ngdn gd en vbn vss nmos_lvt l=20n nfin=1            $ passes the replica bias to the down sink
-Ngdp gd enb vbn vdd pmos_lvt l=20n nfin=1           $ passes the replica bias to the down sink
-Ngdoff gd enb vss vss nmos_lvt l=20n nfin=1         $ holds the down sink off
+Nenbn enb en vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}          $ enable inverter
+Nenbp enb en vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}          $ enable inverter
+Ngun gu en icp vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}            $ passes the bias to the up source, no DC current
+Ngup gu enb icp vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}           $ passes the bias to the up source, no DC current
+Nguoff gu en vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}          $ holds the up source off
+Ngdn gd en vbn vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}            $ passes the replica bias to the down sink
+Ngdp gd enb vbn vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}           $ passes the replica bias to the down sink
+Ngdoff gd enb vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}         $ holds the down sink off
 
 * up source and its steering pair
-Nupsrc su gu vdd vdd pmos_lvt l=40n nfin=6          $ 2x length for output resistance, copy of the replica source
-Nupon vctrl upb su vdd pmos_lvt l=20n nfin=6        $ 6 fins keep the source in saturation at the top of compliance
-Nupoff dump up su vdd pmos_lvt l=20n nfin=6         $ equal to the vctrl switch, so su never moves
+Nupsrc su gu vdd vdd pmos_lvt l=40n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)}          $ 2x length for output resistance, copy of the replica source
+Nupon vctrl upb su vdd pmos_lvt l=20n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)}        $ 6 fins keep the source in saturation at the top of compliance
+Nupoff dump up su vdd pmos_lvt l=20n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)}         $ equal to the vctrl switch, so su never moves
 
 * down sink and its steering pair
-Ndnsnk sd gd vss vss nmos_lvt l=40n nfin=6          $ 2x length, copy of the replica sink
-Ndnon vctrl dn sd vss nmos_lvt l=20n nfin=6         $ 6 fins keep the sink in saturation at the bottom of compliance
-Ndnoff dump dnb sd vss nmos_lvt l=20n nfin=6        $ equal to the vctrl switch
+Ndnsnk sd gd vss vss nmos_lvt l=40n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)}          $ 2x length, copy of the replica sink
+Ndnon vctrl dn sd vss nmos_lvt l=20n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)}         $ 6 fins keep the sink in saturation at the bottom of compliance
+Ndnoff dump dnb sd vss nmos_lvt l=20n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)}        $ equal to the vctrl switch
 
 * replica branch, its node r is held at vctrl
-Nrsrc sr icp vdd vdd pmos_lvt l=40n nfin=6          $ copy of the up source
-Nrpsw r vss sr vdd pmos_lvt l=20n nfin=6            $ copy of the closed up switch
-Nrnsw r vdd sdr vss nmos_lvt l=20n nfin=6           $ copy of the closed down switch
-Nrsnk sdr vbn vss vss nmos_lvt l=40n nfin=6         $ copy of the down sink
+Nrsrc sr icp vdd vdd pmos_lvt l=40n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)}          $ copy of the up source
+Nrpsw r vss sr vdd pmos_lvt l=20n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)}            $ copy of the closed up switch
+Nrnsw r vdd sdr vss nmos_lvt l=20n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)}           $ copy of the closed down switch
+Nrsnk sdr vbn vss vss nmos_lvt l=40n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)}         $ copy of the down sink
 Cc vbn vss {40f*cap_scale}                          $ dominant pole of the replica loop
 
 * amplifier tail bias
-Nbiasp nb icp vdd vdd pmos_lvt l=40n nfin=1         $ a sixth of the pump current for each tail
-Nbiasn nb nb vss vss nmos_lvt l=40n nfin=1          $ diode for the NMOS tails
+Nbiasp nb icp vdd vdd pmos_lvt l=40n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}         $ a sixth of the pump current for each tail
+Nbiasn nb nb vss vss nmos_lvt l=40n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}          $ diode for the NMOS tails
 
 * replica amplifier: vbn rises when r is above vctrl, NMOS and PMOS pairs in parallel for rail-to-rail input
-Nran ran r rtn vss nmos_lvt l=40n nfin=2            $ NMOS pair works at the top of compliance
-Nrbn vbn vctrl rtn vss nmos_lvt l=40n nfin=2        $ NMOS pair
-Nrtn rtn nb vss vss nmos_lvt l=40n nfin=1           $ NMOS tail
-Nrla ran ran vdd vdd pmos_lvt l=40n nfin=2          $ mirror load
-Nrlb vbn ran vdd vdd pmos_lvt l=40n nfin=2          $ mirror load
-Nrap rap r rtp vdd pmos_lvt l=40n nfin=2            $ PMOS pair works at the bottom of compliance
-Nrbp vbn vctrl rtp vdd pmos_lvt l=40n nfin=2        $ PMOS pair
-Nrtp rtp icp vdd vdd pmos_lvt l=40n nfin=1          $ PMOS tail
-Nrlc rap rap vss vss nmos_lvt l=40n nfin=2          $ mirror load
-Nrld vbn rap vss vss nmos_lvt l=40n nfin=2          $ mirror load
+Nran ran r rtn vss nmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}            $ NMOS pair works at the top of compliance
+Nrbn vbn vctrl rtn vss nmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}        $ NMOS pair
+Nrtn rtn nb vss vss nmos_lvt l=40n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}           $ NMOS tail
+Nrla ran ran vdd vdd pmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}          $ mirror load
+Nrlb vbn ran vdd vdd pmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}          $ mirror load
+Nrap rap r rtp vdd pmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}            $ PMOS pair works at the bottom of compliance
+Nrbp vbn vctrl rtp vdd pmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}        $ PMOS pair
+Nrtp rtp icp vdd vdd pmos_lvt l=40n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}          $ PMOS tail
+Nrlc rap rap vss vss nmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}          $ mirror load
+Nrld vbn rap vss vss nmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}          $ mirror load
 
 * dump buffer: unity gain, same amplifier as the replica
-Nban ban vctrl btn vss nmos_lvt l=40n nfin=2        $ NMOS pair
-Nbbn dump dump btn vss nmos_lvt l=40n nfin=2        $ NMOS pair
-Nbtn btn nb vss vss nmos_lvt l=40n nfin=1           $ NMOS tail
-Nbla ban ban vdd vdd pmos_lvt l=40n nfin=2          $ mirror load
-Nblb dump ban vdd vdd pmos_lvt l=40n nfin=2         $ mirror load
-Nbap bap vctrl btp vdd pmos_lvt l=40n nfin=2        $ PMOS pair
-Nbbp dump dump btp vdd pmos_lvt l=40n nfin=2        $ PMOS pair
-Nbtp btp icp vdd vdd pmos_lvt l=40n nfin=1          $ PMOS tail
-Nblc bap bap vss vss nmos_lvt l=40n nfin=2          $ mirror load
-Nbld dump bap vss vss nmos_lvt l=40n nfin=2         $ mirror load
+Nban ban vctrl btn vss nmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}        $ NMOS pair
+Nbbn dump dump btn vss nmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}        $ NMOS pair
+Nbtn btn nb vss vss nmos_lvt l=40n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}           $ NMOS tail
+Nbla ban ban vdd vdd pmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}          $ mirror load
+Nblb dump ban vdd vdd pmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}         $ mirror load
+Nbap bap vctrl btp vdd pmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}        $ PMOS pair
+Nbbp dump dump btp vdd pmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}        $ PMOS pair
+Nbtp btp icp vdd vdd pmos_lvt l=40n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}          $ PMOS tail
+Nblc bap bap vss vss nmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}          $ mirror load
+Nbld dump bap vss vss nmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}         $ mirror load
 Cd dump vss {50f*cap_scale}                         $ holds dump while a steered current briefly exceeds the buffer's tail
 
 * preset to mid-rail
 Rpa vdd mid {50k*res_scale}                         $ 7 uA divider, settles Cf in a few ns
 Rpb mid vss {50k*res_scale}                         $ equal to the upper half
-Npsn presetb preset vss vss nmos_lvt l=20n nfin=1   $ preset inverter
-Npsp presetb preset vdd vdd pmos_lvt l=20n nfin=1   $ preset inverter
-Npswn vctrl preset mid vss nmos_lvt l=20n nfin=2    $ preset switch, NMOS half
-Npswp vctrl presetb mid vdd pmos_lvt l=20n nfin=2   $ preset switch, PMOS half
+Npsn presetb preset vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}   $ preset inverter
+Npsp presetb preset vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}   $ preset inverter
+Npswn vctrl preset mid vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}    $ preset switch, NMOS half
+Npswp vctrl presetb mid vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}   $ preset switch, PMOS half
 
 * wire loads
 Cw1 enb 0 {cwire}

@@ -1,26 +1,27 @@
 * sia_div2: TSPC toggle flip-flop, divides by two
+.include junction.sp
 .subckt sia_div2 in out outb vdd vss
 
 * stage 1, follows not q while in is low
-Np1 x q vdd vdd pmos_lvt l=20n nfin=2       $ two in series, so 2 fins each
-Np2 n1 in x vdd pmos_lvt l=20n nfin=2       $ two in series, so 2 fins each
-Nn1 n1 q vss vss nmos_lvt l=20n nfin=1      $ single device, 1 fin matches the pmos pair
+Np1 x q vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}       $ two in series, so 2 fins each
+Np2 n1 in x vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}       $ two in series, so 2 fins each
+Nn1 n1 q vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}      $ single device, 1 fin matches the pmos pair
 
 * stage 2, precharged while in is low
-Np3 n2 in vdd vdd pmos_lvt l=20n nfin=2     $ precharge within half a 7 GHz cycle
-Nn2 n2 n1 y vss nmos_lvt l=20n nfin=2       $ two in series, so 2 fins each
-Nn3 y in vss vss nmos_lvt l=20n nfin=2      $ two in series, so 2 fins each
+Np3 n2 in vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}     $ precharge within half a 7 GHz cycle
+Nn2 n2 n1 y vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}       $ two in series, so 2 fins each
+Nn3 y in vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}      $ two in series, so 2 fins each
 
 * stage 3, evaluates on the rising edge
-Np4 q n2 vdd vdd pmos_lvt l=20n nfin=2      $ single pull-up, 2 fins for the q load
-Nn4 q in z vss nmos_lvt l=20n nfin=2        $ two in series, so 2 fins each
-Nn5 z n2 vss vss nmos_lvt l=20n nfin=2      $ two in series, so 2 fins each
+Np4 q n2 vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}      $ single pull-up, 2 fins for the q load
+Nn4 q in z vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}        $ two in series, so 2 fins each
+Nn5 z n2 vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}      $ two in series, so 2 fins each
 
 * outputs
-Nn6 out q vss vss nmos_lvt l=20n nfin=2     $ drives the next divider's clock input
-Np6 out q vdd vdd pmos_lvt l=20n nfin=2     $ drives the next divider's clock input
-Nn7 outb out vss vss nmos_lvt l=20n nfin=1  $ light load, outb only feeds logic
-Np7 outb out vdd vdd pmos_lvt l=20n nfin=1  $ light load, outb only feeds logic
+Nn6 out q vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}     $ drives the next divider's clock input
+Np6 out q vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}     $ drives the next divider's clock input
+Nn7 outb out vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}  $ light load, outb only feeds logic
+Np7 outb out vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}  $ light load, outb only feeds logic
 
 * wire loads
 Cw1 x 0 {cwire}
