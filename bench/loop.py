@@ -1,7 +1,7 @@
-"""Closed loop on transistors: presets from short ring runs, then a settling run."""
+"""Closed loop on transistors with the control logic co-simulated: presets from short ring runs, then a settling run."""
 
 import argparse
-import re
+import shutil
 import subprocess
 import sys
 import time
@@ -17,81 +17,143 @@ ROOT = Path(__file__).resolve().parent.parent
 F_REF = 500e6
 T_REF = 1 / F_REF
 START_ERROR = 10 / 360 * T_REF
+START_TOLERANCE = 0.10
 RELEASE = 2.5e-9
-PROBE_STOP = 9.4e-9
+PROBE_STOP = 6.2e-9
+PROBES_MAX = 4
+PROBE_TOLERANCE = 0.03
+STEP = 2e-12
 KIT = ["BUFx2_ASAP7_75t_L", "BUFx4_ASAP7_75t_L"]
 LOADS = ["INVx1_ASAP7_75t_L"]
-AID_DRIVERS = False
 ASSEMBLIES = ["sia_line.sp", "sia_presc.sp", "sia_core.sp"]
-PROBES = ["ref", "xcore.fb", "xcore.sel", "xcore.out", "vctrl", "clk_out", "far"]
+SAVED = ["ref", "xcore.fb", "xcore.sel", "inject", "vctrl", "clk_out", "far", "lock"]
+WRAPPER = ROOT / "bench" / "sia_ctrl_loop.v"
+RTL = ROOT / "rtl" / "sia_ctrl.sv"
+
+# logic outputs, top bit first as d_cosim orders a vector
+LOGIC_OUT = ["b5", "b4", "b3", "b2", "b1", "b0", "r1", "r0",
+             "park", "inject", "cp_en", "preset", "bias_en", "lock", "irq"]
+CORE_INPUTS = LOGIC_OUT[:-2]
 
 
-def driver(net, kind):
-    """Bench inputs reach the core through kit buffers; aid runs use a plain resistor."""
-    if AID_DRIVERS:
-        return f"R{net}buf {net}_src {net} 100"
-    return f"X{net}buf 0 vaid {net}_src {net} {kind}"
-
-
-def deck(corner, kit, name, code, ratio, body, stop, probes, aids=""):
-    bits = [(code >> i) & 1 for i in range(6)]
-    r = ratio - 6
-    lines = [
-        f"* Siatick {name}, {corner.name}, N = {ratio}, band {code}",
-        corner.includes().rstrip(),
-        f".include {kit}",
-        *[f".include {ROOT / 'spice' / a}" for a in ASSEMBLIES],
-        aids,
-        ".options method=trap reltol=1e-4 klu",
-        "",
-        "* supplies ramp from zero: the operating point of the dynamic nodes does not converge",
-        "Vdd vdd 0 pwl(0 0 100p {vdd})",
-        "Vaid vaid 0 pwl(0 0 100p {vdd})",
-        "",
-        "* reference through a kit buffer",
-        "Vref ref_src 0 pulse(0 {vdd} 1n 15p 15p 985p 2n)",
-        driver("ref", "BUFx4_ASAP7_75t_L"),
-        "",
-        "* static controls",
-    ]
-    static = {"r0": r & 1, "r1": r >> 1, "bias_en": 1,
-              **{f"b{i}": bits[i] for i in range(6)}}
-    for net, level in static.items():
-        lines.append(f"V{net} {net}_src 0 {{{level}*vdd}}")
-        lines.append(driver(net, "BUFx2_ASAP7_75t_L"))
-    lines += [body, "",
-              "Xcore ref park inject cp_en preset bias_en r0 r1 b0 b1 b2 b3 b4 b5",
-              "+ clk_out cnt_clk clk far vctrl vdd 0 sia_core",
-              "Cload clk_out 0 20f",
-              "",
-              f".tran 1p {stop:.4g} 0 1p uic",
-              ".save " + " ".join(f"v({p})" for p in probes) + " i(vdd)",
-              ".control",
-              "run",
-              spicekit.end_marker().rstrip(),
-              f"wrdata {name}.dat " + " ".join(f"v({p})" for p in probes) + " i(vdd)",
-              ".endc",
-              ".end", ""]
+def buffered(net, level=None, kind="BUFx2_ASAP7_75t_L"):
+    """A bench or logic level reaching the core through a kit buffer."""
+    lines = [f"X{net}buf 0 vaid {net}_src {net} {kind}"]
+    if level is not None:
+        lines.insert(0, f"V{net} {net}_src 0 {{{level}*vdd}}")
     return "\n".join(lines)
 
 
 def control(net, steps):
-    """A bench control through a kit buffer; steps are (time, level) pairs."""
+    """A bench control through a kit buffer; steps are (time, level) pairs with 15 ps edges."""
     points = []
     for t, level in steps:
         if points:
             points.append(f"{t:.4g} {points[-1].split()[1]}")
             t += 15e-12
         points.append(f"{t:.4g} {{{level}*vdd}}")
-    return f"V{net} {net}_src 0 pwl({' '.join(points)})\n" + driver(net, "BUFx2_ASAP7_75t_L")
+    return f"V{net} {net}_src 0 pwl({' '.join(points)})\n" + buffered(net)
+
+
+def bench_controls(code, ratio, pump):
+    """Park from power-up, then inject with the pump on or off, all from bench sources."""
+    r = ratio - 6
+    static = {"r0": r & 1, "r1": r >> 1, "bias_en": 1, "preset": 0,
+              **{f"b{i}": (code >> i) & 1 for i in range(6)}}
+    lines = ["* bench controls through kit buffers"]
+    lines += [buffered(net, level) for net, level in static.items()]
+    lines += [control("park", [(0, 1), (RELEASE, 0)]),
+              control("inject", [(0, 0), (RELEASE, 1)]),
+              control("cp_en", [(0, 0), (RELEASE, int(pump))])]
+    lines.append("Rlock lock 0 1k")
+    return "\n".join(lines)
+
+
+def logic_controls(code, ratio, library):
+    """sia_ctrl through d_cosim, its outputs reaching the core through kit buffers."""
+    r = ratio - 6
+    settings = [(code >> i) & 1 for i in reversed(range(6))] + [r >> 1, r & 1]
+    level = {1: "d_one", 0: "d_zero"}
+    inputs = ["d_clk", "d_rst_n", "d_cnt_clk", "d_far"] + [level[bit] for bit in settings]
+    outputs = [f"d_{net}" for net in LOGIC_OUT]
+    lines = [
+        "* control logic, Verilated, with explicit bridge delays",
+        "Vrst rst_n 0 pwl(0 0 1n 0 1.015n {vdd})",
+        "Alogic_in [clk rst_n cnt_clk far] [d_clk d_rst_n d_cnt_clk d_far] logic_in",
+        ".model logic_in adc_bridge(in_low={0.5*vdd-1m} in_high={0.5*vdd+1m} rise_delay=1p fall_delay=1p)",
+        "Aone d_one logic_one",
+        "Azero d_zero logic_zero",
+        ".model logic_one d_pullup",
+        ".model logic_zero d_pulldown",
+        f"Alogic [{' '.join(inputs)}] [{' '.join(outputs)}] sia_ctrl",
+        f'.model sia_ctrl d_cosim simulation="{library}" delay=10p',
+        f"Alogic_out [{' '.join(outputs)}] [{' '.join(n + '_src' for n in LOGIC_OUT)}] logic_out",
+        ".model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=15p t_fall=15p)",
+        "",
+        "* logic outputs to the core through kit buffers",
+    ]
+    lines += [buffered(net) for net in CORE_INPUTS]
+    lines += ["Rlock lock_src lock 1k", "Clock lock 0 1f", "Rirq irq_src 0 1meg"]
+    return "\n".join(lines)
+
+
+def reference(stop, shift_from=None, shift=0.0, drop=None):
+    """500 MHz reference with 15 ps edges from 1 ns. Edges at or after `shift_from` come `shift`
+    late (a reference phase step), and the pulse of cycle number `drop` is left out."""
+    if shift_from is None and drop is None:
+        return "Vref ref_src 0 pulse(0 {vdd} 1n 15p 15p 985p 2n)"
+    points = ["0 0"]
+    cycle = 0
+    while 1e-9 + cycle * T_REF < stop:
+        rise = 1e-9 + cycle * T_REF
+        if shift_from is not None and rise >= shift_from:
+            rise += shift
+        if cycle != drop:
+            points += [f"{rise:.6g} 0", f"{rise + 15e-12:.6g} {{vdd}}",
+                       f"{rise + T_REF / 2:.6g} {{vdd}}", f"{rise + T_REF / 2 + 15e-12:.6g} 0"]
+        cycle += 1
+    return f"Vref ref_src 0 pwl({' '.join(points)})"
+
+
+def deck(corner, kit, name, controls, stop, extra="", step=STEP, ref=None):
+    lines = [
+        f"* Siatick {name}, {corner.name}",
+        corner.includes().rstrip(),
+        f".include {kit}",
+        *[f".include {ROOT / 'spice' / a}" for a in ASSEMBLIES],
+        ".options method=trap reltol=1e-4 abstol=1e-10 klu",
+        "",
+        "* supplies ramp from zero: the operating point of the dynamic nodes does not converge",
+        "Vdd vdd 0 pwl(0 0 100p {vdd})",
+        "Vaid vaid 0 pwl(0 0 100p {vdd})",
+        "",
+        "* reference through a kit buffer",
+        ref or reference(stop),
+        buffered("ref", kind="BUFx4_ASAP7_75t_L"),
+        "",
+        controls,
+        extra,
+        "",
+        "Xcore ref park inject cp_en preset bias_en r0 r1 b0 b1 b2 b3 b4 b5",
+        "+ clk_out cnt_clk clk far vctrl vdd 0 sia_core",
+        "Cload clk_out 0 20f",
+        "",
+        f".tran {step:.3g} {stop:.4g} 0 {step:.3g} uic",
+        ".save " + " ".join(f"v({p})" for p in SAVED) + " i(vdd)",
+        ".control",
+        "run",
+        spicekit.end_marker().rstrip(),
+        f"wrdata {name}.dat " + " ".join(f"v({p})" for p in SAVED) + " i(vdd)",
+        ".endc",
+        ".end", ""]
+    return "\n".join(lines)
 
 
 class Ring:
     """Free-running line at one corner: short runs give f(code, vctrl)."""
 
-    def __init__(self, corner, kit, ratio, workdir, aids):
-        self.corner, self.kit, self.ratio = corner, kit, ratio
-        self.workdir, self.aids = workdir, aids
+    def __init__(self, corner, kit, workdir):
+        self.corner, self.kit, self.workdir = corner, kit, workdir
         self.runs = 0
         self.cache = {}
 
@@ -103,34 +165,29 @@ class Ring:
         self.runs += 1
         name = f"ring{self.runs:02d}"
         vdd = self.corner.vdd
-        bits = [(code >> i) & 1 for i in range(6)]
+        static = {"en": 1, "sel": 0, "selb": 1, "ref": 0, **{f"b{i}": (code >> i) & 1 for i in range(6)}}
         lines = [
             f"* Siatick line for presets, {self.corner.name}, band {code}",
             self.corner.includes().rstrip(),
             f".include {self.kit}",
             f".include {ROOT / 'spice' / 'sia_line.sp'}",
-            self.aids,
-            ".options method=trap reltol=1e-4 klu",
+            ".options method=trap reltol=1e-4 abstol=1e-10 klu",
             "Vdd vdd 0 {vdd}",
             "Vaid vaid 0 {vdd}",
             f"Vhold vhold 0 {vctrl:.6f}",
             "Rhold vhold vctrl 1k",
-        ]
-        static = {"en": 1, "sel": 0, "selb": 1, "ref": 0, **{f"b{i}": bits[i] for i in range(6)}}
-        for net, level in static.items():
-            lines.append(f"V{net} {net}_src 0 {{{level}*vdd}}")
-            lines.append(driver(net, "BUFx2_ASAP7_75t_L"))
-        lines += [
+            *[buffered(net, level) for net, level in static.items()],
             "Xline ref sel selb out s1 s2 s3 fb vbp vbn b0 b1 b2 b3 b4 b5 vdd 0 sia_line",
             "Xvi vctrl en vbp vbn icp vdd 0 sia_vi",
-            "Npump icp icp vdd vdd pmos_lvt l=20n nfin=4",
+            "Npump icp icp vdd vdd pmos_lvt l=40n nfin=3",
             "* counter, prescaler, detector and buffer inputs",
             "Xload1 0 vaid s1 load1 INVx1_ASAP7_75t_L",
             "Xload2 0 vaid s2 load2 INVx1_ASAP7_75t_L",
             "Xload3 0 vaid fb load3 INVx1_ASAP7_75t_L",
             "Xload4 0 vaid fb load4 INVx1_ASAP7_75t_L",
             f".ic v(out)=0 v(s1)={vdd} v(s2)=0 v(s3)={vdd} v(fb)=0",
-            ".tran 2p 4n 0 2p uic",
+            f".tran {STEP:.3g} 4n 0 {STEP:.3g} uic",
+            ".save v(fb)",
             ".control",
             "run",
             spicekit.end_marker().rstrip(),
@@ -177,147 +234,162 @@ class Ring:
         return v1, slope
 
 
-def settle(corner, kit, ratio, code, v_start, workdir, aids, stop, name="loop", pump=True):
-    body = "\n".join([
-        "* parked from power-up, then inject with the pump on",
-        control("park", [(0, 1), (RELEASE, 0)]),
-        control("inject", [(0, 0), (RELEASE, 1)]),
-        control("cp_en", [(0, 0), (RELEASE, int(pump))]),
-        control("preset", [(0, 0)]),
-        f".ic v(vctrl)={v_start:.6f}",
-    ])
-    text = deck(corner, kit, name, code, ratio, body, stop, PROBES, aids)
-    spicekit.run(text, workdir, name, tstop=stop)
-    return spicekit.read_wrdata(workdir / f"{name}.dat", PROBES + ["i(vdd)"])
+def build_logic(workdir):
+    """Verilate the bench wrapper and sia_ctrl into a d_cosim library in the run folder."""
+    for source in (WRAPPER, RTL):
+        if not source.is_file():
+            raise spicekit.BenchError(f"{source} is missing")
+    folder = workdir / "logic"
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    shutil.copy(WRAPPER, folder)
+    command = ["ngspice", "vlnggen", "--", "--top-module", WRAPPER.stem, WRAPPER.name, str(RTL)]
+    proc = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    (folder / "vlnggen.log").write_text(proc.stdout + proc.stderr)
+    library = folder / f"{WRAPPER.stem}.so"
+    if proc.returncode != 0 or not library.is_file() or "%Error" in proc.stdout + proc.stderr:
+        raise spicekit.BenchError(f"Verilator build of sia_ctrl failed; see {folder / 'vlnggen.log'}")
+    return library
+
+
+def run_deck(corner, kit, name, controls, stop, workdir, extra="", step=STEP, ref=None):
+    spicekit.run(deck(corner, kit, name, controls, stop, extra, step, ref), workdir, name, tstop=stop)
+    return spicekit.read_wrdata(workdir / f"{name}.dat", SAVED + ["i(vdd)"])
 
 
 def compared(corner, wave):
     """Phase error of every window after the first injection (the park window is no comparison)."""
     half = corner.vdd / 2
-    t_win, errors = measure.window_errors(wave["time"], wave["ref"], wave["xcore.fb"],
-                                          wave["xcore.sel"], half)
-    sel_fall = measure.crossings(wave["time"], wave["xcore.sel"], half, "fall")
-    first = sel_fall[sel_fall > RELEASE]
+    t = wave["time"]
+    inject = measure.crossings(t, wave["inject"], half, "rise")
+    if inject.size == 0:
+        raise spicekit.BenchError("inject never rose")
+    t_win, errors = measure.window_errors(t, wave["ref"], wave["xcore.fb"], wave["xcore.sel"], half)
+    sel_fall = measure.crossings(t, wave["xcore.sel"], half, "fall")
+    first = sel_fall[sel_fall > inject[0]]
     if first.size == 0:
         raise spicekit.BenchError("no injection after park was released")
     keep = t_win > first[0]
     if not np.any(keep):
         raise spicekit.BenchError("no comparison window after the first injection")
-    return t_win[keep], errors[keep]
+    return first[0], t_win[keep], errors[keep]
 
 
-def with_aids(corner, names, workdir):
-    """Swap cells for their bench aids: strip them from a netlist copy and include the aids."""
-    if not names:
-        return ""
-    text = corner.netlist.read_text()
-    for name in names:
-        aid = ROOT / "bench" / "aids" / f"{name}.sp"
-        if not aid.is_file():
-            raise spicekit.BenchError(f"no bench aid {aid}")
-        text = re.sub(rf"^\.subckt {name}\b.*?^\.ends[^\n]*\n", "", text, flags=re.M | re.S | re.I)
-        logic = aid.with_suffix(".v")
-        if logic.is_file():
-            subprocess.run(["iverilog", "-o", str(workdir / f"{name}_aid"), str(logic)], check=True)
-    stripped = workdir / "cells_without_aided.sp"
-    stripped.write_text(text)
-    corner.netlist = stripped
-    files = [ROOT / "bench" / "aids" / "levels.sp"] + [ROOT / "bench" / "aids" / f"{n}.sp" for n in names]
-    return "".join(f".include {f}\n" for f in files)
+def probe(corner, kit, code, ratio, vctrl, workdir, index):
+    """First comparison error of the whole core started at vctrl, pump off."""
+    name = f"probe{index}"
+    wave = run_deck(corner, kit, name, bench_controls(code, ratio, pump=False), PROBE_STOP, workdir,
+                    f".ic v(vctrl)={vctrl:.6f}")
+    _, _, errors = compared(corner, wave)
+    if errors.size == 0 or not np.isfinite(errors[0]):
+        raise spicekit.BenchError(f"{name} at {vctrl:.4f} V lost its first comparison window")
+    return float(errors[0])
+
+
+def presets(corner, kit, ratio, workdir, target=START_ERROR):
+    """Band at mid-rail, then the vctrl that starts the whole core's ring `target` slow a cycle."""
+    ring = Ring(corner, kit, workdir)
+    code = ring.band(ratio * F_REF)
+    f_start = ratio / (T_REF + target)
+    vctrl, slope = ring.vctrl_for(code, f_start)
+
+    # The line alone runs a few percent off the loaded core, so short runs of the whole core with
+    # the pump off correct vctrl by secant, starting from the line's own gain.
+    error_per_volt = -ratio * slope / f_start ** 2
+    points = []
+    for index in range(PROBES_MAX):
+        error = probe(corner, kit, code, ratio, vctrl, workdir, index + 1)
+        points.append((vctrl, error))
+        if abs(error - target) <= PROBE_TOLERANCE * START_ERROR:
+            break
+        if len(points) > 1 and points[-1][1] != points[-2][1]:
+            (v0, e0), (v1, e1) = points[-2:]
+            error_per_volt = (e1 - e0) / (v1 - v0)
+        vctrl += (target - error) / error_per_volt
+    else:
+        raise spicekit.BenchError(f"{PROBES_MAX} probes of the whole core did not find a "
+                                  f"{target * 1e12:.1f} ps start: {points}")
+    return {"code": code, "slope": slope, "v_start": vctrl, "probe_error": error,
+            "probes": len(points), "ring_runs": ring.runs}
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--stop-ns", type=float, default=200.0)
-    parser.add_argument("--aid", default="",
-                        help="comma-separated cells replaced by their bench aids under bench/aids; "
-                             "figures are then printed with an aid_ prefix and are no transistor result")
+    parser.add_argument("--stop-ns", type=float, default=130.0)
+    parser.add_argument("--step-ps", type=float, default=STEP * 1e12)
     args = parser.parse_args()
 
     corner = spicekit.Corner()
     if corner.ratio not in (6, 7, 8):
         raise spicekit.BenchError(f"ratio {corner.ratio} is not 6, 7 or 8")
+    ratio = corner.ratio
     workdir = corner.dir / "loop"
     workdir.mkdir(parents=True, exist_ok=True)
     kit = spicekit.kit_schematics(KIT + LOADS, workdir / "kit.sp")
-    names = [a for a in args.aid.split(",") if a]
-    aids = with_aids(corner, names, workdir)
-    global AID_DRIVERS
-    # kit cells beside the behavioural aids slow the solver to a crawl
-    AID_DRIVERS = bool(names)
-    prefix = "aid_" if names else ""
+    library = build_logic(workdir)
 
     started = time.monotonic()
-    ratio = corner.ratio
-    target = ratio * F_REF
-    ring = Ring(corner, kit, ratio, workdir, aids)
-    code = ring.band(target)
-    v_lock, slope = ring.vctrl_for(code, target)
-
-    # start slow by the 10 degree error: N T = T_ref + error
-    f_start = ratio / (T_REF + START_ERROR)
-    v_guess, _ = ring.vctrl_for(code, f_start)
-
-    # The line alone runs a few percent off the loaded core, so one short run of the
-    # whole core with the pump off measures the start error and corrects vctrl.
-    wave = settle(corner, kit, ratio, code, v_guess, workdir, aids, PROBE_STOP, "probe", pump=False)
-    _, probe = compared(corner, wave)
-    if not np.all(np.isfinite(probe)):
-        raise spicekit.BenchError("the probe run lost a comparison window")
-    error_per_volt = -ratio * slope / f_start ** 2
-    v_start = v_guess + (START_ERROR - float(np.mean(probe))) / error_per_volt
+    preset = presets(corner, kit, ratio, workdir)
     preset_s = time.monotonic() - started
 
+    # the settling run, the logic parking, injecting and closing the pump
     started = time.monotonic()
     stop = args.stop_ns * 1e-9
-    wave = settle(corner, kit, ratio, code, v_start, workdir, aids, stop)
+    extra = f".ic v(vctrl)={preset['v_start']:.6f}"
+    wave = run_deck(corner, kit, "loop", logic_controls(preset["code"], ratio, library), stop,
+                    workdir, extra, step=args.step_ps * 1e-12)
     loop_s = time.monotonic() - started
 
     half = corner.vdd / 2
     t = wave["time"]
-    t_win, errors = compared(corner, wave)
-    lock = measure.lock_time(t_win, errors)
-    settled = float(np.mean(errors[-10:]))
-    t_ref = measure.crossings(t, wave["ref"], half, "rise")
-    t_out = measure.crossings(t, wave["clk_out"], half, "fall")
-    power = measure.mean_power(t, -wave["i(vdd)"], corner.vdd, t[-1] - 10 * T_REF, t[-1])
+    t_start, t_win, errors = compared(corner, wave)
+    np.savetxt(workdir / "errors.txt", np.column_stack([t_win, errors]), header="t_s error_s")
+    finite = errors[np.isfinite(errors)]
+    if finite.size == 0:
+        raise spicekit.BenchError("no window after the first injection holds both edges")
+    start_error = float(finite[0])
 
-    # a loop that has not settled has no gain or injected error to give
-    try:
-        gain = measure.loop_gain(errors)
-    except ValueError as error:
-        gain = None
-        print(f"loop gain: {error}", file=sys.stderr)
-    try:
-        injected = measure.injected_error(t_out, t_ref)
-    except ValueError as error:
-        injected = None
-        print(f"injected error: {error}", file=sys.stderr)
-
-    print(f"band_code = {code}")
-    print(f"vctrl_lock_v = {v_lock:.4f}")
-    print(f"vctrl_start_v = {v_start:.4f}")
-    print(f"probe_error_ps = {np.mean(probe) * 1e12:.2f}")
-    print(f"kvco_ghz_per_v = {slope / 1e9:.4f}")
-    if np.any(np.isfinite(errors)):
-        print(f"start_error_ps = {errors[np.isfinite(errors)][0] * 1e12:.2f}")
+    print(f"band_code = {preset['code']}")
+    print(f"vctrl_start_v = {preset['v_start']:.4f}")
+    print(f"probe_error_ps = {preset['probe_error'] * 1e12:.2f}")
+    print(f"kvco_ghz_per_v = {preset['slope'] / 1e9:.4f}")
+    print(f"start_error_ps = {start_error * 1e12:.2f}")
     print(f"missing_windows = {int(np.sum(~np.isfinite(errors)))}")
-    if np.isfinite(settled):
-        print(f"settled_error_ps = {settled * 1e12:.3f}")
-    if gain is not None:
-        print(f"loop_gain = {gain:.4f}")
-    print(f"ring_runs = {ring.runs}")
+    print(f"ring_runs = {preset['ring_runs']}")
+    print(f"probe_runs = {preset['probes']}")
     print(f"preset_seconds = {preset_s:.0f}")
     print(f"loop_seconds = {loop_s:.0f}")
     print(f"sim_ns_per_minute = {args.stop_ns / (loop_s / 60):.2f}")
-    if lock is None:
-        print("lock: not settled to 2 ps with 20 cycles after it", file=sys.stderr)
+
+    # A run that did not start 10 degrees slow proves nothing about the lock from there.
+    if abs(start_error - START_ERROR) > START_TOLERANCE * START_ERROR:
+        raise spicekit.BenchError(f"start error {start_error * 1e12:.1f} ps is more than "
+                                  f"{START_TOLERANCE:.0%} from {START_ERROR * 1e12:.1f} ps")
+
+    lock = measure.lock_time(t_win, errors)
+    logic_lock = measure.crossings(t, wave["lock"], half, "rise")
+    if logic_lock.size:
+        print(f"logic_lock_ns = {(logic_lock[0] - t_start) * 1e9:.2f}")
     else:
-        print(f"{prefix}lock_ns = {lock * 1e9:.2f}")
-    if injected is not None:
-        print(f"{prefix}injected_error_ps = {abs(injected) * 1e12:.3f}")
-    print(f"{prefix}power_mw = {power * 1e3:.4f}")
-    np.savetxt(workdir / "errors.txt", np.column_stack([t_win, errors]), header="t_s error_s")
+        print("logic: lock not declared by the end of the run", file=sys.stderr)
+    if lock is None:
+        # figures of a run that never settled would describe nothing
+        print("lock: not settled to 2 ps with 20 cycles after it", file=sys.stderr)
+        return 0
+
+    settled = float(np.mean(errors[-10:]))
+    print(f"settled_error_ps = {settled * 1e12:.3f}")
+    try:
+        print(f"loop_gain = {measure.loop_gain(errors):.4f}")
+    except ValueError as error:
+        print(f"loop gain: {error}", file=sys.stderr)
+    t_ref = measure.crossings(t, wave["ref"], half, "rise")
+    t_out = measure.crossings(t, wave["clk_out"], half, "fall")
+    injected = measure.injected_error(t_out, t_ref)
+    power = measure.mean_power(t, -wave["i(vdd)"], corner.vdd, t[-1] - 10 * T_REF, t[-1])
+    print(f"lock_ns = {(lock - t_start) * 1e9:.2f}")
+    print(f"injected_error_ps = {abs(injected) * 1e12:.3f}")
+    print(f"power_mw = {power * 1e3:.4f}")
     return 0
 
 
