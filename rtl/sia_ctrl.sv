@@ -1,0 +1,566 @@
+// Control logic of the Siatick MDLL: start-up sequencer, band search, lock detection and registers.
+//
+// After reset, a start, a ratio write or a relock we enable the bias, preset vctrl to mid-rail and
+// search the 6-bit band by counting the prescaled ring (cnt_clk) over 256 reference cycles against
+// 16 N, then park the counter, inject and close the pump. Lock is judged from the detector's far
+// flag, and a watchdog clocked by cnt_clk clears lock and the pump at once if clk stops.
+
+module sia_ctrl #(
+  parameter int unsigned BIAS_WAIT = 25  // clk cycles of bias settling, 0.1 us at 250 MHz
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       cnt_clk,
+  // far is the detector's own name; Verilator only notes that it is an old C++ keyword
+  /* verilator lint_off SYMRSVDWORD */
+  input  logic       far,
+  /* verilator lint_on SYMRSVDWORD */
+  input  logic [3:0] addr,
+  input  logic [7:0] wdata,
+  input  logic       wen,
+  output logic [7:0] rdata,
+  output logic [5:0] band,
+  output logic [1:0] r,
+  output logic       park,
+  output logic       inject,
+  output logic       cp_en,
+  output logic       preset,
+  output logic       bias_en,
+  output logic       lock,
+  output logic       irq
+);
+
+  // ---------------------------------------------------------------------------------------------
+  // Constants
+  // ---------------------------------------------------------------------------------------------
+
+  localparam logic [3:0] ADDR_CTRL   = 4'd0;
+  localparam logic [3:0] ADDR_STATUS = 4'd1;
+  localparam logic [3:0] ADDR_BAND   = 4'd2;
+  localparam logic [3:0] ADDR_COUNT  = 4'd3;
+
+  localparam int unsigned COUNT_CYCLES = 128;  // 256 reference cycles
+  localparam int unsigned DONE_TIMEOUT = 64;
+  localparam int unsigned LOCK_TIMEOUT = 250;  // 1 us from injection
+
+  // Half the least fine range the line bench measures (about 11%), in 1/256 of the target count.
+  // Too wide only lets the lock timeout catch an unreachable end band, too narrow fails a good one.
+  localparam int unsigned FINE_HALF = 14;
+
+  localparam int unsigned BLOCK_CYCLES = 64;
+  localparam int unsigned BLOCK_FAR_MAX = 32;
+  localparam int unsigned LOSS_LIMIT = 32;
+  localparam int unsigned LOSS_CLEAN_STEP = 3;
+  localparam int unsigned WATCHDOG_LIMIT = 8;  // cnt_clk cycles without a heartbeat edge
+
+  localparam int unsigned TIMER_MAX = (BIAS_WAIT > LOCK_TIMEOUT) ? BIAS_WAIT : LOCK_TIMEOUT;
+  localparam int unsigned TIMER_WIDTH = $clog2(TIMER_MAX + 1);
+
+  typedef logic [TIMER_WIDTH-1:0] timer_t;
+
+  typedef enum logic [2:0] {
+    S_IDLE,
+    S_BIAS,
+    S_COUNT,
+    S_WAIT,
+    S_PARK,
+    S_LOCKING,
+    S_TRACK
+  } state_t;
+
+  // ---------------------------------------------------------------------------------------------
+  // Reset synchronisers
+  // ---------------------------------------------------------------------------------------------
+
+  // Asserted at once and released on the second edge of each clock. The cnt_clk domain stays in
+  // reset while cnt_clk does not run, which is harmless because nothing there drives an output.
+  logic [1:0] reset_pipe_q;
+  logic [1:0] count_reset_pipe_q;
+  logic       reset_n;
+  logic       count_reset_n;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) reset_pipe_q <= '0;
+    else        reset_pipe_q <= {reset_pipe_q[0], 1'b1};
+  end
+
+  always_ff @(posedge cnt_clk or negedge rst_n) begin
+    if (!rst_n) count_reset_pipe_q <= '0;
+    else        count_reset_pipe_q <= {count_reset_pipe_q[0], 1'b1};
+  end
+
+  assign reset_n = reset_pipe_q[1];
+  assign count_reset_n = count_reset_pipe_q[1];
+
+  // ---------------------------------------------------------------------------------------------
+  // Register declarations
+  // ---------------------------------------------------------------------------------------------
+
+  // sequencer and search
+  state_t     state_q, state_d;
+  timer_t     timer_q, timer_d;
+  logic [5:0] band_q, band_d;
+  logic [5:0] trial_q, trial_d;
+  logic       window_q, window_d;
+  logic       seen_busy_q, seen_busy_d;
+
+  // control and status registers
+  logic       manual_q, manual_d;
+  logic       relock_q, relock_d;
+  logic [1:0] ratio_q, ratio_d;
+  logic       keep_q, keep_d;
+  logic [7:0] count_q, count_d;
+  logic       lock_q, lock_d;
+  logic       lost_q, lost_d;
+  logic       cal_fail_q, cal_fail_d;
+  logic       bad_ratio_q, bad_ratio_d;
+
+  // analog controls
+  logic       park_q, park_d;
+  logic       inject_q, inject_d;
+  logic       cp_en_q, cp_en_d;
+  logic       preset_q, preset_d;
+  logic       bias_q, bias_d;
+
+  // lock detector
+  logic [5:0] block_q, block_d;
+  logic [6:0] far_count_q, far_count_d;
+  logic [5:0] loss_q, loss_d;
+
+  // crossings into clk, and the heartbeat and watchdog handshake out of it
+  logic [1:0] far_sync_q, far_sync_d;
+  logic [1:0] busy_sync_q, busy_sync_d;
+  logic [1:0] watchdog_sync_q, watchdog_sync_d;
+  logic       watchdog_clear_q, watchdog_clear_d;
+  logic       heartbeat_q, heartbeat_d;
+  logic       heartbeat_phase_q, heartbeat_phase_d;
+
+  // cnt_clk domain
+  logic [2:0] window_sync_q, window_sync_d;  // two synchroniser flops, then the last value
+  logic [7:0] ring_count_q, ring_count_d;
+  logic [2:0] heartbeat_sync_q, heartbeat_sync_d;
+  logic [1:0] arm_sync_q, arm_sync_d;
+  logic [1:0] clear_sync_q, clear_sync_d;
+  logic [3:0] watchdog_count_q, watchdog_count_d;
+  logic       watchdog_q, watchdog_d;
+
+  // ---------------------------------------------------------------------------------------------
+  // Search arithmetic
+  // ---------------------------------------------------------------------------------------------
+
+  logic [7:0]  target;
+  logic [11:0] tolerance_product;
+  logic [7:0]  tolerance;
+  logic [7:0]  result;
+  logic [7:0]  distance;
+  logic        far_now;
+  logic        busy;           // ring side still counting
+  logic        watchdog_seen;
+  logic        searching;
+  logic        counting;
+  logic        closed_d;  // loop closed in the next state
+
+  assign target = {4'(4'd6 + {2'b00, ratio_q}), 4'b0000};  // 16 N
+  assign tolerance_product = 12'(target) * 12'(FINE_HALF);
+  assign tolerance = 8'(tolerance_product >> 8);
+  assign result = seen_busy_q ? ring_count_q : 8'd0;  // a ring that never counted reads 0
+  assign distance = (result > target) ? result - target : target - result;
+  assign far_now = far_sync_q[1];
+  assign busy = busy_sync_q[1];
+  assign watchdog_seen = watchdog_sync_q[1];
+  assign searching = state_q != S_IDLE && state_q != S_TRACK;
+  assign counting = state_q == S_COUNT || state_q == S_WAIT;
+  assign closed_d = state_d == S_LOCKING || state_d == S_TRACK;
+
+  // ---------------------------------------------------------------------------------------------
+  // Sequencer, registers and lock detector
+  // ---------------------------------------------------------------------------------------------
+
+  logic restart;
+  logic declare;
+  logic lose;
+  logic       write_start;
+  logic       write_manual;
+  logic       write_relock;
+  logic [1:0] write_ratio;
+  logic       write_keep;
+  logic [5:0] write_band;
+  logic       write_clear_lost;
+  logic       write_clear_fail;
+  logic       write_clear_ratio;
+  logic       unused_wdata;
+
+  assign write_start = wdata[0];
+  assign write_manual = wdata[1];
+  assign write_relock = wdata[2];
+  assign write_ratio = wdata[4:3];
+  assign write_keep = wdata[5];
+  assign write_band = wdata[5:0];
+  assign write_clear_lost = wdata[1];
+  assign write_clear_fail = wdata[2];
+  assign write_clear_ratio = wdata[4];
+  assign unused_wdata = ^wdata[7:6];  // reserved in every register
+
+  always_comb begin
+    state_d = state_q;
+    timer_d = timer_q;
+    band_d = band_q;
+    trial_d = trial_q;
+    window_d = 1'b0;
+    seen_busy_d = seen_busy_q;
+    manual_d = manual_q;
+    relock_d = relock_q;
+    ratio_d = ratio_q;
+    keep_d = keep_q;
+    count_d = count_q;
+    lock_d = lock_q;
+    lost_d = lost_q;
+    cal_fail_d = cal_fail_q;
+    bad_ratio_d = bad_ratio_q;
+    block_d = '0;
+    far_count_d = '0;
+    loss_d = '0;
+    restart = 1'b0;
+    declare = 1'b0;
+    lose = 1'b0;
+
+    // register writes
+    if (wen) begin
+      case (addr)
+        ADDR_CTRL: begin
+          if (write_ratio == 2'd3) begin
+            bad_ratio_d = 1'b1;
+          end else begin
+            manual_d = write_manual;
+            relock_d = write_relock;
+            ratio_d = write_ratio;
+            keep_d = write_keep;
+            if (write_start || write_ratio != ratio_q) restart = 1'b1;
+          end
+        end
+        ADDR_STATUS: begin
+          if (write_clear_lost) lost_d = 1'b0;
+          if (write_clear_fail) cal_fail_d = 1'b0;
+          if (write_clear_ratio) bad_ratio_d = 1'b0;
+        end
+        ADDR_BAND: if (!counting) band_d = write_band;
+        default: ;
+      endcase
+    end
+
+    // lock detector
+    // Lock is declared when far was high in at most half of a 64-cycle block, and lost when a
+    // count that rises by one for each far cycle and falls by three for each clean one reaches
+    // 32. Ripple and jitter that leave far high in under half the cycles then never drop lock.
+    if (cp_en_q) begin
+      block_d = block_q + 6'd1;
+      far_count_d = (block_q == 6'(BLOCK_CYCLES - 1)) ? 7'd0 : far_count_q + 7'(far_now);
+      declare = !lock_q && block_q == 6'(BLOCK_CYCLES - 1)
+                && far_count_q + 7'(far_now) <= 7'(BLOCK_FAR_MAX);
+      if (lock_q) begin
+        if (far_now) loss_d = loss_q + 6'd1;
+        else         loss_d = (loss_q > 6'(LOSS_CLEAN_STEP)) ? loss_q - 6'(LOSS_CLEAN_STEP) : 6'd0;
+        lose = far_now && loss_q == 6'(LOSS_LIMIT - 1);
+      end
+    end
+
+    // sequencer
+    case (state_q)
+      S_IDLE: ;
+
+      // A window cut short by a restart must have closed on the ring side first.
+      S_BIAS: begin
+        if (timer_q != timer_t'(BIAS_WAIT - 1)) begin
+          timer_d = timer_q + 1'b1;
+        end else if (!busy) begin
+          timer_d = '0;
+          if (manual_q) begin
+            state_d = S_PARK;
+          end else begin
+            state_d = S_COUNT;
+            band_d = 6'b100000;
+            trial_d = 6'b100000;
+          end
+        end
+      end
+
+      S_COUNT: begin
+        window_d = 1'b1;
+        timer_d = timer_q + 1'b1;
+        if (timer_q == '0) seen_busy_d = 1'b0;
+        else if (busy) seen_busy_d = 1'b1;
+        if (timer_q == timer_t'(COUNT_CYCLES - 1)) begin
+          window_d = 1'b0;
+          timer_d = '0;
+          state_d = S_WAIT;
+        end
+      end
+
+      // A count is read only once the ring side has dropped its busy flag, so it is stable. If
+      // cnt_clk stopped inside the window the flag never drops, and the timeout reads it anyway.
+      S_WAIT: begin
+        timer_d = timer_q + 1'b1;
+        if (busy) seen_busy_d = 1'b1;
+        if ((seen_busy_q && !busy) || timer_q == timer_t'(DONE_TIMEOUT - 1)) begin
+          timer_d = '0;
+          count_d = result;
+          if (trial_q != '0) begin
+            if (result <= target) band_d = band_q & ~trial_q;
+            trial_d = trial_q >> 1;
+            band_d = band_d | (trial_q >> 1);
+            state_d = S_COUNT;
+          end else if ((band_q == 6'd0 || band_q == 6'd63) && distance > tolerance) begin
+            cal_fail_d = 1'b1;
+            state_d = S_IDLE;
+          end else begin
+            state_d = S_PARK;
+          end
+        end
+      end
+
+      // two reference cycles
+      S_PARK: state_d = S_LOCKING;
+
+      S_LOCKING: begin
+        timer_d = timer_q + 1'b1;
+        if (declare) begin
+          lock_d = 1'b1;
+          timer_d = '0;
+          state_d = S_TRACK;
+        end else if (timer_q == timer_t'(LOCK_TIMEOUT - 1)) begin
+          timer_d = '0;
+          cal_fail_d = 1'b1;
+          state_d = S_IDLE;
+        end
+      end
+
+      S_TRACK: begin
+        if (declare) lock_d = 1'b1;
+        if (lose) begin
+          lock_d = 1'b0;
+          lost_d = 1'b1;
+          restart = relock_q;
+        end
+      end
+
+      default: state_d = S_IDLE;
+    endcase
+
+    // watchdog seen once clk runs again
+    watchdog_clear_d = watchdog_seen;
+    if (watchdog_seen && !watchdog_clear_q) begin
+      lost_d = 1'b1;
+      restart = relock_q;
+      if (!relock_q) state_d = S_IDLE;
+    end
+
+    if (restart) begin
+      state_d = S_BIAS;
+      timer_d = '0;
+      window_d = 1'b0;
+      trial_d = '0;
+      cal_fail_d = 1'b0;
+    end
+
+    if (state_d != S_LOCKING && state_d != S_TRACK) lock_d = 1'b0;
+    if (state_d == S_LOCKING && state_q != S_LOCKING) timer_d = '0;
+  end
+
+  // ---------------------------------------------------------------------------------------------
+  // Analog controls, heartbeat and synchronisers in clk
+  // ---------------------------------------------------------------------------------------------
+
+  // synchroniser chains
+  assign far_sync_d = {far_sync_q[0], far};
+  assign busy_sync_d = {busy_sync_q[0], window_sync_q[1]};
+  assign watchdog_sync_d = {watchdog_sync_q[0], watchdog_q};
+  assign window_sync_d = {window_sync_q[1:0], window_q};
+  assign heartbeat_sync_d = {heartbeat_sync_q[1:0], heartbeat_q};
+  assign arm_sync_d = {arm_sync_q[0], cp_en_q};
+  assign clear_sync_d = {clear_sync_q[0], watchdog_clear_q};
+
+  // Controls are registered from the next state, so the preset never pulses when a warm start
+  // (keep_vctrl) is written on the first cycle after reset.
+  always_comb begin
+    bias_d = 1'b1;
+    park_d = state_d == S_PARK;
+    inject_d = closed_d;
+    cp_en_d = closed_d;
+    preset_d = !keep_d && !closed_d;
+
+    heartbeat_phase_d = !heartbeat_phase_q;
+    heartbeat_d = heartbeat_q ^ heartbeat_phase_q;  // toggles every second cycle
+  end
+
+  // ---------------------------------------------------------------------------------------------
+  // Ring counter and watchdog in cnt_clk
+  // ---------------------------------------------------------------------------------------------
+
+  logic window_now;
+  logic window_last;
+  logic heartbeat_edge;
+  logic armed;
+  logic clearing;
+
+  assign window_now = window_sync_q[1];
+  assign window_last = window_sync_q[2];
+  assign heartbeat_edge = heartbeat_sync_q[2] ^ heartbeat_sync_q[1];
+  assign armed = arm_sync_q[1];
+  assign clearing = clear_sync_q[1];
+
+  always_comb begin
+    // count cnt_clk edges while the window is high; restart at its first edge
+    ring_count_d = ring_count_q;
+    if (window_now) begin
+      if (!window_last)            ring_count_d = 8'd1;
+      else if (ring_count_q != '1) ring_count_d = ring_count_q + 8'd1;
+    end
+
+    // Armed only while the pump runs, because the ring is then within its fine range of N times
+    // the reference and samples the 8 ns heartbeat at least once a half period.
+    watchdog_count_d = watchdog_count_q;
+    if (!armed || heartbeat_edge || clearing) watchdog_count_d = '0;
+    else if (watchdog_count_q != 4'(WATCHDOG_LIMIT)) watchdog_count_d = watchdog_count_q + 4'd1;
+
+    watchdog_d = watchdog_q || watchdog_count_d == 4'(WATCHDOG_LIMIT);
+    if (clearing) watchdog_d = 1'b0;
+  end
+
+  // ---------------------------------------------------------------------------------------------
+  // Registers
+  // ---------------------------------------------------------------------------------------------
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      state_q <= S_BIAS;
+      timer_q <= '0;
+      band_q <= '0;
+      trial_q <= '0;
+      window_q <= 1'b0;
+      seen_busy_q <= 1'b0;
+    end else begin
+      state_q <= state_d;
+      timer_q <= timer_d;
+      band_q <= band_d;
+      trial_q <= trial_d;
+      window_q <= window_d;
+      seen_busy_q <= seen_busy_d;
+    end
+  end
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      manual_q <= 1'b0;
+      relock_q <= 1'b1;
+      ratio_q <= 2'd2;
+      keep_q <= 1'b0;
+      count_q <= '0;
+      lock_q <= 1'b0;
+      lost_q <= 1'b0;
+      cal_fail_q <= 1'b0;
+      bad_ratio_q <= 1'b0;
+    end else begin
+      manual_q <= manual_d;
+      relock_q <= relock_d;
+      ratio_q <= ratio_d;
+      keep_q <= keep_d;
+      count_q <= count_d;
+      lock_q <= lock_d;
+      lost_q <= lost_d;
+      cal_fail_q <= cal_fail_d;
+      bad_ratio_q <= bad_ratio_d;
+    end
+  end
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      park_q <= 1'b0;
+      inject_q <= 1'b0;
+      cp_en_q <= 1'b0;
+      preset_q <= 1'b0;
+      bias_q <= 1'b0;
+    end else begin
+      park_q <= park_d;
+      inject_q <= inject_d;
+      cp_en_q <= cp_en_d;
+      preset_q <= preset_d;
+      bias_q <= bias_d;
+    end
+  end
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      block_q <= '0;
+      far_count_q <= '0;
+      loss_q <= '0;
+    end else begin
+      block_q <= block_d;
+      far_count_q <= far_count_d;
+      loss_q <= loss_d;
+    end
+  end
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      far_sync_q <= '0;
+      busy_sync_q <= '0;
+      watchdog_sync_q <= '0;
+      watchdog_clear_q <= 1'b0;
+      heartbeat_q <= 1'b0;
+      heartbeat_phase_q <= 1'b0;
+    end else begin
+      far_sync_q <= far_sync_d;
+      busy_sync_q <= busy_sync_d;
+      watchdog_sync_q <= watchdog_sync_d;
+      watchdog_clear_q <= watchdog_clear_d;
+      heartbeat_q <= heartbeat_d;
+      heartbeat_phase_q <= heartbeat_phase_d;
+    end
+  end
+
+  always_ff @(posedge cnt_clk or negedge count_reset_n) begin
+    if (!count_reset_n) begin
+      window_sync_q <= '0;
+      ring_count_q <= '0;
+      heartbeat_sync_q <= '0;
+      arm_sync_q <= '0;
+      clear_sync_q <= '0;
+      watchdog_count_q <= '0;
+      watchdog_q <= 1'b0;
+    end else begin
+      window_sync_q <= window_sync_d;
+      ring_count_q <= ring_count_d;
+      heartbeat_sync_q <= heartbeat_sync_d;
+      arm_sync_q <= arm_sync_d;
+      clear_sync_q <= clear_sync_d;
+      watchdog_count_q <= watchdog_count_d;
+      watchdog_q <= watchdog_d;
+    end
+  end
+
+  // ---------------------------------------------------------------------------------------------
+  // Outputs
+  // ---------------------------------------------------------------------------------------------
+
+  // The watchdog clears lock and the pump without clk, and raises irq at once.
+  assign lock = lock_q && !watchdog_q;
+  assign cp_en = cp_en_q && !watchdog_q;
+  assign irq = lost_q || cal_fail_q || watchdog_q;
+  assign band = band_q;
+  assign r = ratio_q;
+  assign park = park_q;
+  assign inject = inject_q;
+  assign preset = preset_q;
+  assign bias_en = bias_q;
+
+  always_comb begin
+    case (addr)
+      ADDR_CTRL:   rdata = {2'b00, keep_q, ratio_q, relock_q, manual_q, 1'b0};
+      ADDR_STATUS: rdata = {3'b000, bad_ratio_q, searching, cal_fail_q, lost_q, lock};
+      ADDR_BAND:   rdata = {2'b00, band_q};
+      ADDR_COUNT:  rdata = count_q;
+      default:     rdata = 8'h00;
+    endcase
+  end
+
+endmodule
