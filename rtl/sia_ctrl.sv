@@ -206,7 +206,6 @@ module sia_ctrl #(
     timer_d = timer_q;
     band_d = band_q;
     trial_d = trial_q;
-    window_d = 1'b0;
     seen_busy_d = seen_busy_q;
     manual_d = manual_q;
     relock_d = relock_q;
@@ -285,12 +284,10 @@ module sia_ctrl #(
       end
 
       S_COUNT: begin
-        window_d = 1'b1;
         timer_d = timer_q + 1'b1;
         if (timer_q == '0) seen_busy_d = 1'b0;
         else if (busy) seen_busy_d = 1'b1;
         if (timer_q == timer_t'(COUNT_CYCLES - 1)) begin
-          window_d = 1'b0;
           timer_d = '0;
           state_d = S_WAIT;
         end
@@ -357,11 +354,12 @@ module sia_ctrl #(
     if (restart) begin
       state_d = S_BIAS;
       timer_d = '0;
-      window_d = 1'b0;
       trial_d = '0;
       cal_fail_d = 1'b0;
     end
 
+    // the window is high for exactly the COUNT_CYCLES cycles spent in S_COUNT
+    window_d = state_d == S_COUNT;
     if (state_d != S_LOCKING && state_d != S_TRACK) lock_d = 1'b0;
     if (state_d == S_LOCKING && state_q != S_LOCKING) timer_d = '0;
   end

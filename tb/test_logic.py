@@ -1,0 +1,436 @@
+"""Cases of the logic bench: sia_ctrl around the loop model with the typical corner's parameters.
+
+Cases that need a ring other than the fitted one retune it with `retuned`, which moves the
+fitted ring periods of every band by one factor and stretches their control-voltage dependence
+about the preset voltage, and says so in the case's log.
+"""
+import dataclasses
+import json
+import math
+import os
+import random
+
+import cocotb
+from cocotb.simtime import get_sim_time
+
+import model
+from closed_loop import SLOT_PS, ClosedLoop
+
+PARAMS = os.environ.get("LOGIC_PARAMS", "model/params_tt.toml")
+FIGURES = os.environ.get("LOGIC_FIGURES")
+
+CTRL, STATUS, BAND, COUNT = 0, 1, 2, 3
+START, MANUAL, RELOCK, KEEP = 0x01, 0x02, 0x04, 0x20
+LOCK, LOST, CAL_FAIL, SEARCHING, BAD_RATIO = 0x01, 0x02, 0x04, 0x08, 0x10
+
+US = 1_000_000  # ps
+LOCK_LIMIT_US = 5.0
+COLD_SLOTS = 3000   # 6 us
+
+
+def ctrl(ratio, *flags):
+    return (ratio - 6) << 3 | RELOCK | sum(flags)
+
+
+def note(dut, case, **figures):
+    """Log a case's figures and keep them for the bench's summary."""
+    dut._log.info("%s: %s", case, ", ".join(f"{name} {value}" for name, value in figures.items()))
+    if FIGURES:
+        with open(FIGURES, "a") as out:
+            out.write(json.dumps({"case": case, **figures}) + "\n")
+
+
+def fitted():
+    return model.Params.load(PARAMS)
+
+
+def retuned(params, band, v_mid, f_mid, v_end=None, f_end=None):
+    """Params whose ring runs band at f_mid at v_mid, and at f_end at v_end if given.
+
+    Every period becomes k (T(b, v_mid) + s (T(b, v) - T(b, v_mid))): k moves all bands together,
+    s stretches the fine range. We check the result on the model itself.
+    """
+    period = model.ring_period
+    x_top = model.band_offset(params, 63)
+    base_mid = period(params, 0, v_mid)
+    scale_mid = (period(params, 63, v_mid) - base_mid) / x_top
+    k = 1.0 / (f_mid * period(params, band, v_mid))
+    s = 1.0
+    if v_end is not None:
+        s = (1.0 / (f_end * k) - period(params, band, v_mid)) / (period(params, band, v_end) - period(params, band, v_mid))
+    shifted = dataclasses.replace(
+        params,
+        ring_base=[k * (base_mid + s * (b - base_mid)) for b in params.ring_base],
+        ring_scale=[scale_mid + s * (c - scale_mid) for c in params.ring_scale],
+        band_weight=[k * w for w in params.band_weight])
+    assert math.isclose(1 / period(shifted, band, v_mid), f_mid, rel_tol=1e-4), "retune missed f_mid"
+    if v_end is not None:
+        assert math.isclose(1 / period(shifted, band, v_end), f_end, rel_tol=1e-4), "retune missed f_end"
+    return shifted, k, s
+
+
+def search_bands(params, ratio, vctrl):
+    """Bands the search may end in: the last band counting above 16 N, give or take one count."""
+    target = 16 * ratio
+    counts = [256 * params.t_ref / model.ring_period(params, band, vctrl) / 16 for band in range(64)]
+    above = [band for band in range(64) if counts[band] > target + 1]
+    near = [band for band in range(64) if counts[band] > target - 1]
+    low = max(above) if above else 0
+    high = max(near) if near else 0
+    return set(range(low, high + 1)), counts
+
+
+def search_vctrl(loop, after_ps=0):
+    """vctrl while the search counted: the last slot before the park."""
+    parked = loop.first_change("park", 1, after_ps)
+    slots = [entry for entry in loop.trace if entry[0] < (parked or math.inf)]
+    return slots[-1][2] if slots else loop.loop.vctrl
+
+
+async def status(loop):
+    return await loop.read(STATUS)
+
+
+def lock_with_pump_off(loop):
+    """Times at which lock was high while the pump enable was low, after all changes at a time."""
+    state, wrong = {"lock": 0, "cp_en": 0}, []
+    changes = [change for change in loop.changes if change[1] in state]
+    for index, (time, name, value) in enumerate(changes):
+        state[name] = value
+        last = index + 1 == len(changes) or changes[index + 1][0] != time
+        if last and state["lock"] == 1 and state["cp_en"] != 1:
+            wrong.append(time)
+    return wrong
+
+
+async def cold_start(dut, params, ratio, case, limit_slots=COLD_SLOTS):
+    """Reset, set the ratio, and wait for lock. Returns the loop once locked."""
+    loop = ClosedLoop(dut, params, 8)
+    await loop.start()
+    await loop.clk_cycles(2)
+    await loop.write(CTRL, ctrl(ratio, START))
+    locked = await loop.wait_for("lock", 1, limit_slots)
+    lock_us = (loop.first_change("lock", 1) - loop.released_ps) / US if locked else None
+    band = loop.outputs["band"]
+    note(dut, case, ratio=ratio, band=band, lock_us=lock_us, vctrl=round(loop.loop.vctrl, 4))
+    assert locked, f"no lock within {limit_slots * SLOT_PS / US:.1f} us; status {await status(loop):#04x}"
+    return loop, lock_us, band
+
+
+async def check_cold_start(dut, ratio, case):
+    params = fitted()
+    loop, lock_us, band = await cold_start(dut, params, ratio, case)
+    expected, counts = search_bands(params, ratio, search_vctrl(loop))
+    assert lock_us <= LOCK_LIMIT_US, f"lock after {lock_us:.3f} us"
+    assert band in expected, f"band {band}, expected {sorted(expected)} (counts {counts[min(expected)]:.1f})"
+    await loop.slots(500)
+    assert loop.outputs["lock"] == 1, "lock dropped within 1 us"
+    assert await status(loop) & (LOST | CAL_FAIL) == 0
+
+
+# cold start at each ratio
+
+@cocotb.test()
+async def cold_start_n6(dut):
+    await check_cold_start(dut, 6, "cold_start_n6")
+
+
+@cocotb.test()
+async def cold_start_n7(dut):
+    await check_cold_start(dut, 7, "cold_start_n7")
+
+
+@cocotb.test()
+async def cold_start_n8(dut):
+    await check_cold_start(dut, 8, "cold_start_n8")
+
+
+# end bands
+
+@cocotb.test()
+async def end_band_code0(dut):
+    """Code 0 at 3.92 GHz with vctrl at mid-rail and 4.04 GHz at the compliance top, N = 8."""
+    base = fitted()
+    params, k, s = retuned(base, 0, base.v_preset, 3.92e9, base.compliance[1], 4.04e9)
+    note(dut, "end_band_code0", retune_k=round(k, 4), retune_s=round(s, 4))
+    loop, lock_us, band = await cold_start(dut, params, 8, "end_band_code0")
+    assert band == 0, f"band {band}"
+    assert lock_us <= LOCK_LIMIT_US, f"lock after {lock_us:.3f} us"
+
+
+@cocotb.test()
+async def end_band_code63(dut):
+    """Code 63 at 3.06 GHz with vctrl at mid-rail and 2.97 GHz at the compliance bottom, N = 6."""
+    base = fitted()
+    params, k, s = retuned(base, 63, base.v_preset, 3.06e9, base.compliance[0], 2.97e9)
+    note(dut, "end_band_code63", retune_k=round(k, 4), retune_s=round(s, 4))
+    loop, lock_us, band = await cold_start(dut, params, 6, "end_band_code63")
+    assert band == 63, f"band {band}"
+    assert lock_us <= LOCK_LIMIT_US, f"lock after {lock_us:.3f} us"
+
+
+@cocotb.test()
+async def search_one_band_one_count_off(dut):
+    """Band c + 1 runs a fraction of a count above 16 N at mid-rail and counts 16 N, so the search
+    keeps band c, one band and most of a count faster than needed. The loop must still lock.
+
+    Whether a ring a fraction f of a count above 16 N counts 16 N or 16 N + 1 depends on where the
+    window falls on its phase, so we try fractions from 0.95 down and keep the first start that
+    the search reads low. Lock is judged on that start alone.
+    """
+    base = fitted()
+    ratio = 8
+    faster = 20
+    for fraction in (0.95, 0.85, 0.75, 0.65, 0.55, 0.45, 0.35, 0.25):
+        target_hz = ratio / base.t_ref * (1 + fraction / (16 * ratio))
+        params, k, _ = retuned(base, faster + 1, base.v_preset, target_hz)
+        loop = ClosedLoop(dut, params, ratio)
+        await loop.start()
+        await loop.clk_cycles(2)
+        await loop.write(CTRL, ctrl(ratio, START))
+        await loop.wait_for("park", 1, COLD_SLOTS)
+        if loop.outputs["band"] == faster:
+            break
+        loop.stop()
+    else:
+        raise AssertionError("no fraction made the search end one band off")
+    offset_pct = 100 * (ratio * model.ring_period(params, faster, base.v_preset) / base.t_ref - 1)
+    count_pct = 100 / (16 * ratio)
+    locked = await loop.wait_for("lock", 1, COLD_SLOTS)
+    lock_us = (loop.first_change("lock", 1) - loop.released_ps) / US if locked else None
+    note(dut, "search_one_band_one_count_off", retune_k=round(k, 4), fraction=fraction,
+         start_offset_pct=round(offset_pct, 3), count_pct=round(count_pct, 3), lock_us=lock_us)
+    assert locked, f"no lock from {offset_pct:.2f}% off"
+    assert lock_us <= LOCK_LIMIT_US, f"lock after {lock_us:.3f} us"
+
+
+# lock detection under disturbance
+
+@cocotb.test()
+async def far_one_cycle_in_five(dut):
+    """far forced high one reference cycle in five for 10 us once locked."""
+    loop, _, _ = await cold_start(dut, fitted(), 8, "far_one_cycle_in_five")
+    start = loop.slot
+    loop.far_forced = lambda slot: (slot - start) % 5 == 0
+    since = get_sim_time("ps")
+    await loop.slots(5000)
+    loop.far_forced = lambda slot: False
+    dropped = loop.first_change("lock", 0, since)
+    assert dropped is None, f"lock dropped {(dropped - since) / US:.3f} us into the pattern"
+    assert await status(loop) & LOST == 0
+
+
+@cocotb.test()
+async def ripple_offset_jitter(dut):
+    """Worst corner's window (16 ps) against a 10 ps offset, 100 MHz ripple of 12.5 ps and
+    random error of 1.5 ps rms (7.5 ps at 5 sigma): 30 ps together. Lock and hold for 10 us."""
+    base = fitted()
+    params = dataclasses.replace(base, window_late=16e-12, window_early=16e-12,
+                                 e_off=[10e-12] * len(base.e_off))
+    draw = random.Random(7)
+    loop = ClosedLoop(dut, params, 8)
+    loop.phase = lambda slot: 12.5e-12 * math.sin(2 * math.pi * slot / 5) + draw.gauss(0.0, 1.5e-12)
+    await loop.start()
+    locked = await loop.wait_for("lock", 1, COLD_SLOTS)
+    lock_us = (loop.first_change("lock", 1) - loop.released_ps) / US if locked else None
+    assert locked, "no lock"
+    since = get_sim_time("ps")
+    await loop.slots(5000)
+    held = [entry for entry in loop.trace if entry[3] is not None and entry[0] >= since]
+    far_rate = sum(entry[4] for entry in held) / max(len(held), 1)
+    peak_ps = max(abs(entry[3]) for entry in held) * 1e12 if held else None
+    note(dut, "ripple_offset_jitter", lock_us=lock_us, far_rate=round(far_rate, 3), peak_error_ps=peak_ps)
+    assert lock_us <= LOCK_LIMIT_US, f"lock after {lock_us:.3f} us"
+    assert far_rate > 0.1, f"far high in only {far_rate:.0%} of cycles, so the case does not load the rule"
+    dropped = loop.first_change("lock", 0, since)
+    assert dropped is None, f"lock dropped {(dropped - since) / US:.3f} us into the hold"
+
+
+@cocotb.test()
+async def lock_loss_detected(dut):
+    """A reference 300 ps a cycle off the ring's reach drops lock, sets lock_lost and irq, and
+    auto_relock restarts the sequence, which locks again once the disturbance is gone."""
+    loop, _, _ = await cold_start(dut, fitted(), 8, "lock_loss_detected")
+    loop.phase = lambda slot: 300e-12
+    since = get_sim_time("ps")
+    lost = await loop.wait_for("lock", 0, 500)
+    loop.phase = lambda slot: 0.0
+    assert lost, "lock held through a 300 ps error"
+    dropped = loop.first_change("lock", 0, since)
+    irq = loop.first_change("irq", 1, since)
+    note(dut, "lock_loss_detected", drop_ns=(dropped - since) / 1000, irq_ns=(irq - since) / 1000 if irq else None)
+    assert irq is not None and irq - dropped <= 4000, "irq did not follow the loss"
+    assert await status(loop) & (LOST | SEARCHING) == LOST | SEARCHING, "not restarted with lock_lost set"
+    relocked = await loop.wait_for("lock", 1, COLD_SLOTS)
+    assert relocked, "no relock"
+
+
+@cocotb.test()
+async def reference_stopped(dut):
+    """The reference stops for 1 us while locked: lock and the pump clear and irq rises within
+    100 ns without clk, no lock is declared with the pump off, and the loop relocks."""
+    loop, _, _ = await cold_start(dut, fitted(), 8, "reference_stopped")
+    loop.reference = False
+    await loop.slots(1)
+    stopped = loop.reference_changes[-1][0]
+    await loop.slots(500)
+    loop.reference = True
+    await loop.slots(1)
+    back = loop.reference_changes[-1][0]
+    dropped = loop.first_change("lock", 0, stopped)
+    pump_off = loop.first_change("cp_en", 0, stopped)
+    irq = loop.first_change("irq", 1, stopped)
+    note(dut, "reference_stopped",
+         lock_clear_ns=None if dropped is None else (dropped - stopped) / 1000,
+         pump_off_ns=None if pump_off is None else (pump_off - stopped) / 1000,
+         irq_ns=None if irq is None else (irq - stopped) / 1000)
+    assert dropped is not None and dropped - stopped <= 100_000, "lock not cleared within 100 ns"
+    assert pump_off is not None and pump_off - stopped <= 100_000, "pump not disabled within 100 ns"
+    assert irq is not None and irq - stopped <= 100_000, "irq not raised within 100 ns"
+    assert loop.first_change("lock", 1, stopped) is None or loop.first_change("lock", 1, stopped) > back
+    await loop.clk_cycles(4)
+    assert await status(loop) & LOST, "lock_lost not set within 4 clk cycles of the reference's return"
+    relocked = await loop.wait_for("lock", 1, COLD_SLOTS)
+    wrong = lock_with_pump_off(loop)
+    assert not wrong, f"lock high with the pump off at {wrong[0] / 1000:.1f} ns"
+    assert relocked, "no relock under auto_relock"
+
+
+# calibration failures
+
+@cocotb.test()
+async def search_out_of_codes(dut):
+    """Code 0 runs at 3.5 GHz at mid-rail, N = 8: the search ends in cal_fail and irq."""
+    base = fitted()
+    params, k, _ = retuned(base, 0, base.v_preset, 3.5e9)
+    note(dut, "search_out_of_codes", retune_k=round(k, 4))
+    loop = ClosedLoop(dut, params, 8)
+    await loop.start()
+    failed = await loop.wait_for("irq", 1, COLD_SLOTS)
+    assert failed, "no irq"
+    await loop.slots(4)
+    read = await status(loop)
+    note(dut, "search_out_of_codes", status=read, band=loop.outputs["band"], count=await loop.read(COUNT))
+    assert read & (CAL_FAIL | SEARCHING | LOCK) == CAL_FAIL, f"status {read:#04x}"
+    assert loop.first_change("cp_en", 1) is None, "injected into an unreachable band"
+    assert loop.outputs["band"] == 0
+
+
+@cocotb.test()
+async def end_band_out_of_reach(dut):
+    """Code 0 at 3.82 GHz at mid-rail passes the end-band check but reaches only 3.92 GHz at the
+    pump's ceiling, N = 8: cal_fail and irq 1 us after injection."""
+    base = fitted()
+    params, k, s = retuned(base, 0, base.v_preset, 3.82e9, base.v_ceiling, 3.92e9)
+    note(dut, "end_band_out_of_reach", retune_k=round(k, 4), retune_s=round(s, 4))
+    loop = ClosedLoop(dut, params, 8)
+    await loop.start()
+    failed = await loop.wait_for("irq", 1, COLD_SLOTS)
+    assert failed, "no irq"
+    injected = loop.first_change("cp_en", 1)
+    irq = loop.first_change("irq", 1)
+    note(dut, "end_band_out_of_reach", timeout_us=None if injected is None else (irq - injected) / US)
+    assert injected is not None, "never injected, so the case did not reach the lock timeout"
+    assert 0.9 * US <= irq - injected <= 1.05 * US, f"cal_fail {(irq - injected) / US:.3f} us after injection"
+    assert await status(loop) & (CAL_FAIL | LOCK) == CAL_FAIL
+    assert loop.first_change("lock", 1) is None
+
+
+# ratio and registers
+
+@cocotb.test()
+async def ratio_three_refused(dut):
+    loop, _, _ = await cold_start(dut, fitted(), 8, "ratio_three_refused")
+    await loop.write(CTRL, 3 << 3 | RELOCK | START)
+    await loop.slots(8)
+    assert await status(loop) & (BAD_RATIO | LOCK | SEARCHING) == BAD_RATIO | LOCK
+    assert await loop.read(CTRL) == ctrl(8), "CTRL changed by a refused write"
+    assert loop.outputs["r"] == 2
+    await loop.write(STATUS, BAD_RATIO)
+    assert await status(loop) & BAD_RATIO == 0, "bad_ratio not cleared by writing 1"
+
+
+@cocotb.test()
+async def ratio_change_while_locked(dut):
+    loop, _, _ = await cold_start(dut, fitted(), 8, "ratio_change_while_locked")
+    written = get_sim_time("ps")
+    await loop.write(CTRL, ctrl(7))
+    cleared = await loop.wait_for("lock", 0, 8)
+    assert cleared, "lock held after the ratio changed"
+    assert loop.outputs["r"] == 1
+    relocked = await loop.wait_for("lock", 1, COLD_SLOTS)
+    assert relocked, "no lock at N = 7"
+    relock_us = (loop.first_change("lock", 1, written) - written) / US
+    expected, _ = search_bands(loop.params, 7, search_vctrl(loop, written))
+    note(dut, "ratio_change_while_locked", relock_us=relock_us, band=loop.outputs["band"])
+    assert relock_us <= LOCK_LIMIT_US
+    assert loop.outputs["band"] in expected, f"band {loop.outputs['band']}, expected {sorted(expected)}"
+    assert await status(loop) & (LOST | CAL_FAIL) == 0, "a requested restart counted as a loss"
+
+
+@cocotb.test()
+async def registers(dut):
+    loop = ClosedLoop(dut, fitted(), 8)
+    await loop.start()
+    await loop.clk_cycles(2)
+
+    # reset values
+    assert await loop.read(CTRL) == ctrl(8), "CTRL reset value"
+    assert await loop.read(STATUS) == SEARCHING, "STATUS reset value"
+    assert await loop.read(BAND) == 0
+    assert await loop.read(COUNT) == 0
+    for address in range(4, 16):
+        assert await loop.read(address) == 0, f"address {address} reads non-zero"
+
+    # CTRL fields read back, start reads 0, ratio reaches r
+    for value in (ctrl(6, MANUAL), ctrl(7, KEEP) & ~RELOCK, ctrl(8, MANUAL, KEEP)):
+        await loop.write(CTRL, value | START)
+        assert await loop.read(CTRL) == value, f"CTRL {value:#04x} read back wrong"
+        assert loop.outputs["r"] == value >> 3 & 3
+
+    # BAND written in manual mode, used at the output, COUNT read only
+    await loop.write(CTRL, ctrl(8, MANUAL))
+    await loop.write(BAND, 0x2A)
+    assert await loop.read(BAND) == 0x2A and loop.outputs["band"] == 0x2A
+    await loop.write(COUNT, 0x55)
+    assert await loop.read(COUNT) == 0
+    await loop.write(STATUS, LOCK | SEARCHING)
+    assert await loop.read(STATUS) & SEARCHING, "searching cleared by a write"
+
+    # sticky bits clear on writing 1
+    await loop.write(CTRL, 3 << 3)
+    assert await loop.read(STATUS) & BAD_RATIO
+    await loop.write(STATUS, LOST | CAL_FAIL)
+    assert await loop.read(STATUS) & BAD_RATIO, "bad_ratio cleared by other bits"
+    await loop.write(STATUS, BAD_RATIO)
+    assert await loop.read(STATUS) & BAD_RATIO == 0
+
+    # a search fills COUNT and BAND
+    await loop.write(CTRL, ctrl(8, START))
+    await loop.wait_for("cp_en", 1, COLD_SLOTS)
+    count = await loop.read(COUNT)
+    note(dut, "registers", count=count, band=await loop.read(BAND))
+    assert abs(count - 128) <= 8, f"COUNT {count} after a search at N = 8"
+    assert await loop.read(BAND) == loop.outputs["band"]
+
+
+@cocotb.test()
+async def warm_start(dut):
+    """keep_vctrl and manual_band written on the first cycle: no preset, no search, and lock
+    from the control voltage the loop already holds (as the transistor loop bench starts)."""
+    params = fitted()
+    expected, _ = search_bands(params, 8, params.v_preset)
+    band = min(expected)
+    loop = ClosedLoop(dut, params, 8)
+    loop.loop.vctrl = model.lock_vctrl(params, 8, band)
+    await loop.start(hold_write=(CTRL, ctrl(8, KEEP)))
+    await loop.write(CTRL, ctrl(8, KEEP, MANUAL))
+    await loop.write(BAND, band)
+    await loop.write(CTRL, ctrl(8, KEEP, MANUAL, START))
+    locked = await loop.wait_for("lock", 1, 500)
+    lock_us = (loop.first_change("lock", 1) - loop.released_ps) / US if locked else None
+    note(dut, "warm_start", lock_us=lock_us)
+    assert loop.first_change("preset", 1) is None, "preset pulsed"
+    assert locked, "no lock"
+    assert loop.outputs["band"] == band
+    assert await loop.read(COUNT) == 0, "a count ran"
