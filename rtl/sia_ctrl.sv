@@ -40,11 +40,12 @@ module sia_ctrl #(
   localparam logic [3:0] ADDR_COUNT  = 4'd3;
 
   localparam int unsigned COUNT_CYCLES = 128;  // 256 reference cycles
-  localparam int unsigned DONE_TIMEOUT = 64;
+  localparam int unsigned DONE_TIMEOUT = 64;   // a ring clock down to about 8 MHz still reads true
   localparam int unsigned LOCK_TIMEOUT = 250;  // 1 us from injection
 
-  // Half the least fine range the line bench measures (about 11%), in 1/256 of the target count.
-  // Too wide only lets the lock timeout catch an unreachable end band, too narrow fails a good one.
+  // The end-band check accepts a verifying count within this many 256ths of 16 N (5.5%), about half
+  // the least fine range measured on the line. Too wide only leaves an unreachable end band to the
+  // lock timeout, while too narrow fails a band the pump could have pulled in.
   localparam int unsigned FINE_HALF = 14;
 
   localparam int unsigned BLOCK_CYCLES = 64;
@@ -53,7 +54,8 @@ module sia_ctrl #(
   localparam int unsigned LOSS_CLEAN_STEP = 3;
   localparam int unsigned WATCHDOG_LIMIT = 8;  // cnt_clk cycles without a heartbeat edge
 
-  localparam int unsigned TIMER_MAX = (BIAS_WAIT > LOCK_TIMEOUT) ? BIAS_WAIT : LOCK_TIMEOUT;
+  localparam int unsigned BIAS_LIMIT = BIAS_WAIT + DONE_TIMEOUT;
+  localparam int unsigned TIMER_MAX = (BIAS_LIMIT > LOCK_TIMEOUT) ? BIAS_LIMIT : LOCK_TIMEOUT;
   localparam int unsigned TIMER_WIDTH = $clog2(TIMER_MAX + 1);
 
   typedef logic [TIMER_WIDTH-1:0] timer_t;
@@ -73,7 +75,7 @@ module sia_ctrl #(
   // ---------------------------------------------------------------------------------------------
 
   // Asserted at once and released on the second edge of each clock. The cnt_clk domain stays in
-  // reset while cnt_clk does not run, which is harmless because nothing there drives an output.
+  // reset while cnt_clk does not run, which only keeps the watchdog cleared.
   logic [1:0] reset_pipe_q;
   logic [1:0] count_reset_pipe_q;
   logic       reset_n;
@@ -145,7 +147,7 @@ module sia_ctrl #(
   logic       watchdog_q, watchdog_d;
 
   // ---------------------------------------------------------------------------------------------
-  // Search arithmetic
+  // Decoded state and fields
   // ---------------------------------------------------------------------------------------------
 
   logic [7:0]  target;
@@ -154,11 +156,12 @@ module sia_ctrl #(
   logic [7:0]  result;
   logic [7:0]  distance;
   logic        far_now;
-  logic        busy;           // ring side still counting
+  logic        busy;  // ring side still counting
   logic        watchdog_seen;
   logic        searching;
   logic        counting;
   logic        closed_d;  // loop closed in the next state
+  logic        bias_settled;
 
   assign target = {4'(4'd6 + {2'b00, ratio_q}), 4'b0000};  // 16 N
   assign tolerance_product = 12'(target) * 12'(FINE_HALF);
@@ -171,14 +174,8 @@ module sia_ctrl #(
   assign searching = state_q != S_IDLE && state_q != S_TRACK;
   assign counting = state_q == S_COUNT || state_q == S_WAIT;
   assign closed_d = state_d == S_LOCKING || state_d == S_TRACK;
+  assign bias_settled = {1'b0, timer_q} + 1'b1 >= (TIMER_WIDTH + 1)'(BIAS_WAIT);
 
-  // ---------------------------------------------------------------------------------------------
-  // Sequencer, registers and lock detector
-  // ---------------------------------------------------------------------------------------------
-
-  logic restart;
-  logic declare;
-  logic lose;
   logic       write_start;
   logic       write_manual;
   logic       write_relock;
@@ -200,6 +197,14 @@ module sia_ctrl #(
   assign write_clear_fail = wdata[2];
   assign write_clear_ratio = wdata[4];
   assign unused_wdata = ^wdata[7:6];  // reserved in every register
+
+  // ---------------------------------------------------------------------------------------------
+  // Sequencer, registers and lock detector
+  // ---------------------------------------------------------------------------------------------
+
+  logic restart;
+  logic declare;
+  logic lose;
 
   always_comb begin
     state_d = state_q;
@@ -247,7 +252,7 @@ module sia_ctrl #(
       endcase
     end
 
-    // lock detector
+    // lock detector, held in reset while the pump is off
     // Lock is declared when far was high in at most half of a 64-cycle block, and lost when a
     // count that rises by one for each far cycle and falls by three for each clean one reaches
     // 32. Ripple and jitter that leave far high in under half the cycles then never drop lock.
@@ -267,11 +272,11 @@ module sia_ctrl #(
     case (state_q)
       S_IDLE: ;
 
-      // A window cut short by a restart must have closed on the ring side first.
+      // A window cut short by a restart must have closed on the ring side before the next one
+      // opens, unless cnt_clk has stopped with it open.
       S_BIAS: begin
-        if (timer_q != timer_t'(BIAS_WAIT - 1)) begin
-          timer_d = timer_q + 1'b1;
-        end else if (!busy) begin
+        if (timer_q != timer_t'(BIAS_LIMIT - 1)) timer_d = timer_q + 1'b1;
+        if (bias_settled && (!busy || timer_q == timer_t'(BIAS_LIMIT - 1))) begin
           timer_d = '0;
           if (manual_q) begin
             state_d = S_PARK;

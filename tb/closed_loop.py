@@ -5,6 +5,7 @@ import cocotb
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
+import logic_checks
 import model
 
 SLOT_PS = 2000
@@ -58,11 +59,7 @@ class ClosedLoop:
             self.changes.append((get_sim_time("ps"), name, now))
 
     def first_change(self, name, value, after_ps=0):
-        """Time in ps at which an output first took a value after a given time, or None."""
-        for time, changed, now in self.changes:
-            if changed == name and now == value and time >= after_ps:
-                return time
-        return None
+        return logic_checks.first_change(self.changes, name, value, after_ps)
 
     # slot driver
 
@@ -180,10 +177,3 @@ class ClosedLoop:
                 return True
             await Timer(SLOT_PS, "ps")
         return self.outputs.get(name) == value
-
-    # search figures
-
-    def mid_rail_counts(self, vctrl):
-        """The count each band would give at a control voltage, without quantisation."""
-        window = 256 * 2e-9
-        return [window / model.ring_period(self.params, band, vctrl) / 16 for band in range(64)]

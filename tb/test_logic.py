@@ -1,8 +1,8 @@
 """Cases of the logic bench: sia_ctrl around the loop model with the typical corner's parameters.
 
-Cases that need a ring other than the fitted one retune it with `retuned`, which moves the
-fitted ring periods of every band by one factor and stretches their control-voltage dependence
-about the preset voltage, and says so in the case's log.
+Cases that need a ring other than the fitted one retune it (logic_checks.retuned), which moves
+the fitted ring periods of every band by one factor and stretches their control-voltage
+dependence about the preset voltage, and log the factors.
 """
 import dataclasses
 import json
@@ -15,6 +15,7 @@ from cocotb.simtime import get_sim_time
 
 import model
 from closed_loop import SLOT_PS, ClosedLoop
+from logic_checks import counts, lock_too_soon, lock_with_pump_off, retuned, search_bands
 
 PARAMS = os.environ.get("LOGIC_PARAMS", "model/params_tt.toml")
 FIGURES = os.environ.get("LOGIC_FIGURES")
@@ -34,6 +35,7 @@ def ctrl(ratio, *flags):
 
 def note(dut, case, **figures):
     """Log a case's figures and keep them for the bench's summary."""
+    figures = {name: float(f"{value:.4g}") if isinstance(value, float) else value for name, value in figures.items()}
     dut._log.info("%s: %s", case, ", ".join(f"{name} {value}" for name, value in figures.items()))
     if FIGURES:
         with open(FIGURES, "a") as out:
@@ -42,42 +44,6 @@ def note(dut, case, **figures):
 
 def fitted():
     return model.Params.load(PARAMS)
-
-
-def retuned(params, band, v_mid, f_mid, v_end=None, f_end=None):
-    """Params whose ring runs band at f_mid at v_mid, and at f_end at v_end if given.
-
-    Every period becomes k (T(b, v_mid) + s (T(b, v) - T(b, v_mid))): k moves all bands together,
-    s stretches the fine range. We check the result on the model itself.
-    """
-    period = model.ring_period
-    x_top = model.band_offset(params, 63)
-    base_mid = period(params, 0, v_mid)
-    scale_mid = (period(params, 63, v_mid) - base_mid) / x_top
-    k = 1.0 / (f_mid * period(params, band, v_mid))
-    s = 1.0
-    if v_end is not None:
-        s = (1.0 / (f_end * k) - period(params, band, v_mid)) / (period(params, band, v_end) - period(params, band, v_mid))
-    shifted = dataclasses.replace(
-        params,
-        ring_base=[k * (base_mid + s * (b - base_mid)) for b in params.ring_base],
-        ring_scale=[scale_mid + s * (c - scale_mid) for c in params.ring_scale],
-        band_weight=[k * w for w in params.band_weight])
-    assert math.isclose(1 / period(shifted, band, v_mid), f_mid, rel_tol=1e-4), "retune missed f_mid"
-    if v_end is not None:
-        assert math.isclose(1 / period(shifted, band, v_end), f_end, rel_tol=1e-4), "retune missed f_end"
-    return shifted, k, s
-
-
-def search_bands(params, ratio, vctrl):
-    """Bands the search may end in: the last band counting above 16 N, give or take one count."""
-    target = 16 * ratio
-    counts = [256 * params.t_ref / model.ring_period(params, band, vctrl) / 16 for band in range(64)]
-    above = [band for band in range(64) if counts[band] > target + 1]
-    near = [band for band in range(64) if counts[band] > target - 1]
-    low = max(above) if above else 0
-    high = max(near) if near else 0
-    return set(range(low, high + 1)), counts
 
 
 def search_vctrl(loop, after_ps=0):
@@ -91,18 +57,6 @@ async def status(loop):
     return await loop.read(STATUS)
 
 
-def lock_with_pump_off(loop):
-    """Times at which lock was high while the pump enable was low, after all changes at a time."""
-    state, wrong = {"lock": 0, "cp_en": 0}, []
-    changes = [change for change in loop.changes if change[1] in state]
-    for index, (time, name, value) in enumerate(changes):
-        state[name] = value
-        last = index + 1 == len(changes) or changes[index + 1][0] != time
-        if last and state["lock"] == 1 and state["cp_en"] != 1:
-            wrong.append(time)
-    return wrong
-
-
 async def cold_start(dut, params, ratio, case, limit_slots=COLD_SLOTS):
     """Reset, set the ratio, and wait for lock. Returns the loop once locked."""
     loop = ClosedLoop(dut, params, 8)
@@ -114,15 +68,25 @@ async def cold_start(dut, params, ratio, case, limit_slots=COLD_SLOTS):
     band = loop.outputs["band"]
     note(dut, case, ratio=ratio, band=band, lock_us=lock_us, vctrl=round(loop.loop.vctrl, 4))
     assert locked, f"no lock within {limit_slots * SLOT_PS / US:.1f} us; status {await status(loop):#04x}"
+    check_lock_rules(loop)
     return loop, lock_us, band
+
+
+def check_lock_rules(loop):
+    """Lock never high with the pump off, and never declared before 64 cycles of pumping."""
+    wrong = lock_with_pump_off(loop.changes)
+    assert not wrong, f"lock high with the pump off, {(wrong[0] - loop.released_ps) / US:.3f} us after reset"
+    early = lock_too_soon(loop.changes)
+    assert not early, f"lock declared within 64 clk cycles of the pump enable, {(early[0] - loop.released_ps) / US:.3f} us after reset"
 
 
 async def check_cold_start(dut, ratio, case):
     params = fitted()
     loop, lock_us, band = await cold_start(dut, params, ratio, case)
-    expected, counts = search_bands(params, ratio, search_vctrl(loop))
+    vctrl = search_vctrl(loop)
+    expected = search_bands(params, ratio, vctrl)
     assert lock_us <= LOCK_LIMIT_US, f"lock after {lock_us:.3f} us"
-    assert band in expected, f"band {band}, expected {sorted(expected)} (counts {counts[min(expected)]:.1f})"
+    assert band in expected, f"band {band}, expected {sorted(expected)} (count {counts(params, vctrl)[band]:.1f})"
     await loop.slots(500)
     assert loop.outputs["lock"] == 1, "lock dropped within 1 us"
     assert await status(loop) & (LOST | CAL_FAIL) == 0
@@ -201,6 +165,7 @@ async def search_one_band_one_count_off(dut):
     note(dut, "search_one_band_one_count_off", retune_k=round(k, 4), fraction=fraction,
          start_offset_pct=round(offset_pct, 3), count_pct=round(count_pct, 3), lock_us=lock_us)
     assert locked, f"no lock from {offset_pct:.2f}% off"
+    check_lock_rules(loop)
     assert lock_us <= LOCK_LIMIT_US, f"lock after {lock_us:.3f} us"
 
 
@@ -241,6 +206,7 @@ async def ripple_offset_jitter(dut):
     peak_ps = max(abs(entry[3]) for entry in held) * 1e12 if held else None
     note(dut, "ripple_offset_jitter", lock_us=lock_us, far_rate=round(far_rate, 3), peak_error_ps=peak_ps)
     assert lock_us <= LOCK_LIMIT_US, f"lock after {lock_us:.3f} us"
+    check_lock_rules(loop)
     assert far_rate > 0.1, f"far high in only {far_rate:.0%} of cycles, so the case does not load the rule"
     dropped = loop.first_change("lock", 0, since)
     assert dropped is None, f"lock dropped {(dropped - since) / US:.3f} us into the hold"
@@ -263,6 +229,7 @@ async def lock_loss_detected(dut):
     assert await status(loop) & (LOST | SEARCHING) == LOST | SEARCHING, "not restarted with lock_lost set"
     relocked = await loop.wait_for("lock", 1, COLD_SLOTS)
     assert relocked, "no relock"
+    check_lock_rules(loop)
 
 
 @cocotb.test()
@@ -291,8 +258,7 @@ async def reference_stopped(dut):
     await loop.clk_cycles(4)
     assert await status(loop) & LOST, "lock_lost not set within 4 clk cycles of the reference's return"
     relocked = await loop.wait_for("lock", 1, COLD_SLOTS)
-    wrong = lock_with_pump_off(loop)
-    assert not wrong, f"lock high with the pump off at {wrong[0] / 1000:.1f} ns"
+    check_lock_rules(loop)
     assert relocked, "no relock under auto_relock"
 
 
@@ -360,8 +326,9 @@ async def ratio_change_while_locked(dut):
     assert loop.outputs["r"] == 1
     relocked = await loop.wait_for("lock", 1, COLD_SLOTS)
     assert relocked, "no lock at N = 7"
+    check_lock_rules(loop)
     relock_us = (loop.first_change("lock", 1, written) - written) / US
-    expected, _ = search_bands(loop.params, 7, search_vctrl(loop, written))
+    expected = search_bands(loop.params, 7, search_vctrl(loop, written))
     note(dut, "ratio_change_while_locked", relock_us=relock_us, band=loop.outputs["band"])
     assert relock_us <= LOCK_LIMIT_US
     assert loop.outputs["band"] in expected, f"band {loop.outputs['band']}, expected {sorted(expected)}"
@@ -419,7 +386,7 @@ async def warm_start(dut):
     """keep_vctrl and manual_band written on the first cycle: no preset, no search, and lock
     from the control voltage the loop already holds (as the transistor loop bench starts)."""
     params = fitted()
-    expected, _ = search_bands(params, 8, params.v_preset)
+    expected = search_bands(params, 8, params.v_preset)
     band = min(expected)
     loop = ClosedLoop(dut, params, 8)
     loop.loop.vctrl = model.lock_vctrl(params, 8, band)
@@ -432,5 +399,6 @@ async def warm_start(dut):
     note(dut, "warm_start", lock_us=lock_us)
     assert loop.first_change("preset", 1) is None, "preset pulsed"
     assert locked, "no lock"
+    check_lock_rules(loop)
     assert loop.outputs["band"] == band
     assert await loop.read(COUNT) == 0, "a count ran"

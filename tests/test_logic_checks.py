@@ -1,0 +1,161 @@
+"""Measurement and retuning code of the logic bench."""
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT), str(ROOT / "tb")]
+
+import model  # noqa: E402
+from cold_start import verdict  # noqa: E402
+from logic_bench import case_names, summary  # noqa: E402
+from logic_checks import (counts, first_change, lock_too_soon, lock_with_pump_off,  # noqa: E402
+                          retuned, search_bands)
+from simulate import outcomes  # noqa: E402
+
+NS = 1000  # ps
+
+
+@pytest.fixture(scope="module")
+def params():
+    return model.Params.load(ROOT / "model" / "params_tt.toml")
+
+
+# output timelines
+
+def test_first_change_after_a_time():
+    changes = [(10, "lock", 1), (20, "lock", 0), (30, "lock", 1), (35, "irq", 1)]
+    assert first_change(changes, "lock", 1) == 10
+    assert first_change(changes, "lock", 1, 11) == 30
+    assert first_change(changes, "irq", 0) is None
+
+
+def test_lock_with_pump_off_sees_lock_before_pump():
+    changes = [(100, "lock", 1), (200, "cp_en", 1)]
+    assert lock_with_pump_off(changes) == [100]
+
+
+def test_lock_with_pump_off_takes_a_time_step_whole_in_either_order():
+    for together in ([(50, "cp_en", 1), (900, "lock", 1), (1000, "lock", 0), (1000, "cp_en", 0)],
+                     [(50, "cp_en", 1), (900, "lock", 1), (1000, "cp_en", 0), (1000, "lock", 0)]):
+        assert lock_with_pump_off(together) == []
+
+
+def test_lock_with_pump_off_sees_lock_left_high():
+    changes = [(50, "cp_en", 1), (900, "lock", 1), (1000, "cp_en", 0), (1004, "lock", 0)]
+    assert lock_with_pump_off(changes) == [1000]
+
+
+def test_lock_too_soon_at_the_64_cycle_bound():
+    pump = 1000
+    assert lock_too_soon([(pump, "cp_en", 1), (pump + 256 * NS, "lock", 1)]) == []
+    assert lock_too_soon([(pump, "cp_en", 1), (pump + 252 * NS, "lock", 1)]) == [pump + 252 * NS]
+
+
+def test_lock_too_soon_counts_from_the_last_pump_enable():
+    changes = [(0, "cp_en", 1), (300 * NS, "cp_en", 0), (400 * NS, "cp_en", 1), (500 * NS, "lock", 1)]
+    assert lock_too_soon(changes) == [500 * NS]
+    assert lock_too_soon([(0, "lock", 1)]) == [0]
+
+
+# retuned ring
+
+def test_retuned_halves_every_frequency(params):
+    v = params.v_preset
+    f = 1 / model.ring_period(params, 10, v)
+    shifted, k, s = retuned(params, 10, v, f / 2)
+    assert k == pytest.approx(2.0) and s == 1.0
+    for band, vctrl in ((0, v), (63, params.compliance[0]), (37, params.compliance[1])):
+        assert model.ring_period(shifted, band, vctrl) == pytest.approx(2 * model.ring_period(params, band, vctrl), rel=1e-9)
+
+
+def test_retuned_stretches_the_fine_range_about_mid_rail(params):
+    v, top = params.v_preset, params.compliance[1]
+    f_mid = 1 / model.ring_period(params, 0, v)
+    f_top = 1 / model.ring_period(params, 0, top)
+    wanted = f_mid * (1 + 0.5 * (f_top / f_mid - 1))
+    shifted, k, s = retuned(params, 0, v, f_mid, top, wanted)
+    assert k == pytest.approx(1.0)
+    assert 0.4 < s < 0.6
+    for band in (5, 40):
+        moved = model.ring_period(shifted, band, top) - model.ring_period(shifted, band, v)
+        assert moved == pytest.approx(k * s * (model.ring_period(params, band, top) - model.ring_period(params, band, v)), rel=1e-6)
+
+
+def test_retuned_refuses_half_an_end_point(params):
+    with pytest.raises(ValueError):
+        retuned(params, 0, params.v_preset, 4e9, params.compliance[1])
+    with pytest.raises(ValueError):
+        retuned(params, 0, params.v_preset, -4e9)
+
+
+# search figures
+
+def test_counts_at_exactly_n_times_the_reference(params):
+    band = 12
+    vctrl = params.v_preset
+    ratio = params.t_ref / model.ring_period(params, band, vctrl)
+    assert counts(params, vctrl)[band] == pytest.approx(16 * ratio)
+
+
+def test_search_bands_straddle_the_target(params):
+    vctrl = params.v_preset
+    every = counts(params, vctrl)
+    for ratio in (6, 8):
+        bands = search_bands(params, ratio, vctrl)
+        assert bands and max(bands) - min(bands) <= 2
+        assert every[min(bands)] > 16 * ratio - 1
+        above = [band for band in range(64) if every[band] > 16 * ratio + 1]
+        if above:
+            assert min(bands) == max(above)
+
+
+# results of a run
+
+RESULTS = """<?xml version='1.0' encoding='utf-8'?>
+<testsuites name="cocotb tests"><testsuite name="test_logic" tests="3">
+<testcase classname="test_logic" name="cold_start_n6" time="0.5" />
+<testcase classname="test_logic" name="cold_start_n7" time="0.5"><failure message="band 16, expected [17]" /></testcase>
+<testcase classname="test_logic" name="registers" time="0.5"><skipped /></testcase>
+</testsuite></testsuites>
+"""
+
+
+def test_outcomes_of_a_run(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text(RESULTS)
+    assert outcomes(path) == {"cold_start_n6": None, "cold_start_n7": "band 16, expected [17]", "registers": "skipped"}
+
+
+def test_outcomes_fail_on_missing_or_garbled_results(tmp_path):
+    with pytest.raises(ValueError):
+        outcomes(tmp_path / "absent.xml")
+    path = tmp_path / "results.xml"
+    path.write_text(RESULTS[:200])
+    with pytest.raises(ValueError):
+        outcomes(path)
+
+
+def test_summary_counts_failed_skipped_and_missing_cases():
+    expected = ["cold_start_n6", "cold_start_n7", "registers", "warm_start"]
+    found = {"cold_start_n6": None, "cold_start_n7": "band", "registers": "skipped"}
+    failures, lines = summary(expected, found)
+    assert failures == 3
+    assert lines[-1] == "case warm_start: did not run"
+    assert summary(["a"], {"a": None, "b": None})[0] == 1
+
+
+def test_case_names_from_the_module():
+    source = "@cocotb.test()\nasync def first(dut):\n    pass\n\ndef helper():\n    pass\n\n@cocotb.test()\nasync def second(dut):\n"
+    assert case_names(source) == ["first", "second"]
+    assert len(case_names((ROOT / "tb" / "test_logic.py").read_text())) >= 16
+
+
+def test_cold_start_verdict():
+    locked = {"band": 12, "lock_us": 4.0748, "status": 1, "count": 129}
+    assert verdict(locked, 5000) == (["band = 12", "lock_us = 4.0748"], 0)
+    failed = {"band": 0, "lock_us": None, "status": 4, "count": 112}
+    assert verdict(failed, 5000)[1] == 1 and verdict(failed, 5000)[0][0].startswith("cal_fail")
+    assert verdict({"band": 12, "lock_us": None, "status": 8, "count": 0}, 5000)[1] == 1
+    assert verdict(None, 5000)[1] == 1
