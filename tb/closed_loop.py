@@ -41,6 +41,7 @@ class ClosedLoop:
         self.trace = []               # (time in ps, band, vctrl, error, far) per slot
         self.tasks = []
         self.reference_changes = []   # (time in ps, on) where the reference stopped or came back
+        self.far_samples = []         # (time in ps, far) at every clk rising edge
 
     # outputs
 
@@ -67,6 +68,7 @@ class ClosedLoop:
         dut = self.dut
         clk = 0
         cnt_clk = 0
+        far_level = 0
         while True:
             controls = self.latched
             if controls["r"] is not None and 6 + controls["r"] != self.loop.ratio and controls["r"] != 3:
@@ -104,11 +106,14 @@ class ClosedLoop:
                 if kind == "clk":
                     clk ^= 1
                     dut.clk.value = clk
+                    if clk:
+                        self.far_samples.append((get_sim_time("ps"), far_level))
                 elif kind == "cnt":
                     cnt_clk ^= 1
                     dut.cnt_clk.value = cnt_clk
                 elif kind == "far":
-                    dut.far.value = int(far)
+                    far_level = int(far)
+                    dut.far.value = far_level
                 else:
                     self.latched = {name: self.outputs.get(name) for name in CONTROLS}
             await Timer(SLOT_PS - elapsed, "ps")

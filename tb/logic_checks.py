@@ -45,6 +45,20 @@ def lock_too_soon(changes, least_ps=LOCK_CYCLES * CLK_PS):
     return early
 
 
+def four_of_sixteen(samples):
+    """Clk cycles at which the plain rule (lost after 4 of 16 cycles with far high) would drop lock.
+
+    samples are far as the logic sampled it, one a clk cycle, from a held lock on.
+    """
+    drops, window = [], []
+    for index, high in enumerate(samples):
+        window = (window + [bool(high)])[-16:]
+        if sum(window) >= 4:
+            drops.append(index)
+            window = []
+    return drops
+
+
 def retuned(params, band, v_mid, f_mid, v_end=None, f_end=None):
     """Params whose ring runs band at f_mid at v_mid, and at f_end at v_end if given.
 

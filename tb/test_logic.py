@@ -15,7 +15,7 @@ from cocotb.simtime import get_sim_time
 
 import model
 from closed_loop import SLOT_PS, ClosedLoop
-from logic_checks import counts, lock_too_soon, lock_with_pump_off, retuned, search_bands
+from logic_checks import counts, four_of_sixteen, lock_too_soon, lock_with_pump_off, retuned, search_bands
 
 PARAMS = os.environ.get("LOGIC_PARAMS", "model/params_tt.toml")
 FIGURES = os.environ.get("LOGIC_FIGURES")
@@ -180,6 +180,9 @@ async def far_one_cycle_in_five(dut):
     since = get_sim_time("ps")
     await loop.slots(5000)
     loop.far_forced = lambda slot: False
+    sampled = [far for time, far in loop.far_samples if time > since]
+    note(dut, "far_one_cycle_in_five", far_rate=round(sum(sampled) / len(sampled), 3),
+         plain_rule_drops=len(four_of_sixteen(sampled)))
     dropped = loop.first_change("lock", 0, since)
     assert dropped is None, f"lock dropped {(dropped - since) / US:.3f} us into the pattern"
     assert await status(loop) & LOST == 0
@@ -204,7 +207,9 @@ async def ripple_offset_jitter(dut):
     held = [entry for entry in loop.trace if entry[3] is not None and entry[0] >= since]
     far_rate = sum(entry[4] for entry in held) / max(len(held), 1)
     peak_ps = max(abs(entry[3]) for entry in held) * 1e12 if held else None
-    note(dut, "ripple_offset_jitter", lock_us=lock_us, far_rate=round(far_rate, 3), peak_error_ps=peak_ps)
+    sampled = [far for time, far in loop.far_samples if time > since]
+    note(dut, "ripple_offset_jitter", lock_us=lock_us, far_rate=round(far_rate, 3), peak_error_ps=peak_ps,
+         plain_rule_drops=len(four_of_sixteen(sampled)))
     assert lock_us <= LOCK_LIMIT_US, f"lock after {lock_us:.3f} us"
     check_lock_rules(loop)
     assert far_rate > 0.1, f"far high in only {far_rate:.0%} of cycles, so the case does not load the rule"

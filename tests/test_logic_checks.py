@@ -10,8 +10,8 @@ sys.path[:0] = [str(ROOT), str(ROOT / "tb")]
 import model  # noqa: E402
 from cold_start import verdict  # noqa: E402
 from logic_bench import case_names, summary  # noqa: E402
-from logic_checks import (counts, first_change, lock_too_soon, lock_with_pump_off,  # noqa: E402
-                          retuned, search_bands)
+from logic_checks import (counts, first_change, four_of_sixteen, lock_too_soon,  # noqa: E402
+                          lock_with_pump_off, retuned, search_bands)
 from simulate import outcomes  # noqa: E402
 
 NS = 1000  # ps
@@ -57,6 +57,13 @@ def test_lock_too_soon_counts_from_the_last_pump_enable():
     changes = [(0, "cp_en", 1), (300 * NS, "cp_en", 0), (400 * NS, "cp_en", 1), (500 * NS, "lock", 1)]
     assert lock_too_soon(changes) == [500 * NS]
     assert lock_too_soon([(0, "lock", 1)]) == [0]
+
+
+def test_four_of_sixteen_drops_on_the_fourth():
+    assert four_of_sixteen([1, 0, 0, 0, 0, 1, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0] * 4) == []
+    assert four_of_sixteen([1, 0, 0, 0] * 4) == [12]
+    assert four_of_sixteen([0] * 40 + [1] * 4) == [43]
+    assert four_of_sixteen([1, 1, 1] + [0] * 13 + [1]) == []
 
 
 # retuned ring
