@@ -169,6 +169,23 @@ async def search_one_band_one_count_off(dut):
     assert lock_us <= LOCK_LIMIT_US, f"lock after {lock_us:.3f} us"
 
 
+@cocotb.test()
+async def count_exact(dut):
+    """Band 24 runs exactly 129 cnt_clk cycles in 256 reference cycles at mid-rail, N = 8. Its
+    edges then fall at the same phase at both ends of the window, so the search must end on it
+    and COUNT must read exactly 129. A window a cycle short or long reads 128 or 130."""
+    base = fitted()
+    band = 24
+    params, k, _ = retuned(base, band, base.v_preset, 129 * 16 / (256 * base.t_ref))
+    loop = ClosedLoop(dut, params, 8)
+    await loop.start()
+    parked = await loop.wait_for("park", 1, COLD_SLOTS)
+    count = await loop.read(COUNT)
+    note(dut, "count_exact", retune_k=round(k, 4), band=loop.outputs["band"], count=count)
+    assert parked, "the search did not end"
+    assert loop.outputs["band"] == band and count == 129, f"band {loop.outputs['band']}, COUNT {count}"
+
+
 # lock detection under disturbance
 
 @cocotb.test()
@@ -302,7 +319,7 @@ async def end_band_out_of_reach(dut):
     irq = loop.first_change("irq", 1)
     note(dut, "end_band_out_of_reach", timeout_us=None if injected is None else (irq - injected) / US)
     assert injected is not None, "never injected, so the case did not reach the lock timeout"
-    assert 0.9 * US <= irq - injected <= 1.05 * US, f"cal_fail {(irq - injected) / US:.3f} us after injection"
+    assert 0.9 * US <= irq - injected <= 1.05 * US, f"irq {(irq - injected) / US:.3f} us after injection"
     assert await status(loop) & (CAL_FAIL | LOCK) == CAL_FAIL
     assert loop.first_change("lock", 1) is None
 
