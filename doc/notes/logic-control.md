@@ -28,7 +28,15 @@ The detector latches far for a whole reference cycle. It enters through a two-fl
 
 Lock is declared at the end of a 64-cycle block in which far was high in at most 32 cycles. Once locked, a loss count rises by one for each cycle with far high and falls by three for each clean cycle, floored at zero. Lock is lost when it reaches 32, which takes 32 cycles of solid far. The blocks and the loss count are held in reset while the pump is off, so no evidence from before injection counts.
 
-The plain rule of the plan (64 clean cycles to lock, 4 of 16 to lose) drops a healthy lock. Ripple, pump offset and 5 sigma of random jitter can reach about 26 ps at the detector while the window at ff may be only 16 ps, so far is high in a fifth to two fifths of the cycles. With far high one reference cycle in five, every 16 clk samples hold 3 or 4 high ones. Our rule treats a loop as locked while far is high in less than half the cycles and as lost only when it is high in more than three quarters of them. A loop that is really out of lock (vctrl at a rail, a wrong band) holds its error beyond the window and keeps far high nearly every cycle. The logic bench runs both cases (`far_one_cycle_in_five` and `ripple_offset_jitter`) and replays the plain rule on the far samples that the logic saw.
+The plain rule of the plan (64 clean cycles to lock, 4 of 16 to lose) drops a healthy lock. Ripple, pump offset and 5 sigma of random jitter can reach about 26 ps at the detector while the window at ff may be only 16 ps, so far is high in a fifth to two fifths of the cycles. With far high one reference cycle in five, every 16 clk samples hold 3 or 4 high ones. Our rule treats a loop as locked while far is high in less than half the cycles and as lost only when it is high in more than three quarters of them. A loop that is really out of lock (vctrl at a rail, a wrong band) holds its error beyond the window and keeps far high nearly every cycle.
+
+The logic bench runs both cases on the model with the tt table and replays the plain rule on the far samples that the logic saw (`signoff sim signoff/siatick.toml logic --corner tt`).
+
+| Case | far high | Plain rule drops in 10 us | Our rule |
+|---|---|---|---|
+| `far_one_cycle_in_five`: far forced one reference cycle in five | 20% | 124 | held |
+| `ripple_offset_jitter`: 16 ps window, 10 ps offset, 12.5 ps of 100 MHz ripple, 1.5 ps rms random (30 ps together, 26.7 ps peak error seen) | 40% | 249 | held |
+| `lock_loss_detected`: 300 ps a cycle beyond the ring's reach | nearly all | | lost after 138 ns |
 
 ## Counting the ring
 
