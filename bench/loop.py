@@ -22,7 +22,11 @@ RELEASE = 2.5e-9
 PROBE_STOP = 6.2e-9
 PROBES_MAX = 4
 PROBE_TOLERANCE = 0.03
-STEP = 2e-12
+STEP_AT = 8
+STEP_CYCLES = 30
+STEP_SETTLED = 0.1
+STEP = 4e-12
+OPTIONS = ".options method=trap reltol=1e-3 abstol=1e-10 klu"
 KIT = ["BUFx2_ASAP7_75t_L", "BUFx4_ASAP7_75t_L"]
 LOADS = ["INVx1_ASAP7_75t_L"]
 ASSEMBLIES = ["sia_line.sp", "sia_presc.sp", "sia_core.sp"]
@@ -121,7 +125,7 @@ def deck(corner, kit, name, controls, stop, extra="", step=STEP, ref=None):
         corner.includes().rstrip(),
         f".include {kit}",
         *[f".include {ROOT / 'spice' / a}" for a in ASSEMBLIES],
-        ".options method=trap reltol=1e-4 abstol=1e-10 klu",
+        OPTIONS,
         "",
         "* supplies ramp from zero: the operating point of the dynamic nodes does not converge",
         "Vdd vdd 0 pwl(0 0 100p {vdd})",
@@ -171,7 +175,7 @@ class Ring:
             self.corner.includes().rstrip(),
             f".include {self.kit}",
             f".include {ROOT / 'spice' / 'sia_line.sp'}",
-            ".options method=trap reltol=1e-4 abstol=1e-10 klu",
+            OPTIONS,
             "Vdd vdd 0 {vdd}",
             "Vaid vaid 0 {vdd}",
             f"Vhold vhold 0 {vctrl:.6f}",
@@ -286,10 +290,12 @@ def probe(corner, kit, code, ratio, vctrl, workdir, index):
     return float(errors[0])
 
 
-def presets(corner, kit, ratio, workdir, target=START_ERROR):
-    """Band at mid-rail, then the vctrl that starts the whole core's ring `target` slow a cycle."""
+def presets(corner, kit, ratio, workdir, target=START_ERROR, code=None):
+    """Band at mid-rail (unless given), then the vctrl that starts the whole core's ring `target`
+    slow a cycle."""
     ring = Ring(corner, kit, workdir)
-    code = ring.band(ratio * F_REF)
+    if code is None:
+        code = ring.band(ratio * F_REF)
     f_start = ratio / (T_REF + target)
     vctrl, slope = ring.vctrl_for(code, f_start)
 
@@ -313,9 +319,35 @@ def presets(corner, kit, ratio, workdir, target=START_ERROR):
             "probes": len(points), "ring_runs": ring.runs}
 
 
+def step_response(corner, ratio, band, phase_step, start_error, workdir):
+    """vctrl of the transistor loop, less its locked level, after each of the STEP_CYCLES
+    reference cycles that follow a reference phase step, and the errors of the whole run.
+
+    The loop starts at `start_error` (the static offset, so it is locked at once) in `band`, and
+    from the reference edge of cycle STEP_AT on every edge comes `phase_step` late. Entry k is
+    sampled half a reference period after the k-th compared edge from the step on."""
+    workdir.mkdir(parents=True, exist_ok=True)
+    kit = spicekit.kit_schematics(KIT + LOADS, workdir / "kit.sp")
+    preset = presets(corner, kit, ratio, workdir, target=start_error, code=band)
+    t_step = 1e-9 + STEP_AT * T_REF
+    stop = t_step + phase_step + (STEP_CYCLES + 0.75) * T_REF
+    wave = run_deck(corner, kit, "step", bench_controls(band, ratio, pump=True), stop, workdir,
+                    f".ic v(vctrl)={preset['v_start']:.6f}",
+                    ref=reference(stop, shift_from=t_step, shift=phase_step))
+    _, t_win, errors = compared(corner, wave)
+    t = wave["time"]
+    samples = t_step + phase_step + (np.arange(-3, STEP_CYCLES) + 0.5) * T_REF
+    vctrl = np.interp(samples, t, wave["vctrl"])
+    locked = vctrl[:3].mean()
+    if np.ptp(vctrl[:3]) > STEP_SETTLED * abs(vctrl[3:] - locked).max():
+        raise spicekit.BenchError(f"vctrl moved {np.ptp(vctrl[:3]) * 1e3:.2f} mV in the three "
+                                  "cycles before the step, so the loop was not locked")
+    return vctrl[3:] - locked, t_win, errors, preset
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--stop-ns", type=float, default=130.0)
+    parser.add_argument("--stop-ns", type=float, default=110.0)
     parser.add_argument("--step-ps", type=float, default=STEP * 1e12)
     args = parser.parse_args()
 
