@@ -1,10 +1,14 @@
 import math
-from dataclasses import replace
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-import model
+# bench/ is on the path for the bench tests and holds bench/model.py, so the package goes first
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+import model  # noqa: E402
 
 PS = 1e-12
 T_REF = 2e-9
@@ -264,6 +268,6 @@ def test_params_refuse_an_unordered_voltage_list():
 
 
 def test_the_committed_tt_table_loads():
-    p = model.Params.load(__import__("pathlib").Path(__file__).parent.parent / "model" / "params_tt.toml")
+    p = model.Params.load(ROOT / "model" / "params_tt.toml")
     assert p.corner == "tt"
-    assert replace(p).vdd == pytest.approx(0.7)
+    assert p.vdd == pytest.approx(0.7)
