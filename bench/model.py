@@ -34,8 +34,8 @@ GRID = 9
 SETTLE, PERIODS = 2, 3
 MARGIN = 1.1
 STEPS_PER_PERIOD = 100
-# longer steps stall the solver on vctrl
-MAX_STEP = 4e-12
+# steps of 3 ps and more stall the solver on vctrl at ff
+MAX_STEP = 2.5e-12
 
 # detector and pump windows, in ps; None is a window with fb and no reference edge
 ERRORS_PS = [0, 16, -16, 22, -22, 28, -28, 40, -40, None]
@@ -48,11 +48,12 @@ EDGE = 20e-12
 PUMP_STEP, PUMP_STEP_FINE = 3e-12, 1e-12
 
 # pump currents from vdd down to one step above 0 V, where the V-I has no current to solve for;
-# leakage, capacitance and preset
+# preset, filter capacitance and leakage at mid-rail
 DC_POINTS = 20
-LEAK_START, LEAK_STOP = 30e-9, 130e-9
-PROBE_CURRENT, PROBE_START, PROBE_STOP = 0.5e-6, 40e-9, 50e-9
-PRESET_START = 20e-9
+PRESET_START = 5e-9
+PROBE_CURRENT, PROBE_START, PROBE_STOP = 2e-6, 10e-9, 11e-9
+LEAK_START, LEAK_STOP = 15e-9, 30e-9
+LEAK_STEP = 20e-12
 
 DRIVERS = ["BUFx2_ASAP7_75t_L", "INVx1_ASAP7_75t_L"]
 
@@ -401,7 +402,7 @@ def fit_charge(corner, kit, figures):
                 window_early=window_early, one_sided=one_sided, vctrl=float(v[0]))
 
 
-def run_past_gmin(deck, corner, name):
+def run_past_gmin(deck, corner, name, tstop=None):
     """Run a DC deck whose operating point needs gmin stepping.
 
     KLU's first attempt at the pump's operating point meets a singular matrix in the dump
@@ -409,12 +410,15 @@ def run_past_gmin(deck, corner, name):
     stepping completed; anything else fails as in spicekit.run.
     """
     try:
-        return spicekit.run(deck, corner.dir, name)
+        return spicekit.run(deck, corner.dir, name, tstop=tstop)
     except BenchError:
         log = (corner.dir / f"{name}.log").read_text(errors="replace")
         bad = [line for line in log.splitlines()
                if re.search(r"\berror\b|aborted|timestep too small|failed", line, re.I)]
-        if bad or "gmin stepping completed" not in log:
+        end = spicekit.measures(log).get("sia_tend")
+        if bad or "gmin stepping completed" not in log.lower():
+            raise
+        if tstop is not None and (end is None or end < tstop * (1 - 1e-6)):
             raise
         return log
 
@@ -450,42 +454,21 @@ wrdata model_pump_dc.dat i(vup_meter) i(vdn_meter)
 """
 
 
-LEAK_COPIES = [("off", 0), ("off", 1), ("off", 2), ("idle", 1)]
-
-
 def leak_deck(corner, kit):
     vdd = corner.vdd
-    low, high = COMPLIANCE
-    t_stop = LEAK_STOP + 1e-9
+    t_stop = LEAK_STOP + 0.5e-9
     probe = pwl([(0, 0), (PROBE_START, 0), (PROBE_START + 10e-12, PROBE_CURRENT),
                  (PROBE_STOP, PROBE_CURRENT), (PROBE_STOP + 10e-12, 0), (t_stop, 0)])
-    fractions = (low, MID, high)
-    copies, ics = [], [f"v(vcap)={MID * vdd:.6g}", f"v(vpre)={low * vdd:.6g}"]
-    for state, k in LEAK_COPIES:
-        node = f"v{state}{k}"
-        en = "lo" if state == "off" else "hi"
-        copies += [f"Xvi{node} {node} hi vbp{node} vbn{node} icp{node} vdd 0 sia_vi",
-                   f"Xcp{node} lo hi lo hi {en} lo icp{node} {node} vdd 0 sia_cp"]
-        ics.append(f"v({node})={fractions[k] * vdd:.6g}")
-    nodes = " ".join(f"v(v{state}{k})" for state, k in LEAK_COPIES)
-    return t_stop, f"""* Siatick model fit: vctrl leakage, filter capacitance and preset at {corner.name}
+    return t_stop, f"""* Siatick model fit: preset, filter capacitance and vctrl leakage at {corner.name}
 {corner.includes()}.include {kit}
 .options method=trap klu abstol=1e-10
 
-* supply from zero and static levels through kit buffers
-Vdd vdd 0 PWL(0 0 100p {vdd})
-Vhi hi_src 0 PWL(0 0 100p {vdd})
+* supply and static levels through kit buffers
+Vdd vdd 0 {vdd}
+Vhi hi_src 0 {vdd}
 Xhi 0 vdd hi_src hi BUFx2_ASAP7_75t_L
 Vlo lo_src 0 0
 Xlo 0 vdd lo_src lo BUFx2_ASAP7_75t_L
-
-* leakage, pump disabled at three voltages and idle at mid-rail
-{chr(10).join(copies)}
-
-* filter capacitance: a small current into a disabled pump at mid-rail
-Iprobe 0 vcap {probe}
-Xvicap vcap hi vbpcap vbncap icpcap vdd 0 sia_vi
-Xcpcap lo hi lo hi lo lo icpcap vcap vdd 0 sia_cp
 
 * preset from the low compliance end
 Vpre_src pre_src 0 PWL(0 0 {PRESET_START:.6g} 0 {PRESET_START + EDGE:.6g} {vdd})
@@ -493,13 +476,22 @@ Xdpre 0 vdd pre_src preset BUFx2_ASAP7_75t_L
 Xvipre vpre hi vbppre vbnpre icppre vdd 0 sia_vi
 Xcppre lo hi lo hi lo preset icppre vpre vdd 0 sia_cp
 
-.ic {' '.join(ics)}
-.save v(vcap) v(vpre) {nodes}
-.tran 1p {t_stop:.6g} 0 0.25n uic
+* pump disabled at mid-rail: a short current pulse gives Cf, then it leaks
+Iprobe 0 voff {probe}
+Xvioff voff hi vbpoff vbnoff icpoff vdd 0 sia_vi
+Xcpoff lo hi lo hi lo lo icpoff voff vdd 0 sia_cp
+
+* pump enabled and idle at mid-rail
+Xviidle vidle hi vbpidle vbnidle icpidle vdd 0 sia_vi
+Xcpidle lo hi lo hi hi lo icpidle vidle vdd 0 sia_cp
+
+.ic v(vpre)={COMPLIANCE[0] * vdd:.6g} v(voff)={MID * vdd:.6g} v(vidle)={MID * vdd:.6g}
+.save v(vpre) v(voff) v(vidle)
+.tran 1p {t_stop:.6g} 0 {LEAK_STEP:.3g}
 
 .control
 run
-wrdata model_leak.dat v(vcap) v(vpre) {nodes}
+wrdata model_leak.dat v(vpre) v(voff) v(vidle)
 {spicekit.end_marker()}.endc
 .end
 """
@@ -522,30 +514,25 @@ def fit_pump(corner, kit, charge, figures):
     ceiling = fit.reach(grid, i_up)[1]
 
     t_stop, deck = leak_deck(corner, kit)
-    spicekit.run(deck, corner.dir, "model_leak", tstop=t_stop)
-    names = ["vcap", "vpre"] + [f"v{state}{k}" for state, k in LEAK_COPIES]
-    tran = spicekit.read_wrdata(corner.dir / "model_leak.dat", names)
+    run_past_gmin(deck, corner, "model_leak", t_stop)
+    tran = spicekit.read_wrdata(corner.dir / "model_leak.dat", ["vpre", "voff", "vidle"])
     t = tran["time"]
 
     def slope(node):
         v0, v1 = np.interp([LEAK_START, LEAK_STOP], t, tran[node])
         return (v1 - v0) / (LEAK_STOP - LEAK_START)
 
-    leak_v = [f * vdd for f in (COMPLIANCE[0], MID, COMPLIANCE[1])]
-    droop_off = [slope(f"voff{k}") for k in range(3)]
-    droop_idle = slope("vidle1")
-
-    before, after = PROBE_START - 1e-9, PROBE_STOP + 1e-9
-    moved = np.diff(np.interp([before, after], t, tran["vcap"]))[0]
-    drift = np.diff(np.interp([before, after], t, tran["voff1"]))[0]
-    if moved - drift <= 0:
-        raise BenchError(f"leak deck: the capacitance probe moved vctrl by {moved - drift} V")
-    cf = PROBE_CURRENT * (PROBE_STOP - PROBE_START) / (moved - drift)
+    droop_off, droop_idle = slope("voff"), slope("vidle")
+    before, after = PROBE_START - 0.5e-9, PROBE_STOP + 0.5e-9
+    moved = np.diff(np.interp([before, after], t, tran["voff"]))[0] - droop_off * (after - before)
+    if moved <= 0:
+        raise BenchError(f"leak deck: the capacitance probe moved vctrl by {moved} V")
+    cf = PROBE_CURRENT * (PROBE_STOP - PROBE_START) / moved
     v_preset, tau = fit.preset_settling(t, tran["vpre"], PRESET_START + EDGE)
 
     figures["cf_ff"] = cf * 1e15
     figures["icp_ua"] = 0.5 * (i_up_mid + i_dn_mid) * 1e6
-    figures["droop_off_mv_per_us"] = droop_off[1] * 1e-3
+    figures["droop_off_mv_per_us"] = droop_off * 1e-3
     figures["droop_idle_mv_per_us"] = droop_idle * 1e-3
     figures["reach_low_v"] = floor
     figures["reach_high_v"] = ceiling
@@ -556,7 +543,7 @@ def fit_pump(corner, kit, charge, figures):
         pump_late=list(charge["late"] * np.clip(i_up, 0, None) / i_up_mid),
         pump_early=list(charge["early"] * np.clip(i_dn, 0, None) / i_dn_mid),
         e_off=[charge["e_off"]] * grid.size,
-        droop_off=list(np.interp(grid, leak_v, droop_off)),
+        droop_off=[droop_off] * grid.size,
         droop_idle=[droop_idle] * grid.size,
         v_floor=floor, v_ceiling=ceiling, v_preset=v_preset, preset_tau=tau,
         cf=cf, icp=0.5 * (i_up_mid + i_dn_mid))
@@ -575,9 +562,12 @@ def loop_figures(params, ring, figures):
     gains = []
     for N, band in ring["chosen"].items():
         figures[f"band_n{N}"] = band
-        v_lock = model.lock_vctrl(params, N, band)
-        figures[f"vctrl_lock_n{N}_v"] = v_lock
-        figures[f"g_n{N}_lock"] = model.loop_gain(params, N, band, v_lock)
+        try:
+            v_lock = model.lock_vctrl(params, N, band)
+            figures[f"vctrl_lock_n{N}_v"] = v_lock
+            figures[f"g_n{N}_lock"] = model.loop_gain(params, N, band, v_lock)
+        except ValueError as error:
+            print(f"ratio {N}: {error}", file=sys.stderr)
         for b in (band - 1, band, band + 1):
             if not 0 <= b < 64:
                 continue
@@ -592,8 +582,11 @@ def loop_figures(params, ring, figures):
     figures["bandwidth_low_mhz"] = min(bandwidths) / 1e6
     figures["bandwidth_high_mhz"] = max(bandwidths) / 1e6
 
-    band8 = ring["chosen"][8]
-    figures["settle_ns_n8"] = model.settle_time(params, 8, band8, START_ERROR) * 1e9
+    # the transistor loop's settling from its 10 degree start, for the length of that run
+    try:
+        figures["settle_ns_n8"] = model.settle_time(params, 8, ring["chosen"][8], START_ERROR) * 1e9
+    except ValueError as error:
+        print(f"settling from a 10 degree start: {error}", file=sys.stderr)
 
 
 def ring_checks(params, ring, figures):
@@ -611,24 +604,35 @@ def ring_checks(params, ring, figures):
 
 
 def cold_start(params_path, figures):
-    """Reset release to lock with the band search, the RTL around the model, at each ratio."""
+    """Reset release to lock with the band search, the RTL around the model, at each ratio.
+
+    Returns False when a cold start could not run; a run that ends in cal_fail or without
+    lock is a result, counted in cold_start_failures, and leaves lock_us unprinted.
+    """
     script = ROOT / "tb" / "cold_start.py"
     if not script.is_file():
-        # lock_us stays unprinted, so the lock-time row fails as not measured
         print(f"{script.relative_to(ROOT)} is missing, so lock_us can't be measured", file=sys.stderr)
-        return
-    times = []
+        return False
+    times, failures, ran = [], 0, True
     for N in RATIOS:
         proc = subprocess.run([sys.executable, str(script), "--params", str(params_path),
                                "--ratio", str(N)], cwd=ROOT, capture_output=True, text=True)
         values = spicekit.measures(proc.stdout)
-        if proc.returncode != 0 or "lock_us" not in values or "band" not in values:
-            reason = (proc.stdout + proc.stderr).strip().splitlines()[-3:]
-            raise BenchError(f"cold start at N = {N} failed: {' | '.join(reason)}")
-        figures[f"lock_us_n{N}"] = values["lock_us"]
-        figures[f"search_band_n{N}"] = int(values["band"])
-        times.append(values["lock_us"])
-    figures["lock_us"] = max(times)
+        if proc.returncode == 0 and "lock_us" in values and "band" in values:
+            figures[f"lock_us_n{N}"] = values["lock_us"]
+            figures[f"search_band_n{N}"] = int(values["band"])
+            times.append(values["lock_us"])
+            continue
+        reason = " | ".join((proc.stdout + proc.stderr).strip().splitlines()[-3:])
+        print(f"cold start at ratio {N}: {reason}", file=sys.stderr)
+        if proc.returncode != 0 and re.search(r"^(cal_fail|no lock within)", proc.stdout, re.M):
+            failures += 1
+        else:
+            ran = False
+    figures["cold_start_failures"] = failures
+    if len(times) == len(RATIOS):
+        figures["lock_us"] = max(times)
+    return ran
 
 
 # Transistor side of the step comparison
@@ -690,8 +694,10 @@ def main():
 
     report(figures)
     lock = {}
-    cold_start(params_path, lock)
+    ran = cold_start(params_path, lock)
     report(lock)
+    if not ran:
+        sys.exit(1)
 
 
 if __name__ == "__main__":

@@ -108,7 +108,7 @@ def lock_vctrl(params, ratio, band):
 
     low, high = params.v_floor, params.v_ceiling
     if residual(low) * residual(high) > 0:
-        raise ValueError(f"band {band} does not reach N = {ratio} between "
+        raise ValueError(f"band {band} can't lock at ratio {ratio} between "
                          f"{low:.3f} and {high:.3f} V")
     return brentq(residual, low, high, xtol=1e-7)
 
