@@ -25,10 +25,10 @@ T_REF = 1 / F_REF
 RATIOS = (6, 7, 8)
 START_ERROR = 10 / 360 * T_REF
 
-# vctrl of the ring runs, as fractions of vdd: the compliance window of the line bench with
-# a point either side of each end for dT/dv there, mid-rail for the search, and 0 (bias off)
+# vctrl of the ring runs, as fractions of vdd: across the line bench's compliance window and
+# one point past each end, so dT/dv is measured at the ends too; 0 V is the bias switched off
 COMPLIANCE = (0.3, 0.7)
-BAND_FRACTIONS = (0.25, 0.3, 0.35, 0.5, 0.65, 0.7, 0.75)
+BAND_FRACTIONS = (0.25, 0.3, 0.35, 0.4, 0.5, 0.6, 0.65, 0.7, 0.75)
 MID = 0.5
 GRID = 9
 SETTLE, PERIODS = 2, 3
@@ -43,7 +43,7 @@ PRESET_CYCLES = 2
 FIRST_EDGE = 0.5e-9
 RING_PERIOD = 250e-12
 SEL_LAG = 70e-12
-FALLBACK = 0.5e-9        # architecture.md: the counter retires sel about 0.5 ns after it rises
+FALLBACK = 0.5e-9        # the counter retires sel about this long after it rises, per the architecture
 EDGE = 20e-12
 PUMP_STEP, PUMP_STEP_FINE = 3e-12, 1e-12
 
@@ -238,8 +238,9 @@ def fit_ring(corner, kit, figures):
         runs += [dict(code=band, vctrl=f * vdd, ref=0, guess=band_guess(band, f),
                       name=run_name(band, f)) for f in BAND_FRACTIONS]
     band8 = chosen[8]
-    runs.append(dict(code=band8, vctrl=mid, ref=1, guess=band_guess(band8, MID),
-                     name=run_name(band8, MID, 1)))
+    if band8 not in (0, 32):
+        runs.append(dict(code=band8, vctrl=mid, ref=1, guess=band_guess(band8, MID),
+                         name=run_name(band8, MID, 1)))
     unique = {}
     for r in runs:
         if r["ref"] or (r["code"], r["vctrl"]) not in low_periods:
@@ -259,9 +260,10 @@ def fit_ring(corner, kit, figures):
     voltages, base, scale = fit.ring_table(table, weights)
 
     t8 = low_periods[(band8, mid)]
-    measured = t8 - second[run_name(band8, MID, 1)]
     figures["ref_high_delta_ps"] = float(delta_zero + delta_slope * t8) * 1e12
-    figures["ref_high_check_ps"] = (measured - (delta_zero + delta_slope * t8)) * 1e12
+    if band8 not in (0, 32):
+        measured = t8 - second[run_name(band8, MID, 1)]
+        figures["ref_high_check_ps"] = (measured - (delta_zero + delta_slope * t8)) * 1e12
     figures["mid_code0_ghz"] = 1e-9 / periods[(0, mid)]
     figures["mid_code63_ghz"] = 1e-9 / periods[(63, mid)]
     figures["ring_runs"] = len(first) + len(second)
@@ -345,7 +347,7 @@ def fit_charge(corner, kit, figures):
         spicekit.run(charge_deck(corner, kit, PUMP_STEP), corner.dir, "model_charge", tstop=t_stop)
         figures["charge_step_ps"] = PUMP_STEP * 1e12
     except BenchError as error:
-        # the kit flops' parasitics can stall a long step; the finer one always got through
+        # a kit flop's parasitic node stalled a 2 ps step at tt, while 1 ps ran through
         print(f"charge deck at {PUMP_STEP * 1e12:.0f} ps: {error}; rerun at "
               f"{PUMP_STEP_FINE * 1e12:.0f} ps", file=sys.stderr)
         spicekit.run(charge_deck(corner, kit, PUMP_STEP_FINE), corner.dir, "model_charge", tstop=t_stop)
@@ -403,7 +405,7 @@ def fit_charge(corner, kit, figures):
 
 
 def run_past_gmin(deck, corner, name, tstop=None):
-    """Run a DC deck whose operating point needs gmin stepping.
+    """Run a pump deck whose operating point needs gmin stepping.
 
     KLU's first attempt at the pump's operating point meets a singular matrix in the dump
     buffer, and gmin stepping then converges. Those warnings are let through only when the
@@ -567,7 +569,7 @@ def loop_figures(params, ring, figures):
             figures[f"vctrl_lock_n{N}_v"] = v_lock
             figures[f"g_n{N}_lock"] = model.loop_gain(params, N, band, v_lock)
         except ValueError as error:
-            print(f"ratio {N}: {error}", file=sys.stderr)
+            print(f"lock point: {error}", file=sys.stderr)
         for b in (band - 1, band, band + 1):
             if not 0 <= b < 64:
                 continue
