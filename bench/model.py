@@ -191,11 +191,14 @@ def fit_ring(corner, kit, figures):
     vdd = corner.vdd
     mid = MID * vdd
 
-    # both ends of the code range, then the bits at mid-rail and the ring with its bias off
-    ends = [dict(code=c, vctrl=mid, ref=0, guess=g, name=run_name(c, MID))
-            for c, g in ((0, 220e-12), (63, 700e-12))]
-    first = ring_periods(corner, kit, ends, "ring_ends")
-    t0, t63 = first[run_name(0, MID)], first[run_name(63, MID)]
+    # both ends of the code range, each sized from the one before, then the bits at mid-rail
+    # and the ring with its bias off
+    first = ring_periods(corner, kit, [dict(code=0, vctrl=mid, ref=0, guess=300e-12,
+                                            name=run_name(0, MID))], "ring_code0")
+    t0 = first[run_name(0, MID)]
+    first.update(ring_periods(corner, kit, [dict(code=63, vctrl=mid, ref=0, guess=4 * t0,
+                                                 name=run_name(63, MID))], "ring_code63"))
+    t63 = first[run_name(63, MID)]
 
     def guess(code):
         return t0 + (t63 - t0) * code / 63 + 0.02 * t0
@@ -203,11 +206,11 @@ def fit_ring(corner, kit, figures):
     runs = [dict(code=c, vctrl=mid, ref=0, guess=guess(c), name=run_name(c, MID))
             for c in (1, 2, 4, 8, 16, 32)]
     runs += [dict(code=c, vctrl=0.0, ref=0, guess=1.3 * guess(c), name=run_name(c, 0.0))
-             for c in (0, 63)]
+             for c in (0, 16)]
     runs += [dict(code=c, vctrl=mid, ref=1, guess=guess(c), name=run_name(c, MID, 1))
              for c in (0, 32)]
     first.update(ring_periods(corner, kit, runs, "ring_codes"))
-    runs = ends + runs
+    runs += [dict(code=c, vctrl=mid, ref=0, name=run_name(c, MID)) for c in (0, 63)]
     low_periods = {(r["code"], r["vctrl"]): first[r["name"]] for r in runs if not r["ref"]}
 
     # The reference is high half the time in the loop and in the search, and then the mux

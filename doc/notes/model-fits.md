@@ -10,7 +10,7 @@ The bench `model` (`bench/model.py`) fits every figure at its own corner from sh
 |---|---|---|
 | Ring period T(b, v) | about 40 free-running line transients (mux, four stages, banks, V-I, output buffer with 20 fF, kit inverters for the counter, prescaler and detector clock inputs) | mean of 3 periods after 2, at a step of T/100 (at most 2.5 ps) |
 | Bit weights | codes 0, 1, 2, 4, 8, 16 and 32 at mid-rail | the period each bit adds |
-| Voltage dependence | the band nearest each target (N = 6, 7, 8) at 0.25, 0.3, 0.35, 0.4, 0.6, 0.65, 0.7 and 0.75 vdd, codes 0 and 63 at 0 V | T = base(v) + scale(v) x(b) by least squares at each voltage, monotone cubic between voltages |
+| Voltage dependence | the band nearest each target (N = 6, 7, 8) at 0.25, 0.3, 0.35, 0.4, 0.6, 0.65, 0.7 and 0.75 vdd, codes 0 and 16 at 0 V | T = base(v) + scale(v) x(b) by least squares at each voltage, monotone cubic between voltages |
 | Reference state | codes 0 and 32 at mid-rail with ref high, checked at the N = 8 band | see below |
 | Charge gain, offset, lock window, one-sided step | detector, pump and V-I (its input on vctrl) at mid-rail, ten windows with fb - ref of 0, ±16, ±22, ±28 and ±40 ps and one window with fb alone | vctrl over each whole reference cycle, fitted as -g (e + e_off) with one g per side; far read after each window |
 | Pump current over vctrl | up alone and down alone into a forced vctrl from vdd down to vdd/20, V-I following it | scales each side's gain away from mid-rail; the pump's reach is where the current falls to 1 % of mid-rail |
