@@ -4,7 +4,7 @@ The model bench runs about forty transients and two DC analyses at each corner, 
 
 | Deck | What was seen | Cause | Fix |
 |---|---|---|---|
-| Ring | Runs with a step of 8 ps stalled at tt on node vctrl; at ff runs at 2.9 to 3.9 ps stalled there too, seven of 22 | the V-I's input on a 1 kΩ source resistance with long steps; a 100 fF capacitor on vctrl did not help | step at most 2.5 ps, and a run that still stalls is rerun at 1 ps |
+| Ring | Runs with a step of 8 ps stalled at tt on node vctrl; at ff runs at 2.9 to 3.9 ps stalled there too, seven of 22, and one code 0 run at 2.5 ps | the V-I's input on a 1 kΩ source resistance with long steps; a 100 fF capacitor on vctrl did not help | step at most 2.5 ps, and a run that still stalls is rerun at 1 ps |
 | Ring | A run was rerun as stalled although it had reached its stop time | the stop time was written with six digits and compared with the full number | nine digits, compared within 1e-5 |
 | Charge | At a 2 ps step the run stalled in a kit flop's parasitic node; 3 ps and 1 ps ran through | the extracted flop with long steps | 3 ps, and a rerun at 1 ps if it stalls |
 | Pump currents | The DC sweep with ten pump copies in one deck found no operating point; alone, the sweep failed at 0 V | floating vctrl nodes of the disabled copies; at 0 V the V-I carries no current | two pumps in their own deck, operating point at mid-rail first, sweep from vdd down to vdd/20 |

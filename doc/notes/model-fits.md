@@ -18,9 +18,32 @@ The bench `model` (`bench/model.py`) fits every figure at its own corner from sh
 
 The table at mid-rail is fitted to code 0 and the single bits only. The target bands and code 63 at mid-rail are left out and checked against it (`band_check_error_pct`, `code63_check_error_pct`). At tt the target bands lie within 0.02 % and code 63 within 0.6 %, which is the bits not adding up exactly at the top of the code range.
 
+## Figures at the three corners
+
+From `signoff sim signoff/siatick.toml model --corner C` on the schematic, with the RTL's cold start around the fitted model for the lock time. The wall times are for one core while four to six other simulations shared the machine.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lock_us, worst ratio | 4.079 | not printed (N = 8 ends in cal_fail) | 4.071 |
+| bandwidth_low_mhz | 1.15 | 2.54 | 0.71 |
+| bandwidth_high_mhz | 26.1 | 15.3 | 79.8 |
+| G at the lock points (N = 6, 7, 8) | 0.259, 0.252, 0.256 | 0.150, 0.146, none | 0.366, 0.497, 0.456 |
+| Band nearest each target at mid-rail (N = 6, 7, 8) | 19, 13, 8 | 5, 1, none above 3.58 GHz | 47, 36, 28 |
+| Band the search ends on (N = 6, 7, 8) | 18, 13, 7 | 4, 0, 0 | 47, 35, 27 |
+| Charge gain late and early (mV/ps) | 0.251, 0.272 | 0.172, 0.180 | 0.405, 0.479 |
+| Static offset (ps) | 3.3 | 4.1 | 3.3 |
+| Lock window, middle of the bracket (ps) | 25 | 34 | 19 |
+| One-sided window step (mV) | -78.6 | -57.5 | -112 |
+| Cf (fF), I_cp at mid-rail (uA) | 101, 24.1 | 116, 19.0 | 86, 33.3 |
+| Ring speed-up with ref high (ps) | 5.9 | 8.2 | 4.5 |
+| Ring table fit, band check, code 63 check (%) | 0.013, 0.041, 0.52 | 0.003, 0.017, 0.49 | 0.15, 0.40, 0.72 |
+| Wall time (s) | 186 | 215 | 229 |
+
+The lock window is known only to the bracket of the sweep (22 to 28 ps at tt, 28 to 40 ps at ss, 16 to 22 ps at ff); the detector bench measures it finely. The one-sided step is the fb edge alone for the assumed 0.5 ns of sel, which the detector's pulse bound is meant to cut.
+
 ## The reference state
 
-With the reference high the mux has a second pull-down path in parallel, so its output falls sooner and the free-running ring runs faster: 5.9 ps a period at the N = 8 band at tt (2.3 %), 8.3 ps at ss. In the loop and in the band search the reference is high for half of every reference period, so the ring's mean period is the harmonic mean of the two. The bench measures the speed-up at codes 0 and 32, takes it as linear in the period, and checks it at the N = 8 band (0.07 ps off at tt, 0.01 ps at ss). A model fitted to ref-low runs alone would be two counts slow at N = 8.
+With the reference high the mux has a second pull-down path in parallel, so its output falls sooner and the free-running ring runs faster: 5.9 ps a period at the N = 8 band at tt (2.3 %), 8.2 ps at ss and 4.5 ps at ff. In the loop and in the band search the reference is high for half of every reference period, so the ring's mean period is the harmonic mean of the two. The bench measures the speed-up at codes 0 and 32, takes it as linear in the period, and checks it at the N = 8 band (0.02 ps off at tt, 0.04 ps at ff; at ss that band is code 0, one of the fitted points). A model fitted to ref-low runs alone would be about one and a half counts slow at N = 8.
 
 ## Figures that are assumed
 

@@ -6,9 +6,9 @@ The model bench prints the loop gain G = N (dT/dv) (I_cp / C_f) of each ratio's 
 
 | Corner | G at the lock points (N = 6, 7, 8) | G over the window | Bandwidth over the window |
 |---|---|---|---|
-| tt | 0.245 to 0.253 | 0.014 to 0.279 | 1.15 to 26.2 MHz |
-| ss | 0.139 to 0.140 (N = 6, 7; N = 8 has no band) | 0.031 to 0.178 | 2.54 to 15.6 MHz |
-| ff | 0.401 to 0.516 | 0.009 to 0.558 | 0.71 to 69.0 MHz |
+| tt | 0.252 to 0.259 | 0.014 to 0.278 | 1.15 to 26.1 MHz |
+| ss | 0.146 to 0.150 (N = 6, 7; no band reaches N = 8) | 0.031 to 0.175 | 2.54 to 15.3 MHz |
+| ff | 0.366 to 0.497 | 0.009 to 0.605 | 0.71 to 79.8 MHz |
 
 At tt in the N = 8 band the gain runs like this over the window:
 
