@@ -643,7 +643,11 @@ def cold_start(params_path, figures):
 # Transistor side of the step comparison
 
 def transistor_step(corner, params, ratio, band, phase_step):
-    """vctrl excursion of the transistor loop over the 30 cycles after a reference phase step."""
+    """vctrl excursion of the transistor loop over the 30 cycles after a reference phase step.
+
+    Returns what model.step_excursion returns for the model: vctrl minus its locked value
+    after each reference cycle, the reference edges coming phase_step later from cycle 0 on.
+    """
     raise BenchError("the transistor loop run of the step comparison is not built yet")
 
 
