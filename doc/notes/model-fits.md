@@ -1,0 +1,57 @@
+# Loop model and its fits
+
+The model in `model/` is the per-cycle loop of the architecture (section Loop). Each reference slot computes the phase error at the detector, e[k] = N T(b, v[k]) - T_ref + dphi_ref[k] + e_off, and moves the control voltage by v[k+1] = v[k] - (I_cp / C_f) e[k], with the pump gain carrying the circuit's sign and the side (fb late or early) of the error. The pump can't pull vctrl past its reach, a disabled pump lets vctrl droop, and the preset pulls it to mid-rail with its own time constant. Bandwidths come from H(z) = G z^-1 / (1 - (1 - G) z^-1) as a python-control system sampled at T_ref.
+
+The bench `model` (`bench/model.py`) fits every figure at its own corner from short runs of the blocks in the tree, writes them to `params.toml` in its run folder, and then runs the model. `make model-params` keeps the tt table as `model/params_tt.toml` for the logic bench.
+
+## What the bench measures
+
+| Figure | Runs | How |
+|---|---|---|
+| Ring period T(b, v) | about 40 free-running line transients (mux, four stages, banks, V-I, output buffer with 20 fF, kit inverters for the counter, prescaler and detector clock inputs) | mean of 3 periods after 2, at a step of T/100 (at most 2.5 ps) |
+| Bit weights | codes 0, 1, 2, 4, 8, 16 and 32 at mid-rail | the period each bit adds |
+| Voltage dependence | the band nearest each target (N = 6, 7, 8) at 0.25, 0.3, 0.35, 0.4, 0.6, 0.65, 0.7 and 0.75 vdd, codes 0 and 16 at 0 V | T = base(v) + scale(v) x(b) by least squares at each voltage, monotone cubic between voltages |
+| Reference state | codes 0 and 32 at mid-rail with ref high, checked at the N = 8 band | see below |
+| Charge gain, offset, lock window, one-sided step | detector, pump and V-I (its input on vctrl) at mid-rail, ten windows with fb - ref of 0, ±16, ±22, ±28 and ±40 ps and one window with fb alone | vctrl over each whole reference cycle, fitted as -g (e + e_off) with one g per side; far read after each window |
+| Pump current over vctrl | up alone and down alone into a forced vctrl from vdd down to vdd/20, V-I following it | scales each side's gain away from mid-rail; the pump's reach is where the current falls to 1 % of mid-rail |
+| Cf, droop, preset | a disabled pump at mid-rail with a 2 fC probe, an idle pump at mid-rail, a preset from 0.3 vdd | probe charge over the step; vctrl slope over 15 ns; exponential fit |
+
+The table at mid-rail is fitted to code 0 and the single bits only. The target bands and code 63 at mid-rail are left out and checked against it (`band_check_error_pct`, `code63_check_error_pct`). At tt the target bands lie within 0.02 % and code 63 within 0.6 %, which is the bits not adding up exactly at the top of the code range.
+
+## Figures at the three corners
+
+From `signoff sim signoff/siatick.toml model --corner C` on the schematic, with the RTL's cold start around the fitted model for the lock time. The wall times are for one core while four to six other simulations shared the machine.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lock_us, worst ratio | 4.079 | not printed (N = 8 ends in cal_fail) | 4.071 |
+| bandwidth_low_mhz | 1.15 | 2.54 | 0.71 |
+| bandwidth_high_mhz | 26.1 | 15.3 | 79.8 |
+| G at the lock points (N = 6, 7, 8) | 0.259, 0.252, 0.256 | 0.150, 0.146, none | 0.366, 0.497, 0.456 |
+| Band nearest each target at mid-rail (N = 6, 7, 8) | 19, 13, 8 | 5, 1, none above 3.58 GHz | 47, 36, 28 |
+| Band the search ends on (N = 6, 7, 8) | 18, 13, 7 | 4, 0, 0 | 47, 35, 27 |
+| Charge gain late and early (mV/ps) | 0.251, 0.272 | 0.172, 0.180 | 0.405, 0.479 |
+| Static offset (ps) | 3.3 | 4.1 | 3.3 |
+| Lock window, middle of the bracket (ps) | 25 | 34 | 19 |
+| One-sided window step (mV) | -78.6 | -57.5 | -112 |
+| Cf (fF), I_cp at mid-rail (uA) | 101, 24.1 | 116, 19.0 | 86, 33.3 |
+| Ring speed-up with ref high (ps) | 5.9 | 8.2 | 4.5 |
+| Ring table fit, band check, code 63 check (%) | 0.013, 0.041, 0.52 | 0.003, 0.017, 0.49 | 0.15, 0.40, 0.72 |
+| Wall time (s) | 186 | 215 | 229 |
+
+The lock window is known only to the bracket of the sweep (22 to 28 ps at tt, 28 to 40 ps at ss, 16 to 22 ps at ff); the detector bench measures it finely. The one-sided step is the fb edge alone for the assumed 0.5 ns of sel, which the detector's pulse bound is meant to cut.
+
+## The reference state
+
+With the reference high the mux has a second pull-down path in parallel, so its output falls sooner and the free-running ring runs faster: 5.9 ps a period at the N = 8 band at tt (2.3 %), 8.2 ps at ss and 4.5 ps at ff. In the loop and in the band search the reference is high for half of every reference period, so the ring's mean period is the harmonic mean of the two. The bench measures the speed-up at codes 0 and 32, takes it as linear in the period, and checks it at the N = 8 band (0.02 ps off at tt, 0.04 ps at ff; at ss that band is code 0, one of the fitted points). A model fitted to ref-low runs alone would be about one and a half counts slow at N = 8.
+
+## Figures that are assumed
+
+- The counter's fallback retires sel 0.5 ns after it rises when no reference edge comes (the architecture's figure). The select bench measures it; the model bench would need the counter and its ring to do so. It sets the charge of the window with fb alone and the ring's stall in such a slot.
+- The charge deck opens sel half a ring cycle (125 ps) before the earlier edge and closes it 70 ps after the later one, as the counter is meant to.
+- The charge deck runs at mid-rail only. Away from it each side's gain is scaled by the DC pump current there, and the static offset and both droops are held at their mid-rail values. A second transient at each compliance end would double the bench's time.
+- The ring's loads on the counter, prescaler and detector inputs are kit inverters (INVx1) rather than those blocks, whose ports are changing.
+
+## Step size
+
+Runs of the ring and of the charge deck at half the step were compared at tt. The ring periods at T/100 (2.5 to 3.6 ps for these bands) were 0.054 % to 0.070 % longer than at half the step over every band and voltage, so the period scale shifts by less than a tenth of a count and dT/dv by less than 0.3 %. The charge gains at 3 ps and 1.5 ps agree within 0.5 % (late 0.2511 and 0.2510 mV/ps, early 0.2716 and 0.2703 mV/ps) and the offset within 0.02 ps (3.34 and 3.32 ps).
