@@ -20,6 +20,9 @@ from spicekit import BenchError  # noqa: E402
 import model  # noqa: E402
 from model import fit  # noqa: E402
 
+# bench/loop.py puts bench/ first on the path, so it is imported after the model package
+import loop  # noqa: E402
+
 F_REF = 500e6
 T_REF = 1 / F_REF
 RATIOS = (6, 7, 8)
@@ -647,8 +650,20 @@ def transistor_step(corner, params, ratio, band, phase_step):
 
     Returns what model.step_excursion returns for the model: vctrl minus its locked value
     after each reference cycle, the reference edges coming phase_step later from cycle 0 on.
+    The run starts at the fitted static offset, so it is locked by the time of the step.
     """
-    raise BenchError("the transistor loop run of the step comparison is not built yet")
+    if len(model.step_excursion(params, ratio, band, phase_step)) != loop.STEP_CYCLES:
+        raise BenchError("the model and the transistor run cover different cycle counts")
+    offset = -float(np.mean(params.e_off))
+    excursion, t_win, errors, preset = loop.step_response(corner, ratio, band, phase_step, offset,
+                                                         corner.dir / "step")
+    np.savetxt(corner.dir / "step" / "errors.txt", np.column_stack([t_win, errors]),
+               header="t_s error_s")
+    print(f"transistor_vctrl_start_v = {preset['v_start']:.4f}")
+    print(f"transistor_peak_mv = {excursion[np.argmax(np.abs(excursion))] * 1e3:.4g}")
+    print(f"transistor_sum_mv = {excursion.sum() * 1e3:.4g}")
+    print(f"transistor_decay_g = {model.decay_gain(excursion):.4g}")
+    return excursion
 
 
 def report(figures):
