@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG = signoff/siatick.toml
 DEPS = build/.requirements
 
-.PHONY: deps loop line mux select pfd buffer divider test signoff clean
+.PHONY: deps loop model model-params line mux select pfd buffer divider logic reset test signoff clean
 
 # the Python packages that the benches, the model and the tests import
 deps: $(DEPS)
@@ -16,8 +16,20 @@ $(DEPS): requirements.txt
 loop: $(DEPS)
 	signoff sim $(CONFIG) loop --corner $(CORNER) --at ratio=$(N)
 
+# the model fitted at each corner, then compared with the transistor loop on a phase step
+model: $(DEPS)
+	signoff sim $(CONFIG) model step --corner tt,ss,ff
+
+# the typical table that the logic bench runs on
+model-params: $(DEPS)
+	signoff sim $(CONFIG) model --corner tt
+	cp build/signoff/siatick.sim.model/spec/model/tt/params.toml model/params_tt.toml
+
 line mux select pfd buffer divider: $(DEPS)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+logic reset: $(DEPS)
+	signoff sim $(CONFIG) $@
 
 test: $(DEPS)
 	$(PYTHON) -m pytest -q tests
