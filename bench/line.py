@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Free-running delay line at one corner: band plan, fine range, overlap and gain."""
+"""Free-running delay line at one corner: band plan, carries, fine range, gain and supply sensitivity."""
 
 import sys
 from pathlib import Path
@@ -12,166 +12,198 @@ from measure import crossings  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 LINE = ROOT / "spice" / "sia_line.sp"
+
+# The pump holds vctrl between 0.3 and 0.7 vdd, so the bands are judged there.
 FRACTIONS = (0.3, 0.5, 0.7)
-CODES = range(64)
-PERIODS = 8
+
+# Every pair whose step can bind the overlap: the first step of each bit, which
+# is also the first occurrence of each carry. A later occurrence of the same carry
+# moves the same capacitance at a longer period and a wider fine range.
+PAIRS = ((0, 1), (1, 2), (3, 4), (7, 8), (15, 16), (31, 32))
+CODES = sorted({code for pair in PAIRS for code in pair} | {63})
+
+SETTLE = 2          # periods dropped while the floating switch nodes settle
+PERIODS = 4         # periods averaged
+POINTS = 100        # time steps per period
+MAX_STEP = 4e-12    # trap steps of 6 ps and more abort in the slow bands
 TARGET = 4.0e9
+COUNT_WINDOW = 32e-9    # the search counts ring/16 over 256 reference cycles
+FIRST_GUESS = 0.15e-9
 
 
-def deck(corner, runs, replica=False):
-    """One ngspice deck holding every run in `runs`, each a dict."""
-    vdd = corner.vdd
-    half = vdd / 2
-    lines = [
-        "* delay line, free running",
-        corner.includes().rstrip(),
-        f".include {LINE}",
-        ".include kit.sp",
-        "",
-        "* supplies",
-        "Vline vline 0 {vdd}",
-        "Vbias vbias 0 {vdd}",
-        "Vpump vpump 0 {vdd}",
-        "Vkit vkit 0 {vdd}",
-        "Vss vss 0 0",
-        "",
-        "* control voltage through the pump's stand-in resistance",
-        f"Vctrl vsource 0 {half}",
-        "Rctrl vsource vctrl 1k",
-        "",
-        "* logic inputs through kit inverters",
-    ]
-    # every driver inverts, so its source carries the complement
-    for name, level in (("en", 0), ("sel", vdd), ("selb", 0), ("ref", vdd)):
-        lines.append(f"V{name} {name}_in 0 {level}")
-        lines.append(f"Xd{name} vss vkit {name}_in {name} INVx1_ASAP7_75t_L")
-    for i in range(6):
-        lines.append(f"Vb{i} b{i}_in 0 {vdd}")
-        lines.append(f"Xdb{i} vss vkit b{i}_in b{i} INVx1_ASAP7_75t_L")
-    lines += [
-        "",
-        "* line, bias and the pump's diode",
-        "Xline ref sel selb out s1 s2 s3 fb vbp vbn b0 b1 b2 b3 b4 b5 vline vss sia_line",
-        "Xvi vctrl en vbp vbn icp vbias vss sia_vi",
-        "Npump icp icp vpump vpump pmos_lvt l=20n nfin=4",
-        "",
-        "* fb loads: counter, PFD and buffer inputs",
-        "Xload1 vss vkit fb load1 INVx1_ASAP7_75t_L",
-        "Xload2 vss vkit fb load2 INVx1_ASAP7_75t_L",
-        "Xload3 vss vkit fb load3 INVx1_ASAP7_75t_L",
-    ]
-    if replica:
-        # one stage's head and foot at half supply give the starving current
-        lines += [
-            "Vhalf half 0 {vdd/2}",
-            "Vrep_p rep_p half 0",
-            "Nrep_p rep_p vbp vline vline pmos_lvt l=20n nfin=6",
-            "Vrep_n rep_n half 0",
-            "Nrep_n rep_n vbn vss vss nmos_lvt l=20n nfin=6",
-        ]
-    lines += [
-        "",
-        ".ic v(out)=0 v(s1)={vdd} v(s2)=0 v(s3)={vdd} v(fb)=0",
-        ".options method=trap",
-        "",
-        ".control",
-        "let tp = 0.3n",
-    ]
-    for run in runs:
-        lines.append(f"* {run['name']}")
-        lines.append(f"alter vctrl dc={run['vctrl']:.6g}")
-        for source in ("vline", "vbias", "vpump"):
-            lines.append(f"alter {source} dc={run.get('vdd', vdd):.6g}")
-        for i in range(6):
-            level = 0 if run["code"] >> i & 1 else vdd
-            lines.append(f"alter vb{i} dc={level}")
-        # the next code is a little slower, so its run is sized from this one's period
-        if run.get("tstop"):
-            lines.append(f"let tstop = {run['tstop']:.6g}")
-        else:
-            lines.append(f"let tstop = 50p + {PERIODS + 2.6}*tp")
-        # frequency needs no finer step than this; 5 ps steps stall the solver on vctrl
-        if run.get("tmax"):
-            lines.append(f"let tstep = {run['tmax']:.6g}")
-        else:
-            lines += ["let tstep = tp / 120", "if tstep > 2p", "let tstep = 2p", "end"]
-        lines.append("tran $&tstep $&tstop 0 $&tstep")
-        lines.append(f"echo \"tstop_{run['name']} = $&tstop\"")
-        vectors = "v(fb)"
-        if replica:
-            vectors += " i(vline) i(vbias) i(vpump) i(vrep_p) i(vrep_n)"
-        lines.append(f"wrdata {run['name']}.txt {vectors}")
-        # period from the rising edges in vector form, since a failed .meas logs an error
-        lines += [f"let above = v(fb) gt {half:.6g}",
-                  "let last = length(above) - 1",
-                  "let prev = last - 1",
-                  "let rises = (above[1,$&last] - above[0,$&prev]) gt 0.5",
-                  "let nrise = mean(rises) * last",
-                  "if nrise > 2",
-                  "let when = time[1,$&last]",
-                  "let tp = (vecmax(when * rises) - vecmin(when + (1 - rises))) / (nrise - 1)",
-                  "end"]
-        lines.append(spicekit.end_marker().replace("sia_tend", f"tend_{run['name']}").rstrip())
-    lines += ["quit", ".endc", ".end", ""]
-    return "\n".join(lines)
+def deck(corner, run):
+    """One free-running transient of the line at one code, control voltage and supply."""
+    bits = " ".join(f"b{i}={run['code'] >> i & 1}" for i in range(6))
+    drivers = "\n".join(f"Vb{i} b{i}_in 0 {{vdd*(1-b{i})}}\n"
+                        f"Xdb{i} vss vkit b{i}_in b{i} INVx1_ASAP7_75t_L" for i in range(6))
+    probes = "v(fb) i(vpump)" if run.get("currents") else "v(fb)"
+    return f"""* delay line, free running at code {run['code']}
+{corner.includes().rstrip()}
+.include {LINE}
+.include kit.sp
+.param supply={run.get('vdd', corner.vdd):.6g} control={run['vctrl']:.6g} {bits}
+
+* supplies: ring, bias and pump diode move together, the kit drivers stay put
+Vline vline 0 {{supply}}
+Vbias vbias 0 {{supply}}
+Vpump vpump 0 {{supply}}
+Vkit vkit 0 {{vdd}}
+Vss vss 0 0
+
+* control voltage through the pump's stand-in resistance, on the loop filter's 100 fF
+Vctrl vsource 0 {{control}}
+Rctrl vsource vctrl 1k
+Cfilter vctrl 0 {{100f*cap_scale}}
+
+* logic inputs through kit inverters, each source the complement of its net
+Ven en_in 0 0
+Xden vss vkit en_in en INVx1_ASAP7_75t_L
+Vsel sel_in 0 {{vdd}}
+Xdsel vss vkit sel_in sel INVx1_ASAP7_75t_L
+Vselb selb_in 0 0
+Xdselb vss vkit selb_in selb INVx1_ASAP7_75t_L
+Vref ref_in 0 {{vdd}}
+Xdref vss vkit ref_in ref INVx1_ASAP7_75t_L
+{drivers}
+
+* line, bias and the pump's bias diode
+Xline ref sel selb out s1 s2 s3 fb vbp vbn b0 b1 b2 b3 b4 b5 vline vss sia_line
+Xvi vctrl en vbp vbn icp vbias vss sia_vi
+Npump icp icp vpump vpump pmos_lvt l=40n nfin=3 asej={{jarea(3)}} adej={{jarea(3)}} psej={{jperim(3)}} pdej={{jperim(3)}}
+
+* next stages: counter clock on out, prescaler on s2, detector and buffer on fb
+Xload_ctr vss vkit out load_ctr INVx1_ASAP7_75t_L
+Xload_presc vss vkit s2 load_presc INVx1_ASAP7_75t_L
+Xload_pfd vss vkit fb load_pfd INVx1_ASAP7_75t_L
+Xload_buf vss vkit fb load_buf INVx1_ASAP7_75t_L
+
+.ic v(out)=0 v(s1)={{vdd}} v(s2)=0 v(s3)={{vdd}} v(fb)=0
+.options method=trap abstol=1e-10
+
+.control
+tran {run['tmax']:.4g} {run['tstop']:.4g} 0 {run['tmax']:.4g}
+wrdata {run['name']}.txt {probes}
+{spicekit.end_marker().rstrip()}
+quit
+.endc
+.end
+"""
 
 
-def simulate(corner, runs, name, replica=False):
-    """Run a batch; return per-run waveforms and the stop times that were reached."""
-    try:
-        log = spicekit.run(deck(corner, runs, replica), corner.dir, name)
-    except spicekit.BenchError:
-        # a run that stalls on a long step is redone below at 1 ps
-        log = (corner.dir / f"{name}.log").read_text(errors="replace")
-    values = spicekit.measures(log)
-    waves, stalled = {}, []
-    for run in runs:
-        end = values.get(f"tend_{run['name']}".lower())
-        stop = values.get(f"tstop_{run['name']}".lower())
-        if end is None or stop is None or end < stop * (1 - 1e-6):
-            if run.get("tmax"):
-                raise spicekit.BenchError(f"{run['name']}: transient did not finish; see {name}.log")
-            stalled.append(dict(run, tmax=1e-12, tstop=stop))
+def period(t, v, level, settle=SETTLE, periods=PERIODS):
+    """Mean period over the last `periods` cycles, after at least `settle` cycles."""
+    edges = crossings(t, v, level, "rise")
+    if edges.size < settle + periods + 1:
+        raise ValueError(f"{edges.size} rising edges, {settle + periods + 1} needed")
+    edges = edges[-(periods + 1):]
+    return float((edges[-1] - edges[0]) / periods)
+
+
+def simulate(corner, run):
+    """Period and waveform of one run at a step of a hundredth of its period.
+
+    A run is repeated from its measured period when it held too few cycles or
+    came out so much faster than its guess that the step was too coarse, and
+    at half the step when the solver gives up on a step."""
+    guess, halving = run["guess"], 1
+    for _ in range(4):
+        # rounded as the deck prints them, so the end check compares like with like
+        settings = dict(run, tmax=float(f"{min(guess / POINTS, MAX_STEP) / halving:.4g}"),
+                        tstop=float(f"{50e-12 + (SETTLE + PERIODS + 1.5) * guess * 1.05:.4g}"))
+        try:
+            spicekit.run(deck(corner, settings), corner.dir, run["name"], tstop=settings["tstop"])
+        except spicekit.BenchError as error:
+            if "timestep too small" not in str(error).lower() or halving > 2:
+                raise
+            halving *= 2
             continue
-        names = ["fb"]
-        if replica:
-            names += ["iline", "ibias", "ipump", "irep_p", "irep_n"]
-        waves[run["name"]] = (end, spicekit.read_wrdata(corner.dir / f"{run['name']}.txt", names))
-    if stalled:
-        waves.update(simulate(corner, stalled, name + "_fine", replica))
-    return waves
-
-
-def period(corner, wave):
-    """Mean period over PERIODS cycles after the first rising edge, or None."""
-    edges = crossings(wave["time"], wave["fb"], corner.vdd / 2, "rise")[1:]
-    if edges.size < PERIODS + 1:
-        return None, edges
-    edges = edges[-(PERIODS + 1):]
-    return (edges[-1] - edges[0]) / PERIODS, edges
-
-
-def sweep(corner, runs, name, replica=False):
-    """Periods of every run, rerunning short ones once with a longer transient."""
-    results, retry = {}, []
-    for run_name, (end, wave) in simulate(corner, runs, name, replica).items():
-        value, edges = period(corner, wave)
-        if value is None:
-            retry.append((run_name, end, edges))
+        names = ["fb", "ipump"] if run.get("currents") else ["fb"]
+        wave = spicekit.read_wrdata(corner.dir / f"{run['name']}.txt", names)
+        edges = crossings(wave["time"], wave["fb"], corner.vdd / 2, "rise")
+        if edges.size >= SETTLE + PERIODS + 1:
+            value = period(wave["time"], wave["fb"], corner.vdd / 2)
+            if value >= 0.85 * guess:
+                return value, wave
+            guess = value
+        elif edges.size >= 3:
+            guess = float(np.diff(edges[1:]).mean())
         else:
-            results[run_name] = (value, wave)
-    if retry:
-        by_name = {run["name"]: run for run in runs}
-        again = []
-        for run_name, end, edges in retry:
-            guess = np.diff(edges).max() if edges.size >= 2 else end
-            again.append(dict(by_name[run_name], tstop=max(2 * end, (PERIODS + 3) * 1.3 * guess)))
-        for run_name, (end, wave) in simulate(corner, again, name + "_retry", replica).items():
-            value, _ = period(corner, wave)
-            if value is None:
-                raise spicekit.BenchError(f"{run_name}: fewer than {PERIODS} periods by {end:.3g} s")
-            results[run_name] = (value, wave)
-    return results
+            guess *= 2
+    raise spicekit.BenchError(f"{run['name']}: no steady period after four runs")
+
+
+def pump_current(wave):
+    """Mean current into the pump's bias diode over the second half of a run."""
+    late = wave["time"] > wave["time"][-1] / 2
+    return float(-np.mean(wave["ipump"][late]))
+
+
+def band_figures(codes, slow, mid, fast):
+    """Overlap, steps, fine range and band plan from the periods at the measured codes.
+
+    slow, mid and fast are periods at 0.3, 0.5 and 0.7 vdd, indexed like codes."""
+    codes = list(codes)
+    slow, mid, fast = (np.asarray(x, dtype=float) for x in (slow, mid, fast))
+    if not (slow.shape == mid.shape == fast.shape == (len(codes),)):
+        raise ValueError("one period per code and control voltage is needed")
+    if not np.all(np.isfinite(slow * mid * fast)) or np.any(np.r_[slow, mid, fast] <= 0):
+        raise ValueError("periods must be positive and finite")
+    if 0 not in codes or 63 not in codes:
+        raise ValueError("codes 0 and 63 are needed")
+    index = {code: i for i, code in enumerate(codes)}
+
+    mean_step = (mid[index[63]] - mid[index[0]]) / 63
+    fine = (1 / fast - 1 / slow) * mid
+    overlap, steps, margin = {}, {}, {}
+    for low, high in PAIRS:
+        i, j = index[low], index[high]
+        step = 1 / mid[i] - 1 / mid[j]
+        if step <= 0:
+            raise ValueError(f"code {high} is not slower than code {low} at mid-rail")
+        overlap[(low, high)] = (1 / fast[j] - 1 / slow[i]) / step
+        steps[(low, high)] = (mid[j] - mid[i]) / mean_step
+
+        # a search may end one band and one count away, so the fine range must span twice that
+        for k in (i, j):
+            reach = step * mid[k] + mid[k] / COUNT_WINDOW
+            margin[codes[k]] = min(margin.get(codes[k], np.inf), fine[k] / (2 * reach))
+    fine = fine * 100
+    return {
+        "f_lowest_ghz": 1 / slow.max() / 1e9,
+        "f_highest_ghz": 1 / fast.min() / 1e9,
+        "overlap_steps": min(overlap.values()),
+        "overlap_pair": min(overlap, key=overlap.get),
+        "step_ratio_min": min(steps.values()),
+        "step_ratio_max": max(steps.values()),
+        "fine_pct_min": float(fine.min()),
+        "fine_code": codes[int(np.argmin(fine))],
+        "fine_margin": min(margin.values()),
+        "fine_margin_code": min(margin, key=margin.get),
+        "overlaps": overlap,
+        "steps": steps,
+        "fine": fine,
+    }
+
+
+def lock_vctrl(volts, freqs, target):
+    """Control voltage at which a band reaches `target`, from three points, or None outside."""
+    volts = np.asarray(volts, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if volts.shape != (3,) or freqs.shape != (3,):
+        raise ValueError("three control voltages and frequencies are needed")
+    if np.any(np.diff(volts) <= 0) or np.any(np.diff(freqs) <= 0):
+        raise ValueError("frequency must rise with the control voltage")
+    if not freqs[0] <= target <= freqs[-1]:
+        return None
+    curve = np.polynomial.Polynomial.fit(freqs, volts, 2)
+    return float(curve(target))
+
+
+def sensitivity(t_low, t_high, delta, t_mid):
+    """(dT/T)/dx from two periods taken delta apart on either side of the mid point."""
+    if delta <= 0 or t_mid <= 0:
+        raise ValueError("step and period must be positive")
+    return (t_high - t_low) / (2 * delta * t_mid)
 
 
 def main():
@@ -179,83 +211,122 @@ def main():
     corner.dir.mkdir(parents=True, exist_ok=True)
     spicekit.kit_schematics(["INVx1_ASAP7_75t_L"], corner.dir / "kit.sp")
     vdd = corner.vdd
+    volts = [fraction * vdd for fraction in FRACTIONS]
 
-    # band sweep, one deck per control voltage
-    freq = np.zeros((64, len(FRACTIONS)))
-    for j, fraction in enumerate(FRACTIONS):
-        runs = [dict(name=f"c{code}_v{j}", code=code, vctrl=fraction * vdd) for code in CODES]
-        results = sweep(corner, runs, f"line_v{j}")
-        for code in CODES:
-            freq[code, j] = 1 / results[f"c{code}_v{j}"][0]
-    if not np.all(np.isfinite(freq)) or np.any(freq <= 0):
-        spicekit.fail("a band frequency could not be measured")
-
-    slow, mid, fast = freq[:, 0], freq[:, 1], freq[:, 2]
-    step = mid[:-1] - mid[1:]
-    overlap = fast[1:] - slow[:-1]
-    reversals = int(np.sum(step <= 0))
-    ratios = np.where(step > 0, overlap / np.where(step > 0, step, 1), -np.inf)
-    local = np.maximum(np.r_[step, step[-1]], np.r_[step[0], step])
-    fine = (fast - slow) / np.where(local > 0, local, np.nan)
-
-    # the band that reaches 4 GHz nearest mid-rail
-    best = None
+    # mid-rail periods, each run sized from a straight line through the earlier codes
+    mid = {}
     for code in CODES:
-        if slow[code] <= TARGET <= fast[code]:
-            volts = np.array(FRACTIONS) * vdd
-            vctrl = float(np.interp(TARGET, freq[code], volts))
-            if best is None or abs(vctrl - 0.5 * vdd) < abs(best[1] - 0.5 * vdd):
-                best = (code, vctrl)
-    if best is None:
-        spicekit.fail("no band reaches 4 GHz inside the control window")
-    code4, vctrl4 = best
+        if len(mid) < 2:
+            guess = mid.get(0, FIRST_GUESS) if code else FIRST_GUESS
+        else:
+            known = sorted(mid)
+            slope = (mid[known[-1]] - mid[known[0]]) / (known[-1] - known[0])
+            guess = mid[known[-1]] + (code - known[-1]) * slope
+        mid[code], _ = simulate(corner, dict(name=f"c{code}_mid", code=code, vctrl=volts[1], guess=guess))
 
-    # gain, supply sensitivity and currents at that point
+    # compliance ends
+    slow, fast = {}, {}
+    for code in CODES:
+        slow[code], _ = simulate(corner, dict(name=f"c{code}_low", code=code, vctrl=volts[0],
+                                              guess=mid[code] * 1.15))
+        fast[code], _ = simulate(corner, dict(name=f"c{code}_high", code=code, vctrl=volts[2],
+                                              guess=mid[code]))
+    bands = band_figures(CODES, [slow[c] for c in CODES], [mid[c] for c in CODES],
+                         [fast[c] for c in CODES])
+
+    # the band that reaches 4 GHz nearest mid-rail, starting from the straight line in code
+    slope = (mid[63] - mid[0]) / 63
+    code4 = int(np.clip(round((1 / TARGET - mid[0]) / slope), 0, 63))
+    tried = {}
+    while code4 not in tried and 0 <= code4 <= 63 and len(tried) < 4:
+        runs = [simulate(corner, dict(name=f"lock_c{code4}_v{j}", code=code4, vctrl=volt, currents=True,
+                                      guess=(1.15 if j == 0 else 1.0) / TARGET))
+                for j, volt in enumerate(volts)]
+        tried[code4] = ([value for value, _ in runs], [pump_current(wave) for _, wave in runs])
+        periods = tried[code4][0]
+        if 1 / periods[-1] < TARGET or periods[1] - 1 / TARGET > 0.6 * slope:
+            code4 -= 1
+        elif 1 / periods[0] > TARGET or 1 / TARGET - periods[1] > 0.6 * slope:
+            code4 += 1
+    reachable = [code for code in tried
+                 if lock_vctrl(volts, 1 / np.array(tried[code][0]), TARGET) is not None]
+    if not reachable:
+        spicekit.fail(f"no band reaches 4 GHz inside the control window (codes tried: {sorted(tried)})")
+    code4 = min(reachable, key=lambda code: abs(tried[code][0][1] - 1 / TARGET))
+    periods, icp_window = tried[code4]
+    curve = 1 / np.array(periods)
+
+    # gain at the 4 GHz lock point and at the two lock points a search can leave in this
+    # band, one step and one count either side of its mid-rail frequency
+    reach = slope / periods[1] + periods[1] / COUNT_WINDOW
+    points = {"lock": lock_vctrl(volts, curve, TARGET)}
+    for name, factor in (("slow", 1 - reach), ("fast", 1 + reach)):
+        volt = lock_vctrl(volts, curve, curve[1] * factor)
+        points[name] = volt if volt is not None else (volts[0] if factor < 1 else volts[-1])
     dv, dsupply = 0.01 * vdd, 0.02 * vdd
-    runs = [dict(name="g_mid", code=code4, vctrl=vctrl4),
-            dict(name="g_low", code=code4, vctrl=vctrl4 - dv),
-            dict(name="g_high", code=code4, vctrl=vctrl4 + dv),
-            dict(name="s_low", code=code4, vctrl=vctrl4, vdd=vdd - dsupply),
-            dict(name="s_high", code=code4, vctrl=vctrl4, vdd=vdd + dsupply)]
-    point = sweep(corner, runs, "line_gain", replica=True)
-    t_mid, wave = point["g_mid"]
-    krel = abs(point["g_high"][0] - point["g_low"][0]) / (2 * dv * t_mid)
-    supply = (point["s_high"][0] - point["s_low"][0]) / (2 * dsupply * t_mid)
+    gain = {}
+    for name, volt in points.items():
+        centre, wave = simulate(corner, dict(name=f"{name}_mid", code=code4, vctrl=volt,
+                                             guess=periods[1], currents=True))
+        low, _ = simulate(corner, dict(name=f"{name}_low", code=code4, vctrl=volt - dv, guess=periods[1]))
+        high, _ = simulate(corner, dict(name=f"{name}_high", code=code4, vctrl=volt + dv, guess=periods[1]))
+        gain[name] = (centre, -sensitivity(low, high, dv, centre), pump_current(wave))
 
-    _, edges = period(corner, wave)
-    window = (wave["time"] >= edges[0]) & (wave["time"] <= edges[-1])
-
-    def mean(name):
-        return float(np.trapezoid(-wave[name][window], wave["time"][window]) / (edges[-1] - edges[0]))
+    # supply sensitivity at the lock point
+    t_lock = gain["lock"][0]
+    supply_low, _ = simulate(corner, dict(name="supply_low", code=code4, vctrl=points["lock"],
+                                          vdd=vdd - dsupply, guess=t_lock))
+    supply_high, _ = simulate(corner, dict(name="supply_high", code=code4, vctrl=points["lock"],
+                                           vdd=vdd + dsupply, guess=t_lock))
+    supply = sensitivity(supply_low, supply_high, dsupply, t_lock)
+    products = [krel * icp for _, krel, icp in gain.values()]
 
     figures = {
-        "f_lowest_ghz": freq.min() / 1e9,
-        "f_highest_ghz": freq.max() / 1e9,
-        "overlap_steps": float(ratios.min()),
-        "reversals": reversals,
-        "mid_code0_ghz": mid[0] / 1e9,
-        "mid_code63_ghz": mid[63] / 1e9,
-        "fine_steps": float(np.nanmin(fine)) if np.any(np.isfinite(fine)) else -1.0,
-        "fine_pct_min": float(np.min((fast - slow) / mid)) * 100,
+        "f_lowest_ghz": bands["f_lowest_ghz"],
+        "f_highest_ghz": bands["f_highest_ghz"],
+        "overlap_steps": bands["overlap_steps"],
+        "overlap_pair_low_code": bands["overlap_pair"][0],
+        "step_ratio_min": bands["step_ratio_min"],
+        "step_ratio_max": bands["step_ratio_max"],
+        "mid_code0_ghz": 1 / mid[0] / 1e9,
+        "mid_code63_ghz": 1 / mid[63] / 1e9,
+        "low_code0_ghz": 1 / slow[0] / 1e9,
+        "high_code0_ghz": 1 / fast[0] / 1e9,
+        "low_code63_ghz": 1 / slow[63] / 1e9,
+        "high_code63_ghz": 1 / fast[63] / 1e9,
+        "fine_pct_min": bands["fine_pct_min"],
+        "fine_code": bands["fine_code"],
+        "fine_margin": bands["fine_margin"],
+        "fine_margin_code": bands["fine_margin_code"],
         "band_4ghz": code4,
-        "vctrl_4ghz_v": vctrl4,
-        "f_check_4ghz_ghz": 1 / t_mid / 1e9,
-        "krel_per_v": krel,
+        "vctrl_4ghz_v": points["lock"],
+        "f_check_4ghz_ghz": 1 / t_lock / 1e9,
+        "krel_per_v": gain["lock"][1],
+        "icp_lock_ua": gain["lock"][2] * 1e6,
+        "vctrl_slow_lock_v": points["slow"],
+        "krel_slow_lock_per_v": gain["slow"][1],
+        "icp_slow_lock_ua": gain["slow"][2] * 1e6,
+        "vctrl_fast_lock_v": points["fast"],
+        "krel_fast_lock_per_v": gain["fast"][1],
+        "icp_fast_lock_ua": gain["fast"][2] * 1e6,
+        "gain_spread": max(products) / min(products),
+        "icp_low_ua": icp_window[0] * 1e6,
+        "icp_mid_ua": icp_window[1] * 1e6,
+        "icp_high_ua": icp_window[2] * 1e6,
         "supply_sens_per_v": supply,
-        "ring_current_ua": mean("iline") * 1e6,
-        "vi_current_ua": mean("ibias") * 1e6,
-        "icp_ua": mean("ipump") * 1e6,
-        "starve_p_ua": abs(float(np.mean(wave["irep_p"][window]))) * 1e6,
-        "starve_n_ua": abs(float(np.mean(wave["irep_n"][window]))) * 1e6,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
     # table for the notes
     with open(corner.dir / "line_bands.txt", "w") as table:
-        table.write("code f_0.3vdd f_0.5vdd f_0.7vdd (GHz)\n")
-        for code in CODES:
-            table.write(f"{code} {slow[code]/1e9:.4f} {mid[code]/1e9:.4f} {fast[code]/1e9:.4f}\n")
+        table.write("code f_0.3vdd f_0.5vdd f_0.7vdd (GHz) fine (%)\n")
+        for i, code in enumerate(CODES):
+            table.write(f"{code} {1 / slow[code] / 1e9:.4f} {1 / mid[code] / 1e9:.4f} "
+                        f"{1 / fast[code] / 1e9:.4f} {bands['fine'][i]:.2f}\n")
+        table.write("pair overlap (steps) step (mean steps)\n")
+        for pair in PAIRS:
+            table.write(f"{pair[0]}-{pair[1]} {bands['overlaps'][pair]:.3f} {bands['steps'][pair]:.3f}\n")
 
 
 if __name__ == "__main__":

@@ -1,43 +1,48 @@
 # Delay line band plan
 
-The ring is the injection mux and four starved stages, each stage output loaded by a 6-bit bank with a 0.22 fF unit. Code 0 must stay above 4.04 GHz at ss and code 63 below 2.97 GHz at ff, both at vctrl = 0.5 vdd. We sized the bank from the corner spread the schematic shows, not from tt.
+The ring is the injection mux and four starved stages, each stage output loaded by a 6-bit bank. The search counts at mid-rail, so code 0 at vctrl = 0.5 vdd must stay at least one count above 4.0 GHz at every corner and code 63 one count below 3.0 GHz. The plan below comes from the slow and fast corners, where those two ends bind, and not from tt.
 
-## Corner spread
+## What moved with the junction areas
 
-Before the 64-code sweep we ran the ring at ss and ff with one stage design and its banks at codes 0 and 63 and vctrl at 0.3, 0.5 and 0.7 vdd. These are schematic figures from the design sweeps in the line's work folder (ideal DC levels on the band bits, kit inverters as the fb load). The first run used a 0.1 fF unit.
+With junction area and perimeter on every own device the first-cut line (6-fin stages, 0.22 fF unit) ran slower at code 0, because the bank's off-state switch nodes and the stage's own drains now load it. A probe of codes 0 and 63 at mid-rail (schematic, exploration decks in the line's work folder) gave:
 
-| Run | Corner | Code | f at 0.3 / 0.5 / 0.7 vdd (GHz) |
-|---|---|---|---|
-| 0.1 fF unit, 6-fin bypass | ss | 0 | 4.44 / 4.87 / 5.05 |
-| 0.1 fF unit, 6-fin bypass | ss | 63 | 1.60 / 1.78 / 1.85 |
-| 0.1 fF unit, 6-fin bypass | ff | 0 | 8.31 / 9.23 / 9.68 |
-| 0.1 fF unit, 6-fin bypass | ff | 63 | 4.07 / 4.57 / 4.82 |
-| 0.22 fF unit, 6-fin bypass | ff | 31 | 3.67 / 4.13 / 4.36 |
-| 0.22 fF unit, 6-fin bypass | ff | 32 | 3.45 / 3.89 / 4.11 |
-| final sizes | ss | 0 | 4.36 / 4.69 / 4.86 |
-| final sizes | ff | 63 | 2.44 / 2.65 / 2.78 |
+| Corner | Code 0 (GHz) | Code 63 (GHz) |
+|---|---|---|
+| tt | 5.13 | 1.54 |
+| ss | 3.59 | 0.93 |
+| ff | 7.18 | 2.58 |
 
-Code 63 moves by 2.6 times between ss and ff, against 1.9 times at code 0, because the bank capacitors add their own 0.85 and 1.15 scaling on top of the device speed. With the 0.1 fF unit code 63 stayed at 4.57 GHz at ff, so the unit was raised to 0.22 fF. That gives a tt plan of about 1.6 to 6.6 GHz at mid-rail, wider than a tt-only estimate would suggest. In the 0.22 fF run at ff the carry from code 31 to 32 is a 0.24 GHz step inside a 0.69 GHz fine range, about 2.8 steps. The final sizes have a 7-fin bypass, which lowers the fine range to about 11% at ss.
+Code 0 at ss missed 4.03 GHz. An ideal capacitor in place of the bank showed why: at tt the bare ring ran at 106 ps and the bank's off state added about 2.2 fF a stage, nearly as much again. Most of that is the fixed 0.15 fF wire load and the switch drain on each of the six floating switch nodes, which do not shrink with a smaller unit.
 
-## Line bench at tt
+## The fix
 
-The full sweep (`signoff sim signoff/siatick.toml line --corner tt`, schematic) gave the figures below.
+We doubled the stage (12-fin inverter at 40 nm) and the bank with it. The fixed switch-node load stays the same, so the bank's off state costs half as much of the period and the unit grows to 0.545 fF, against which the wire load is small enough for the weights to hold over corners (see line-carries.md). A ring of the doubled stage with twice the ideal load ran at the same period as the old one (233 ps at tt), so the mux still drives the first stage well.
 
-| Figure | Value |
-|---|---|
-| f_lowest_ghz | 1.449 |
-| f_highest_ghz | 6.823 |
-| mid_code0_ghz | 6.553 |
-| mid_code63_ghz | 1.578 |
-| overlap_steps | 0.607 (carry 7 to 8) |
-| fine_steps | 1.54 (code 8) |
-| least fine range | 11.3% |
-| band for 4 GHz | 14, at vctrl = 0.382 V |
-| krel_per_v | 0.422 |
-| supply_sens_per_v | -2.00 |
-| starving current per stage | 42 uA (head), 39 uA (foot) |
-| icp | 16.7 uA |
-| ring supply current | 114 uA |
-| V-I supply current | 68 uA |
+The starving devices and bypass were then set for the fine range (see vi-gain.md), and the bank unit kept at 0.545 fF.
 
-The overlap is smallest at the carries 7 to 8 and 15 to 16. The wire load on each switch's floating node does not scale with the bit, so a low bit moves less than its share and the step at a carry is up to about 3.5 ordinary steps. The fine range still covers it at tt.
+## Band plan
+
+Line bench, schematic, `signoff sim signoff/siatick.toml line --corner CORNER` on this tree:
+
+| Corner | Code 0 at 0.3 / 0.5 / 0.7 vdd (GHz) | Code 63 at 0.3 / 0.5 / 0.7 vdd (GHz) |
+|---|---|---|
+| tt | 5.37 / 6.07 / 6.56 | 1.31 / 1.53 / 1.70 |
+| ss | 3.90 / 4.40 / 4.71 | 0.80 / 0.94 / 1.03 |
+| ff | 7.24 / 8.16 / 8.87 | 2.17 / 2.52 / 2.82 |
+
+Code 0 at mid-rail clears 4.03 GHz by 9% at ss, and code 63 stays 15% under 2.97 GHz at ff. The 4 GHz band is code 11 at tt, code 2 at ss and code 29 at ff.
+
+Near code 0 at ss one step is 5.1% of the frequency, because 64 codes must cover both the corner spread (code 63 moves 2.7 times from ss to ff) and the 3 to 4 GHz span. A search that ends one band and one count off then leaves the loop up to 5.9% away, so the fine range must be at least 11.8% there, well above the 3.9% that ff at 3 GHz needs. The bench prints this as fine_margin, the fine range over twice the step and a count at each measured pair (1.47 at ss, 1.90 at tt, 2.68 at ff).
+
+## Wire loads and crossings
+
+Three more runs of the line bench (schematic) show how far the plan holds outside the three corners:
+
+| Run | Code 0 at mid-rail (GHz) | Code 63 at mid-rail (GHz) | Largest carry (mean steps) | Fine margin | S (/V) |
+|---|---|---|---|---|---|
+| ss, every wire load doubled (`--at cwire=0.3e-15`) | 3.82 | 0.92 | 1.80 | 1.67 | -1.83 |
+| ff, every wire load doubled | 7.28 | 2.47 | 2.43 | 2.35 | -1.67 |
+| ss at -40 C (`--at temp=-40`) | 5.05 | 1.04 | 1.01 | 1.62 | -2.42 |
+| ff at 125 C and 0.665 V | 6.15 | 1.89 | 1.21 | 2.11 | -1.74 |
+
+The two crossings keep every row with margin, since hot is the slow end at ss and cold the fast end at ff. Doubled wire loads take code 0 at ss to 3.82 GHz, under the 4.03 GHz it needs, and push the top carry to 1.8 steps at ss and 2.4 at ff, because the wire load on each floating switch node is most of its off-state load. The overlap still holds (3.1 steps at ss, 4.5 at ff), so the search stays sound, but the band plan has no room for twice the estimated wiring.

@@ -1,0 +1,32 @@
+# Supply sensitivity of the ring
+
+The ripple row's budget takes the ring's period sensitivity S = (dT/T)/dV at the lock point: the error builds over one reference period, so 2 ns x S x 5 mV must stay under 25 ps (18 ps for the stretch), which is S under 2.5 /V (1.8 /V). The line bench prints S at the 4 GHz lock point from runs at vdd +/- 2%, with the ring, the V-I and the pump diode on the moving supply and the kit drivers on a fixed one.
+
+## Results
+
+Line bench, schematic:
+
+| Corner | S (/V) | 2 ns x S x 5 mV (ps) |
+|---|---|---|
+| tt | -1.87 | 18.7 |
+| ss | -1.85 | 18.5 |
+| ff | -1.68 | 16.8 |
+
+The period falls as vdd rises. S is inside the binding budget at every corner and just outside the stretch at tt and ss.
+
+## Where it comes from
+
+The design review expected the always-on bypass devices to set most of S. We split it up on the first-cut stage at tt, with an ideal 3 fF load in place of the bank (exploration decks in the line's work folder, schematic):
+
+| Change | S (/V) | k_rel (/V) |
+|---|---|---|
+| as built | -1.96 | 0.47 |
+| mux on a fixed supply | -1.59 | |
+| mux fixed, heads and feet biased from ideal vdd-referred sources | -1.57 | |
+| bypass 7 to 4 fins | -1.85 | 0.99 |
+| bypass 7 to 2 fins | -1.55 | 1.99 |
+| no bypass, 12-fin inverter, mux fixed, ideal bias | +0.73 | |
+
+The mux, on its own unstarved supply, gives about -0.37 of it, and the V-I almost none. The bypass does set the sign: a fully starved stage slows with a higher supply, since its swing grows while its current stays put. Between those ends S moves slowly, so trading it against k_rel is poor: a quarter of the bypass still leaves -1.55 /V at four times the k_rel. Longer or shorter bypass and inverter devices moved S by less than 0.2 /V. The final 10-fin bypass gives -1.87 /V at tt.
+
+Reaching the stretch needs the ring's fixed part to lose its supply dependence, which means the mux and the bypass, rather than more starving.
