@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Phase detector and charge pump bench: lock window, pump matching and charge gain."""
+"""Phase detector and charge pump bench: lock window, one-sided cut, pump matching and charge gain."""
 
 import re
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -18,8 +19,15 @@ RING_PERIOD = 250e-12
 EDGE = 20e-12
 SEL_LEAD = 60e-12
 SEL_LAG = 70e-12
+# sia_ctr retires sel about 0.5 ns after it rose when the later edge never comes
+FALLBACK = 500e-12
+# Largest time step of the sweep decks
+STEP = 2e-12
 
-GAIN_ERRORS_PS = [0, 3, -3, 8, -8, 15, -15, 25, -25, 40, -40]
+# A window is a phase error in ps (fb after ref is positive), or "ref" or "fb" for that edge alone
+GAIN_CASES = [0, 3, -3, 8, -8, 15, -15, 25, -25, 40, -40, 60, -60, 85, -85, "ref", "fb"]
+GAIN_FIT_PS = 25
+LINEAR_TOLERANCE = 0.1
 WINDOW_LIMITS_PS = (16.0, 30.0)
 WINDOW_ROUNDS = 2
 WINDOW_SPLIT = 3
@@ -69,24 +77,48 @@ def kit_file(corner):
     return path
 
 
-def sweep_deck(corner, drivers, name, errors, preset_cycles):
-    """One select window per reference cycle, each with its own error.
+def schedule(cases, preset_cycles):
+    """Reference pulses, fb pulses and select windows for one window per reference cycle.
 
-    fb is a 4 GHz ring clock (N = 8) whose phase steps with the error. The
-    first `preset_cycles` cycles hold vctrl at mid-rail with no window, while
-    the bias and the dump buffer settle.
+    fb is a 4 GHz ring clock whose phase steps with the error. A "ref" case
+    has no fb edge in its window and a "fb" case has no reference pulse; both keep
+    sel high for FALLBACK, as the counter's fallback does, and in a "fb" case fb
+    stays high through the window because the mux holds the ring while sel is high.
+    The first `preset_cycles` cycles hold vctrl at mid-rail with no window.
     """
+    ref_spans, fb_spans, windows = [], [], []
+    for k in range(preset_cycles + len(cases)):
+        ref_rise = FIRST_EDGE + k * REF_PERIOD
+        case = cases[k - preset_cycles] if k >= preset_cycles else None
+        if case != "fb":
+            ref_spans.append((ref_rise, ref_rise + REF_PERIOD / 2))
+        if case is None or not isinstance(case, str):
+            error = 0.0 if case is None else case * 1e-12
+            fb_spans += [(ref_rise + error + j * RING_PERIOD, ref_rise + error + (j + 0.5) * RING_PERIOD)
+                         for j in range(7)]
+            if case is not None:
+                windows.append((min(ref_rise, ref_rise + error) - SEL_LEAD,
+                                max(ref_rise, ref_rise + error) + SEL_LAG))
+            continue
+        opens = ref_rise - SEL_LEAD
+        closes = opens + FALLBACK
+        windows.append((opens, closes))
+        restart = closes + 30e-12
+        if case == "fb":
+            fb_spans.append((ref_rise, restart))
+            restart += RING_PERIOD / 2
+        fb_spans += [(restart + j * RING_PERIOD, restart + (j + 0.5) * RING_PERIOD) for j in range(5)]
+    for spans in (ref_spans, fb_spans, windows):
+        for (_, stop), (start, _) in zip(spans[:-1], spans[1:]):
+            if start < stop + 2 * EDGE:
+                raise BenchError(f"pulses overlap at {start:.4g} s; reorder the cases")
+    return ref_spans, fb_spans, windows
+
+
+def sweep_deck(corner, drivers, name, cases, preset_cycles):
+    """One select window per reference cycle, each with its own case."""
     vdd = corner.vdd
-    cycles = preset_cycles + len(errors)
-    ref_rises = [FIRST_EDGE + k * REF_PERIOD for k in range(cycles)]
-    fb_spans, windows = [], []
-    for k, ref_rise in enumerate(ref_rises):
-        error = errors[k - preset_cycles] * 1e-12 if k >= preset_cycles else 0.0
-        fb_spans += [(ref_rise + error + j * RING_PERIOD, ref_rise + error + (j + 0.5) * RING_PERIOD)
-                     for j in range(8)]
-        if k >= preset_cycles:
-            windows.append((min(ref_rise, ref_rise + error) - SEL_LEAD,
-                            max(ref_rise, ref_rise + error) + SEL_LAG))
+    ref_spans, fb_spans, windows = schedule(cases, preset_cycles)
 
     # The last window's far is read 600 ps after it closes
     t_stop = windows[-1][1] + 700e-12
@@ -96,12 +128,15 @@ def sweep_deck(corner, drivers, name, errors, preset_cycles):
 {corner.includes()}.include {drivers}
 .options method=trap klu abstol=1e-10
 
-* The kit flops' parasitics make the operating point fail at ff, so the deck powers up from zero
+* supply ramps from zero, because the dynamic nodes give the operating point no unique answer
 vsup vdd 0 PWL(0 0 100p {vdd})
-vmid vmid 0 {vdd / 2}
+
+* V-I input held at mid-rail through the pump's stand-in resistance, so the pump current stays put
+vhold hold 0 {vdd / 2}
+rhold hold vmid 1k
 
 * clocks and window through kit buffers
-vref_src ref_src 0 {pulse_train([(t, t + REF_PERIOD / 2) for t in ref_rises], vdd, t_stop)}
+vref_src ref_src 0 {pulse_train(ref_spans, vdd, t_stop)}
 vfb_src fb_src 0 {pulse_train(fb_spans, vdd, t_stop)}
 vsel_src sel_src 0 {pulse_train(windows, vdd, t_stop)}
 vpre_src preset_src 0 PWL(0 {vdd} {preset_end:.6g} {vdd} {preset_end + EDGE:.6g} 0)
@@ -118,7 +153,7 @@ Xfarload 0 vdd far farb INVx1_ASAP7_75t_L
 
 .ic v(vctrl)={vdd / 2}
 .save v(vctrl) v(sel) v(up) v(dn) v(far)
-.tran 1p {t_stop:.6g} 0 1p uic
+.tran {STEP:.3g} {t_stop:.6g} 0 {STEP:.3g} uic
 
 .control
 run
@@ -140,7 +175,8 @@ def pump_deck(corner, drivers):
 .options method=trap
 
 vsup vdd 0 {vdd}
-vmid vmid 0 {vdd / 2}
+vhold hold 0 {vdd / 2}
+rhold hold vmid 1k
 {level("hi", vdd)}{level("lo", 0)}
 * up alone and down alone into a forced vctrl
 vforce force 0 {vdd / 2}
@@ -191,9 +227,10 @@ def pump_figures(corner, log):
     if missing:
         raise BenchError("pump deck: no value for " + ", ".join(missing))
 
+    # Up and down currents keep their sign, so a pump that steers the wrong way still gives figures
     i_up, i_dn, i_icp = values["iup"], values["idn"], values["iicp"]
-    if min(i_up, i_dn, i_icp) <= 0:
-        raise BenchError(f"pump deck: currents up {i_up}, down {i_dn}, icp {i_icp} not all positive")
+    if i_icp <= 0 or min(abs(i_up), abs(i_dn)) < 0.01 * i_icp:
+        raise BenchError(f"pump deck: currents up {i_up}, down {i_dn}, icp {i_icp}")
 
     data = spicekit.read_wrdata(corner.dir / "pfd_pump_dc.dat", ["up", "dn"])
     if data["time"].size != COMPLIANCE.size:
@@ -213,6 +250,22 @@ def pump_figures(corner, log):
         "cap": cap,
         "droop": values["leak_v1"] - values["leak_v0"],
     }
+
+
+def pulse_widths(t, wave, level, opens, closes, tail=150e-12):
+    """Width of the one pulse in each window (0 when there is none); anything else is an error."""
+    widths = []
+    for start, stop in zip(opens, closes):
+        inside = (t >= start) & (t <= stop + tail)
+        rises = crossings(t[inside], wave[inside], level, "rise")
+        falls = crossings(t[inside], wave[inside], level, "fall")
+        if rises.size == 1 and falls.size == 1 and falls[0] > rises[0]:
+            widths.append(falls[0] - rises[0])
+        elif rises.size == 0 and falls.size == 0:
+            widths.append(0.0)
+        else:
+            raise BenchError(f"{rises.size} rises and {falls.size} falls in the window at {start:.4g} s")
+    return np.array(widths)
 
 
 def window_results(corner, name, windows):
@@ -236,20 +289,12 @@ def window_results(corner, name, windows):
     if np.any((far_level > 0.1 * vdd) & (far_level < 0.9 * vdd)):
         raise BenchError(f"{name}: far is not at a logic level in the middle of a cycle")
 
-    widths = {}
-    for pulse in ("up", "dn"):
-        widths[pulse] = []
-        for start, stop in zip(opens, closes):
-            inside = (t >= start) & (t <= stop + 150e-12)
-            rises = crossings(t[inside], data[pulse][inside], vdd / 2, "rise")
-            falls = crossings(t[inside], data[pulse][inside], vdd / 2, "fall")
-            if rises.size == 1 and falls.size == 1 and falls[0] > rises[0]:
-                widths[pulse].append(falls[0] - rises[0])
-            elif rises.size == 0 and falls.size == 0:
-                widths[pulse].append(0.0)
-            else:
-                raise BenchError(f"{name}: {rises.size} {pulse} rises and {falls.size} falls in one window")
-    return after - before, far_level > vdd / 2, np.array(widths["up"]), np.array(widths["dn"])
+    try:
+        up = pulse_widths(t, data["up"], vdd / 2, opens, closes)
+        dn = pulse_widths(t, data["dn"], vdd / 2, opens, closes)
+    except BenchError as err:
+        raise BenchError(f"{name}: {err}")
+    return after - before, far_level > vdd / 2, up, dn
 
 
 def window_edges(errors, far):
@@ -261,7 +306,7 @@ def window_edges(errors, far):
         order = np.argsort(magnitude)
         magnitude, flags = magnitude[order], flags[order]
         if flags.size == 0 or not flags[-1]:
-            raise BenchError(f"far never set for errors of sign {sign:+d} up to {magnitude.max()} ps")
+            raise BenchError(f"far never set for errors of sign {sign:+d}")
         first = int(np.argmax(flags))
         if np.any(flags[:first]) or not np.all(flags[first:]):
             raise BenchError(f"far is not monotonic in the error: {list(zip(magnitude, flags.astype(int)))}")
@@ -269,40 +314,82 @@ def window_edges(errors, far):
     return bounds
 
 
-def gain_figures(errors, charge):
-    """Charge gain and offset around zero, and the dead zone between the outer lines."""
-    inner = np.abs(errors) <= 8
-    slope, intercept = np.polyfit(errors[inner], charge[inner], 1)
-    if slope <= 0:
-        raise BenchError(f"charge falls with the error ({slope} C/ps)")
+def gain_figures(errors, step, fit_ps=GAIN_FIT_PS):
+    """Charge gain (vctrl step per second of error), offset and dead zone.
+
+    The gain is the slope over |error| <= fit_ps; it keeps its sign, so a pump
+    that pushes the wrong way gives a negative gain. The dead zone is the gap
+    between the zero crossings of the lines fitted to each side from 8 ps out.
+    """
+    errors = np.asarray(errors, dtype=float)
+    step = np.asarray(step, dtype=float)
+    inner = np.abs(errors) <= fit_ps
+    if np.count_nonzero(inner & (errors > 0)) < 2 or np.count_nonzero(inner & (errors < 0)) < 2:
+        raise BenchError(f"too few errors of each sign within {fit_ps} ps")
+    slope, intercept = np.polyfit(errors[inner], step[inner], 1)
+    if slope == 0:
+        raise BenchError("vctrl does not move with the error")
     crossing = {}
     for sign in (1, -1):
         outer = (np.sign(errors) == sign) & (np.abs(errors) >= 8)
-        a, b = np.polyfit(errors[outer], charge[outer], 1)
+        if np.count_nonzero(outer) < 2:
+            raise BenchError(f"too few errors of sign {sign:+d} from 8 ps out")
+        a, b = np.polyfit(errors[outer], step[outer], 1)
         crossing[sign] = -b / a
     return slope, -intercept / slope, crossing[1] - crossing[-1]
 
 
+def linear_range(errors, step, slope, offset, fit_ps=GAIN_FIT_PS, tolerance=LINEAR_TOLERANCE):
+    """Largest |error| up to which every step beyond the fit lies within tolerance of the fitted line."""
+    errors = np.asarray(errors, dtype=float)
+    step = np.asarray(step, dtype=float)
+    reach = float(fit_ps)
+    for magnitude in np.unique(np.abs(errors[np.abs(errors) > fit_ps])):
+        pick = np.abs(errors) == magnitude
+        expected = slope * (errors[pick] - offset)
+        if np.any(np.abs(step[pick] - expected) > tolerance * np.abs(expected)):
+            break
+        reach = float(magnitude)
+    return reach
+
+
+def run_deck(deck, corner, name, t_stop, timings):
+    started = time.monotonic()
+    log = spicekit.run(deck, corner.dir, name, tstop=t_stop)
+    timings[name] = time.monotonic() - started
+    return log
+
+
 def main():
+    timings = {}
     try:
         corner = spicekit.Corner()
         drivers = kit_file(corner)
 
         deck, t_stop = pump_deck(corner, drivers)
-        log = spicekit.run(deck, corner.dir, "pfd_pump", tstop=t_stop)
+        log = run_deck(deck, corner, "pfd_pump", t_stop, timings)
         pump = pump_figures(corner, log)
 
-        # Gain sweep from mid-rail
-        errors = np.array(GAIN_ERRORS_PS, dtype=float)
-        deck, windows, t_stop = sweep_deck(corner, drivers, "pfd_gain", GAIN_ERRORS_PS, 2)
-        spicekit.run(deck, corner.dir, "pfd_gain", tstop=t_stop)
+        # Gain sweep and one-sided windows from mid-rail
+        deck, windows, t_stop = sweep_deck(corner, drivers, "pfd_gain", GAIN_CASES, 2)
+        run_deck(deck, corner, "pfd_gain", t_stop, timings)
         step, far, up, dn = window_results(corner, "pfd_gain", windows)
-        slope, offset, dead_zone = gain_figures(errors, step * pump["cap"])
-        zero = np.nonzero(errors == 0)[0][0]
-        if up[zero] <= 0 or dn[zero] <= 0:
-            raise BenchError(f"pfd_gain: up {up[zero]} s and dn {dn[zero]} s at zero error, both expected")
+        paired = np.array([not isinstance(c, str) for c in GAIN_CASES])
+        errors = np.array([c for c in GAIN_CASES if not isinstance(c, str)], dtype=float)
+        slope, offset, dead_zone = gain_figures(errors, step[paired])
+        reach = linear_range(errors, step[paired], slope, offset)
+        zero = int(np.nonzero(errors == 0)[0][0])
+        if up[paired][zero] <= 0 or dn[paired][zero] <= 0:
+            raise BenchError(f"pfd_gain: up {up[paired][zero]} s and dn {dn[paired][zero]} s at zero error")
+        ref_alone = GAIN_CASES.index("ref")
+        fb_alone = GAIN_CASES.index("fb")
+        if up[ref_alone] <= 0 or dn[ref_alone] > 0 or dn[fb_alone] <= 0 or up[fb_alone] > 0:
+            raise BenchError(f"pfd_gain: one-sided windows gave up {up[ref_alone]} and dn {dn[ref_alone]} "
+                             f"for ref alone, up {up[fb_alone]} and dn {dn[fb_alone]} for fb alone")
+        one_sided = max(up[ref_alone], dn[fb_alone])
 
         # Lock window: split each sign's bracket a few times
+        far = far[paired]
         for round_ in range(WINDOW_ROUNDS):
             bounds = window_edges(errors, far)
             probe = []
@@ -311,7 +398,7 @@ def main():
                 probe += [sign * (low + (high - low) * i / WINDOW_SPLIT) for i in range(1, WINDOW_SPLIT)]
             name = f"pfd_window{round_ + 1}"
             deck, windows, t_stop = sweep_deck(corner, drivers, name, probe, 1)
-            spicekit.run(deck, corner.dir, name, tstop=t_stop)
+            run_deck(deck, corner, name, t_stop, timings)
             _, far_more, _, _ = window_results(corner, name, windows)
             errors = np.concatenate([errors, probe])
             far = np.concatenate([far, far_more])
@@ -326,15 +413,21 @@ def main():
     print(f"window_ps = {worst:.2f}")
     print(f"window_late_ps = {late:.2f}")
     print(f"window_early_ps = {early:.2f}")
-    print(f"up_dn_mismatch_pct = {pump['mismatch_pct']:.3f}")
-    print(f"charge_gain_fc_per_ps = {slope * 1e15:.5f}")
+    print(f"charge_gain_mv_per_ps = {slope * 1e3:.5f}")
+    print(f"one_sided_ps = {one_sided * 1e12:.1f}")
+    print(f"one_sided_up_ps = {up[ref_alone] * 1e12:.1f}")
+    print(f"one_sided_dn_ps = {dn[fb_alone] * 1e12:.1f}")
+    print(f"linear_to_ps = {reach:.0f}")
     print(f"dead_zone_ps = {dead_zone:.2f}")
     print(f"offset_ps = {offset:.2f}")
-    print(f"reset_pulse_ps = {min(up[zero], dn[zero]) * 1e12:.1f}")
+    print(f"reset_pulse_ps = {min(up[paired][zero], dn[paired][zero]) * 1e12:.1f}")
+    print(f"up_dn_mismatch_pct = {pump['mismatch_pct']:.3f}")
     print(f"cp_current_ua = {pump['i_cp'] * 1e6:.3f}")
     print(f"cp_per_icp = {pump['i_cp'] / pump['i_icp']:.4f}")
     print(f"filter_cap_ff = {pump['cap'] * 1e15:.1f}")
     print(f"droop_1us_mv = {pump['droop'] * 1e3:.3f}")
+    for name, seconds in timings.items():
+        print(f"{name}: {seconds:.0f} s", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -1,8 +1,8 @@
 * sia_buf: tapered inverter chain driving the clock output
 .include junction.sp
 .subckt sia_buf in out vdd vss
-Nn1 a in vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}              $ two fins, light load on the ring node
-Np1 a in vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}              $ two fins, light load on the ring node
+Nn1 a in vss vss nmos_lvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)}              $ three fins for mismatch, the ring node's load from the detector went down
+Np1 a in vdd vdd pmos_lvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)}              $ three fins for mismatch, the ring node's load from the detector went down
 Nn2 b a vss vss nmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}               $ taper of two keeps node a fast, so stage 2 adds little mismatch
 Np2 b a vdd vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}               $ equal to the nmos, ASAP7 pmos and nmos are near equal strength
 Nn3 c b vss vss nmos_lvt l=20n nfin=9 asej={jarea(9)} adej={jarea(9)} psej={jperim(9)} pdej={jperim(9)}               $ taper of about two

@@ -3,7 +3,7 @@
 .subckt sia_cp up upb dn dnb en preset icp vctrl vdd vss
 
 * filter capacitor
-Cf vctrl vss {100f*cap_scale}                       $ loop gain knob: the loop at tt measured G = 0.12 with 130 fF, so 100 fF for 0.156
+Cf vctrl vss {155f*cap_scale}                       $ loop gain knob, centres the charge gain between its bounds over corners
 
 * bias: the V-I sinks I_icp out of this diode
 Npd icp icp vdd vdd pmos_lvt l=40n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)}           $ pump gain knob: I_cp is about I_icp * 6/nfin

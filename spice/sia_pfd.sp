@@ -2,26 +2,68 @@
 .include junction.sp
 .subckt sia_pfd ref fb sel en up upb dn dnb far vdd vss
 
-* detector flops
-* D is en, so the flops never set while the loop is disabled
-Xfup vss vdd ref en rstn vdd upq DFFASRHQNx1_ASAP7_75t_L    $ ref edge sets up
-Xfdn vss vdd fb en rstn vdd dnq DFFASRHQNx1_ASAP7_75t_L     $ fb edge sets dn, same cell for equal load
+* clock inputs, equal on both sides
+Nrcan rcka ref vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}        $ light load on ref
+Nrcap rcka ref vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}        $ light load on ref
+Nrcn rck rcka vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}         $ drives the up flop's three clock gates
+Nrcp rck rcka vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}         $ drives the up flop's three clock gates
+Nfcan fcka fb vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}         $ light load on the ring node
+Nfcap fcka fb vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}         $ light load on the ring node
+Nfcn fck fcka vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}         $ same as the ref side
+Nfcp fck fcka vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}         $ same as the ref side
 
-* reset while sel is low or once both flops are set
-Nselbn selb sel vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}         $ light load on sel
-Nselbp selb sel vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}         $ light load on sel
-Nbothna both upq vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}        $ minimum
-Nbothnb both dnq vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}        $ minimum
-Nbothpa bothp upq vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}       $ series pair, twice the pull-down
-Nbothpb both dnq bothp vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}      $ series pair, twice the pull-down
-Nrstna rstn selb vss vss nmos_lvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)}        $ 3 fins for the two RESETN pins
-Nrstnb rstn both vss vss nmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}        $ 4 fins, also stops the window discharge early
-Nrstpa rstp selb vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}        $ release only, timing uncritical
-Nrstpb rstn both rstp vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}       $ release only, timing uncritical
+* detector flops
+* y is armed (precharged) while the clock is low. Outside the window a clock edge disarms it and
+* sel keeps the output stage off, so a window opens armed with no gate delay. Inside the
+* window the clock edge pulls q low, and cut disarms y, which releases q.
+Nuypa uya rck vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}         $ arms y while the clock is low
+Nuypb uy cut uya vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}          $ no arming while cut is high
+Nuynk uy cut vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}          $ disarm after the set or the one-sided cut
+Nuyna uy rck uyd vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}          $ disarm on a clock edge outside the window, two in series
+Nuynb uyd selb vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}        $ disarm on a clock edge outside the window, two in series
+Nuqp upq uy vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}           $ releases q once y is disarmed
+Nuqs upq sel vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}          $ holds q high between windows
+Nuqna upq rck uqa vss nmos_lvt l=20n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)}         $ clock device next to q, so arming never shares charge with it
+Nuqnb uqa sel uqb vss nmos_lvt l=20n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)}         $ set only inside the window, four in series
+Nuqnc uqb en uqc vss nmos_lvt l=20n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)}          $ set only while enabled, four in series
+Nuqnd uqc uy vss vss nmos_lvt l=20n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)}          $ set only while armed, four in series
+
+Ndypa dya fck vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}          $ same as the up flop
+Ndypb dy cut dya vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}          $ same as the up flop
+Ndynk dy cut vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}          $ same as the up flop
+Ndyna dy fck dyd vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}           $ same as the up flop
+Ndynb dyd selb vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}        $ same as the up flop
+Ndqp dnq dy vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}           $ same as the up flop
+Ndqs dnq sel vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}          $ same as the up flop
+Ndqna dnq fck dqa vss nmos_lvt l=20n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)}          $ same as the up flop
+Ndqnb dqa sel dqb vss nmos_lvt l=20n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)}         $ same as the up flop
+Ndqnc dqb en dqc vss nmos_lvt l=20n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)}          $ same as the up flop
+Ndqnd dqc dy vss vss nmos_lvt l=20n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)}          $ same as the up flop
+
+* clear once both flops are set or once one side has run too long
+Nselbn selb sel vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}       $ light load on sel
+Nselbp selb sel vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}       $ light load on sel
+Nbothna both upq vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}      $ minimum
+Nbothnb both dnq vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}      $ minimum
+Nbothpa bothp upq vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}     $ series pair, twice the pull-down
+Nbothpb both dnq bothp vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}    $ series pair, twice the pull-down
+Nrstna rstn both vss vss nmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}      $ 4 fins, also stops the window discharge early
+Nrstnb rstn late vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}      $ one-sided cut
+Nrstpa rstp late vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}      $ release only, series pair
+Nrstpb rstn both rstp vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}     $ release only, series pair
+
+* one-sided cut
+* tm is precharged while sel is low and discharged while either flop is set. It is not
+* recharged inside the window, so once late rises the flops stay reset until sel falls and a
+* second edge after the cut is ignored instead of pumping back.
+Ntmp tm sel vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}             $ precharge between windows
+Ntmn tm anyp tmr vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}          $ switch, the resistor sets the current
+Rtm tmr vss {20k*res_scale}                                                                                          $ cut delay with the inverter gate, tracks the resistor spread
+Nlatep late tm vdd vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}      $ cut inverter, its gate is the timing capacitance
+Nlaten late tm vss vss nmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}      $ cut inverter, its gate is the timing capacitance
 
 * cut
-* The outputs are cut from the reset net rather than by the flops, whose reset-to-QN path is
-* too slow for the overlap.
+* The outputs are cut from the reset net rather than by the flops, so the overlap is set here.
 Ncutn cut rstn vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}          $ weak on purpose, keeps the overlap above 20 ps at ff
 Ncutp cut rstn vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}          $ weak on purpose, keeps the overlap above 20 ps at ff
 
@@ -50,8 +92,8 @@ Ndnbp dnb dn vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej=
 * flops are clear, so lead never rises while both is still high.
 Nanyna anyp upq anyn vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}        $ minimum
 Nanynb anyn dnq vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}         $ minimum
-Nanypa anyp upq vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}         $ minimum
-Nanypb anyp dnq vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}         $ minimum
+Nanypa anyp upq vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}       $ 2 fins, the window starts on this edge
+Nanypb anyp dnq vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}       $ 2 fins, the window starts on this edge
 Nleadpre lead anyp vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}      $ recharge, 2 ns to do it
 Nleada lead anyp leadm vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}      $ window current, one fin
 Nleadb leadm rstn vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}       $ window current, stops once both are set
@@ -67,22 +109,41 @@ Nfarbn farb far vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} ps
 Nfarbp farb far vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}         $ fast feedback narrows the hysteresis
 
 * wire loads
-Cw1 upq 0 {cwire}
-Cw2 dnq 0 {cwire}
-Cw3 selb 0 {cwire}
-Cw4 both 0 {cwire}
-Cw5 bothp 0 {cwire}
-Cw6 rstn 0 {cwire}
-Cw7 rstp 0 {cwire}
-Cw8 cut 0 {cwire}
-Cw9 upx 0 {cwire}
-Cw10 upxp 0 {cwire}
-Cw11 dnp 0 {cwire}
-Cw12 anyp 0 {cwire}
-Cw13 anyn 0 {cwire}
-Cw14 lead 0 {cwire}
-Cw15 leadm 0 {cwire}
-Cw16 farm 0 {cwire}
-Cw17 farp 0 {cwire}
-Cw18 farb 0 {cwire}
+Cw1 rcka 0 {cwire}
+Cw2 rck 0 {cwire}
+Cw3 fcka 0 {cwire}
+Cw4 fck 0 {cwire}
+Cw5 uya 0 {cwire}
+Cw6 uy 0 {cwire}
+Cw7 cut 0 {cwire}
+Cw8 uyd 0 {cwire}
+Cw9 selb 0 {cwire}
+Cw10 upq 0 {cwire}
+Cw11 uqa 0 {cwire}
+Cw12 uqb 0 {cwire}
+Cw13 uqc 0 {cwire}
+Cw14 dya 0 {cwire}
+Cw15 dy 0 {cwire}
+Cw16 dyd 0 {cwire}
+Cw17 dnq 0 {cwire}
+Cw18 dqa 0 {cwire}
+Cw19 dqb 0 {cwire}
+Cw20 dqc 0 {cwire}
+Cw21 both 0 {cwire}
+Cw22 bothp 0 {cwire}
+Cw23 rstn 0 {cwire}
+Cw24 late 0 {cwire}
+Cw25 rstp 0 {cwire}
+Cw26 tm 0 {cwire}
+Cw27 anyp 0 {cwire}
+Cw28 tmr 0 {cwire}
+Cw29 upx 0 {cwire}
+Cw30 upxp 0 {cwire}
+Cw31 dnp 0 {cwire}
+Cw32 anyn 0 {cwire}
+Cw33 lead 0 {cwire}
+Cw34 leadm 0 {cwire}
+Cw35 farb 0 {cwire}
+Cw36 farm 0 {cwire}
+Cw37 farp 0 {cwire}
 .ends sia_pfd

@@ -10,15 +10,18 @@ Almost all of it comes from the first inverter. A threshold shift there moves th
 
 ## Fix and what is left
 
-The input devices are at two fins, the most the ring's fb node allows, and the taper after them stays near two, so the later stages see fast edges and add little. The row is met at every corner, but the 3 ps skew budget is not (see the table). More input fins or a duty-cycle corrector would be needed to get there.
+The taper after the input stays near two, so the later stages see fast edges and add little. The input devices first had two fins. With the junction areas on every device (F1) that gave a worst seed of 1.979 points at ss, 0.021 points inside the row, so the input went to three fins a side. The ring's fb node carries no more load than before, because the detector's clock input now loads fb with 2 fins instead of the kit flop's 4. The duty row is met at every corner, but the 3 ps skew budget is not. More input fins or a duty-cycle corrector would be needed to get there.
 
-| Corner | dcd_pct | dcd_nominal_pct | skew_ps | delay_ps |
-|---|---|---|---|---|
-| tt | 1.86 | 0.03 | 4.64 | 33.5 |
-| ss | 1.92 | 0.95 | 4.80 | 45.9 |
-| ff | 1.64 | 0.39 | 4.09 | 25.0 |
+| Corner | Input fins | dcd_pct | dcd_nominal_pct | skew_ps | delay_ps |
+|---|---|---|---|---|---|
+| tt | 2 | 1.850 | 0.001 | 4.62 | 36.4 |
+| ss | 2 | 1.979 | 0.985 | 4.95 | 50.2 |
+| ff | 2 | 1.627 | 0.364 | 4.07 | 26.9 |
+| tt | 3 | 1.525 | 0.040 | 3.81 | 33.8 |
+| ss | 3 | 1.765 | 0.964 | 4.41 | 46.6 |
+| ff | 3 | 1.429 | 0.417 | 3.57 | 25.0 |
 
-These come from the buffer bench on the schematic, with the input trimmed to 50% duty.
+These come from the buffer bench on the schematic with junction areas, with the input trimmed to 50 % duty. Most of the ss nominal error is the first stage's switching point, which sits off mid-rail at ss and turns the slow input edge into a rise against fall shift.
 
 ## A taper that was tried and dropped
 

@@ -8,12 +8,19 @@ en low disconnects the source and sink gates from their bias and pulls them off.
 
 ## Gain
 
-The loop gain is G = T_ref · k_rel · I_cp / C_f. Two numbers set it:
+The loop gain is G = T_ref · k_rel · g, where g = I_cp / C_f is the change of vctrl per second of phase error. I_cp follows I_icp through the diode's fin count (nfin = 3 gives I_cp ≈ 1.9 · I_icp against the 6-fin source and sink), and C_f is the single capacitor `Cf`.
 
-- I_cp follows I_icp through the diode's fin count (nfin = 3 gives I_cp ≈ 1.9 · I_icp against the 6-fin source and sink).
-- C_f is the single capacitor `Cf` (250 fF, scaled by cap_scale).
+The pfd bench prints g as `charge_gain_mv_per_ps`, with its sign: positive when a late ring raises vctrl, which speeds the ring up. G must lie in 0.0956 to 0.2677. With T_ref = 2 ns and k_rel = 0.44 to 0.50 /V (the line bench's figure before the junction areas), g must lie in 0.0956 to 0.304 mV/ps, and the project row `charge_gain` holds it there. The bounds pair the largest k_rel with the smallest G and the other way round, so a gain outside them gives no G in range for any k_rel of that spread.
 
-With 250 fF and I_cp near 24 uA at tt, G = 0.19 · k_rel, so G = 0.156 needs k_rel ≈ 0.8 /V. For another k_rel, scale Cf.
+With Cf = 100 fF the gain was 0.250, 0.175 and 0.400 mV/ps at tt, ss and ff (pfd bench, schematic, with junction areas), and ff missed the row. The pump current follows the V-I current, which moves by 1.74 from ss to ff against the 1.35 of the resistor alone. The spread of 2.3 fits inside the row's 3.2, so Cf was raised to 155 fF to centre it:
+
+| Corner | g (mV/ps) | I_cp (uA) | C_f (fF) |
+|---|---|---|---|
+| tt | 0.163 | 24.2 | 155.7 |
+| ss | 0.114 | 19.2 | 178.9 |
+| ff | 0.261 | 33.4 | 132.5 |
+
+These are the pfd bench's `charge_gain_mv_per_ps`, `cp_current_ua` and `filter_cap_ff` on the schematic. Short runs of the line with its V-I (the loop bench's band search and vctrl fit, schematic) gave k_rel = 0.34 /V at tt (N = 8, band 8), 0.45 /V at ff (N = 8, band 28) and 0.47 /V at ss (N = 6, band 4; no band reaches 4 GHz at ss with the junction areas). With those, G comes to about 0.11 at tt, 0.11 at ss and 0.23 at ff. G must be checked again once the line and the V-I are final, and the model prints it at both compliance ends of each band.
 
 ## Ports
 

@@ -16,4 +16,8 @@ sia_div2 has no reset and needs no particular start state. We started a lone div
 
 ## A second failure at 8 GHz
 
-At ff, the 8 GHz run stopped with "timestep too small" on an internal node of the kit BUFx2 while the source edges were 12.5 ps (a tenth of the period). With 20 ps source edges, as at every other frequency, it ran to the end, so the bench keeps 20 ps edges throughout.
+At ff, the first bench's 8 GHz run stopped with "timestep too small" on an internal node of the kit BUFx2 while the source edges were 12.5 ps (a tenth of the period). With 20 ps source edges it ran to the end. The present bench drives the prescaler from a free-running ring instead of a source, so the ring sets the edges.
+
+## The deck at a 2 ps step
+
+The divider deck stopped with "timestep too small" at exactly 16 ns at tt and at ss whenever the largest step was 2 ps, on a different node each time (inside a kit cell, on vctrl, in a stage). 16 ns is the eighth falling edge of the reference pulse, and moving the pulse by 0.1 ns moved the failure with it. At 1 ps every corner runs to the end, so the deck uses 1 ps.

@@ -1,43 +1,58 @@
 # Phase detector (sia_pfd)
 
-sia_pfd compares the reference rising edge with the ring edge that injection replaced, and only inside the sel window. Two kit flip-flops (DFFASRHQNx1) are clocked by ref and fb with D tied to en, so nothing sets while the loop is disabled. Their RESETN pins share one net, rstn, which is low while sel is low or once both flops are set. A missing edge therefore pumps until sel falls and never longer.
+sia_pfd compares the reference rising edge with the ring edge that injection replaced, and only inside the sel window. Each input has its own flop, built from our own devices, and the flop outputs (upq, dnq, low when set) drive the pump's steering pairs through a short gate chain. When both flops are set they clear each other, and when one flop has been set alone for about 110 to 150 ps a timer clears it and keeps both clear until sel falls. A missing edge therefore pumps for a bounded time, and the second edge of a window that the timer has already closed is ignored.
 
-Everything else is built from our own 20 nm devices. The block holds 107 devices: 66 inside the two kit flops and 41 of our own. The flops still carry their extracted parasitics, which is where most of the simulation time goes.
+The block holds 75 devices, all our own, and one resistor, with one wire capacitor per net and junction areas from the per-fin rule. The first version used two kit flip-flops (DFFASRHQNx1) and their 2,236 parasitic elements, which made it the most expensive block of the closed loop (see PFD flops of own devices).
 
-## Reset and outputs
+## Flops
 
-A NOR of the two QN outputs (both) pulls rstn low. The flop's reset-to-QN path is too slow to end the pulses (see PFD reset pulse too long), so the outputs are cut one inverter after rstn instead. The overlap at zero error, measured as the narrower of up and dn, is 22.7 ps at ff, 29.8 ps at tt and 37.3 ps at ss (pfd bench reset_pulse_ps, schematic, signoff sim).
+Each flop is a clock buffer, a precharged node y and an output stage.
 
-The outputs are ordered for the steering pump. upb and dn switch first and up and dnb one stage later, so each pump branch is connected to vctrl before its dump switch opens. upb comes from a NOR of upq and cut followed by an inverter, dn from the same NOR on dnq. Each pulse runs from its own flop edge to cut, so the extra inverter on the up side shifts both ends of the up pulse and cancels in the width.
+- y is armed (high) while the clock is low. Outside the window a clock edge disarms it through a stack gated by selb, so a clock that is already high when sel rises sets nothing.
+- The output q falls on the clock edge only through a stack of the clock, sel, en and y. sel sits in that stack and holds q high through a pull-up while sel is low, so the window opens armed, with no gate delay between sel and the first edge that counts.
+- cut (high once both flops are set or once the timer has run out) disarms y, and q rises through its pull-up only after y is low. The clear therefore cannot race the next clock edge.
+
+en low keeps q from falling, so nothing sets while the loop is disabled. Both clock buffers are the same, and each loads its input with one inverter of one fin a side.
+
+## Clear, outputs and overlap
+
+rstn is a NOR of both (both flops set) and late (timer out), and cut is its inverse through one weak inverter. cut ends both output pulses, and y and q follow. The overlap at zero error, measured as the narrower of up and dn, is 25.6 ps at ff, 33.8 ps at tt and 44.7 ps at ss (pfd bench `reset_pulse_ps`, schematic). Both sides always pulse, so there is no dead zone: the lines fitted to the charge on each side cross zero 1.9 to 2.8 ps apart in the overlapping direction (`dead_zone_ps` is negative at every corner).
+
+The outputs are ordered for the steering pump as before (see Pump offset from the switch order). upb and dn switch first and up and dnb one stage later, so each pump branch reaches vctrl before its dump switch opens.
+
+## One-sided cut
+
+tm is precharged while sel is low. While either flop is set, a one-fin switch and a 20 kΩ resistor discharge it into the gate of a 24-fin inverter, whose output late pulls rstn low. tm is not recharged inside the window, so late stays high until sel falls. The cut time is mostly the resistor against the inverter's gate, which moves with res_scale rather than with device speed, so it spreads less over corners than a gate chain would. See One-sided pump pulses for the case that needs it.
 
 ## Lock window
 
-far is a level that reports, for the last window, whether |t(fb) - t(ref)| exceeded the lock window. It changes at most once per window, at the moment of the decision, and holds for the rest of the reference cycle.
-
-The first flop to set raises anyp (a NAND of the two QN outputs), which starts discharging the node lead through a stack of two one-fin devices. Lead carries the 21-fin gate of the far latch as its load. The latch is a small OAI gate with an inverter in its feedback:
-
-- lead low sets far, whatever else happens in the window
-- both high with lead still high clears far, because the second edge came in time
-- otherwise far holds
-
-The window is the time lead takes to fall to the latch's threshold, less the both gate's delay. The second device of the stack is gated by rstn, so the discharge stops once both flops are set. Lead is recharged only after both flops are clear again. Because both falls as soon as one flop releases, and anyp only after both have, both is always low again before lead rises, so the reset never clears a far decision. A window with only one edge lets lead fall and reports far. A window with no edge at all leaves far as it was.
-
-A charge-time delay of own devices loaded by gate capacitance tracks the corners better than a gate chain (about 1.3 from ff to ss against 1.7 for a chain), and it has no setup time. The latch's PMOS on lead has 4 fins to lift its threshold above the slow tail of the discharge, which otherwise stretches the window at ss.
+far is a level that reports, for the last window, whether |t(fb) - t(ref)| exceeded the lock window. The first flop to set raises anyp (a NAND of upq and dnq), which discharges lead through a one-fin stack into the 21-fin gate of the far latch. The discharge stops when rstn falls, and lead is recharged only after both flops are clear. The latch sets far while lead is low and clears it when both rises with lead still high.
 
 | Corner | Window, late side (ps) | Window, early side (ps) |
 |---|---|---|
 | tt | 22.78 | 22.78 |
 | ss | 26.67 | 26.67 |
-| ff | 19.44 | 19.44 |
+| ff | 18.33 | 21.67 |
 
-These are the pfd bench's window_late_ps and window_early_ps (schematic, signoff sim). The limit is 16 to 30 ps at every corner. The window depends by 2 to 4 ps on whether the previous window was far (see Lock window spreads too far over corners).
+These are the pfd bench's `window_late_ps` and `window_early_ps` (schematic, `signoff sim`). The limit is 16 to 30 ps at every corner. The bench finds each edge to within about 2 to 3 ps, so a figure is the smallest error tried that set far.
+
+## Figures
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Charge gain (mV/ps) | 0.163 | 0.114 | 0.261 |
+| Longest one-sided pulse (ps) | 127.3 | 150.2 | 111.7 |
+| Linear to (ps) | 85 | 85 | 85 |
+| Offset (ps) | -3.49 | -4.25 | -2.77 |
+
+All from the pfd bench on the schematic. The offset is the error at which the window's net charge is zero. The loop settles there, so it adds to the injected-cycle error.
 
 ## Ports
 
 | Port | Dir | Meaning |
 |---|---|---|
 | ref, fb | in | reference and ring feedback, rising edges compared |
-| sel | in | comparison window from sia_ctr, low holds both flops reset |
+| sel | in | comparison window from sia_ctr, low holds both flops clear |
 | en | in | low keeps both flops from setting |
 | up, upb | out | ref first (ring late), and its complement |
 | dn, dnb | out | fb first (ring early), and its complement |
