@@ -1,102 +1,194 @@
-"""Select counter mode changes: first comparison after park, cycle count, and a lost reference."""
+"""Select counter on the ring: starts from park with the ring on time and detuned, and a lost reference."""
 
 import sys
 from pathlib import Path
 
 import numpy as np
 
-HERE = Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE))
-import mux  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import injection  # noqa: E402
+import measure  # noqa: E402
+import select_windows as sw  # noqa: E402
 import spicekit  # noqa: E402
 
-T_REF = 2e-9
-ARRIVALS = [0.1e-9, 0.5e-9, 0.9e-9, 1.3e-9, 1.7e-9]
-REF_EDGE = 3e-9
-LOST_AFTER = 21e-9
+T_REF = injection.T_REF
+RATIOS = (6, 8)
+AIM = 1.1
+MARGIN = 1.4
 LOST_SPAN = 10e-9
+FAR = 150e-12
+
+# Starts for each ratio: name, detuning (in steps plus counts, or in seconds), arrival of
+# park and inject after a reference rise, and windows compared. The late ring one step
+# plus one count off gets a second window, because a late retire or a shortened fb pulse
+# shows only in the cycle after it. The arrivals of the starts on time and one step plus
+# one count off span the reference period; the far starts arrive just before the falling
+# edge, which keeps their runs short.
+STARTS = {
+    6: [("on_time", 0, 0.0, 1.5e-9, 1), ("early_step", -1, 0.0, 0.1e-9, 1),
+        ("late_step", 1, 0.0, 0.7e-9, 2), ("early_far", 0, -FAR, 0.9e-9, 1),
+        ("late_far", 0, FAR, 0.95e-9, 1)],
+    8: [("on_time", 0, 0.0, 0.8e-9, 1), ("early_step", -1, 0.0, 1.9e-9, 1),
+        ("late_step", 1, 0.0, 0.4e-9, 2), ("early_far", 0, -FAR, 0.9e-9, 1),
+        ("late_far", 0, FAR, 0.95e-9, 1)],
+}
 
 
-def first_injection(w, vdd, after):
-    """Reference rising edge that ends the park window, the first after `after`."""
-    sel_fall = mux.edges(w, "sel", vdd, "fall")
-    sel_fall = sel_fall[sel_fall > after]
-    if not sel_fall.size:
-        raise spicekit.BenchError("sel never fell after inject was raised")
-    ref_rise = mux.edges(w, "ref", vdd, "rise")
-    before = ref_rise[ref_rise < sel_fall[0]]
-    if not before.size or sel_fall[0] - before[-1] > 0.3e-9:
-        raise spicekit.BenchError("first sel fall is not an injected reference edge")
-    return before[-1]
+def edges(wave, net, vdd, kind="rise"):
+    return measure.crossings(wave["time"], wave[net], vdd / 2, kind)
 
 
-def check_run(w, vdd, ratio, t_inject):
-    """First comparison error and the number of reference cycles without exactly N ring cycles."""
-    ref_rise = mux.edges(w, "ref", vdd, "rise")
-    fb_rise = mux.edges(w, "fb", vdd, "rise")
-    half = T_REF / ratio / 2
-    t_compare = ref_rise[ref_rise > t_inject + T_REF / 2]
-    if not t_compare.size:
-        raise spicekit.BenchError("run ends before the first comparison")
-    near = fb_rise[np.abs(fb_rise - t_compare[0]) < half]
-    if near.size != 1:
-        raise spicekit.BenchError(f"{near.size} fb edges near the first compared reference edge")
-    error = abs(near[0] - t_compare[0])
+class Run:
+    """One start from park: its windows, comparisons and detector enable."""
 
-    cycles = ref_rise[ref_rise >= t_inject - 1e-12]
-    if cycles.size < 3:
-        raise spicekit.BenchError("fewer than two reference cycles after the first injection")
-    errors = 0
-    for start, stop in zip(cycles[:-1], cycles[1:]):
-        count = np.count_nonzero((fb_rise > start + half) & (fb_rise <= stop + half))
-        errors += count != ratio
-    return error, errors, cycles.size - 1
+    def __init__(self, wave, vdd, ratio):
+        self.wave = wave
+        self.ref = edges(wave, "ref", vdd)
+        self.windows = sw.windows(edges(wave, "sel", vdd), edges(wave, "sel", vdd, "fall"))
+        self.t_inject = sw.first_injection(self.windows, self.ref)
+        self.park_close = self.windows[0][1]
+        self.records = sw.compare(self.windows, self.ref, edges(wave, "fb", vdd), ratio, self.park_close)
+        enable = edges(wave, "pfd_en", vdd)
+        if enable.size != 1 or not 0 < enable[0] - self.park_close < 0.2e-9:
+            raise spicekit.BenchError(f"pfd_en rose {enable.size} times, not once just after the park window")
+        self.enable = enable[0] - self.park_close
+
+    @property
+    def first(self):
+        return self.records[0] if self.records else None
+
+
+def start(rig, name, ratio, code, vctrl, arrival, windows, lost=0.0, late=0.0):
+    wave, _ = rig.inject(name, code, vctrl, ratio, arrival, windows, lost, late=late)
+    run = Run(wave, rig.vdd, ratio)
+    for k, record in enumerate(run.records[:windows], 1):
+        print(f"# {name}, band {code}, vctrl {vctrl:.4f} V: window {k} reads "
+              f"{sw.detector_error(record) * 1e12:.1f} ps, ring detuned {record['detuning'] * 1e12:.1f} ps, "
+              f"{record['cycle_edges']} fb edges in the cycle", file=sys.stderr)
+    return run
+
+
+def hit(run, detuning):
+    """The ring's detuning reached the target without passing MARGIN times it."""
+    got = run.first["detuning"] if run.first else np.nan
+    return np.isfinite(got) and abs(detuning) <= abs(got) <= MARGIN * abs(detuning) \
+        and np.sign(got) == np.sign(detuning)
 
 
 def main():
-    worst_error, count_errors = 0.0, 0
-    try:
-        corner = spicekit.Corner()
-        vdd = corner.vdd
-        kit = spicekit.kit_schematics(mux.KIT, corner.dir / "kit.sp")
-        tuned = {}
-        for ratio in (6, 8):
-            code, vctrl = mux.tune(corner, kit, ratio / T_REF, ratio)
-            tuned[ratio] = (code, vctrl)
-            print(f"# N = {ratio}: band {code}, vctrl {vctrl:.4f} V", file=sys.stderr)
+    corner = spicekit.Corner()
+    vdd = corner.vdd
+    rig = injection.Rig(corner)
+    tuning = injection.Tuning(rig)
+    mid = tuning.mid
+    up = round(mid + 0.1 * vdd, 6)
 
-            # park released at several times over one reference period
-            for arrival in ARRIVALS:
-                t_release = REF_EDGE + arrival
-                retimed = np.ceil((t_release - 2e-9) / T_REF) * T_REF + 2e-9
-                stop = retimed + 1e-9 + 3 * T_REF + 0.3e-9
-                name = f"park_{ratio}_{round(arrival * 1e12)}ps"
-                w = mux.simulate(corner, kit, name, stop, code=code, vctrl=vctrl, ratio=ratio,
-                                 park=[(0, 1), (t_release, 0)], inject=[(0, 0), (t_release, 1)],
-                                 parked=True)
-                t_inject = first_injection(w, vdd, t_release)
-                error, errors, cycles = check_run(w, vdd, ratio, t_inject)
-                print(f"# {name}: first injection {t_inject * 1e9:.3f} ns, error "
-                      f"{error * 1e12:.1f} ps, {errors} of {cycles} cycles miscounted",
-                      file=sys.stderr)
-                worst_error = max(worst_error, error)
-                count_errors += errors
+    # bands: a coarse mid-rail sweep, then each ratio's band, its neighbours, its vctrl
+    # slope and the bands near the detuned periods, in one more batch
+    tuning.measure([(c, mid) for c in (0, 21, 42, 63)], injection.SWEEP_STOP, slow_ok=True)
+    wanted, home = [], {}
+    for ratio in RATIOS:
+        code = tuning.code_for(T_REF / ratio)
+        codes, periods = tuning.mid_periods()
+        rough = injection.step_count(float(np.interp(code, codes, np.gradient(periods, codes))) * ratio / T_REF,
+                                     ratio)
+        home[ratio] = code
+        wanted += [(c, mid) for c in (code - 1, code, code + 1) if 0 <= c <= 63] + [(code, up)]
+        wanted += [(tuning.code_for(injection.period_for(AIM * d, ratio)), mid) for d in (-rough, rough, -FAR, FAR)]
+    tuning.measure(wanted)
 
-        # reference lost with injection running
-        code, vctrl = tuned[8]
-        stop = LOST_AFTER + LOST_SPAN
-        w = mux.simulate(corner, kit, "lost_ref", stop, code=code, vctrl=vctrl, ratio=8,
-                         park=[(0, 1), (1.3e-9, 0)], inject=[(0, 0), (1.3e-9, 1)],
-                         parked=True, ref_stop=LOST_AFTER)
-        fb_rise = mux.edges(w, "fb", vdd, "rise")
-        lost_edges = np.count_nonzero((fb_rise > LOST_AFTER) & (fb_rise <= stop))
-    except (spicekit.BenchError, ValueError) as err:
-        spicekit.fail(str(err))
+    figures = {}
+    first_errors, count_errors, failures, slips = [], 0, 0, []
+    timing = {"rise_before_fb": [], "fall_after_ref": [], "fall_after_fb": [], "enable": [], "late": []}
+    lost_edges = fallback = None
+    for ratio in RATIOS:
+        code0 = home[ratio]
+        slope = tuning.slope(code0)
+        step = tuning.step(code0)
+        reach = injection.step_count(step, ratio)
+        figures[f"step_pct_n{ratio}"] = step * 100
+        figures[f"step_count_ps_n{ratio}"] = reach * 1e12
+        print(f"# N = {ratio}: band {code0}, step {step * 100:.2f} %, one step plus one count "
+              f"{reach * 1e12:.1f} ps, vctrl slope {slope:.3f} /V", file=sys.stderr)
 
-    print(f"first_error_ps = {worst_error * 1e12:.2f}")
-    print(f"count_errors = {count_errors}")
-    print(f"lost_ref_edges = {lost_edges}")
+        offset, scale = None, 1.0
+        for tag, multiple, fixed, arrival, windows in STARTS[ratio]:
+            detuning = fixed or multiple * reach
+            name = f"n{ratio}_{tag}"
+            lost = LOST_SPAN if ratio == 8 and tag == "on_time" else 0.0
+            code, vctrl = tuning.setting(injection.period_for(AIM * detuning, ratio) / scale, slope)
+            late = MARGIN * detuning
+            run = start(rig, name, ratio, code, vctrl, arrival, windows, lost, late)
+            if detuning and run.first and np.isfinite(run.first["detuning"]) and not hit(run, detuning):
+                # the ring missed its detuning: correct by what this run's ring gave and rerun
+                ratio_here = run.first["period"] / tuning.predicted(code, vctrl, slope)
+                code, vctrl = tuning.setting(injection.period_for(AIM * detuning, ratio) / ratio_here, slope)
+                run = start(rig, name + "_again", ratio, code, vctrl, arrival, windows, lost, late)
+
+            records = run.records[:windows]
+            first = records[0] if records else None
+            if not detuning:
+                if first is None or not np.isfinite(first["error"]) or not np.isfinite(first["detuning"]):
+                    raise spicekit.BenchError(f"{name}: the start on time has no clean comparison")
+                offset = first["error"] - first["detuning"]
+                scale = first["period"] / tuning.predicted(code, vctrl, slope)
+                figures[f"offset_ps_n{ratio}"] = offset * 1e12
+                for record in records:
+                    timing["rise_before_fb"].append(record["fb"][0] - record["open"])
+                    timing["fall_after_ref"].append(record["close"] - record["ref"][0])
+                    timing["fall_after_fb"].append(record["close"] - record["fb"][0])
+                timing["enable"].append(run.enable)
+
+            # the park-to-inject figures cover the starts within one step plus one count
+            if multiple or not detuning:
+                if first is None:
+                    raise spicekit.BenchError(f"{name}: no comparison window closed")
+                reference = first["detuning"] if np.isfinite(first["detuning"]) else detuning
+                first_errors.append(abs(sw.detector_error(first) - reference))
+                count_errors += sw.cycle_errors(records, ratio)
+
+            if detuning:
+                reasons = sw.start_verdict(records, windows, ratio, detuning, offset, margin=MARGIN)
+                failures += bool(reasons)
+                for reason in reasons:
+                    print(f"# {name} fails: {reason}", file=sys.stderr)
+                got = first["detuning"] if first else np.nan
+                for record in records:
+                    if np.isfinite(record["error"]) and np.isfinite(got):
+                        slips.append(abs(record["error"] - got - offset))
+                if detuning > 0 and not reasons:
+                    timing["late"] += [r["close"] - r["fb"][0] for r in records]
+
+            if lost:
+                ref_stop = run.ref[-1]
+                fb_rise = edges(run.wave, "fb", vdd)
+                lost_edges = int(np.count_nonzero((fb_rise > ref_stop) & (fb_rise <= ref_stop + LOST_SPAN)))
+                delays = sw.fallback_delays(run.windows, run.ref, ref_stop)
+                if not delays.size:
+                    raise spicekit.BenchError("no select window closed without a reference edge")
+                fallback = float(delays.mean())
+
+    figures.update({
+        "first_error_ps": max(first_errors) * 1e12,
+        "count_errors": count_errors,
+        "detuned_failures": failures,
+        "detuned_worst_ps": max(slips) * 1e12 if slips else 0.0,
+        "lost_ref_edges": lost_edges,
+        "fallback_ns": fallback * 1e9,
+        "sel_rise_before_fb_ps": min(timing["rise_before_fb"]) * 1e12,
+        "sel_fall_after_ref_ps": min(timing["fall_after_ref"]) * 1e12,
+        "sel_fall_after_fb_ps": min(timing["fall_after_fb"]) * 1e12,
+        "pfd_en_after_sel_ps": max(timing["enable"]) * 1e12,
+    })
+    if timing["late"]:
+        figures["late_sel_fall_after_fb_ps"] = min(timing["late"]) * 1e12
+    return figures
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        results = main()
+    except (spicekit.BenchError, ValueError, OSError) as error:
+        spicekit.fail(str(error))
+    for key, value in results.items():
+        print(f"{key} = {value:.4g}" if isinstance(value, float) else f"{key} = {value}")

@@ -7,7 +7,7 @@ Xline ref sel selb out s1 s2 s3 fb vbp vbn b0 b1 b2 b3 b4 b5 vdd vss sia_line
 Xvi vctrl bias_en vbp vbn icp vdd vss sia_vi
 
 * select and detector
-Xctr out ref park inject r0 r1 sel selb pfd_en vdd vss sia_ctr
+Xctr out ref fb park inject r0 r1 sel selb pfd_en vdd vss sia_ctr
 Xpfd ref fb sel pfd_en up upb dn dnb far vdd vss sia_pfd
 Xcp up upb dn dnb cp_en preset icp vctrl vdd vss sia_cp
 

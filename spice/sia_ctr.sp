@@ -1,212 +1,288 @@
-* sia_ctr: select counter, modulus 6 to 8, with injection launch and retire
+* sia_ctr: TSPC select counter, modulus 6 to 8, with the sel launch and retire
 .include junction.sp
-.subckt sia_ctr clk ref park inject r0 r1 sel selb pfd_en vdd vss
+.subckt sia_ctr clk ref fb park inject r0 r1 sel selb pfd_en vdd vss
 
-* ring clock
-Nckbp ckb clk vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}           $ eleven gate loads, two fins on the ring node
-Nckbn ckb clk vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}           $ eleven gate loads, two fins on the ring node
-Nckp ck ckb vdd vdd pmos_lvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)}             $ twelve gate loads, four of them in the launch path
-Nckn ck ckb vss vss nmos_lvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)}             $ twelve gate loads, four of them in the launch path
+* reference phases
+Nrfnp ref_n ref vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}  $ minimum, light load on the reference
+Nrfnn ref_n ref vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}  $ minimum, light load on the reference
+Nrfdp ref_d ref_n vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ twelve latch gates, not timing critical
+Nrfdn ref_d ref_n vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ twelve latch gates, not timing critical
 
-* mode latches: one pass device, an inverter and a keeper through a resistor
-* The keeper must go through a resistor because a long channel is hardly weaker than a short one
-* in this kit, so a transistor keeper would win against the pass device.
-* park, sampled on the reference rising edge
-Npap pa ref park vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}            $ pass, open while ref is low
-Npaip pab pa vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}            $ drives one pass device
-Npain pab pa vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}            $ drives one pass device
-Npakp pak pab vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}           $ keeper, the resistor sets its strength
-Npakn pak pab vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}           $ keeper, the resistor sets its strength
-Rpak pak pa {100k*res_scale}                          $ weak enough for the pass device at every corner
-Nhdn holdb ref pab vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}            $ pass, open while ref is high
-Nhdip hold holdb vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}          $ five gate loads, not timing critical
-Nhdin hold holdb vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}          $ five gate loads, not timing critical
-Nhdkp hdk hold vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}          $ keeper, the resistor sets its strength
-Nhdkn hdk hold vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}          $ keeper, the resistor sets its strength
-Rhdk hdk holdb {100k*res_scale}                         $ weak enough for the pass device at every corner
-* inject, retimed on the reference falling edge
-Nian ia ref inject vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}          $ pass, open while ref is high
-Niaip iab ia vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}            $ drives one pass device
-Niain iab ia vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}            $ drives one pass device
-Niakp iak iab vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}           $ keeper, the resistor sets its strength
-Niakn iak iab vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}           $ keeper, the resistor sets its strength
-Riak iak ia {100k*res_scale}                          $ weak enough for the pass device at every corner
-Nibp ib ref iab vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}             $ pass, open while ref is low
-Nibip injr ib vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}           $ three gate loads, not timing critical
-Nibin injr ib vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}           $ three gate loads, not timing critical
-Nibkp ibk injr vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}          $ keeper, the resistor sets its strength
-Nibkn ibk injr vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}          $ keeper, the resistor sets its strength
-Ribk ibk ib {100k*res_scale}                          $ weak enough for the pass device at every corner
+* park and inject retimed on the reference falling edge
+Npkmtn pk_m ref_d park vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ master pass, minimum
+Npkmtp pk_m ref_n park vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ master pass, minimum
+Npkmip pk_mn pk_m vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ drives the slave pass and the keeper
+Npkmin pk_mn pk_m vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ drives the slave pass and the keeper
+Npkmkp1 pkmka pk_mn vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ master keeper, minimum
+Npkmkp2 pk_m ref_d pkmka vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ master keeper, minimum
+Npkmkn2 pk_m ref_n pkmkb vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ master keeper, minimum
+Npkmkn1 pkmkb pk_mn vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ master keeper, minimum
+Npkstn hold_n ref_n pk_mn vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ slave pass, minimum
+Npkstp hold_n ref_d pk_mn vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ slave pass, minimum
+Npksip hold hold_n vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ seven gate loads
+Npksin hold hold_n vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ seven gate loads
+Npkskp1 pkska hold vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ slave keeper, minimum
+Npkskp2 hold_n ref_n pkska vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ slave keeper, minimum
+Npkskn2 hold_n ref_d pkskb vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ slave keeper, minimum
+Npkskn1 pkskb hold vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ slave keeper, minimum
+Nijmtn ij_m ref_d inject vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ master pass, minimum
+Nijmtp ij_m ref_n inject vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ master pass, minimum
+Nijmip ij_mn ij_m vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ drives the slave pass and the keeper
+Nijmin ij_mn ij_m vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ drives the slave pass and the keeper
+Nijmkp1 ijmka ij_mn vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ master keeper, minimum
+Nijmkp2 ij_m ref_d ijmka vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ master keeper, minimum
+Nijmkn2 ij_m ref_n ijmkb vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ master keeper, minimum
+Nijmkn1 ijmkb ij_mn vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ master keeper, minimum
+Nijstn injr_n ref_n ij_mn vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ slave pass, minimum
+Nijstp injr_n ref_d ij_mn vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ slave pass, minimum
+Nijsip injr injr_n vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ two gate loads
+Nijsin injr injr_n vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ two gate loads
+Nijskp1 ijska injr vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ slave keeper, minimum
+Nijskp2 injr_n ref_n ijska vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ slave keeper, minimum
+Nijskn2 injr_n ref_d ijskb vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ slave keeper, minimum
+Nijskn1 ijskb injr vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ slave keeper, minimum
+Nrunp1 run_a injr_n vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ two in series, so 2 fins each
+Nrunp2 run hold run_a vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ two in series, so 2 fins each
+Nrunn1 run injr_n vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ minimum, eight gate loads that settle in a ns
+Nrunn2 run hold vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}  $ minimum, eight gate loads that settle in a ns
 
-* pump enable, changed only when sel falls, cleared in park
-* In park the output NOR is held low, so the slave keeper writes the cleared state back into
-* the slave and pfd_en stays low after the park release until the next sel fall.
-Npmn pm sel injr vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}            $ master pass, open while sel is high
-Npmip pmb pm vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}            $ drives one pass device
-Npmin pmb pm vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}            $ drives one pass device
-Npmkp pmk pmb vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}           $ keeper, the resistor sets its strength
-Npmkn pmk pmb vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}           $ keeper, the resistor sets its strength
-Rpmk pmk pm {100k*res_scale}                          $ weak enough for the pass device at every corner
-Npsp ps sel pmb vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}             $ slave pass, open while sel is low
-Npop1 pfa ps vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}            $ output, two in series
-Npop2 pfd_en hold pfa vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}       $ output, two in series
-Npon1 pfd_en ps vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}         $ output, detector enable pin
-Npon2 pfd_en hold vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}       $ park clears the enable
-Npskp psk pfd_en vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}        $ keeper, the resistor sets its strength
-Npskn psk pfd_en vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}        $ keeper, the resistor sets its strength
-Rpsk psk ps {100k*res_scale}                          $ weak enough for the pass device at every corner
+* park held to the next reference rising edge
+* The fallback timer stays off until then, since after the park release sel waits 1 ns
+* for the first injected edge.
+Nhrtn holdr ref_d hold vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ pass, open while ref is high, minimum
+Nhrtp holdr ref_n hold vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ pass, open while ref is high, minimum
+Nhrip holdr_n holdr vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ minimum, three gate loads
+Nhrin holdr_n holdr vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ minimum, three gate loads
+Nhrkp1 hrka holdr_n vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ keeper, minimum
+Nhrkp2 holdr ref_d hrka vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ keeper, minimum
+Nhrkn2 holdr ref_n hrkb vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ keeper, minimum
+Nhrkn1 hrkb holdr_n vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ keeper, minimum
 
-* ring counter: four clocked-inverter flops, q0 to q3, shifting on the out rising edge
-* Masters are open while ck is low, so m(k) = not q(k-1) then, and the feedback and the launch
-* decode read the master nodes instead of extra inverters.
-* q0 = not q3 and not (q2 unless N = 8) and not (q1 if N = 6), and low in park
-Nm0n1 m0 ckb m0a vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}            $ master clock
-Nm0n2 m0a t3 m0b vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}            $ feedback, settles in half a ring cycle
-Nm0n3 m0b r1 vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}            $ static ratio
-Nm0n4 m0b m3 m0c vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}            $ feedback, settles in half a ring cycle
-Nm0n5 m0c r0 vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}            $ static ratio
-Nm0n6 m0c m2 vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}            $ feedback, settles in half a ring cycle
-Nm0p1 m0 ck m0d vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}             $ master clock
-Nm0p2 m0d t3 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}            $ feedback, settles in half a ring cycle
-Nm0p3 m0d r1 m0e vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}            $ static ratio
-Nm0p4 m0e m3 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}            $ feedback, settles in half a ring cycle
-Nm0p5 m0e r0 m0f vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}            $ static ratio
-Nm0p6 m0f m2 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}            $ feedback, settles in half a ring cycle
-Ns0p1 s0a m0 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}            $ slave, two gate loads
-Ns0p2 q0 ckb s0a vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}            $ slave clock
-Ns0n2 q0 ck s0b vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}             $ slave clock
-Ns0n1 s0b m0 vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}            $ slave, two gate loads
-* flop 1
-Nm1p1 m1a q0 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}            $ master, one slave load
-Nm1p2 m1 ck m1a vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}             $ master clock
-Nm1n2 m1 ckb m1b vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}            $ master clock
-Nm1n1 m1b q0 vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}            $ master, one slave load
-Ns1p1 s1a m1 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}            $ slave, two gate loads
-Ns1p2 q1 ckb s1a vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}            $ slave clock
-Ns1n2 q1 ck s1b vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}             $ slave clock
-Ns1n1 s1b m1 vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}            $ slave, two gate loads
-Nc1 q1 hold vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}             $ park clear, beats the slave for at most one ref cycle
-* flop 2
-Nm2p1 m2a q1 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}            $ master, three gate loads
-Nm2p2 m2 ck m2a vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}             $ master clock
-Nm2n2 m2 ckb m2b vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}            $ master clock
-Nm2n1 m2b q1 vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}            $ master, three gate loads
-Ns2p1 s2a m2 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}            $ slave, two gate loads
-Ns2p2 q2 ckb s2a vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}            $ slave clock
-Ns2n2 q2 ck s2b vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}             $ slave clock
-Ns2n1 s2b m2 vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}            $ slave, two gate loads
-* flop 3
-Nm3p1 m3a q2 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}            $ master, four gate loads
-Nm3p2 m3 ck m3a vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}             $ master clock
-Nm3n2 m3 ckb m3b vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}            $ master clock
-Nm3n1 m3b q2 vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}            $ master, four gate loads
-Ns3p1 s3a m3 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}            $ slave, four gate loads
-Ns3p2 q3 ckb s3a vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}            $ slave clock
-Ns3n2 q3 ck s3b vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}             $ slave clock
-Ns3n1 s3b m3 vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}            $ slave, four gate loads
-Nc3 q3 hold vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}             $ park clear, beats the slave for at most one ref cycle
-* twist, held low in park
-Nt3p1 t3a hold vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}          $ two gate loads
-Nt3p2 t3 q3 t3a vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}             $ two gate loads
-Nt3n1 t3 q3 vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}             $ two gate loads
-Nt3n2 t3 hold vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}           $ two gate loads
+* detector enable, follows run while sel is low, cleared in park
+Nentn en_x selb run vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}  $ pass, open while sel is low, minimum on sel and selb
+Nentp en_x sel run vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}   $ pass, open while sel is low, minimum on sel and selb
+Nenip en_y en_x vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}  $ minimum
+Nenin en_y en_x vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}  $ minimum
+Nenkp1 enka en_y vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ keeper NOR with park, minimum
+Nenkp2 enkb hold enka vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ keeper NOR with park, minimum
+Nenkp3 en_x selb enkb vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ keeper clock, minimum on selb
+Nenkn3 en_x sel enkc vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ keeper clock, minimum on sel
+Nenkn1 enkc en_y vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ keeper NOR with park, minimum
+Nenkn2 enkc hold vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ keeper NOR with park, minimum
+Nenop pfd_en en_y vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ two detector flop pins and wire
+Nenon pfd_en en_y vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ two detector flop pins and wire
 
-* sel stage, launched by the out rising edge half a ring cycle before the injection
-* x = not (hold or inject and count 0001) while ck is low
-Nxp1 xa hold vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}            $ input stage, settles in half a cycle
-Nxp2 xb injr xa vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}             $ input stage
-Nxp3 xb m3 xa vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}               $ input stage
-Nxp4 xb q3 xa vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}               $ input stage
-Nxp5 x ck xb vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}                $ input stage clock
-Nxn1 x hold vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}             $ input stage
-Nxn2 x injr xc vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}              $ input stage, three in series
-Nxn3 xc m3 xd vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}               $ input stage, three in series
-Nxn4 xd q3 vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}              $ input stage, three in series
-Nyp1 ya ck vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}              $ precharge
-Nyp2 y ret ya vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}               $ retire cuts the precharge
-Nyn1 y x yb vss nmos_lvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)}                 $ fast evaluate keeps the selb dip small
-Nyn2 yb ck vss vss nmos_lvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)}              $ fast evaluate keeps the selb dip small
-Nyn3 y ret vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}              $ retire pulls y low, selb rises
-Nzp selb y vdd vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}              $ drives the mux selb gates and the sel inverter
-Nzn1 selb ck za vss nmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}             $ launch edge, two in series
-Nzn2 za y vss vss nmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}               $ launch edge, two in series
-Nzn3 selb hold vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}          $ keeps selb low through park
-Nselp sel selb vdd vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}          $ mux sel gates, pump gate and wire
-Nseln sel selb vss vss nmos_lvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)}          $ mux sel gates, pump gate and wire
+* counter clock
+Ncknp clk_n clk vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}  $ twenty clock gates, two fins on the ring node
+Ncknn clk_n clk vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}  $ twenty clock gates, two fins on the ring node
 
-* retire: sel high and out low discharge c, or the resistor alone after about 0.5 ns
-Ncp1 c sel vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}              $ fast restore after sel falls
-Ncp2 c holdb vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}            $ holds c high through park
-Ncn1 c sel ca vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}               $ discharge, three in series
-Ncn2 ca holdb cb vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}            $ discharge, three in series
-Ncn3 cb ckb vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}             $ discharge, three in series
-Rcf cb vss {330k*res_scale}                           $ with Cc about 0.5 ns to the inverter threshold
-Cc c vss {2f*cap_scale}                               $ sets the retire delay with the discharge stack
-Nretp ret c vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}             $ two gates in the sel stage
-Nretn ret c vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}             $ two gates in the sel stage
+* counter: TSPC flops q0 to q3 on the ring's falling edge, held at 0001 while run is low
+* z0, z1 and z2 hold the complements of q0 to q2 and z3 holds q3.
+* q0 next = not q3 and not (q2 unless N = 8) and not (q1 if N = 6)
+Nf0p1 f0a q3_n vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}   $ stage 1, minimum, a full ring cycle to settle
+Nf0p2 f0b z2 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}     $ stage 1, minimum
+Nf0p3 f0a r1 f0b vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}     $ stage 1, static ratio, minimum
+Nf0p4 f0c z1 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}     $ stage 1, minimum
+Nf0p5 f0d r1 f0c vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}     $ stage 1, static ratio, minimum
+Nf0p6 f0a r0 f0d vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}     $ stage 1, static ratio, minimum
+Nf0p7 f0a run vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}    $ stage 1, clear, minimum
+Nf0p8 x0 clk_n f0a vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}   $ stage 1 clock, shared by four branches
+Nf0n1 x0 q3_n f0e vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}    $ stage 1, four groups in series, minimum
+Nf0n2 f0e z2 f0f vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}     $ stage 1, minimum
+Nf0n3 f0e r1 f0f vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}     $ stage 1, static ratio, minimum
+Nf0n4 f0f z1 f0g vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}     $ stage 1, minimum
+Nf0n5 f0f r1 f0g vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}     $ stage 1, static ratio, minimum
+Nf0n6 f0f r0 f0g vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}     $ stage 1, static ratio, minimum
+Nf0n7 f0g run vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}    $ stage 1, clear, minimum
+Nf0p9 y0 clk_n vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}   $ stage 2 precharge, minimum
+Nf0n8 y0 x0 f0h vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}      $ stage 2 evaluate, minimum
+Nf0n9 f0h clk_n vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}  $ stage 2 evaluate, minimum
+Nf0p10 z0 y0 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}     $ stage 3, minimum, one or two gate loads
+Nf0n10 z0 clk_n f0i vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}  $ stage 3, minimum, one or two gate loads
+Nf0n11 f0i y0 vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}    $ stage 3, minimum, one or two gate loads
+Nf1p1 f1a q0 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}     $ stage 1, minimum
+Nf1p2 f1a run vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}    $ stage 1, clear, minimum
+Nf1p3 x1 clk_n f1a vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}   $ stage 1 clock, minimum
+Nf1n1 x1 q0 f1e vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}      $ stage 1, minimum
+Nf1n2 f1e run vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}    $ stage 1, clear, minimum
+Nf1p9 y1 clk_n vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}   $ stage 2 precharge, minimum
+Nf1n8 y1 x1 f1h vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}      $ stage 2 evaluate, minimum
+Nf1n9 f1h clk_n vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}  $ stage 2 evaluate, minimum
+Nf1p10 z1 y1 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}     $ stage 3, minimum, one or two gate loads
+Nf1n10 z1 clk_n f1i vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}  $ stage 3, minimum, one or two gate loads
+Nf1n11 f1i y1 vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}    $ stage 3, minimum, one or two gate loads
+Nf2p1 f2a q1 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}     $ stage 1, minimum
+Nf2p2 f2a run vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}    $ stage 1, clear, minimum
+Nf2p3 x2 clk_n f2a vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}   $ stage 1 clock, minimum
+Nf2n1 x2 q1 f2e vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}      $ stage 1, minimum
+Nf2n2 f2e run vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}    $ stage 1, clear, minimum
+Nf2p9 y2 clk_n vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}   $ stage 2 precharge, minimum
+Nf2n8 y2 x2 f2h vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}      $ stage 2 evaluate, minimum
+Nf2n9 f2h clk_n vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}  $ stage 2 evaluate, minimum
+Nf2p10 z2 y2 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}     $ stage 3, minimum, one or two gate loads
+Nf2n10 z2 clk_n f2i vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}  $ stage 3, minimum, one or two gate loads
+Nf2n11 f2i y2 vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}    $ stage 3, minimum, one or two gate loads
+Nf3p1 f3a z2 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}     $ stage 1, minimum
+Nf3p2 f3a run vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}    $ stage 1, clear, minimum
+Nf3p3 x3 clk_n f3a vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}   $ stage 1 clock, minimum
+Nf3n1 x3 z2 f3e vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}      $ stage 1, minimum
+Nf3n2 f3e run vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}    $ stage 1, clear, minimum
+Nf3p9 y3 clk_n vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}   $ stage 2 precharge, minimum
+Nf3n8 y3 x3 f3h vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}      $ stage 2 evaluate, minimum
+Nf3n9 f3h clk_n vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}  $ stage 2 evaluate, minimum
+Nf3p10 z3 y3 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}     $ stage 3, minimum, one or two gate loads
+Nf3n10 z3 clk_n f3i vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}  $ stage 3, minimum, one or two gate loads
+Nf3n11 f3i y3 vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}    $ stage 3, minimum, one or two gate loads
+Niq0p q0 z0 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}      $ minimum, one gate load
+Niq0n q0 z0 vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}      $ minimum, one gate load
+Niq1p q1 z1 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}      $ minimum, two gate loads
+Niq1n q1 z1 vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}      $ minimum, two gate loads
+Niq3p q3_n z3 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}    $ minimum, two gate loads
+Niq3n q3_n z3 vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}    $ minimum, two gate loads
+
+* arm: high for the state after 0011, the last before the launch
+Nfap1 fab q1 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}     $ stage 1, minimum
+Nfap2 faa z2 fab vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}     $ stage 1, minimum
+Nfap3 xa clk_n faa vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}   $ stage 1 clock, minimum
+Nfan1 xa q1 vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}      $ stage 1, minimum
+Nfan2 xa z2 vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}      $ stage 1, minimum
+Nfap9 ya clk_n vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}   $ stage 2 precharge, minimum
+Nfan8 ya xa fah vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}      $ stage 2 evaluate, minimum
+Nfan9 fah clk_n vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}  $ stage 2 evaluate, minimum
+Nfap10 arm ya vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}    $ stage 3, drives the 4-fin launch device
+Nfan10 arm clk_n fai vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ stage 3, drives the 4-fin launch device
+Nfan11 fai ya vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}    $ stage 3, drives the 4-fin launch device
+
+* launch and retire
+* fb falling launches sel half a ring cycle before the replaced edge; arm changes only on
+* out falling, while fb is high, so the launch stack never sees it move.
+Nifbp fb_n fb vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}    $ fast rise for the launch, light load on fb
+Nifbn fb_n fb vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}    $ fast rise for the launch, light load on fb
+Nbn1 both_n fb bna vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}   $ retire NAND, fb or ref comes last, so next to both_n
+Nbn2 bna ref bnb vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}     $ retire NAND, three in series
+Nbn3 bnb hold_n vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}  $ no retire in park
+Nbp1 both_n fb vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}   $ restore only, minimum
+Nbp2 both_n ref vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}  $ restore only, minimum
+Nbp3 both_n hold_n vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ restore only, minimum
+* selb latch: low on launch or in park, high on retire or time-out, held through sel
+* The time-out pull-up goes through the launch cut, so a ring that dies in the window
+* holds sel until it restarts rather than fighting the launch stack.
+Nsn1 selb fb_n sna vss nmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}   $ launch, the late input next to selb
+Nsn2 sna arm vss vss nmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}     $ launch, two in series against 20 fins on selb
+Nsn3 selb hold vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}   $ park
+Nsn4 selb sel snb vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}    $ hold low, minimum
+Nsn5 snb both_n snc vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}  $ hold low, cut on retire, minimum
+Nsn6 snc timeout_n vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ hold low, cut on time-out, minimum
+Nsp1 spa hold vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}    $ hold high, minimum
+Nsp2 spb sel spa vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}     $ hold high, minimum
+Nsp3 selb fb_n spb vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}   $ hold high, cut on launch, minimum
+Nsp4 selb arm spb vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}    $ hold high, cut on launch, minimum
+Nsp5 selb both_n vdd vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} $ retire, one device against 20 fins on selb
+Nsp6 spb timeout_n vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ fallback retire, in series with the launch cut
+Niselp sel selb vdd vdd pmos_lvt l=20n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)}  $ eight mux gate fins, detector pin, latches and wire
+Niseln sel selb vss vss nmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}  $ eight mux gate fins, detector pin, latches and wire
+
+* fallback timer: c falls through the resistor while sel is high
+Ntp1 c sel vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}       $ restore after sel falls, minimum
+Ntp2 c holdr_n vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}   $ held high until the first injected edge, minimum
+Ntp3 c hold_n vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}    $ held high from the park entry, minimum
+Ntn1 c sel ta vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}        $ switch, minimum, small against the resistor
+Ntn2 ta holdr_n tb vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}   $ switch, minimum
+Ntn3 tb hold_n td vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}    $ switch, minimum
+Rt td vss {240k*res_scale}                                                                                       $ with the gate of Nct about 0.5 ns to the inverter threshold
+Nct vss c vss vss nmos_lvt l=40n nfin=16 asej={jarea(16)} adej={jarea(16)} psej={jperim(16)} pdej={jperim(16)}   $ timer capacitance as a gate, so the delay follows the resistor and not cap_scale
+Nit1p timeout c vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}  $ minimum, slow input
+Nit1n timeout c vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}  $ minimum, slow input
+Nit2p timeout_n timeout vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ minimum, three gate loads
+Nit2n timeout_n timeout vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ minimum, three gate loads
 
 * wire loads
-Cw1 ckb 0 {cwire}
-Cw2 ck 0 {cwire}
-Cw3 pa 0 {cwire}
-Cw4 pab 0 {cwire}
-Cw5 pak 0 {cwire}
-Cw6 holdb 0 {cwire}
-Cw7 hold 0 {cwire}
-Cw8 hdk 0 {cwire}
-Cw9 ia 0 {cwire}
-Cw10 iab 0 {cwire}
-Cw11 iak 0 {cwire}
-Cw12 ib 0 {cwire}
-Cw13 injr 0 {cwire}
-Cw14 ibk 0 {cwire}
-Cw15 pm 0 {cwire}
-Cw16 pmb 0 {cwire}
-Cw17 pmk 0 {cwire}
-Cw18 ps 0 {cwire}
-Cw19 pfa 0 {cwire}
-Cw20 psk 0 {cwire}
-Cw21 m0 0 {cwire}
-Cw22 m0a 0 {cwire}
-Cw23 t3 0 {cwire}
-Cw24 m0b 0 {cwire}
-Cw25 m3 0 {cwire}
-Cw26 m0c 0 {cwire}
-Cw27 m2 0 {cwire}
-Cw28 m0d 0 {cwire}
-Cw29 m0e 0 {cwire}
-Cw30 m0f 0 {cwire}
-Cw31 s0a 0 {cwire}
-Cw32 q0 0 {cwire}
-Cw33 s0b 0 {cwire}
-Cw34 m1a 0 {cwire}
-Cw35 m1 0 {cwire}
-Cw36 m1b 0 {cwire}
-Cw37 s1a 0 {cwire}
-Cw38 q1 0 {cwire}
-Cw39 s1b 0 {cwire}
-Cw40 m2a 0 {cwire}
-Cw41 m2b 0 {cwire}
-Cw42 s2a 0 {cwire}
-Cw43 q2 0 {cwire}
-Cw44 s2b 0 {cwire}
-Cw45 m3a 0 {cwire}
-Cw46 m3b 0 {cwire}
-Cw47 s3a 0 {cwire}
-Cw48 q3 0 {cwire}
-Cw49 s3b 0 {cwire}
-Cw50 t3a 0 {cwire}
-Cw51 xa 0 {cwire}
-Cw52 xb 0 {cwire}
-Cw53 x 0 {cwire}
-Cw54 xc 0 {cwire}
-Cw55 xd 0 {cwire}
-Cw56 ya 0 {cwire}
-Cw57 y 0 {cwire}
-Cw58 ret 0 {cwire}
-Cw59 yb 0 {cwire}
-Cw60 za 0 {cwire}
-Cw61 c 0 {cwire}
-Cw62 ca 0 {cwire}
-Cw63 cb 0 {cwire}
+Cw1 ref_n 0 {cwire}
+Cw2 ref_d 0 {cwire}
+Cw3 pk_m 0 {cwire}
+Cw4 pk_mn 0 {cwire}
+Cw5 pkmka 0 {cwire}
+Cw6 pkmkb 0 {cwire}
+Cw7 hold_n 0 {cwire}
+Cw8 hold 0 {cwire}
+Cw9 pkska 0 {cwire}
+Cw10 pkskb 0 {cwire}
+Cw11 ij_m 0 {cwire}
+Cw12 ij_mn 0 {cwire}
+Cw13 ijmka 0 {cwire}
+Cw14 ijmkb 0 {cwire}
+Cw15 injr_n 0 {cwire}
+Cw16 injr 0 {cwire}
+Cw17 ijska 0 {cwire}
+Cw18 ijskb 0 {cwire}
+Cw19 run_a 0 {cwire}
+Cw20 run 0 {cwire}
+Cw21 holdr 0 {cwire}
+Cw22 holdr_n 0 {cwire}
+Cw23 hrka 0 {cwire}
+Cw24 hrkb 0 {cwire}
+Cw25 en_x 0 {cwire}
+Cw26 en_y 0 {cwire}
+Cw27 enka 0 {cwire}
+Cw28 enkb 0 {cwire}
+Cw29 enkc 0 {cwire}
+Cw30 clk_n 0 {cwire}
+Cw31 f0a 0 {cwire}
+Cw32 q3_n 0 {cwire}
+Cw33 f0b 0 {cwire}
+Cw34 z2 0 {cwire}
+Cw35 f0c 0 {cwire}
+Cw36 z1 0 {cwire}
+Cw37 f0d 0 {cwire}
+Cw38 x0 0 {cwire}
+Cw39 f0e 0 {cwire}
+Cw40 f0f 0 {cwire}
+Cw41 f0g 0 {cwire}
+Cw42 y0 0 {cwire}
+Cw43 f0h 0 {cwire}
+Cw44 z0 0 {cwire}
+Cw45 f0i 0 {cwire}
+Cw46 f1a 0 {cwire}
+Cw47 q0 0 {cwire}
+Cw48 x1 0 {cwire}
+Cw49 f1e 0 {cwire}
+Cw50 y1 0 {cwire}
+Cw51 f1h 0 {cwire}
+Cw52 f1i 0 {cwire}
+Cw53 f2a 0 {cwire}
+Cw54 q1 0 {cwire}
+Cw55 x2 0 {cwire}
+Cw56 f2e 0 {cwire}
+Cw57 y2 0 {cwire}
+Cw58 f2h 0 {cwire}
+Cw59 f2i 0 {cwire}
+Cw60 f3a 0 {cwire}
+Cw61 x3 0 {cwire}
+Cw62 f3e 0 {cwire}
+Cw63 y3 0 {cwire}
+Cw64 f3h 0 {cwire}
+Cw65 z3 0 {cwire}
+Cw66 f3i 0 {cwire}
+Cw67 fab 0 {cwire}
+Cw68 faa 0 {cwire}
+Cw69 xa 0 {cwire}
+Cw70 ya 0 {cwire}
+Cw71 fah 0 {cwire}
+Cw72 arm 0 {cwire}
+Cw73 fai 0 {cwire}
+Cw74 fb_n 0 {cwire}
+Cw75 both_n 0 {cwire}
+Cw76 bna 0 {cwire}
+Cw77 bnb 0 {cwire}
+Cw78 sna 0 {cwire}
+Cw79 snb 0 {cwire}
+Cw80 snc 0 {cwire}
+Cw81 timeout_n 0 {cwire}
+Cw82 spa 0 {cwire}
+Cw83 spb 0 {cwire}
+Cw84 c 0 {cwire}
+Cw85 ta 0 {cwire}
+Cw86 tb 0 {cwire}
+Cw87 td 0 {cwire}
+Cw88 timeout 0 {cwire}
 .ends sia_ctr

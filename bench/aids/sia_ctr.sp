@@ -1,7 +1,7 @@
 * Bench aid: select counter from XSPICE gates, never a cell of the IP
 * A one-hot shift register, cleared while sel is high, counts falling clk edges after each
-* injection; the Nth sets sel. The injected reference edge retires sel 60 ps later.
-.subckt sia_ctr clk ref park inject r0 r1 sel selb pfd_en vdd vss
+* injection; the Nth sets sel. Once both ref and fb are high, sel retires 60 ps later.
+.subckt sia_ctr clk ref fb park inject r0 r1 sel selb pfd_en vdd vss
 .model ctr_in adc_bridge(in_low={0.5*vdd-1m} in_high={0.5*vdd+1m} rise_delay=1p fall_delay=1p)
 .model ctr_out dac_bridge(out_low=0 out_high={vdd} t_rise=10p t_fall=10p)
 .model ctr_ff d_dff(clk_delay=5p set_delay=5p reset_delay=5p rise_delay=1p fall_delay=1p ic=0)
@@ -13,7 +13,7 @@
 .model ctr_one d_pullup
 .model ctr_zero d_pulldown
 
-Ain [clk ref park inject r0 r1] [dclk dref dpark dinject dr0 dr1] ctr_in
+Ain [clk ref fb park inject r0 r1] [dclk dref dfb dpark dinject dr0 dr1] ctr_in
 Aone done ctr_one
 Azero dzero ctr_zero
 
@@ -43,10 +43,11 @@ Acount [t6 t7 t8] counted ctr_or
 Alaunch [counted dinject_r dpark_rn] launch ctr_and
 Aset [launch dpark_r] selset ctr_or
 
-* retire after the injected edge
+* retire after the later of the injected edge and fb
 Armode [dinject_r dpark_rn] rmode ctr_and
 Aselin dsel dseln ctr_inv
-Aretire rmode dref dzero dseln rt rtn ctr_ff
+Aboth [dref dfb] dboth ctr_and
+Aretire rmode dboth dzero dseln rt rtn ctr_ff
 Ahold rt rtd ctr_hold
 Afree [dpark_rn dinject_rn] free ctr_and
 Areset [rtd free] selreset ctr_or

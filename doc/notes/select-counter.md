@@ -1,58 +1,72 @@
 # Select counter
 
-sia_ctr makes sel and selb for the injection mux. It is clocked by the mux output `out` (the sia_line port of that name), whose rising edge comes just after fb falls, half a ring period before the fb rising edge that an injection replaces. A TSPC stage launches sel on that edge, and selb comes straight from the stage with sel as its inverse, so selb always falls before sel rises. Once sel is high, the injected edge (out falling) discharges a small node c through three stacked transistors, and an inverter on c pulls the stage's precharged node low, which raises selb and retires sel. The stage then holds that state dynamically until its next clock edge resamples the count.
-
-The block has 109 transistors, against 248 in the previous design. Most of the saving comes from the counter and from the mode storage.
+sia_ctr opens the injection window. Once every N ring cycles it raises sel, so the mux takes the reference edge in place of the ring's own edge, and it drops sel again once both the reference edge and the ring edge it replaced have arrived. It also retimes the logic's park and inject onto the reference falling edge and gives the detector its enable. The block has 166 transistors, one resistor and the wire loads.
 
 ## Counter
 
-Four clocked-inverter flops (q0 to q3) shift on every out rising edge. The master of each flop is open while the clock is low, so its node then holds the complement of the previous bit, and the feedback and the launch decode read those nodes instead of extra inverters. The feedback into q0 sets the modulus:
+Four TSPC flip-flops (q0 to q3) count the falling edges of the ring tap `clk` (the sia_line net `out`). That edge follows each fb rising edge, and the injected edge is one of them too, so a reference cycle holds exactly N of them. The flops run a Johnson sequence whose feedback sets the modulus:
 
-| N | r1 r0 | q0 next |
+| N | r1 r0 | q0 next | Sequence from the park state |
+|---|---|---|---|
+| 6 | 0 0 | not (q1 or q2 or q3) | 0001 0000 1000 1100 0110 0011 |
+| 7 | 0 1 | not (q2 or q3) | 0001 0000 1000 1100 1110 0111 0011 |
+| 8 | 1 0 | not q3 | 0001 0000 1000 1100 1110 1111 0111 0011 |
+
+A fifth flop, arm, is set on the edge that leaves 0011, so arm is high for exactly the ring cycle before each injection. While run (inject retimed and not park) is low, every flop loads the park state 0001 and arm stays low, so the counter neither launches in free run nor starts out of step after park. The stage-3 nodes are dynamic while `clk` is high; the longest such hold is a fallback window of about 0.5 ns.
+
+## Launch and retire
+
+sel is launched by the fb falling edge half a ring cycle before the edge it replaces. fb_n (fb inverted) and arm pull selb low through a two-device stack, and sel is selb inverted, so selb always falls first and the mux never sees sel and selb high together at the rise. arm changes only on `clk` falling edges, which come while fb is high, so the launch stack never sees it move. Launching on fb rather than on `out` saves the mux delay and leaves the launch timing independent of the mux's load.
+
+selb is a static latch. It is held low through sel and held high through sel and the launch cut, and four things move it:
+
+| Event | Drives selb | Condition |
 |---|---|---|
-| 6 | 0 0 | not (q1 or q2 or q3) |
-| 7 | 0 1 | not (q2 or q3) |
-| 8 | 1 0 | not q3 |
+| launch | low | fb falls while arm is high |
+| park | low | hold |
+| retire | high | ref and fb both high, not in park |
+| fallback | high | timer expired and the launch released |
 
-Starting from 0000, the count reaches 0001 after N - 1 clocks, and 0001 is the only state with q2 low and q3 high in all three sequences. The sel stage launches on the next clock when inject is set, and the same clock takes the counter from 0001 to 0000. For N = 8 the sequence is 0000, 1000, 1100, 1110, 1111, 0111, 0011, 0001. No clock reaches the counter while sel is high outside park, because the ring waits for the reference, so the count restarts at each sel fall without a clear. In free run the counter keeps cycling and the launch is simply not taken.
+The retire is a NAND of ref, fb and not hold, so sel falls about 30 ps after whichever of the two edges comes last. An early ring keeps its window open until the reference arrives, and a late ring keeps it open until fb arrives. The first loop retired a fixed delay after the reference and lost late fb edges at ff (see Loop stuck at ff).
 
-In park the counter is cleared in one reference cycle: q1 and q3 are pulled low and the twist gate forces q0 low, and q2 follows q1 on the next clock. A state that is upset outside park is not corrected until the next park.
+## Fallback timer
+
+If no reference edge comes, node c discharges through a 240 kOhm resistor into the gate of a 16-fin NMOS, and sel is retired after about 0.5 ns, so the ring keeps running with one stretched cycle in every N. We made the capacitance a gate rather than an ideal capacitor so that the delay follows res_scale and the devices but not cap_scale. With an ideal 2 fF capacitor and 200 kOhm the delay was 0.52 ns at tt and 0.37 ns at ff (schematic, a lost-reference deck run by hand at each corner). c is held charged in park and until the first injected edge after it (holdr, a latch on hold that opens while ref is high), because after the park release sel stays high for 1 ns waiting for that edge. The timer's pull-up on selb goes through the launch cut (see Fallback timer against the launch).
 
 ## Modes
 
-Each mode bit is stored in a latch of one pass transistor, an inverter and a keeper inverter that drives the storage node through 100 kOhm. A transistor keeper cannot be made weak in this kit, because a 80 nm channel still carries more than half the current of a 20 nm one. The pass devices are clocked by ref itself, an nmos for the phase open while ref is high and a pmos for the other, so the block needs no reference buffer.
+park and inject pass through master-slave flip-flops of transmission gates and inverters with clocked keepers, open on ref high and ref low, so they change about 40 ps after a reference falling edge, 1 ns away from any injection. The detector enable is a latch of the same kind that follows run while sel is low and is cleared through its keeper by hold, so it changes only when sel falls and is low in park.
 
-| Signal | Latches | Changes |
+| Signal | Changes | Meaning |
 |---|---|---|
-| hold | park through a ref-low and a ref-high latch | just after a reference rising edge |
-| injr | inject through a ref-high and a ref-low latch | on a reference falling edge |
-| pfd_en | injr through a sel-high and a sel-low latch | when sel falls, low in park |
+| hold | after a reference falling edge | park retimed: sel forced high, counter held |
+| run | after a reference falling edge | inject retimed and not park: the counter counts |
+| holdr | after a reference rising edge | hold delayed to the injected edge: timer held |
+| pfd_en | when sel falls | run, cleared by hold |
 
-While hold is set, sel stays high and the ring follows the reference. hold falls just after a reference rising edge, which is the first injected edge, and sel leaves park through the ordinary retire. If park and inject change together between a falling and a rising reference edge, hold is released at that rising edge and injr rises half a cycle later. The first counted period then runs with injr set already, but pfd_en is only set at the second sel fall.
-
-In park the output NOR of pfd_en is held low by hold, and the slave keeper writes that state back into the slave node. So pfd_en is still low after the park release and rises at the next sel fall.
-
-If no reference edge comes within about 0.5 ns of sel rising, c discharges through 330 kOhm instead and sel is retired anyway, so the ring keeps running with one stretched period in every N.
+After the park release sel stays high, the first reference rising edge is the first injected edge, and sel retires at once because fb is already high then. pfd_en rises as that window closes, so the first window that compares has the detector enabled.
 
 ## Ports
 
 | Port | Dir | Function |
 |---|---|---|
-| clk | in | ring tap, connect to the sia_line net `out` |
+| clk | in | ring tap, the sia_line net `out` |
 | ref | in | reference |
+| fb | in | ring output, launches sel on its falling edge and retires it with ref |
 | park | in | hold sel high, the ring follows the reference |
-| inject | in | inject once every N ring periods |
-| r0, r1 | in | ratio, N = 6 + 2·r1 + r0 |
+| inject | in | inject once every N ring cycles |
+| r0, r1 | in | ratio, N = 6 + 2 r1 + r0 |
 | sel, selb | out | mux select, selb first at the rise |
 | pfd_en | out | detector enable |
 
-## Timing at tt
+## Timing
 
-These figures come from a bench-aid run of the schematic at tt with the ring at 4.0 GHz and N = 8 (mux bench drivers, band 13, vctrl 0.2607 V).
+These figures come from the select bench (`signoff sim signoff/siatick.toml select --corner C`) on the schematic, with the ring tuned to N times the reference at N = 6 and 8 through the bench's own band and vctrl search, and the worst of the starts on time.
 
-| Quantity | Value |
-|---|---|
-| sel rise before the replaced fb rise | 74 ps |
-| sel fall after the injected reference edge | 63 ps |
-| sel fall after the park-release reference edge | 113 ps |
-| pfd_en rise after sel fall | 53 ps |
+| Quantity | tt | ss | ff |
+|---|---|---|---|
+| sel rise before the replaced fb rise (ps) | 106.4 | TBD | 110.2 |
+| sel fall after the injected reference edge (ps) | 44.2 | TBD | 29.4 |
+| sel fall after the fb edge (ps) | 29.2 | TBD | 23.2 |
+| pfd_en rise after the sel fall (ps) | 22.7 | TBD | 17.2 |
+| fallback delay (ns) | 0.477 | TBD | 0.509 |

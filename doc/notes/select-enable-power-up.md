@@ -6,4 +6,4 @@ pfd_en is clocked only when sel falls, and sel stays high for the whole of park.
 
 ## Fix
 
-The enable's output gate also takes the park hold, so pfd_en is low whenever the counter is parked. The slave keeper is driven from that output, so the cleared state is written back into the slave during park, and pfd_en stays low after the park release until the next sel fall.
+The enable takes the park hold. In the present sia_ctr it is a latch that follows run while sel is low, and its keeper is a NOR with hold, so park clears it whatever state it woke in. After the park release sel stays high until the first injected edge, so the latch keeps the cleared state and pfd_en rises only when that window closes.

@@ -8,4 +8,4 @@ The first sia_ctr retired sel through four long-channel inverters after out fell
 
 The delay chain was cut to two long-channel inverters. The same run at 4.09 GHz now retires sel 74 ps after the reference edge (tt, schematic), about 50 ps before fb falls. At 6 GHz (ff) the margin is smaller, so the retire delay must not grow again.
 
-The present sia_ctr has no delay chain. Once sel is high, the injected edge discharges a 2 fF node through three stacked transistors, and one inverter on that node retires sel. A bench-aid run at tt (schematic, 4.0 GHz, N = 8) retires sel 63 ps after the reference edge.
+The present sia_ctr has no delay chain either. It retires sel through a NAND of ref and fb, about 30 ps after whichever of the two edges comes last, so neither a late ring nor a late reference is cut off (see Select counter).

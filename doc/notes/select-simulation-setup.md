@@ -6,4 +6,4 @@ A deck with the ring, sia_vi, sia_ctr and the kit buffers for the controls found
 
 ## Fix
 
-The mux and select benches start from `uic` with `.ic` on the counter's mode latches and retire node and run with `.options method=trap klu abstol=1e-10`. The default current tolerance of 1 pA is below the leakage that the FinFET models carry on floating nodes, and it held the step size down. The mode flops of sia_ctr are static latches of our own transistors. The present design has 109 transistors, less than half of the previous 248, and the mux and select benches now drive the controls through the kit's schematic cells (spicekit.kit_schematics) instead of the extracted ones.
+The mux and select benches start from `uic` with `.ic` on the counter's mode latches, counter, timer and ring nodes and run with `.options method=trap klu abstol=1e-10`. The default current tolerance of 1 pA is below the leakage that the FinFET models carry on floating nodes, and it held the step size down. The mode flops of sia_ctr are static latches of our own transistors. The present design has 166 transistors of our own and no kit cell, and the mux and select benches drive the controls through the kit's schematic cells (spicekit.kit_schematics) instead of the extracted ones.
