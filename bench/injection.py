@@ -1,6 +1,7 @@
 """The ring with its select counter and drivers: free-running periods, band and vctrl for a
 ring period, and injection runs started from park."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -12,13 +13,13 @@ import spicekit
 ROOT = Path(__file__).resolve().parent.parent
 T_REF = 2e-9
 KIT = ["BUFx2_ASAP7_75t_L", "INVx1_ASAP7_75t_L"]
-STEP = 2e-12
-# after a stalled run: the same step with tighter Newton tolerances, then a finer step
-RETRIES = [(STEP, "reltol=5e-4 vntol=1e-7"), (1.5e-12, "reltol=5e-4 vntol=1e-7")]
+STEP = 3e-12
+# after a stalled run: a finer step with tighter Newton tolerances, then a finer one still
+RETRIES = [(2e-12, "reltol=5e-4 vntol=1e-7"), (1.5e-12, "reltol=5e-4 vntol=1e-7")]
 WINDOW = (0.3, 0.7)
-RING_STOP = 1.4e-9
-SWEEP_STOP = 2.2e-9
-RING_SETTLE = 0.45e-9
+RING_STOP = 1.25e-9
+SWEEP_STOP = 2.0e-9
+RING_SETTLE = 0.35e-9
 LEAD = 0.05e-9
 TAIL = 0.1e-9
 
@@ -34,6 +35,37 @@ PARKED = {
 }
 
 
+def counter_phase(ref_high):
+    """The counter's clock and dynamic nodes for the park state at the start of a run.
+
+    In park clk is the reference inverted. With ref high the flops evaluate and each stage-2
+    node is the complement of its output; with ref low they precharge and their first
+    stages hold the cleared inputs. Without these a clock edge at the first step can load
+    the flops before run has cleared them."""
+    if ref_high:
+        return {"xctr.clk_n": 1, "xctr.y0": 0, "xctr.y1": 0, "xctr.y2": 0, "xctr.y3": 0, "xctr.ya": 1}
+    return {"xctr.clk_n": 0, "xctr.y0": 1, "xctr.y1": 1, "xctr.y2": 1, "xctr.y3": 1, "xctr.ya": 1,
+            "xctr.x0": 1, "xctr.x1": 1, "xctr.x2": 1, "xctr.x3": 1, "xctr.xa": 0}
+
+
+def with_junctions(path):
+    """Give the kit cells' devices the junction areas of our own per-fin rule.
+
+    The kit's schematic cells carry none. Without them the driver outputs stalled the
+    solver now and then at ff (see Solver stalls at ff), and their output nodes had no
+    junction capacitance."""
+    path = Path(path)
+    lines = []
+    for line in path.read_text().splitlines():
+        found = re.match(r"^N\S+\s.*\bnfin=(\d+)\s*$", line)
+        if found:
+            n = found.group(1)
+            line += f" asej={{jarea({n})}} adej={{jarea({n})}} psej={{jperim({n})}} pdej={{jperim({n})}}"
+        lines.append(line)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def bits(code):
     return ["hi" if code >> i & 1 else "lo" for i in range(6)]
 
@@ -44,7 +76,7 @@ class Rig:
     def __init__(self, corner, step=STEP):
         self.corner = corner
         self.step = step
-        self.kit = spicekit.kit_schematics(KIT, corner.dir / "kit.sp")
+        self.kit = with_junctions(spicekit.kit_schematics(KIT, corner.dir / "kit.sp"))
         self.vdd = corner.vdd
 
     def _head(self, title, options=""):
@@ -67,11 +99,7 @@ class Rig:
         ]
 
     def _simulate(self, make, name, stop):
-        """Run a deck made by make(name, step, options), again with the retries if the solver stalls.
-
-        At ff and -40 C the kit's gate-tunnelling model now and then stalls Newton at one
-        time point ('timestep too small'); a run with tighter tolerances or a finer step
-        steps past it."""
+        """Run a deck made by make(name, step, options), again with the retries if the solver stalls."""
         attempts = [(name, self.step, "")] + [(f"{name}_retry{k}", step, options)
                                               for k, (step, options) in enumerate(RETRIES, 1)]
         for (label, step, options), after in zip(attempts, attempts[1:] + [None]):
@@ -183,7 +211,7 @@ class Rig:
         ring = {"out": 0, "s1": 1, "s2": 0, "s3": 1, "fb": 0} if ref_high else \
                {"out": 1, "s1": 0, "s2": 1, "s3": 0, "fb": 1}
         drivers = {"ref": int(ref_high), "xref.an": 1 - int(ref_high), "park": 1, "hi": 1}
-        levels = {**PARKED, **ring, **drivers, "xctr.fb_n": 1 - ring["fb"]}
+        levels = {**PARKED, **counter_phase(ref_high), **ring, **drivers, "xctr.fb_n": 1 - ring["fb"]}
         ics = [f"v({node})={level * vdd:.4f}" for node, level in levels.items()]
         lines += ["", ".ic " + " ".join(ics) + f" v(vctrl)={vctrl:.6f}"]
         lines += self._tran(plan["stop"], list(probes), name, step)
@@ -247,16 +275,24 @@ class Tuning:
         self.batches = 0
 
     def measure(self, points, stop=RING_STOP, slow_ok=False):
-        """Periods at (code, vctrl) points; a ring too slow for the run is an error unless slow_ok."""
+        """Periods at (code, vctrl) points. A ring too slow for the run is run again for twice as
+        long, and is an error after that unless slow_ok."""
         points = [(int(code), round(float(v), 6)) for code, v in points]
-        new = [p for p in dict.fromkeys(points) if p not in self.known]
-        if new:
+        new = [p for p in dict.fromkeys(points)
+               if p not in self.known or not (slow_ok or np.isfinite(self.known[p]))]
+        for length in (stop, 2 * stop):
+            if not new:
+                break
             self.batches += 1
-            for point, period in zip(new, self.rig.ring_periods(new, f"rings{self.batches}", stop)):
-                if not np.isfinite(period) and not slow_ok:
-                    raise spicekit.BenchError(f"band {point[0]} at {point[1]:.4f} V is too slow for a "
-                                              f"{stop * 1e9:.2f} ns ring run")
+            for point, period in zip(new, self.rig.ring_periods(new, f"rings{self.batches}", length)):
                 self.known[point] = period
+            if slow_ok:
+                break
+            new = [p for p in new if not np.isfinite(self.known[p])]
+        for point in new:
+            if not slow_ok and not np.isfinite(self.known[point]):
+                raise spicekit.BenchError(f"band {point[0]} at {point[1]:.4f} V is too slow for a "
+                                          f"{2 * stop * 1e9:.2f} ns ring run")
         return [self.known[p] for p in points]
 
     def mid_periods(self):

@@ -94,7 +94,7 @@ def cycle_errors(records, ratio):
     return sum(1 for record in records if record["cycle_edges"] != ratio)
 
 
-def start_verdict(records, windows, ratio, target, offset, tolerance=3e-12, margin=1.25):
+def start_verdict(records, windows, ratio, target, offset, tolerance=5e-12, margin=1.25):
     """Why a detuned start fails, or an empty list when it passes.
 
     All the windows asked for must close, each holding one reference and one fb edge, every

@@ -16,20 +16,21 @@ RATIOS = (6, 8)
 AIM = 1.1
 MARGIN = 1.4
 LOST_SPAN = 10e-9
+SHORT_SPAN = 2.6e-9
 FAR = 150e-12
 
 # Starts for each ratio: name, detuning (in steps plus counts, or in seconds), arrival of
 # park and inject after a reference rise, and windows compared. The late ring one step
 # plus one count off gets a second window, because a late retire or a shortened fb pulse
-# shows only in the cycle after it. The arrivals of the starts on time and one step plus
-# one count off span the reference period; the far starts arrive just before the falling
-# edge, which keeps their runs short.
+# shows only in the cycle after it. The arrivals of the starts on time and early span the
+# reference period; the late far start arrives just before the falling edge, which keeps
+# its run short.
 STARTS = {
-    6: [("on_time", 0, 0.0, 1.5e-9, 1), ("early_step", -1, 0.0, 0.1e-9, 1),
-        ("late_step", 1, 0.0, 0.7e-9, 2), ("early_far", 0, -FAR, 0.9e-9, 1),
+    6: [("on_time", 0, 0.0, 1.6e-9, 1), ("early_step", -1, 0.0, 0.1e-9, 1),
+        ("late_step", 1, 0.0, 0.9e-9, 2), ("early_far", 0, -FAR, 0.9e-9, 1),
         ("late_far", 0, FAR, 0.95e-9, 1)],
-    8: [("on_time", 0, 0.0, 0.8e-9, 1), ("early_step", -1, 0.0, 1.9e-9, 1),
-        ("late_step", 1, 0.0, 0.4e-9, 2), ("early_far", 0, -FAR, 0.9e-9, 1),
+    8: [("on_time", 0, 0.0, 0.8e-9, 1), ("early_step", -1, 0.0, 1.95e-9, 1),
+        ("late_step", 1, 0.0, 0.5e-9, 2), ("early_far", 0, -FAR, 0.9e-9, 1),
         ("late_far", 0, FAR, 0.95e-9, 1)],
 }
 
@@ -97,20 +98,25 @@ def main():
         wanted += [(tuning.code_for(injection.period_for(AIM * d, ratio)), mid) for d in (-rough, rough, -FAR, FAR)]
     tuning.measure(wanted)
 
-    figures = {}
-    first_errors, count_errors, failures, slips = [], 0, 0, []
-    timing = {"rise_before_fb": [], "fall_after_ref": [], "fall_after_fb": [], "enable": [], "late": []}
-    lost_edges = fallback = None
+    # every ratio's band, step and vctrl slope, so an unreachable ratio fails before any start
+    figures, plan = {}, {}
     for ratio in RATIOS:
         code0 = home[ratio]
         slope = tuning.slope(code0)
         step = tuning.step(code0)
         reach = injection.step_count(step, ratio)
+        tuning.setting(T_REF / ratio, slope)
+        plan[ratio] = slope, reach
         figures[f"step_pct_n{ratio}"] = step * 100
         figures[f"step_count_ps_n{ratio}"] = reach * 1e12
         print(f"# N = {ratio}: band {code0}, step {step * 100:.2f} %, one step plus one count "
               f"{reach * 1e12:.1f} ps, vctrl slope {slope:.3f} /V", file=sys.stderr)
 
+    first_errors, count_errors, failures, slips = [], 0, 0, []
+    timing = {"rise_before_fb": [], "fall_after_ref": [], "fall_after_fb": [], "enable": [], "late": []}
+    lost_edges = fallback = None
+    for ratio in RATIOS:
+        slope, reach = plan[ratio]
         offset, scale = None, 1.0
         for tag, multiple, fixed, arrival, windows in STARTS[ratio]:
             detuning = fixed or multiple * reach
@@ -139,8 +145,9 @@ def main():
                     timing["fall_after_fb"].append(record["close"] - record["fb"][0])
                 timing["enable"].append(run.enable)
 
-            # the park-to-inject figures cover the starts within one step plus one count
-            if multiple or not detuning:
+            # the park-to-inject figures cover the starts on time and early; a late ring is
+            # judged by its own verdict, because how late it can be is set by the ring
+            if detuning <= 0:
                 if first is None:
                     raise spicekit.BenchError(f"{name}: no comparison window closed")
                 reference = first["detuning"] if np.isfinite(first["detuning"]) else detuning
@@ -185,9 +192,36 @@ def main():
     return figures
 
 
+def shortest():
+    """One start on time at N = 8 from park, then the reference lost for one fallback window."""
+    corner = spicekit.Corner()
+    vdd = corner.vdd
+    rig = injection.Rig(corner)
+    tuning = injection.Tuning(rig)
+    mid = tuning.mid
+    tuning.measure([(c, mid) for c in (0, 21, 42, 63)], injection.SWEEP_STOP, slow_ok=True)
+    code = tuning.code_for(T_REF / 8)
+    tuning.measure([(c, mid) for c in (code - 1, code, code + 1) if 0 <= c <= 63])
+    code, vctrl = tuning.setting(T_REF / 8, tuning.slope(code))
+    run = start(rig, "n8_short", 8, code, vctrl, 0.8e-9, 1, lost=SHORT_SPAN)
+    first = run.records[0]
+    if not np.isfinite(first["error"]) or not np.isfinite(first["detuning"]):
+        raise spicekit.BenchError("the start has no clean comparison")
+    delays = sw.fallback_delays(run.windows, run.ref, run.ref[-1])
+    if not delays.size:
+        raise spicekit.BenchError("no select window closed without a reference edge")
+    return {"first_error_ps": abs(first["error"] - first["detuning"]) * 1e12,
+            "count_errors": sw.cycle_errors(run.records[:1], 8),
+            "sel_rise_before_fb_ps": (first["fb"][0] - first["open"]) * 1e12,
+            "sel_fall_after_ref_ps": (first["close"] - first["ref"][0]) * 1e12,
+            "sel_fall_after_fb_ps": (first["close"] - first["fb"][0]) * 1e12,
+            "pfd_en_after_sel_ps": run.enable * 1e12,
+            "fallback_ns": float(delays.mean()) * 1e9}
+
+
 if __name__ == "__main__":
     try:
-        results = main()
+        results = shortest() if sys.argv[1:] == ["--shortest"] else main()
     except (spicekit.BenchError, ValueError, OSError) as error:
         spicekit.fail(str(error))
     for key, value in results.items():

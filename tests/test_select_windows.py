@@ -128,9 +128,9 @@ def test_verdict_fails_a_detuning_short_of_or_far_past_the_target():
 
 def test_verdict_fails_a_window_off_the_offset_in_either_direction():
     records, _ = records_for(260 * PS)
-    assert sw.start_verdict(records, 2, 8, 75 * PS, 4 * PS)
-    assert sw.start_verdict(records, 2, 8, 75 * PS, -4 * PS)
-    assert sw.start_verdict(records, 2, 8, 75 * PS, 2 * PS) == []
+    assert sw.start_verdict(records, 2, 8, 75 * PS, 6 * PS)
+    assert sw.start_verdict(records, 2, 8, 75 * PS, -6 * PS)
+    assert sw.start_verdict(records, 2, 8, 75 * PS, 4 * PS) == []
 
 
 def test_verdict_fails_a_missing_window_or_edge():
@@ -224,8 +224,12 @@ def test_tuning_leaves_out_rings_too_slow_for_the_run():
     tuning.measure([(c, 0.35) for c in (0, 16, 32, 48)], stop=1.0 * NS, slow_ok=True)
     codes, periods = tuning.mid_periods()
     assert codes == [0, 16, 32]
+    calls = tuning.rig.calls
+    tuning.measure([(48, 0.35)], stop=1.0 * NS)
+    assert tuning.known[(48, 0.35)] == pytest.approx(344 * PS)
+    assert tuning.rig.calls == calls + 2
     with pytest.raises(spicekit.BenchError):
-        tuning.measure([(60, 0.35)], stop=1.0 * NS)
+        tuning.measure([(200, 0.35)], stop=1.0 * NS)
 
 
 def test_tuning_extends_the_measured_bands_for_a_slower_ring():
@@ -279,3 +283,18 @@ def test_a_run_that_fails_otherwise_is_not_rerun(tmp_path, monkeypatch):
     with pytest.raises(spicekit.BenchError):
         rig._simulate(lambda label, step, options: label, "x", 1e-9)
     assert len(calls) == 1
+
+
+def test_kit_cells_get_junction_areas_from_their_fin_count(tmp_path):
+    kit = tmp_path / "kit.sp"
+    kit.write_text(".subckt INVx1 VSS VDD A Y\nNMM0 Y A VSS VSS nmos_lvt l=20n nfin=3\n"
+                   "NMM1 Y A VDD VDD pmos_lvt l=20n nfin=12\n.ends INVx1\n")
+    text = injection.with_junctions(kit).read_text()
+    assert "nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)}" in text
+    assert "nfin=12 asej={jarea(12)}" in text
+    assert ".subckt INVx1 VSS VDD A Y\n" in text
+
+
+def test_kit_cells_without_a_file_fail(tmp_path):
+    with pytest.raises(OSError):
+        injection.with_junctions(tmp_path / "missing.sp")

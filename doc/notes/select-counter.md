@@ -12,7 +12,7 @@ Four TSPC flip-flops (q0 to q3) count the falling edges of the ring tap `clk` (t
 | 7 | 0 1 | not (q2 or q3) | 0001 0000 1000 1100 1110 0111 0011 |
 | 8 | 1 0 | not q3 | 0001 0000 1000 1100 1110 1111 0111 0011 |
 
-A fifth flop, arm, is set on the edge that leaves 0011, so arm is high for exactly the ring cycle before each injection. While run (inject retimed and not park) is low, every flop loads the park state 0001 and arm stays low, so the counter neither launches in free run nor starts out of step after park. The stage-3 nodes are dynamic while `clk` is high; the longest such hold is a fallback window of about 0.5 ns.
+A fifth flop, arm, is set on the edge that leaves 0011, so arm is high for exactly the ring cycle before each injection. While run (inject retimed and not park) is low, every flop loads the park state 0001 and arm stays low, so the counter neither launches in free run nor starts out of step after park. The stage-3 nodes are dynamic while `clk` is high, and the longest such hold is a fallback window of about 0.5 ns.
 
 ## Launch and retire
 
@@ -35,7 +35,7 @@ If no reference edge comes, node c discharges through a 240 kOhm resistor into t
 
 ## Modes
 
-park and inject pass through master-slave flip-flops of transmission gates and inverters with clocked keepers, open on ref high and ref low, so they change about 40 ps after a reference falling edge, 1 ns away from any injection. The detector enable is a latch of the same kind that follows run while sel is low and is cleared through its keeper by hold, so it changes only when sel falls and is low in park.
+park and inject pass through master-slave flip-flops of transmission gates and inverters with clocked keepers, open on ref high and ref low, so they change about 40 ps after a reference falling edge, 1 ns away from any injection. The detector enable is a latch of the same kind that follows run while sel is low and is cleared through its keeper by hold. It is low in park, and after park it rises only as a window closes.
 
 | Signal | Changes | Meaning |
 |---|---|---|
@@ -61,12 +61,16 @@ After the park release sel stays high, the first reference rising edge is the fi
 
 ## Timing
 
-These figures come from the select bench (`signoff sim signoff/siatick.toml select --corner C`) on the schematic, with the ring tuned to N times the reference at N = 6 and 8 through the bench's own band and vctrl search, and the worst of the starts on time.
+The select bench (`signoff sim signoff/siatick.toml select --corner C`, schematic) prints these from its starts with the ring on time at N = 6 and 8: the least time from sel rising to the replaced fb edge and from each edge to sel falling, the longest time from the sel fall to pfd_en rising, and the mean fallback window once the reference has stopped. The bench finds the band and vctrl for each start itself. On this tree's line no band reaches 4 GHz at ss, so the ss column comes from the same bench on a copy of this tree with the line branch's bank, stage and V-I as they stood uncommitted at 17:13. The two crossings come from `signoff sim signoff/siatick.toml select_short --corner ss --at temp=-40 --at res_scale=0.85 --at cap_scale=0.85` and `--corner ff --at temp=125 --at vdd=0.665 --at res_scale=1.15 --at cap_scale=1.15` on that copy, one start on time at N = 8 and one fallback window each.
 
-| Quantity | tt | ss | ff |
-|---|---|---|---|
-| sel rise before the replaced fb rise (ps) | 106.4 | TBD | 110.2 |
-| sel fall after the injected reference edge (ps) | 44.2 | TBD | 29.4 |
-| sel fall after the fb edge (ps) | 29.2 | TBD | 23.2 |
-| pfd_en rise after the sel fall (ps) | 22.7 | TBD | 17.2 |
-| fallback delay (ns) | 0.477 | TBD | 0.509 |
+| Quantity | tt | ss | ff | ss, -40 C, R and C 0.85 | ff, 125 C, 0.665 V, R and C 1.15 |
+|---|---|---|---|---|---|
+| sel rise before the replaced fb rise (ps) | 106.5 | 104.4 | 110.3 | 104.1 | 107.8 |
+| sel fall after the injected reference edge (ps) | 45.8 | 41.8 | 29.6 | 52.7 | 40.9 |
+| sel fall after the fb edge (ps) | 29.2 | 36.3 | 23.4 | 33.3 | 28.3 |
+| pfd_en rise after the sel fall (ps) | 22.7 | 31.1 | 17.2 | 27.6 | 21.9 |
+| fallback delay (ns) | 0.477 | 0.471 | 0.509 | 0.411 | 0.598 |
+
+The fallback delay stays between 0.41 and 0.60 ns over the corners and crossings. The longest wait for a real reference edge is in the start with the ring 150 ps early, about 105 + 150 ps after sel rises, so the timer never retires a window that a reference edge would close.
+
+A ring that is early by one step plus one count or by 150 ps, or on time, reads its detuning less the on-time offset within 3.3 ps at every corner run. A late ring is limited by the ring itself (see Late ring edges).
