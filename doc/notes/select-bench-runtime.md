@@ -21,7 +21,7 @@ The bench's user time from `/usr/bin/time` around `signoff sim` (the machine was
 | Corner | Core time (s) | Stalled runs rerun |
 |---|---|---|
 | tt | 199 and 232 | none |
-| ss (line branch's bank) | 205 | none |
+| ss (doubled stage and its bank) | 205 | none |
 | ff | 189 and 226 | none |
 
 The second tt and ff runs ran beside each other and other helpers' runs, with the load average near 5 on 8 cores.

@@ -61,13 +61,13 @@ After the park release sel stays high, the first reference rising edge is the fi
 
 ## Select bench
 
-The bench starts the ring from park ten times: on time, early and late by one step plus one count, and early and late by 150 ps, at N = 6 and 8, with park and inject arriving at a different point of the reference period each time. One step plus one count is T_ref (step + 1/(16 N)). The step is the larger relative change of the ring period at mid-rail from the ratio's band to either neighbour, from the bench's own free-running rings, and one count is 1/(16 N) because the search counts the ring divided by 16 over 256 reference cycles against 16 N. At ss on the line branch's bank that gives 102 and 127 ps at N = 6 and 8, at tt on this tree's bank 82 and 135 ps (the 7 to 8 carry), and at ff 42 and 62 ps.
+The bench starts the ring from park ten times: on time, early and late by one step plus one count, and early and late by 150 ps, at N = 6 and 8, with park and inject arriving at a different point of the reference period each time. One step plus one count is T_ref (step + 1/(16 N)). The step is the larger relative change of the ring period at mid-rail from the ratio's band to either neighbour, from the bench's own free-running rings, and one count is 1/(16 N) because the search counts the ring divided by 16 over 256 reference cycles against 16 N. At ss with the doubled stage and its bank that gives 102 and 127 ps at N = 6 and 8, at tt on this tree's bank 82 and 135 ps (the 7 to 8 carry), and at ff 42 and 62 ps.
 
 Each start compares one window, and the late start one step plus one count off two. A start passes when every window holds one reference and one fb edge, every cycle N fb edges, the ring's detuning (N times its period measured between injections, less T_ref) reaches the target, and each window reads that detuning plus the on-time offset within 5 ps. The offset is the mux's ref-to-fb skew and moves by up to about 3 ps from band to band, which is why the tolerance is 5 ps.
 
 ## Timing
 
-The select bench (`signoff sim signoff/siatick.toml select --corner C`, schematic) prints these from its starts with the ring on time at N = 6 and 8: the least time from sel rising to the replaced fb edge and from each edge to sel falling, the longest time from the sel fall to pfd_en rising, and the mean fallback window once the reference has stopped. The bench finds the band and vctrl for each start itself. On this tree's line no band reaches 4 GHz at ss, so the ss column comes from the same bench on a copy of this tree with the line branch's bank, stage and V-I as they stood uncommitted at 17:13. The two crossings come from `signoff sim signoff/siatick.toml select_short --corner ss --at temp=-40 --at res_scale=0.85 --at cap_scale=0.85` and `--corner ff --at temp=125 --at vdd=0.665 --at res_scale=1.15 --at cap_scale=1.15` on that copy, one start on time at N = 8 and one fallback window each.
+The select bench (`signoff sim signoff/siatick.toml select --corner C`, schematic) prints these from its starts with the ring on time at N = 6 and 8: the least time from sel rising to the replaced fb edge and from each edge to sel falling, the longest time from the sel fall to pfd_en rising, and the mean fallback window once the reference has stopped. The bench finds the band and vctrl for each start itself. On this tree's line no band reaches 4 GHz at ss, so the ss column comes from the same bench on a copy of this tree with the doubled stage, the 0.545 fF bank unit and its V-I (see Delay line band plan). The two crossings come from `signoff sim signoff/siatick.toml select_short --corner ss --at temp=-40 --at res_scale=0.85 --at cap_scale=0.85` and `--corner ff --at temp=125 --at vdd=0.665 --at res_scale=1.15 --at cap_scale=1.15` on that copy, one start on time at N = 8 and one fallback window each.
 
 | Quantity | tt | ss | ff | ss, -40 C, R and C 0.85 | ff, 125 C, 0.665 V, R and C 1.15 |
 |---|---|---|---|---|---|
