@@ -25,6 +25,8 @@ PROBE_TOLERANCE = 0.03
 STEP_AT = 8
 STEP_CYCLES = 30
 STEP_SETTLED = 0.1
+DROP_CYCLES = 12
+LOCK_WINDOW = 16e-12
 STEP = 4e-12
 OPTIONS = ".options method=trap reltol=1e-3 abstol=1e-10 klu"
 KIT = ["BUFx2_ASAP7_75t_L", "BUFx4_ASAP7_75t_L"]
@@ -320,29 +322,48 @@ def presets(corner, kit, ratio, workdir, target=START_ERROR, code=None):
 
 
 def step_response(corner, ratio, band, phase_step, start_error, workdir):
-    """vctrl of the transistor loop, less its locked level, after each of the STEP_CYCLES
-    reference cycles that follow a reference phase step, and the errors of the whole run.
+    """The transistor loop's answer to a reference phase step and then to one missing reference
+    edge.
 
-    The loop starts at `start_error` (the static offset, so it is locked at once) in `band`, and
-    from the reference edge of cycle STEP_AT on every edge comes `phase_step` late. Entry k is
-    sampled half a reference period after the k-th compared edge from the step on."""
+    The loop starts at `start_error` (the static offset, so it is locked at once) in `band`. From
+    the reference edge of cycle STEP_AT on every edge comes `phase_step` late; the excursion is
+    vctrl less its locked level, sampled half a reference period after each of the STEP_CYCLES
+    compared edges from the step on. A cycle later one reference pulse is left out, and the
+    recovery is the number of windows after it until the error stays within LOCK_WINDOW of its
+    level before the drop (None when it does not by the end of the run)."""
     workdir.mkdir(parents=True, exist_ok=True)
     kit = spicekit.kit_schematics(KIT + LOADS, workdir / "kit.sp")
     preset = presets(corner, kit, ratio, workdir, target=start_error, code=band)
     t_step = 1e-9 + STEP_AT * T_REF
-    stop = t_step + phase_step + (STEP_CYCLES + 0.75) * T_REF
+    drop = STEP_AT + STEP_CYCLES + 1
+    t_drop = 1e-9 + drop * T_REF + phase_step
+    stop = t_drop + (DROP_CYCLES + 0.75) * T_REF
     wave = run_deck(corner, kit, "step", bench_controls(band, ratio, pump=True), stop, workdir,
                     f".ic v(vctrl)={preset['v_start']:.6f}",
-                    ref=reference(stop, shift_from=t_step, shift=phase_step))
+                    ref=reference(stop, shift_from=t_step, shift=phase_step, drop=drop))
     _, t_win, errors = compared(corner, wave)
     t = wave["time"]
+
+    # phase step
     samples = t_step + phase_step + (np.arange(-3, STEP_CYCLES) + 0.5) * T_REF
     vctrl = np.interp(samples, t, wave["vctrl"])
     locked = vctrl[:3].mean()
     if np.ptp(vctrl[:3]) > STEP_SETTLED * abs(vctrl[3:] - locked).max():
         raise spicekit.BenchError(f"vctrl moved {np.ptp(vctrl[:3]) * 1e3:.2f} mV in the three "
                                   "cycles before the step, so the loop was not locked")
-    return vctrl[3:] - locked, t_win, errors, preset
+
+    # missing edge
+    before = errors[(t_win < t_drop - T_REF / 2)][-3:]
+    after = errors[t_win > t_drop - T_REF / 2]
+    if before.size < 3 or not np.all(np.isfinite(before)) or after.size < DROP_CYCLES - 1:
+        raise spicekit.BenchError("the windows around the missing reference edge are incomplete")
+    outside = np.nonzero(~(np.abs(after - before.mean()) <= LOCK_WINDOW))[0]
+    recovery = None
+    if outside.size == 0 or outside[-1] < after.size - 1:
+        recovery = int(outside[-1] + 1) if outside.size else 0
+    return {"excursion": vctrl[3:] - locked, "t_win": t_win, "errors": errors,
+            "preset": preset, "recovery": recovery,
+            "drop_worst": float(np.nanmax(np.abs(after - before.mean())))}
 
 
 def main():

@@ -650,19 +650,26 @@ def transistor_step(corner, params, ratio, band, phase_step):
 
     Returns what model.step_excursion returns for the model: vctrl minus its locked value
     after each reference cycle, the reference edges coming phase_step later from cycle 0 on.
-    The run starts at the fitted static offset, so it is locked by the time of the step.
+    The run starts at the fitted static offset, so it is locked by the time of the step. The
+    same run then leaves out one reference edge, and its recovery is printed as dropout_cycles.
     """
     if len(model.step_excursion(params, ratio, band, phase_step)) != loop.STEP_CYCLES:
         raise BenchError("the model and the transistor run cover different cycle counts")
     offset = -float(np.mean(params.e_off))
-    excursion, t_win, errors, preset = loop.step_response(corner, ratio, band, phase_step, offset,
-                                                         corner.dir / "step")
-    np.savetxt(corner.dir / "step" / "errors.txt", np.column_stack([t_win, errors]),
+    run = loop.step_response(corner, ratio, band, phase_step, offset, corner.dir / "step")
+    excursion = run["excursion"]
+    np.savetxt(corner.dir / "step" / "errors.txt", np.column_stack([run["t_win"], run["errors"]]),
                header="t_s error_s")
-    print(f"transistor_vctrl_start_v = {preset['v_start']:.4f}")
+    print(f"transistor_vctrl_start_v = {run['preset']['v_start']:.4f}")
     print(f"transistor_peak_mv = {excursion[np.argmax(np.abs(excursion))] * 1e3:.4g}")
     print(f"transistor_sum_mv = {excursion.sum() * 1e3:.4g}")
     print(f"transistor_decay_g = {model.decay_gain(excursion):.4g}")
+    print(f"dropout_worst_ps = {run['drop_worst'] * 1e12:.2f}")
+    if run["recovery"] is None:
+        print("missing edge: the error was not back in the lock window by the end of the run",
+              file=sys.stderr)
+    else:
+        print(f"dropout_cycles = {run['recovery']}")
     return excursion
 
 
