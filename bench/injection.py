@@ -1,7 +1,6 @@
 """The ring with its select counter and drivers: free-running periods, band and vctrl for a
 ring period, and injection runs started from park."""
 
-import re
 import sys
 from pathlib import Path
 
@@ -48,24 +47,6 @@ def counter_phase(ref_high):
             "xctr.x0": 1, "xctr.x1": 1, "xctr.x2": 1, "xctr.x3": 1, "xctr.xa": 0}
 
 
-def with_junctions(path):
-    """Give the kit cells' devices the junction areas of our own per-fin rule.
-
-    The kit's schematic cells carry none. Without them the driver outputs stalled the
-    solver now and then at ff (see Solver stalls at ff), and their output nodes had no
-    junction capacitance."""
-    path = Path(path)
-    lines = []
-    for line in path.read_text().splitlines():
-        found = re.match(r"^N\S+\s.*\bnfin=(\d+)\s*$", line)
-        if found:
-            n = found.group(1)
-            line += f" asej={{jarea({n})}} adej={{jarea({n})}} psej={{jperim({n})}} pdej={{jperim({n})}}"
-        lines.append(line)
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
 def bits(code):
     return ["hi" if code >> i & 1 else "lo" for i in range(6)]
 
@@ -76,7 +57,7 @@ class Rig:
     def __init__(self, corner, step=STEP):
         self.corner = corner
         self.step = step
-        self.kit = with_junctions(spicekit.kit_schematics(KIT, corner.dir / "kit.sp"))
+        self.kit = spicekit.kit_schematics(KIT, corner.dir / "kit.sp")
         self.vdd = corner.vdd
 
     def _head(self, title, options=""):

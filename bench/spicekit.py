@@ -56,7 +56,9 @@ def kit_schematics(names, dest):
     """Write the kit's LVT cells `names` without parasitics, ports in the order of the kit's SPICE.
 
     Bench drivers use these: the extracted cells' milliohm resistors cost the solver
-    far more time than the whole ring."""
+    far more time than the whole ring. Their devices get the junction areas of our own
+    per-fin rule (spice/junction.sp, which every block includes): without any, the driver
+    outputs stalled the solver now and then at ff."""
     root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     extracted = (root / KIT_NETLIST).read_text()
     text = (root / KIT_SCHEMATIC).read_text()
@@ -71,6 +73,11 @@ def kit_schematics(names, dest):
             if re.match(r"^M\S*\s", line):
                 line = "N" + line
                 line = re.sub(r"\s[Ww]=\S+", "", line)
+                fins = re.search(r"\bnfin=(\d+)", line)
+                if not fins:
+                    raise BenchError(f"kit cell {name}: no fin count in {line.strip()}")
+                n = fins.group(1)
+                line += f" asej={{jarea({n})}} adej={{jarea({n})}} psej={{jperim({n})}} pdej={{jperim({n})}}"
             lines.append(line)
         lines.append(f".ends {name}")
     Path(dest).write_text("\n".join(lines) + "\n")

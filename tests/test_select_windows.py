@@ -283,18 +283,3 @@ def test_a_run_that_fails_otherwise_is_not_rerun(tmp_path, monkeypatch):
     with pytest.raises(spicekit.BenchError):
         rig._simulate(lambda label, step, options: label, "x", 1e-9)
     assert len(calls) == 1
-
-
-def test_kit_cells_get_junction_areas_from_their_fin_count(tmp_path):
-    kit = tmp_path / "kit.sp"
-    kit.write_text(".subckt INVx1 VSS VDD A Y\nNMM0 Y A VSS VSS nmos_lvt l=20n nfin=3\n"
-                   "NMM1 Y A VDD VDD pmos_lvt l=20n nfin=12\n.ends INVx1\n")
-    text = injection.with_junctions(kit).read_text()
-    assert "nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)}" in text
-    assert "nfin=12 asej={jarea(12)}" in text
-    assert ".subckt INVx1 VSS VDD A Y\n" in text
-
-
-def test_kit_cells_without_a_file_fail(tmp_path):
-    with pytest.raises(OSError):
-        injection.with_junctions(tmp_path / "missing.sp")

@@ -10,4 +10,4 @@ The kit cells that the benches use as drivers and loads come from the kit's sche
 
 ## Fix
 
-The benches give the kit cells' devices the junction areas of our own per-fin rule (bench/injection.py, with_junctions). With that, the three decks that had stalled ran to the end at 3 ps, and none of four eight-ring decks at 3 ps stalled against two before. The benches run at 3 ps, and a run that stalls all the same is run again at 2 ps with reltol 5e-4 and vntol 1e-7 and then at 1.5 ps; a stalled run is never read. Other benches that drive the line through the kit's schematic cells can meet the same stall.
+The benches give the kit cells' devices the junction areas of our own per-fin rule (bench/spicekit.py, kit_schematics). With that, the three decks that had stalled ran to the end at 3 ps, and none of four eight-ring decks at 3 ps stalled against two before. The benches run at 3 ps, and a run that stalls all the same is run again at 2 ps with reltol 5e-4 and vntol 1e-7 and then at 1.5 ps; a stalled run is never read. Other benches that drive the line through the kit's schematic cells can meet the same stall.
