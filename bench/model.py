@@ -413,9 +413,8 @@ def fit_charge(corner, kit, figures):
 def run_past_gmin(deck, corner, name, tstop=None):
     """Run a pump deck whose operating point needs gmin stepping.
 
-    KLU's first attempt at the pump's operating point meets a singular matrix in the dump
-    buffer, and gmin stepping then converges. Those warnings are let through only when the
-    stepping completed; anything else fails as in spicekit.run.
+    The stepping's warnings are let through only when it completed; anything else fails as
+    in spicekit.run.
     """
     try:
         return spicekit.run(deck, corner.dir, name, tstop=tstop)
@@ -435,7 +434,8 @@ def pump_dc_deck(corner, kit):
     vdd = corner.vdd
     return f"""* Siatick model fit: pump currents over vctrl at {corner.name}
 {corner.includes()}.include {kit}
-.options method=trap klu abstol=1e-10
+* sparse solver: KLU meets a singular matrix while gmin stepping finds the operating point
+.options method=trap abstol=1e-10
 
 * supply and static levels through kit buffers
 Vdd vdd 0 {vdd}
@@ -469,7 +469,8 @@ def leak_deck(corner, kit):
                  (PROBE_STOP, PROBE_CURRENT), (PROBE_STOP + 10e-12, 0), (t_stop, 0)])
     return t_stop, f"""* Siatick model fit: preset, filter capacitance and vctrl leakage at {corner.name}
 {corner.includes()}.include {kit}
-.options method=trap klu abstol=1e-10
+* sparse solver: KLU meets a singular matrix while gmin stepping finds the operating point
+.options method=trap abstol=1e-10
 
 * supply and static levels through kit buffers
 Vdd vdd 0 {vdd}
