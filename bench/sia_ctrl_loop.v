@@ -46,8 +46,11 @@ module sia_ctrl_loop (
   wire [1:0] r;
   wire       park, inject, cp_en, preset, bias_en, lock, irq;
 
-  // The bias settles within a few ns on the schematic. Three clk cycles cover the BAND write.
-  sia_ctrl #(.BIAS_WAIT(3)) ctrl (
+  // Two settings differ from the product, so that the run sees the whole sequence: the bias
+  // wait is three clk cycles (it settles within a few ns on the schematic, and three cover the
+  // BAND write), and a lock block is 8 clk cycles, because the product's 64 would declare lock
+  // about 280 ns after injection, well past the run.
+  sia_ctrl #(.BIAS_WAIT(3), .LOCK_BLOCK(8)) ctrl (
     .clk(clk), .rst_n(rst_n), .cnt_clk(cnt_clk), .far(far_in),
     .addr(addr), .wdata(wdata), .wen(wen), .rdata(rdata),
     .band(band), .r(r), .park(park), .inject(inject), .cp_en(cp_en), .preset(preset),

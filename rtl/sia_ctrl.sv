@@ -6,7 +6,8 @@
 // flag, and a watchdog clocked by cnt_clk clears lock and the pump at once if clk stops.
 
 module sia_ctrl #(
-  parameter int unsigned BIAS_WAIT = 25  // clk cycles of bias settling, 0.1 us at 250 MHz
+  parameter int unsigned BIAS_WAIT = 25,  // clk cycles of bias settling, 0.1 us at 250 MHz
+  parameter int unsigned LOCK_BLOCK = 64  // clk cycles of a lock block, a power of two
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -48,8 +49,8 @@ module sia_ctrl #(
   // lock timeout, while too narrow fails a band the pump could have pulled in.
   localparam int unsigned FINE_HALF = 14;
 
-  localparam int unsigned BLOCK_CYCLES = 64;
-  localparam int unsigned BLOCK_FAR_MAX = 32;
+  localparam int unsigned BLOCK_FAR_MAX = LOCK_BLOCK / 2;
+  localparam int unsigned BLOCK_WIDTH = $clog2(LOCK_BLOCK);
   localparam int unsigned LOSS_LIMIT = 32;
   localparam int unsigned LOSS_CLEAN_STEP = 3;
   localparam int unsigned WATCHDOG_LIMIT = 8;  // cnt_clk cycles without a heartbeat edge
@@ -59,6 +60,8 @@ module sia_ctrl #(
   localparam int unsigned TIMER_WIDTH = $clog2(TIMER_MAX + 1);
 
   typedef logic [TIMER_WIDTH-1:0] timer_t;
+  typedef logic [BLOCK_WIDTH-1:0] block_t;
+  typedef logic [BLOCK_WIDTH:0] far_count_t;
 
   typedef enum logic [2:0] {
     S_IDLE,
@@ -125,8 +128,8 @@ module sia_ctrl #(
   logic       bias_q, bias_d;
 
   // lock detector
-  logic [5:0] block_q, block_d;
-  logic [6:0] far_count_q, far_count_d;
+  block_t     block_q, block_d;
+  far_count_t far_count_q, far_count_d;
   logic [5:0] loss_q, loss_d;
 
   // crossings into clk, and the heartbeat and watchdog handshake out of it
@@ -253,14 +256,14 @@ module sia_ctrl #(
     end
 
     // lock detector, held in reset while the pump is off
-    // Lock is declared when far was high in at most half of a 64-cycle block, and lost when a
+    // Lock is declared when far was high in at most half of a lock block (64 cycles), and lost when a
     // count that rises by one for each far cycle and falls by three for each clean one reaches
     // 32. Ripple and jitter that leave far high in under half the cycles then never drop lock.
     if (cp_en_q) begin
-      block_d = block_q + 6'd1;
-      far_count_d = (block_q == 6'(BLOCK_CYCLES - 1)) ? 7'd0 : far_count_q + 7'(far_now);
-      declare = !lock_q && block_q == 6'(BLOCK_CYCLES - 1)
-                && far_count_q + 7'(far_now) <= 7'(BLOCK_FAR_MAX);
+      block_d = block_q + 1'b1;
+      far_count_d = (block_q == block_t'(LOCK_BLOCK - 1)) ? '0 : far_count_q + far_count_t'(far_now);
+      declare = !lock_q && block_q == block_t'(LOCK_BLOCK - 1)
+                && far_count_q + far_count_t'(far_now) <= far_count_t'(BLOCK_FAR_MAX);
       if (lock_q) begin
         if (far_now) loss_d = loss_q + 6'd1;
         else         loss_d = (loss_q > 6'(LOSS_CLEAN_STEP)) ? loss_q - 6'(LOSS_CLEAN_STEP) : 6'd0;

@@ -48,6 +48,17 @@ def test_lint_clean_with_short_bias_wait():
     assert done.returncode == 0, done.stderr
 
 
+def test_lint_clean_with_short_lock_block():
+    done = verilator_lint(RTL, "-GLOCK_BLOCK=8")
+    assert done.returncode == 0, done.stderr
+
+
+def test_loop_bench_wrapper_lint_clean():
+    wrapper = ROOT / "bench" / "sia_ctrl_loop.v"
+    done = verilator_lint(wrapper, "--top-module", "sia_ctrl_loop", str(RTL))
+    assert done.returncode == 0, done.stderr
+
+
 def test_lint_catches_an_unused_input(tmp_path):
     path = tmp_path / "unused_input.sv"
     path.write_text(UNUSED)
