@@ -1,5 +1,4 @@
 // Loop bench: sia_ctrl behind one input and one output vector for ngspice's d_cosim
-`timescale 1ps/1ps
 
 module sia_ctrl_loop (
   input  wire [11:0] in_bits,
