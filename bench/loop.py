@@ -19,6 +19,7 @@ T_REF = 1 / F_REF
 START_ERROR = 10 / 360 * T_REF
 START_TOLERANCE = 0.10
 RELEASE = 2.5e-9
+REF_START = 1e-9
 PROBE_STOP = 7.6e-9
 PROBES_MAX = 4
 PROBE_TOLERANCE = 0.03
@@ -28,6 +29,7 @@ STEP_SETTLED = 0.1
 DROP_CYCLES = 12
 LOCK_WINDOW = 16e-12
 STEP = 4e-12
+RETRY_FACTOR = 0.9
 OPTIONS = ".options method=trap reltol=1e-3 abstol=1e-10 klu"
 KIT = ["BUFx2_ASAP7_75t_L", "BUFx4_ASAP7_75t_L"]
 LOADS = ["INVx1_ASAP7_75t_L"]
@@ -105,13 +107,12 @@ def logic_controls(code, ratio, library):
 
 def reference(stop, shift_from=None, shift=0.0, drop=None):
     """500 MHz reference with 15 ps edges from 1 ns. Edges at or after `shift_from` come `shift`
-    late (a reference phase step), and the pulse of cycle number `drop` is left out."""
-    if shift_from is None and drop is None:
-        return "Vref ref_src 0 pulse(0 {vdd} 1n 15p 15p 985p 2n)"
+    late (a reference phase step), and the pulse of cycle number `drop` is left out. Every run
+    uses this one source, with events or without."""
     points = ["0 0"]
     cycle = 0
-    while 1e-9 + cycle * T_REF < stop:
-        rise = 1e-9 + cycle * T_REF
+    while REF_START + cycle * T_REF < stop:
+        rise = REF_START + cycle * T_REF
         if shift_from is not None and rise >= shift_from:
             rise += shift
         if cycle != drop:
@@ -158,8 +159,8 @@ def deck(corner, kit, name, controls, stop, extra="", step=STEP, ref=None):
 class Ring:
     """Free-running line at one corner: short runs give f(code, vctrl)."""
 
-    def __init__(self, corner, kit, workdir):
-        self.corner, self.kit, self.workdir = corner, kit, workdir
+    def __init__(self, corner, kit, workdir, step=STEP):
+        self.corner, self.kit, self.workdir, self.step = corner, kit, workdir, step
         self.runs = 0
         self.cache = {}
 
@@ -172,35 +173,39 @@ class Ring:
         name = f"ring{self.runs:02d}"
         vdd = self.corner.vdd
         static = {"en": 1, "sel": 0, "selb": 1, "ref": 0, **{f"b{i}": (code >> i) & 1 for i in range(6)}}
-        lines = [
-            f"* Siatick line for presets, {self.corner.name}, band {code}",
-            self.corner.includes().rstrip(),
-            f".include {self.kit}",
-            f".include {ROOT / 'spice' / 'sia_line.sp'}",
-            OPTIONS,
-            "Vdd vdd 0 {vdd}",
-            "Vaid vaid 0 {vdd}",
-            f"Vhold vhold 0 {vctrl:.6f}",
-            "Rhold vhold vctrl 1k",
-            *[buffered(net, level) for net, level in static.items()],
-            "Xline ref sel selb out s1 s2 s3 fb vbp vbn b0 b1 b2 b3 b4 b5 vdd 0 sia_line",
-            "Xvi vctrl en vbp vbn icp vdd 0 sia_vi",
-            "Npump icp icp vdd vdd pmos_lvt l=40n nfin=3",
-            "* counter, prescaler, detector and buffer inputs",
-            "Xload1 0 vaid s1 load1 INVx1_ASAP7_75t_L",
-            "Xload2 0 vaid s2 load2 INVx1_ASAP7_75t_L",
-            "Xload3 0 vaid fb load3 INVx1_ASAP7_75t_L",
-            "Xload4 0 vaid fb load4 INVx1_ASAP7_75t_L",
-            f".ic v(out)=0 v(s1)={vdd} v(s2)=0 v(s3)={vdd} v(fb)=0",
-            f".tran {STEP:.3g} 4n 0 {STEP:.3g} uic",
-            ".save v(fb)",
-            ".control",
-            "run",
-            spicekit.end_marker().rstrip(),
-            f"wrdata {name}.dat v(fb)",
-            ".endc",
-            ".end", ""]
-        spicekit.run("\n".join(lines), self.workdir, name, tstop=4e-9)
+
+        def ring_deck(factor):
+            step = self.step * factor
+            return "\n".join([
+                f"* Siatick line for presets, {self.corner.name}, band {code}",
+                self.corner.includes().rstrip(),
+                f".include {self.kit}",
+                f".include {ROOT / 'spice' / 'sia_line.sp'}",
+                OPTIONS,
+                "Vdd vdd 0 {vdd}",
+                "Vaid vaid 0 {vdd}",
+                f"Vhold vhold 0 {vctrl:.6f}",
+                "Rhold vhold vctrl 1k",
+                *[buffered(net, level) for net, level in static.items()],
+                "Xline ref sel selb out s1 s2 s3 fb vbp vbn b0 b1 b2 b3 b4 b5 vdd 0 sia_line",
+                "Xvi vctrl en vbp vbn icp vdd 0 sia_vi",
+                "Npump icp icp vdd vdd pmos_lvt l=40n nfin=3",
+                "* counter, prescaler, detector and buffer inputs",
+                "Xload1 0 vaid s1 load1 INVx1_ASAP7_75t_L",
+                "Xload2 0 vaid s2 load2 INVx1_ASAP7_75t_L",
+                "Xload3 0 vaid fb load3 INVx1_ASAP7_75t_L",
+                "Xload4 0 vaid fb load4 INVx1_ASAP7_75t_L",
+                f".ic v(out)=0 v(s1)={vdd} v(s2)=0 v(s3)={vdd} v(fb)=0",
+                f".tran {step:.3g} 4n 0 {step:.3g} uic",
+                ".save v(fb)",
+                ".control",
+                "run",
+                spicekit.end_marker().rstrip(),
+                f"wrdata {name}.dat v(fb)",
+                ".endc",
+                ".end", ""])
+
+        retried(lambda factor=1.0: spicekit.run(ring_deck(factor), self.workdir, name, tstop=4e-9))
         wave = spicekit.read_wrdata(self.workdir / f"{name}.dat", ["fb"])
         keep = wave["time"] > 1e-9
         f = measure.frequency(wave["time"][keep], wave["fb"][keep], vdd / 2, skip=1)
@@ -258,8 +263,23 @@ def build_logic(workdir):
     return library
 
 
+def retried(simulate):
+    """Run once more when ngspice stops with a time step too small.
+
+    At some steps a time point lands a rounding error short of a source's edge and the solver
+    stops there (a 2 ps step at 16 ns, for one). The run that stopped is never read."""
+    try:
+        return simulate()
+    except spicekit.BenchError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        print(f"rerun after: {error}", file=sys.stderr)
+        return simulate(RETRY_FACTOR)
+
+
 def run_deck(corner, kit, name, controls, stop, workdir, extra="", step=STEP, ref=None):
-    spicekit.run(deck(corner, kit, name, controls, stop, extra, step, ref), workdir, name, tstop=stop)
+    retried(lambda factor=1.0: spicekit.run(deck(corner, kit, name, controls, stop, extra,
+                                                 step * factor, ref), workdir, name, tstop=stop))
     return spicekit.read_wrdata(workdir / f"{name}.dat", SAVED + ["i(vdd)"])
 
 
@@ -281,21 +301,21 @@ def compared(corner, wave):
     return first[0], t_win[keep], errors[keep]
 
 
-def probe(corner, kit, code, ratio, vctrl, workdir, index):
+def probe(corner, kit, code, ratio, vctrl, workdir, index, step=STEP):
     """First comparison error of the whole core started at vctrl, pump off."""
     name = f"probe{index}"
     wave = run_deck(corner, kit, name, bench_controls(code, ratio, pump=False), PROBE_STOP, workdir,
-                    f".ic v(vctrl)={vctrl:.6f}")
+                    f".ic v(vctrl)={vctrl:.6f}", step)
     _, _, errors = compared(corner, wave)
     if errors.size == 0 or not np.isfinite(errors[0]):
         raise spicekit.BenchError(f"{name} at {vctrl:.4f} V lost its first comparison window")
     return float(errors[0])
 
 
-def presets(corner, kit, ratio, workdir, target=START_ERROR, code=None):
+def presets(corner, kit, ratio, workdir, target=START_ERROR, code=None, step=STEP):
     """Band at mid-rail (unless given), then the vctrl that starts the whole core's ring `target`
     slow a cycle."""
-    ring = Ring(corner, kit, workdir)
+    ring = Ring(corner, kit, workdir, step)
     if code is None:
         code = ring.band(ratio * F_REF)
     f_start = ratio / (T_REF + target)
@@ -306,7 +326,7 @@ def presets(corner, kit, ratio, workdir, target=START_ERROR, code=None):
     error_per_volt = -ratio * slope / f_start ** 2
     points = []
     for index in range(PROBES_MAX):
-        error = probe(corner, kit, code, ratio, vctrl, workdir, index + 1)
+        error = probe(corner, kit, code, ratio, vctrl, workdir, index + 1, step)
         points.append((vctrl, error))
         if abs(error - target) <= PROBE_TOLERANCE * START_ERROR:
             break
@@ -334,9 +354,9 @@ def step_response(corner, ratio, band, phase_step, start_error, workdir):
     workdir.mkdir(parents=True, exist_ok=True)
     kit = spicekit.kit_schematics(KIT + LOADS, workdir / "kit.sp")
     preset = presets(corner, kit, ratio, workdir, target=start_error, code=band)
-    t_step = 1e-9 + STEP_AT * T_REF
+    t_step = REF_START + STEP_AT * T_REF
     drop = STEP_AT + STEP_CYCLES + 1
-    t_drop = 1e-9 + drop * T_REF + phase_step
+    t_drop = REF_START + drop * T_REF + phase_step
     stop = t_drop + (DROP_CYCLES + 0.75) * T_REF
     wave = run_deck(corner, kit, "step", bench_controls(band, ratio, pump=True), stop, workdir,
                     f".ic v(vctrl)={preset['v_start']:.6f}",
@@ -382,7 +402,8 @@ def main():
     library = build_logic(workdir)
 
     started = time.monotonic()
-    preset = presets(corner, kit, ratio, workdir)
+    step = args.step_ps * 1e-12
+    preset = presets(corner, kit, ratio, workdir, step=step)
     preset_s = time.monotonic() - started
 
     # the settling run, the logic parking, injecting and closing the pump
@@ -390,7 +411,7 @@ def main():
     stop = args.stop_ns * 1e-9
     extra = f".ic v(vctrl)={preset['v_start']:.6f}"
     wave = run_deck(corner, kit, "loop", logic_controls(preset["code"], ratio, library), stop,
-                    workdir, extra, step=args.step_ps * 1e-12)
+                    workdir, extra, step=step)
     loop_s = time.monotonic() - started
 
     half = corner.vdd / 2

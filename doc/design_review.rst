@@ -2,12 +2,14 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, by reading and arithmetic, and a second
-reading of the plan and the specification added cases C1 to C4. The table keeps each finding
+reading of the plan and the specification added cases C1 to C4. The first closed loop was then
+reviewed as netlists, benches and waveforms, which gave F1 to F10. The table keeps each finding
 that held, what we changed, and the run or test that covers it. A row that says "not built
-yet" has a matching entry in ``signoff/pending``.
+yet" or "open" has a matching entry in ``signoff/pending``.
 
-Figures quoted here come from the schematic (transistors with estimated wire loads) unless a
-row says the model. Each names the bench that made it.
+Figures come from the schematic (transistors with junction areas and estimated wire loads)
+unless a row says the model or the RTL. Each names the bench that made it, run through
+``signoff sim signoff/siatick.toml BENCH --corner C`` on this tree.
 
 .. list-table::
    :header-rows: 1
@@ -22,90 +24,103 @@ row says the model. Each names the bench that made it.
      - Loop gain out of the 8 to 25 MHz window at ss or ff once R and C spread, because the
        starving share and the V-I factor were not counted.
      - high
-     - Centre G at 0.156 and leave -19 % and +24 % for everything but R and C. The pump
-       current is mirrored from the starving current, so G follows 1/(R C).
-     - ``measure.bandwidth_hz`` unit test (G = 0.0956 gives 8.0 MHz, 0.2677 gives 25.0 MHz).
-       The loop bench prints G from the decay of the phase error at each corner. The model
-       rows at both compliance ends are not built yet.
+     - Centre G at 0.156 and leave -19 % and +24 % for everything but R and C. The model prints
+       G at both compliance ends of each ratio's band and its two neighbours.
+     - Model bench rows bandwidth_low and bandwidth_high at tt, ss and ff, from G over the
+       whole compliance window; ``model.bandwidth_hz`` unit test (G = 0.0956 gives 8.0 MHz,
+       0.2677 gives 25.0 MHz). GAIN_STATUS
    * - R2
      - A search that ends on code 0 or 63 counts at mid-rail and can set cal_fail although the
        band reaches the target at the compliance end.
      - high
      - Bands sized so code 0 sits at least one count above 4.0 GHz and code 63 one count below
-       3.0 GHz at mid-rail at every corner.
-     - Line bench ``mid_code0_ghz`` and ``mid_code63_ghz`` as project rows. The logic-bench
-       cases are not built yet.
+       3.0 GHz at mid-rail at every corner. At an end code the verifying count is accepted
+       within 14/256 of the target, and the 1 us lock timeout catches a band that still can't
+       be pulled in.
+     - Line bench ``mid_code0_ghz`` and ``mid_code63_ghz`` rows. Logic bench (model, tt table)
+       cases end_band_code0 (3.92 GHz at mid-rail, 4.04 GHz at the compliance top: locks on
+       band 0), end_band_code63, search_out_of_codes and end_band_out_of_reach (cal_fail and
+       irq).
    * - R3
      - A band plan made at tt alone puts the lowest band above 3.0 GHz at ff.
      - high
-     - Plan derived from one stage and its bank at ss and ff first (see
-       ``doc/notes/line-band-plan.md``).
+     - Plan derived from the line at ss and ff with the cap and resistor scaling
+       (``doc/notes/line-band-plan.md``).
      - Line bench at tt, ss and ff.
    * - R4
      - The fine range of one band is smaller than one step plus one count, so a search that
        ends one off never locks.
      - high
-     - Fine range of at least two steps plus two counts. Always-on devices beside the starving
-       head and foot keep the range near 11 % without starving the ring hard.
-     - Line bench ``fine_steps``. The logic-bench case is not built yet.
+     - Fine range of 18 to 20 % at every corner. Near code 0 at ss one step is 5.1 %, so the
+       bench checks the reach of the search at the step where it is largest.
+     - Line bench rows fine_range and fine_reach. Logic bench case
+       search_one_band_one_count_off (1.9 % off, locks).
    * - R5
      - A 10 ps lock window is narrower than the ripple error, so far is high most cycles.
      - high
-     - Window of about 20 ps (16 to 30 ps over corners), far held for a whole reference cycle.
-     - PFD bench ``window_ps`` at each corner. The ripple case on the model is not built yet.
+     - Window of about 20 ps (16 to 30 ps over corners), far held for a whole reference cycle,
+       and a lock rule that tolerates far in up to half the cycles (see C1).
+     - Detector bench ``window_ps`` at each corner. Logic bench cases far_one_cycle_in_five and
+       ripple_offset_jitter, each holding lock for 10 us.
    * - R6
      - Logic outputs that change just after a reference edge open the PFD inside a window.
      - high
      - The counter retimes park and inject on the reference falling edge and opens the PFD only
        on a sel falling edge.
-     - Select bench ``first_error_ps`` and ``count_errors`` from park, N = 6 and 8 (11.7, 30.9
-       and 11.8 ps at tt, ss and ff, no miscounted cycle). The loop bench starts from park.
+     - Select bench ``first_error_ps`` and ``count_errors`` from park with on-time and early
+       starts, arrivals 0.1 to 1.95 ns, N = 6 and 8. The loop bench starts from park with the
+       logic driving park, inject and the pump enable.
    * - R7
      - sel and selb overlap at the sel rise and pull the mux output low.
      - high
-     - selb comes straight from the counter's stage and sel is its inverse.
-     - Mux bench ``least_level_frac`` (0.938, 0.936 and 0.949 of vdd at tt, ss and ff).
+     - selb comes straight from the counter's launch stage and sel is its inverse.
+     - Mux bench ``least_level_frac``, the window's highest level less its deepest fall.
    * - R8
      - The mux's ref and fb paths see different inner-node charge.
      - medium
      - Two OAI22 halves with opposite stacking. Skews are budgeted as a worst-case sum.
-     - Mux bench ``ref_fb_skew_ps``, loop bench ``injected_error_ps``. The skew is 5.8 to 7.8 ps,
-       still open: the reference reaches the mux with far sharper edges than fb.
+     - Mux bench ``ref_fb_skew_ps``, loop bench ``injected_error_ps``. The skew is still
+       above its 2 ps budget, because the reference reaches the mux with sharper edges than fb
+       (open).
    * - R9
      - A lost reference stops the ring and freezes lock.
      - high
-     - A starved fallback delay in the counter retires sel without a reference edge, and the
-       PFD is reset when sel falls. The watchdog is logic.
-     - Select bench ``lost_ref_edges`` (30, 27 and 33 ring edges in the 10 ns after the reference
-       stops). The logic-bench case is not built yet.
+     - A fallback timer in the counter retires sel without a reference edge, and the PFD is
+       reset when sel falls. A watchdog in the cnt_clk domain clears lock and the pump.
+     - Select bench ``lost_ref_edges``. Logic bench case reference_stopped (lock, pump and irq
+       cleared 52 ns after the stop).
    * - R10
      - A 100 ns loop run is too short to print lock_ns at the bandwidth floor.
      - high
-     - Runs of 200 ns at a 1 ps step.
-     - Loop bench at tt, ss and ff. The simulator's rate is recorded in ``doc/cpu.md``.
+     - The loop run is 110 ns, of which about 88 ns follow the first injection; the lock time is
+       counted from that injection.
+     - ``model.settle_time`` unit test: 34 cycles (68 ns) from a 10 degree start at
+       G = 0.0956. Loop bench lock_ns at tt, ss and ff.
    * - R11
-     - CI holds far more loop-run equivalents than one run.
+     - CPU budget counted one run where CI holds about twenty.
      - medium
-     - Benches use parasitic-free kit drivers and KLU, and the loop's presets come from short
-       runs of the line alone.
-     - Wall times recorded in ``doc/cpu.md``.
+     - Budget the whole of CI (see F8).
+     - ``doc/cpu.md``, from the last CI run.
    * - R12
      - A model-agreement metric normalised to its peak is blind to the loop gain.
      - medium
-     - Compare peak and 30-cycle sum.
-     - Not built yet (model).
+     - Compare the peak and the 30-cycle sum of the vctrl excursion, each within 20 %.
+     - ``model.error_pct`` unit tests (G = 0.16 against 0.10 fails, against 0.15 passes). Step
+       bench ``error_pct`` at tt, ss and ff.
    * - R13
      - Buffer duty-cycle budget had no margin.
      - low
-     - dcd_pct in points of duty, worst of 20 seeds.
+     - dcd_pct in points of duty, worst of 20 seeds, input stage at 3 fins.
      - Buffer bench at tt, ss and ff over 20 seeds.
    * - C1
      - The lock window (16 ps at ff) is smaller than ripple, pump offset and 5 sigma of random
        jitter together (about 26 ps), so a healthy loop can report cal_fail.
      - high
-     - Set the window from the full sum at each corner, or judge lock on a filtered early/late
-       average.
-     - Not built yet (logic and model).
+     - Lock is declared at the end of a 64-cycle block with far high in at most half of it,
+       and lost when a count that rises by one for each far cycle and falls by three for each
+       clean one reaches 32 (``doc/notes/logic-control.md``).
+     - Logic bench case ripple_offset_jitter: 16 ps window, 10 ps offset, 12.5 ps of 100 MHz
+       ripple and 1.5 ps rms of jitter, far high in 40 % of cycles, lock held for 10 us.
    * - C2
      - Injected-cycle error is judged on matched devices, although pump mismatch alone can
        take 3.5 ps at one sigma.
@@ -114,16 +129,96 @@ row says the model. Each names the bench that made it.
        offset added to the injected-cycle error.
      - Not built yet.
    * - C3
-     - A band search can leave one step plus one count (about 82 ps at ss), more than the 56 ps
-       the select windows were sized for. A slow ring then loses an edge at the first
-       injection.
+     - A band search can leave one step plus one count, more than the 56 ps the select windows
+       were sized for. A slow ring then loses an edge at the first injection.
      - high
-     - Retire sel after the later of the reference and fb edges.
-     - Start-error sweep on the select counter at tt and N = 8: clean from -272 ps (ring early)
-       to +66 ps (ring late), broken at +83 ps. Still open.
+     - sel retires after the later of the reference and fb edges. The late side is then limited
+       by the ring itself: behind the injected edge the ring's own pulse is only T/2 less the
+       lateness wide (``doc/notes/select-late-ring.md``). The search keeps a band only while
+       its count is above the target, so it ends on the fast side and leaves the ring at most
+       one count late.
+     - Select bench ``detuned_failures``: early starts by one step plus one count and by
+       150 ps read true within 3.3 ps at every corner; late starts beyond about 55 ps (N = 8)
+       and 65 ps (N = 6) fail (open).
    * - C4
      - After the reference stops and returns, lock can be declared again with the pump off.
      - high
-     - Latch the watchdog event, set lock_lost and irq when clk returns, restart under
-       auto_relock, and hold the lock counter in reset while cp_en is low.
-     - Not built yet (logic).
+     - The watchdog event is latched, lock_lost and irq are set when clk returns, the sequence
+       restarts under auto_relock, and the lock blocks are held in reset while cp_en is low.
+     - Logic bench case reference_stopped, and the planted fault
+       ``lock_blocks_run_with_pump_off`` (14 of 17 cases fail).
+   * - F1
+     - No own device carried junction area or perimeter, so none had junction capacitance.
+       With them the first line ran at 3.59 GHz at ss for code 0, below 4.03 GHz.
+     - high
+     - One per-fin rule from the kit's design rule manual (fin pitch, gate pitch and gate
+       width) in ``spice/junction.sp``, on every own device and on the kit driver cells of the
+       benches. The stage and bank were doubled and the bands re-planned.
+     - Line bench at tt, ss and ff; every timing bench after the change.
+   * - F2
+     - The ff loop false-locked: sel retired a fixed delay after the reference, so a ring later
+       than about 45 ps lost its fb edge and the loop sat at -40 ps.
+     - high
+     - sel retires through a gate on ref and fb, about 30 ps after the later edge.
+     - Loop bench at ff (LOOP_FF). Select bench detuned starts (see C3).
+   * - F3
+     - One missing reference edge pumped down for about 0.45 ns and kicked the error by about
+       80 ps.
+     - high
+     - A timer in the detector cuts any one-sided pulse after about 110 to 150 ps and holds
+       both flops clear until sel falls.
+     - Detector bench ``one_sided_ps`` (127, 150 and 112 ps at tt, ss and ff, at most 160) and
+       ``linear_to_ps``. Step bench ``dropout_cycles``: one reference edge left out while
+       locked. DROPOUT_STATUS
+   * - F4
+     - The counter was not the TSPC counter specified, and its mode latches held their level
+       through ideal 100 kOhm resistors.
+     - medium
+     - TSPC Johnson counter, transmission-gate latches with clocked keepers, and a fallback
+       timer of a resistor into a gate capacitance (166 transistors).
+     - Select bench at tt, ss and ff, and its shortest case at the two crossings: fallback
+       delay 0.41 to 0.60 ns (``doc/notes/select-counter.md``).
+   * - F5
+     - The fixed wire load on each switch node weakened the low bank bits, so binary carries
+       were 3 to 5 ordinary steps and ss missed a third of a step of overlap.
+     - high
+     - Switch fins in step with the weight, capacitors set from measured carries so that every
+       bit is binary midway between ss and ff.
+     - Line bench rows band_overlap, band_carry_low and band_carry_high at tt, ss and ff.
+   * - F6
+     - sia_vi mirrored 40 nm diodes into 20 nm heads and feet, so the copy ratio moved with the
+       corner.
+     - medium
+     - Every mirror pair at 40 nm.
+     - Line bench k_rel and pump share at the lock points; model bench G.
+   * - F7
+     - Benches that could pass a broken circuit: the select bench tuned the ring to exactly N
+       times the reference, the loop bench printed figures from an unsettled run and did not
+       check its start, the divider bench used 20 ps edges, and the mux bench drove the V-I
+       from an ideal source.
+     - high
+     - Detuned starts in the select bench. The loop bench fails when its first compared window
+       is more than 10 % from 55.6 ps and prints injected error, power and gain only from a
+       locked run. The prescaler runs on a free-running ring at codes 0 and 63, which exposed a
+       divide-by-8 at ss and code 63 (fixed with a two-inverter clock input in sia_div2). The
+       mux bench drives vctrl through 25 kOhm with the filter capacitance.
+     - The benches themselves at tt, ss and ff.
+   * - F8
+     - CI cost: the loop run took 46 minutes a corner and CI about 95 minutes on 8 cores.
+     - high
+     - Detector flops of own devices (the kit flops brought 2,236 parasitic elements), abstol
+       on every deck, a 4 ps step with reltol 1e-3 in the loop (a run at 2 ps agrees, see
+       ``doc/cpu.md``), a 110 ns loop run, and the pump fault aimed at the detector bench
+       through the charge_gain row.
+     - ``doc/cpu.md`` from the last CI run.
+   * - F9
+     - numpy and scipy were missing on a new machine, so ``make test`` failed.
+     - medium
+     - The Makefile installs requirements.txt before any target that imports a package.
+     - ``make test`` in a fresh clone (CI).
+   * - F10
+     - Single-simulation benches were Python deck generators.
+     - low
+     - The divider bench is a plain deck. The other benches search or loop (band, window,
+       seeds), so they stay short scripts.
+     - Read at the next review.
