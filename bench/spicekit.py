@@ -132,11 +132,12 @@ def run(deck, workdir, name, tstop=None, timeout=None):
     except subprocess.TimeoutExpired:
         raise BenchError(f"{name}: ngspice timed out")
     log = log_path.read_text(errors="replace") if log_path.exists() else ""
-    if proc.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited {proc.returncode}; see {log_path}")
     bad = [l for l in log.splitlines()
            if re.search(r"\berror\b|aborted|timestep too small|singular matrix", l, re.I)
            and "no error" not in l.lower()]
+    if proc.returncode != 0:
+        cause = f": {bad[0].strip()}" if bad else ""
+        raise BenchError(f"{name}: ngspice exited {proc.returncode}{cause}; see {log_path}")
     if bad:
         raise BenchError(f"{name}: {bad[0].strip()} (see {log_path})")
     if tstop is not None:
