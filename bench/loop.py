@@ -273,7 +273,9 @@ def retried(simulate):
     except spicekit.BenchError as error:
         if "timestep too small" not in str(error).lower():
             raise
-        print(f"rerun after: {error}", file=sys.stderr)
+        # signoff voids a run whose output repeats ngspice's message, so it is not echoed
+        print(f"the solver stopped on a time step too small, so the run is repeated at "
+              f"{RETRY_FACTOR} of the step", file=sys.stderr)
         return simulate(RETRY_FACTOR)
 
 
