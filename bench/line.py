@@ -69,7 +69,7 @@ Xdref vss vkit ref_in ref INVx1_ASAP7_75t_L
 * line, bias and the pump's bias diode
 Xline ref sel selb out s1 s2 s3 fb vbp vbn b0 b1 b2 b3 b4 b5 vline vss sia_line
 Xvi vctrl en vbp vbn icp vbias vss sia_vi
-Npump icp icp vpump vpump pmos_lvt l=40n nfin=3 asej={{jarea(3)}} adej={{jarea(3)}} psej={{jperim(3)}} pdej={{jperim(3)}}
+Npump icp icp vpump vpump pmos_lvt l=40n nfin=6 asej={{jarea(6)}} adej={{jarea(6)}} psej={{jperim(6)}} pdej={{jperim(6)}}
 
 * next stages: counter clock on out, prescaler on s2, detector and buffer on fb
 Xload_ctr vss vkit out load_ctr INVx1_ASAP7_75t_L

@@ -6,7 +6,7 @@
 Cf vctrl vss {155f*cap_scale}                       $ loop gain knob, centres the charge gain between its bounds over corners
 
 * bias: the V-I sinks I_icp out of this diode
-Npd icp icp vdd vdd pmos_lvt l=40n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)}           $ pump gain knob: I_cp is about I_icp * 6/nfin
+Npd icp icp vdd vdd pmos_lvt l=40n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)}           $ half the source: I_cp is about 2 I_icp; the V-I's icp share is the gain knob
 
 * enable
 Nenbn enb en vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}          $ enable inverter
@@ -19,47 +19,47 @@ Ngdp gd enb vbn vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={
 Ngdoff gd enb vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}         $ holds the down sink off
 
 * up source and its steering pair
-Nupsrc su gu vdd vdd pmos_lvt l=40n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)}          $ 2x length for output resistance, copy of the replica source
+Nupsrc su gu vdd vdd pmos_lvt l=40n nfin=12 asej={jarea(12)} adej={jarea(12)} psej={jperim(12)} pdej={jperim(12)}          $ 2x length for output resistance, copy of the replica source; 12 fins keep it saturated at the top of the window
 Nupon vctrl upb su vdd pmos_lvt l=20n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)}        $ 6 fins keep the source in saturation at the top of compliance
 Nupoff dump up su vdd pmos_lvt l=20n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)}         $ equal to the vctrl switch, so su never moves
 
 * down sink and its steering pair
-Ndnsnk sd gd vss vss nmos_lvt l=40n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)}          $ 2x length, copy of the replica sink
+Ndnsnk sd gd vss vss nmos_lvt l=40n nfin=12 asej={jarea(12)} adej={jarea(12)} psej={jperim(12)} pdej={jperim(12)}          $ 2x length, copy of the replica sink
 Ndnon vctrl dn sd vss nmos_lvt l=20n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)}         $ 6 fins keep the sink in saturation at the bottom of compliance
 Ndnoff dump dnb sd vss nmos_lvt l=20n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)}        $ equal to the vctrl switch
 
 * replica branch, its node r is held at vctrl
-Nrsrc sr icp vdd vdd pmos_lvt l=40n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)}          $ copy of the up source
+Nrsrc sr icp vdd vdd pmos_lvt l=40n nfin=12 asej={jarea(12)} adej={jarea(12)} psej={jperim(12)} pdej={jperim(12)}          $ copy of the up source
 Nrpsw r vss sr vdd pmos_lvt l=20n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)}            $ copy of the closed up switch
 Nrnsw r vdd sdr vss nmos_lvt l=20n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)}           $ copy of the closed down switch
-Nrsnk sdr vbn vss vss nmos_lvt l=40n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)}         $ copy of the down sink
+Nrsnk sdr vbn vss vss nmos_lvt l=40n nfin=12 asej={jarea(12)} adej={jarea(12)} psej={jperim(12)} pdej={jperim(12)}         $ copy of the down sink
 Cc vbn vss {40f*cap_scale}                          $ dominant pole of the replica loop
 
 * amplifier tail bias
-Nbiasp nb icp vdd vdd pmos_lvt l=40n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}         $ a sixth of the pump current for each tail
-Nbiasn nb nb vss vss nmos_lvt l=40n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}          $ diode for the NMOS tails
+Nbiasp nb icp vdd vdd pmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}         $ a sixth of the pump current for each tail
+Nbiasn nb nb vss vss nmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}          $ diode for the NMOS tails
 
 * replica amplifier: vbn rises when r is above vctrl, NMOS and PMOS pairs in parallel for rail-to-rail input
 Nran ran r rtn vss nmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}            $ NMOS pair works at the top of compliance
 Nrbn vbn vctrl rtn vss nmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}        $ NMOS pair
-Nrtn rtn nb vss vss nmos_lvt l=40n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}           $ NMOS tail
+Nrtn rtn nb vss vss nmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}           $ NMOS tail
 Nrla ran ran vdd vdd pmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}          $ mirror load
 Nrlb vbn ran vdd vdd pmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}          $ mirror load
 Nrap rap r rtp vdd pmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}            $ PMOS pair works at the bottom of compliance
 Nrbp vbn vctrl rtp vdd pmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}        $ PMOS pair
-Nrtp rtp icp vdd vdd pmos_lvt l=40n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}          $ PMOS tail
+Nrtp rtp icp vdd vdd pmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}          $ PMOS tail
 Nrlc rap rap vss vss nmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}          $ mirror load
 Nrld vbn rap vss vss nmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}          $ mirror load
 
 * dump buffer: unity gain, same amplifier as the replica
 Nban ban vctrl btn vss nmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}        $ NMOS pair
 Nbbn dump dump btn vss nmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}        $ NMOS pair
-Nbtn btn nb vss vss nmos_lvt l=40n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}           $ NMOS tail
+Nbtn btn nb vss vss nmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}           $ NMOS tail
 Nbla ban ban vdd vdd pmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}          $ mirror load
 Nblb dump ban vdd vdd pmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}         $ mirror load
 Nbap bap vctrl btp vdd pmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}        $ PMOS pair
 Nbbp dump dump btp vdd pmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}        $ PMOS pair
-Nbtp btp icp vdd vdd pmos_lvt l=40n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}          $ PMOS tail
+Nbtp btp icp vdd vdd pmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}          $ PMOS tail
 Nblc bap bap vss vss nmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}          $ mirror load
 Nbld dump bap vss vss nmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}         $ mirror load
 Cd dump vss {50f*cap_scale}                         $ holds dump while a steered current briefly exceeds the buffer's tail
