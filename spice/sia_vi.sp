@@ -48,8 +48,8 @@ Npdiode vbp vbp vdd vdd pmos_lvt l=40n nfin=13 asej={jarea(13)} adej={jarea(13)}
 
 * pump share: linear part alone
 Nmp dl vg vdd vdd pmos_lvt l=80n nfin=64 asej={jarea(64)} adej={jarea(64)} psej={jperim(64)} pdej={jperim(64)}    $ copy of M1
-Ndl dl dl vss vss nmos_lvt l=40n nfin=19 asej={jarea(19)} adej={jarea(19)} psej={jperim(19)} pdej={jperim(19)}
-Nicp icp dl vss vss nmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}        $ 8:19 of the linear part; the loop gain knob
+Ndl dl dl vss vss nmos_lvt l=40n nfin=21 asej={jarea(21)} adej={jarea(21)} psej={jperim(21)} pdej={jperim(21)}
+Nicp icp dl vss vss nmos_lvt l=40n nfin=9 asej={jarea(9)} adej={jarea(9)} psej={jperim(9)} pdej={jperim(9)}        $ 9:21 of the linear part; the loop gain knob
 
 * disable
 Nvgoff vg en vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
