@@ -3,7 +3,7 @@
 .subckt sia_cp up upb dn dnb en preset icp vctrl vdd vss
 
 * filter capacitor
-Cf vctrl vss {155f*cap_scale}                       $ loop gain knob, centres the charge gain between its bounds over corners
+Cf vctrl vss {155f*cap_scale}                       $ with the V-I's pump share, sets G mid-way between its limits over corners
 
 * bias: the V-I sinks I_icp out of this diode
 Npd icp icp vdd vdd pmos_lvt l=40n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)}           $ half the source: I_cp is about 2 I_icp; the V-I's icp share is the gain knob
