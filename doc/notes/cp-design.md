@@ -8,19 +8,17 @@ en low disconnects the source and sink gates from their bias and pulls them off.
 
 ## Gain
 
-The loop gain is G = T_ref · k_rel · g, where g = I_cp / C_f is the change of vctrl per second of phase error. I_cp follows I_icp through the diode's fin count (nfin = 3 gives I_cp ≈ 1.9 · I_icp against the 6-fin source and sink), and C_f is the single capacitor `Cf`.
+The loop gain is G = T_ref · k_rel · g, where g = I_cp / C_f is the change of vctrl per second of phase error. The up source and down sink have 12 fins against the 6-fin bias diode, so I_cp is about 2.0 · I_icp (the bench's cp_per_icp reads 1.996 to 2.001), and C_f is the single capacitor `Cf`. I_icp is the V-I's share of its linear part alone (see vi-gain.md), and the share, not Cf, is the gain knob. The sources were 6 fins against a 3-fin diode; at 12 fins they stay saturated with the 0.2 V left at the top of the window, where the ss pump current had fallen to 1.15 times its mid-rail value against the V-I's 1.4.
 
-The pfd bench prints g as `charge_gain_mv_per_ps`, with its sign: positive when a late ring raises vctrl, which speeds the ring up. G must lie in 0.0956 to 0.2677. With T_ref = 2 ns and k_rel = 0.44 to 0.50 /V (the line bench's figure before the junction areas), g must lie in 0.0956 to 0.304 mV/ps, and the project row `charge_gain` holds it there. The bounds pair the largest k_rel with the smallest G and the other way round, so a gain outside them gives no G in range for any k_rel of that spread.
+The pfd bench prints g as `charge_gain_mv_per_ps`, with its sign: positive when a late ring raises vctrl, which speeds the ring up. G must lie in 0.0956 to 0.2677. With T_ref = 2 ns and k_rel = 0.638 to 0.806 /V (line bench, schematic, the 4 GHz lock point and the two a search can leave, at tt, ss and ff), g must lie in 0.0593 to 0.210 mV/ps, and the project row `charge_gain` holds it there. The bounds pair the largest k_rel with the smallest G and the other way round, so a gain outside them gives no G in range for any k_rel of that spread.
 
-With Cf = 100 fF the gain was 0.250, 0.175 and 0.400 mV/ps at tt, ss and ff (pfd bench, schematic, with junction areas), and ff missed the row. The pump current follows the V-I current, which moves by 1.74 from ss to ff against the 1.35 of the resistor alone. The spread of 2.3 fits inside the row's 3.2, so Cf was raised to 155 fF to centre it:
+| Corner | g (mV/ps) | I_cp (uA) | C_f (fF) | Wall time (s) |
+|---|---|---|---|---|
+| tt | 0.1065 | 15.8 | 155.7 | 190 |
+| ss | 0.0800 | 13.4 | 178.9 | 192 |
+| ff | 0.1519 | 19.5 | 132.4 | 195 |
 
-| Corner | g (mV/ps) | I_cp (uA) | C_f (fF) |
-|---|---|---|---|
-| tt | 0.163 | 24.2 | 155.7 |
-| ss | 0.114 | 19.2 | 178.9 |
-| ff | 0.261 | 33.4 | 132.5 |
-
-These are the pfd bench's `charge_gain_mv_per_ps`, `cp_current_ua` and `filter_cap_ff` on the schematic. Short runs of the line with its V-I (the loop bench's band search and vctrl fit, schematic) gave k_rel = 0.34 /V at tt (N = 8, band 8), 0.45 /V at ff (N = 8, band 28) and 0.47 /V at ss (N = 6, band 4; no band reaches 4 GHz at ss with the junction areas). With those, G comes to about 0.11 at tt, 0.11 at ss and 0.23 at ff. G must be checked again once the line and the V-I are final, and the model prints it at both compliance ends of each band.
+These are the pfd bench's `charge_gain_mv_per_ps`, `cp_current_ua` and `filter_cap_ff` on the schematic (`signoff sim signoff/siatick.toml pfd --corner C`, three corners side by side on a shared machine). The model bench takes G from them over the whole window, 0.105 to 0.244 over the three corners.
 
 ## Ports
 

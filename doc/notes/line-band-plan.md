@@ -18,31 +18,31 @@ Code 0 at ss missed 4.03 GHz. An ideal capacitor in place of the bank showed why
 
 We doubled the stage (12-fin inverter at 40 nm) and the bank with it. The fixed switch-node load stays the same, so the bank's off state costs half as much of the period and the unit grows to 0.545 fF, against which the wire load is small enough for the weights to hold over corners (see line-carries.md). A ring of the doubled stage with twice the ideal load ran at the same period as the old one (233 ps at tt), so the mux still drives the first stage well.
 
-The starving devices and bypass were then set for the fine range (see vi-gain.md), and the bank unit kept at 0.545 fF.
+The starving devices were then set for the loop gain (see vi-gain.md), and the bank unit is now 0.371 fF.
 
 ## Band plan
 
+With the op-amp V-I and the fully starved stage (see vi-gain.md) the stage current follows R and a device-defined part rather than device speed alone, so the ring spreads less over corners: code 63 at mid-rail moves 2.5 times from ss to ff, against 2.7 before, and code 0 1.9 times. We scaled the bank to 0.67 of its capacitance (see line-bank-additivity.md) and raised the stage current by 8% to share the margin between the two ends.
+
 Line bench, schematic, `signoff sim signoff/siatick.toml line --corner CORNER` on this tree:
 
-| Corner | Code 0 at 0.3 / 0.5 / 0.7 vdd (GHz) | Code 63 at 0.3 / 0.5 / 0.7 vdd (GHz) |
-|---|---|---|
-| tt | 5.37 / 6.07 / 6.56 | 1.31 / 1.53 / 1.70 |
-| ss | 3.90 / 4.40 / 4.71 | 0.80 / 0.94 / 1.03 |
-| ff | 7.24 / 8.16 / 8.87 | 2.17 / 2.52 / 2.82 |
+| Corner | Code 0 at 0.3 / 0.5 / 0.7 vdd (GHz) | Code 63 at 0.3 / 0.5 / 0.7 vdd (GHz) | 4 GHz band | Least overlap (steps) | Fine range (%) | Fine margin |
+|---|---|---|---|---|---|---|
+| tt | 5.12 / 5.68 / 6.18 | 1.53 / 1.75 / 1.96 | 12 | 4.30 | 18.6 | 2.26 |
+| ss | 3.73 / 4.18 / 4.57 | 0.99 / 1.15 / 1.30 | 1 | 3.84 | 20.2 | 2.02 |
+| ff | 7.13 / 7.78 / 8.37 | 2.52 / 2.81 / 3.10 | 34 | 5.14 | 16.0 | 2.63 |
 
-Code 0 at mid-rail clears 4.03 GHz by 9% at ss, and code 63 stays 15% under 2.97 GHz at ff. The 4 GHz band is code 11 at tt, code 2 at ss and code 29 at ff.
-
-Near code 0 at ss one step is 5.1% of the frequency, because 64 codes must cover both the corner spread (code 63 moves 2.7 times from ss to ff) and the 3 to 4 GHz span. A search that ends one band and one count off then leaves the loop up to 5.9% away, so the fine range must be at least 11.8% there, well above the 3.9% that ff at 3 GHz needs. The bench prints this as fine_margin, the fine range over twice the step and a count at each measured pair (1.47 at ss, 1.90 at tt, 2.68 at ff).
+Code 0 at mid-rail clears 4.03 GHz by 3.7% at ss, and code 63 stays 5.2% under 2.97 GHz at ff. The fine margin is the fine range over twice one step and one count at the worst measured pair.
 
 ## Wire loads and crossings
 
-Three more runs of the line bench (schematic) show how far the plan holds outside the three corners:
+More runs of the line bench (schematic):
 
-| Run | Code 0 at mid-rail (GHz) | Code 63 at mid-rail (GHz) | Largest carry (mean steps) | Fine margin | S (/V) |
+| Run | Code 0 at mid-rail (GHz) | Code 63 at mid-rail (GHz) | Carries (mean steps) | Fine margin | S (/V) |
 |---|---|---|---|---|---|
-| ss, every wire load doubled (`--at cwire=0.3e-15`) | 3.82 | 0.92 | 1.80 | 1.67 | -1.83 |
-| ff, every wire load doubled | 7.28 | 2.47 | 2.43 | 2.35 | -1.67 |
-| ss at -40 C (`--at temp=-40`) | 5.05 | 1.04 | 1.01 | 1.62 | -2.42 |
-| ff at 125 C and 0.665 V | 6.15 | 1.89 | 1.21 | 2.11 | -1.74 |
+| ss at -40 C (`--at temp=-40`) | 4.67 | 1.22 | 0.78 to 1.02 | 1.91 | -1.98 |
+| ff at 125 C and 0.665 V (`--at temp=125 --at vdd=0.665`) | 6.09 | 2.26 | 0.99 to 1.20 | 2.82 | -1.40 |
+| ss, every wire load doubled (`--at cwire=0.3e-15`) | 3.67 | 1.13 | 0.86 to 2.04 | 2.20 | -1.32 |
+| ff, every wire load doubled | 6.98 | 2.77 | 0.77 to 2.74 | 2.00 | -1.48 |
 
-The two crossings keep every row with margin, since hot is the slow end at ss and cold the fast end at ff. Doubled wire loads take code 0 at ss to 3.82 GHz, under the 4.03 GHz it needs, and push the top carry to 1.8 steps at ss and 2.4 at ff, because the wire load on each floating switch node is most of its off-state load. The overlap still holds (3.1 steps at ss, 4.5 at ff), so the search stays sound, but the band plan has no room for twice the estimated wiring.
+Every row holds at both crossings, since hot is the slow end at ss and cold the fast end at ff. Doubled wire loads take code 0 at ss to 3.67 GHz, under the 4.03 GHz it needs, and push the top carry to 2.0 steps at ss and 2.7 at ff, because the wire load on each floating switch node is a larger part of the smaller bank's units. The overlap still holds (4.7 steps at ss, 3.7 at ff), so the search stays sound, but as with the previous line the band plan has no room for twice the estimated wiring.

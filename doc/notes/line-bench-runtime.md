@@ -19,17 +19,17 @@ Each run steps at a hundredth of its expected period, capped at 4 ps, and lasts 
 
 Trap steps of 6 ps or more abort in the slow bands with 'Timestep too small' (ngspice names vctrl, but the failure stays when vctrl is pinned by a 1 mΩ source, so the name is wrong); 5.5 ps and less ran through. The cap is 4 ps, and a run that still aborts is repeated at half the step.
 
-At half the step (200 points a period, 2 ps cap) at tt every figure moved by under 0.5%: overlap 3.317 to 3.320 steps, code 0 at mid-rail 6.0746 to 6.0778 GHz, fine range 19.518 to 19.523%, k_rel 0.963 to 0.967 /V, S -1.868 to -1.871 /V.
+At half the step (200 points a period, 2 ps cap) at tt every figure of the fully starved line moved by under 0.5%: overlap 4.298 to 4.311 steps, code 0 at mid-rail 5.6831 to 5.6855 GHz, fine range 18.563 to 18.575%, k_rel 0.7416 to 0.7437 /V, S -1.484 to -1.487 /V. I_icp at the lock point moved from 8.030 to 8.013 uA.
 
 ## Cost
 
-`signoff sim signoff/siatick.toml line --corner CORNER` on this tree, one ngspice process at a time, on a machine shared with other work:
+`signoff sim signoff/siatick.toml line --corner CORNER` on this tree, one ngspice process at a time, with two or three other runs side by side on a machine shared with other work:
 
 | Corner | CPU (s) | Wall (s) |
 |---|---|---|
-| tt | 129 | 130 |
-| ss | 143 | 144 |
-| ff | 158 | 159 |
-| tt at half the step | 219 | 220 |
+| tt | 233 | 239 |
+| ss | 243 | 246 |
+| ff | 224 | 226 |
+| tt at half the step | 330 | 332 |
 
-About a tenth of each run is the operating point, which ngspice reaches only after gmin stepping.
+The op-amp V-I added about 40% to every run against the previous line (129 to 158 s). About a tenth of each run is the operating point, which ngspice reaches only after gmin stepping.

@@ -20,14 +20,18 @@ With the doubled stage the unit is 0.545 fF and the fixed load on each switch no
 
 We also tried 64 fins on bit 5, which makes its switch-node load track its weight. The 31-32 carry then moved by under 0.02 of a step between ss and ff, but code 0 at ss fell by 9% from the extra off-state load, so we kept the binary fins.
 
+## Smaller bank
+
+With the starved stage the bank went to 0.67 of its capacitance and its switches to 1.5 times the binary fins (see line-bank-additivity.md). The fixed switch-node load is then a larger part of each unit, and scaling all capacitors alike left the top carry at 1.61 mean steps at tt and 1.87 at ff. We moved C_0 to C_5 in two rounds, again to be binary midway between ss and ff. The first round overshot, because lowering the large bits also lowers the mean step, and the top carry fell to 0.51 at ss.
+
 ## Result
 
-Steps at the measured pairs, as a share of the mean step (T(63) - T(0)) / 63, from the line bench (schematic):
+Steps at the measured pairs, as a share of the mean step (T(63) - T(0)) / 63, from the line bench (schematic, `signoff sim signoff/siatick.toml line --corner C`):
 
 | Corner | 0-1 | 1-2 | 3-4 | 7-8 | 15-16 | 31-32 |
 |---|---|---|---|---|---|---|
-| tt | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
-| ss | 0.97 | 1.02 | 0.97 | 0.93 | 0.88 | 0.83 |
-| ff | 0.96 | 1.00 | 1.04 | 1.10 | 1.16 | 1.22 |
+| tt | 1.02 | 0.99 | 0.98 | 0.97 | 0.98 | 0.97 |
+| ss | 1.03 | 0.99 | 0.95 | 0.90 | 0.84 | 0.77 |
+| ff | 0.95 | 0.99 | 1.02 | 1.07 | 1.15 | 1.22 |
 
-Every carry is an ordinary step at the three corners, and the least overlap is at the first pair (2.4 steps at ss). The bench prints the smallest and largest of these as step_ratio_min and step_ratio_max.
+Every carry lies within 0.77 to 1.22 ordinary steps, and the least overlap is 3.8 steps (ss). The bench prints the smallest and largest of these as step_ratio_min and step_ratio_max.

@@ -4,4 +4,4 @@ The first cut of the line fed every stage through its head and foot alone, with 
 
 We fixed it in two places. Each stage now carries an always-on PMOS and NMOS (gate at vss and vdd) in parallel with the head and foot, so the starved devices only trim a stage that already switches, and the fine range is set by the ratio of the two paths. The V-I diodes went to eight fins and the input NMOS to eight fins at 20 nm, which keeps the input in saturation up to about 0.45 V and stops the current from flattening at the top of the window.
 
-These sizes have since changed: the junction areas and the mirror lengths moved the stage and the V-I again (see vi-gain.md and line-band-plan.md).
+The bypass has since gone again. With an op-amp V-I whose current is linear in vctrl down to 0 V plus a fixed part, the heads and feet carry the whole stage current and the ring still runs at vctrl = 0 (at three quarters of its mid-rail frequency at code 0, tt). The loop gain needs the whole current in the starved devices, because a copy of the bypass in the pump path did not track the stage's own bypass over corners (see vi-gain.md and line-band-plan.md).

@@ -4,15 +4,19 @@ The ripple row's budget takes the ring's period sensitivity S = (dT/T)/dV at the
 
 ## Results
 
-Line bench, schematic:
+Line bench, schematic, on the fully starved stage with the op-amp V-I:
 
 | Corner | S (/V) | 2 ns x S x 5 mV (ps) |
 |---|---|---|
-| tt | -1.87 | 18.7 |
-| ss | -1.85 | 18.5 |
-| ff | -1.68 | 16.8 |
+| tt | -1.48 | 14.8 |
+| ss | -1.40 | 14.0 |
+| ff | -1.45 | 14.5 |
+| ss at -40 C | -1.98 | 19.8 |
+| ff at 125 C and 0.665 V | -1.40 | 14.0 |
 
-The period falls as vdd rises. S is inside the binding budget at every corner and just outside the stretch at tt and ss.
+The period falls as vdd rises. S is inside the stretch budget at the three corners and inside the binding one at the crossings. Without the bypass the starving current sets the sign through the V-I's fixed part, one PMOS fin with its gate at vss, whose current rises with vdd, while the swing of a fully starved stage pulls the other way.
+
+The previous line (10-fin bypass) gave -1.87, -1.85 and -1.68 /V at tt, ss and ff.
 
 ## Where it comes from
 
