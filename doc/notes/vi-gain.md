@@ -48,7 +48,7 @@ Over these nine points k_rel I_icp / cap_scale runs from 3.8 (ss, slow point) to
 2. Inverters at 20 nm, which lifts the unstarved ring's speed at ss by about a quarter, and I0 from one always-on PMOS fin. G came out 0.132 to 0.284 at tt, 0.104 to 0.242 at ss and 0.184 to 0.278 at ff. Two artefacts hid the design. The V-I had not settled when the model's charge deck compared its first window (see vi-startup.md), and the bits of the bank did not add up, which bent the model's ring table at mid-rail (see line-bank-additivity.md). Taking dT/dv straight from the measured band periods gave 0.142 to 0.276 over the three corners.
 3. V-I settling fixed, pump sources at 12 fins so that the pump current holds up at the top of the window (its ss current at 0.7 vdd rose from 1.15 to 1.23 times the mid-rail value), bank capacitors scaled to 0.67 with switches at 1.5 times the binary fins, stage current up by 8% for the code-0 margin at ss, and the pump share set at 9/21. That is the table above.
 
-A resistor-defined constant added to the pump current, or part of I0 taken into the pump, did not help: estimates from the measured ring tables and pump curves put the spread at 2.12 and 2.8 or more, against 2.26 without.
+Two variants of the pump share were only estimated, from the ring tables and pump curves the model bench measured at step 3 before the last scaling. Taking part of I0 into the pump widens the spread to 2.8 or more, because I0 is largest at ff. Adding a resistor-defined constant of a tenth of the mid-rail pump current would narrow it from 2.26 to about 2.12; we have not built it.
 
 ## What is still open
 
