@@ -46,7 +46,7 @@ Over these nine points k_rel I_icp / cap_scale runs from 3.8 (ss, slow point) to
 
 1. Op-amp V-I with a resistor-defined fixed part (a PMOS diode and 40 kΩ), stages fully starved with 40 nm inverters, pump from I_lin. G came out 0.136 to 0.250 at tt, 0.070 to 0.124 at ss and 0.278 to 0.383 at ff. The lock-point G moved 3.4 times from ss to ff: I_cp / C_f by 2.0 (R, C and the mid-rail vctrl, which follows vdd) and k_rel by 1.7. Ring runs with an ideal bias current showed why k_rel moved. At ss a 40 nm ring has to run at 200 uA a stage to make 4 GHz at code 0, where its period falls only as I^-0.25, against I^-0.6 at ff.
 2. Inverters at 20 nm, which lifts the unstarved ring's speed at ss by about a quarter, and I0 from one always-on PMOS fin. G came out 0.132 to 0.284 at tt, 0.104 to 0.242 at ss and 0.184 to 0.278 at ff, with late and early charge gains of 0.099 and 0.155 mV/ps at tt: the V-I had not settled when the model's charge deck compared its first window (see vi-startup.md). With the V-I settling fixed and the pump sources at 12 fins, G was 0.156 to 0.230 at tt, 0.122 to 0.229 at ss and 0.143 to 0.335 at ff. The ff figures were bent by the bank's bits not adding up, which distorts the model's ring table at mid-rail (see line-bank-additivity.md). Taking dT/dv straight from the measured band periods of that run gave 0.142 to 0.276 over the three corners.
-3. Pump sources at 12 fins so that the pump current holds up at the top of the window (its ss current at 0.7 vdd rose from 1.15 to 1.23 times the mid-rail value), bank capacitors scaled to 0.67 with switches at 1.5 times the binary fins, stage current up by 8% for the code-0 margin at ss, and the pump share set at 9/21. That is the table above.
+3. Bank capacitors scaled to 0.67 with switches at 1.5 times the binary fins, stage current up by 8% for the code-0 margin at ss, and the pump share set at 9/21. That is the table above. The 12-fin pump sources of step 2 keep the pump current up at the top of the window: at ss its current at 0.7 vdd went from 1.15 to 1.23 times the mid-rail value.
 
 Two variants of the pump share were only estimated, from the ring tables and pump curves the model bench measured at step 3 before the last scaling. Taking part of I0 into the pump widens the spread to 2.8 or more, because I0 is largest at ff. Adding a resistor-defined constant of a tenth of the mid-rail pump current would narrow it from 2.26 to about 2.12; we have not built it.
 
