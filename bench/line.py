@@ -113,7 +113,7 @@ def simulate(corner, run):
         try:
             spicekit.run(deck(corner, settings), corner.dir, run["name"], tstop=settings["tstop"])
         except spicekit.BenchError as error:
-            if "timestep too small" not in str(error).lower() or halving > 2:
+            if not error.stalled or halving > 2:
                 raise
             halving *= 2
             continue

@@ -271,7 +271,7 @@ def retried(simulate):
     try:
         return simulate()
     except spicekit.BenchError as error:
-        if "timestep too small" not in str(error).lower():
+        if not error.stalled:
             raise
         # signoff voids a run whose output repeats ngspice's message, so it is not echoed
         print(f"the solver stopped on a time step too small, so the run is repeated at "

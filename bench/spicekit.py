@@ -13,7 +13,12 @@ KIT_SCHEMATIC = "asap7/netlist/asap7sc7p5t_28_L.cdl"
 
 
 class BenchError(RuntimeError):
-    pass
+    """A bench that cannot give its figure; `stalled` when ngspice stopped on a time step too small
+    anywhere in its log, whatever line came first."""
+
+    def __init__(self, message, stalled=False):
+        super().__init__(message)
+        self.stalled = stalled
 
 
 def fail(message):
@@ -135,11 +140,12 @@ def run(deck, workdir, name, tstop=None, timeout=None):
     bad = [l for l in log.splitlines()
            if re.search(r"\berror\b|aborted|timestep too small|singular matrix", l, re.I)
            and "no error" not in l.lower()]
+    stalled = any("timestep too small" in l.lower() for l in bad)
     if proc.returncode != 0:
         cause = f": {bad[0].strip()}" if bad else ""
-        raise BenchError(f"{name}: ngspice exited {proc.returncode}{cause}; see {log_path}")
+        raise BenchError(f"{name}: ngspice exited {proc.returncode}{cause}; see {log_path}", stalled)
     if bad:
-        raise BenchError(f"{name}: {bad[0].strip()} (see {log_path})")
+        raise BenchError(f"{name}: {bad[0].strip()} (see {log_path})", stalled)
     if tstop is not None:
         end = measures(log).get("sia_tend")
         if end is None or end < tstop * (1 - 1e-6):
