@@ -16,10 +16,14 @@ STEP = 3e-12
 # after a stalled run: a finer step with tighter Newton tolerances, then a finer one still
 RETRIES = [(2e-12, "reltol=5e-4 vntol=1e-7"), (1.5e-12, "reltol=5e-4 vntol=1e-7")]
 WINDOW = (0.3, 0.7)
-RING_STOP = 1.25e-9
-SWEEP_STOP = 2.0e-9
-RING_SETTLE = 0.35e-9
-LEAD = 0.05e-9
+# The op-amp V-I starts from zero under uic and needs about 2 ns to bring the stage current to
+# its level (a free-running ring at ss: 337, 314, 275, 247, 236 then 234 ps a period, the last
+# from 1.8 ns on), so rings are timed after it and park is held through it.
+VI_SETTLE = 2.2e-9
+RING_STOP = VI_SETTLE + 0.9e-9
+SWEEP_STOP = VI_SETTLE + 1.65e-9
+RING_SETTLE = VI_SETTLE
+LEAD = VI_SETTLE + 0.05e-9
 TAIL = 0.1e-9
 
 # Node levels (fractions of vdd) that start sia_ctr parked: hold set, inject clear, the

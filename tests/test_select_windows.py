@@ -158,15 +158,21 @@ def test_step_count_known_answers():
         injection.step_count(0.0, 8)
 
 
+def high_at_start(arrival):
+    """The reference rises `arrival` before park arrives at LEAD: its level at t = 0."""
+    return (arrival - injection.LEAD) % injection.T_REF < injection.T_REF / 2
+
+
 def test_schedule_retimes_on_the_next_falling_edge():
+    lead = injection.LEAD
     early = injection.schedule(0.1 * NS, 2)
-    assert early["ref_high_at_start"]
-    assert early["first"] == pytest.approx(1.95 * NS)
-    assert early["stop"] == pytest.approx(1.95 * NS + 4 * NS + injection.TAIL)
+    assert early["ref_high_at_start"] == high_at_start(0.1 * NS)
+    assert early["first"] == pytest.approx(lead + 1.9 * NS)
+    assert early["stop"] == pytest.approx(lead + 1.9 * NS + 4 * NS + injection.TAIL)
     late = injection.schedule(1.7 * NS, 1, lost_span=10 * NS)
-    assert not late["ref_high_at_start"]
-    assert late["first"] == pytest.approx(2.35 * NS)
-    assert late["stop"] == pytest.approx(4.35 * NS + 10 * NS + injection.TAIL)
+    assert late["ref_high_at_start"] == high_at_start(1.7 * NS)
+    assert late["first"] == pytest.approx(lead + 2.3 * NS)
+    assert late["stop"] == pytest.approx(lead + 4.3 * NS + 10 * NS + injection.TAIL)
 
 
 def test_schedule_reference_has_no_edge_after_the_last_window_when_lost():
@@ -181,8 +187,9 @@ def test_schedule_rejects_bad_arrivals_and_windows():
         injection.schedule(2.5 * NS, 1)
     with pytest.raises(ValueError):
         injection.schedule(0.1 * NS, 0)
+    # an arrival that puts a reference edge 5 ps after the start of the run
     with pytest.raises(ValueError):
-        injection.schedule(0.045 * NS, 1)
+        injection.schedule((injection.LEAD - 0.005 * NS) % injection.T_REF, 1)
 
 
 # Tuning on a ring model
