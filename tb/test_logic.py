@@ -255,6 +255,28 @@ async def lock_loss_detected(dut):
 
 
 @cocotb.test()
+async def lock_loss_out_of_reach(dut):
+    """A reference 600 ps a cycle off, 30 % of the period and beyond what the pump can pull the
+    ring to anywhere in its reach, drops lock, sets lock_lost and irq, and auto_relock restarts
+    the sequence, which locks again once the disturbance is gone."""
+    loop, _, _ = await cold_start(dut, fitted(), 8, "lock_loss_out_of_reach")
+    loop.phase = lambda slot: 600e-12
+    since = get_sim_time("ps")
+    lost = await loop.wait_for("lock", 0, 500)
+    loop.phase = lambda slot: 0.0
+    assert lost, "lock held through a 600 ps error"
+    dropped = loop.first_change("lock", 0, since)
+    irq = loop.first_change("irq", 1, since)
+    note(dut, "lock_loss_out_of_reach", drop_ns=(dropped - since) / 1000,
+         irq_ns=(irq - since) / 1000 if irq else None)
+    assert irq is not None and irq - dropped <= 4000, "irq did not follow the loss"
+    assert await status(loop) & (LOST | SEARCHING) == LOST | SEARCHING, "not restarted with lock_lost set"
+    relocked = await loop.wait_for("lock", 1, COLD_SLOTS)
+    assert relocked, "no relock"
+    check_lock_rules(loop)
+
+
+@cocotb.test()
 async def reference_stopped(dut):
     """The reference stops for 1 us while locked: lock and the pump clear and irq rises within
     100 ns without clk, no lock is declared with the pump off, and the loop relocks."""

@@ -9,7 +9,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "tb")]
 
 import model  # noqa: E402
 from cold_start import verdict  # noqa: E402
-from logic_bench import case_names, summary  # noqa: E402
+from logic_bench import case_names, listed_misses, summary  # noqa: E402
 from logic_checks import (counts, first_change, four_of_sixteen, lock_too_soon,  # noqa: E402
                           lock_with_pump_off, retuned, search_bands)
 from simulate import outcomes  # noqa: E402
@@ -147,10 +147,27 @@ def test_outcomes_fail_on_missing_or_garbled_results(tmp_path):
 def test_summary_counts_failed_skipped_and_missing_cases():
     expected = ["cold_start_n6", "cold_start_n7", "registers", "warm_start"]
     found = {"cold_start_n6": None, "cold_start_n7": "band", "registers": "skipped"}
-    failures, lines = summary(expected, found)
-    assert failures == 3
+    failures, listed, lines = summary(expected, found)
+    assert (failures, listed) == (3, 0)
     assert lines[-1] == "case warm_start: did not run"
     assert summary(["a"], {"a": None, "b": None})[0] == 1
+
+
+def test_summary_keeps_listed_misses_apart():
+    expected = ["a", "b", "c"]
+    found = {"a": "held", "b": None, "c": "band"}
+    failures, listed, _ = summary(expected, found, {"a"})
+    assert (failures, listed) == (1, 1)
+    # a listed miss that passes, and one that names no case, must leave the list
+    assert summary(expected, found, {"a", "b"})[:2] == (2, 1)
+    assert summary(expected, found, {"a", "z"})[:2] == (2, 1)
+    # a listed miss that did not run is still a failure
+    assert summary(expected, {"b": None, "c": None}, {"a"})[:2] == (1, 0)
+
+
+def test_listed_misses_read_from_the_pending_list():
+    text = "# comment\nlogic-miss-a   its reason\nsiatick:spec:x  other reason\n\nlogic-miss-b reason\n"
+    assert listed_misses(text) == {"a", "b"}
 
 
 def test_case_names_from_the_module():

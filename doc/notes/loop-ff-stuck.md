@@ -2,12 +2,12 @@
 
 ## What was seen
 
-The loop bench at ff (0.735 V, -40 C, N = 8, band 32) never settles. From about 20 ns on, the ring gives 8 and 7 rising fb edges in alternate reference cycles, sel rises 27 ps before the reference edge in one cycle and 136 ps before it in the next, and every other select window holds no fb edge. The detector then sees only the reference edge in those windows, the two kinds of cycle cancel, vctrl stays near 302 mV and the phase error sits at -40 ps. Figures are from the schematic, loop bench at ff, run side by side with tt and ss.
+The first loop bench at ff (0.735 V, -40 C, N = 8, band 32) never settled. From about 20 ns on, the ring gave 8 and 7 rising fb edges in alternate reference cycles, sel rose 27 ps before the reference edge in one cycle and 136 ps before it in the next, and every other select window held no fb edge. The detector then saw only the reference edge in those windows, the two kinds of cycle cancelled, vctrl stayed near 302 mV and the phase error sat at -40 ps. The probe run at ff (pump off, same band) had shown a +30.6 ps error, and the main run started at -27.8 ps after a vctrl correction that overshot, which the bench did not notice. Figures from the schematic, loop bench at ff.
 
 ## Cause
 
-Not found yet. The counter itself holds exactly N cycles a reference cycle at ff on the select bench (vctrl held, ten park-to-inject runs), so the fault needs the closed loop. The probe run at ff (pump off, same band) showed clean windows with a +30.6 ps error, but the main run started at -27.8 ps after the vctrl correction, which points at the correction overshooting into a state where the counter's launch and the injected edge alternate.
+The first counter retired sel a fixed delay after the injected edge, whether or not the replaced fb edge had come. With the ring later than about +45 ps at ff, sel fell with fb still low, the ring restarted half a period early, and the next window read the ring as early. The up pulse of the window without an fb edge and the down pulse of the next cancelled.
 
-## Next
+## Fix
 
-Rerun the ff loop with the start error forced to +55.6 ps and to -55.6 ps, with sel, the counter's state and fb saved, to see which edge the launch takes in the short cycles. The windows' ring-late limit of +66 ps at tt (case C3) is the first suspect.
+The counter retires sel after the later of the reference edge and fb (`doc/notes/select-counter.md`), and the detector cuts any one-sided pulse (`doc/notes/pfd-one-sided-cut.md`). The loop bench now fails when its first compared window is more than 10 % from 55.6 ps, and its presets correct vctrl by secant over up to four whole-core probes. On the tree before the line with the op-amp V-I, the ff loop locked in 15.98 ns with a 3.36 ps injected-cycle error from a 54.08 ps start (loop bench at ff, N = 8, 4 ps step, schematic). The figures of the present tree are in the README's results table.
