@@ -23,7 +23,9 @@ REF_START = 1e-9
 PROBE_STOP = 7.6e-9
 PROBES_MAX = 4
 PROBE_TOLERANCE = 0.03
-STEP_AT = 12
+# cycles of settling before the step: the loop starts at the model's offset, a few ps off its own
+# lock point, and decays by about 0.77 a cycle at tt (24 cycles leave about 0.2 %)
+STEP_AT = 24
 STEP_CYCLES = 30
 STEP_SETTLED = 0.1
 DROP_CYCLES = 14
@@ -370,9 +372,14 @@ def step_response(corner, ratio, band, phase_step, start_error, workdir):
     samples = t_step + phase_step + (np.arange(-3, STEP_CYCLES) + 0.5) * T_REF
     vctrl = np.interp(samples, t, wave["vctrl"])
     locked = vctrl[:3].mean()
-    if np.ptp(vctrl[:3]) > STEP_SETTLED * abs(vctrl[3:] - locked).max():
+    peak = abs(vctrl[3:] - locked).max()
+    if np.ptp(vctrl[:3]) > STEP_SETTLED * peak:
         raise spicekit.BenchError(f"vctrl moved {np.ptp(vctrl[:3]) * 1e3:.2f} mV in the three "
                                   "cycles before the step, so the loop was not locked")
+    # a phase step leaves the ring's period, and so vctrl's lock level, where it was
+    if abs(vctrl[-3:].mean() - locked) > STEP_SETTLED * peak:
+        raise spicekit.BenchError(f"vctrl ends {(vctrl[-3:].mean() - locked) * 1e3:.2f} mV from its "
+                                  "level before the step, so the loop was not locked at the step")
 
     # missing edge
     before = errors[(t_win < t_drop - T_REF / 2)][-3:]
@@ -455,8 +462,11 @@ def main():
 
     settled = float(np.mean(errors[-10:]))
     print(f"settled_error_ps = {settled * 1e12:.3f}")
+    # G is the decay's: the fit starts after the last window that moved away from the settled error
+    start = measure.decay_start(errors, settled)
+    print(f"decay_from_window = {start + 1}")
     try:
-        print(f"loop_gain = {measure.loop_gain(errors):.4f}")
+        print(f"loop_gain = {measure.loop_gain(errors[start:]):.4f}")
     except ValueError as error:
         print(f"loop gain: {error}", file=sys.stderr)
     t_ref = measure.crossings(t, wave["ref"], half, "rise")

@@ -226,6 +226,27 @@ def loop_gain(errors, tail=10, floor=3e-12):
     return float(1.0 - slope)
 
 
+def decay_start(errors, settled, floor=3e-12, tolerance=0.5e-12):
+    """First window of the decay: the one after the last window whose distance to `settled` grew
+    (by more than `tolerance`, while still beyond `floor`).
+
+    The first windows after park and the first injection carry a one-time disturbance of the
+    ring, so the error can jump away from its settled level once before it decays; G is the
+    decay's own, so the fit starts after it. A missing window counts as a growth."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1:
+        raise ValueError("errors must be a 1-D array")
+    settled = _number(settled, "settled")
+    distance = np.abs(errors - settled)
+    start = 0
+    for k in range(1, errors.size):
+        if not np.isfinite(distance[k]) or not np.isfinite(distance[k - 1]):
+            start = k + 1 if not np.isfinite(distance[k]) else k
+        elif distance[k] > floor and distance[k] > distance[k - 1] + tolerance:
+            start = k
+    return min(start, errors.size)
+
+
 def bandwidth_hz(G, f_ref=500e6):
     """-3 dB frequency of H(z) = G z^-1 / (1 - (1 - G) z^-1)."""
     G = _number(G, "G")

@@ -45,7 +45,9 @@ ERRORS_PS = [0, 16, -16, 22, -22, 28, -28, 40, -40, None]
 PRESET_CYCLES = 2
 FIRST_EDGE = 0.5e-9
 RING_PERIOD = 250e-12
-SEL_LAG = 70e-12
+# sia_ctr retires sel 24 to 42 ps after the later edge (select bench at ff and ss); the windows
+# close at the short end, which is where a retire could cut the later pulse
+SEL_LAG = 25e-12
 FALLBACK = 0.5e-9        # the counter retires sel about this long after it rises, per the architecture
 EDGE = 20e-12
 PUMP_STEP, PUMP_STEP_FINE = 3e-12, 1e-12

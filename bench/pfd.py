@@ -18,7 +18,9 @@ FIRST_EDGE = 0.3e-9
 RING_PERIOD = 250e-12
 EDGE = 20e-12
 SEL_LEAD = 60e-12
-SEL_LAG = 70e-12
+# sia_ctr retires sel 24 to 42 ps after the later edge (select bench at ff and ss); the windows
+# close at the short end, which is where a retire could cut the later pulse
+SEL_LAG = 25e-12
 # sia_ctr retires sel about 0.5 ns after it rose when the later edge never comes
 FALLBACK = 500e-12
 # Largest time step of the sweep decks

@@ -20,9 +20,11 @@ Nuypa uya rck vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej
 Nuypb uy cut uya vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}          $ no arming while cut is high
 Nuynk uy cut vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}          $ disarm after the set or the one-sided cut
 Nuyna uy rck uyd vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}          $ disarm on a clock edge outside the window, two in series
-Nuynb uyd selb vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}        $ disarm on a clock edge outside the window, two in series
+Nuynb uyd selb uye vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}        $ disarm on a clock edge outside the window, three in series
+Nuyne uye shdb vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}        $ not before the hold delay after sel falls
 Nuqp upq uy vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}           $ releases q once y is disarmed
-Nuqs upq sel vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}          $ holds q high between windows
+Nuqs upq sel uqh vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}          $ holds q high between windows, series pair at twice the fins
+Nuqh uqh shd vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}          $ from the hold delay after sel falls, so the clear ends the later pulse and sel never does
 Nuqna upq rck uqa vss nmos_lvt l=20n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)}         $ clock device next to q, so arming never shares charge with it
 Nuqnb uqa sel uqb vss nmos_lvt l=20n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)}         $ set only inside the window, four in series
 Nuqnc uqb en uqc vss nmos_lvt l=20n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)}          $ set only while enabled, four in series
@@ -32,13 +34,29 @@ Ndypa dya fck vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej
 Ndypb dy cut dya vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}          $ same as the up flop
 Ndynk dy cut vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}          $ same as the up flop
 Ndyna dy fck dyd vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}           $ same as the up flop
-Ndynb dyd selb vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}        $ same as the up flop
+Ndynb dyd selb dye vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}        $ same as the up flop
+Ndyne dye shdb vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}        $ same as the up flop
 Ndqp dnq dy vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}           $ same as the up flop
-Ndqs dnq sel vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}          $ same as the up flop
+Ndqs dnq sel dqh vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}          $ same as the up flop
+Ndqh dqh shd vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}          $ same as the up flop
 Ndqna dnq fck dqa vss nmos_lvt l=20n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)}          $ same as the up flop
 Ndqnb dqa sel dqb vss nmos_lvt l=20n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)}         $ same as the up flop
 Ndqnc dqb en dqc vss nmos_lvt l=20n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)}          $ same as the up flop
 Ndqnd dqc dy vss vss nmos_lvt l=20n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)}          $ same as the up flop
+
+* hold delay
+* The counter retires sel about 25 to 45 ps after the later edge, before that edge's pulse has
+* been cleared. The hold and the disarm outside the window follow sel through four slow
+* inverters (52 ps at tt, 71 at ss, 41 at ff, chain alone), so the later pulse always ends by the
+* clear, as in a window held open, and the detector's gain does not step at zero error.
+Nsd1n sd1 sel vss vss nmos_lvt l=80n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}        $ long channel for delay
+Nsd1p sd1 sel vdd vdd pmos_lvt l=80n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}        $ long channel for delay
+Nsd2n sd2 sd1 vss vss nmos_lvt l=80n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}        $ long channel for delay
+Nsd2p sd2 sd1 vdd vdd pmos_lvt l=80n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}        $ long channel for delay
+Nsd3n shdb sd2 vss vss nmos_lvt l=80n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}       $ long channel for delay
+Nsd3p shdb sd2 vdd vdd pmos_lvt l=80n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}       $ long channel for delay
+Nsd4n shd shdb vss vss nmos_lvt l=80n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}       $ long channel for delay
+Nsd4p shd shdb vdd vdd pmos_lvt l=80n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}       $ long channel for delay
 
 * clear once both flops are set or once one side has run too long
 Nselbn selb sel vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}       $ light load on sel
@@ -146,4 +164,12 @@ Cw34 leadm 0 {cwire}
 Cw35 farb 0 {cwire}
 Cw36 farm 0 {cwire}
 Cw37 farp 0 {cwire}
+Cw38 uye 0 {cwire}
+Cw39 dye 0 {cwire}
+Cw40 uqh 0 {cwire}
+Cw41 dqh 0 {cwire}
+Cw42 sd1 0 {cwire}
+Cw43 sd2 0 {cwire}
+Cw44 shdb 0 {cwire}
+Cw45 shd 0 {cwire}
 .ends sia_pfd

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure import (bandwidth_hz, crossings, frequency, injected_error, lock_time,
-                     loop_gain, mean_power, window_errors)
+                     loop_gain, mean_power, window_errors, decay_start)
 
 PS = 1e-12
 NS = 1e-9
@@ -334,6 +334,22 @@ def test_loop_gain_growth():
     growth = 3 * PS + 4 * PS * 1.156 ** np.arange(20)
     errors = np.concatenate([growth, [np.nan], np.full(10, 3 * PS)])
     assert loop_gain(errors) == pytest.approx(-0.156, abs=1e-3)
+
+
+def test_decay_start_after_a_jump_away():
+    # a start that jumps away once and then decays with G = 0.16 toward -10 ps
+    tail = -10 * PS + 54 * PS * 0.84 ** np.arange(40)
+    errors = np.concatenate([[55 * PS, 27 * PS], tail])
+    start = decay_start(errors, -10 * PS)
+    assert start == 2
+    assert loop_gain(errors[start:]) == pytest.approx(0.16, abs=1e-3)
+    # a clean decay starts at once, a ringing one too
+    assert decay_start(decay(60, 40 * PS, 0.156), 3 * PS) == 0
+    assert decay_start(decay(60, 40 * PS, 1.5), 3 * PS) == 0
+    # a missing window: the decay starts after it
+    errors = decay(30, 40 * PS, 0.2)
+    errors[3] = np.nan
+    assert decay_start(errors, 3 * PS) == 4
 
 
 def test_loop_gain_too_few_pairs():
