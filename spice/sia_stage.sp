@@ -3,10 +3,8 @@
 .subckt sia_stage in out vbp vbn vdd vss
 
 * starved supply, head and foot at the V-I diode length
-Nhead ph vbp vdd vdd pmos_lvt l=40n nfin=40 asej={jarea(40)} adej={jarea(40)} psej={jperim(40)} pdej={jperim(40)}    $ 40:13 with the vbp diode
-Npass ph vss vdd vdd pmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}     $ small always-on bypass: sharpens the edges at low current, so a ring late by 57 ps at ss keeps its pulse at the first injection
+Nhead ph vbp vdd vdd pmos_lvt l=40n nfin=40 asej={jarea(40)} adej={jarea(40)} psej={jperim(40)} pdej={jperim(40)}    $ 40:13 with the vbp diode; no bypass, so the whole stage current follows the V-I
 Nfoot nf vbn vss vss nmos_lvt l=40n nfin=40 asej={jarea(40)} adej={jarea(40)} psej={jperim(40)} pdej={jperim(40)}    $ 40:13 with the vbn diode
-Nnass nf vdd vss vss nmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}     $ matches the head bypass
 
 * inverter
 Npinv out in ph vdd pmos_lvt l=20n nfin=12 asej={jarea(12)} adej={jarea(12)} psej={jperim(12)} pdej={jperim(12)}    $ minimum length: at 40 nm the ss ring is near its unstarved limit at 4 GHz and the starving loses its grip
