@@ -45,9 +45,11 @@ ERRORS_PS = [0, 16, -16, 22, -22, 28, -28, 40, -40, None]
 PRESET_CYCLES = 2
 FIRST_EDGE = 0.5e-9
 RING_PERIOD = 250e-12
-# sia_ctr retires sel 24 to 42 ps after the later edge (select bench at ff and ss); the windows
-# close at the short end, which is where a retire could cut the later pulse
-SEL_LAG = 25e-12
+# sia_ctr retires sel this long after the later edge at each corner (select bench, schematic:
+# sel_fall_after_fb_ps); corners without a figure take the shortest, where a retire is likeliest
+# to cut the later pulse
+SEL_LAGS = {"tt": 31e-12, "ss": 42e-12, "ff": 24e-12}
+SEL_LAG = min(SEL_LAGS.values())
 FALLBACK = 0.5e-9        # the counter retires sel about this long after it rises, per the architecture
 EDGE = 20e-12
 PUMP_STEP, PUMP_STEP_FINE = 3e-12, 1e-12
@@ -281,7 +283,7 @@ def fit_ring(corner, kit, figures):
 
 # Detector and pump
 
-def window_plan():
+def window_plan(sel_lag=SEL_LAG):
     """Reference edges, fb pulses and sel windows of the charge deck."""
     cycles = PRESET_CYCLES + len(ERRORS_PS)
     ref_rises = [FIRST_EDGE + k * T_REF for k in range(cycles + 1)]
@@ -299,7 +301,7 @@ def window_plan():
             e = error * 1e-12
             ref.append((rise, rise + T_REF / 2))
             fb.append((rise + e, rise + e + RING_PERIOD / 2))
-            sel.append((min(rise, rise + e) - RING_PERIOD / 2, max(rise, rise + e) + SEL_LAG))
+            sel.append((min(rise, rise + e) - RING_PERIOD / 2, max(rise, rise + e) + sel_lag))
         plan.append(error)
     ref.append((ref_rises[-1], ref_rises[-1] + T_REF / 2))
     t_stop = ref_rises[-1] + 0.2e-9
@@ -308,7 +310,7 @@ def window_plan():
 
 def charge_deck(corner, kit, step):
     vdd = corner.vdd
-    ref, fb, sel, _, t_stop = window_plan()
+    ref, fb, sel, _, t_stop = window_plan(SEL_LAGS.get(corner.name, SEL_LAG))
     preset_end = FIRST_EDGE + (PRESET_CYCLES - 0.5) * T_REF
     return f"""* Siatick model fit: detector and pump charge per window at {corner.name}
 {corner.includes()}.include {kit}
@@ -350,7 +352,7 @@ wrdata model_charge.dat v(vctrl) v(sel) v(up) v(dn) v(far)
 def fit_charge(corner, kit, figures):
     """Charge gain of each sign, offset, lock window and the one-sided step, at mid-rail."""
     vdd = corner.vdd
-    _, _, windows, plan, t_stop = window_plan()
+    _, _, windows, plan, t_stop = window_plan(SEL_LAGS.get(corner.name, SEL_LAG))
     try:
         spicekit.run(charge_deck(corner, kit, PUMP_STEP), corner.dir, "model_charge", tstop=t_stop)
         figures["charge_step_ps"] = PUMP_STEP * 1e12

@@ -18,9 +18,11 @@ FIRST_EDGE = 0.3e-9
 RING_PERIOD = 250e-12
 EDGE = 20e-12
 SEL_LEAD = 60e-12
-# sia_ctr retires sel 24 to 42 ps after the later edge (select bench at ff and ss); the windows
-# close at the short end, which is where a retire could cut the later pulse
-SEL_LAG = 25e-12
+# sia_ctr retires sel this long after the later edge at each corner (select bench, schematic:
+# sel_fall_after_fb_ps); corners without a figure take the shortest, where a retire is likeliest
+# to cut the later pulse
+SEL_LAGS = {"tt": 31e-12, "ss": 42e-12, "ff": 24e-12}
+SEL_LAG = min(SEL_LAGS.values())
 # sia_ctr retires sel about 0.5 ns after it rose when the later edge never comes
 FALLBACK = 500e-12
 # Largest time step of the sweep decks
@@ -79,7 +81,7 @@ def kit_file(corner):
     return path
 
 
-def schedule(cases, preset_cycles):
+def schedule(cases, preset_cycles, sel_lag=SEL_LAG):
     """Reference pulses, fb pulses and select windows for one window per reference cycle.
 
     fb is a 4 GHz ring clock whose phase steps with the error. A "ref" case
@@ -100,7 +102,7 @@ def schedule(cases, preset_cycles):
                          for j in range(7)]
             if case is not None:
                 windows.append((min(ref_rise, ref_rise + error) - SEL_LEAD,
-                                max(ref_rise, ref_rise + error) + SEL_LAG))
+                                max(ref_rise, ref_rise + error) + sel_lag))
             continue
         opens = ref_rise - SEL_LEAD
         closes = opens + FALLBACK
@@ -120,7 +122,7 @@ def schedule(cases, preset_cycles):
 def sweep_deck(corner, drivers, name, cases, preset_cycles):
     """One select window per reference cycle, each with its own case."""
     vdd = corner.vdd
-    ref_spans, fb_spans, windows = schedule(cases, preset_cycles)
+    ref_spans, fb_spans, windows = schedule(cases, preset_cycles, SEL_LAGS.get(corner.name, SEL_LAG))
 
     # The last window's far is read 600 ps after it closes
     t_stop = windows[-1][1] + 700e-12

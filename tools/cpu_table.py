@@ -1,0 +1,44 @@
+#!/usr/bin/env python3
+"""Per-bench, per-corner run times of a signoff run, as the Markdown table of doc/cpu.md.
+
+Each bench run leaves command.log.cmd (written when it starts) and command.log (written to the
+end) in build/signoff/NAME/spec/BENCH/CORNER/; a planted fault's runs sit under faults/FAULT/.
+The time of a run is the span between the two files' modification times. Every bench runs one
+single-threaded simulator, so its wall time is also its core time.
+
+    python3 tools/cpu_table.py build/signoff/siatick > table.md
+"""
+import sys
+from pathlib import Path
+
+
+def runs(root):
+    """(group, bench, corner, seconds) for every run folder under root."""
+    found = []
+    for cmd in sorted(Path(root).rglob("command.log.cmd")):
+        log = cmd.with_name("command.log")
+        if not log.is_file():
+            raise SystemExit(f"{cmd.parent}: the run left no command.log")
+        seconds = log.stat().st_mtime - cmd.stat().st_mtime
+        parts = cmd.parent.relative_to(root).parts
+        group = "spec" if parts[0] == "spec" else "/".join(parts[:2])
+        bench, corner = parts[-2], parts[-1]
+        found.append((group, bench, corner, seconds))
+    if not found:
+        raise SystemExit(f"no bench runs under {root}")
+    return found
+
+
+def table(found):
+    lines = ["| Part | Bench | Corner | Minutes |", "|---|---|---|---|"]
+    for group, bench, corner, seconds in found:
+        lines.append(f"| {group} | {bench} | {corner} | {seconds / 60:.1f} |")
+    total = sum(s for *_, s in found) / 60
+    lines.append(f"| all | | | {total:.1f} |")
+    return "\n".join(lines)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        raise SystemExit("usage: cpu_table.py BUILD_FOLDER")
+    print(table(runs(sys.argv[1])))

@@ -10,4 +10,4 @@ sia_pfd holds both outputs off between windows through a PMOS on sel, and disarm
 
 ## Fix
 
-The hold and the disarm now follow sel through a chain of four long-channel inverters (52 ps at tt, 71 at ss, 41 at ff for the chain alone), in series with the undelayed sel, so they release at once when a window opens and take hold only after the clear has ended the later pulse. The detector bench and the model's charge deck close their windows 25 ps after the later edge, as the counter does at ff. The detector bench at tt with those windows then gives 0.1077 mV/ps, linear to 85 ps, a reset pulse of 33.1 ps and a lock window of 22.8 ps, the figures it gave with 70 ps windows (pfd bench, schematic).
+The hold and the disarm now follow sel through a chain of four long-channel inverters (52 ps at tt, 71 at ss, 41 at ff for the chain alone), in series with the undelayed sel, so they release at once when a window opens and take hold only after the clear has ended the later pulse. The detector bench and the model's charge deck close their windows as long after the later edge as the counter does at each corner (31 ps at tt, 42 at ss, 24 at ff, select bench). The detector bench at tt with those windows then gives 0.1077 mV/ps, linear to 85 ps, a reset pulse of 33.1 ps and a lock window of 22.8 ps, the figures it gave with 70 ps windows (pfd bench, schematic).
