@@ -28,7 +28,11 @@ unless a row says the model or the RTL. Each names the bench that made it, run t
        G at both compliance ends of each ratio's band and its two neighbours.
      - Model bench rows bandwidth_low and bandwidth_high at tt, ss and ff, from G over the
        whole compliance window; ``model.bandwidth_hz`` unit test (G = 0.0956 gives 8.0 MHz,
-       0.2677 gives 25.0 MHz). GAIN_STATUS
+       0.2677 gives 25.0 MHz). With the op-amp V-I, the fully starved stage and the pump
+       biased from the V-I's linear part, the model bench gives 8.8 to 12.9 MHz at ss and 13.5
+       to 21.6 MHz at ff over that window (``doc/notes/vi-gain.md``), and the transistor loop
+       at N = 8 decays with G = 0.159 at tt and 0.174 at ff (loop bench, project row
+       loop_gain).
    * - R2
      - A search that ends on code 0 or 63 counts at mid-rail and can set cal_fail although the
        band reaches the target at the compliance end.
@@ -160,7 +164,10 @@ unless a row says the model or the RTL. Each names the bench that made it, run t
        than about 45 ps lost its fb edge and the loop sat at -40 ps.
      - high
      - sel retires through a gate on ref and fb, about 30 ps after the later edge.
-     - Loop bench at ff (LOOP_FF). Select bench detuned starts (see C3).
+     - Loop bench at ff: locked in 35.98 ns from a 54.4 ps start, injected-cycle error
+       0.59 ps. Select bench detuned starts (see C3). At ss the late start loses the ring's
+       pulse at the first injection on the present line (``doc/notes/loop-ss-late-start.md``,
+       open).
    * - F3
      - One missing reference edge pumped down for about 0.45 ns and kicked the error by about
        80 ps.
