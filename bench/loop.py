@@ -28,7 +28,11 @@ PROBE_TOLERANCE = 0.03
 STEP_AT = 24
 STEP_CYCLES = 30
 STEP_SETTLED = 0.1
-DROP_CYCLES = 14
+# cycles before the step whose vctrl gives the level the loop was settling to
+PRE_STEP = 12
+# windows after the missing edge: as many as the dropout_recovery row allows, so any recovery
+# within it is seen to hold
+DROP_CYCLES = 32
 LOCK_WINDOW = 16e-12
 STEP = 4e-12
 RETRY_FACTOR = 0.9
@@ -351,8 +355,11 @@ def step_response(corner, ratio, band, phase_step, start_error, workdir):
 
     The loop starts at `start_error` (the static offset, so it is locked at once) in `band`. From
     the reference edge of cycle STEP_AT on every edge comes `phase_step` late; the excursion is
-    vctrl less its locked level, sampled half a reference period after each of the STEP_CYCLES
-    compared edges from the step on. A cycle later one reference pulse is left out, and the
+    vctrl less the level it was settling to, sampled half a reference period after each of the
+    STEP_CYCLES compared edges from the step on. That level is the exponential that the
+    PRE_STEP cycles before the step follow, carried on over the step's cycles: the transistor
+    loop keeps a slow settling tail of about 0.9 a cycle after its fast decay. A cycle later one
+    reference pulse is left out, and the
     recovery is the number of windows after it until the error stays within LOCK_WINDOW of its
     level before the drop (None when it does not by the end of the run)."""
     workdir.mkdir(parents=True, exist_ok=True)
@@ -369,17 +376,14 @@ def step_response(corner, ratio, band, phase_step, start_error, workdir):
     t = wave["time"]
 
     # phase step
-    samples = t_step + phase_step + (np.arange(-3, STEP_CYCLES) + 0.5) * T_REF
+    samples = t_step + phase_step + (np.arange(-PRE_STEP, STEP_CYCLES) + 0.5) * T_REF
     vctrl = np.interp(samples, t, wave["vctrl"])
-    locked = vctrl[:3].mean()
-    peak = abs(vctrl[3:] - locked).max()
-    if np.ptp(vctrl[:3]) > STEP_SETTLED * peak:
-        raise spicekit.BenchError(f"vctrl moved {np.ptp(vctrl[:3]) * 1e3:.2f} mV in the three "
-                                  "cycles before the step, so the loop was not locked")
-    # a phase step leaves the ring's period, and so vctrl's lock level, where it was
-    if abs(vctrl[-3:].mean() - locked) > STEP_SETTLED * peak:
-        raise spicekit.BenchError(f"vctrl ends {(vctrl[-3:].mean() - locked) * 1e3:.2f} mV from its "
-                                  "level before the step, so the loop was not locked at the step")
+    baseline = measure.settling_baseline(vctrl[:PRE_STEP], STEP_CYCLES)
+    excursion = vctrl[PRE_STEP:] - baseline
+    peak = abs(excursion).max()
+    if np.ptp(vctrl[PRE_STEP - 3:PRE_STEP]) > STEP_SETTLED * peak:
+        raise spicekit.BenchError(f"vctrl moved {np.ptp(vctrl[PRE_STEP - 3:PRE_STEP]) * 1e3:.2f} mV in "
+                                  "the three cycles before the step, so the loop was not locked")
 
     # missing edge
     before = errors[(t_win < t_drop - T_REF / 2)][-3:]
@@ -390,7 +394,7 @@ def step_response(corner, ratio, band, phase_step, start_error, workdir):
     recovery = None
     if outside.size == 0 or outside[-1] < after.size - 1:
         recovery = int(outside[-1] + 1) if outside.size else 0
-    return {"excursion": vctrl[3:] - locked, "t_win": t_win, "errors": errors,
+    return {"excursion": excursion, "t_win": t_win, "errors": errors,
             "preset": preset, "recovery": recovery,
             "drop_worst": float(np.nanmax(np.abs(after - before.mean())))}
 

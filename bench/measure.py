@@ -247,6 +247,34 @@ def decay_start(errors, settled, floor=3e-12, tolerance=0.5e-12):
     return min(start, errors.size)
 
 
+def settling_baseline(samples, count):
+    """The level `samples` settle to, carried on for `count` more samples.
+
+    Fits v[k] = a + b r^k to equally spaced samples (r from the ratio of successive steps,
+    then a and b by least squares) and returns a + b r^k for the `count` samples after them.
+    Samples that do not move give their mean; steps that change sign or grow are no settling
+    and raise ValueError."""
+    v = np.asarray(samples, dtype=float)
+    count = _count(count, "count", 1)
+    if v.ndim != 1 or v.size < 4 or not np.all(np.isfinite(v)):
+        raise ValueError("at least four finite samples are needed")
+    steps = np.diff(v)
+    scale = max(np.ptp(v), 1e-12)
+    if np.all(np.abs(steps) <= 1e-6 * scale) or np.ptp(v) == 0:
+        return np.full(count, v.mean())
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise ValueError("the samples do not settle one way")
+    ratios = steps[1:] / steps[:-1]
+    r = float(np.exp(np.polyfit(np.arange(steps.size), np.log(np.abs(steps)), 1)[0]))
+    if not 0 < r < 1 or np.any(ratios <= 0):
+        raise ValueError(f"the samples do not settle (step ratio {r:.3f})")
+    k = np.arange(v.size)
+    design = np.column_stack([np.ones(v.size), r ** k])
+    (a, b), *_ = np.linalg.lstsq(design, v, rcond=None)
+    ahead = np.arange(v.size, v.size + count)
+    return a + b * r ** ahead
+
+
 def bandwidth_hz(G, f_ref=500e6):
     """-3 dB frequency of H(z) = G z^-1 / (1 - (1 - G) z^-1)."""
     G = _number(G, "G")

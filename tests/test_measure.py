@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure import (bandwidth_hz, crossings, frequency, injected_error, lock_time,
-                     loop_gain, mean_power, window_errors, decay_start)
+                     loop_gain, mean_power, window_errors, decay_start, settling_baseline)
 
 PS = 1e-12
 NS = 1e-9
@@ -388,3 +388,26 @@ def test_bandwidth_is_minus_3_db(gain):
 def test_bandwidth_out_of_range(gain):
     with pytest.raises(ValueError):
         bandwidth_hz(gain)
+
+
+# Baseline of a settling step run
+
+def test_settling_baseline_carries_an_exponential_on():
+    k = np.arange(42)
+    v = 0.3266 - 0.004 * 0.9 ** k
+    ahead = settling_baseline(v[:12], 30)
+    assert ahead == pytest.approx(v[12:], abs=1e-9)
+
+
+def test_settling_baseline_of_a_flat_run_is_its_mean():
+    assert settling_baseline(np.full(12, 0.32), 5) == pytest.approx(np.full(5, 0.32))
+
+
+def test_settling_baseline_refuses_what_does_not_settle():
+    k = np.arange(12)
+    with pytest.raises(ValueError):
+        settling_baseline(0.3 + 0.001 * 1.1 ** k, 5)
+    with pytest.raises(ValueError):
+        settling_baseline(0.3 + 0.001 * (-0.5) ** k, 5)
+    with pytest.raises(ValueError):
+        settling_baseline([0.3, 0.31, 0.32], 5)
