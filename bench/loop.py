@@ -388,11 +388,12 @@ def step_response(corner, ratio, band, phase_step, start_error, workdir):
     # missing edge
     before = errors[(t_win < t_drop - T_REF / 2)][-3:]
     after = errors[t_win > t_drop - T_REF / 2]
-    if before.size < 3 or not np.all(np.isfinite(before)) or after.size < DROP_CYCLES - 1:
-        raise spicekit.BenchError("the windows around the missing reference edge are incomplete")
+    if before.size < 3 or not np.all(np.isfinite(before)):
+        raise spicekit.BenchError("the windows before the missing reference edge are incomplete")
+    # a loop thrown out of step gives fewer windows than reference cycles; it has not recovered
     outside = np.nonzero(~(np.abs(after - before.mean()) <= LOCK_WINDOW))[0]
     recovery = None
-    if outside.size == 0 or outside[-1] < after.size - 1:
+    if after.size >= DROP_CYCLES - 1 and (outside.size == 0 or outside[-1] < after.size - 1):
         recovery = int(outside[-1] + 1) if outside.size else 0
     return {"excursion": excursion, "t_win": t_win, "errors": errors,
             "preset": preset, "recovery": recovery,
