@@ -234,46 +234,36 @@ async def ripple_offset_jitter(dut):
     assert dropped is None, f"lock dropped {(dropped - since) / US:.3f} us into the hold"
 
 
-@cocotb.test()
-async def lock_loss_detected(dut):
-    """A reference 300 ps a cycle off the ring's reach drops lock, sets lock_lost and irq, and
-    auto_relock restarts the sequence, which locks again once the disturbance is gone."""
-    loop, _, _ = await cold_start(dut, fitted(), 8, "lock_loss_detected")
-    loop.phase = lambda slot: 300e-12
+async def check_lock_loss(dut, case, offset):
+    """Lock is dropped under a reference `offset` seconds a cycle off, lock_lost and irq are set,
+    auto_relock restarts the sequence, and the loop locks again once the disturbance is gone."""
+    loop, _, _ = await cold_start(dut, fitted(), 8, case)
+    loop.phase = lambda slot: offset
     since = get_sim_time("ps")
     lost = await loop.wait_for("lock", 0, 500)
     loop.phase = lambda slot: 0.0
-    assert lost, "lock held through a 300 ps error"
+    assert lost, f"lock held through a {offset * 1e12:.0f} ps error"
     dropped = loop.first_change("lock", 0, since)
     irq = loop.first_change("irq", 1, since)
-    note(dut, "lock_loss_detected", drop_ns=(dropped - since) / 1000, irq_ns=(irq - since) / 1000 if irq else None)
+    note(dut, case, drop_ns=(dropped - since) / 1000, irq_ns=(irq - since) / 1000 if irq else None)
     assert irq is not None and irq - dropped <= 4000, "irq did not follow the loss"
     assert await status(loop) & (LOST | SEARCHING) == LOST | SEARCHING, "not restarted with lock_lost set"
     relocked = await loop.wait_for("lock", 1, COLD_SLOTS)
     assert relocked, "no relock"
     check_lock_rules(loop)
+
+
+@cocotb.test()
+async def lock_loss_detected(dut):
+    """A reference 300 ps a cycle off, meant to lie beyond the ring's reach, drops lock."""
+    await check_lock_loss(dut, "lock_loss_detected", 300e-12)
 
 
 @cocotb.test()
 async def lock_loss_out_of_reach(dut):
     """A reference 600 ps a cycle off, 30 % of the period and beyond what the pump can pull the
-    ring to anywhere in its reach, drops lock, sets lock_lost and irq, and auto_relock restarts
-    the sequence, which locks again once the disturbance is gone."""
-    loop, _, _ = await cold_start(dut, fitted(), 8, "lock_loss_out_of_reach")
-    loop.phase = lambda slot: 600e-12
-    since = get_sim_time("ps")
-    lost = await loop.wait_for("lock", 0, 500)
-    loop.phase = lambda slot: 0.0
-    assert lost, "lock held through a 600 ps error"
-    dropped = loop.first_change("lock", 0, since)
-    irq = loop.first_change("irq", 1, since)
-    note(dut, "lock_loss_out_of_reach", drop_ns=(dropped - since) / 1000,
-         irq_ns=(irq - since) / 1000 if irq else None)
-    assert irq is not None and irq - dropped <= 4000, "irq did not follow the loss"
-    assert await status(loop) & (LOST | SEARCHING) == LOST | SEARCHING, "not restarted with lock_lost set"
-    relocked = await loop.wait_for("lock", 1, COLD_SLOTS)
-    assert relocked, "no relock"
-    check_lock_rules(loop)
+    ring to anywhere in its reach, drops lock."""
+    await check_lock_loss(dut, "lock_loss_out_of_reach", 600e-12)
 
 
 @cocotb.test()

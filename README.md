@@ -60,5 +60,6 @@ The project needs the machine's ngspice (with its vlnggen script), Verilator, Ic
 | `tests/` | pytest tests and planted faults (`tests/faults/`) |
 | `doc/` | Design review table, CPU record, design notes (`doc/notes/`) and plots |
 | `signoff/` | The configuration, the locked limits and the pending list |
+| `tools/` | Generators of the results table above and of the CPU table in `doc/cpu.md`, both from a signoff run |
 
 Python packages: numpy, scipy, matplotlib and python-control for the benches, the model and the plots, cocotb for the logic bench, and pytest for the tests.

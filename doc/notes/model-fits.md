@@ -20,24 +20,21 @@ The table at mid-rail is fitted to code 0 and the single bits only. The target b
 
 ## Figures at the three corners
 
-From `signoff sim signoff/siatick.toml model --corner C` on the schematic, with the RTL's cold start around the fitted model for the lock time. The wall times are for one core while four to six other simulations shared the machine.
+From `signoff sim signoff/siatick.toml model --corner C` on this tree (the op-amp V-I, the fully starved stage, the detector whose hold follows sel through a delay, windows closed as the counter closes them), schematic, with the RTL's cold start around the fitted model for the lock time. Each ran on one core beside seven other simulations.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| lock_us, worst ratio | 4.079 | not printed (N = 8 ends in cal_fail) | 4.071 |
-| bandwidth_low_mhz | 1.15 | 2.54 | 0.71 |
-| bandwidth_high_mhz | 26.1 | 15.3 | 79.8 |
-| G at the lock points (N = 6, 7, 8) | 0.259, 0.252, 0.256 | 0.150, 0.146, none | 0.366, 0.497, 0.456 |
-| Band nearest each target at mid-rail (N = 6, 7, 8) | 19, 13, 8 | 5, 1, none above 3.58 GHz | 47, 36, 28 |
-| Band the search ends on (N = 6, 7, 8) | 18, 13, 7 | 4, 0, 0 | 47, 35, 27 |
-| Charge gain late and early (mV/ps) | 0.251, 0.272 | 0.172, 0.180 | 0.405, 0.479 |
-| Static offset (ps) | 3.3 | 4.1 | 3.3 |
-| Lock window, middle of the bracket (ps) | 25 | 34 | 19 |
-| One-sided window step (mV) | -78.6 | -57.5 | -112 |
-| Cf (fF), I_cp at mid-rail (uA) | 101, 24.1 | 116, 19.0 | 86, 33.3 |
-| Ring speed-up with ref high (ps) | 5.9 | 8.2 | 4.5 |
-| Ring table fit, band check, code 63 check (%) | 0.013, 0.041, 0.52 | 0.003, 0.017, 0.49 | 0.15, 0.40, 0.72 |
-| Wall time (s) | 186 | 215 | 229 |
+| lock_us, worst ratio | 4.087 | 4.091 | 4.075 |
+| bandwidth_low_mhz | 11.26 | 8.83 | 13.49 |
+| bandwidth_high_mhz | 16.51 | 12.88 | 21.65 |
+| Charge gain late and early (mV/ps) | 0.1051, 0.1050 | 0.0785, 0.0796 | 0.1506, 0.1489 |
+| Static offset (ps) | 3.35 | 4.39 | 2.51 |
+| Lock window, middle of the bracket (ps) | 25 | 25 | 19 |
+| One-sided window step (mV) | -12.3 | -10.6 | -15.9 |
+| Cf (fF), I_cp at mid-rail (uA) | 156, 15.8 | 179, 13.3 | 133, 19.5 |
+| Ring speed-up with ref high (ps) | 4.6 | 6.7 | 3.3 |
+| Code 0 and code 63 at mid-rail (GHz) | 5.76, 1.76 | 4.25, 1.15 | 7.88, 2.83 |
+| Ring table fit, band check, code 63 check (%) | 0.043, 0.20, 0.36 | 0.005, 0.07, 0.28 | 0.014, 0.31, 0.52 |
 
 The lock window is known only to the bracket of the sweep (22 to 28 ps at tt, 28 to 40 ps at ss, 16 to 22 ps at ff); the detector bench measures it finely. The one-sided step is the fb edge alone for the assumed 0.5 ns of sel, which the detector's pulse bound is meant to cut.
 
@@ -47,11 +44,11 @@ With the reference high the mux has a second pull-down path in parallel, so its 
 
 ## Figures that are assumed
 
-- The counter's fallback retires sel 0.5 ns after it rises when no reference edge comes (the architecture's figure). The select bench measures it; the model bench would need the counter and its ring to do so. It sets the charge of the window with fb alone and the ring's stall in such a slot.
-- The charge deck opens sel half a ring cycle (125 ps) before the earlier edge and closes it 70 ps after the later one, as the counter is meant to.
+- The counter's fallback retires sel 0.5 ns after it rises when no reference edge comes (the architecture's figure; the select bench measures 0.47 to 0.51 ns). The model bench would need the counter and its ring to measure it itself. It sets the charge of the window with fb alone and the ring's stall in such a slot.
+- The charge deck opens sel half a ring cycle (125 ps) before the earlier edge and closes it as long after the later one as the counter does at that corner (31 ps at tt, 42 at ss, 24 at ff, select bench).
 - The charge deck runs at mid-rail only. Away from it each side's gain is scaled by the DC pump current there, and the static offset and both droops are held at their mid-rail values. A second transient at each compliance end would double the bench's time.
 - The ring's loads on the counter, prescaler and detector inputs are kit inverters (INVx1) rather than those blocks, whose ports are changing.
 
 ## Step size
 
-Runs of the ring and of the charge deck at half the step were compared at tt. The ring periods at T/100 (2.5 to 3.6 ps for these bands) were 0.054 % to 0.070 % longer than at half the step over every band and voltage, so the period scale shifts by less than a tenth of a count and dT/dv by less than 0.3 %. The charge gains at 3 ps and 1.5 ps agree within 0.5 % (late 0.2511 and 0.2510 mV/ps, early 0.2716 and 0.2703 mV/ps) and the offset within 0.02 ps (3.34 and 3.32 ps).
+Runs of the ring and of the charge deck at half the step were compared at tt, on the line before the op-amp V-I (not repeated on this tree). The ring periods at T/100 (2.5 to 3.6 ps for these bands) were 0.054 % to 0.070 % longer than at half the step over every band and voltage, so the period scale shifts by less than a tenth of a count and dT/dv by less than 0.3 %. The charge gains at 3 ps and 1.5 ps agree within 0.5 % (late 0.2511 and 0.2510 mV/ps, early 0.2716 and 0.2703 mV/ps) and the offset within 0.02 ps (3.34 and 3.32 ps).

@@ -33,3 +33,7 @@ Not fixed in the model, which reports what the blocks give. The V-I, the stages 
 - Draw the pump current from a reference that does not follow vctrl, the architecture's switched-capacitor remedy, so that only k_rel is left to vary.
 
 Once the blocks change, the bench refits at every corner without edits.
+
+## Status
+
+Superseded by the op-amp V-I, the fully starved stage and the pump biased from the V-I's linear part (`doc/notes/vi-gain.md`). On this tree the model bench gives 11.3 to 16.5 MHz at tt, 8.8 to 12.9 MHz at ss and 13.5 to 21.6 MHz at ff over the whole compliance window of each ratio's band and its neighbours (model bench, `doc/notes/model-fits.md`).

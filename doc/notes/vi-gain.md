@@ -54,4 +54,4 @@ Two variants of the pump share were only estimated, from the ring tables and pum
 
 The crossings run with the same bench give bandwidths of 7.2 to 20.8 MHz at ss and -40 C and 16.6 to 25.7 MHz at ff, 125 C and 0.665 V (`--at temp=-40`; `--at temp=125 --at vdd=0.665`). The ss-cold low end is not a measure of the loop. The pump's replica loop there takes about 6 ns from power-up to settle, so the model's first compared windows (4.4 and 6.4 ns after power-up) pump up alone, and the fit gives late and early gains of 0.066 and 0.123 mV/ps and a 17 ps offset. The ff-hot high end is 3% over the row.
 
-The transistor loop at tt and N = 8 (`signoff sim signoff/siatick.toml loop --corner tt --at ratio=8`, schematic, 951 s wall on a shared machine) locks in 32 ns with a 2.9 ps injected-cycle error and 0.30 mW, but its decay gives loop_gain = 0.304, against about 0.16 from the model at the same band. Read cycle by cycle, the run moves vctrl by 0.095 to 0.115 mV per ps of error far from lock, as the detector bench does, but by about 0.17 mV/ps within 8 ps of lock, and near lock the error moves by up to 2 ps per mV of vctrl where the line bench's N dT/dv is 1.5 ps/mV. The window charge also carries an offset that falls from about 1.3 to 0.8 mV per cycle as the loop settles, and the decay fit takes it for gain. A free-running ring with the V-I moves to 88% of a 2 mV vctrl step within the first reference cycle and to 98% in the second, and drifts by only 0.07 ps over 40 ns, so neither the V-I nor the bank's floating nodes explain it. The first loop showed the same kind of excess (0.179 from the loop against about 0.11 from the detector and line benches). Until that is understood, the step bench's agreement row is at risk, and the loop_gain row is not met at tt.
+The transistor loop at tt and N = 8 (`signoff sim signoff/siatick.toml loop --corner tt --at ratio=8`, schematic, 951 s wall on a shared machine) locked in 32 ns with a 2.9 ps injected-cycle error and 0.30 mW, but its decay gave loop_gain = 0.304, against about 0.16 from the model at the same band. Read cycle by cycle, the run moved vctrl by 0.095 to 0.115 mV per ps of error far from lock, as the detector bench does, but by about 0.17 mV/ps within 8 ps of lock. The cause was in the detector, not in the V-I: the counter's select retire cut the later pulse short (`doc/notes/pfd-sel-retire.md`). With that mended, the loop bench gives G = 0.159 at tt and 0.174 at ff from the decay, against 0.158 and 0.198 from the model at the N = 8 lock point. The step run at tt still decays faster than the model in its first cycles after the kick (about 0.79 a cycle against 0.84, `doc/notes/model-agreement.md`).
