@@ -176,7 +176,10 @@ unless a row says the model or the RTL. Each names the bench that made it, run t
        both flops clear until sel falls.
      - Detector bench ``one_sided_ps`` (127, 150 and 112 ps at tt, ss and ff, at most 160) and
        ``linear_to_ps``. Step bench ``dropout_cycles``: one reference edge left out while
-       locked. DROPOUT_STATUS
+       locked. The cut bounds each window's kick, but in the window of the missing edge the
+       ring stands still until the fallback retires sel, resumes about 0.4 ns late and loses
+       the next windows too: at tt the loop comes back in about 13 windows, at ff it is out
+       of step by the end of the run (``doc/notes/loop-dropout.md``, open).
    * - F4
      - The counter was not the TSPC counter specified, and its mode latches held their level
        through ideal 100 kOhm resistors.

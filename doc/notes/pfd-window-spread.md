@@ -23,7 +23,7 @@ The bench's search mixes both histories, so window_ps can land anywhere in these
 
 ## With the own flops
 
-The own-device flops moved the window up to 26.7 to 30 ps at tt and 36.7 ps at ss (pfd bench, schematic), past the 30 ps limit. Probed at ss, anyp rose 13 to 17 ps after the first flop's output fell, because the new timer switch hung on it too, while both took 15 ps from the second. A window is roughly the lead discharge plus the anyp delay less the both delay, and the two gate delays grow by about 1.8 from ff to ss against 1.47 for the discharge. Two-fin pull-ups in the anyp NAND and a one-fin timer switch made anyp clearly faster than both, so the difference now shrinks the window more at ss than at ff:
+The own-device flops moved the window up to 26.7 to 30 ps at tt and 36.7 ps at ss (pfd bench, schematic), past the 30 ps limit. Probed at ss, anyp rose 13 to 17 ps after the first flop's output fell, because the new timer switch hung on it too, while both took 15 ps from the second. A window is roughly the discharge of node lead plus the anyp delay less the both delay, and the two gate delays grow by about 1.8 from ff to ss against 1.47 for the discharge. Two-fin pull-ups in the anyp NAND and a one-fin timer switch made anyp clearly faster than both, so the difference now shrinks the window more at ss than at ff:
 
 | Corner | Late (ps) | Early (ps) |
 |---|---|---|
@@ -31,4 +31,4 @@ The own-device flops moved the window up to 26.7 to 30 ps at tt and 36.7 ps at s
 | ss | 26.67 | 26.67 |
 | ff | 18.33 | 21.67 |
 
-The lead load stayed at 21 fins.
+The load on node lead stayed at 21 fins.
