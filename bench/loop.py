@@ -353,7 +353,8 @@ def step_response(corner, ratio, band, phase_step, start_error, workdir):
     """The transistor loop's answer to a reference phase step and then to one missing reference
     edge.
 
-    The loop starts at `start_error` (the static offset, so it is locked at once) in `band`. From
+    The loop starts at `start_error` (the model's static offset, a few ps from the loop's own
+    lock point) in `band` and settles for STEP_AT cycles. From
     the reference edge of cycle STEP_AT on every edge comes `phase_step` late; the excursion is
     vctrl less the level it was settling to, sampled half a reference period after each of the
     STEP_CYCLES compared edges from the step on. That level is the exponential that the
