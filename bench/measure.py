@@ -247,26 +247,31 @@ def decay_start(errors, settled, floor=3e-12, tolerance=0.5e-12):
     return min(start, errors.size)
 
 
-def settling_baseline(samples, count):
+def settling_baseline(samples, count, noise=0.02):
     """The level `samples` settle to, carried on for `count` more samples.
 
     Fits v[k] = a + b r^k to equally spaced samples (r from the ratio of successive steps,
     then a and b by least squares) and returns a + b r^k for the `count` samples after them.
-    Samples that do not move give their mean; steps that change sign or grow are no settling
-    and raise ValueError."""
+    Steps under `noise` of the largest one are the simulator's noise on a settled level and
+    take no part in the fit of r. Samples that do not move give their mean; significant steps
+    that change sign, or that grow, are no settling and raise ValueError."""
     v = np.asarray(samples, dtype=float)
     count = _count(count, "count", 1)
     if v.ndim != 1 or v.size < 4 or not np.all(np.isfinite(v)):
         raise ValueError("at least four finite samples are needed")
     steps = np.diff(v)
-    scale = max(np.ptp(v), 1e-12)
-    if np.all(np.abs(steps) <= 1e-6 * scale) or np.ptp(v) == 0:
+    largest = np.abs(steps).max()
+    if largest == 0 or largest <= 1e-6 * max(abs(v).max(), 1e-12):
         return np.full(count, v.mean())
-    if not (np.all(steps > 0) or np.all(steps < 0)):
+    significant = np.abs(steps) > noise * largest
+    index = np.nonzero(significant)[0]
+    signs = np.sign(steps[index])
+    if not np.all(signs == signs[0]):
         raise ValueError("the samples do not settle one way")
-    ratios = steps[1:] / steps[:-1]
-    r = float(np.exp(np.polyfit(np.arange(steps.size), np.log(np.abs(steps)), 1)[0]))
-    if not 0 < r < 1 or np.any(ratios <= 0):
+    if index.size < 2:
+        return np.full(count, v[index[-1] + 1:].mean() if index[-1] + 1 < v.size else v[-1])
+    r = float(np.exp(np.polyfit(index, np.log(np.abs(steps[index])), 1)[0]))
+    if not 0 < r < 1:
         raise ValueError(f"the samples do not settle (step ratio {r:.3f})")
     k = np.arange(v.size)
     design = np.column_stack([np.ones(v.size), r ** k])

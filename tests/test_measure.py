@@ -399,6 +399,13 @@ def test_settling_baseline_carries_an_exponential_on():
     assert ahead == pytest.approx(v[12:], abs=1e-9)
 
 
+def test_settling_baseline_ignores_noise_on_a_settled_level():
+    k = np.arange(12)
+    v = 0.3494 - 0.0008 * 0.7 ** k + 2e-6 * (-1) ** k
+    ahead = settling_baseline(v, 30)
+    assert ahead == pytest.approx(np.full(30, 0.3494), abs=1e-5)
+
+
 def test_settling_baseline_of_a_flat_run_is_its_mean():
     assert settling_baseline(np.full(12, 0.32), 5) == pytest.approx(np.full(5, 0.32))
 
