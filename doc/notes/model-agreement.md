@@ -21,6 +21,6 @@ The ff figures come from that run's waveform reread with the bench's present bas
 
 1. The detector's hold and disarm now follow sel through a delay (`doc/notes/pfd-sel-retire.md`), which took the loop's decay G at tt from 0.30 to 0.16 (loop bench) and removed a step of about 11 ps in the detector's characteristic.
 2. The model's charge deck closes its windows as the counter does at each corner, so the model sees the same detector timing as the loop.
-3. The step run settles 24 cycles before the step and takes its baseline from the settling, so the start-up drift no longer enters the sum (at tt the error went from 1186 % to 28 %).
+3. The step run settles 24 cycles before the step and takes its baseline from the settling, so the start-up drift no longer enters the sum. The first step run at tt on the line with the op-amp V-I, before the detector was mended, took its level from the three cycles before a step at cycle 12 and gave 1186 %.
 
 The row stays open. The next step is a ring deck for the model in which the ring is injected every reference cycle, as in the loop, instead of free-running.
