@@ -2,7 +2,8 @@
 """Per-bench, per-corner run times of a signoff run, as the Markdown table of doc/cpu.md.
 
 Each bench run leaves command.log.cmd (written when it starts) and command.log (written to the
-end) in build/signoff/NAME/spec/BENCH/CORNER/; a planted fault's runs sit under faults/FAULT/.
+end) in build/signoff/NAME/spec/BENCH/CORNER/, or run.log.cmd and run.log for a bench that is a
+plain deck; a planted fault's runs sit under faults/FAULT/.
 The time of a run is the span between the two files' modification times. Every bench runs one
 single-threaded simulator, so its wall time is also its core time.
 
@@ -15,10 +16,13 @@ from pathlib import Path
 def runs(root):
     """(group, bench, corner, seconds) for every run folder under root."""
     found = []
-    for cmd in sorted(Path(root).rglob("command.log.cmd")):
-        log = cmd.with_name("command.log")
+    # a deck bench's run.log sits beside its run.sp; other run.logs are signoff's own runs
+    decks = [cmd for cmd in Path(root).rglob("run.log.cmd") if cmd.with_name("run.sp").is_file()]
+    starts = sorted(list(Path(root).rglob("command.log.cmd")) + decks)
+    for cmd in starts:
+        log = cmd.with_name(cmd.name[:-len(".cmd")])
         if not log.is_file():
-            raise SystemExit(f"{cmd.parent}: the run left no command.log")
+            raise SystemExit(f"{cmd.parent}: the run left no {log.name}")
         seconds = log.stat().st_mtime - cmd.stat().st_mtime
         parts = cmd.parent.relative_to(root).parts
         group = "spec" if parts[0] == "spec" else "/".join(parts[:2])

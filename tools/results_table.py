@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
-"""The README's results table, from the values.csv of a signoff run and the configuration.
+"""The README's results table, from the bench logs of a signoff run and the configuration.
 
-    python3 tools/results_table.py build/signoff/siatick/spec/values.csv > table.md
+    python3 tools/results_table.py build/signoff/siatick > table.md
 
 One line per row of the specification and of the project, in the configuration's order: the
-limit, the figure at tt, ss and ff (the worst where a corner has several), the bench that made
-it and whether it is a schematic or model figure. A row with no figure says so.
+limit, the figure each bench printed at tt, ss and ff, whether every printed figure lies within
+the limit, the bench that made it and whether it is a schematic, model or RTL figure. Figures
+are read from each run's log (command.log for a script, run.log for a deck), so a corner that
+printed one still shows when another corner gave none. A row with no figure says so.
 """
-import csv
 import re
 import sys
 import tomllib
@@ -15,13 +16,14 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff")
-# benches whose figure is not a transistor figure, whatever netlist signoff names for their runs
-KINDS = {"model": "model fitted to the schematic", "step": "model against the schematic",
+# figures that are not transistor figures, by figure or by bench
+KINDS = {"step.error_pct": "model against the schematic", "model": "model fitted to the schematic",
          "logic": "RTL around the model", "reset": "RTL"}
+NUMBER = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 
 def rows(config):
-    """(name, limit text, unit, bench) of every [[spec]] row, limits file first."""
+    """(name, figure, limit text, unit, min, max) of every [[spec]] row, limits file first."""
     data = tomllib.loads((ROOT / config).read_text())
     limits = tomllib.loads((ROOT / data["include"]).read_text())
     out = []
@@ -31,61 +33,51 @@ def rows(config):
             parts.append(f">= {spec['min']:g}")
         if "max" in spec:
             parts.append(f"<= {spec['max']:g}")
-        bench = spec["figure"].split(".")[0]
-        out.append((spec["name"], ", ".join(parts), spec.get("unit", ""), bench,
-                    spec.get("min"), spec.get("max")))
+        out.append((spec["name"], spec["figure"], ", ".join(parts), spec.get("unit", ""),
+                    spec.get("min"), spec.get("max"), spec.get("corners", list(CORNERS))))
     return out
 
 
-def figures(path):
-    """{(row, corner): (value, netlist)}; a corner given as 'ss ratio=8.0' counts as ss."""
+def figures(build):
+    """{(bench, corner): {name: value}} from every run log under build/spec."""
     found = {}
-    with open(path, newline="") as handle:
-        for entry in csv.DictReader(handle):
-            corner = entry["where"].split()[0]
+    for log in sorted(Path(build, "spec").glob("*/*/*.log")):
+        if log.name not in ("command.log", "run.log"):
+            continue
+        bench, corner = log.parent.parent.name, log.parent.name.split("_")[0]
+        values = found.setdefault((bench, corner), {})
+        for name, value in NUMBER.findall(log.read_text(errors="replace")):
             try:
-                value = float(entry["value"])
+                values[name.lower()] = float(value)
             except ValueError:
-                continue
-            key = (entry["row"], corner)
-            found.setdefault(key, []).append((value, entry.get("netlist", "")))
+                pass
     return found
 
 
-def cell(found, row, corner):
-    values = found.get((row, corner))
-    if not values:
-        return "-"
-    return ", ".join(f"{v:.4g}" for v, _ in values)
-
-
-def kind(found, row, bench):
-    if bench in KINDS:
-        return KINDS[bench]
-    kinds = {k for (r, _), values in found.items() if r == row for _, k in values}
-    return "/".join(sorted(kinds)) if kinds else "not run"
-
-
-def status(found, name, low, high):
-    values = [v for (r, _), entries in found.items() if r == name for v, _ in entries]
-    if not values:
-        return "no figure"
-    inside = all((low is None or v >= low) and (high is None or v <= high) for v in values)
-    return "met" if inside else "missed"
-
-
-def main(values_csv, config="signoff/siatick.toml"):
-    found = figures(values_csv)
+def main(build, config="signoff/siatick.toml"):
+    found = figures(build)
     lines = ["| Row | Limit | Unit | tt | ss | ff | Status | Bench | Kind |",
              "|---|---|---|---|---|---|---|---|---|"]
-    for name, limit, unit, bench, low, high in rows(config):
-        cells = [cell(found, name, c) for c in CORNERS]
-        lines.append(f"| {name} | {limit} | {unit} | " + " | ".join(cells)
-                     + f" | {status(found, name, low, high)} | {bench} | {kind(found, name, bench)} |")
+    for name, figure, limit, unit, low, high, corners in rows(config):
+        bench, key = figure.split(".", 1)
+        values = {c: found.get((bench, c), {}).get(key.lower()) for c in CORNERS if c in corners}
+        cells = ["n/a" if c not in corners else "-" if values[c] is None else f"{values[c]:.4g}"
+                 for c in CORNERS]
+        printed = [v for v in values.values() if v is not None]
+        ran = [c for c in corners if (bench, c) in found]
+        silent = [c for c in ran if values.get(c) is None]
+        if not printed:
+            status = "no figure"
+        elif all((low is None or v >= low) and (high is None or v <= high) for v in printed):
+            status = "met" if not silent else f"met where printed, no figure at {', '.join(silent)}"
+        else:
+            status = "missed"
+        kind = KINDS.get(figure, KINDS.get(bench, "schematic" if ran else "not run"))
+        lines.append(f"| {name} | {limit} | {unit} | " + " | ".join(cells) + f" | {status} | {bench} | {kind} |")
     return "\n".join(lines)
 
 
 if __name__ == "__main__":
     if len(sys.argv) not in (2, 3):
-        raise SystemExit("usage: results_table.py VALUES_CSV [CONFIG]")
+        raise SystemExit("usage: results_table.py BUILD_FOLDER [CONFIG]")
     print(main(*sys.argv[1:]))

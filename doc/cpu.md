@@ -6,7 +6,42 @@ Every block is simulated with the kit's BSIM-CMG models compiled with OpenVAF, o
 
 CI_RUN
 
-CPU_TABLE
+| Part | Bench | Corner | Minutes |
+|---|---|---|---|
+| faults/lock_blocks_run_with_pump_off | logic | tt | 0.3 |
+| faults/model_filter_cap_small | model | ff | 3.9 |
+| faults/model_filter_cap_small | model | ss | 3.9 |
+| faults/model_filter_cap_small | model | tt | 3.9 |
+| spec | buffer | ff | 2.1 |
+| spec | buffer | ss | 2.3 |
+| spec | buffer | tt | 2.2 |
+| spec | divider | ff | 4.0 |
+| spec | divider | ss | 3.4 |
+| spec | divider | tt | 4.0 |
+| spec | line | ff | 2.8 |
+| spec | line | ss | 3.7 |
+| spec | line | tt | 3.3 |
+| spec | logic | tt | 0.4 |
+| spec | loop | ff_ratio_8 | 15.7 |
+| spec | loop | ss_ratio_8 | 13.1 |
+| spec | loop | tt_ratio_8 | 14.3 |
+| spec | model | ff | 3.1 |
+| spec | model | ss | 3.4 |
+| spec | model | tt | 3.2 |
+| spec | mux | ff | 1.2 |
+| spec | mux | ss | 1.1 |
+| spec | mux | tt | 1.2 |
+| spec | pfd | ff | 2.7 |
+| spec | pfd | ss | 2.6 |
+| spec | pfd | tt | 2.5 |
+| spec | reset | tt | 0.0 |
+| spec | select | ff | 5.2 |
+| spec | select | ss | 4.8 |
+| spec | select | tt | 5.9 |
+| spec | step | ff | 22.5 |
+| spec | step | ss | 22.0 |
+| spec | step | tt | 23.2 |
+| all | | | 188.0 |
 
 ## The loop's time step
 
