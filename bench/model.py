@@ -22,6 +22,8 @@ from model import fit  # noqa: E402
 
 # bench/loop.py puts bench/ first on the path, so it is imported after the model package
 import loop  # noqa: E402
+# the counter's retire after the later edge at each corner, as the detector bench uses it
+from pfd import SEL_LAG, SEL_LAGS  # noqa: E402
 
 F_REF = 500e6
 T_REF = 1 / F_REF
@@ -45,11 +47,6 @@ ERRORS_PS = [0, 16, -16, 22, -22, 28, -28, 40, -40, None]
 PRESET_CYCLES = 2
 FIRST_EDGE = 0.5e-9
 RING_PERIOD = 250e-12
-# sia_ctr retires sel this long after the later edge at each corner (select bench, schematic:
-# sel_fall_after_fb_ps); corners without a figure take the shortest, where a retire is likeliest
-# to cut the later pulse
-SEL_LAGS = {"tt": 31e-12, "ss": 42e-12, "ff": 24e-12}
-SEL_LAG = min(SEL_LAGS.values())
 FALLBACK = 0.5e-9        # the counter retires sel about this long after it rises, per the architecture
 EDGE = 20e-12
 PUMP_STEP, PUMP_STEP_FINE = 3e-12, 1e-12
