@@ -23,13 +23,16 @@ REF_START = 1e-9
 PROBE_STOP = 7.6e-9
 PROBES_MAX = 4
 PROBE_TOLERANCE = 0.03
-# cycles of settling before the step: the loop starts at the model's offset, a few ps off its own
-# lock point, and decays by about 0.77 a cycle at tt (24 cycles leave about 0.2 %)
-STEP_AT = 24
+# The step and missing-edge runs start at the loop's own lock point, so a few cycles after the
+# first injection are enough before the event. The step's baseline is the vctrl of the PRE_STEP
+# cycles before it.
+STEP_AT = 10
+PRE_STEP = 8
 STEP_CYCLES = 30
 STEP_SETTLED = 0.1
-# cycles before the step whose vctrl gives the level the loop was settling to
-PRE_STEP = 12
+# vctrl steps under this share of the step's peak are the simulator's noise on a locked level
+BASELINE_FLOOR = 0.02
+DROP_AT = 6
 # windows after the missing edge: as many as the dropout_recovery row allows, so any recovery
 # within it is seen to hold
 DROP_CYCLES = 32
@@ -309,77 +312,87 @@ def compared(corner, wave):
     return first[0], t_win[keep], errors[keep]
 
 
-def probe(corner, kit, code, ratio, vctrl, workdir, index, step=STEP):
-    """First comparison error of the whole core started at vctrl, pump off."""
+def probe(corner, kit, code, ratio, vctrl, workdir, index, step=STEP, pump=False):
+    """First comparison window of the whole core started at vctrl: its error and, with the pump
+    on, how far it moved vctrl."""
     name = f"probe{index}"
-    wave = run_deck(corner, kit, name, bench_controls(code, ratio, pump=False), PROBE_STOP, workdir,
+    wave = run_deck(corner, kit, name, bench_controls(code, ratio, pump), PROBE_STOP, workdir,
                     f".ic v(vctrl)={vctrl:.6f}", step)
-    _, _, errors = compared(corner, wave)
+    _, t_win, errors = compared(corner, wave)
     if errors.size == 0 or not np.isfinite(errors[0]):
         raise spicekit.BenchError(f"{name} at {vctrl:.4f} V lost its first comparison window")
-    return float(errors[0])
+    moved = 0.0
+    if pump:
+        moved = measure.window_step(wave["time"], wave["vctrl"], wave["xcore.sel"], corner.vdd / 2, t_win[0])
+    return float(errors[0]), moved
 
 
-def presets(corner, kit, ratio, workdir, target=START_ERROR, code=None, step=STEP):
+def presets(corner, kit, ratio, workdir, target=START_ERROR, code=None, step=STEP, lock_gain=None):
     """Band at mid-rail (unless given), then the vctrl that starts the whole core's ring `target`
-    slow a cycle."""
+    slow a cycle.
+
+    With lock_gain (vctrl moved a window per second of error, a first guess) the probes run with
+    the pump on and the target becomes the loop's own lock point, the error at which a window
+    moves vctrl by nothing; `target` is only the first guess of it."""
     ring = Ring(corner, kit, workdir, step)
     if code is None:
         code = ring.band(ratio * F_REF)
     f_start = ratio / (T_REF + target)
     vctrl, slope = ring.vctrl_for(code, f_start)
 
-    # The line alone runs a few percent off the loaded core, so short runs of the whole core with
-    # the pump off correct vctrl by secant, starting from the line's own gain.
+    # The line alone runs a few percent off the loaded core, so short runs of the whole core
+    # correct vctrl by secant, starting from the line's own gain.
     error_per_volt = -ratio * slope / f_start ** 2
+    gain = lock_gain
     points = []
     for index in range(PROBES_MAX):
-        error = probe(corner, kit, code, ratio, vctrl, workdir, index + 1, step)
-        points.append((vctrl, error))
+        error, moved = probe(corner, kit, code, ratio, vctrl, workdir, index + 1, step, pump=gain is not None)
+        points.append((vctrl, error, moved))
+        if gain is not None:
+            if len(points) > 1 and abs(points[-1][1] - points[-2][1]) > PROBE_TOLERANCE * START_ERROR:
+                (_, e0, m0), (_, e1, m1) = points[-2:]
+                gain = (m1 - m0) / (e1 - e0)
+            target = error - moved / gain
         if abs(error - target) <= PROBE_TOLERANCE * START_ERROR:
             break
         if len(points) > 1 and points[-1][1] != points[-2][1]:
-            (v0, e0), (v1, e1) = points[-2:]
+            (v0, e0, _), (v1, e1, _) = points[-2:]
             error_per_volt = (e1 - e0) / (v1 - v0)
         vctrl += (target - error) / error_per_volt
     else:
         raise spicekit.BenchError(f"{PROBES_MAX} probes of the whole core did not find a "
                                   f"{target * 1e12:.1f} ps start: {points}")
-    return {"code": code, "slope": slope, "v_start": vctrl, "probe_error": error,
+    return {"code": code, "slope": slope, "v_start": vctrl, "probe_error": error, "target": target,
             "probes": len(points), "ring_runs": ring.runs}
 
 
-def step_response(corner, ratio, band, phase_step, start_error, workdir):
-    """The transistor loop's answer to a reference phase step and then to one missing reference
-    edge.
+def step_response(corner, ratio, band, phase_step, guess, gain, workdir):
+    """The transistor loop's answer to a reference phase step, and in a second run to one
+    missing reference edge.
 
-    The loop starts at `start_error` (the model's static offset, a few ps from the loop's own
-    lock point) in `band` and settles for STEP_AT cycles. From
-    the reference edge of cycle STEP_AT on every edge comes `phase_step` late; the excursion is
-    vctrl less the level it was settling to, sampled half a reference period after each of the
-    STEP_CYCLES compared edges from the step on. That level is the exponential that the
-    PRE_STEP cycles before the step follow, carried on over the step's cycles: the transistor
-    loop keeps a slow settling tail of about 0.9 a cycle after its fast decay. A cycle later one
-    reference pulse is left out, and the
+    Both runs start at the loop's own lock point in `band`, found by probes with the pump on
+    from the first guess `guess` and `gain` (the model's offset and charge gain). From the
+    reference edge of cycle STEP_AT on, every edge comes `phase_step` late; the excursion is
+    vctrl less its locked level, sampled half a reference period after each of the STEP_CYCLES
+    compared edges from the step on. The locked level is what the PRE_STEP cycles before the
+    step settle to. In the second run the reference pulse of cycle DROP_AT is left out, and the
     recovery is the number of windows after it until the error stays within LOCK_WINDOW of its
     level before the drop (None when it does not by the end of the run)."""
     workdir.mkdir(parents=True, exist_ok=True)
     kit = spicekit.kit_schematics(KIT + LOADS, workdir / "kit.sp")
-    preset = presets(corner, kit, ratio, workdir, target=start_error, code=band)
-    t_step = REF_START + STEP_AT * T_REF
-    drop = STEP_AT + STEP_CYCLES + 1
-    t_drop = REF_START + drop * T_REF + phase_step
-    stop = t_drop + (DROP_CYCLES + 0.75) * T_REF
-    wave = run_deck(corner, kit, "step", bench_controls(band, ratio, pump=True), stop, workdir,
-                    f".ic v(vctrl)={preset['v_start']:.6f}",
-                    ref=reference(stop, shift_from=t_step, shift=phase_step, drop=drop))
-    _, t_win, errors = compared(corner, wave)
-    t = wave["time"]
+    preset = presets(corner, kit, ratio, workdir, target=guess, code=band, lock_gain=gain)
+    start = f".ic v(vctrl)={preset['v_start']:.6f}"
 
     # phase step
+    t_step = REF_START + STEP_AT * T_REF
+    stop = t_step + phase_step + (STEP_CYCLES + 0.75) * T_REF
+    wave = run_deck(corner, kit, "step", bench_controls(band, ratio, pump=True), stop, workdir, start,
+                    ref=reference(stop, shift_from=t_step, shift=phase_step))
+    _, t_step_win, step_errors = compared(corner, wave)
     samples = t_step + phase_step + (np.arange(-PRE_STEP, STEP_CYCLES) + 0.5) * T_REF
-    vctrl = np.interp(samples, t, wave["vctrl"])
-    baseline = measure.settling_baseline(vctrl[:PRE_STEP], STEP_CYCLES)
+    vctrl = np.interp(samples, wave["time"], wave["vctrl"])
+    peak = np.abs(vctrl[PRE_STEP:] - vctrl[PRE_STEP - 1]).max()
+    baseline = measure.settling_baseline(vctrl[:PRE_STEP], STEP_CYCLES, floor=BASELINE_FLOOR * peak)
     excursion = vctrl[PRE_STEP:] - baseline
     peak = abs(excursion).max()
     if np.ptp(vctrl[PRE_STEP - 3:PRE_STEP]) > STEP_SETTLED * peak:
@@ -387,6 +400,11 @@ def step_response(corner, ratio, band, phase_step, start_error, workdir):
                                   "the three cycles before the step, so the loop was not locked")
 
     # missing edge
+    t_drop = REF_START + DROP_AT * T_REF
+    stop = t_drop + (DROP_CYCLES + 0.75) * T_REF
+    wave = run_deck(corner, kit, "dropout", bench_controls(band, ratio, pump=True), stop, workdir, start,
+                    ref=reference(stop, drop=DROP_AT))
+    _, t_win, errors = compared(corner, wave)
     before = errors[(t_win < t_drop - T_REF / 2)][-3:]
     after = errors[t_win > t_drop - T_REF / 2]
     if before.size < 3 or not np.all(np.isfinite(before)):
@@ -396,7 +414,8 @@ def step_response(corner, ratio, band, phase_step, start_error, workdir):
     recovery = None
     if after.size >= DROP_CYCLES - 1 and (outside.size == 0 or outside[-1] < after.size - 1):
         recovery = int(outside[-1] + 1) if outside.size else 0
-    return {"excursion": excursion, "t_win": t_win, "errors": errors,
+    return {"excursion": excursion, "t_win": t_step_win, "errors": step_errors,
+            "t_drop_win": t_win, "drop_errors": errors,
             "preset": preset, "recovery": recovery,
             "drop_worst": float(np.nanmax(np.abs(after - before.mean())))}
 

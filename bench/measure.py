@@ -103,6 +103,27 @@ def window_errors(t, ref, fb, sel, level):
     return np.array(times), np.array(errors)
 
 
+def window_step(t, v, sel, level, at, before=20e-12, after=0.3e-9):
+    """How far v moved over the select window that holds time `at`: from `before` ahead of
+    sel's rise to `after` past its fall."""
+    t, v = _series(t, v)
+    _, sel = _series(t, sel)
+    at = _number(at, "at")
+    opens = crossings(t, sel, level, "rise")
+    closes = crossings(t, sel, level, "fall")
+    opened = opens[opens <= at]
+    if opened.size == 0:
+        raise ValueError("no select window opens before the given time")
+    start = opened[-1]
+    closed = closes[closes > start]
+    if closed.size == 0 or closed[0] < at:
+        raise ValueError("the select window holding the given time does not close")
+    t0, t1 = start - before, closed[0] + after
+    if t0 < t[0] or t1 > t[-1]:
+        raise ValueError("the run does not cover the window and its margins")
+    return float(np.interp(t1, t, v) - np.interp(t0, t, v))
+
+
 def lock_time(t_windows, errors, tolerance=2e-12, tail=10, hold=20):
     """Time from which every error stays within tolerance of the settled error.
 
@@ -247,23 +268,26 @@ def decay_start(errors, settled, floor=3e-12, tolerance=0.5e-12):
     return min(start, errors.size)
 
 
-def settling_baseline(samples, count, noise=0.02):
+def settling_baseline(samples, count, noise=0.02, floor=0.0):
     """The level `samples` settle to, carried on for `count` more samples.
 
     Fits v[k] = a + b r^k to equally spaced samples (r from the ratio of successive steps,
     then a and b by least squares) and returns a + b r^k for the `count` samples after them.
-    Steps under `noise` of the largest one are the simulator's noise on a settled level and
-    take no part in the fit of r. Samples that do not move give their mean; significant steps
-    that change sign, or that grow, are no settling and raise ValueError."""
+    Steps under `noise` of the largest one, or under `floor`, are the simulator's noise on a
+    settled level and take no part in the fit of r. Samples that do not move give their mean;
+    significant steps that change sign, or that grow, are no settling and raise ValueError."""
     v = np.asarray(samples, dtype=float)
     count = _count(count, "count", 1)
+    floor = _number(floor, "floor")
     if v.ndim != 1 or v.size < 4 or not np.all(np.isfinite(v)):
         raise ValueError("at least four finite samples are needed")
+    if floor < 0:
+        raise ValueError("floor must not be negative")
     steps = np.diff(v)
     largest = np.abs(steps).max()
-    if largest == 0 or largest <= 1e-6 * max(abs(v).max(), 1e-12):
+    if largest == 0 or largest <= max(1e-6 * max(abs(v).max(), 1e-12), floor):
         return np.full(count, v.mean())
-    significant = np.abs(steps) > noise * largest
+    significant = np.abs(steps) > max(noise * largest, floor)
     index = np.nonzero(significant)[0]
     signs = np.sign(steps[index])
     if not np.all(signs == signs[0]):

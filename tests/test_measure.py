@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from measure import (bandwidth_hz, crossings, frequency, injected_error, lock_time,
-                     loop_gain, mean_power, window_errors, decay_start, settling_baseline)
+                     loop_gain, mean_power, window_errors, decay_start, settling_baseline,
+                     window_step)
 
 PS = 1e-12
 NS = 1e-9
@@ -418,3 +419,54 @@ def test_settling_baseline_refuses_what_does_not_settle():
         settling_baseline(0.3 + 0.001 * (-0.5) ** k, 5)
     with pytest.raises(ValueError):
         settling_baseline([0.3, 0.31, 0.32], 5)
+
+
+def test_settling_baseline_floor_takes_small_steps_as_noise():
+    k = np.arange(8)
+    v = 0.33 + 4e-5 * (-1) ** k
+    v[0] = 0.3296
+    with pytest.raises(ValueError):
+        settling_baseline(v, 5)
+    assert settling_baseline(v, 5, floor=1e-4) == pytest.approx(np.full(5, v[1:].mean()))
+    assert settling_baseline(v[1:], 5, floor=1e-4) == pytest.approx(np.full(5, v[1:].mean()))
+    with pytest.raises(ValueError):
+        settling_baseline(v, 5, floor=-1e-4)
+
+
+def test_settling_baseline_floor_keeps_a_real_settling():
+    k = np.arange(42)
+    v = 0.3266 - 0.004 * 0.9 ** k
+    assert settling_baseline(v[:12], 30, floor=1e-5) == pytest.approx(v[12:], abs=1e-9)
+
+
+# Charge of one window
+
+def _window_run(step_at=3.2e-9, moved=7e-4):
+    t = np.linspace(0, 6e-9, 6001)
+    sel = np.where((t > 3e-9) & (t < 3.5e-9), 0.7, 0.0)
+    v = 0.33 + moved * np.clip((t - step_at) / 50e-12, 0, 1)
+    return t, v, sel
+
+
+def test_window_step_reads_the_move_inside_the_window():
+    t, v, sel = _window_run()
+    assert window_step(t, v, sel, 0.35, 3.1e-9) == pytest.approx(7e-4, rel=1e-6)
+    t, v, sel = _window_run(moved=-3e-4)
+    assert window_step(t, v, sel, 0.35, 3.1e-9) == pytest.approx(-3e-4, rel=1e-6)
+
+
+def test_window_step_leaves_out_moves_outside_the_window():
+    t, v, sel = _window_run(step_at=4.5e-9)
+    assert window_step(t, v, sel, 0.35, 3.1e-9) == pytest.approx(0.0, abs=1e-12)
+    t, v, sel = _window_run(step_at=1.5e-9)
+    assert window_step(t, v, sel, 0.35, 3.1e-9) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_window_step_refuses_a_missing_or_open_window():
+    t, v, sel = _window_run()
+    with pytest.raises(ValueError):
+        window_step(t, v, sel, 0.35, 2e-9)
+    with pytest.raises(ValueError):
+        window_step(t, v, np.where(t > 3e-9, 0.7, 0.0), 0.35, 3.1e-9)
+    with pytest.raises(ValueError):
+        window_step(t[:3600], v[:3600], sel[:3600], 0.35, 3.1e-9)
