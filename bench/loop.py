@@ -22,12 +22,14 @@ RELEASE = 2.5e-9
 REF_START = 1e-9
 PROBE_STOP = 7.6e-9
 PROBES_MAX = 4
-PROBE_TOLERANCE = 0.03
+PROBE_TOLERANCE = 0.05
+# the lock point is sought closer: the step run's baseline starts from it
+LOCK_TOLERANCE = 1.5e-12
 # The step and missing-edge runs start at the loop's own lock point, so a few cycles after the
 # first injection are enough before the event. The step's baseline is the vctrl of the PRE_STEP
 # cycles before it.
-STEP_AT = 10
-PRE_STEP = 8
+STEP_AT = 14
+PRE_STEP = 12
 STEP_CYCLES = 30
 STEP_SETTLED = 0.1
 # vctrl steps under this share of the step's peak are the simulator's noise on a locked level
@@ -313,18 +315,23 @@ def compared(corner, wave):
 
 
 def probe(corner, kit, code, ratio, vctrl, workdir, index, step=STEP, pump=False):
-    """First comparison window of the whole core started at vctrl: its error and, with the pump
-    on, how far it moved vctrl."""
+    """First comparison window of the whole core started at vctrl, pump off: its error.
+
+    With the pump on, the second window instead, with how far it moved vctrl. The first window
+    after the park reads a few ps early against the windows that follow (4 ps at tt), so a lock
+    point is read one window later."""
     name = f"probe{index}"
-    wave = run_deck(corner, kit, name, bench_controls(code, ratio, pump), PROBE_STOP, workdir,
-                    f".ic v(vctrl)={vctrl:.6f}", step)
+    window = 1 if pump else 0
+    wave = run_deck(corner, kit, name, bench_controls(code, ratio, pump), PROBE_STOP + window * T_REF,
+                    workdir, f".ic v(vctrl)={vctrl:.6f}", step)
     _, t_win, errors = compared(corner, wave)
-    if errors.size == 0 or not np.isfinite(errors[0]):
-        raise spicekit.BenchError(f"{name} at {vctrl:.4f} V lost its first comparison window")
+    if errors.size <= window or not np.all(np.isfinite(errors[:window + 1])):
+        raise spicekit.BenchError(f"{name} at {vctrl:.4f} V lost a comparison window")
     moved = 0.0
     if pump:
-        moved = measure.window_step(wave["time"], wave["vctrl"], wave["xcore.sel"], corner.vdd / 2, t_win[0])
-    return float(errors[0]), moved
+        moved = measure.window_step(wave["time"], wave["vctrl"], wave["xcore.sel"], corner.vdd / 2,
+                                    t_win[window])
+    return float(errors[window]), moved
 
 
 def presets(corner, kit, ratio, workdir, target=START_ERROR, code=None, step=STEP, lock_gain=None):
@@ -349,11 +356,11 @@ def presets(corner, kit, ratio, workdir, target=START_ERROR, code=None, step=STE
         error, moved = probe(corner, kit, code, ratio, vctrl, workdir, index + 1, step, pump=gain is not None)
         points.append((vctrl, error, moved))
         if gain is not None:
-            if len(points) > 1 and abs(points[-1][1] - points[-2][1]) > PROBE_TOLERANCE * START_ERROR:
+            if len(points) > 1 and abs(points[-1][1] - points[-2][1]) > LOCK_TOLERANCE:
                 (_, e0, m0), (_, e1, m1) = points[-2:]
                 gain = (m1 - m0) / (e1 - e0)
             target = error - moved / gain
-        if abs(error - target) <= PROBE_TOLERANCE * START_ERROR:
+        if abs(error - target) <= (PROBE_TOLERANCE * START_ERROR if gain is None else LOCK_TOLERANCE):
             break
         if len(points) > 1 and points[-1][1] != points[-2][1]:
             (v0, e0, _), (v1, e1, _) = points[-2:]

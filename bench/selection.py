@@ -18,6 +18,9 @@ MARGIN = 1.4
 LOST_SPAN = 10e-9
 SHORT_SPAN = 2.6e-9
 FAR = 150e-12
+# The starts compare edges a few ps apart against 5 ps limits; at 4 ps their figures stay within
+# 0.3 ps of a 3 ps run (tt), for three quarters of the time points.
+STEP = 4e-12
 
 # Starts for each ratio: name, detuning (in steps plus counts, or in seconds), arrival of
 # park and inject after a reference rise, and windows compared. The late ring one step
@@ -79,7 +82,7 @@ def hit(run, detuning):
 def main():
     corner = spicekit.Corner()
     vdd = corner.vdd
-    rig = injection.Rig(corner)
+    rig = injection.Rig(corner, STEP)
     tuning = injection.Tuning(rig)
     mid = tuning.mid
     up = round(mid + 0.1 * vdd, 6)
@@ -196,7 +199,7 @@ def shortest():
     """One start on time at N = 8 from park, then the reference lost for one fallback window."""
     corner = spicekit.Corner()
     vdd = corner.vdd
-    rig = injection.Rig(corner)
+    rig = injection.Rig(corner, STEP)
     tuning = injection.Tuning(rig)
     mid = tuning.mid
     tuning.measure([(c, mid) for c in (0, 21, 42, 63)], injection.SWEEP_STOP, slow_ok=True)
