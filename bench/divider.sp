@@ -44,10 +44,11 @@ Xlogc 0 vdd clk logc INVx1_ASAP7_75t_L
 
 * the ring starts from a kicked state
 .ic v(out)=0 v(s1)={vdd} v(s2)=0 v(s3)={vdd} v(fb)=0
-* A 2 ps step lost a prescaler edge in the slow band and stopped with a time step too small.
+* A 2 ps step lost a prescaler edge in the slow band and stopped with a time step too small;
+* 1.5 ps gives the figures of a 1 ps run, edges within 0.04 ps, at tt, ss and ff.
 .options method=trap klu abstol=1e-10
 .save v(s2) v(cnt) v(ref) v(clk)
-.tran 1p 38n 0 1p uic
+.tran 1.5p 38n 0 1.5p uic
 
 .control
 run

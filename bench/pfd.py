@@ -25,8 +25,9 @@ SEL_LAGS = {"tt": 31e-12, "ss": 42e-12, "ff": 24e-12}
 SEL_LAG = min(SEL_LAGS.values())
 # sia_ctr retires sel about 0.5 ns after it rose when the later edge never comes
 FALLBACK = 500e-12
-# Largest time step of the sweep decks
-STEP = 2e-12
+# Largest time step of the sweep decks: at 3 ps the figures stay within 0.4 ps and 0.5 % of a
+# 2 ps run (tt)
+STEP = 3e-12
 
 # A window is a phase error in ps (fb after ref is positive), or "ref" or "fb" for that edge alone
 GAIN_CASES = [0, 3, -3, 8, -8, 15, -15, 25, -25, 40, -40, 60, -60, 85, -85, "ref", "fb"]
