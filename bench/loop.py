@@ -35,9 +35,9 @@ STEP_SETTLED = 0.1
 # vctrl steps under this share of the step's peak are the simulator's noise on a locked level
 BASELINE_FLOOR = 0.02
 DROP_AT = 6
-# windows after the missing edge: as many as the dropout_recovery row allows, so any recovery
-# within it is seen to hold
-DROP_CYCLES = 32
+# windows after the missing edge: the dropout_recovery row's 30; a recovery in the last window,
+# which could not be seen to hold, counts as none
+DROP_CYCLES = 30
 LOCK_WINDOW = 16e-12
 STEP = 4e-12
 RETRY_FACTOR = 0.9
