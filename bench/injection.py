@@ -16,14 +16,16 @@ STEP = 3e-12
 # after a stalled run: a finer step with tighter Newton tolerances, then a finer one still
 RETRIES = [(2e-12, "reltol=5e-4 vntol=1e-7"), (1.5e-12, "reltol=5e-4 vntol=1e-7")]
 WINDOW = (0.3, 0.7)
-# The op-amp V-I starts from zero under uic and needs about 2 ns to bring the stage current to
-# its level (a free-running ring at ss: 337, 314, 275, 247, 236 then 234 ps a period, the last
-# from 1.8 ns on), so rings are timed after it and park is held through it.
-VI_SETTLE = 2.2e-9
-RING_STOP = VI_SETTLE + 0.9e-9
-SWEEP_STOP = VI_SETTLE + 1.65e-9
-RING_SETTLE = VI_SETTLE
-LEAD = VI_SETTLE + 0.05e-9
+# The op-amp V-I starts from zero under uic and needs time to bring the stage current to its
+# level, so rings are timed after it and park is held through it. A free-running ring in band 12
+# at mid-rail settled within 0.9 ns at tt, 0.6 ns at ff and 1.4 ns at ss, and an earlier one at
+# ss took 1.8 ns (337, 314, 275, 247, 236 then 234 ps a period). A corner without a figure takes
+# the longest.
+VI_SETTLE = {"tt": 1.4e-9, "ff": 1.2e-9, "ss": 2.2e-9}
+RING_RUN = 0.9e-9
+SWEEP_RUN = 1.65e-9
+PARK_MARGIN = 0.05e-9
+LEAD = max(VI_SETTLE.values()) + PARK_MARGIN
 TAIL = 0.1e-9
 
 # Node levels (fractions of vdd) that start sia_ctr parked: hold set, inject clear, the
@@ -51,6 +53,10 @@ def counter_phase(ref_high):
             "xctr.x0": 1, "xctr.x1": 1, "xctr.x2": 1, "xctr.x3": 1, "xctr.xa": 0}
 
 
+def vi_settle(corner_name):
+    return VI_SETTLE.get(corner_name, max(VI_SETTLE.values()))
+
+
 def bits(code):
     return ["hi" if code >> i & 1 else "lo" for i in range(6)]
 
@@ -63,6 +69,10 @@ class Rig:
         self.step = step
         self.kit = spicekit.kit_schematics(KIT, corner.dir / "kit.sp")
         self.vdd = corner.vdd
+        self.settle = vi_settle(corner.name)
+        self.lead = self.settle + PARK_MARGIN
+        self.ring_stop = self.settle + RING_RUN
+        self.sweep_stop = self.settle + SWEEP_RUN
 
     def _head(self, title, options=""):
         return [
@@ -113,7 +123,7 @@ class Rig:
             "",
         ]
 
-    def ring_deck(self, points, name, stop=RING_STOP, step=STEP, options=""):
+    def ring_deck(self, points, name, stop, step=STEP, options=""):
         """Free-running rings, one per (code, vctrl), with the loads of the loop but no counter."""
         vdd = self.vdd
         lines = self._head(f"Siatick free-running rings, {self.corner.name}", options)
@@ -138,14 +148,15 @@ class Rig:
         lines += self._tran(stop, [f"fb{i}" for i in range(len(points))], name, step)
         return "\n".join(lines)
 
-    def ring_periods(self, points, name, stop=RING_STOP):
+    def ring_periods(self, points, name, stop=None):
         """Mean fb period of each free-running ring, NaN for a ring too slow for the run."""
         points = list(points)
+        stop = stop or self.ring_stop
         probes = [f"fb{i}" for i in range(len(points))]
         done = self._simulate(lambda label, step, options: self.ring_deck(points, label, stop, step, options),
                               name, stop)
         wave = spicekit.read_wrdata(self.corner.dir / f"{done}.dat", probes)
-        keep = wave["time"] > RING_SETTLE
+        keep = wave["time"] > self.settle
         periods = []
         for probe, (code, vctrl) in zip(probes, points):
             rises = measure.crossings(wave["time"][keep], wave[probe][keep], self.vdd / 2, "rise")
@@ -160,7 +171,7 @@ class Rig:
         whose edge comes after the reference; with `lost_span` the reference has no rising
         edge after that window and the run goes on for that long after its last one."""
         vdd = self.vdd
-        plan = schedule(arrival, windows, lost_span, late)
+        plan = schedule(arrival, windows, lost_span, late, self.lead)
         r = ratio - 6
         ref_high = plan["ref_high_at_start"]
         lines = self._head(f"Siatick {name}, {self.corner.name}, N = {ratio}, band {code}, vctrl {vctrl:.4f} V",
@@ -170,9 +181,9 @@ class Rig:
             "* reference, park and inject through kit buffers with 15 ps edges",
             f"Vref ref_in 0 pwl({plan['ref_pwl']})",
             "Xref 0 vaid ref_in ref BUFx2_ASAP7_75t_L",
-            f"Vpark park_in 0 pwl(0 {{vdd}} {LEAD:.4g} {{vdd}} {LEAD + 15e-12:.4g} 0)",
+            f"Vpark park_in 0 pwl(0 {{vdd}} {self.lead:.4g} {{vdd}} {self.lead + 15e-12:.4g} 0)",
             "Xpark 0 vaid park_in park BUFx2_ASAP7_75t_L",
-            f"Vinject inject_in 0 pwl(0 0 {LEAD:.4g} 0 {LEAD + 15e-12:.4g} {{vdd}})",
+            f"Vinject inject_in 0 pwl(0 0 {self.lead:.4g} 0 {self.lead + 15e-12:.4g} {{vdd}})",
             "Xinject 0 vaid inject_in inject BUFx2_ASAP7_75t_L",
             "",
             "* vctrl held through the preset impedance, the filter capacitor on it",
@@ -208,14 +219,14 @@ class Rig:
             return self.injection_deck(label, code, vctrl, ratio, arrival, windows, lost_span, probes,
                                        late, step, options)[0]
 
-        plan = schedule(arrival, windows, lost_span, late)
+        plan = schedule(arrival, windows, lost_span, late, self.lead)
         done = self._simulate(make, name, plan["stop"])
         wave = spicekit.read_wrdata(self.corner.dir / f"{done}.dat", list(probes))
         return wave, plan
 
 
-def schedule(arrival, windows, lost_span=0.0, late=0.0):
-    """Reference waveform and stop time for park and inject arriving at LEAD.
+def schedule(arrival, windows, lost_span=0.0, late=0.0, lead=LEAD):
+    """Reference waveform and stop time for park and inject arriving at `lead`.
 
     The reference rises `arrival` after one of its edges, so park is retimed on the next
     falling edge and the first injected edge is the rising edge after that."""
@@ -224,9 +235,9 @@ def schedule(arrival, windows, lost_span=0.0, late=0.0):
     if windows < 1:
         raise ValueError("at least one comparison window is needed")
     half = T_REF / 2
-    rise_before = LEAD - arrival
+    rise_before = lead - arrival
     fall = rise_before + half
-    if fall <= LEAD:
+    if fall <= lead:
         fall += T_REF
     first = fall + half
     last = first + windows * T_REF
@@ -259,9 +270,10 @@ class Tuning:
         self.known = {}
         self.batches = 0
 
-    def measure(self, points, stop=RING_STOP, slow_ok=False):
+    def measure(self, points, stop=None, slow_ok=False):
         """Periods at (code, vctrl) points. A ring too slow for the run is run again for twice as
         long, and is an error after that unless slow_ok."""
+        stop = stop or self.rig.ring_stop
         points = [(int(code), round(float(v), 6)) for code, v in points]
         new = [p for p in dict.fromkeys(points)
                if p not in self.known or not (slow_ok or np.isfinite(self.known[p]))]

@@ -24,7 +24,7 @@ def main():
     tuning = injection.Tuning(rig)
 
     # band and vctrl for 4 GHz, then a start from park with three compared windows
-    tuning.measure([(c, tuning.mid) for c in (0, 21, 42, 63)], injection.SWEEP_STOP, slow_ok=True)
+    tuning.measure([(c, tuning.mid) for c in (0, 21, 42, 63)], rig.sweep_stop, slow_ok=True)
     home = tuning.code_for(injection.T_REF / RATIO)
     tuning.measure([(c, tuning.mid) for c in (home - 1, home, home + 1) if 0 <= c <= 63])
     code, vctrl = tuning.setting(injection.T_REF / RATIO, tuning.slope(home))

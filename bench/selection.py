@@ -89,7 +89,7 @@ def main():
 
     # bands: a coarse mid-rail sweep, then each ratio's band, its neighbours, its vctrl
     # slope and the bands near the detuned periods, in one more batch
-    tuning.measure([(c, mid) for c in (0, 21, 42, 63)], injection.SWEEP_STOP, slow_ok=True)
+    tuning.measure([(c, mid) for c in (0, 21, 42, 63)], rig.sweep_stop, slow_ok=True)
     wanted, home = [], {}
     for ratio in RATIOS:
         code = tuning.code_for(T_REF / ratio)
@@ -202,7 +202,7 @@ def shortest():
     rig = injection.Rig(corner, STEP)
     tuning = injection.Tuning(rig)
     mid = tuning.mid
-    tuning.measure([(c, mid) for c in (0, 21, 42, 63)], injection.SWEEP_STOP, slow_ok=True)
+    tuning.measure([(c, mid) for c in (0, 21, 42, 63)], rig.sweep_stop, slow_ok=True)
     code = tuning.code_for(T_REF / 8)
     tuning.measure([(c, mid) for c in (code - 1, code, code + 1) if 0 <= c <= 63])
     code, vctrl = tuning.setting(T_REF / 8, tuning.slope(code))

@@ -197,6 +197,7 @@ def test_schedule_rejects_bad_arrivals_and_windows():
 class ModelRig:
     """Ring period rising 3 ps a band from 200 ps, falling 30 % per volt of vctrl."""
     vdd = 0.7
+    ring_stop = 3.1 * NS
 
     def __init__(self):
         self.calls = 0
@@ -290,3 +291,15 @@ def test_a_run_that_fails_otherwise_is_not_rerun(tmp_path, monkeypatch):
     with pytest.raises(spicekit.BenchError):
         rig._simulate(lambda label, step, options: label, "x", 1e-9)
     assert len(calls) == 1
+
+
+def test_vi_settle_of_a_corner_without_a_figure_is_the_longest():
+    assert injection.vi_settle("tt") < injection.vi_settle("ss")
+    assert injection.vi_settle("slow_cold") == max(injection.VI_SETTLE.values())
+
+
+def test_schedule_moves_with_its_lead():
+    early = injection.schedule(0.9 * NS, 2, lead=1.45 * NS)
+    late = injection.schedule(0.9 * NS, 2, lead=2.25 * NS)
+    assert late["first"] - early["first"] == pytest.approx(0.8 * NS)
+    assert late["stop"] - early["stop"] == pytest.approx(0.8 * NS)
