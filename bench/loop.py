@@ -26,14 +26,15 @@ PROBE_TOLERANCE = 0.05
 # the lock point is sought closer: the step run's baseline starts from it
 LOCK_TOLERANCE = 1.5e-12
 # The step and missing-edge runs start at the loop's own lock point, so a few cycles after the
-# first injection are enough before the event. The step's baseline is the vctrl of the PRE_STEP
-# cycles before it.
+# first injection are enough before the event. The step's baseline is fitted to vctrl after every
+# window before it (the first injection comes at cycle 2, its window at cycle 3).
 STEP_AT = 14
-PRE_STEP = 12
+PRE_STEP = 11
 STEP_CYCLES = 30
 STEP_SETTLED = 0.1
-# vctrl steps under this share of the step's peak are the simulator's noise on a locked level
-BASELINE_FLOOR = 0.02
+# vctrl steps under this share of the step's peak are the simulator's noise on a locked level;
+# the slow drift of a loop still settling (0.05 mV a cycle at tt) stays above it
+BASELINE_FLOOR = 0.002
 DROP_AT = 6
 # windows after the missing edge: the dropout_recovery row's 30; a recovery in the last window,
 # which could not be seen to hold, counts as none
