@@ -35,6 +35,7 @@ STEP_SETTLED = 0.1
 # vctrl steps under this share of the step's peak are the simulator's noise on a locked level;
 # the slow drift of a loop still settling (0.05 mV a cycle at tt) stays above it
 BASELINE_FLOOR = 0.002
+BASELINE_LEAST = 8
 DROP_AT = 6
 # windows after the missing edge: the dropout_recovery row's 30; a recovery in the last window,
 # which could not be seen to hold, counts as none
@@ -400,7 +401,12 @@ def step_response(corner, ratio, band, phase_step, guess, gain, workdir):
     samples = t_step + phase_step + (np.arange(-PRE_STEP, STEP_CYCLES) + 0.5) * T_REF
     vctrl = np.interp(samples, wave["time"], wave["vctrl"])
     peak = np.abs(vctrl[PRE_STEP:] - vctrl[PRE_STEP - 1]).max()
-    baseline = measure.settling_baseline(vctrl[:PRE_STEP], STEP_CYCLES, floor=BASELINE_FLOOR * peak)
+    floor = BASELINE_FLOOR * peak
+    # the first windows can still carry the start's own kick, which runs the other way
+    first = measure.settling_start(vctrl[:PRE_STEP], floor)
+    if PRE_STEP - first < BASELINE_LEAST:
+        raise spicekit.BenchError(f"only {PRE_STEP - first} cycles before the step settle one way")
+    baseline = measure.settling_baseline(vctrl[first:PRE_STEP], STEP_CYCLES, floor=floor)
     excursion = vctrl[PRE_STEP:] - baseline
     peak = abs(excursion).max()
     if np.ptp(vctrl[PRE_STEP - 3:PRE_STEP]) > STEP_SETTLED * peak:

@@ -304,6 +304,20 @@ def settling_baseline(samples, count, noise=0.02, floor=0.0):
     return a + b * r ** ahead
 
 
+def settling_start(samples, floor=0.0):
+    """Index from which the steps of `samples` keep one sign: the start of the settling that
+    the last samples belong to. Steps under `floor` take either sign."""
+    v = np.asarray(samples, dtype=float)
+    floor = _number(floor, "floor")
+    if v.ndim != 1 or v.size < 2 or not np.all(np.isfinite(v)):
+        raise ValueError("at least two finite samples are needed")
+    steps = np.diff(v)
+    signs = np.where(np.abs(steps) > floor, np.sign(steps), 0.0)
+    last = signs[np.nonzero(signs)[0][-1]] if np.any(signs) else 0.0
+    against = np.nonzero(signs == -last)[0] if last else np.array([], dtype=int)
+    return int(against[-1] + 1) if against.size else 0
+
+
 def bandwidth_hz(G, f_ref=500e6):
     """-3 dB frequency of H(z) = G z^-1 / (1 - (1 - G) z^-1)."""
     G = _number(G, "G")

@@ -5,7 +5,7 @@ import pytest
 
 from measure import (bandwidth_hz, crossings, frequency, injected_error, lock_time,
                      loop_gain, mean_power, window_errors, decay_start, settling_baseline,
-                     window_step)
+                     settling_start, window_step)
 
 PS = 1e-12
 NS = 1e-9
@@ -470,3 +470,30 @@ def test_window_step_refuses_a_missing_or_open_window():
         window_step(t, v, np.where(t > 3e-9, 0.7, 0.0), 0.35, 3.1e-9)
     with pytest.raises(ValueError):
         window_step(t[:3600], v[:3600], sel[:3600], 0.35, 3.1e-9)
+
+
+# Start of the settling before a step
+
+def test_settling_start_skips_a_first_kick_the_other_way():
+    v = np.array([0.2948, 0.2947, 0.2950, 0.2953, 0.2955, 0.2956, 0.2957])
+    assert settling_start(v, 1e-5) == 1
+    assert settling_start(v[::-1], 1e-5) == 5
+
+
+def test_settling_start_of_a_one_way_settling_is_its_first_sample():
+    k = np.arange(10)
+    assert settling_start(0.33 - 0.001 * 0.8 ** k, 1e-6) == 0
+    assert settling_start(0.33 + 0.001 * 0.8 ** k, 1e-6) == 0
+
+
+def test_settling_start_lets_noise_under_the_floor_take_either_sign():
+    v = np.array([0.30, 0.31, 0.315, 0.31501, 0.31499, 0.31502])
+    assert settling_start(v, 1e-4) == 0
+    assert settling_start(v, 1e-6) == 4
+
+
+def test_settling_start_refuses_bad_input():
+    with pytest.raises(ValueError):
+        settling_start([0.3], 0.0)
+    with pytest.raises(ValueError):
+        settling_start([0.3, np.nan, 0.31], 0.0)
