@@ -26,8 +26,21 @@ def test_cpu_table_times_scripts_and_decks(tmp_path):
     # a fault's own signoff run is no simulation and is left out
     run(tmp_path / "faults" / "f", "run.log", "SIGNOFF FAIL\n", 1000, 2000)
     found = cpu_table.runs(tmp_path)
-    assert [(b, c, round(s)) for _, b, c, s in found] == [("divider", "ss", 240), ("loop", "tt_ratio_8", 840)]
-    assert cpu_table.table(found).splitlines()[-1] == "| all | | | 18.0 |"
+    assert [(b, c, round(s)) for _, b, c, s, _ in found] == [("divider", "ss", 240), ("loop", "tt_ratio_8", 840)]
+    assert cpu_table.table(found).splitlines()[-1] == "| all | | | 18.0 | |"
+
+
+def test_cpu_table_gives_the_longest_simulation_of_a_bench(tmp_path):
+    folder = tmp_path / "spec" / "step" / "tt"
+    run(folder, "command.log", "error_pct = 10\n", 1000, 2500)
+    for name, start, end in (("probe1", 1100, 1160), ("step", 1200, 1800), ("dropout", 1800, 2450)):
+        (folder / f"{name}.sp").write_text("* deck\n")
+        (folder / f"{name}.log").write_text("done\n")
+        os.utime(folder / f"{name}.sp", (start, start))
+        os.utime(folder / f"{name}.log", (end, end))
+    (found,) = cpu_table.runs(tmp_path)
+    assert round(found[4]) == 650
+    assert "| spec | step | tt | 25.0 | 10.8 |" in cpu_table.table([found])
 
 
 def test_cpu_table_refuses_an_empty_folder(tmp_path):
