@@ -47,7 +47,7 @@ ERRORS_PS = [0, 16, -16, 22, -22, 28, -28, 40, -40, None]
 PRESET_CYCLES = 2
 FIRST_EDGE = 0.5e-9
 RING_PERIOD = 250e-12
-FALLBACK = 0.5e-9        # the counter retires sel about this long after it rises, per the architecture
+FALLBACK = 1.5e-9        # the counter retires sel about this long after it rises (select bench, tt)
 EDGE = 20e-12
 PUMP_STEP, PUMP_STEP_FINE = 3e-12, 1e-12
 

@@ -23,8 +23,8 @@ SEL_LEAD = 60e-12
 # to cut the later pulse
 SEL_LAGS = {"tt": 31e-12, "ss": 42e-12, "ff": 24e-12}
 SEL_LAG = min(SEL_LAGS.values())
-# sia_ctr retires sel about 0.5 ns after it rose when the later edge never comes
-FALLBACK = 500e-12
+# sia_ctr retires sel about 1.5 ns after it rose when the later edge never comes
+FALLBACK = 1.5e-9
 # Largest time step of the sweep decks
 STEP = 2e-12
 
@@ -91,6 +91,7 @@ def schedule(cases, preset_cycles, sel_lag=SEL_LAG):
     The first `preset_cycles` cycles hold vctrl at mid-rail with no window.
     """
     ref_spans, fb_spans, windows = [], [], []
+    earliest = max([-case * 1e-12 for case in cases if not isinstance(case, str)] + [0.0])
     for k in range(preset_cycles + len(cases)):
         ref_rise = FIRST_EDGE + k * REF_PERIOD
         case = cases[k - preset_cycles] if k >= preset_cycles else None
@@ -111,7 +112,10 @@ def schedule(cases, preset_cycles, sel_lag=SEL_LAG):
         if case == "fb":
             fb_spans.append((ref_rise, restart))
             restart += RING_PERIOD / 2
-        fb_spans += [(restart + j * RING_PERIOD, restart + (j + 0.5) * RING_PERIOD) for j in range(5)]
+        # the ring runs on until the earliest fb edge that the next cycle can hold
+        last = ref_rise + REF_PERIOD - earliest - 2 * EDGE
+        pulses = max(int((last - restart) / RING_PERIOD + 0.5), 0)
+        fb_spans += [(restart + j * RING_PERIOD, restart + (j + 0.5) * RING_PERIOD) for j in range(pulses)]
     for spans in (ref_spans, fb_spans, windows):
         for (_, stop), (start, _) in zip(spans[:-1], spans[1:]):
             if start < stop + 2 * EDGE:

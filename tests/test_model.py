@@ -25,7 +25,7 @@ def linear_ring(G=0.5, **changes):
         pump_vctrl=[0.35], pump_late=[pump], pump_early=[pump], e_off=[0.0],
         droop_off=[-1e3], droop_idle=[0.0], v_floor=0.05, v_ceiling=0.65,
         v_preset=0.35, preset_tau=2.5e-9, window_late=25 * PS, window_early=20 * PS,
-        one_sided_step=-0.02, fallback=0.5e-9, cf=100e-15, icp=25e-6)
+        one_sided_step=-0.02, fallback=1.5e-9, cf=100e-15, icp=25e-6)
     figures.update(changes)
     return model.Params(**figures)
 
@@ -115,8 +115,8 @@ def test_a_missing_reference_edge_pumps_down_once_and_stalls_the_ring():
     p = linear_ring()
     loop = model.Mdll(p, 8)
     cycle = loop.step(0, reference=False)
-    # 8 cycles of 250 ps plus a 375 ps wait in the mux per slot
-    assert cycle.ring_cycles == pytest.approx(8 * 2.0 / 2.375)
+    # 8 cycles of 250 ps plus a 1375 ps wait in the mux per slot
+    assert cycle.ring_cycles == pytest.approx(8 * 2.0 / 3.375)
     assert cycle.far and cycle.error is None
     assert loop.vctrl == pytest.approx(0.33)
 

@@ -32,6 +32,18 @@ def test_schedule_one_sided_windows():
     assert len(rising) == 1 and rising[0][1] > fb_alone[1]
 
 
+def test_schedule_ring_restarts_after_a_one_sided_window_and_stops_before_the_next_cycle():
+    _, fb, windows = pfd.schedule(["ref", -85], preset_cycles=1)
+    closes = windows[0][1]
+    following = pfd.FIRST_EDGE + 2 * pfd.REF_PERIOD - 85e-12
+    between = [span for span in fb if closes < span[0] < following]
+    restart = closes + 30e-12
+    np.testing.assert_allclose(between, [(restart, restart + pfd.RING_PERIOD / 2),
+                                         (restart + pfd.RING_PERIOD, restart + 1.5 * pfd.RING_PERIOD)],
+                               rtol=0, atol=1e-15)
+    assert min(start for start, _ in fb if start > between[-1][1]) == pytest.approx(following)
+
+
 def test_schedule_overlapping_pulses_fail():
     with pytest.raises(BenchError):
         pfd.schedule([400, -400], preset_cycles=0)
