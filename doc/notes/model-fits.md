@@ -44,7 +44,7 @@ With the reference high the mux has a second pull-down path in parallel, so its 
 
 ## Figures that are assumed
 
-- The counter's fallback retires sel 0.5 ns after it rises when no reference edge comes (the architecture's figure; the select bench measures 0.47 to 0.51 ns). The model bench would need the counter and its ring to measure it itself. It sets the charge of the window with fb alone and the ring's stall in such a slot.
+- The counter's fallback retires sel 1.5 ns after it rises when no reference edge comes (the select bench measures 1.45 to 1.72 ns over the corners, see One missing reference edge). The model bench would need the counter and its ring to measure it itself. It sets the charge of the window with fb alone and the ring's stall in such a slot.
 - The charge deck opens sel half a ring cycle (125 ps) before the earlier edge and closes it as long after the later one as the counter does at that corner (31 ps at tt, 42 at ss, 24 at ff, select bench).
 - The charge deck runs at mid-rail only. Away from it each side's gain is scaled by the DC pump current there, and the static offset and both droops are held at their mid-rail values. A second transient at each compliance end would double the bench's time.
 - The ring's loads on the counter, prescaler and detector inputs are kit inverters (INVx1) rather than those blocks, whose ports are changing.

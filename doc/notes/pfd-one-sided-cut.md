@@ -14,10 +14,10 @@ A timer in sia_pfd starts when the first flop sets and clears both flops once it
 
 | Corner | Ref alone, up (ps) | fb alone, dn (ps) | Linear to (ps) |
 |---|---|---|---|
-| tt | 125.4 | 127.3 | 85 |
-| ss | 147.2 | 150.2 | 85 |
-| ff | 110.4 | 111.7 | 85 |
+| tt | 125.4 | 127.4 | 85 |
+| ss | 147.1 | 150.4 | 85 |
+| ff | 110.3 | 111.9 | 85 |
 
-These are the pfd bench's `one_sided_up_ps`, `one_sided_dn_ps` and `linear_to_ps` on the schematic. The one-sided windows stay open 0.5 ns, as the fallback does. `linear_to_ps` is the largest error tried (85 ps) up to which every window's charge is within 10 % of the line fitted near zero, so the cut leaves every error a window should hold whole. The project rows hold the pulse to at most 160 ps and the linear range to at least 85 ps.
+These are the pfd bench's `one_sided_up_ps`, `one_sided_dn_ps` and `linear_to_ps` on the schematic. The one-sided windows stay open 1.5 ns, as long as the counter's fallback holds sel since it was lengthened (see One missing reference edge), so the flops are held clear that long after the cut. `one_sided_ps` came out at 127.4, 150.4 and 111.9 ps at tt, ss and ff, as it did with windows held 0.5 ns on the same tree, and no window held a second pulse. `linear_to_ps` is the largest error tried (85 ps) up to which every window's charge is within 10 % of the line fitted near zero, so the cut leaves every error a window should hold whole. The project rows hold the pulse to at most 160 ps and the linear range to at least 85 ps.
 
 The loop run with one reference edge dropped while locked is not built here. It belongs to the loop bench.

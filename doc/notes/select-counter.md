@@ -12,7 +12,7 @@ Four TSPC flip-flops (q0 to q3) count the falling edges of the ring tap `clk` (t
 | 7 | 0 1 | not (q2 or q3) | 0001 0000 1000 1100 1110 0111 0011 |
 | 8 | 1 0 | not q3 | 0001 0000 1000 1100 1110 1111 0111 0011 |
 
-A fifth flop, arm, is set on the edge that leaves 0011, so arm is high for exactly the ring cycle before each injection. While run (inject retimed and not park) is low, every flop loads the park state 0001 and arm stays low, so the counter neither launches in free run nor starts out of step after park. The stage-3 nodes are dynamic while `clk` is high, and the longest such hold is a fallback window of about 0.5 ns.
+A fifth flop, arm, is set on the edge that leaves 0011, so arm is high for exactly the ring cycle before each injection. While run (inject retimed and not park) is low, every flop loads the park state 0001 and arm stays low, so the counter neither launches in free run nor starts out of step after park. The stage-3 nodes are dynamic while `clk` is high, and the longest such hold is a fallback window of about 1.5 ns.
 
 ## Launch and retire
 
@@ -31,7 +31,7 @@ The retire is a NAND of ref, fb and not hold, so sel falls about 30 ps after whi
 
 ## Fallback timer
 
-If no reference edge comes, node c discharges through a 240 kOhm resistor into the gate of a 16-fin NMOS, and sel is retired after about 0.5 ns, so the ring keeps running with one stretched cycle in every N. We made the capacitance a gate rather than an ideal capacitor so that the delay follows res_scale and the devices but not cap_scale. With an ideal 2 fF capacitor and 200 kOhm the delay was 0.52 ns at tt and 0.37 ns at ff (schematic, a lost-reference deck run by hand at each corner). c is held charged in park and until the first injected edge after it (holdr, a latch on hold that opens while ref is high), because after the park release sel stays high for 1 ns waiting for that edge. The timer's pull-up on selb goes through the launch cut (see Fallback timer against the launch).
+If no reference edge comes, node c discharges through a 1 MOhm resistor into the gate of a 16-fin NMOS, and sel is retired after about 1.5 ns, so the ring keeps running with one stretched cycle in every N. The architecture asks for about 0.5 ns, which the first timer (240 kOhm) gave. We lengthened it so that a ring stalled by one missing reference edge is injected back in phase two windows later instead of losing step (see One missing reference edge). We made the capacitance a gate rather than an ideal capacitor so that the delay follows res_scale and the devices but not cap_scale. With an ideal 2 fF capacitor and 200 kOhm the delay was 0.52 ns at tt and 0.37 ns at ff (schematic, a lost-reference deck run by hand at each corner). c is held charged in park and until the first injected edge after it (holdr, a latch on hold that opens while ref is high), because after the park release sel stays high for 1 ns waiting for that edge. The timer's pull-up on selb goes through the launch cut (see Fallback timer against the launch).
 
 ## Modes
 
@@ -75,8 +75,8 @@ The select bench (`signoff sim signoff/siatick.toml select --corner C`, schemati
 | sel fall after the injected reference edge (ps) | 45.8 | 41.8 | 29.6 | 52.7 | 40.9 |
 | sel fall after the fb edge (ps) | 29.2 | 36.3 | 23.4 | 33.3 | 28.3 |
 | pfd_en rise after the sel fall (ps) | 22.7 | 31.1 | 17.2 | 27.6 | 21.9 |
-| fallback delay (ns) | 0.477 | 0.471 | 0.509 | 0.411 | 0.598 |
+| fallback delay with 240 kOhm (ns) | 0.477 | 0.471 | 0.509 | 0.411 | 0.598 |
 
-The fallback delay stays between 0.41 and 0.60 ns over the corners and crossings. The longest wait for a real reference edge is in the start with the ring 150 ps early, about 105 + 150 ps after sel rises, so the timer never retires a window that a reference edge would close.
+With the 1 MOhm timer the select bench on this tree gives a fallback delay of 1.526 ns at tt, 1.451 ns at ss and 1.715 ns at ff, and its other timing figures stay within 0.01 ps of what the 240 kOhm timer gave on the same tree. CROSSING_TEXT The longest wait for a real reference edge is in the start with the ring 150 ps early, about 105 + 150 ps after sel rises, so the timer never retires a window that a reference edge would close.
 
 A ring that is early by one step plus one count or by 150 ps, or on time, reads its detuning less the on-time offset within 3.3 ps at every corner run. A late ring is limited by the ring itself (see Late ring edges).
