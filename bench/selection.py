@@ -16,7 +16,8 @@ RATIOS = (6, 8)
 AIM = 1.1
 MARGIN = 1.4
 LOST_SPAN = 10e-9
-SHORT_SPAN = 2.6e-9
+# the one fallback window opens about 1.9 ns after the last reference edge and lasts up to about 2 ns
+SHORT_SPAN = 4.2e-9
 FAR = 150e-12
 
 # Starts for each ratio: name, detuning (in steps plus counts, or in seconds), arrival of
