@@ -36,13 +36,15 @@ These are the select bench's `fallback_ns` and `lost_ref_edges` (schematic, this
 
 Runs of attempt 3 (windows after the missing edge in ps, nan for an empty window):
 
-4. A scratch copy of the step run at ff with 800 kOhm (fallback 1.40 ns), the edge dropped after 14 settling cycles and no phase step: nan, -711, +29, +25, +20, +15, +11, +7, then within 16 ps of the -8 ps before; vctrl fell from 349.1 to 319.4 mV and came back. At tt the same resistor gave 1.23 ns (select bench), too close to the lower bound at ss, so the resistor went to 1 MOhm.
+4. A scratch copy of the step run at ff with 800 kOhm (fallback 1.40 ns), the edge dropped after 14 settling cycles and no phase step: nan, -711, +29, +25, +20, +15, +11, +7, and within 16 ps of the -8 ps before from the eighth window on (7 by the bench's count); vctrl fell from 349.1 to 319.4 mV and came back. At tt the same resistor gave 1.23 ns (select bench), about the lower bound, so the resistor went to 1 MOhm.
 5. Step bench at ff, 1 MOhm: sel retired 1.73 ns after it rose, the next sel rose 0.51 ns after the following reference edge fell, and the windows read nan, -380, +29, +25, +20, +15, +10, +6, +3; vctrl fell from 349.4 to 319.7 mV. `dropout_cycles` = 7.
 6. Step bench at tt, 1 MOhm: fallback 1.55 ns, next sel 0.33 ns after the reference fell, windows nan, -564, +24, +23, +18, +14, +10, +6, +3; vctrl from 326.8 to 304.1 mV. `dropout_cycles` = 8 (14 before).
-7. Step bench at ss, 1 MOhm: SS_RESULT
+7. Step bench at ss, 1 MOhm: fallback 1.48 ns, next sel 0.28 ns after the reference fell, windows nan, -627, +19, +21, +17, +13, +10, +6, +3; vctrl from 295.6 to 276.7 mV. `dropout_cycles` = 8 (16 before).
 
-The step bench's `error_pct` did not change (28.39 % at tt, SS_PCT at ss, 19.73 % at ff), since nothing in the phase step reaches the fallback.
+The step bench's `error_pct` did not change (28.39 % at tt, 39.90 % at ss, 19.73 % at ff), since nothing in the phase step reaches the fallback.
 
 ## What follows
 
-The model still treats a missing edge as one stalled slot with one one-sided kick, while the circuit now gives two (the empty window and the far one). The logic bench only uses the model's stall for the ring's cycle count when the reference is lost, which follows the fallback. The select bench's shortest case at the two crossings of the corner ranges gives CROSSINGS.
+The model still treats a missing edge as one stalled slot with one one-sided kick, while the circuit now gives two (the empty window and the far one). The logic bench uses the model's stall for cnt_clk when the reference is lost, so its reference_stopped case now clears lock 62.9 ns after the stop instead of 44.1 ns (logic bench with the model parameters refitted at tt), within the 100 ns it allows.
+
+The timer spreads more over the crossings of the corner ranges than over the corners. The select bench's shortest case gives 1.17 ns with the ss models at -40 C and R and C 0.85, and 2.16 ns with the ff models at 125 C and 0.665 V and R and C 1.15, both just outside the 1.22 to 2.1 ns that the recovery needs, and at the second a lost reference would leave about 10 ns / (7.5 x 0.25 ns + 2.16 ns) x 8 = 20 ring edges in 10 ns, the row's floor (the same estimate gives 22 to 24 at tt, ss and ff, where the bench counted 24 and 25). The missing edge and the lost reference were not run at the crossings. The spread was 1.45 with 240 kOhm, and our guess is that leakage into node c weighs more against the smaller discharge current of 1 MOhm, so a larger Nct gate with a smaller resistor is the next thing to try.

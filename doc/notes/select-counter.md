@@ -77,6 +77,6 @@ The select bench (`signoff sim signoff/siatick.toml select --corner C`, schemati
 | pfd_en rise after the sel fall (ps) | 22.7 | 31.1 | 17.2 | 27.6 | 21.9 |
 | fallback delay with 240 kOhm (ns) | 0.477 | 0.471 | 0.509 | 0.411 | 0.598 |
 
-With the 1 MOhm timer the select bench on this tree gives a fallback delay of 1.526 ns at tt, 1.451 ns at ss and 1.715 ns at ff, and its other timing figures stay within 0.01 ps of what the 240 kOhm timer gave on the same tree. CROSSING_TEXT The longest wait for a real reference edge is in the start with the ring 150 ps early, about 105 + 150 ps after sel rises, so the timer never retires a window that a reference edge would close.
+With the 1 MOhm timer the select bench on this tree gives a fallback delay of 1.526 ns at tt, 1.451 ns at ss and 1.715 ns at ff, and its other timing figures stay within 0.01 ps of what the 240 kOhm timer gave on the same tree. The shortest case at the two crossings gives 1.169 ns (ss models at -40 C, R and C 0.85) and 2.155 ns (ff models at 125 C and 0.665 V, R and C 1.15), a spread of 1.84 where the 240 kOhm timer spread by 1.45. The longest wait for a real reference edge is in the start with the ring 150 ps early, about 105 + 150 ps after sel rises, so the timer never retires a window that a reference edge would close.
 
 A ring that is early by one step plus one count or by 150 ps, or on time, reads its detuning less the on-time offset within 3.3 ps at every corner run. A late ring is limited by the ring itself (see Late ring edges).
