@@ -189,7 +189,7 @@ Ntp3 c hold_n vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej
 Ntn1 c sel ta vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}        $ switch, minimum, small against the resistor
 Ntn2 ta holdr_n tb vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}   $ switch, minimum
 Ntn3 tb hold_n td vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}    $ switch, minimum
-Rt td vss {1meg*res_scale}                                                                                       $ with the gate of Nct about 1.5 ns to the inverter threshold
+Rt td vss {1meg*res_scale}                                                                                       $ with the gate of Nct about 1.5 ns, so a ring stalled by a missing edge is injected back two windows later
 Nct vss c vss vss nmos_lvt l=40n nfin=16 asej={jarea(16)} adej={jarea(16)} psej={jperim(16)} pdej={jperim(16)}   $ timer capacitance as a gate, so the delay follows the resistor and not cap_scale
 Nit1p timeout c vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}  $ minimum, slow input
 Nit1n timeout c vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}  $ minimum, slow input
