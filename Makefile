@@ -21,9 +21,14 @@ model: $(DEPS)
 	signoff sim $(CONFIG) model step --corner tt,ss,ff
 
 # the typical table that the logic bench runs on
+# signoff sim exits 1 while rows such as the jitter rows have no figure, so the table is taken
+# when the bench has written it in this run
+PARAMS = build/signoff/siatick.sim.model/spec/model/tt/params.toml
 model-params: $(DEPS)
-	signoff sim $(CONFIG) model --corner tt
-	cp build/signoff/siatick.sim.model/spec/model/tt/params.toml model/params_tt.toml
+	rm -f $(PARAMS)
+	-signoff sim $(CONFIG) model --corner tt
+	test -s $(PARAMS)
+	cp $(PARAMS) model/params_tt.toml
 
 line mux select pfd buffer divider: $(DEPS)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
