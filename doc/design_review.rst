@@ -89,10 +89,11 @@ unless a row says the model or the RTL. Each names the bench that made it, run t
    * - R9
      - A lost reference stops the ring and freezes lock.
      - high
-     - A fallback timer in the counter retires sel without a reference edge, and the PFD is
-       reset when sel falls. A watchdog in the cnt_clk domain clears lock and the pump.
-     - Select bench ``lost_ref_edges``. Logic bench case reference_stopped (lock, pump and irq
-       cleared 52 ns after the stop).
+     - A fallback timer in the counter retires sel about 1.5 ns after it rises without a
+       reference edge (lengthened from 0.5 ns for F3), and the PFD is reset when sel falls. A
+       watchdog in the cnt_clk domain clears lock and the pump.
+     - Select bench ``lost_ref_edges`` (25, 24 and 25 at tt, ss and ff). Logic bench case
+       reference_stopped (lock, pump and irq cleared 62.9 ns after the stop).
    * - R10
      - A 100 ns loop run is too short to print lock_ns at the bandwidth floor.
      - high
@@ -173,13 +174,15 @@ unless a row says the model or the RTL. Each names the bench that made it, run t
        80 ps.
      - high
      - A timer in the detector cuts any one-sided pulse after about 110 to 150 ps and holds
-       both flops clear until sel falls.
-     - Detector bench ``one_sided_ps`` (127, 150 and 112 ps at tt, ss and ff, at most 160) and
-       ``linear_to_ps``. Step bench ``dropout_cycles``: one reference edge left out while
-       locked. The cut bounds each window's kick, but in the window of the missing edge the
-       ring stands still until the fallback retires sel, resumes about 0.4 ns late and loses
-       the next windows too: at tt the loop comes back in about 13 windows, at ff it is out
-       of step by the end of the run (``doc/notes/loop-dropout.md``, open).
+       both flops clear until sel falls. The counter's fallback was lengthened to about 1.5 ns
+       (1 MOhm), so a ring stalled by a missing edge is injected back in phase two windows
+       later.
+     - Detector bench ``one_sided_ps`` (127.4, 150.4 and 111.9 ps at tt, ss and ff, windows
+       held 1.5 ns) and ``linear_to_ps``. Step bench ``dropout_cycles``: one reference edge
+       left out while locked, back within the lock window in 8, 8 and 7 cycles at tt, ss and
+       ff (at most 30). At the two crossings the timer gives 1.17 and 2.16 ns, outside the
+       1.22 to 2.1 ns the recovery needs, and the missing edge was not run there
+       (``doc/notes/loop-dropout.md``, open).
    * - F4
      - The counter was not the TSPC counter specified, and its mode latches held their level
        through ideal 100 kOhm resistors.
@@ -187,7 +190,8 @@ unless a row says the model or the RTL. Each names the bench that made it, run t
      - TSPC Johnson counter, transmission-gate latches with clocked keepers, and a fallback
        timer of a resistor into a gate capacitance (166 transistors).
      - Select bench at tt, ss and ff, and its shortest case at the two crossings: fallback
-       delay 0.41 to 0.60 ns (``doc/notes/select-counter.md``).
+       delay 1.45 to 1.72 ns at tt, ss and ff, 1.17 and 2.16 ns at the two crossings
+       (``doc/notes/select-counter.md``).
    * - F5
      - The fixed wire load on each switch node weakened the low bank bits, so binary carries
        were 3 to 5 ordinary steps and ss missed a third of a step of overlap.
@@ -218,8 +222,10 @@ unless a row says the model or the RTL. Each names the bench that made it, run t
      - high
      - Detector flops of own devices (the kit flops brought 2,236 parasitic elements), abstol
        on every deck, a 4 ps step with reltol 1e-3 in the loop (a run at 2 ps agrees, see
-       ``doc/cpu.md``), a 110 ns loop run, and the pump fault aimed at the detector bench
-       through the charge_gain row.
+       ``doc/cpu.md``) and a 110 ns loop run. The step bench makes two runs from the loop's
+       own lock point, each under 15 minutes. The detector sweeps run at 3 ps, the divider at
+       1.5 ps and the select starts at 4 ps, each checked against a finer run. The pump fault
+       is aimed at the detector bench through a typical-corner row on the pump's direction.
      - ``doc/cpu.md`` from the last CI run.
    * - F9
      - numpy and scipy were missing on a new machine, so ``make test`` failed.
