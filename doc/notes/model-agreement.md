@@ -23,4 +23,16 @@ The ff figures come from that run's waveform reread with the bench's present bas
 2. The model's charge deck closes its windows as the counter does at each corner, so the model sees the same detector timing as the loop.
 3. The step run settles 24 cycles before the step and takes its baseline from the settling, so the start-up drift no longer enters the sum. The first step run at tt on the line with the op-amp V-I, before the detector was mended, took its level from the three cycles before a step at cycle 12 and gave 1186 %.
 
-The row stays open. The next step is a ring deck for the model in which the ring is injected every reference cycle, as in the loop, instead of free-running.
+## Attempt 4: a transistor run from its own lock point
+
+The first three attempts left the step run starting at the model's static offset, about 6 ps from where the transistor loop settles, so the 12 cycles that gave the baseline still held part of that settling and the drift of the floating bank nodes together, and a single exponential fitted them poorly. The step bench now starts the transistor run at the loop's own lock point, found by probes with the pump on (`doc/notes/step-bench-runs.md`), and fits the baseline to vctrl after every window before the step, from the last stretch that settles one way. Before the step vctrl then moves only with the slow drift, about 0.05 mV a cycle at tt and ss and nothing at ff.
+
+The waveforms of the first CI run with the new bench (schematic, the phase-step run at each corner), read with the bench's baseline, gave:
+
+| Corner | Peak, model / transistors (mV) | 30-cycle sum, model / transistors (mV) | error_pct |
+|---|---|---|---|
+| tt | -5.71 / -5.39 | -36.0 / -32.7 | 10.2 |
+| ss | -4.21 / -3.91 | -34.3 / -30.0 | 14.2 |
+| ff | -8.46 / -7.89 | -43.2 / -36.6 | 18.1 |
+
+The model did not change, so the row is now met by a better measurement of the transistor loop, not by a better model. The transistor sum still depends on the baseline by about 10 % at tt (`doc/notes/step-bench-runs.md`), and the model's ring still answers vctrl more weakly than the loop's (1.5 against 1.8 ps/mV). A ring deck for the model in which the ring is injected every reference cycle, as in the loop, is the next step if the margin at ff (18.1 % against 20 %) gets smaller.
