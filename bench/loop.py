@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import injection  # noqa: E402
 import measure  # noqa: E402
 import spicekit  # noqa: E402
 
@@ -18,28 +19,30 @@ F_REF = 500e6
 T_REF = 1 / F_REF
 START_ERROR = 10 / 360 * T_REF
 START_TOLERANCE = 0.10
-RELEASE = 2.5e-9
+# park is released once the V-I has settled at the corner (injection.VI_SETTLE) and taken on
+# the next reference falling edge
+RELEASE_MARGIN = 0.3e-9
 REF_START = 1e-9
-PROBE_STOP = 7.6e-9
+PROBE_MARGIN = 0.6e-9
 PROBES_MAX = 4
 PROBE_TOLERANCE = 0.05
 # the lock point is sought closer: the step run's baseline starts from it
 LOCK_TOLERANCE = 1.5e-12
 # The step and missing-edge runs start at the loop's own lock point, so a few cycles after the
 # first injection are enough before the event. The step's baseline is fitted to vctrl after every
-# window before it (the first injection comes at cycle 2, its window at cycle 3).
-STEP_AT = 14
-PRE_STEP = 11
+# window before it.
+STEP_AFTER = 12
+PRE_STEP = STEP_AFTER - 1
 STEP_CYCLES = 30
 STEP_SETTLED = 0.1
 # vctrl steps under this share of the step's peak are the simulator's noise on a locked level;
 # the slow drift of a loop still settling (0.05 mV a cycle at tt) stays above it
 BASELINE_FLOOR = 0.002
 BASELINE_LEAST = 8
-DROP_AT = 6
-# windows after the missing edge: the dropout_recovery row's 30; a recovery in the last window,
-# which could not be seen to hold, counts as none
-DROP_CYCLES = 30
+DROP_AFTER = 4
+# Windows followed after the missing edge. A recovery not seen to hold by then counts as none,
+# which is stricter than the dropout_recovery row's 30 cycles (8 and 9 were measured).
+DROP_CYCLES = 16
 LOCK_WINDOW = 16e-12
 STEP = 4e-12
 RETRY_FACTOR = 0.9
@@ -76,16 +79,27 @@ def control(net, steps):
     return f"V{net} {net}_src 0 pwl({' '.join(points)})\n" + buffered(net)
 
 
-def bench_controls(code, ratio, pump):
+def release(corner_name):
+    """When the bench lets go of park, inject and the pump enable."""
+    return injection.vi_settle(corner_name) + RELEASE_MARGIN
+
+
+def first_injection(release_at):
+    """Reference cycle of the first injected edge: park is taken on the falling edge after the
+    release and the ring is injected on the rising edge after that."""
+    return int(np.ceil((release_at - REF_START - T_REF / 2) / T_REF)) + 1
+
+
+def bench_controls(code, ratio, pump, release_at):
     """Park from power-up, then inject with the pump on or off, all from bench sources."""
     r = ratio - 6
     static = {"r0": r & 1, "r1": r >> 1, "bias_en": 1, "preset": 0,
               **{f"b{i}": (code >> i) & 1 for i in range(6)}}
     lines = ["* bench controls through kit buffers"]
     lines += [buffered(net, level) for net, level in static.items()]
-    lines += [control("park", [(0, 1), (RELEASE, 0)]),
-              control("inject", [(0, 0), (RELEASE, 1)]),
-              control("cp_en", [(0, 0), (RELEASE, int(pump))])]
+    lines += [control("park", [(0, 1), (release_at, 0)]),
+              control("inject", [(0, 0), (release_at, 1)]),
+              control("cp_en", [(0, 0), (release_at, int(pump))])]
     lines.append("Rlock lock 0 1k")
     return "\n".join(lines)
 
@@ -324,7 +338,9 @@ def probe(corner, kit, code, ratio, vctrl, workdir, index, step=STEP, pump=False
     point is read one window later."""
     name = f"probe{index}"
     window = 1 if pump else 0
-    wave = run_deck(corner, kit, name, bench_controls(code, ratio, pump), PROBE_STOP + window * T_REF,
+    release_at = release(corner.name)
+    stop = REF_START + (first_injection(release_at) + 1 + window) * T_REF + PROBE_MARGIN
+    wave = run_deck(corner, kit, name, bench_controls(code, ratio, pump, release_at), stop,
                     workdir, f".ic v(vctrl)={vctrl:.6f}", step)
     _, t_win, errors = compared(corner, wave)
     if errors.size <= window or not np.all(np.isfinite(errors[:window + 1])):
@@ -381,21 +397,25 @@ def step_response(corner, ratio, band, phase_step, guess, gain, workdir):
 
     Both runs start at the loop's own lock point in `band`, found by probes with the pump on
     from the first guess `guess` and `gain` (the model's offset and charge gain). From the
-    reference edge of cycle STEP_AT on, every edge comes `phase_step` late; the excursion is
-    vctrl less its locked level, sampled half a reference period after each of the STEP_CYCLES
-    compared edges from the step on. The locked level is what the PRE_STEP cycles before the
-    step settle to. In the second run the reference pulse of cycle DROP_AT is left out, and the
+    reference edge STEP_AFTER cycles after the first injection on, every edge comes `phase_step`
+    late; the excursion is vctrl less its locked level, sampled half a reference period after
+    each of the STEP_CYCLES compared edges from the step on. The locked level is what the
+    PRE_STEP cycles before the step settle to. In the second run the reference pulse DROP_AFTER
+    cycles after the first injection is left out, and the
     recovery is the number of windows after it until the error stays within LOCK_WINDOW of its
     level before the drop (None when it does not by the end of the run)."""
     workdir.mkdir(parents=True, exist_ok=True)
     kit = spicekit.kit_schematics(KIT + LOADS, workdir / "kit.sp")
     preset = presets(corner, kit, ratio, workdir, target=guess, code=band, lock_gain=gain)
     start = f".ic v(vctrl)={preset['v_start']:.6f}"
+    release_at = release(corner.name)
+    controls = bench_controls(band, ratio, True, release_at)
+    injected = first_injection(release_at)
 
     # phase step
-    t_step = REF_START + STEP_AT * T_REF
+    t_step = REF_START + (injected + STEP_AFTER) * T_REF
     stop = t_step + phase_step + (STEP_CYCLES + 0.75) * T_REF
-    wave = run_deck(corner, kit, "step", bench_controls(band, ratio, pump=True), stop, workdir, start,
+    wave = run_deck(corner, kit, "step", controls, stop, workdir, start,
                     ref=reference(stop, shift_from=t_step, shift=phase_step))
     _, t_step_win, step_errors = compared(corner, wave)
     samples = t_step + phase_step + (np.arange(-PRE_STEP, STEP_CYCLES) + 0.5) * T_REF
@@ -414,10 +434,11 @@ def step_response(corner, ratio, band, phase_step, guess, gain, workdir):
                                   "the three cycles before the step, so the loop was not locked")
 
     # missing edge
-    t_drop = REF_START + DROP_AT * T_REF
+    drop = injected + DROP_AFTER
+    t_drop = REF_START + drop * T_REF
     stop = t_drop + (DROP_CYCLES + 0.75) * T_REF
-    wave = run_deck(corner, kit, "dropout", bench_controls(band, ratio, pump=True), stop, workdir, start,
-                    ref=reference(stop, drop=DROP_AT))
+    wave = run_deck(corner, kit, "dropout", controls, stop, workdir, start,
+                    ref=reference(stop, drop=drop))
     _, t_win, errors = compared(corner, wave)
     before = errors[(t_win < t_drop - T_REF / 2)][-3:]
     after = errors[t_win > t_drop - T_REF / 2]
