@@ -6,15 +6,17 @@ The step bench ran the phase step and the missing reference edge in one transist
 
 ## What was changed
 
-The bench now makes two runs, the phase step (the step at cycle 14, then its 30 cycles, 91 ns) and the missing edge (one reference pulse left out at cycle 6, then 30 windows, 75 ns). Both start at the loop's own lock point, so a few cycles before each event are enough.
+The bench now makes two runs, the phase step (the step 12 cycles after the first injection, then its 30 cycles, 89 ns at tt and ff and 91 ns at ss) and the missing edge (one reference pulse left out 4 cycles after the first injection, then 16 windows, 45 and 47 ns). Both start at the loop's own lock point, so a few cycles before each event are enough. The missing edge was followed for 30 windows in the first CI run of this bench (commit dcbcd52) and came back within 8, 9 and 8 windows at tt, ss and ff, so 16 windows see a recovery hold. A later recovery now counts as none, which is stricter than the dropout_recovery row.
 
-The lock point is found by probes of the whole core with the pump on. A probe's window moves vctrl by the pump's charge gain times its distance from the lock point, so each probe gives an estimate of the lock error, and the next probe is set there. We read the second window of each probe, because the first window after the park reads a few ps early against the windows that follow. At tt, for one probe, the first window read -9.2 ps and the second -5.3 ps at nearly the same vctrl. The first probe starts from the line alone, which runs about 45 ps a reference cycle away from the loaded core at tt and ff, so three probes were needed at both.
+Park is released once the V-I has settled at the corner (1.4 ns at tt, 1.2 ns at ff and 2.2 ns at ss, `bench/injection.py`), so at tt and ff the first injection comes one reference cycle earlier than at ss and every probe and run is 2 ns shorter there.
 
-The step's baseline is the exponential that vctrl follows after every window before the step. At tt vctrl still rises by about 0.05 mV a cycle there (the floating bank nodes, `doc/notes/model-agreement.md`), so the baseline's noise floor is set at 0.2 % of the step's peak, well under that drift.
+The lock point is found by probes of the whole core with the pump on. A probe's window moves vctrl by the pump's charge gain times its distance from the lock point, so each probe gives an estimate of the lock error, and the next probe is set there. We read the second window of each probe, because the first window after the park reads a few ps early against the windows that follow. In the first run started this way at tt, from a lock point read in the first window, the first window read -9.2 ps and the second -5.3 ps, with vctrl moved by 0.04 mV between them. The first probe starts from the line alone, which runs about 45 ps a reference cycle away from the loaded core at tt and ff, so three probes were needed at both.
+
+The step's baseline is the exponential that vctrl follows after every window before the step, from the last stretch that settles one way (at ss the sample after the first window still carries that window's kick the other way). At tt vctrl still rises by about 0.05 mV a cycle there (the floating bank nodes, `doc/notes/model-agreement.md`), so the baseline's noise floor is set at 0.2 % of the step's peak, well under that drift.
 
 ## What it costs in accuracy
 
-The 30-cycle sum depends on the samples the baseline is fitted to. For the first tt and ff runs of the new bench (`signoff sim signoff/siatick.toml step --corner tt`, schematic), fits to the last 8, 10 and 11 samples before the step gave:
+The 30-cycle sum depends on the samples the baseline is fitted to. For the phase-step runs of the first tt and ff runs of the new bench (`signoff sim signoff/siatick.toml step --corner tt`, schematic), reread with fits to the last 8, 10 and 11 samples before the step, the transistor side gave:
 
 | Corner | Peak (mV) | 30-cycle sum (mV) |
 |---|---|---|
