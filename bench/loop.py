@@ -19,9 +19,11 @@ F_REF = 500e6
 T_REF = 1 / F_REF
 START_ERROR = 10 / 360 * T_REF
 START_TOLERANCE = 0.10
-# park is released once the V-I has settled at the corner (injection.VI_SETTLE) and taken on
-# the next reference falling edge
+# Park is released after the V-I has settled (injection.VI_SETTLE) and after the reference's
+# first falling edge, which the counter needs to take park at all: a release at 1.7 ns, before
+# that edge at 2 ns, left the counter unparked (probe at tt).
 RELEASE_MARGIN = 0.3e-9
+RELEASE_LEAST = 2.5e-9
 REF_START = 1e-9
 PROBE_MARGIN = 0.6e-9
 PROBES_MAX = 4
@@ -81,7 +83,7 @@ def control(net, steps):
 
 def release(corner_name):
     """When the bench lets go of park, inject and the pump enable."""
-    return injection.vi_settle(corner_name) + RELEASE_MARGIN
+    return max(injection.vi_settle(corner_name) + RELEASE_MARGIN, RELEASE_LEAST)
 
 
 def first_injection(release_at):

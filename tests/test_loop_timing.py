@@ -14,8 +14,8 @@ def test_first_injection_follows_the_falling_edge_after_the_release(release_at, 
     assert loop.first_injection(release_at) == cycle
 
 
-def test_release_waits_for_the_v_i_at_each_corner():
-    assert loop.release("tt") == pytest.approx(injection.VI_SETTLE["tt"] + loop.RELEASE_MARGIN)
-    assert loop.release("ss") > loop.release("ff")
-    assert loop.first_injection(loop.release("tt")) == 1
-    assert loop.first_injection(loop.release("ss")) == 2
+def test_release_waits_for_the_v_i_and_the_first_falling_edge():
+    for corner in ("tt", "ss", "ff", "slow_cold"):
+        assert loop.release(corner) >= injection.vi_settle(corner) + loop.RELEASE_MARGIN
+        assert loop.release(corner) > loop.REF_START + loop.T_REF / 2
+        assert loop.first_injection(loop.release(corner)) == 2

@@ -6,9 +6,9 @@ The step bench ran the phase step and the missing reference edge in one transist
 
 ## What was changed
 
-The bench now makes two runs, the phase step (the step 12 cycles after the first injection, then its 30 cycles, 89 ns at tt and ff and 91 ns at ss) and the missing edge (one reference pulse left out 4 cycles after the first injection, then 16 windows, 45 and 47 ns). Both start at the loop's own lock point, so a few cycles before each event are enough. The missing edge was followed for 30 windows in the first CI run of this bench (commit dcbcd52) and came back within 8, 9 and 8 windows at tt, ss and ff, so 16 windows see a recovery hold. A later recovery now counts as none, which is stricter than the dropout_recovery row.
+The bench now makes two runs, the phase step (the step 12 cycles after the first injection, then its 30 cycles, 91 ns) and the missing edge (one reference pulse left out 4 cycles after the first injection, then 16 windows, 47 ns). Both start at the loop's own lock point, so a few cycles before each event are enough. The missing edge was followed for 30 windows in the first CI run of this bench (commit dcbcd52) and came back within 8, 9 and 8 windows at tt, ss and ff, so 16 windows see a recovery hold. A later recovery now counts as none, which is stricter than the dropout_recovery row.
 
-Park is released once the V-I has settled at the corner (1.4 ns at tt, 1.2 ns at ff and 2.2 ns at ss, `bench/injection.py`), so at tt and ff the first injection comes one reference cycle earlier than at ss and every probe and run is 2 ns shorter there.
+We tried to release park earlier at tt and ff, where the V-I settles within 1.4 ns, to save a reference cycle in every probe and run. A release at 1.7 ns left the counter unparked, because the counter takes park only on a reference falling edge and the first one comes at 2 ns, so the probe's injection still came at 5 ns and its second window was missing. The release stays at 2.5 ns at every corner.
 
 The lock point is found by probes of the whole core with the pump on. A probe's window moves vctrl by the pump's charge gain times its distance from the lock point, so each probe gives an estimate of the lock error, and the next probe is set there. We read the second window of each probe, because the first window after the park reads a few ps early against the windows that follow. In the first run started this way at tt, from a lock point read in the first window, the first window read -9.2 ps and the second -5.3 ps, with vctrl moved by 0.04 mV between them. The first probe starts from the line alone, which runs about 45 ps a reference cycle away from the loaded core at tt and ff, so three probes were needed at both.
 
