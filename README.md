@@ -32,15 +32,15 @@ Every figure below is from the CI run named in `doc/cpu.md`: `signoff run signof
 | lock_time | <= 5 | us | 4.087 | 4.091 | 4.075 | met | model | model fitted to the schematic |
 | bandwidth_low | >= 8 | MHz | 11.26 | 8.835 | 13.5 | met | model | model fitted to the schematic |
 | bandwidth_high | <= 25 | MHz | 16.51 | 12.88 | 22.22 | met | model | model fitted to the schematic |
-| model_agreement | <= 20 | % | 28.39 | 39.91 | 19.73 | missed | step | model against the schematic |
+| model_agreement | <= 20 | % | 10.18 | 14.27 | 18.09 | met | step | model against the schematic |
 | random_jitter | <= 3.5 | ps | - | n/a | n/a | no figure | model | model fitted to the schematic |
 | random_jitter_stretch | <= 3 | ps | - | n/a | n/a | no figure | model | model fitted to the schematic |
 | supply_jitter | <= 25 | ps | - | - | - | no figure | ripple | not run |
 | supply_jitter_stretch | <= 18 | ps | - | - | - | no figure | ripple | not run |
 | lock_transistors_tt | <= 150 | ns | 39.97 | n/a | n/a | met | loop | schematic |
 | lock_transistors | <= 150 | ns | 39.97 | - | 35.98 | met where printed, no figure at ss | loop | schematic |
-| injected_error | <= 10 | ps | 1.44 | - | 0.589 | met where printed, no figure at ss | loop | schematic |
-| power | <= 8 | mW | 0.306 | n/a | n/a | met | loop | schematic |
+| injected_error | <= 10 | ps | 1.441 | - | 0.588 | met where printed, no figure at ss | loop | schematic |
+| power | <= 8 | mW | 0.3059 | n/a | n/a | met | loop | schematic |
 | buffer_dcd | <= 2 | % | 1.525 | 1.765 | 1.429 | met | buffer | schematic |
 | logic_bench | <= 0 | cases | 0 | n/a | n/a | met | logic | RTL around the model |
 | logic_reset | <= 0 | outputs | 0 | n/a | n/a | met | reset | RTL |
@@ -53,23 +53,24 @@ Every figure below is from the CI run named in `doc/cpu.md`: `signoff run signof
 | fine_reach | >= 1 | of the reach | 2.256 | 2.022 | 2.628 | met | line | schematic |
 | band_carry_low | >= 0.5 | mean steps | 0.9674 | 0.7707 | 0.946 | met | line | schematic |
 | band_carry_high | <= 1.5 | mean steps | 1.015 | 1.029 | 1.218 | met | line | schematic |
-| mux_sel_level | >= 0.9 | of vdd | 1.013 | 1.004 | 1.017 | met | mux | schematic |
-| mux_skew | <= 2 | ps | 8.031 | 8.757 | 6.737 | missed | mux | schematic |
-| first_pump_error | <= 100 | ps | 14.66 | 15.87 | 12.59 | met | select | schematic |
+| mux_sel_level | >= 0.9 | of vdd | 1.012 | 1.004 | 1.016 | met | mux | schematic |
+| mux_skew | <= 2 | ps | 7.913 | 8.757 | 6.739 | missed | mux | schematic |
+| first_pump_error | <= 100 | ps | 14.41 | 15.78 | 12.56 | met | select | schematic |
 | cycle_count | <= 0 | cycles | 0 | 0 | 0 | met | select | schematic |
-| lost_reference | >= 20 | edges | 34 | 33 | 34 | met | select | schematic |
+| lost_reference | >= 20 | edges | 25 | 24 | 25 | met | select | schematic |
 | detuned_starts | <= 0 | starts | 3 | 4 | 2 | missed | select | schematic |
 | lock_window | >= 16, <= 30 | ps | 22.78 | 26.67 | 18.33 | met | pfd | schematic |
-| charge_gain | >= 0.0593, <= 0.21 | mV/ps | 0.1064 | 0.08046 | 0.1534 | met | pfd | schematic |
+| charge_gain | >= 0.0593, <= 0.21 | mV/ps | 0.1068 | 0.08031 | 0.1558 | met | pfd | schematic |
+| pump_direction | >= 0 | mV/ps | 0.1068 | n/a | n/a | met | pfd | schematic |
 | one_sided_pulse | <= 160 | ps | 127.4 | 150.4 | 111.9 | met | pfd | schematic |
 | linear_range | >= 85 | ps | 85 | 85 | 85 | met | pfd | schematic |
 | buffer_skew | <= 3 | ps | 3.813 | 4.414 | 3.572 | missed | buffer | schematic |
 | logic_clock_divider | <= 0.5 | GHz | 0.5 | 0.5 | 0.5 | met | divider | schematic |
-| prescaler_ratio | <= 0.1 | cycles | 0.0001816 | 0.0003026 | 0.0002724 | met | divider | schematic |
-| dropout_recovery | <= 30 | cycles | 14 | 16 | - | met where printed, no figure at ff | step | schematic |
-| loop_gain | >= 0.0956, <= 0.2677 |  | 0.1585 | - | 0.1735 | met where printed, no figure at ss | loop | schematic |
+| prescaler_ratio | <= 0.1 | cycles | 8.254e-05 | 0.0002703 | 0.0001664 | met | divider | schematic |
+| dropout_recovery | <= 30 | cycles | 8 | 9 | 8 | met | step | schematic |
+| loop_gain | >= 0.0956, <= 0.2677 |  | 0.1314 | - | 0.1735 | met where printed, no figure at ss | loop | schematic |
 
-In short: the loop locks on transistors from a 10 degree late start at tt (39.97 ns) and ff (35.98 ns), with the control logic co-simulated, and meets its injected-cycle error (1.44 and 0.59 ps) and power (0.306 mW at tt); at ss the late start loses the ring's pulse at the first injection (`doc/notes/loop-ss-late-start.md`), so lock_transistors, injected_error and loop_gain have no figure there. The band plan, the fine range, the detector and pump rows, the model's bandwidth and lock time, the divider and the logic's cases (one listed miss) are met at every corner where they run. Open: the model's agreement with the transistor step at tt and ss, the recovery from a missing reference edge at ff, the mux and buffer skews, the late detuned starts, the jitter rows and the logic's flow.
+In short: the loop locks on transistors from a 10 degree late start at tt (39.97 ns) and ff (35.98 ns), with the control logic co-simulated, and meets its injected-cycle error (1.44 and 0.59 ps) and power (0.306 mW at tt); at ss the late start loses the ring's pulse at the first injection (`doc/notes/loop-ss-late-start.md`), so lock_transistors, injected_error and loop_gain have no figure there. The model agrees with the transistor loop on a reference phase step within 10, 14 and 18 % at tt, ss and ff, and the loop is back in its lock window 8 or 9 cycles after one missing reference edge at every corner. The band plan, the fine range, the detector and pump rows, the model's bandwidth and lock time, the divider and the logic's cases (one listed miss) are met at every corner where they run. Open: the loop at ss, the mux and buffer skews, the late detuned starts, the jitter rows and the logic's flow.
 
 ## Using it
 
