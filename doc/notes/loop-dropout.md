@@ -43,6 +43,8 @@ Runs of attempt 3 (windows after the missing edge in ps, nan for an empty window
 
 The step bench's `error_pct` did not change (28.39 % at tt, 39.90 % at ss, 19.73 % at ff), since nothing in the phase step reaches the fallback.
 
+These runs followed the missing edge with the step bench of that time, in the run of the phase step. The bench now leaves the edge out in a run of its own from the loop's own lock point and follows 16 windows (`doc/notes/step-bench-runs.md`); in the CI run of cd22692 it gave 8, 9 and 8 cycles at tt, ss and ff.
+
 ## What follows
 
 The model still treats a missing edge as one stalled slot with one one-sided kick, while the circuit now gives two (the empty window and the far one). The logic bench uses the model's stall for cnt_clk when the reference is lost, so its reference_stopped case now clears lock 62.9 ns after the stop instead of 44.1 ns (logic bench with the model parameters refitted at tt), within the 100 ns it allows.
