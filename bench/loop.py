@@ -10,7 +10,6 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import injection  # noqa: E402
 import measure  # noqa: E402
 import spicekit  # noqa: E402
 
@@ -19,11 +18,10 @@ F_REF = 500e6
 T_REF = 1 / F_REF
 START_ERROR = 10 / 360 * T_REF
 START_TOLERANCE = 0.10
-# Park is released after the V-I has settled (injection.VI_SETTLE) and after the reference's
-# first falling edge, which the counter needs to take park at all: a release at 1.7 ns, before
-# that edge at 2 ns, left the counter unparked (probe at tt).
-RELEASE_MARGIN = 0.3e-9
-RELEASE_LEAST = 2.5e-9
+# Park is released after the V-I has settled (2.2 ns at ss, injection.VI_SETTLE) and after the
+# reference's first falling edge, which the counter needs to take park at all: a release at
+# 1.7 ns, before that edge at 2 ns, left the counter unparked (probe at tt).
+RELEASE = 2.5e-9
 REF_START = 1e-9
 PROBE_MARGIN = 0.6e-9
 PROBES_MAX = 4
@@ -81,27 +79,22 @@ def control(net, steps):
     return f"V{net} {net}_src 0 pwl({' '.join(points)})\n" + buffered(net)
 
 
-def release(corner_name):
-    """When the bench lets go of park, inject and the pump enable."""
-    return max(injection.vi_settle(corner_name) + RELEASE_MARGIN, RELEASE_LEAST)
-
-
 def first_injection(release_at):
     """Reference cycle of the first injected edge: park is taken on the falling edge after the
     release and the ring is injected on the rising edge after that."""
     return int(np.ceil((release_at - REF_START - T_REF / 2) / T_REF)) + 1
 
 
-def bench_controls(code, ratio, pump, release_at):
+def bench_controls(code, ratio, pump):
     """Park from power-up, then inject with the pump on or off, all from bench sources."""
     r = ratio - 6
     static = {"r0": r & 1, "r1": r >> 1, "bias_en": 1, "preset": 0,
               **{f"b{i}": (code >> i) & 1 for i in range(6)}}
     lines = ["* bench controls through kit buffers"]
     lines += [buffered(net, level) for net, level in static.items()]
-    lines += [control("park", [(0, 1), (release_at, 0)]),
-              control("inject", [(0, 0), (release_at, 1)]),
-              control("cp_en", [(0, 0), (release_at, int(pump))])]
+    lines += [control("park", [(0, 1), (RELEASE, 0)]),
+              control("inject", [(0, 0), (RELEASE, 1)]),
+              control("cp_en", [(0, 0), (RELEASE, int(pump))])]
     lines.append("Rlock lock 0 1k")
     return "\n".join(lines)
 
@@ -340,9 +333,8 @@ def probe(corner, kit, code, ratio, vctrl, workdir, index, step=STEP, pump=False
     point is read one window later."""
     name = f"probe{index}"
     window = 1 if pump else 0
-    release_at = release(corner.name)
-    stop = REF_START + (first_injection(release_at) + 1 + window) * T_REF + PROBE_MARGIN
-    wave = run_deck(corner, kit, name, bench_controls(code, ratio, pump, release_at), stop,
+    stop = REF_START + (first_injection(RELEASE) + 1 + window) * T_REF + PROBE_MARGIN
+    wave = run_deck(corner, kit, name, bench_controls(code, ratio, pump), stop,
                     workdir, f".ic v(vctrl)={vctrl:.6f}", step)
     _, t_win, errors = compared(corner, wave)
     if errors.size <= window or not np.all(np.isfinite(errors[:window + 1])):
@@ -410,9 +402,8 @@ def step_response(corner, ratio, band, phase_step, guess, gain, workdir):
     kit = spicekit.kit_schematics(KIT + LOADS, workdir / "kit.sp")
     preset = presets(corner, kit, ratio, workdir, target=guess, code=band, lock_gain=gain)
     start = f".ic v(vctrl)={preset['v_start']:.6f}"
-    release_at = release(corner.name)
-    controls = bench_controls(band, ratio, True, release_at)
-    injected = first_injection(release_at)
+    controls = bench_controls(band, ratio, True)
+    injected = first_injection(RELEASE)
 
     # phase step
     t_step = REF_START + (injected + STEP_AFTER) * T_REF

@@ -311,6 +311,8 @@ def settling_start(samples, floor=0.0):
     floor = _number(floor, "floor")
     if v.ndim != 1 or v.size < 2 or not np.all(np.isfinite(v)):
         raise ValueError("at least two finite samples are needed")
+    if floor < 0:
+        raise ValueError("floor must not be negative")
     steps = np.diff(v)
     signs = np.where(np.abs(steps) > floor, np.sign(steps), 0.0)
     last = signs[np.nonzero(signs)[0][-1]] if np.any(signs) else 0.0

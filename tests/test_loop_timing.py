@@ -14,8 +14,7 @@ def test_first_injection_follows_the_falling_edge_after_the_release(release_at, 
     assert loop.first_injection(release_at) == cycle
 
 
-def test_release_waits_for_the_v_i_and_the_first_falling_edge():
-    for corner in ("tt", "ss", "ff", "slow_cold"):
-        assert loop.release(corner) >= injection.vi_settle(corner) + loop.RELEASE_MARGIN
-        assert loop.release(corner) > loop.REF_START + loop.T_REF / 2
-        assert loop.first_injection(loop.release(corner)) == 2
+def test_release_comes_after_the_v_i_and_the_first_falling_edge():
+    assert loop.RELEASE >= max(injection.VI_SETTLE.values())
+    assert loop.RELEASE > loop.REF_START + loop.T_REF / 2
+    assert loop.first_injection(loop.RELEASE) == 2

@@ -497,3 +497,5 @@ def test_settling_start_refuses_bad_input():
         settling_start([0.3], 0.0)
     with pytest.raises(ValueError):
         settling_start([0.3, np.nan, 0.31], 0.0)
+    with pytest.raises(ValueError):
+        settling_start([0.3, 0.31, 0.32], -1e-4)
