@@ -226,9 +226,9 @@ unless a row says the model or the RTL. Each names the bench that made it, run t
        own lock point, each under 15 minutes. The detector sweeps run at 3 ps, the divider at
        1.5 ps and the select starts at 4 ps, each checked against a finer run. The pump fault
        is aimed at the detector bench through a typical-corner row on the pump's direction.
-     - ``doc/cpu.md`` from the last CI run: 29.2 minutes and 159.4 core-minutes of bench runs
-       (32.9 and 186.6 in the run before, on the same tree), every transistor loop simulation
-       within 15 minutes and every block bench within 5.
+     - ``doc/cpu.md`` from the last CI run: 30.5 minutes and 166.0 core-minutes of bench runs
+       (186.6 in the slowest run of the same circuits), every transistor loop simulation within
+       15 minutes and every block bench within 5.
    * - F9
      - numpy and scipy were missing on a new machine, so ``make test`` failed.
      - medium
