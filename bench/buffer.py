@@ -15,8 +15,11 @@ CELL = "sia_buf"
 SEEDS = range(1, 21)
 FREQ = 4e9
 LOAD = 20e-15
-# Estimated load of the ring's fb node beside the buffer, so the input edge is as slow as the ring's
-RING_NODE_LOAD = 8e-15
+# Load on the kit driver per corner, so that the buffer's input edges match the ring's fb node at
+# 4 GHz (line bench at the 4 GHz band, 20% to 80%: 32/29 ps at tt, 31/28 at ss, 33/30 at ff).
+# The locked ring's edges barely move over corners while the kit driver's do, so one load
+# gave 67 ps rising edges at ss and 30 ps at ff.
+RING_NODE_LOAD = {"tt": 6.0e-15, "ss": 3.7e-15, "ff": 9.1e-15}
 SETTLE = 1.0e-9
 CYCLES = 12
 
@@ -86,6 +89,12 @@ def delays(t, vin, vout, level, start):
     return result
 
 
+def ring_load(corner):
+    if corner.name not in RING_NODE_LOAD:
+        raise spicekit.BenchError(f"no ring node load for corner {corner.name}")
+    return RING_NODE_LOAD[corner.name]
+
+
 def deck(corner, cells, kit, name, tstop, width):
     period = 1 / FREQ
     edge = 20e-12
@@ -102,7 +111,7 @@ Vdd vdd 0 pwl(0 0 200p {{vdd}})
 Vclk src 0 pulse(0 {{vdd}} 300p {edge} {edge} {width - edge} {period})
 Xdrv1 0 vdd src mid BUFx2_ASAP7_75t_L
 Xdrv2 0 vdd mid bin INVx1_ASAP7_75t_L
-Cring bin 0 {RING_NODE_LOAD}
+Cring bin 0 {ring_load(corner)}
 
 Xbuf bin bout vdd 0 {CELL}
 Cload bout 0 {LOAD}
