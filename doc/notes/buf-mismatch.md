@@ -1,28 +1,56 @@
-# Buffer duty-cycle distortion under mismatch
+# Buffer skew and duty-cycle distortion under mismatch
 
-## What we saw
+sia_buf is now two inverters: an input stage of 8 nmos and 9 pmos fins on the ring's fb node, and an output stage of 48 and 56 fins into the 20 fF load. Its input capacitance is 0.99 fF at tt, against 0.35 fF for the four-stage chain it replaces. Both buffer rows are met at every corner:
 
-The first sia_buf had one-fin input devices and a taper of 1, 3, 8 and 20 fins. With a kit INVx1 driving the buffer and 4 fF on its input (20 ps edges), the buffer bench gave dcd_pct = 1.27 at tt (schematic). Once the input node was loaded to 8 fF, so that its edges (34 ps from 20% to 80%) look like a ring node at 4 GHz, the same bench gave dcd_pct = 1.86 at tt with two-fin input devices (schematic).
-
-## Cause
-
-Almost all of it comes from the first inverter. A threshold shift there moves the inverter's switching point, and the slow input edge turns that into a timing shift of opposite sign on the rising and falling edges. One-at-a-time shifts of 15 mV at tt moved the duty by +0.60 points (input nmos) and -0.52 points (input pmos), against 0.10 to 0.18 points for any later device. With two fins (sigma of 10.6 mV) this gives a sigma of about 0.58 points. Seeds 3 and 13 draw the two input devices at about +2 and -2.6 sigma in the harmful direction, and they set the worst case at every corner.
-
-## Fix and what is left
-
-The taper after the input stays near two, so the later stages see fast edges and add little. The input devices first had two fins. With the junction areas on every device (F1) that gave a worst seed of 1.979 points at ss, 0.021 points inside the row, so the input went to three fins a side. The ring's fb node carries no more load than before, because the detector's clock input now loads fb with 2 fins instead of the kit flop's 4. The duty row is met at every corner, but the 3 ps skew budget is not. More input fins or a duty-cycle corrector would be needed to get there.
-
-| Corner | Input fins | dcd_pct | dcd_nominal_pct | skew_ps | delay_ps |
+| Corner | skew_ps | dcd_pct | dcd_nominal_pct | delay_ps | Wall time (s) |
 |---|---|---|---|---|---|
-| tt | 2 | 1.850 | 0.001 | 4.62 | 36.4 |
-| ss | 2 | 1.979 | 0.985 | 4.95 | 50.2 |
-| ff | 2 | 1.627 | 0.364 | 4.07 | 26.9 |
-| tt | 3 | 1.525 | 0.040 | 3.81 | 33.8 |
-| ss | 3 | 1.765 | 0.964 | 4.41 | 46.6 |
-| ff | 3 | 1.429 | 0.417 | 3.57 | 25.0 |
+| tt | 2.240 | 0.896 | 0.036 | 25.9 | 83 |
+| ss | 1.657 | 0.663 | 0.317 | 31.7 | 78 |
+| ff | 2.832 | 1.133 | 0.322 | 21.6 | 93 |
 
-These come from the buffer bench on the schematic with junction areas, with the input trimmed to 50 % duty. Most of the ss nominal error is the first stage's switching point, which sits off mid-rail at ss and turns the slow input edge into a rise against fall shift.
+These come from the buffer bench on the schematic (`signoff sim signoff/siatick.toml buffer --corner C -j 1`, one corner at a time on a shared machine). The worst seed is 13 at every corner, and ff keeps only 0.17 ps of the 3 ps row. A run at ff with a 0.25 ps step gave the same nominal skew (-0.806 against -0.805 ps) and seed 13 (2.834 against 2.832 ps).
 
-## A taper that was tried and dropped
+## Where the skew comes from
 
-A heavy first taper (2, 10, 16 and 28 fins) slows node a on purpose, so that the switching-point drift of the first two stages over corners cancels. It cut the nominal duty error at ss from -0.95 to -0.60 points, but the second stage then picked up more mismatch and the worst seed at tt rose to 2.09 points (schematic), so it was not kept.
+A threshold shift in the input stage moves its switching point, and the slow edge on fb turns that into a delay shift of opposite sign on the rising and falling edges. One-at-a-time shifts of 15 mV on the old chain (3, 4, 9 and 20 fins) moved the skew by -1.52 ps (input nmos) and +1.31 ps (input pmos) at tt, and by 0.27 to 0.48 ps for any later device. Seeds 3 and 13 draw the input nmos at +2.0 and +1.8 sigma and the input pmos at -2.6 and -3.1 sigma, which together is a 3.2 to 3.4 sigma skew, so they set the worst case and the input stage must be sized for them.
+
+The nominal skew also drifts over corners. The input stage's switching point sits higher at ss than at ff relative to mid-rail, worth about 1.9 ps of skew between the two with a lightly loaded input stage. An ideal symmetric 30 ps input edge shows the same drift, so it belongs to the devices and not to the driver. An output stage with equal fin counts adds 2 ps more, because its pull-up is the weak edge at ss.
+
+## The bench's input edge
+
+The bench drives the buffer from a kit inverter loaded to look like the ring's fb node. One load of 8 fF gave 44/35 ps edges (20% to 80%, rise/fall) at tt, 67/49 ps at ss and 30/26 ps at ff. The line bench's run at the 4 GHz band shows fb at 32/29 ps at tt, 31/28 ps at ss and 33/30 ps at ff (`signoff sim signoff/siatick.toml line --corner C`, file lock_mid.txt), because the loop picks the band that runs at 4 GHz and the locked ring's edges hardly move over corners. The load is now set per corner (6.0, 3.7 and 9.1 fF) so that the mean of the rising and falling edge times matches fb with the old chain in place. This makes the ss input edge twice as fast as before and the ff edge slightly slower. The kit inverter's rising edge stays slower than its falling edge (36/28 ps at tt, 37/26 ps at ss), more so than fb's. With the chosen buffer and the old 8 fF load at every corner the bench gives a skew of 2.91 ps at tt, 2.81 ps at ss and 2.50 ps at ff (dcd_pct 1.16, 1.12 and 1.00), still inside the row.
+
+## Load on the ring
+
+The ring's fourth stage drives fb, and the tight end of the band plan is code 0 at mid-rail at ss, which must stay above 4.031 GHz. Line runs at that point, with the buffer itself on fb in place of the line bench's INVx1 stand-in, gave:
+
+| Buffer on fb | Input capacitance (fF) | Code 0 at mid-rail, ss (GHz) |
+|---|---|---|
+| INVx1 stand-in | | 4.180 |
+| 3/3, 4/4, 9/9, 20/20 | 0.35 | 4.184 |
+| 6/6 and a taper of 2 | 0.70 | 4.132 |
+| 8/8 and a taper of 2 | 0.93 | 4.097 |
+| 8/9, 48/56 (chosen) | 0.99 | 4.099 |
+| 10/10 and a taper of 2 | 1.16 | 4.063 |
+| 12/12 and a taper of 2 | 1.40 | 4.027 |
+
+Each input fin pair costs about 0.4% of the ring's speed at ss. We stopped at 8 fins, which leaves code 0 at ss 1.7% above its row. At ff, where the other end binds, the chosen buffer moves the lowest frequency from 2.520 to 2.499 GHz and code 63 at mid-rail from 2.814 to 2.790 GHz, both further inside their rows. The input capacitance is the charge drawn from an ideal 35 ps ramp over one edge, divided by vdd, at tt with the output loaded by 20 fF.
+
+## Attempts
+
+The attempts below used the bench's deck and seeds in exploration scripts that are not kept in the tree. Where the table says predicted, the worst seed comes from one-at-a-time threshold shifts of 15 mV on every device, added linearly for each seed's draws. That prediction gave 3.80 ps for the old chain at tt against 3.813 ps from the bench, and 2.216, 1.651 and 2.814 ps for the chosen buffer against 2.240, 1.657 and 2.832 ps. Every row is schematic.
+
+| # | Fins (nmos/pmos per stage) | Cin (fF) | Input load | skew_ps tt / ss / ff | dcd_pct tt / ss / ff | Nominal skew tt / ss / ff (ps) |
+|---|---|---|---|---|---|---|
+| 0 | 3/3, 4/4, 9/9, 20/20 | 0.35 | 8 fF | 3.81 / 4.41 / 3.57 (bench) | 1.53 / 1.77 / 1.43 | -0.10 / +2.41 / -1.04 |
+| 0b | same | 0.35 | per corner | ss 3.96 (predicted) | not run | +0.28 / +2.73 / -1.27 |
+| 1 | 8/8, 16/16, 32/32, 64/72 | 0.93 | per corner | 3.26 / 2.19 / 4.00 (predicted) | not run | -1.28 / -0.14 / -2.08 |
+| 2 | 8/8, 96/96 | not measured | per corner | 2.87 / 3.35 / 2.82 (predicted) | not run | -0.43 / -0.61 / -0.56 |
+| 3 | 8/9, 48/56 | 0.99 | per corner | 2.24 / 1.66 / 2.83 (bench) | 0.90 / 0.66 / 1.13 | -0.09 / +0.79 / -0.81 |
+| 3b | same | 0.99 | 8 fF | 2.91 / 2.81 / 2.50 (bench deck) | 1.16 / 1.12 / 1.00 | -0.25 / +1.42 / -0.66 |
+
+Attempt 1 keeps every stage light (a taper of 2), which gives the least mismatch sensitivity in the input stage but leaves the whole 1.9 ps of drift. Attempt 2 loads node a so heavily that the output stage sees edges as slow as fb and cancels the drift, but the input stage's drive strength then sets the delay of node a, and its mismatch sensitivity rose by 40%. Attempt 3 sits between them with a fanout of about 6. Its output stage is pmos-heavy, which takes back part of the drift, and the extra pmos fin in the input stage centres the nominal skew between ss and ff. Neither the output stage's pmos count nor the input stage's ratio removed the rest of the drift (scans from 48/52 to 48/76 and 8/8 to 8/10 kept 0.7 to 1.9 ps between ss and ff).
+
+## What is left
+
+The margin at ff is 0.17 ps. More input fins would buy it back at about 0.4% of the ring's speed at ss per fin pair, which the band plan at code 0 cannot spare. Code 63 at ff keeps 6% against its row, so raising the stage current by about 1% would share that margin and make room for 10 input fins, or a duty-cycle corrector would take the skew out altogether. The buffer draws 62 uW at tt and 4 GHz (54 uW before), from a run of the bench's nominal deck with the buffer on its own supply.
