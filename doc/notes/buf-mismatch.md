@@ -34,7 +34,7 @@ The ring's fourth stage drives fb, and the tight end of the band plan is code 0 
 | 10/10 and a taper of 2 | 1.16 | 4.063 |
 | 12/12 and a taper of 2 | 1.40 | 4.027 |
 
-Each input fin pair costs about 0.4% of the ring's speed at ss. We stopped at 8 fins, which leaves code 0 at ss 1.7% above its row. At ff, where the other end binds, the chosen buffer moves the lowest frequency from 2.520 to 2.499 GHz and code 63 at mid-rail from 2.814 to 2.790 GHz, both further inside their rows. The input capacitance is the charge drawn from an ideal 35 ps ramp over one edge, divided by vdd, at tt with the output loaded by 20 fF.
+The line bench still loads fb with an INVx1 in place of the buffer. An INVx2 there gives 4.122 GHz and an INVx3 4.066 GHz, so neither kit cell stands in for the new buffer, and the buffer itself with its 20 fF load is the faithful load. Each input fin pair costs about 0.4% of the ring's speed at ss. We stopped at 8 fins, which leaves code 0 at ss 1.7% above its row. At ff, where the other end binds, the chosen buffer moves the lowest frequency from 2.520 to 2.499 GHz and code 63 at mid-rail from 2.814 to 2.790 GHz, both further inside their rows. The input capacitance is the charge drawn from an ideal 35 ps ramp over one edge, divided by vdd, at tt with the output loaded by 20 fF.
 
 ## Attempts
 
