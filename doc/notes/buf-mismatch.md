@@ -47,9 +47,10 @@ The attempts below used the bench's deck and seeds in exploration scripts that a
 | 1 | 8/8, 16/16, 32/32, 64/72 | 0.93 | per corner | 3.26 / 2.19 / 4.00 (predicted) | not run | -1.28 / -0.14 / -2.08 |
 | 2 | 8/8, 96/96 | not measured | per corner | 2.87 / 3.35 / 2.82 (predicted) | not run | -0.43 / -0.61 / -0.56 |
 | 3 | 8/9, 48/56 | 0.99 | per corner | 2.24 / 1.66 / 2.83 (bench) | 0.90 / 0.66 / 1.13 | -0.09 / +0.79 / -0.81 |
-| 3b | same | 0.99 | 8 fF | 2.91 / 2.81 / 2.50 (bench deck) | 1.16 / 1.12 / 1.00 | -0.25 / +1.42 / -0.66 |
+| 4 | 9/10, 54/63 | 1.11 | per corner | 2.28 / 1.59 / 2.86 (predicted) | not run | -0.24 / +0.61 / -0.93 |
+| 3b | same as 3 | 0.99 | 8 fF | 2.91 / 2.81 / 2.50 (bench deck) | 1.16 / 1.12 / 1.00 | -0.25 / +1.42 / -0.66 |
 
-Attempt 1 keeps every stage light (a taper of 2), which gives the least mismatch sensitivity in the input stage but leaves the whole 1.9 ps of drift. Attempt 2 loads node a so heavily that the output stage sees edges as slow as fb and cancels the drift, but the input stage's drive strength then sets the delay of node a, and its mismatch sensitivity rose by 40%. Attempt 3 sits between them with a fanout of about 6. Its output stage is pmos-heavy, which takes back part of the drift, and the extra pmos fin in the input stage centres the nominal skew between ss and ff. Neither the output stage's pmos count nor the input stage's ratio removed the rest of the drift (scans from 48/52 to 48/76 and 8/8 to 8/10 kept 0.7 to 1.9 ps between ss and ff).
+Attempt 1 keeps every stage light (a taper of 2), which gives the least mismatch sensitivity in the input stage but leaves the whole 1.9 ps of drift. Attempt 2 loads node a so heavily that the output stage sees edges as slow as fb and cancels the drift, but the input stage's drive strength then sets the delay of node a, and its mismatch sensitivity rose by 40%. Attempt 3 sits between them with a fanout of about 6. Its output stage is pmos-heavy, which takes back part of the drift, and the extra pmos fin in the input stage centres the nominal skew between ss and ff. Attempt 4 scales attempt 3 up by one fin a side in the input stage. Its lower pmos ratio moved the ff nominal skew out by 0.13 ps, which ate the mismatch gain, and it takes code 0 at ss down to 4.084 GHz. Neither the output stage's pmos count nor the input stage's ratio removed the rest of the drift (scans from 48/52 to 48/76 and 8/8 to 8/10 kept 0.7 to 1.9 ps between ss and ff).
 
 ## What is left
 
