@@ -234,6 +234,46 @@ async def ripple_offset_jitter(dut):
     assert dropped is None, f"lock dropped {(dropped - since) / US:.3f} us into the hold"
 
 
+
+@cocotb.test()
+async def ripple_jitter_hold_100us(dut):
+    """Lock under the budgeted supply ripple and random jitter with the worst corner's window, then
+    100 us with no loss. The ripple is 20 ps peak to peak at 100 MHz, the size assumed until the
+    ripple bench measures it at the worst corner. The random error is 2.5 ps rms a reference cycle,
+    the budget's estimate until the noise estimate exists. The window is 16 ps, the row's lower
+    limit, narrower than the smallest window the detector bench measured (18.3 ps at ff)."""
+    base = fitted()
+    params = dataclasses.replace(base, window_late=16e-12, window_early=16e-12)
+    draw = random.Random(11)
+
+    # the detector samples the ripple five times a period, so the amplitude puts those samples 20 ps apart
+    amplitude = 10e-12 / math.sin(0.4 * math.pi)
+    loop = ClosedLoop(dut, params, 8)
+    loop.phase = lambda slot: amplitude * math.sin(2 * math.pi * slot / 5) + draw.gauss(0.0, 2.5e-12)
+    await loop.start()
+    locked = await loop.wait_for("lock", 1, COLD_SLOTS)
+    lock_us = (loop.first_change("lock", 1) - loop.released_ps) / US if locked else None
+    assert locked, f"no lock; status {await status(loop):#04x}"
+
+    since = get_sim_time("ps")
+    await loop.slots(50_000)
+    held = [entry for entry in loop.trace if entry[3] is not None and entry[0] >= since]
+    errors = [entry[3] for entry in held]
+    far_rate = sum(entry[4] for entry in held) / max(len(held), 1)
+    sampled = [far for time, far in loop.far_samples if time > since]
+    dropped = loop.first_change("lock", 0, since)
+    note(dut, "ripple_jitter_hold_100us", lock_us=lock_us, far_rate=round(far_rate, 3),
+         error_pp_ps=(max(errors) - min(errors)) * 1e12 if errors else None,
+         peak_error_ps=max(map(abs, errors)) * 1e12 if errors else None,
+         plain_rule_drops=len(four_of_sixteen(sampled)),
+         dropped_us=None if dropped is None else (dropped - since) / US)
+    assert lock_us <= LOCK_LIMIT_US, f"lock after {lock_us:.3f} us"
+    check_lock_rules(loop)
+    assert len(held) >= 49_000, f"only {len(held)} compared cycles in the hold"
+    assert max(errors) - min(errors) >= 20e-12, "the disturbance did not reach the detector"
+    assert dropped is None, f"lock dropped {(dropped - since) / US:.3f} us into the hold"
+    assert await status(loop) & LOST == 0, "lock_lost set"
+
 async def check_lock_loss(dut, case, offset):
     """Lock is dropped under a reference `offset` seconds a cycle off, lock_lost and irq are set,
     auto_relock restarts the sequence, and the loop locks again once the disturbance is gone."""
