@@ -51,7 +51,7 @@ The attempts below used the bench's deck and seeds in exploration scripts that a
 | 5 | 8/9, 64/76 | 0.99 | per corner | 2.32 / 2.02 / 2.70 (bench) | 0.93 / 0.81 / 1.08 | -0.07 / +0.43 / -0.60 |
 | 5b | same as 5 | 0.99 | 8 fF | 2.95 / 2.90 / 2.38 (bench deck) | 1.18 / 1.16 / 0.95 | -0.20 / +1.18 / -0.46 |
 
-Attempt 1 keeps every stage light (a taper of 2), which gives the least mismatch sensitivity in the input stage but leaves the whole 1.9 ps of drift. Attempt 2 loads node a so heavily that the output stage sees edges as slow as fb and cancels the drift, but the input stage's drive strength then sets the delay of node a, and its mismatch sensitivity rose by 40%. Attempt 3 sits between them with a fanout of about 6. Its output stage is pmos-heavy, which takes back part of the drift, and the extra pmos fin in the input stage centres the nominal skew between ss and ff. Attempt 4 scales attempt 3 up by one fin a side in the input stage. Its lower pmos ratio moved the ff nominal skew out by 0.13 ps, which ate the mismatch gain, and it takes code 0 at ss down to 4.084 GHz. Attempt 5 raises the fanout to about 8 with a pmos-heavier output stage, which halves the nominal skew's spread from ss to ff for a 5% rise in the input stage's mismatch sensitivity. Neither the output stage's pmos count nor the input stage's ratio removes the rest of the drift (scans from 48/52 to 64/80 and 8/8 to 8/10 kept 0.4 to 1.9 ps between ss and ff, and the flattest ones sat 1.5 ps off zero).
+Attempt 1 keeps every stage light (a taper of 2), which gives the least mismatch sensitivity in the input stage but leaves the whole 1.9 ps of drift. Attempt 2 loads node a so heavily that the output stage sees edges as slow as fb and cancels the drift, but the input stage's drive strength then sets the delay of node a, and its mismatch sensitivity rose by 40%. Attempt 3 sits between them with a fanout of about 6. Its output stage is pmos-heavy, which takes back part of the drift, and the extra pmos fin in the input stage centres the nominal skew between ss and ff. Attempt 4 scales attempt 3 up by one fin a side in the input stage. Its lower pmos ratio moved the ff nominal skew out by 0.13 ps, which ate the mismatch gain, and it takes code 0 at ss down to 4.084 GHz. Attempt 5 raises the fanout to about 8 with a pmos-heavier output stage, which narrows the nominal skew's spread from ss to ff from 1.6 to 1.0 ps for a 5% rise in the input stage's mismatch sensitivity. Neither the output stage's pmos count nor the input stage's ratio removes the rest of the drift (scans from 48/52 to 64/80 and 8/8 to 8/10 kept 0.4 to 1.9 ps between ss and ff, and the flattest ones sat 1.5 ps off zero).
 
 ## What is left
 
