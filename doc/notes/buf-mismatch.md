@@ -8,7 +8,7 @@ sia_buf is now two inverters: an input stage of 8 nmos and 9 pmos fins on the ri
 | ss | 2.024 | 0.810 | 0.173 | 34.3 | 93 |
 | ff | 2.703 | 1.081 | 0.242 | 23.8 | 90 |
 
-These come from the buffer bench on the schematic (`signoff sim signoff/siatick.toml buffer --corner C -j 1`, one corner at a time on a shared machine). The worst seed is 13 at every corner, and ff keeps 0.30 ps of the 3 ps row. A run at ff with a 0.25 ps step gave the same nominal skew (-0.605 against -0.604 ps) and seed 13 (2.705 against 2.703 ps). The buffer draws 70 uW at tt and 4 GHz (54 uW before), from a run of the bench's nominal deck with the buffer on its own supply.
+These come from the buffer bench on the schematic (`signoff sim signoff/siatick.toml buffer --corner C -j 1`, one corner at a time on a shared machine). The worst seed is 13 at every corner, and ff keeps 0.30 ps of the 3 ps row. A run at ff with a 0.25 ps step gave the same nominal skew (-0.605 against -0.604 ps) and seed 13 (2.705 against 2.703 ps). With every wire load doubled (`--at cwire=0.3e-15`) ff gives 2.681 ps and 1.073 points. The buffer draws 70 uW at tt and 4 GHz (54 uW before), from a run of the bench's nominal deck with the buffer on its own supply.
 
 ## Where the skew comes from
 
