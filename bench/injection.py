@@ -26,7 +26,10 @@ RING_RUN = 0.9e-9
 SWEEP_RUN = 1.65e-9
 PARK_MARGIN = 0.05e-9
 LEAD = max(VI_SETTLE.values()) + PARK_MARGIN
-TAIL = 0.1e-9
+# The reference reaches the mux and the counter through two ring stages (sia_refline), about
+# 60 to 90 ps after its kit buffer, so every run ends that much later as well.
+SHAPE_ALLOWANCE = 0.1e-9
+TAIL = 0.1e-9 + SHAPE_ALLOWANCE
 
 # Node levels (fractions of vdd) that start sia_ctr parked: hold set, inject clear, the
 # counter at its park state 0001, sel high and the timer charged.
@@ -180,7 +183,7 @@ class Rig:
             "",
             "* reference, park and inject through kit buffers with 15 ps edges",
             f"Vref ref_in 0 pwl({plan['ref_pwl']})",
-            "Xref 0 vaid ref_in ref BUFx2_ASAP7_75t_L",
+            "Xref 0 vaid ref_in ref_raw BUFx2_ASAP7_75t_L",
             f"Vpark park_in 0 pwl(0 {{vdd}} {self.lead:.4g} {{vdd}} {self.lead + 15e-12:.4g} 0)",
             "Xpark 0 vaid park_in park BUFx2_ASAP7_75t_L",
             f"Vinject inject_in 0 pwl(0 0 {self.lead:.4g} 0 {self.lead + 15e-12:.4g} {{vdd}})",
@@ -191,14 +194,16 @@ class Rig:
             "Rc vc vctrl {25k*res_scale}",
             "Cf vctrl 0 {100f*cap_scale}",
             "",
-            "* ring, bias and select counter",
+            "* ring, reference stages, bias and select counter",
             f"Xline ref sel selb out s1 s2 s3 fb vbp vbn {' '.join(bits(code))} vdd 0 sia_line",
+            f"Xrefline ref_raw ref vbp vbn {' '.join(bits(code))} vdd 0 sia_refline",
             "Xvi vctrl hi vbp vbn icp vdd 0 sia_vi",
             f"Xctr out ref fb park inject {'hi' if r & 1 else 'lo'} {'hi' if r >> 1 else 'lo'} sel selb pfd_en vdd 0 sia_ctr",
             "",
             "* loads: pump mirror, detector pins, output buffer and prescaler inputs",
             "Nicp icp icp vdd vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}",
             "Xdet 0 vaid fb det INVx1_ASAP7_75t_L",
+            "Xdetref 0 vaid ref detref INVx1_ASAP7_75t_L",
             "Xbuf 0 vaid fb buf INVx1_ASAP7_75t_L",
             "Xpre 0 vaid s2 pre INVx1_ASAP7_75t_L",
             "Xdsel 0 vaid sel dsel INVx1_ASAP7_75t_L",
@@ -206,7 +211,8 @@ class Rig:
         ]
         ring = {"out": 0, "s1": 1, "s2": 0, "s3": 1, "fb": 0} if ref_high else \
                {"out": 1, "s1": 0, "s2": 1, "s3": 0, "fb": 1}
-        drivers = {"ref": int(ref_high), "xref.an": 1 - int(ref_high), "park": 1, "hi": 1}
+        drivers = {"ref_raw": int(ref_high), "xref.an": 1 - int(ref_high), "xrefline.ref_n": 1 - int(ref_high),
+                   "ref": int(ref_high), "park": 1, "hi": 1}
         levels = {**PARKED, **counter_phase(ref_high), **ring, **drivers, "xctr.fb_n": 1 - ring["fb"]}
         ics = [f"v({node})={level * vdd:.4f}" for node, level in levels.items()]
         lines += ["", ".ic " + " ".join(ics) + f" v(vctrl)={vctrl:.6f}"]

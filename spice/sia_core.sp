@@ -2,18 +2,19 @@
 .subckt sia_core ref park inject cp_en preset bias_en r0 r1 b0 b1 b2 b3 b4 b5
 + clk_out cnt_clk clk far vctrl vdd vss
 
-* ring
-Xline ref sel selb out s1 s2 s3 fb vbp vbn b0 b1 b2 b3 b4 b5 vdd vss sia_line
+* ring, and the reference shaped as its edges for the mux, the counter and the detector
+Xline ref_shaped sel selb out s1 s2 s3 fb vbp vbn b0 b1 b2 b3 b4 b5 vdd vss sia_line
+Xrefline ref ref_shaped vbp vbn b0 b1 b2 b3 b4 b5 vdd vss sia_refline
 Xvi vctrl bias_en vbp vbn icp vdd vss sia_vi
 
 * select and detector
-Xctr out ref fb park inject r0 r1 sel selb pfd_en vdd vss sia_ctr
-Xpfd ref fb sel pfd_en up upb dn dnb far vdd vss sia_pfd
+Xctr out ref_shaped fb park inject r0 r1 sel selb pfd_en vdd vss sia_ctr
+Xpfd ref_shaped fb sel pfd_en up upb dn dnb far vdd vss sia_pfd
 Xcp up upb dn dnb cp_en preset icp vctrl vdd vss sia_cp
 
 * clocks out
 Xpresc s2 cnt_clk vdd vss sia_presc
-Xdiv ref clk clkb vdd vss sia_div2
+Xdiv ref clk clkb vdd vss sia_div2    $ the logic clock stays on the kit-driven reference
 Xbuf fb clk_out vdd vss sia_buf
 
 * wire loads

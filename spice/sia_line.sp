@@ -1,4 +1,5 @@
 * sia_line: injection mux, four starved stages and their banks
+.include junction.sp
 .subckt sia_line ref sel selb out s1 s2 s3 fb vbp vbn b0 b1 b2 b3 b4 b5 vdd vss
 Xmux ref fb sel selb out vdd vss sia_mux
 Xstage1 out s1 vbp vbn vdd vss sia_stage
@@ -18,3 +19,22 @@ C5 fb 0 {cwire}
 C6 vbp 0 {cwire}
 C7 vbn 0 {cwire}
 .ends sia_line
+
+* sia_refline: the reference through two ring stages, so it reaches the mux, the detector and
+* the counter with the same edges as fb
+.subckt sia_refline ref_in ref vbp vbn b0 b1 b2 b3 b4 b5 vdd vss
+
+* two stages and banks as the ring's third and fourth, on the ring's bias and band
+Xstage1 ref_in ref_n vbp vbn vdd vss sia_stage
+Xstage2 ref_n ref vbp vbn vdd vss sia_stage
+Xbank1 ref_n b0 b1 b2 b3 b4 b5 vss sia_bank
+Xbank2 ref b0 b1 b2 b3 b4 b5 vss sia_bank
+
+* gate load that fb carries beyond ref: the output buffer's first stage and one counter fin
+Nloadn load ref vss vss nmos_lvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)}    $ as the buffer's first nmos
+Nloadp load ref vdd vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}    $ the buffer's 3, and the counter's fb input has one pmos fin more than its ref input
+
+C1 ref_n 0 {cwire}
+C2 ref 0 {cwire}
+C3 load 0 {cwire}
+.ends sia_refline
