@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG = signoff/siatick.toml
 DEPS = build/.requirements
 
-.PHONY: deps loop model model-params line mux select pfd buffer divider logic reset test signoff clean
+.PHONY: deps loop model model-params line mux select pfd buffer divider logic reset mismatch mismatch-mux mismatch-pfd test signoff clean
 
 # the Python packages that the benches, the model and the tests import
 deps: $(DEPS)
@@ -32,6 +32,18 @@ model-params: $(DEPS)
 
 line mux select pfd buffer divider: $(DEPS)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# 20 fixed mismatch seeds of the mux and of the detector with the pump at each corner, one
+# ngspice run at a time in each, then the table of worst seeds that the loop bench applies.
+# signoff sim exits 1 on any row missed, so the table script judges the runs by their figures.
+SEEDS = 20
+MISMATCH_OUT = build/signoff/mismatch
+mismatch-mux mismatch-pfd: mismatch-%: $(DEPS)
+	-MISMATCH_SEEDS=$(SEEDS) signoff sim $(CONFIG) $* --corner tt,ss,ff -j 1 --out $(MISMATCH_OUT)-$*
+
+mismatch: mismatch-mux mismatch-pfd
+	$(PYTHON) bench/mismatch_table.py $(MISMATCH_OUT)-mux/spec $(MISMATCH_OUT)-pfd/spec --seeds $(SEEDS) > bench/mismatch_seeds.toml.new
+	mv bench/mismatch_seeds.toml.new bench/mismatch_seeds.toml
 
 logic reset: $(DEPS)
 	signoff sim $(CONFIG) $@

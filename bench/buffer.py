@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicekit
 from measure import crossings
+from mismatch import netlist as cells_netlist
 
 CELL = "sia_buf"
 SEEDS = range(1, 21)
@@ -22,35 +23,7 @@ CYCLES = 12
 
 
 def mismatch_netlist(text, seed, sigma_vt1):
-    """Copy of the netlist with delvtrand on every device of CELL; seed None gives zero shifts."""
-    text = re.sub(r"\n\+", " ", text)
-    lines = text.splitlines()
-    rng = None if seed is None else np.random.default_rng(seed)
-    inside, found, devices = False, False, 0
-    for i, line in enumerate(lines):
-        words = line.split()
-        if not words:
-            continue
-        key = words[0].lower()
-        if key == ".subckt" and len(words) > 1 and words[1] == CELL:
-            inside, found = True, True
-        elif key == ".ends" and inside:
-            inside = False
-        elif inside and key.startswith("n"):
-            body, _, comment = line.partition("$")
-            fins = re.search(r"\bnfin\s*=\s*(\d+)", body, re.I)
-            if not fins or int(fins.group(1)) < 1:
-                raise spicekit.BenchError(f"no nfin on device line: {line.strip()}")
-            if re.search(r"\bdelvtrand\s*=", body, re.I):
-                raise spicekit.BenchError(f"device already carries delvtrand: {line.strip()}")
-            shift = 0.0 if rng is None else rng.normal(0.0, sigma_vt1 / np.sqrt(int(fins.group(1))))
-            lines[i] = f"{body.rstrip()} delvtrand={shift:.6e}" + (f" ${comment}" if comment else "")
-            devices += 1
-    if not found or inside:
-        raise spicekit.BenchError(f"no complete .subckt {CELL} in the netlist")
-    if devices == 0:
-        raise spicekit.BenchError(f"no device inside .subckt {CELL}")
-    return "\n".join(lines) + "\n"
+    return cells_netlist(text, seed, sigma_vt1, [CELL])
 
 
 def duty(t, v, level, start):

@@ -67,9 +67,10 @@ def bits(code):
 class Rig:
     """Decks and runs at one corner."""
 
-    def __init__(self, corner, step=STEP):
+    def __init__(self, corner, step=STEP, cells=None):
         self.corner = corner
         self.step = step
+        self.cells = cells or corner.netlist
         self.kit = spicekit.kit_schematics(KIT, corner.dir / "kit.sp")
         self.vdd = corner.vdd
         self.settle = vi_settle(corner.name)
@@ -80,7 +81,8 @@ class Rig:
     def _head(self, title, options=""):
         return [
             f"* {title}",
-            self.corner.includes().rstrip(),
+            f".include {self.corner.header}",
+            f".include {self.cells}",
             f".include {self.kit}",
             f".include {ROOT / 'spice' / 'sia_line.sp'}",
             f".options method=trap klu abstol=1e-10 {options}".rstrip(),

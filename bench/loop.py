@@ -5,12 +5,14 @@ import shutil
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import mismatch  # noqa: E402
 import spicekit  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -50,9 +52,14 @@ OPTIONS = ".options method=trap reltol=1e-3 abstol=1e-10 klu"
 KIT = ["BUFx2_ASAP7_75t_L", "BUFx4_ASAP7_75t_L"]
 LOADS = ["INVx1_ASAP7_75t_L"]
 ASSEMBLIES = ["sia_line.sp", "sia_presc.sp", "sia_core.sp"]
-SAVED = ["ref", "xcore.fb", "xcore.sel", "inject", "vctrl", "clk_out", "far", "lock"]
+# The reference is read where the mux, counter and detector take it, after its two ring stages
+SAVED = ["xcore.ref_shaped", "xcore.fb", "xcore.sel", "inject", "vctrl", "clk_out", "far", "lock"]
 WRAPPER = ROOT / "bench" / "sia_ctrl_loop.v"
 RTL = ROOT / "rtl" / "sia_ctrl.sv"
+# worst mismatch seeds of the mux and of the detector with the pump, per corner (make mismatch)
+SEED_TABLE = ROOT / "bench" / "mismatch_seeds.toml"
+MUX_CELLS = ["sia_mux"]
+DETECTOR_CELLS = ["sia_pfd", "sia_cp"]
 
 # logic outputs, top bit first as d_cosim orders a vector
 LOGIC_OUT = ["b5", "b4", "b3", "b2", "b1", "b0", "r1", "r0",
@@ -314,7 +321,7 @@ def compared(corner, wave):
     inject = measure.crossings(t, wave["inject"], half, "rise")
     if inject.size == 0:
         raise spicekit.BenchError("inject never rose")
-    t_win, errors = measure.window_errors(t, wave["ref"], wave["xcore.fb"], wave["xcore.sel"], half)
+    t_win, errors = measure.window_errors(t, wave["xcore.ref_shaped"], wave["xcore.fb"], wave["xcore.sel"], half)
     sel_fall = measure.crossings(t, wave["xcore.sel"], half, "fall")
     first = sel_fall[sel_fall > inject[0]]
     if first.size == 0:
@@ -448,10 +455,38 @@ def step_response(corner, ratio, band, phase_step, guess, gain, workdir):
             "drop_worst": float(np.nanmax(np.abs(after - before.mean())))}
 
 
+def worst_seeds(corner_name, path=SEED_TABLE):
+    """The table's mux and detector seeds at a corner; a missing table, corner or seed is an error."""
+    if not path.is_file():
+        raise spicekit.BenchError(f"{path} is missing; make mismatch writes it")
+    with path.open("rb") as handle:
+        entry = tomllib.load(handle).get(corner_name)
+    if not isinstance(entry, dict):
+        raise spicekit.BenchError(f"{path} has no seeds for {corner_name}")
+    seeds = {}
+    for key in ("mux_seed", "pfd_seed"):
+        value = entry.get(key)
+        if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+            raise spicekit.BenchError(f"{path}: {corner_name}.{key} is {value!r}, not a seed")
+        seeds[key] = value
+    return seeds["mux_seed"], seeds["pfd_seed"]
+
+
+def mismatched(corner, workdir):
+    """The corner's netlist with the table's worst seeds on the mux and on the detector and pump."""
+    mux_seed, pfd_seed = worst_seeds(corner.name)
+    text = mismatch.netlist(corner.netlist.read_text(), mux_seed, corner.sigma_vt1, MUX_CELLS)
+    text = mismatch.netlist(text, pfd_seed, corner.sigma_vt1, DETECTOR_CELLS)
+    path = workdir / "cells_mismatch.sp"
+    path.write_text(text)
+    return path, mux_seed, pfd_seed
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--stop-ns", type=float, default=110.0)
     parser.add_argument("--step-ps", type=float, default=STEP * 1e12)
+    parser.add_argument("--matched", action="store_true", help="no mismatch seeds")
     args = parser.parse_args()
 
     corner = spicekit.Corner()
@@ -460,6 +495,14 @@ def main():
     ratio = corner.ratio
     workdir = corner.dir / "loop"
     workdir.mkdir(parents=True, exist_ok=True)
+
+    # Every deck of the run, presets too, takes the worst seeds of the mux and of the detector
+    # with the pump, so injected_error_ps holds the matched loop's error and the worst shift
+    # of both blocks' mismatch the same way.
+    if not args.matched:
+        corner.netlist, mux_seed, pfd_seed = mismatched(corner, workdir)
+        print(f"mismatch_mux_seed = {mux_seed}")
+        print(f"mismatch_pfd_seed = {pfd_seed}")
     kit = spicekit.kit_schematics(KIT + LOADS, workdir / "kit.sp")
     library = build_logic(workdir)
 
@@ -522,12 +565,13 @@ def main():
         print(f"loop_gain = {measure.loop_gain(errors[start:]):.4f}")
     except ValueError as error:
         print(f"loop gain: {error}", file=sys.stderr)
-    t_ref = measure.crossings(t, wave["ref"], half, "rise")
+    t_ref = measure.crossings(t, wave["xcore.ref_shaped"], half, "rise")
     t_out = measure.crossings(t, wave["clk_out"], half, "fall")
     injected = measure.injected_error(t_out, t_ref)
     power = measure.mean_power(t, -wave["i(vdd)"], corner.vdd, t[-1] - 10 * T_REF, t[-1])
     print(f"lock_ns = {(lock - t_start) * 1e9:.2f}")
     print(f"injected_error_ps = {abs(injected) * 1e12:.3f}")
+    print(f"injected_signed_ps = {injected * 1e12:.3f}")
     print(f"power_mw = {power * 1e3:.4f}")
     return 0
 

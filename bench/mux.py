@@ -1,6 +1,11 @@
-"""Injection mux in the ring with the select counter: ref-to-fb fall skew and the sel-rise level."""
+"""Injection mux in the ring with the select counter: ref-to-fb fall skew and the sel-rise level.
 
+With MISMATCH_SEEDS=n in the environment the bench goes on to n fixed seeds of threshold
+mismatch on the mux, each a rerun of the compared windows at the matched band and vctrl."""
+
+import os
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -8,6 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import injection  # noqa: E402
 import measure  # noqa: E402
+import mismatch  # noqa: E402
 import select_windows as sw  # noqa: E402
 import spicekit  # noqa: E402
 
@@ -15,22 +21,13 @@ RATIO = 8
 ARRIVAL = 0.9e-9
 WINDOWS = 3
 PROBES = ("ref", "fb", "sel", "out")
+MISMATCH_CELLS = ["sia_mux"]
 
 
-def main():
-    corner = spicekit.Corner()
-    vdd = corner.vdd
-    rig = injection.Rig(corner)
-    tuning = injection.Tuning(rig)
-
-    # band and vctrl for 4 GHz, then a start from park with three compared windows
-    tuning.measure([(c, tuning.mid) for c in (0, 21, 42, 63)], rig.sweep_stop, slow_ok=True)
-    home = tuning.code_for(injection.T_REF / RATIO)
-    tuning.measure([(c, tuning.mid) for c in (home - 1, home, home + 1) if 0 <= c <= 63])
-    code, vctrl = tuning.setting(injection.T_REF / RATIO, tuning.slope(home))
-    print(f"# band {code}, vctrl {vctrl:.4f} V for 4.0 GHz free-running", file=sys.stderr)
-    wave, plan = rig.inject("inject", code, vctrl, RATIO, ARRIVAL, WINDOWS, probes=PROBES)
-
+def windows_run(rig, name, code, vctrl):
+    """Start from park with three compared windows: signed skew and the least sel-rise level."""
+    vdd = rig.vdd
+    wave, plan = rig.inject(name, code, vctrl, RATIO, ARRIVAL, WINDOWS, probes=PROBES)
     t = wave["time"]
 
     def cross(net, kind, level=0.5):
@@ -45,9 +42,50 @@ def main():
     level, n_windows = sw.least_level(t, wave["out"], cross("sel", "rise"), cross("ref", "rise", 0.2),
                                       plan["first"], rising=True)
     if n_windows < WINDOWS:
-        raise spicekit.BenchError(f"only {n_windows} sel-rise windows found")
-    print(f"# {n_ref} injected and {n_fb} ring edges, {n_windows} sel-rise windows", file=sys.stderr)
-    return {"ref_fb_skew_ps": abs(skew) * 1e12, "least_level_frac": level / vdd}
+        raise spicekit.BenchError(f"{name}: only {n_windows} sel-rise windows found")
+    print(f"# {name}: {n_ref} injected and {n_fb} ring edges, {n_windows} sel-rise windows", file=sys.stderr)
+    return skew, level
+
+
+def seed_count():
+    text = os.environ.get("MISMATCH_SEEDS", "0")
+    if not text.isdigit():
+        raise spicekit.BenchError(f"MISMATCH_SEEDS must be a whole number, not {text!r}")
+    return int(text)
+
+
+def main():
+    corner = spicekit.Corner()
+    seeds = seed_count()
+    rig = injection.Rig(corner)
+    tuning = injection.Tuning(rig)
+
+    # band and vctrl for 4 GHz, then a start from park with three compared windows
+    tuning.measure([(c, tuning.mid) for c in (0, 21, 42, 63)], rig.sweep_stop, slow_ok=True)
+    home = tuning.code_for(injection.T_REF / RATIO)
+    tuning.measure([(c, tuning.mid) for c in (home - 1, home, home + 1) if 0 <= c <= 63])
+    code, vctrl = tuning.setting(injection.T_REF / RATIO, tuning.slope(home))
+    print(f"# band {code}, vctrl {vctrl:.4f} V for 4.0 GHz free-running", file=sys.stderr)
+    skew, level = windows_run(rig, "inject", code, vctrl)
+    results = {"ref_fb_skew_ps": abs(skew) * 1e12, "ref_fb_skew_signed_ps": skew * 1e12,
+               "least_level_frac": level / rig.vdd}
+
+    # mismatch seeds at the same band and vctrl
+    if seeds:
+        text = corner.netlist.read_text()
+        skews = {}
+        started = time.monotonic()
+        for seed in range(1, seeds + 1):
+            cells = corner.dir / f"cells_seed{seed}.sp"
+            cells.write_text(mismatch.netlist(text, seed, corner.sigma_vt1, MISMATCH_CELLS))
+            seeded = injection.Rig(corner, cells=cells)
+            skews[seed], _ = windows_run(seeded, f"inject_seed{seed}", code, vctrl)
+            results[f"skew_seed{seed}_ps"] = skews[seed] * 1e12
+        worst = max(skews, key=lambda s: (abs(skews[s]), -s))
+        results["skew_worst_seed"] = worst
+        results["skew_worst_ps"] = skews[worst] * 1e12
+        results["seed_seconds"] = (time.monotonic() - started) / seeds
+    return results
 
 
 if __name__ == "__main__":
@@ -55,5 +93,5 @@ if __name__ == "__main__":
         results = main()
     except (spicekit.BenchError, ValueError, OSError) as error:
         spicekit.fail(str(error))
-    print(f"ref_fb_skew_ps = {results['ref_fb_skew_ps']:.3f}")
-    print(f"least_level_frac = {results['least_level_frac']:.4f}")
+    for name, value in results.items():
+        print(f"{name} = {value:.0f}" if name.endswith("seed") else f"{name} = {value:.4g}")

@@ -1,6 +1,11 @@
 #!/usr/bin/env python3
-"""Phase detector and charge pump bench: lock window, one-sided cut, pump matching and charge gain."""
+"""Phase detector and charge pump bench: lock window, one-sided cut, pump matching and charge gain.
 
+With MISMATCH_SEEDS=n in the environment the bench goes on to n fixed seeds of threshold
+mismatch on the detector and the pump, each three windows about zero error that give its
+static offset."""
+
+import os
 import re
 import sys
 import time
@@ -9,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import mismatch  # noqa: E402
 import spicekit  # noqa: E402
 from measure import crossings  # noqa: E402
 from spicekit import BenchError  # noqa: E402
@@ -21,7 +27,7 @@ SEL_LEAD = 60e-12
 # sia_ctr retires sel this long after the later edge at each corner (select bench, schematic:
 # sel_fall_after_fb_ps); corners without a figure take the shortest, where a retire is likeliest
 # to cut the later pulse
-SEL_LAGS = {"tt": 31e-12, "ss": 42e-12, "ff": 24e-12}
+SEL_LAGS = {"tt": 29.6e-12, "ss": 38.4e-12, "ff": 24e-12}
 SEL_LAG = min(SEL_LAGS.values())
 # sia_ctr retires sel about 1.5 ns after it rose when the later edge never comes
 FALLBACK = 1.5e-9
@@ -44,6 +50,23 @@ PROBE_START, PROBE_STOP = 40e-9, 50e-9
 LEAK_START, LEAK_STOP = 30e-9, 1030e-9
 
 DRIVERS = ["BUFx2_ASAP7_75t_L", "INVx1_ASAP7_75t_L"]
+LINE = Path(__file__).resolve().parent.parent / "spice" / "sia_line.sp"
+STAGE_CELLS = ["sia_stage", "sia_bank"]
+# ref and fb reach the detector through two ring stages each (sia_refline), as in the loop,
+# at the 4 GHz band of the mux bench at tt and with vctrl at mid-rail
+BAND = 13
+# The stages delay both edges alike, so the windows are moved by their delay, measured once a
+# corner on edges after the V-I has settled (about 2.2 ns at ss)
+DELAY_CYCLES = 3
+DELAY_FROM = 2.5e-9
+# Static offset of a mismatch seed: the zero of a line through three windows about zero error
+OFFSET_CASES = [0, 6, -6]
+MISMATCH_CELLS = ["sia_pfd", "sia_cp"]
+
+# The figures take each window's error at the detector's pins. The two stages of ref and of fb
+# share the V-I's bias, and the later edge of a pair comes up to about 2 ps later than planned
+# (tt), so a larger difference means a stimulus gone wrong.
+PIN_TOLERANCE = 4e-12
 
 
 def pwl(points):
@@ -68,6 +91,14 @@ def level(name, value):
     """A static logic input, through a kit buffer."""
     return (f"v{name}_src {name}_src 0 {value}\n"
             f"Xd{name} 0 vdd {name}_src {name} BUFx2_ASAP7_75t_L\n")
+
+
+def stage_cells(corner):
+    """The reference stages' cells must come with the netlist, so that they are the blocks' own."""
+    present = set(re.findall(r"^\.subckt\s+(\S+)", corner.netlist.read_text(), re.M | re.I))
+    missing = [name for name in STAGE_CELLS if name not in present]
+    if missing:
+        raise BenchError("the netlist lacks " + ", ".join(missing) + ", which drive ref and fb")
 
 
 def kit_file(corner):
@@ -124,17 +155,26 @@ def schedule(cases, preset_cycles, sel_lag=SEL_LAG):
     return ref_spans, fb_spans, windows
 
 
-def sweep_deck(corner, drivers, name, cases, preset_cycles):
-    """One select window per reference cycle, each with its own case."""
+def band_bits(code=BAND):
+    return " ".join("bhi" if code >> i & 1 else "blo" for i in range(6))
+
+
+def sweep_deck(corner, drivers, name, cases, preset_cycles, delay=0.0, cells=None):
+    """One select window per reference cycle, each with its own case, the windows `delay` after
+    the planned edges; `cells` stands in for the netlist, with mismatch."""
     vdd = corner.vdd
     ref_spans, fb_spans, windows = schedule(cases, preset_cycles, SEL_LAGS.get(corner.name, SEL_LAG))
+    windows = [(start + delay, stop + delay) for start, stop in windows]
 
     # The last window's far is read 600 ps after it closes
     t_stop = windows[-1][1] + 700e-12
     preset_end = max(FIRST_EDGE + preset_cycles * REF_PERIOD - REF_PERIOD / 2, 0.1e-9)
 
     deck = f"""* pfd bench: phase offset sweep at {corner.name}
-{corner.includes()}.include {drivers}
+.include {corner.header}
+.include {cells or corner.netlist}
+.include {drivers}
+.include {LINE}
 .options method=trap klu abstol=1e-10
 
 * supply ramps from zero, because the dynamic nodes give the operating point no unique answer
@@ -144,16 +184,23 @@ vsup vdd 0 PWL(0 0 100p {vdd})
 vhold hold 0 {vdd / 2}
 rhold hold vmid 1k
 
-* clocks and window through kit buffers
+* clocks and window through kit buffers, ref and fb then through two ring stages each
 vref_src ref_src 0 {pulse_train(ref_spans, vdd, t_stop)}
 vfb_src fb_src 0 {pulse_train(fb_spans, vdd, t_stop)}
 vsel_src sel_src 0 {pulse_train(windows, vdd, t_stop)}
 vpre_src preset_src 0 PWL(0 {vdd} {preset_end:.6g} {vdd} {preset_end + EDGE:.6g} 0)
-Xdref 0 vdd ref_src ref BUFx2_ASAP7_75t_L
-Xdfb 0 vdd fb_src fb BUFx2_ASAP7_75t_L
+Xdref 0 vdd ref_src ref_raw BUFx2_ASAP7_75t_L
+Xdfb 0 vdd fb_src fb_raw BUFx2_ASAP7_75t_L
 Xdsel 0 vdd sel_src sel BUFx2_ASAP7_75t_L
 Xdpre 0 vdd preset_src preset BUFx2_ASAP7_75t_L
-{level("en", vdd)}
+{level("en", vdd)}{level("bhi", vdd)}{level("blo", 0)}Xrefline ref_raw ref vbps vbns {band_bits()} vdd 0 sia_refline
+Xfbline fb_raw fb vbps vbns {band_bits()} vdd 0 sia_refline
+
+* The stages take a V-I of their own. On the pump's V-I, each pump pulse moved the next edges by
+* up to 5 ps, and the windows, which are placed by the stages' delay, moved off their edges.
+Xvis vmid en vbps vbns icps vdd 0 sia_vi
+Nicps icps icps vdd vdd pmos_lvt l=20n nfin=4 asej={{jarea(4)}} adej={{jarea(4)}} psej={{jperim(4)}} pdej={{jperim(4)}}
+
 * blocks
 Xvi vmid en vbp vbn icp vdd 0 sia_vi
 Xpfd ref fb sel en up upb dn dnb far vdd 0 sia_pfd
@@ -161,12 +208,12 @@ Xcp up upb dn dnb en preset icp vctrl vdd 0 sia_cp
 Xfarload 0 vdd far farb INVx1_ASAP7_75t_L
 
 .ic v(vctrl)={vdd / 2}
-.save v(vctrl) v(sel) v(up) v(dn) v(far)
+.save v(vctrl) v(sel) v(up) v(dn) v(far) v(ref_raw) v(ref) v(fb)
 .tran {STEP:.3g} {t_stop:.6g} 0 {STEP:.3g} uic
 
 .control
 run
-wrdata {name}.dat v(vctrl) v(sel) v(up) v(dn) v(far)
+wrdata {name}.dat v(vctrl) v(sel) v(up) v(dn) v(far) v(ref_raw) v(ref) v(fb)
 {spicekit.end_marker()}.endc
 .end
 """
@@ -277,10 +324,38 @@ def pulse_widths(t, wave, level, opens, closes, tail=150e-12):
     return np.array(widths)
 
 
+WAVES = ["vctrl", "sel", "up", "dn", "far", "ref_raw", "ref", "fb"]
+
+
+def stage_delay(t, raw, shaped, level, start):
+    """Mean delay from each rise of `raw` after `start` to the next rise of `shaped`."""
+    launch = crossings(t, raw, level, "rise")
+    land = crossings(t, shaped, level, "rise")
+    launch = launch[launch > start]
+    delays = [land[land > x][0] - x for x in launch if np.any(land > x)]
+    if len(delays) < 2:
+        raise BenchError(f"only {len(delays)} shaped reference edges after {start:.3g} s")
+    if np.ptp(delays) > 1e-12:
+        raise BenchError(f"the reference stages' delay spreads over {np.ptp(delays) * 1e12:.2f} ps")
+    return float(np.mean(delays))
+
+
+def pin_errors(t, ref, fb, level, opens, closes):
+    """fb less ref rise at the detector's pins in each window, NaN unless one edge of each."""
+    ref_rise = crossings(t, ref, level, "rise")
+    fb_rise = crossings(t, fb, level, "rise")
+    errors = []
+    for start, stop in zip(opens, closes):
+        refs = ref_rise[(ref_rise > start) & (ref_rise < stop)]
+        fbs = fb_rise[(fb_rise > start) & (fb_rise < stop)]
+        errors.append(fbs[0] - refs[0] if refs.size == 1 and fbs.size == 1 else np.nan)
+    return np.array(errors)
+
+
 def window_results(corner, name, windows):
-    """vctrl step, far and the up and dn pulse widths of every window."""
+    """vctrl step, far, the up and dn pulse widths and the error at the pins of every window."""
     vdd = corner.vdd
-    data = spicekit.read_wrdata(corner.dir / f"{name}.dat", ["vctrl", "sel", "up", "dn", "far"])
+    data = spicekit.read_wrdata(corner.dir / f"{name}.dat", WAVES)
     t = data["time"]
 
     # Every window must show up on the block's sel pin where the stimulus put it
@@ -303,7 +378,30 @@ def window_results(corner, name, windows):
         dn = pulse_widths(t, data["dn"], vdd / 2, opens, closes)
     except BenchError as err:
         raise BenchError(f"{name}: {err}")
-    return after - before, far_level > vdd / 2, up, dn
+    pins = pin_errors(t, data["ref"], data["fb"], vdd / 2, opens, closes)
+    return after - before, far_level > vdd / 2, up, dn, pins
+
+
+def check_pins(name, planned, pins):
+    """Errors at the detector's pins in ps, which must lie near the planned ones, and the
+    largest difference in seconds."""
+    planned = np.asarray(planned, dtype=float) * 1e-12
+    pins = np.asarray(pins, dtype=float)
+    shift = np.abs(pins - planned)
+    if shift.shape != planned.shape or not np.all(np.isfinite(shift)):
+        raise BenchError(f"{name}: a paired window lacks a reference or fb edge at the pins")
+    if shift.max() > PIN_TOLERANCE:
+        raise BenchError(f"{name}: errors at the pins are {shift.max() * 1e12:.2f} ps off their plan")
+    return pins * 1e12, float(shift.max())
+
+
+def shaping_delay(corner, drivers, timings):
+    """Delay of the reference stages at the corner, from a run with one window late in it."""
+    name = "pfd_stages"
+    deck, _, t_stop = sweep_deck(corner, drivers, name, [0], DELAY_CYCLES)
+    run_deck(deck, corner, name, t_stop, timings)
+    data = spicekit.read_wrdata(corner.dir / f"{name}.dat", WAVES)
+    return stage_delay(data["time"], data["ref_raw"], data["ref"], corner.vdd / 2, DELAY_FROM)
 
 
 def window_edges(errors, far):
@@ -362,6 +460,52 @@ def linear_range(errors, step, slope, offset, fit_ps=GAIN_FIT_PS, tolerance=LINE
     return reach
 
 
+def static_offset(corner, drivers, delay, timings, name, cells=None):
+    """Error at which a window leaves vctrl where it was, in ps, from OFFSET_CASES."""
+    deck, windows, t_stop = sweep_deck(corner, drivers, name, OFFSET_CASES, 2, delay, cells)
+    run_deck(deck, corner, name, t_stop, timings)
+    step, _, _, _, pins = window_results(corner, name, windows)
+    errors, _ = check_pins(name, OFFSET_CASES, pins)
+    return zero_of_line(errors, step)
+
+
+def zero_of_line(errors, step):
+    """Zero crossing of the straight line fitted to (error, step); the step must rise with the error."""
+    errors = np.asarray(errors, dtype=float)
+    step = np.asarray(step, dtype=float)
+    if errors.size < 2 or errors.shape != step.shape or not np.all(np.isfinite(step)):
+        raise BenchError("too few windows for a static offset")
+    slope, intercept = np.polyfit(errors, step, 1)
+    if not slope > 0:
+        raise BenchError(f"vctrl does not rise with the error (slope {slope:.3g})")
+    return -intercept / slope
+
+
+def seed_count():
+    text = os.environ.get("MISMATCH_SEEDS", "0")
+    if not text.isdigit():
+        raise BenchError(f"MISMATCH_SEEDS must be a whole number, not {text!r}")
+    return int(text)
+
+
+def seed_offsets(corner, drivers, delay, timings, seeds):
+    """Static offset of the matched detector and pump and of each seed, by the same three windows."""
+    figures = {"offset_matched_ps": static_offset(corner, drivers, delay, timings, "pfd_offset")}
+    text = corner.netlist.read_text()
+    offsets = {}
+    started = time.monotonic()
+    for seed in range(1, seeds + 1):
+        cells = corner.dir / f"cells_seed{seed}.sp"
+        cells.write_text(mismatch.netlist(text, seed, corner.sigma_vt1, MISMATCH_CELLS))
+        offsets[seed] = static_offset(corner, drivers, delay, timings, f"pfd_offset_seed{seed}", cells)
+        figures[f"offset_seed{seed}_ps"] = offsets[seed]
+    worst = max(offsets, key=lambda s: (abs(offsets[s] - figures["offset_matched_ps"]), -s))
+    figures["offset_worst_seed"] = worst
+    figures["offset_worst_ps"] = offsets[worst]
+    figures["seed_seconds"] = (time.monotonic() - started) / seeds
+    return figures
+
+
 def run_deck(deck, corner, name, t_stop, timings):
     started = time.monotonic()
     log = spicekit.run(deck, corner.dir, name, tstop=t_stop)
@@ -373,21 +517,26 @@ def main():
     timings = {}
     try:
         corner = spicekit.Corner()
+        seeds = seed_count()
         drivers = kit_file(corner)
+        stage_cells(corner)
 
         deck, t_stop = pump_deck(corner, drivers)
         log = run_deck(deck, corner, "pfd_pump", t_stop, timings)
         pump = pump_figures(corner, log)
 
+        delay = shaping_delay(corner, drivers, timings)
+
         # Gain sweep and one-sided windows from mid-rail
-        deck, windows, t_stop = sweep_deck(corner, drivers, "pfd_gain", GAIN_CASES, 2)
+        deck, windows, t_stop = sweep_deck(corner, drivers, "pfd_gain", GAIN_CASES, 2, delay)
         run_deck(deck, corner, "pfd_gain", t_stop, timings)
-        step, far, up, dn = window_results(corner, "pfd_gain", windows)
+        step, far, up, dn, pins = window_results(corner, "pfd_gain", windows)
         paired = np.array([not isinstance(c, str) for c in GAIN_CASES])
-        errors = np.array([c for c in GAIN_CASES if not isinstance(c, str)], dtype=float)
+        planned = np.array([c for c in GAIN_CASES if not isinstance(c, str)], dtype=float)
+        errors, pin_shift = check_pins("pfd_gain", planned, pins[paired])
         slope, offset, dead_zone = gain_figures(errors, step[paired])
         reach = linear_range(errors, step[paired], slope, offset)
-        zero = int(np.nonzero(errors == 0)[0][0])
+        zero = int(np.nonzero(planned == 0)[0][0])
         if up[paired][zero] <= 0 or dn[paired][zero] <= 0:
             raise BenchError(f"pfd_gain: up {up[paired][zero]} s and dn {dn[paired][zero]} s at zero error")
         ref_alone = GAIN_CASES.index("ref")
@@ -406,12 +555,15 @@ def main():
                 low, high = bounds[sign]
                 probe += [sign * (low + (high - low) * i / WINDOW_SPLIT) for i in range(1, WINDOW_SPLIT)]
             name = f"pfd_window{round_ + 1}"
-            deck, windows, t_stop = sweep_deck(corner, drivers, name, probe, 1)
+            deck, windows, t_stop = sweep_deck(corner, drivers, name, probe, 2, delay)
             run_deck(deck, corner, name, t_stop, timings)
-            _, far_more, _, _ = window_results(corner, name, windows)
-            errors = np.concatenate([errors, probe])
+            _, far_more, _, _, pins = window_results(corner, name, windows)
+            measured, shift = check_pins(name, probe, pins)
+            pin_shift = max(pin_shift, shift)
+            errors = np.concatenate([errors, measured])
             far = np.concatenate([far, far_more])
         bounds = window_edges(errors, far)
+        seeded = seed_offsets(corner, drivers, delay, timings, seeds) if seeds else {}
     except (BenchError, ValueError, OSError) as err:
         spicekit.fail(str(err))
 
@@ -435,6 +587,10 @@ def main():
     print(f"cp_per_icp = {pump['i_cp'] / pump['i_icp']:.4f}")
     print(f"filter_cap_ff = {pump['cap'] * 1e15:.1f}")
     print(f"droop_1us_mv = {pump['droop'] * 1e3:.3f}")
+    print(f"stage_delay_ps = {delay * 1e12:.2f}")
+    print(f"pin_shift_ps = {pin_shift * 1e12:.3f}")
+    for name, value in seeded.items():
+        print(f"{name} = {value:.0f}" if name.endswith("seed") else f"{name} = {value:.4g}")
     for name, seconds in timings.items():
         print(f"{name}: {seconds:.0f} s", file=sys.stderr)
 
