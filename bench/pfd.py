@@ -24,11 +24,13 @@ FIRST_EDGE = 0.3e-9
 RING_PERIOD = 250e-12
 EDGE = 20e-12
 SEL_LEAD = 60e-12
-# sia_ctr retires sel this long after the later edge at each corner (select bench, schematic:
-# sel_fall_after_fb_ps); corners without a figure take the shortest, where a retire is likeliest
-# to cut the later pulse
-SEL_LAGS = {"tt": 29.6e-12, "ss": 38.4e-12, "ff": 24e-12}
+# sia_ctr retires sel this long after the later edge at each corner, fb or ref (select bench,
+# schematic, with the reference stages: sel_fall_after_fb_ps and sel_fall_after_ref_ps); corners
+# without a figure take the shortest, where a retire is likeliest to cut the later pulse
+SEL_LAGS = {"tt": 29.6e-12, "ss": 38.4e-12, "ff": 23.9e-12}
 SEL_LAG = min(SEL_LAGS.values())
+REF_LAGS = {"tt": 47.4e-12, "ss": 54.8e-12, "ff": 39.3e-12}
+REF_LAG = min(REF_LAGS.values())
 # sia_ctr retires sel about 1.5 ns after it rose when the later edge never comes
 FALLBACK = 1.5e-9
 # Largest time step of the sweep decks: at 3 ps the figures stay within 0.4 ps and 0.5 % of a
@@ -55,10 +57,9 @@ STAGE_CELLS = ["sia_stage", "sia_bank"]
 # ref and fb reach the detector through two ring stages each (sia_refline), as in the loop,
 # at the 4 GHz band of the mux bench at tt and with vctrl at mid-rail
 BAND = 13
-# The stages delay both edges alike, so the windows are moved by their delay, measured once a
-# corner on edges after the V-I has settled (about 2.2 ns at ss)
-DELAY_CYCLES = 3
-DELAY_FROM = 2.5e-9
+# A window's edges reach the pins within this span after its planned open: the later edge at
+# most 60 + 85 ps and the stages' delay after it, the next fb edge 250 ps after its own
+EDGE_SPAN = 300e-12
 # Static offset of a mismatch seed: the zero of a line through three windows about zero error
 OFFSET_CASES = [0, 6, -6]
 MISMATCH_CELLS = ["sia_pfd", "sia_cp"]
@@ -113,7 +114,7 @@ def kit_file(corner):
     return path
 
 
-def schedule(cases, preset_cycles, sel_lag=SEL_LAG):
+def schedule(cases, preset_cycles, sel_lag=SEL_LAG, ref_lag=None):
     """Reference pulses, fb pulses and select windows for one window per reference cycle.
 
     fb is a 4 GHz ring clock whose phase steps with the error. A "ref" case
@@ -134,8 +135,9 @@ def schedule(cases, preset_cycles, sel_lag=SEL_LAG):
             fb_spans += [(ref_rise + error + j * RING_PERIOD, ref_rise + error + (j + 0.5) * RING_PERIOD)
                          for j in range(7)]
             if case is not None:
+                lag = sel_lag if error >= 0 or ref_lag is None else ref_lag
                 windows.append((min(ref_rise, ref_rise + error) - SEL_LEAD,
-                                max(ref_rise, ref_rise + error) + sel_lag))
+                                max(ref_rise, ref_rise + error) + lag))
             continue
         opens = ref_rise - SEL_LEAD
         closes = opens + FALLBACK
@@ -159,15 +161,23 @@ def band_bits(code=BAND):
     return " ".join("bhi" if code >> i & 1 else "blo" for i in range(6))
 
 
-def sweep_deck(corner, drivers, name, cases, preset_cycles, delay=0.0, cells=None):
-    """One select window per reference cycle, each with its own case, the windows `delay` after
-    the planned edges; `cells` stands in for the netlist, with mismatch."""
-    vdd = corner.vdd
-    ref_spans, fb_spans, windows = schedule(cases, preset_cycles, SEL_LAGS.get(corner.name, SEL_LAG))
-    windows = [(start + delay, stop + delay) for start, stop in windows]
+def lags(corner):
+    return SEL_LAGS.get(corner.name, SEL_LAG), REF_LAGS.get(corner.name, REF_LAG)
 
-    # The last window's far is read 600 ps after it closes
-    t_stop = windows[-1][1] + 700e-12
+
+def sweep_deck(corner, drivers, name, cases, preset_cycles, delay=0.0, cells=None, late=None):
+    """One select window per reference cycle, each with its own case, the windows `delay` after
+    the planned edges and each close `late` later still; `cells` stands in for the netlist."""
+    vdd = corner.vdd
+    ref_spans, fb_spans, windows = schedule(cases, preset_cycles, *lags(corner))
+    late = np.zeros(len(windows)) if late is None else np.asarray(late, dtype=float)
+    if late.shape != (len(windows),):
+        raise BenchError(f"{late.size} close corrections for {len(windows)} windows")
+    windows = [(start + delay, stop + delay + extra) for (start, stop), extra in zip(windows, late)]
+
+    # The last window's far is read 600 ps after it closes; the stop is whole ps, so that the
+    # deck's printed stop is the one the log is checked against
+    t_stop = np.ceil((windows[-1][1] + 700e-12) * 1e12) * 1e-12
     preset_end = max(FIRST_EDGE + preset_cycles * REF_PERIOD - REF_PERIOD / 2, 0.1e-9)
 
     deck = f"""* pfd bench: phase offset sweep at {corner.name}
@@ -193,13 +203,8 @@ Xdref 0 vdd ref_src ref_raw BUFx2_ASAP7_75t_L
 Xdfb 0 vdd fb_src fb_raw BUFx2_ASAP7_75t_L
 Xdsel 0 vdd sel_src sel BUFx2_ASAP7_75t_L
 Xdpre 0 vdd preset_src preset BUFx2_ASAP7_75t_L
-{level("en", vdd)}{level("bhi", vdd)}{level("blo", 0)}Xrefline ref_raw ref vbps vbns {band_bits()} vdd 0 sia_refline
-Xfbline fb_raw fb vbps vbns {band_bits()} vdd 0 sia_refline
-
-* The stages take a V-I of their own. On the pump's V-I, each pump pulse moved the next edges by
-* up to 5 ps, and the windows, which are placed by the stages' delay, moved off their edges.
-Xvis vmid en vbps vbns icps vdd 0 sia_vi
-Nicps icps icps vdd vdd pmos_lvt l=20n nfin=4 asej={{jarea(4)}} adej={{jarea(4)}} psej={{jperim(4)}} pdej={{jperim(4)}}
+{level("en", vdd)}{level("bhi", vdd)}{level("blo", 0)}Xrefline ref_raw ref vbp vbn {band_bits()} vdd 0 sia_refline
+Xfbline fb_raw fb vbp vbn {band_bits()} vdd 0 sia_refline
 
 * blocks
 Xvi vmid en vbp vbn icp vdd 0 sia_vi
@@ -327,29 +332,19 @@ def pulse_widths(t, wave, level, opens, closes, tail=150e-12):
 WAVES = ["vctrl", "sel", "up", "dn", "far", "ref_raw", "ref", "fb"]
 
 
-def stage_delay(t, raw, shaped, level, start):
-    """Mean delay from each rise of `raw` after `start` to the next rise of `shaped`."""
-    launch = crossings(t, raw, level, "rise")
-    land = crossings(t, shaped, level, "rise")
-    launch = launch[launch > start]
-    delays = [land[land > x][0] - x for x in launch if np.any(land > x)]
-    if len(delays) < 2:
-        raise BenchError(f"only {len(delays)} shaped reference edges after {start:.3g} s")
-    if np.ptp(delays) > 1e-12:
-        raise BenchError(f"the reference stages' delay spreads over {np.ptp(delays) * 1e12:.2f} ps")
-    return float(np.mean(delays))
-
-
 def pin_errors(t, ref, fb, level, opens, closes):
-    """fb less ref rise at the detector's pins in each window, NaN unless one edge of each."""
+    """fb less ref rise at the detector's pins in each window and the time from the later of
+    the two to the close, both NaN unless one edge of each."""
     ref_rise = crossings(t, ref, level, "rise")
     fb_rise = crossings(t, fb, level, "rise")
-    errors = []
+    errors, lags = [], []
     for start, stop in zip(opens, closes):
         refs = ref_rise[(ref_rise > start) & (ref_rise < stop)]
         fbs = fb_rise[(fb_rise > start) & (fb_rise < stop)]
-        errors.append(fbs[0] - refs[0] if refs.size == 1 and fbs.size == 1 else np.nan)
-    return np.array(errors)
+        paired = refs.size == 1 and fbs.size == 1
+        errors.append(fbs[0] - refs[0] if paired else np.nan)
+        lags.append(stop - max(fbs[0], refs[0]) if paired else np.nan)
+    return np.array(errors), np.array(lags)
 
 
 def window_results(corner, name, windows):
@@ -378,8 +373,44 @@ def window_results(corner, name, windows):
         dn = pulse_widths(t, data["dn"], vdd / 2, opens, closes)
     except BenchError as err:
         raise BenchError(f"{name}: {err}")
-    pins = pin_errors(t, data["ref"], data["fb"], vdd / 2, opens, closes)
-    return after - before, far_level > vdd / 2, up, dn, pins
+    pins, held = pin_errors(t, data["ref"], data["fb"], vdd / 2, opens, closes)
+    return after - before, far_level > vdd / 2, up, dn, pins, held
+
+
+def intended_lags(planned, sel_lag, ref_lag):
+    planned = np.asarray(planned, dtype=float)
+    return np.where(planned >= 0, sel_lag, ref_lag)
+
+
+def close_corrections(planned, held, sel_lag, ref_lag):
+    """From a first run's time from the later edge to the close of each paired window, the
+    shift of the close that gives the counter's lag, as a function of the planned error in ps.
+
+    Errors between the first run's are interpolated, each sign on its own side."""
+    planned = np.asarray(planned, dtype=float)
+    held = np.asarray(held, dtype=float)
+    if held.shape != planned.shape or not np.all(np.isfinite(held)):
+        raise BenchError("a paired window of the first run lacks a reference or fb edge at the pins")
+    shift = intended_lags(planned, sel_lag, ref_lag) - held
+    order = np.argsort(planned)
+    known, values = planned[order], shift[order]
+
+    def corrections(errors):
+        errors = np.asarray(errors, dtype=float)
+        if np.any(errors < known[0]) or np.any(errors > known[-1]):
+            raise BenchError(f"errors {errors} lie outside the first run's {known[0]} to {known[-1]} ps")
+        below, above = known < 0, known >= 0
+        return np.where(errors < 0, np.interp(errors, known[below], values[below]),
+                        np.interp(errors, known[above], values[above]))
+    return corrections
+
+
+def lag_miss(planned, held, sel_lag, ref_lag):
+    """Largest difference between a window's time from its later edge to its close and the lag."""
+    held = np.asarray(held, dtype=float)
+    if not np.all(np.isfinite(held)):
+        raise BenchError("a paired window lacks a reference or fb edge at the pins")
+    return float(np.max(np.abs(held - intended_lags(planned, sel_lag, ref_lag))))
 
 
 def check_pins(name, planned, pins):
@@ -395,13 +426,66 @@ def check_pins(name, planned, pins):
     return pins * 1e12, float(shift.max())
 
 
-def shaping_delay(corner, drivers, timings):
-    """Delay of the reference stages at the corner, from a run with one window late in it."""
-    name = "pfd_stages"
-    deck, _, t_stop = sweep_deck(corner, drivers, name, [0], DELAY_CYCLES)
+def edges_deck(corner, drivers, name, cases, preset_cycles):
+    """The sweep's stimulus through the reference stages into stand-ins for the detector's pins,
+    without the detector and pump, for where each edge and close lands."""
+    vdd = corner.vdd
+    ref_spans, fb_spans, windows = schedule(cases, preset_cycles, *lags(corner))
+    t_stop = np.ceil((windows[-1][1] + 300e-12) * 1e12) * 1e-12
+    deck = f"""* pfd bench: reference stages alone at {corner.name}
+.include {corner.header}
+.include {corner.netlist}
+.include {drivers}
+.include {LINE}
+.options method=trap klu abstol=1e-10
+
+vsup vdd 0 PWL(0 0 100p {vdd})
+vhold hold 0 {vdd / 2}
+rhold hold vmid 1k
+
+* clocks and window through kit buffers, ref and fb through two ring stages each
+vref_src ref_src 0 {pulse_train(ref_spans, vdd, t_stop)}
+vfb_src fb_src 0 {pulse_train(fb_spans, vdd, t_stop)}
+vsel_src sel_src 0 {pulse_train(windows, vdd, t_stop)}
+Xdref 0 vdd ref_src ref_raw BUFx2_ASAP7_75t_L
+Xdfb 0 vdd fb_src fb_raw BUFx2_ASAP7_75t_L
+Xdsel 0 vdd sel_src sel BUFx2_ASAP7_75t_L
+{level("en", vdd)}{level("lo", 0)}{level("bhi", vdd)}{level("blo", 0)}Xrefline ref_raw ref vbp vbn {band_bits()} vdd 0 sia_refline
+Xfbline fb_raw fb vbp vbn {band_bits()} vdd 0 sia_refline
+Xvi vmid en vbp vbn icp vdd 0 sia_vi
+Nicp icp icp vdd vdd pmos_lvt l=20n nfin=4 asej={{jarea(4)}} adej={{jarea(4)}} psej={{jperim(4)}} pdej={{jperim(4)}}
+
+* the detector, disabled, as the load on its pins
+Xpfd ref fb sel lo up upb dn dnb far vdd 0 sia_pfd
+
+.save v(sel) v(ref) v(fb)
+.tran {STEP:.3g} {t_stop:.6g} 0 {STEP:.3g} uic
+
+.control
+run
+wrdata {name}.dat v(sel) v(ref) v(fb)
+{spicekit.end_marker()}.endc
+.end
+"""
+    return deck, windows, t_stop
+
+
+def edge_plan(corner, drivers, timings, cases, preset_cycles):
+    """Time from the later edge to the close of each paired window when the windows are placed
+    on the planned edges, from a run of the stages alone."""
+    name = "pfd_edges"
+    deck, windows, t_stop = edges_deck(corner, drivers, name, cases, preset_cycles)
     run_deck(deck, corner, name, t_stop, timings)
-    data = spicekit.read_wrdata(corner.dir / f"{name}.dat", WAVES)
-    return stage_delay(data["time"], data["ref_raw"], data["ref"], corner.vdd / 2, DELAY_FROM)
+    data = spicekit.read_wrdata(corner.dir / f"{name}.dat", ["sel", "ref", "fb"])
+    t = data["time"]
+    opens = crossings(t, data["sel"], corner.vdd / 2, "rise")
+    closes = crossings(t, data["sel"], corner.vdd / 2, "fall")
+    if opens.size != len(windows) or closes.size != len(windows):
+        raise BenchError(f"{name}: {opens.size} sel rises and {closes.size} falls for {len(windows)} windows")
+    # the edges land after these closes, so they are sought up to a span after each open
+    span = opens + EDGE_SPAN
+    _, held = pin_errors(t, data["ref"], data["fb"], corner.vdd / 2, opens, span)
+    return closes - (span - held)
 
 
 def window_edges(errors, far):
@@ -460,11 +544,11 @@ def linear_range(errors, step, slope, offset, fit_ps=GAIN_FIT_PS, tolerance=LINE
     return reach
 
 
-def static_offset(corner, drivers, delay, timings, name, cells=None):
+def static_offset(corner, drivers, delay, timings, name, cells=None, late=None):
     """Error at which a window leaves vctrl where it was, in ps, from OFFSET_CASES."""
-    deck, windows, t_stop = sweep_deck(corner, drivers, name, OFFSET_CASES, 2, delay, cells)
+    deck, windows, t_stop = sweep_deck(corner, drivers, name, OFFSET_CASES, 2, delay, cells, late)
     run_deck(deck, corner, name, t_stop, timings)
-    step, _, _, _, pins = window_results(corner, name, windows)
+    step, _, _, _, pins, _ = window_results(corner, name, windows)
     errors, _ = check_pins(name, OFFSET_CASES, pins)
     return zero_of_line(errors, step)
 
@@ -488,16 +572,17 @@ def seed_count():
     return int(text)
 
 
-def seed_offsets(corner, drivers, delay, timings, seeds):
+def seed_offsets(corner, drivers, delay, timings, seeds, corrections):
     """Static offset of the matched detector and pump and of each seed, by the same three windows."""
-    figures = {"offset_matched_ps": static_offset(corner, drivers, delay, timings, "pfd_offset")}
+    late = corrections(OFFSET_CASES)
+    figures = {"offset_matched_ps": static_offset(corner, drivers, delay, timings, "pfd_offset", late=late)}
     text = corner.netlist.read_text()
     offsets = {}
     started = time.monotonic()
     for seed in range(1, seeds + 1):
         cells = corner.dir / f"cells_seed{seed}.sp"
         cells.write_text(mismatch.netlist(text, seed, corner.sigma_vt1, MISMATCH_CELLS))
-        offsets[seed] = static_offset(corner, drivers, delay, timings, f"pfd_offset_seed{seed}", cells)
+        offsets[seed] = static_offset(corner, drivers, delay, timings, f"pfd_offset_seed{seed}", cells, late)
         figures[f"offset_seed{seed}_ps"] = offsets[seed]
     worst = max(offsets, key=lambda s: (abs(offsets[s] - figures["offset_matched_ps"]), -s))
     figures["offset_worst_seed"] = worst
@@ -525,17 +610,30 @@ def main():
         log = run_deck(deck, corner, "pfd_pump", t_stop, timings)
         pump = pump_figures(corner, log)
 
-        delay = shaping_delay(corner, drivers, timings)
-
-        # Gain sweep and one-sided windows from mid-rail
-        deck, windows, t_stop = sweep_deck(corner, drivers, "pfd_gain", GAIN_CASES, 2, delay)
-        run_deck(deck, corner, "pfd_gain", t_stop, timings)
-        step, far, up, dn, pins = window_results(corner, "pfd_gain", windows)
+        # Gain sweep and one-sided windows from mid-rail. A run of the stages alone gives where
+        # each edge lands at the pins, since their delay moves with the edges before it, and each
+        # window closes the counter's lag after its later edge.
         paired = np.array([not isinstance(c, str) for c in GAIN_CASES])
         planned = np.array([c for c in GAIN_CASES if not isinstance(c, str)], dtype=float)
+        held = edge_plan(corner, drivers, timings, GAIN_CASES, 2)
+        total = close_corrections(planned, held[paired], *lags(corner))
+        delay = float(np.median(total(planned)))
+
+        def corrections(cases):
+            return total(cases) - delay
+
+        late = np.zeros(len(GAIN_CASES))
+        late[paired] = corrections(planned)
+        deck, windows, t_stop = sweep_deck(corner, drivers, "pfd_gain", GAIN_CASES, 2, delay, late=late)
+        run_deck(deck, corner, "pfd_gain", t_stop, timings)
+        step, far, up, dn, pins, held = window_results(corner, "pfd_gain", windows)
         errors, pin_shift = check_pins("pfd_gain", planned, pins[paired])
-        slope, offset, dead_zone = gain_figures(errors, step[paired])
-        reach = linear_range(errors, step[paired], slope, offset)
+        lag_error = lag_miss(planned, held[paired], *lags(corner))
+        # the fit takes the cases planned within GAIN_FIT_PS; the later edge of a pair reaches
+        # the pins a little late, so their errors there reach a little further
+        fit_ps = float(np.max(np.abs(errors[np.abs(planned) <= GAIN_FIT_PS])))
+        slope, offset, dead_zone = gain_figures(errors, step[paired], fit_ps)
+        reach = linear_range(errors, step[paired], slope, offset, fit_ps)
         zero = int(np.nonzero(planned == 0)[0][0])
         if up[paired][zero] <= 0 or dn[paired][zero] <= 0:
             raise BenchError(f"pfd_gain: up {up[paired][zero]} s and dn {dn[paired][zero]} s at zero error")
@@ -555,15 +653,16 @@ def main():
                 low, high = bounds[sign]
                 probe += [sign * (low + (high - low) * i / WINDOW_SPLIT) for i in range(1, WINDOW_SPLIT)]
             name = f"pfd_window{round_ + 1}"
-            deck, windows, t_stop = sweep_deck(corner, drivers, name, probe, 2, delay)
+            deck, windows, t_stop = sweep_deck(corner, drivers, name, probe, 2, delay, late=corrections(probe))
             run_deck(deck, corner, name, t_stop, timings)
-            _, far_more, _, _, pins = window_results(corner, name, windows)
+            _, far_more, _, _, pins, held = window_results(corner, name, windows)
             measured, shift = check_pins(name, probe, pins)
             pin_shift = max(pin_shift, shift)
+            lag_error = max(lag_error, lag_miss(probe, held, *lags(corner)))
             errors = np.concatenate([errors, measured])
             far = np.concatenate([far, far_more])
         bounds = window_edges(errors, far)
-        seeded = seed_offsets(corner, drivers, delay, timings, seeds) if seeds else {}
+        seeded = seed_offsets(corner, drivers, delay, timings, seeds, corrections) if seeds else {}
     except (BenchError, ValueError, OSError) as err:
         spicekit.fail(str(err))
 
@@ -587,8 +686,10 @@ def main():
     print(f"cp_per_icp = {pump['i_cp'] / pump['i_icp']:.4f}")
     print(f"filter_cap_ff = {pump['cap'] * 1e15:.1f}")
     print(f"droop_1us_mv = {pump['droop'] * 1e3:.3f}")
-    print(f"stage_delay_ps = {delay * 1e12:.2f}")
+    print(f"window_shift_ps = {delay * 1e12:.2f}")
     print(f"pin_shift_ps = {pin_shift * 1e12:.3f}")
+    print(f"sel_lag_error_ps = {lag_error * 1e12:.3f}")
+    print(f"fit_to_ps = {fit_ps:.2f}")
     for name, value in seeded.items():
         print(f"{name} = {value:.0f}" if name.endswith("seed") else f"{name} = {value:.4g}")
     for name, seconds in timings.items():

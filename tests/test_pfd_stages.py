@@ -1,4 +1,4 @@
-"""The detector bench's reference stages: their delay, errors at the pins and the static offset."""
+"""The detector bench's reference stages: errors at the pins, window closes and the static offset."""
 
 import numpy as np
 import pytest
@@ -13,26 +13,14 @@ def clock(rises, width=1e-9):
     return np.where(np.any([(T >= r) & (T < r + width) for r in rises], axis=0), 0.7, 0.0)
 
 
-def test_stage_delay_known_answer():
-    raw = clock([1e-9, 3e-9, 5e-9, 7e-9])
-    shaped = clock([1.06e-9, 3.06e-9, 5.06e-9, 7.06e-9])
-    assert pfd.stage_delay(T, raw, shaped, 0.35, 2.5e-9) == pytest.approx(60e-12, abs=1e-12)
-
-
-def test_stage_delay_too_few_or_spread_edges_fail():
-    raw = clock([1e-9, 3e-9, 5e-9, 7e-9])
-    with pytest.raises(BenchError):
-        pfd.stage_delay(T, raw, clock([1.06e-9, 3.06e-9]), 0.35, 2.5e-9)
-    with pytest.raises(BenchError):
-        pfd.stage_delay(T, raw, clock([1.06e-9, 3.06e-9, 5.06e-9, 7.07e-9]), 0.35, 2.5e-9)
-
-
 def test_pin_errors_sign_and_missing_edge():
     ref = clock([1e-9, 3e-9, 5e-9])
     fb = clock([1.01e-9, 2.98e-9], width=0.2e-9)
-    errors = pfd.pin_errors(T, ref, fb, 0.35, [0.9e-9, 2.9e-9, 4.9e-9], [1.2e-9, 3.2e-9, 5.2e-9])
+    errors, held = pfd.pin_errors(T, ref, fb, 0.35, [0.9e-9, 2.9e-9, 4.9e-9], [1.2e-9, 3.2e-9, 5.2e-9])
     assert errors[:2] == pytest.approx([10e-12, -20e-12], abs=1e-12)
-    assert np.isnan(errors[2])
+    # from the later edge to the close: fb in the first window, ref in the second
+    assert held[:2] == pytest.approx([190e-12, 200e-12], abs=1e-12)
+    assert np.isnan(errors[2]) and np.isnan(held[2])
 
 
 def test_check_pins_returns_ps_and_refuses_a_lost_edge():
@@ -54,3 +42,22 @@ def test_zero_of_line_known_answer_and_sign():
         pfd.zero_of_line(errors, -step)
     with pytest.raises(BenchError):
         pfd.zero_of_line(errors[:1], step[:1])
+
+
+def test_close_corrections_give_each_sign_its_lag():
+    planned = np.array([0.0, 10.0, -10.0, 40.0, -40.0])
+    held = np.array([30e-12, 29e-12, 45e-12, 25e-12, 40e-12])
+    corrections = pfd.close_corrections(planned, held, 30e-12, 47e-12)
+    assert corrections(planned) == pytest.approx([0.0, 1e-12, 2e-12, 5e-12, 7e-12], abs=1e-15)
+    # interpolated within each sign, never across zero
+    assert corrections([25.0, -25.0, -1.0]) == pytest.approx([3e-12, 4.5e-12, 2e-12], abs=1e-15)
+    with pytest.raises(BenchError):
+        corrections([60.0])
+    with pytest.raises(BenchError):
+        pfd.close_corrections(planned, np.append(held[:-1], np.nan), 30e-12, 47e-12)
+
+
+def test_lag_miss_known_answer_and_missing_edge():
+    assert pfd.lag_miss([5.0, -5.0], [31e-12, 44e-12], 30e-12, 47e-12) == pytest.approx(3e-12)
+    with pytest.raises(BenchError):
+        pfd.lag_miss([5.0], [np.nan], 30e-12, 47e-12)
