@@ -38,11 +38,14 @@ line mux select pfd buffer divider: $(DEPS)
 # signoff sim exits 1 on any row missed, so the table script judges the runs by their figures.
 SEEDS = 20
 MISMATCH_OUT = build/signoff/mismatch
+# the matched loop's signed injected-cycle error (loop bench with --matched, N = 8), which sets
+# the direction in which the worst seeds are sought; a corner without one takes the worse way
+LOOP_ERRORS = tt=-2.426
 mismatch-mux mismatch-pfd: mismatch-%: $(DEPS)
 	-MISMATCH_SEEDS=$(SEEDS) signoff sim $(CONFIG) $* --corner tt,ss,ff -j 1 --out $(MISMATCH_OUT)-$*
 
 mismatch: mismatch-mux mismatch-pfd
-	$(PYTHON) bench/mismatch_table.py $(MISMATCH_OUT)-mux/spec $(MISMATCH_OUT)-pfd/spec --seeds $(SEEDS) > bench/mismatch_seeds.toml.new
+	$(PYTHON) bench/mismatch_table.py $(MISMATCH_OUT)-mux/spec $(MISMATCH_OUT)-pfd/spec --seeds $(SEEDS) --loop $(LOOP_ERRORS) > bench/mismatch_seeds.toml.new
 	mv bench/mismatch_seeds.toml.new bench/mismatch_seeds.toml
 
 logic reset: $(DEPS)

@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Phase detector and charge pump bench: lock window, one-sided cut, pump matching and charge gain.
 
-With MISMATCH_SEEDS=n in the environment the bench goes on to n fixed seeds of threshold
-mismatch on the detector and the pump, each three windows about zero error that give its
-static offset."""
+With MISMATCH_SEEDS=n in the environment the bench instead gives the static offset of the matched
+detector and pump and of n fixed seeds of threshold mismatch on them, each from two windows about
+zero error."""
 
 import os
 import re
@@ -60,8 +60,8 @@ BAND = 13
 # A window's edges reach the pins within this span after its planned open: the later edge at
 # most 60 + 85 ps and the stages' delay after it, the next fb edge 250 ps after its own
 EDGE_SPAN = 300e-12
-# Static offset of a mismatch seed: the zero of a line through three windows about zero error
-OFFSET_CASES = [0, 6, -6]
+# Static offset of a mismatch seed: the zero of the line through two windows about zero error
+OFFSET_CASES = [5, -5]
 MISMATCH_CELLS = ["sia_pfd", "sia_cp"]
 
 # The figures take each window's error at the detector's pins. The two stages of ref and of fb
@@ -591,6 +591,18 @@ def seed_offsets(corner, drivers, delay, timings, seeds, corrections):
     return figures
 
 
+def offsets_only(corner, drivers, timings, seeds):
+    """The seed runs: closes placed by a run of the stages alone, then the matched and seeded offsets."""
+    held = edge_plan(corner, drivers, timings, OFFSET_CASES, 2)
+    total = close_corrections(OFFSET_CASES, held, *lags(corner))
+    delay = float(np.median(total(OFFSET_CASES)))
+    figures = seed_offsets(corner, drivers, delay, timings, seeds, lambda cases: total(cases) - delay)
+    for name, value in figures.items():
+        print(f"{name} = {value:.0f}" if name.endswith("seed") else f"{name} = {value:.4g}")
+    for name, seconds in timings.items():
+        print(f"{name}: {seconds:.0f} s", file=sys.stderr)
+
+
 def run_deck(deck, corner, name, t_stop, timings):
     started = time.monotonic()
     log = spicekit.run(deck, corner.dir, name, tstop=t_stop)
@@ -605,6 +617,8 @@ def main():
         seeds = seed_count()
         drivers = kit_file(corner)
         stage_cells(corner)
+        if seeds:
+            return offsets_only(corner, drivers, timings, seeds)
 
         deck, t_stop = pump_deck(corner, drivers)
         log = run_deck(deck, corner, "pfd_pump", t_stop, timings)
@@ -662,7 +676,6 @@ def main():
             errors = np.concatenate([errors, measured])
             far = np.concatenate([far, far_more])
         bounds = window_edges(errors, far)
-        seeded = seed_offsets(corner, drivers, delay, timings, seeds, corrections) if seeds else {}
     except (BenchError, ValueError, OSError) as err:
         spicekit.fail(str(err))
 
@@ -690,8 +703,6 @@ def main():
     print(f"pin_shift_ps = {pin_shift * 1e12:.3f}")
     print(f"sel_lag_error_ps = {lag_error * 1e12:.3f}")
     print(f"fit_to_ps = {fit_ps:.2f}")
-    for name, value in seeded.items():
-        print(f"{name} = {value:.0f}" if name.endswith("seed") else f"{name} = {value:.4g}")
     for name, seconds in timings.items():
         print(f"{name}: {seconds:.0f} s", file=sys.stderr)
 

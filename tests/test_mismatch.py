@@ -77,21 +77,33 @@ def write_log(path, lines):
     path.write_text("\n".join(lines) + "\n")
 
 
-def test_corner_entry_signs(tmp_path):
+def test_corner_entry_follows_the_loop_error():
     mux = {"ref_fb_skew_signed_ps": 0.5, "skew_seed1_ps": 0.2, "skew_seed2_ps": 1.4, "skew_seed3_ps": -0.9}
     pfd = {"offset_matched_ps": -2.0, "offset_seed1_ps": -1.0, "offset_seed2_ps": -3.5, "offset_seed3_ps": -2.1}
-    entry = mismatch_table.corner_entry(mux, pfd, 3)
-    # matched error 0.5 - (-2.0) = +2.5 ps: the skew that grows most and the offset that falls most
+    # a loop late by 2.5 ps: the skew that grows most and the offset that falls most
+    entry = mismatch_table.corner_entry(mux, pfd, 3, 2.5)
     assert entry["direction"] == 1
     assert (entry["mux_seed"], entry["pfd_seed"]) == (2, 2)
     assert entry["mux_shift_ps"] == pytest.approx(0.9)
     assert entry["pfd_shift_ps"] == pytest.approx(1.5)
     assert entry["combined_shift_ps"] == pytest.approx(2.4)
-    # the mirror image picks the other ends
-    mirror = mismatch_table.corner_entry({k: -v for k, v in mux.items()}, {k: -v for k, v in pfd.items()}, 3)
-    assert mirror["direction"] == -1
-    assert (mirror["mux_seed"], mirror["pfd_seed"]) == (2, 2)
-    assert mirror["combined_shift_ps"] == pytest.approx(-2.4)
+    # an early loop picks the other ends
+    early = mismatch_table.corner_entry(mux, pfd, 3, -2.5)
+    assert early["direction"] == -1
+    assert (early["mux_seed"], early["pfd_seed"]) == (3, 1)
+    assert early["combined_shift_ps"] == pytest.approx(-1.4 - 1.0)
+    with pytest.raises(ValueError):
+        mismatch_table.corner_entry(mux, pfd, 3, 0.0)
+
+
+def test_corner_entry_without_a_loop_takes_the_larger_combined_shift():
+    mux = {"ref_fb_skew_signed_ps": 0.0, "skew_seed1_ps": 0.5, "skew_seed2_ps": -2.0}
+    pfd = {"offset_matched_ps": 0.0, "offset_seed1_ps": 0.4, "offset_seed2_ps": -0.3}
+    # late: 0.5 + 0.3 = 0.8 ps; early: -2.0 - 0.4 = -2.4 ps
+    entry = mismatch_table.corner_entry(mux, pfd, 2)
+    assert entry["direction"] == -1 and (entry["mux_seed"], entry["pfd_seed"]) == (2, 1)
+    flipped = mismatch_table.corner_entry({k: -v for k, v in mux.items()}, {k: -v for k, v in pfd.items()}, 2)
+    assert flipped["direction"] == 1 and (flipped["mux_seed"], flipped["pfd_seed"]) == (2, 1)
 
 
 def test_corner_entry_missing_seed_fails():

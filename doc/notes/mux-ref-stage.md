@@ -1,0 +1,80 @@
+# Reference stages ahead of the mux and the detector
+
+## What was seen
+
+The mux bench gave a ref-to-fb fall skew of 7.9 ps at tt, 8.8 at ss and 6.7 at ff against the 2 ps the injected-cycle budget gives the mux (`signoff sim signoff/siatick.toml mux --corner tt`, schematic; rerun at tt on this tree before the change: 7.913 ps). The mux itself is symmetric, with two OAI22 halves of opposite stacking, so the skew came from its inputs. The reference reached the mux from a kit buffer with 15 ps edges, while fb arrived with the ring's own edges, about 28 ps from 20 to 80 %. The mux output falls sooner after a sharp input edge crosses half supply than after a slow one, so the injected edge left the mux at a different point of its input than the ring edge it replaced. The detector saw the same difference between its two inputs (see the detector section below).
+
+## Fix
+
+The reference now passes through two ring stages before it reaches anything that compares it with fb. The assembly `sia_refline` in `spice/sia_line.sp` holds two `sia_stage` instances on the ring's own vbp and vbn, each with a `sia_bank` at the ring's band code, as the ring's third and fourth stages. The second stage drives the reference's net exactly as stage 4 drives fb. We load it with the bank at the same code rather than a fixed capacitor because the bank is most of a ring node's load and changes with the band, so only the same code gives the same edge at every band, corner and ratio. A small gate load (3 nmos and 4 pmos fins) makes up what fb carries beyond the reference, which is the output buffer's first stage and one more counter fin.
+
+`sia_core` places `sia_refline` between the core's reference pin and the mux, the select counter and the detector, so the counter retimes park and inject on the shaped reference's falling edge and retires sel after the later of the shaped reference and fb. The divider that makes the logic clock stays on the kit-driven reference. The injection rig of the mux, select and model benches (`bench/injection.py`) builds the same stages and adds a kit inverter on the shaped reference for the detector's pin, as it does on fb. The loop and step benches read the reference where the blocks take it (`xcore.ref_shaped`).
+
+The stages delay the reference by about 45 ps at tt at the 4 GHz band. Their delay follows vctrl like the ring's, so a change of vctrl moves the shaped reference by two stage delays while it moves the ring's N cycles by 8N stage delays (64 at N = 8), and the loop gain falls by about 3 %. The loop's power at tt rose from 0.3059 to 0.3113 mW.
+
+## Results
+
+Mux bench, schematic, one run a corner (`signoff sim signoff/siatick.toml mux --corner CORNER`), the machine shared with one to three other simulations:
+
+| Corner | Skew before (ps) | Skew after (ps) | Sel-rise level before | Sel-rise level after | Wall time after (s) |
+|---|---|---|---|---|---|
+| tt | 7.913 | 0.049 | 1.012 | 0.988 | 63 |
+| ss | 8.757 | 0.286 | 1.004 | 0.965 | 80 |
+| ff | 6.739 | 0.051 | 1.016 | 0.994 | 69 |
+
+The figures before are those of the last CI run in the README, and the tt skew was reproduced on this tree before the change.
+
+Select bench (`signoff sim signoff/siatick.toml select --corner CORNER`, schematic):
+
+| Figure | tt before / after | ss before / after | ff before / after |
+|---|---|---|---|
+| first_error_ps | 14.41 / 5.01 | 15.78 / 5.85 | 12.56 / 4.571 |
+| count_errors | 0 / 0 | 0 / 0 | 0 / 0 |
+| lost_ref_edges | 25 / 25 | 24 / 25 | 25 / 25 |
+| detuned_failures | 3 / 3 | 4 / 4 | 2 / 2 |
+| sel_fall_after_fb_ps (after) | 29.6 | 38.4 | 23.9 |
+| sel_fall_after_ref_ps (after) | 47.38 | 54.81 | 39.25 |
+| wall time after (s) | 224 | 230 | 219 |
+
+The on-time offset fell from -14.4 and -12.0 ps (N = 6 and 8, tt) to -5.0 and -4.4 ps, because the two edges the counter's window compares now have the same shape. The same starts fail as before (the late starts of `doc/notes/select-late-ring.md`).
+
+Loop at tt and N = 8 without mismatch (`signoff sim signoff/siatick.toml loop --corner tt --at ratio=8`, with `--matched` added to the command in a scratch copy of the configuration, schematic, 4 ps step, 15.3 minutes wall of which 2.3 presets): lock_ns 35.96 (39.97 before), injected_error_ps 2.426 with the injected cycle short (1.44 before), loop_gain 0.1231 (0.1314), power_mw 0.3113 (0.3059), settled error -3.1 ps, logic lock at 61.96 ns.
+
+## Detector with ring-like edges
+
+The detector bench drove ref and fb from kit buffers, although in the loop both now reach the detector with ring edges. It now drives each through its own `sia_refline` at band 13 (the 4 GHz band at tt) on the V-I that feeds the pump. Two things had to be handled in the bench.
+
+The edges of a pair do not keep their planned spacing. The later edge of a pair reaches the pins up to 1.9 ps later than planned (tt), and every edge comes up to 5 ps later after windows with large errors, because the stages share their bias and the bias recovers slowly from the other chain's switching. Giving the stages a V-I of their own, apart from the pump, changed nothing, so this is the stages' own coupling, which the ring and the reference stages share in the loop as well. The bench therefore reads each window's error at the detector's pins and fits its figures to those errors; the gain fit takes the cases planned within 25 ps, whose errors at the pins reach 26.65 ps.
+
+The windows must close as long after the later edge as the counter does, and that now matters more. With ring-like edges the later flop sets about 33 ps (dn) and 44 ps (up) after its input crosses half supply at tt, against 25 and 35 ps with the kit buffers, while the counter retires sel 29.6 ps after fb when fb comes last and 47.4 ps after the reference when it comes last (select bench above). The set stack of each flop holds sel undelayed, so a window that closes before the later flop has set lengthens or loses the later pulse. A first run that closed the windows a fixed time after the planned edges closed them only 25 ps after the real later edge at ±40 ps, and the dn flop never set there (linear to 25 ps, gain 0.155 mV/ps). The bench now runs the stages alone first (the detector on their pins, disabled) to find where each window's later edge lands, and closes every window the counter's lag after it, 29.6 ps after fb or 47.4 ps after the reference at tt. The closes then land within 0.65 ps of those lags (sel_lag_error_ps).
+
+Detector bench (`signoff sim signoff/siatick.toml pfd --corner CORNER`, with sia_stage and sia_bank added to the bench's cells in a scratch copy of the configuration, schematic):
+
+| Figure | tt before / after | ss before / after | ff before / after |
+|---|---|---|---|
+| window_ps | 22.78 / 18.84 | 26.67 / SS_WINDOW | 18.33 / FF_WINDOW |
+| charge_gain_mv_per_ps | 0.1068 / 0.11234 | 0.08031 / SS_GAIN | 0.1558 / FF_GAIN |
+| one_sided_ps | 127.4 / 127.4 | 150.4 / SS_ONE | 111.9 / FF_ONE |
+| linear_to_ps | 85 / 62 | 85 / SS_LIN | 85 / FF_LIN |
+| offset_ps | -3.62 / -3.94 | | |
+| dead_zone_ps | -2.81 / -4.89 | | |
+| wall time after (s) | 277 | SS_TIME | FF_TIME |
+
+The lock window now lies about the detector's own zero with ring edges on both inputs, and the pending finding about the window with ring edges on fb alone (the old detector's zero 12 ps early) no longer applies: the zero is at -3.9 ps at tt, and the loop settles at -3.1 ps.
+
+The linear range is missed at tt. Beyond about 40 ps each side gains about 10 % less charge per ps than the fit within 25 ps gives: at -85.5 ps the step is -8.16 mV against -9.16 mV on the fitted line, and at +85.8 ps 9.20 against 10.08 mV. With the kit buffers the same cases gave nearly the same steps at ±85 ps (8.95 and -8.13 mV), but a gain of 0.1068 mV/ps near zero, so the outer steps lay within 10 % of the line. The change is in the detector's gain near zero with slow edges, which the bench can only measure.
+
+## Attempts on the detector bench
+
+Each at tt, `signoff sim` with the scratch configuration:
+
+1. Windows a fixed delay after the planned edges, stages on the pump's V-I: errors at the pins 1.91 ps off the plan, so the bench stopped on its own check.
+2. The figures on the errors at the pins, windows as in 1: lock window 18.87 ps, gain 0.1332 mV/ps, linear to 25 ps, dead zone -14.9 ps. The windows closed 25 to 30 ps after the real later edge and cut the later flop's set.
+3. As 2 with the stages on a V-I of their own: the same edges at the pins, linear to 25 ps, dead zone -27.9 ps, with the counter's shorter lag used on both sides.
+4. A first full sweep to place the closes, then the sweep again: closes within 0.6 ps of the counter's lags, 6.1 minutes wall (over the 5-minute budget), and a stop time rounded below the run's own, which the bench's log check refused.
+5. The stages alone with kit inverters on the pins to place the closes: closes 2.2 ps late (the lighter pins), linear to 42 ps with the fit on errors up to 25 ps at the pins.
+6. The stages alone with the disabled detector on the pins, and the fit on the cases planned within 25 ps: the figures in the table.
+
+## What the detector and counter need
+
+Both fixes lie outside the assemblies. The later flop's set must not depend on sel for the time sel takes to fall after the later edge: in `sia_pfd` the set stack could take the delayed hold (as the hold and the disarm already do since `doc/notes/pfd-sel-retire.md`), or `sia_ctr` could retire sel later, at least about 45 ps after fb and 55 ps after the reference at tt. Near lock the reference is the later edge by about 3 ps, and the up flop sets 44 ps after it against a retire at 47.4 ps, so the loop runs with 3 ps to spare at tt.
