@@ -455,21 +455,46 @@ def step_response(corner, ratio, band, phase_step, guess, gain, workdir):
             "drop_worst": float(np.nanmax(np.abs(after - before.mean())))}
 
 
-def worst_seeds(corner_name, path=SEED_TABLE):
-    """The table's mux and detector seeds at a corner; a missing table, corner or seed is an error."""
+def seed_entry(corner_name, path=SEED_TABLE):
+    """The table's entry at a corner: seeds, direction and the worst combined shift in seconds.
+
+    A missing table, corner or field is an error."""
     if not path.is_file():
         raise spicekit.BenchError(f"{path} is missing; make mismatch writes it")
     with path.open("rb") as handle:
         entry = tomllib.load(handle).get(corner_name)
     if not isinstance(entry, dict):
         raise spicekit.BenchError(f"{path} has no seeds for {corner_name}")
-    seeds = {}
-    for key in ("mux_seed", "pfd_seed"):
+    found = {}
+    for key in ("mux_seed", "pfd_seed", "direction"):
         value = entry.get(key)
-        if not isinstance(value, int) or isinstance(value, bool) or value < 1:
-            raise spicekit.BenchError(f"{path}: {corner_name}.{key} is {value!r}, not a seed")
-        seeds[key] = value
-    return seeds["mux_seed"], seeds["pfd_seed"]
+        if not isinstance(value, int) or isinstance(value, bool) or value == 0 or \
+                (key != "direction" and value < 1) or (key == "direction" and value not in (1, -1)):
+            raise spicekit.BenchError(f"{path}: {corner_name}.{key} is {value!r}")
+        found[key] = value
+    shift = entry.get("combined_shift_ps")
+    if not isinstance(shift, float) or not np.isfinite(shift) or np.sign(shift) not in (0, found["direction"]):
+        raise spicekit.BenchError(f"{path}: {corner_name}.combined_shift_ps is {shift!r}")
+    found["shift"] = shift * 1e-12
+    return found
+
+
+def worst_seeds(corner_name, path=SEED_TABLE):
+    """The table's mux and detector seeds at a corner."""
+    entry = seed_entry(corner_name, path)
+    return entry["mux_seed"], entry["pfd_seed"]
+
+
+def with_mismatch(injected, entry):
+    """Injected-cycle error with the table's worst combined shift of mux and detector mismatch.
+
+    The table's shift runs the way of the matched loop's own error; a table sought the other
+    way would make the sum smaller than the worst seeds can, so it is refused."""
+    if injected * entry["direction"] < 0:
+        raise spicekit.BenchError(f"the seed table's direction {entry['direction']:+d} opposes the matched "
+                                  f"loop's error {injected * 1e12:+.3f} ps; make mismatch with that error "
+                                  "in LOOP_ERRORS")
+    return injected + entry["shift"]
 
 
 def mismatched(corner, workdir):
@@ -486,7 +511,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--stop-ns", type=float, default=110.0)
     parser.add_argument("--step-ps", type=float, default=STEP * 1e12)
-    parser.add_argument("--matched", action="store_true", help="no mismatch seeds")
+    parser.add_argument("--seeds", action="store_true",
+                        help="the table's worst seeds on the devices instead of its shift on the figure")
     args = parser.parse_args()
 
     corner = spicekit.Corner()
@@ -496,10 +522,11 @@ def main():
     workdir = corner.dir / "loop"
     workdir.mkdir(parents=True, exist_ok=True)
 
-    # Every deck of the run, presets too, takes the worst seeds of the mux and of the detector
-    # with the pump, so injected_error_ps holds the matched loop's error and the worst shift
-    # of both blocks' mismatch the same way.
-    if not args.matched:
+    # The run is matched, and injected_error_ps adds the seed table's worst combined shift of the
+    # mux and of the detector with the pump. With the worst seeds on the devices the loop at tt
+    # settled too slowly to give a lock time in this run (doc/notes/mismatch-runs.md).
+    entry = seed_entry(corner.name)
+    if args.seeds:
         corner.netlist, mux_seed, pfd_seed = mismatched(corner, workdir)
         print(f"mismatch_mux_seed = {mux_seed}")
         print(f"mismatch_pfd_seed = {pfd_seed}")
@@ -570,8 +597,13 @@ def main():
     injected = measure.injected_error(t_out, t_ref)
     power = measure.mean_power(t, -wave["i(vdd)"], corner.vdd, t[-1] - 10 * T_REF, t[-1])
     print(f"lock_ns = {(lock - t_start) * 1e9:.2f}")
-    print(f"injected_error_ps = {abs(injected) * 1e12:.3f}")
-    print(f"injected_signed_ps = {injected * 1e12:.3f}")
+    if args.seeds:
+        print(f"injected_error_ps = {abs(injected) * 1e12:.3f}")
+        print(f"injected_signed_ps = {injected * 1e12:.3f}")
+    else:
+        print(f"injected_error_ps = {abs(with_mismatch(injected, entry)) * 1e12:.3f}")
+        print(f"injected_matched_ps = {injected * 1e12:.3f}")
+        print(f"mismatch_shift_ps = {entry['shift'] * 1e12:.3f}")
     print(f"power_mw = {power * 1e3:.4f}")
     return 0
 

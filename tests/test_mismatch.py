@@ -127,10 +127,12 @@ def test_figures_reads_numbers_and_refuses_garble(tmp_path):
 
 
 def test_table_round_trip_into_the_loop(tmp_path):
-    entry = {"direction": 1, "mux_seed": 7, "mux_shift_ps": 0.3, "pfd_seed": 12, "pfd_shift_ps": 1.1}
+    entry = {"direction": 1, "mux_seed": 7, "mux_shift_ps": 0.3, "pfd_seed": 12, "pfd_shift_ps": 1.1,
+             "combined_shift_ps": 1.4}
     path = tmp_path / "seeds.toml"
     path.write_text(mismatch_table.table({"tt": entry}, 20, "make mismatch"))
     assert loop.worst_seeds("tt", path) == (7, 12)
+    assert loop.seed_entry("tt", path)["shift"] == pytest.approx(1.4e-12)
     with pytest.raises(BenchError):
         loop.worst_seeds("ss", path)
     with pytest.raises(BenchError):
@@ -138,3 +140,24 @@ def test_table_round_trip_into_the_loop(tmp_path):
     path.write_text("[tt]\nmux_seed = 7\n")
     with pytest.raises(BenchError):
         loop.worst_seeds("tt", path)
+
+
+def test_with_mismatch_adds_the_shift_the_loop_error_way():
+    late = {"direction": 1, "shift": 1.4e-12}
+    assert loop.with_mismatch(2.0e-12, late) == pytest.approx(3.4e-12)
+    early = {"direction": -1, "shift": -14.4e-12}
+    assert loop.with_mismatch(-2.4e-12, early) == pytest.approx(-16.8e-12)
+    # a table sought the other way is refused rather than let shrink the error
+    with pytest.raises(BenchError):
+        loop.with_mismatch(2.0e-12, early)
+    with pytest.raises(BenchError):
+        loop.with_mismatch(-2.0e-12, late)
+
+
+def test_seed_entry_refuses_a_shift_against_its_direction(tmp_path):
+    path = tmp_path / "seeds.toml"
+    path.write_text("[tt]\nmux_seed = 7\npfd_seed = 12\ndirection = 1\ncombined_shift_ps = -1.5\n")
+    with pytest.raises(BenchError):
+        loop.seed_entry("tt", path)
+    path.write_text("[tt]\nmux_seed = 7\npfd_seed = 12\ndirection = 1\ncombined_shift_ps = 1.5\n")
+    assert loop.seed_entry("tt", path)["shift"] == pytest.approx(1.5e-12)
