@@ -40,7 +40,7 @@ SEEDS = 20
 MISMATCH_OUT = build/signoff/mismatch
 # the matched loop's signed injected-cycle error (loop bench with --matched, N = 8), which sets
 # the direction in which the worst seeds are sought; a corner without one takes the worse way
-LOOP_ERRORS = tt=-2.426
+LOOP_ERRORS = tt=-2.426 ff=-1.488
 mismatch-mux mismatch-pfd: mismatch-%: $(DEPS)
 	-MISMATCH_SEEDS=$(SEEDS) signoff sim $(CONFIG) $* --corner tt,ss,ff -j 1 --out $(MISMATCH_OUT)-$*
 
