@@ -27,7 +27,7 @@ SWEEP_RUN = 1.65e-9
 PARK_MARGIN = 0.05e-9
 LEAD = max(VI_SETTLE.values()) + PARK_MARGIN
 # The reference reaches the mux and the counter through two ring stages (sia_refline), about
-# 60 to 90 ps after its kit buffer, so every run ends that much later as well.
+# 45 ps after its kit buffer at tt and 60 ps at ss in the 4 GHz band, so every run ends later.
 SHAPE_ALLOWANCE = 0.1e-9
 TAIL = 0.1e-9 + SHAPE_ALLOWANCE
 

@@ -48,7 +48,7 @@ The table (`bench/mismatch_seeds.toml`) then holds:
 
 ### Worst seeds on the devices
 
-The loop at tt and N = 8 with mux seed 18 and detector seed 6 on the devices (`signoff sim signoff/siatick.toml loop --corner tt --at ratio=8` on the tree of the table's commit, which applied the seeds by default; 14.2 minutes wall, presets 2.3) started 54.49 ps late, declared lock in the logic at 61.96 ns and settled at +9.5 ps against -3.1 ps matched, the 12.6 ps that seed 6 moves the detector's zero. It printed no lock time: the error came within 2 ps of its settled value only at window 26 of 44, which leaves 18 held cycles where the bench asks for 20, so no injected-cycle error, loop gain or power was printed either. Read from that run's waveform with the bench's own functions, the injected-cycle error over the last 10 reference cycles is -14.64 ps (|14.64| against the 10 ps limit), the loop gain from the decay 0.082 (below the 0.0956 floor), and the power 0.308 mW. The seeded pump gives less current one way, which lowers the gain for a late ring, so the loop also settles more slowly.
+The loop at tt and N = 8 with mux seed 18 and detector seed 6 on the devices (`signoff sim signoff/siatick.toml loop --corner tt --at ratio=8` on the tree of the table's commit, which applied the seeds by default; 14.2 minutes wall, presets 2.3) started 54.49 ps late, declared lock in the logic at 61.96 ns and settled at +9.5 ps against -3.1 ps matched, the 12.6 ps that seed 6 moves the detector's zero. It printed no lock time: the error came within 2 ps of its settled value only at window 26 of 44, which leaves 18 held cycles where the bench asks for 20, so no injected-cycle error, loop gain or power was printed either. Read from that run's waveform with the bench's own functions, the injected-cycle error over the last 10 reference cycles is -14.64 ps (|14.64| against the 10 ps limit), the loop gain from the decay 0.082 (below the 0.0956 floor), and the power 0.308 mW. The static account predicts a shift of -14.41 ps from the two seeds, and the run moved the error by -12.21 ps (from the matched -2.43 ps), so the table's sign holds and its size is within about 15 %. The seeded run's slower decay (gain 0.082 against 0.123 matched) shows that the seeds also change the pump's current, which the static offset does not cover.
 
 A longer run would give the lock time, at about 10 ns more of simulation a corner. Because the bench must print every figure in the CI run, the default is now the matched run with the table's shift added.
 

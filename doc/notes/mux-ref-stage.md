@@ -38,7 +38,19 @@ Select bench (`signoff sim signoff/siatick.toml select --corner CORNER`, schemat
 
 The on-time offset fell from -14.4 and -12.0 ps (N = 6 and 8, tt) to -5.0 and -4.4 ps, because the two edges the counter's window compares now have the same shape. The same starts fail as before (the late starts of `doc/notes/select-late-ring.md`).
 
-Loop at tt and N = 8 without mismatch (`signoff sim signoff/siatick.toml loop --corner tt --at ratio=8`, with `--matched` added to the command in a scratch copy of the configuration, schematic, 4 ps step, 15.3 minutes wall of which 2.3 presets): lock_ns 35.96 (39.97 before), injected_error_ps 2.426 with the injected cycle short (1.44 before), loop_gain 0.1231 (0.1314), power_mw 0.3113 (0.3059), settled error -3.1 ps, logic lock at 61.96 ns.
+Loop at N = 8 without mismatch (`signoff sim signoff/siatick.toml loop --corner CORNER --at ratio=8`, with the matched run selected in a scratch copy of the configuration, schematic, 4 ps step):
+
+| Figure | tt before / after | ff before / after |
+|---|---|---|
+| lock_ns | 39.97 / 35.96 | 35.98 / 29.97 |
+| injected_error_ps | 1.44 / 2.426 (cycle short) | 0.59 / 1.488 (cycle short) |
+| loop_gain | 0.1314 / 0.1231 | 0.1735 / 0.1582 |
+| power_mw | 0.3059 / 0.3113 | n/a / 0.4438 |
+| settled error (ps) | / -3.10 | / -2.61 |
+| logic lock (ns) | / 61.96 | / 61.96 |
+| wall time after (min) | 15.3 (presets 2.3) | 16.6 (presets 3.0) |
+
+The injected cycle is short in both runs. With the mux skew near zero, the static account (mux skew less the detector's offset, fb about 3 ps early) predicts a cycle about 3 ps long, so another term sets its sign at this size; it was not traced (the sel coupling the budget names, and the ring's first cycle after the injected edge, are candidates). The loop at ss was not run.
 
 ## Detector with ring-like edges
 
@@ -52,17 +64,21 @@ Detector bench (`signoff sim signoff/siatick.toml pfd --corner CORNER`, with sia
 
 | Figure | tt before / after | ss before / after | ff before / after |
 |---|---|---|---|
-| window_ps | 22.78 / 18.84 | 26.67 / SS_WINDOW | 18.33 / FF_WINDOW |
-| charge_gain_mv_per_ps | 0.1068 / 0.11234 | 0.08031 / SS_GAIN | 0.1558 / FF_GAIN |
-| one_sided_ps | 127.4 / 127.4 | 150.4 / SS_ONE | 111.9 / FF_ONE |
-| linear_to_ps | 85 / 62 | 85 / SS_LIN | 85 / FF_LIN |
-| offset_ps | -3.62 / -3.94 | | |
-| dead_zone_ps | -2.81 / -4.89 | | |
-| wall time after (s) | 277 | SS_TIME | FF_TIME |
+| window_ps | 22.78 / 18.84 | 26.67 / none | 18.33 / 19.81 |
+| charge_gain_mv_per_ps | 0.1068 / 0.11234 | 0.08031 / none | 0.1558 / 0.15044 |
+| one_sided_ps | 127.4 / 127.4 | 150.4 / none | 111.9 / 112 |
+| linear_to_ps | 85 / 62 | 85 / none | 85 / 85 |
+| offset_ps | -3.62 / -3.94 | | -3.46 (after) |
+| dead_zone_ps | -2.81 / -4.89 | | -2.0 (after) |
+| wall time after (s) | 277 | 219 (stopped) | 335 |
 
-The lock window now lies about the detector's own zero with ring edges on both inputs, and the pending finding about the window with ring edges on fb alone (the old detector's zero 12 ps early) no longer applies: the zero is at -3.9 ps at tt, and the loop settles at -3.1 ps.
+The lock window, the charge gain and the one-sided pulse hold at tt and ff, and the linear range at ff. At ss the bench stops with no figure, and at tt the linear range is missed; both follow.
+
+With ring edges on both inputs the detector's zero is at -3.9 ps at tt (gain fit) and -3.7 ps (two windows at ±5 ps, `doc/notes/mismatch-runs.md`), and the loop at tt settles at -3.1 ps, so the lock window is now measured about the zero the loop settles at.
 
 The linear range is missed at tt. Beyond about 40 ps each side gains about 10 % less charge per ps than the fit within 25 ps gives: at -85.5 ps the step is -8.16 mV against -9.16 mV on the fitted line, and at +85.8 ps 9.20 against 10.08 mV. With the kit buffers the same cases gave nearly the same steps at ±85 ps (8.95 and -8.13 mV), but a gain of 0.1068 mV/ps near zero, so the outer steps lay within 10 % of the line. The change is in the detector's gain near zero with slow edges, which the bench can only measure.
+
+At ss the far flag is set at 0 and +3 ps and clear from -3 to ±15 ps, so the bench's check that far grows with the error stops it. In those two windows the up flop sets 73 and 61 ps after the reference, while the counter closes the window 38.4 ps after fb, which comes last by 0 to 3 ps; the flop's set then slows, both pulses run to about 100 ps before the clear, and the window discharge sets far. With the reference 3 ps or more later than fb the counter closes 54.8 ps after it and the up flop (about 60 ps at ss) still sets in time. This is the race of the next section at its worst, and it would keep lock from being declared at ss whenever the loop settles with fb a little late.
 
 ## Attempts on the detector bench
 
@@ -73,8 +89,8 @@ Each at tt, `signoff sim` with the scratch configuration:
 3. As 2 with the stages on a V-I of their own: the same edges at the pins, linear to 25 ps, dead zone -27.9 ps, with the counter's shorter lag used on both sides.
 4. A first full sweep to place the closes, then the sweep again: closes within 0.6 ps of the counter's lags, 6.1 minutes wall (over the 5-minute budget), and a stop time rounded below the run's own, which the bench's log check refused.
 5. The stages alone with kit inverters on the pins to place the closes: closes 2.2 ps late (the lighter pins), linear to 42 ps with the fit on errors up to 25 ps at the pins.
-6. The stages alone with the disabled detector on the pins, and the fit on the cases planned within 25 ps: the figures in the table.
+6. The stages alone with the disabled detector on the pins, and the fit on the cases planned within 25 ps: the figures in the table (tt and ff), and at ss the far flag of the previous paragraph.
 
 ## What the detector and counter need
 
-Both fixes lie outside the assemblies. The later flop's set must not depend on sel for the time sel takes to fall after the later edge: in `sia_pfd` the set stack could take the delayed hold (as the hold and the disarm already do since `doc/notes/pfd-sel-retire.md`), or `sia_ctr` could retire sel later, at least about 45 ps after fb and 55 ps after the reference at tt. Near lock the reference is the later edge by about 3 ps, and the up flop sets 44 ps after it against a retire at 47.4 ps, so the loop runs with 3 ps to spare at tt.
+Both fixes lie outside the assemblies. The later flop's set must not depend on sel for the time sel takes to fall after the later edge: in `sia_pfd` the set stack could take the delayed hold (as the hold and the disarm already do since `doc/notes/pfd-sel-retire.md`), or `sia_ctr` could retire sel later, at least about 45 ps after fb and 55 ps after the reference at tt. Near lock the reference is the later edge by about 3 ps, and the up flop sets 44 ps after it against a retire at 47.4 ps, so the loop runs with 3 ps to spare at tt; at ss the up flop needs about 60 ps against 54.8. The detector bench's cost also doubled with the stages (277 s at tt and 335 s at ff against 134 s before, on a shared machine), most of it in the two stage chains, which switch with the 4 GHz fb train in both of its runs.
