@@ -54,7 +54,7 @@ A longer run would give the lock time, at about 10 ns more of simulation a corne
 
 ### Matched run with the shift added
 
-The loop bench as committed, at tt and N = 8 (`signoff sim signoff/siatick.toml loop --corner tt --at ratio=8`, schematic, 16.2 minutes wall with presets of 2.5, the machine shared): lock_ns 35.96, loop_gain 0.1231, power_mw 0.3113, injected_matched_ps -2.426, mismatch_shift_ps -14.406 and injected_error_ps 16.832, which misses the 10 ps row. The simulation is the matched one of `doc/notes/mux-ref-stage.md`, and its figures other than the injected-cycle error are the same. At ff the same sum gives 1.488 + 14.665 = 16.15 ps from the matched ff run and the table; the bench was not rerun at ff with the shift.
+The loop bench as committed, at tt and N = 8 (`signoff sim signoff/siatick.toml loop --corner tt --at ratio=8`, schematic, 16.4 minutes wall with presets of 2.5, the machine shared): lock_ns 35.96, loop_gain 0.1231, power_mw 0.3113, injected_matched_ps -2.426, mismatch_shift_ps -14.406 and injected_error_ps 16.832, which misses the 10 ps row. The simulation is the matched one of `doc/notes/mux-ref-stage.md`, and its figures other than the injected-cycle error are the same. At ff the same sum gives 1.488 + 14.665 = 16.15 ps from the matched ff run and the table; the bench was not rerun at ff with the shift.
 
 ## What follows
 
