@@ -2,7 +2,7 @@
 
 ## What was seen
 
-The mux bench gave a ref-to-fb fall skew of 7.9 ps at tt, 8.8 at ss and 6.7 at ff against the 2 ps the injected-cycle budget gives the mux (`signoff sim signoff/siatick.toml mux --corner tt`, schematic; rerun at tt on this tree before the change: 7.913 ps). The mux itself is symmetric, with two OAI22 halves of opposite stacking, so the skew came from its inputs. The reference reached the mux from a kit buffer with 15 ps edges, while fb arrived with the ring's own edges, about 28 ps from 20 to 80 %. The mux output falls sooner after a sharp input edge crosses half supply than after a slow one, so the injected edge left the mux at a different point of its input than the ring edge it replaced. The detector saw the same difference between its two inputs (see the detector section below).
+The mux bench gave a ref-to-fb fall skew of 7.9 ps at tt, 8.8 at ss and 6.7 at ff against the 2 ps the injected-cycle budget gives the mux (`signoff sim signoff/siatick.toml mux --corner tt`, schematic; rerun at tt on this tree before the change: 7.913 ps). The mux itself is symmetric, with two OAI22 halves of opposite stacking, so the skew came from its inputs. The reference reached the mux from a kit buffer with 15 ps edges, while fb arrived with the ring's own edges, about 28 ps from 20 to 80 % (detector bench, below). The delay from an input's half-supply crossing to the mux output depends on how fast that input moves, so the injected edge left the mux at a different time after its input's crossing than the ring edge it replaced. The detector saw the same difference between its two inputs (see the detector section below).
 
 ## Fix
 
@@ -38,7 +38,7 @@ Select bench (`signoff sim signoff/siatick.toml select --corner CORNER`, schemat
 
 The on-time offset fell from -14.4 and -12.0 ps (N = 6 and 8, tt) to -5.0 and -4.4 ps, because the two edges the counter's window compares now have the same shape. The same starts fail as before (the late starts of `doc/notes/select-late-ring.md`).
 
-Loop at N = 8 without mismatch (`signoff sim signoff/siatick.toml loop --corner CORNER --at ratio=8`, with the matched run selected in a scratch copy of the configuration, schematic, 4 ps step):
+Loop at N = 8 without mismatch (`signoff sim signoff/siatick.toml loop --corner CORNER --at ratio=8`, schematic, 4 ps step; these runs used a `--matched` option that the bench had then, in a scratch copy of the configuration, and the bench as committed runs the same matched simulation and adds the mismatch shift of `doc/notes/mismatch-runs.md` to injected_error_ps alone):
 
 | Figure | tt before / after | ff before / after |
 |---|---|---|
@@ -93,4 +93,4 @@ Each at tt, `signoff sim` with the scratch configuration:
 
 ## What the detector and counter need
 
-Both fixes lie outside the assemblies. The later flop's set must not depend on sel for the time sel takes to fall after the later edge: in `sia_pfd` the set stack could take the delayed hold (as the hold and the disarm already do since `doc/notes/pfd-sel-retire.md`), or `sia_ctr` could retire sel later, at least about 45 ps after fb and 55 ps after the reference at tt. Near lock the reference is the later edge by about 3 ps, and the up flop sets 44 ps after it against a retire at 47.4 ps, so the loop runs with 3 ps to spare at tt; at ss the up flop needs about 60 ps against 54.8. The detector bench's cost also doubled with the stages (277 s at tt and 335 s at ff against 134 s before, on a shared machine), most of it in the two stage chains, which switch with the 4 GHz fb train in both of its runs.
+Both fixes lie in the blocks rather than in the assemblies. The later flop's set must not depend on sel for the time sel takes to fall after the later edge: in `sia_pfd` the set stack could take the delayed hold (as the hold and the disarm already do since `doc/notes/pfd-sel-retire.md`), or `sia_ctr` could retire sel later, after the slower flop has set whichever edge comes last, which is about 50 ps after the later edge at tt and 65 ps at ss. Near lock the reference is the later edge by about 3 ps, and the up flop sets 44 ps after it against a retire at 47.4 ps, so the loop runs with 3 ps to spare at tt; at ss the up flop needs about 60 ps against 54.8. The detector bench's cost also doubled with the stages (277 s at tt and 335 s at ff against 134 s before, on a shared machine), most of it in the two stage chains, which switch with the 4 GHz fb train in both of its runs.
