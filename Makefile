@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG = signoff/siatick.toml
 DEPS = build/.requirements
 
-.PHONY: deps loop model model-params line mux select pfd buffer divider logic reset test signoff clean
+.PHONY: deps loop model model-params line mux select pfd buffer divider logic reset mismatch mismatch-mux mismatch-pfd test signoff clean
 
 # the Python packages that the benches, the model and the tests import
 deps: $(DEPS)
@@ -32,6 +32,21 @@ model-params: $(DEPS)
 
 line mux select pfd buffer divider: $(DEPS)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# 20 fixed mismatch seeds of the mux and of the detector with the pump at each corner, one
+# ngspice run at a time in each, then the table of worst seeds that the loop bench applies.
+# signoff sim exits 1 on any row missed, so the table script judges the runs by their figures.
+SEEDS = 20
+MISMATCH_OUT = build/signoff/mismatch
+# the matched loop's signed injected-cycle error (loop bench with --matched, N = 8), which sets
+# the direction in which the worst seeds are sought; a corner without one takes the worse way
+LOOP_ERRORS = tt=-2.426 ff=-1.488
+mismatch-mux mismatch-pfd: mismatch-%: $(DEPS)
+	-MISMATCH_SEEDS=$(SEEDS) signoff sim $(CONFIG) $* --corner tt,ss,ff -j 1 --out $(MISMATCH_OUT)-$*
+
+mismatch: mismatch-mux mismatch-pfd
+	$(PYTHON) bench/mismatch_table.py $(MISMATCH_OUT)-mux/spec $(MISMATCH_OUT)-pfd/spec --seeds $(SEEDS) --loop $(LOOP_ERRORS) > bench/mismatch_seeds.toml.new
+	mv bench/mismatch_seeds.toml.new bench/mismatch_seeds.toml
 
 logic reset: $(DEPS)
 	signoff sim $(CONFIG) $@

@@ -5,12 +5,14 @@ import shutil
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import mismatch  # noqa: E402
 import spicekit  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -50,9 +52,14 @@ OPTIONS = ".options method=trap reltol=1e-3 abstol=1e-10 klu"
 KIT = ["BUFx2_ASAP7_75t_L", "BUFx4_ASAP7_75t_L"]
 LOADS = ["INVx1_ASAP7_75t_L"]
 ASSEMBLIES = ["sia_line.sp", "sia_presc.sp", "sia_core.sp"]
-SAVED = ["ref", "xcore.fb", "xcore.sel", "inject", "vctrl", "clk_out", "far", "lock"]
+# The reference is read where the mux, counter and detector take it, after its two ring stages
+SAVED = ["xcore.ref_shaped", "xcore.fb", "xcore.sel", "inject", "vctrl", "clk_out", "far", "lock"]
 WRAPPER = ROOT / "bench" / "sia_ctrl_loop.v"
 RTL = ROOT / "rtl" / "sia_ctrl.sv"
+# worst mismatch seeds of the mux and of the detector with the pump, per corner (make mismatch)
+SEED_TABLE = ROOT / "bench" / "mismatch_seeds.toml"
+MUX_CELLS = ["sia_mux"]
+DETECTOR_CELLS = ["sia_pfd", "sia_cp"]
 
 # logic outputs, top bit first as d_cosim orders a vector
 LOGIC_OUT = ["b5", "b4", "b3", "b2", "b1", "b0", "r1", "r0",
@@ -314,7 +321,7 @@ def compared(corner, wave):
     inject = measure.crossings(t, wave["inject"], half, "rise")
     if inject.size == 0:
         raise spicekit.BenchError("inject never rose")
-    t_win, errors = measure.window_errors(t, wave["ref"], wave["xcore.fb"], wave["xcore.sel"], half)
+    t_win, errors = measure.window_errors(t, wave["xcore.ref_shaped"], wave["xcore.fb"], wave["xcore.sel"], half)
     sel_fall = measure.crossings(t, wave["xcore.sel"], half, "fall")
     first = sel_fall[sel_fall > inject[0]]
     if first.size == 0:
@@ -448,10 +455,64 @@ def step_response(corner, ratio, band, phase_step, guess, gain, workdir):
             "drop_worst": float(np.nanmax(np.abs(after - before.mean())))}
 
 
+def seed_entry(corner_name, path=SEED_TABLE):
+    """The table's entry at a corner: seeds, direction and the worst combined shift in seconds.
+
+    A missing table, corner or field is an error."""
+    if not path.is_file():
+        raise spicekit.BenchError(f"{path} is missing; make mismatch writes it")
+    with path.open("rb") as handle:
+        entry = tomllib.load(handle).get(corner_name)
+    if not isinstance(entry, dict):
+        raise spicekit.BenchError(f"{path} has no seeds for {corner_name}")
+    found = {}
+    for key in ("mux_seed", "pfd_seed", "direction"):
+        value = entry.get(key)
+        if not isinstance(value, int) or isinstance(value, bool) or value == 0 or \
+                (key != "direction" and value < 1) or (key == "direction" and value not in (1, -1)):
+            raise spicekit.BenchError(f"{path}: {corner_name}.{key} is {value!r}")
+        found[key] = value
+    shift = entry.get("combined_shift_ps")
+    if not isinstance(shift, float) or not np.isfinite(shift) or np.sign(shift) not in (0, found["direction"]):
+        raise spicekit.BenchError(f"{path}: {corner_name}.combined_shift_ps is {shift!r}")
+    found["shift"] = shift * 1e-12
+    return found
+
+
+def worst_seeds(corner_name, path=SEED_TABLE):
+    """The table's mux and detector seeds at a corner."""
+    entry = seed_entry(corner_name, path)
+    return entry["mux_seed"], entry["pfd_seed"]
+
+
+def with_mismatch(injected, entry):
+    """Injected-cycle error with the table's worst combined shift of mux and detector mismatch.
+
+    The table's shift runs the way of the matched loop's own error; a table sought the other
+    way would make the sum smaller than the worst seeds can, so it is refused."""
+    if injected * entry["direction"] < 0:
+        raise spicekit.BenchError(f"the seed table's direction {entry['direction']:+d} opposes the matched "
+                                  f"loop's error {injected * 1e12:+.3f} ps; make mismatch with that error "
+                                  "in LOOP_ERRORS")
+    return injected + entry["shift"]
+
+
+def mismatched(corner, workdir):
+    """The corner's netlist with the table's worst seeds on the mux and on the detector and pump."""
+    mux_seed, pfd_seed = worst_seeds(corner.name)
+    text = mismatch.netlist(corner.netlist.read_text(), mux_seed, corner.sigma_vt1, MUX_CELLS)
+    text = mismatch.netlist(text, pfd_seed, corner.sigma_vt1, DETECTOR_CELLS)
+    path = workdir / "cells_mismatch.sp"
+    path.write_text(text)
+    return path, mux_seed, pfd_seed
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--stop-ns", type=float, default=110.0)
     parser.add_argument("--step-ps", type=float, default=STEP * 1e12)
+    parser.add_argument("--seeds", action="store_true",
+                        help="the table's worst seeds on the devices instead of its shift on the figure")
     args = parser.parse_args()
 
     corner = spicekit.Corner()
@@ -460,6 +521,15 @@ def main():
     ratio = corner.ratio
     workdir = corner.dir / "loop"
     workdir.mkdir(parents=True, exist_ok=True)
+
+    # The run is matched, and injected_error_ps adds the seed table's worst combined shift of the
+    # mux and of the detector with the pump. With the worst seeds on the devices the loop at tt
+    # settled too slowly to give a lock time in this run (doc/notes/mismatch-runs.md).
+    entry = seed_entry(corner.name)
+    if args.seeds:
+        corner.netlist, mux_seed, pfd_seed = mismatched(corner, workdir)
+        print(f"mismatch_mux_seed = {mux_seed}")
+        print(f"mismatch_pfd_seed = {pfd_seed}")
     kit = spicekit.kit_schematics(KIT + LOADS, workdir / "kit.sp")
     library = build_logic(workdir)
 
@@ -522,12 +592,18 @@ def main():
         print(f"loop_gain = {measure.loop_gain(errors[start:]):.4f}")
     except ValueError as error:
         print(f"loop gain: {error}", file=sys.stderr)
-    t_ref = measure.crossings(t, wave["ref"], half, "rise")
+    t_ref = measure.crossings(t, wave["xcore.ref_shaped"], half, "rise")
     t_out = measure.crossings(t, wave["clk_out"], half, "fall")
     injected = measure.injected_error(t_out, t_ref)
     power = measure.mean_power(t, -wave["i(vdd)"], corner.vdd, t[-1] - 10 * T_REF, t[-1])
     print(f"lock_ns = {(lock - t_start) * 1e9:.2f}")
-    print(f"injected_error_ps = {abs(injected) * 1e12:.3f}")
+    if args.seeds:
+        print(f"injected_error_ps = {abs(injected) * 1e12:.3f}")
+        print(f"injected_signed_ps = {injected * 1e12:.3f}")
+    else:
+        print(f"injected_error_ps = {abs(with_mismatch(injected, entry)) * 1e12:.3f}")
+        print(f"injected_matched_ps = {injected * 1e12:.3f}")
+        print(f"mismatch_shift_ps = {entry['shift'] * 1e12:.3f}")
     print(f"power_mw = {power * 1e3:.4f}")
     return 0
 
