@@ -56,3 +56,7 @@ Attempt 1 keeps every stage light (a taper of 2), which gives the least mismatch
 ## What is left
 
 The margin at ff is 0.30 ps. More input fins would buy more at about 0.4% of the ring's speed at ss per fin pair, which the band plan at code 0 cannot spare. Code 63 at ff keeps 6% against its row, so raising the stage current by about 1% would share that margin and make room for 10 input fins, or a duty-cycle corrector would take the skew out altogether.
+
+## The buffer on the line bench
+
+The line bench loaded fb with a kit inverter standing in for the buffer, which is lighter than the new input stage. It now places sia_buf itself on fb with its 20 fF load. At ss code 0 at mid-rail reads 4.103 GHz (4.180 with the stand-in) against the 4.031 GHz row, and the highest band 4.494 GHz (`signoff sim signoff/siatick.toml line --corner ss`, schematic, 3.7 minutes).
