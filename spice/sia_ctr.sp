@@ -189,8 +189,12 @@ Ntp3 c hold_n vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej
 Ntn1 c sel ta vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}        $ switch, minimum, small against the resistor
 Ntn2 ta holdr_n tb vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}   $ switch, minimum
 Ntn3 tb hold_n td vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}    $ switch, minimum
-Rt td vss {1meg*res_scale}                                                                                       $ with the gate of Nct about 1.5 ns, so a ring stalled by a missing edge is injected back two windows later
-Nct vss c vss vss nmos_lvt l=40n nfin=16 asej={jarea(16)} adej={jarea(16)} psej={jperim(16)} pdej={jperim(16)}   $ timer capacitance as a gate, so the delay follows the resistor and not cap_scale
+* The timer capacitance is an off device's overlap and junctions, with its gate at vss and
+* both ends on c. A gate on c held a charge that moved with the threshold and gave 1.09 to
+* 2.34 ns over the crossings of the corner ranges; this one moves with neither cap_scale nor
+* the threshold, so the delay follows the resistor alone.
+Rt td vss {1meg*res_scale}                                                                                       $ with Nct about 1.5 ns, so a ring stalled by a missing edge is injected back two windows later
+Nct c vss c vss nmos_lvt l=20n nfin=32 asej={jarea(32)} adej={jarea(32)} psej={jperim(32)} pdej={jperim(32)}    $ timer capacitance, 32 fins for 1.3 to 1.9 ns over every corner and crossing
 Nit1p timeout c vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}  $ minimum, slow input
 Nit1n timeout c vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}  $ minimum, slow input
 Nit2p timeout_n timeout vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ minimum, three gate loads
