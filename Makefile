@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG = signoff/siatick.toml
 DEPS = build/.requirements
 
-.PHONY: deps loop model model-params line mux select pfd buffer divider logic reset test signoff clean
+.PHONY: deps loop model model-params line mux select pfd buffer divider logic reset test signoff wireload crossings clean
 
 # the Python packages that the benches, the model and the tests import
 deps: $(DEPS)
@@ -41,6 +41,16 @@ test: $(DEPS)
 
 signoff: $(DEPS)
 	signoff run $(CONFIG)
+
+# every bench at tt, ss and ff with doubled wire loads, and doc/wireload.md; REPORT=build/signoff/siatick
+# takes the estimated load from a signoff run of this commit instead of rerunning it
+JOBS ?= 2
+wireload: $(DEPS)
+	$(PYTHON) tools/wireload.py -j $(JOBS) $(if $(REPORT),--report $(REPORT))
+
+# each block's shortest bench at the crossings of the corner ranges, one run at a time, and doc/crossings.md
+crossings: $(DEPS)
+	$(PYTHON) tools/crossings.py
 
 clean:
 	rm -rf build
