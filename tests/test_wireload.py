@@ -125,3 +125,13 @@ def test_a_report_without_report_json_or_commit_is_refused(tmp_path):
     assert commit is None and "no git checkout" in reason
     commit, reason = wireload.check_report(tmp_path, stated="0" * 40)
     assert commit is None and "not in this repository" in reason
+
+
+def test_the_text_below_the_generated_section_is_kept(tmp_path):
+    doc = tmp_path / "doc.md"
+    wireload.write_doc(doc, "# Table\n\nold\n")
+    doc.write_text(doc.read_text() + "\n## Findings\n\nkept\n")
+    wireload.write_doc(doc, "# Table\n\nnew\n")
+    text = doc.read_text()
+    assert "new" in text and "old" not in text
+    assert text.endswith(wireload.END + "\n\n## Findings\n\nkept\n")

@@ -181,7 +181,7 @@ def main(argv=None):
             for bench in benches:
                 if bench in ONLY.get(crossing, (bench,)):
                     run(bench, crossing)
-    (ROOT / DOC).write_text(document())
+    wireload.write_doc(ROOT / DOC, document())
     print(f"wrote {DOC}")
 
 

@@ -253,6 +253,16 @@ def check_report(folder, stated=None, root=ROOT):
     return theirs, None
 
 
+END = "<!-- end of the generated section; what follows is kept when the table is made again -->"
+
+
+def write_doc(path, generated):
+    """Write the generated section, keeping what an earlier version had below END."""
+    path = Path(path)
+    kept = path.read_text().split(END, 1)[1] if path.is_file() and END in path.read_text() else "\n"
+    path.write_text(generated.rstrip("\n") + "\n\n" + END + kept)
+
+
 # Runs
 
 def simulate(benches_, corners_, jobs, out, doubled):
@@ -333,7 +343,7 @@ def main(argv=None):
         command_line = " ".join(["python3 tools/wireload.py", *(sys.argv[1:] if argv is None else argv)])
         sources = [("At 0.15 fF", source), ("At 0.3 fF", f"`{run['command']}` on {run['commit']}, {run['minutes']} minutes")]
         sources += [("Failed at 0.3 fF", line) for line in run["broken"]]
-        (ROOT / args.doc).write_text(document(found, sources, command_line))
+        write_doc(ROOT / args.doc, document(found, sources, command_line))
     failed = [line for line in found if line.needs_listing]
     for line in failed:
         print(f"not met at twice the load and not in signoff/pending: {line.row.name} at {line.corner}: {line.status}")

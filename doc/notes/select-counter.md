@@ -31,7 +31,7 @@ The retire is a NAND of ref, fb and not hold, so sel falls about 30 ps after whi
 
 ## Fallback timer
 
-If no reference edge comes, node c discharges through a 1 MOhm resistor into the gate of a 16-fin NMOS, and sel is retired after about 1.5 ns, so the ring keeps running with one stretched cycle in every N. The architecture asks for about 0.5 ns, which the first timer (240 kOhm) gave. We lengthened it so that a ring stalled by one missing reference edge is injected back in phase two windows later instead of losing step (see One missing reference edge). We made the capacitance a gate rather than an ideal capacitor so that the delay follows res_scale and the devices but not cap_scale. With an ideal 2 fF capacitor and 200 kOhm the delay was 0.52 ns at tt and 0.37 ns at ff (schematic, a lost-reference deck run by hand at each corner). c is held charged in park and until the first injected edge after it (holdr, a latch on hold that opens while ref is high), because after the park release sel stays high for 1 ns waiting for that edge. The timer's pull-up on selb goes through the launch cut (see Fallback timer against the launch).
+If no reference edge comes, node c discharges through a 1 MOhm resistor into the overlap and junction capacitance of a 32-fin NMOS that is held off, and sel is retired after about 1.5 ns, so the ring keeps running with one stretched cycle in every N. The architecture asks for about 0.5 ns, which the first timer (240 kOhm) gave. We lengthened it so that a ring stalled by one missing reference edge is injected back in phase two windows later instead of losing step (see One missing reference edge). The capacitance is a device rather than an ideal capacitor so that the delay does not follow cap_scale. With an ideal 2 fF capacitor and 200 kOhm the delay was 0.52 ns at tt and 0.37 ns at ff (schematic, a lost-reference deck run by hand at each corner). It is an off device (gate at vss, source and drain on c) rather than a gate on c, because a gate's charge follows the threshold and took the delay outside the window that the missing edge needs at two crossings of the corner ranges (see Fallback timer at the crossings). c is held charged in park and until the first injected edge after it (holdr, a latch on hold that opens while ref is high), because after the park release sel stays high for 1 ns waiting for that edge. The timer's pull-up on selb goes through the launch cut (see Fallback timer against the launch).
 
 ## Modes
 
@@ -77,6 +77,6 @@ The select bench (`signoff sim signoff/siatick.toml select --corner C`, schemati
 | pfd_en rise after the sel fall (ps) | 22.7 | 31.1 | 17.2 | 27.6 | 21.9 |
 | fallback delay with 240 kOhm (ns) | 0.477 | 0.471 | 0.509 | 0.411 | 0.598 |
 
-With the 1 MOhm timer the select bench on this tree gives a fallback delay of 1.526 ns at tt, 1.451 ns at ss and 1.715 ns at ff, and its other timing figures stay within 0.01 ps of what the 240 kOhm timer gave on the same tree. The shortest case at the two crossings gives 1.169 ns (ss models at -40 C, R and C 0.85) and 2.155 ns (ff models at 125 C and 0.665 V, R and C 1.15), a spread of 1.84 where the 240 kOhm timer spread by 1.45. The longest wait for a real reference edge is in the start with the ring 150 ps early, about 105 + 150 ps after sel rises, so the timer never retires a window that a reference edge would close.
+With the 1 MOhm timer into a 16-fin gate the select bench gave a fallback delay of 1.526 ns at tt, 1.451 ns at ss and 1.715 ns at ff, and 1.169 and 2.155 ns at the two crossings above. With the off device of 32 fins in place of the gate it gives 1.524 ns at tt, 1.764 ns at ss and 1.320 ns at ff (`signoff sim signoff/siatick.toml select --corner C`, schematic, commit d1e08e0), with 25, 24 and 26 ring edges in 10 ns without reference, and its other rows unchanged. The shortest case gives 1.33 to 1.89 ns over six crossings (`make crossings`, see Crossings of the corner ranges). The longest wait for a real reference edge is in the start with the ring 150 ps early, about 105 + 150 ps after sel rises, so the timer never retires a window that a reference edge would close.
 
 A ring that is early by one step plus one count or by 150 ps, or on time, reads its detuning less the on-time offset within 3.3 ps at every corner run. A late ring is limited by the ring itself (see Late ring edges).
