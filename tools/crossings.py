@@ -96,6 +96,13 @@ def figures(path):
     return values, stamp
 
 
+def refusal(path):
+    """signoff's own words where it refused to run a bench."""
+    text = (Path(path) / "stdout.txt").read_text() if (Path(path) / "stdout.txt").is_file() else ""
+    found = [line.split(":", 1)[1].strip() for line in text.splitlines() if line.startswith("SIGNOFF ERROR")]
+    return found[0].replace("|", "/") if found else "no reason printed"
+
+
 def verdict(row, value):
     if value is None or math.isnan(value):
         return "no figure"
@@ -116,6 +123,8 @@ def block_table(rows, results, crossings=CROSSINGS):
                 continue
             value = values.get(row.figure.split(".", 1)[1].lower())
             state = verdict(row, value)
+            if values.get("refused"):
+                state = "refused by signoff"
             cells.append(state if value is None or math.isnan(value) else f"{value:.4g} {state}")
         name = row.name + " (stretch)" * row.stretch
         lines.append(f"| {name} | {row.limit_text()} | {row.unit} | " + " | ".join(cells) + " |")
@@ -148,7 +157,7 @@ def document(config=CONFIG, out=OUT):
         for crossing, *_ in crossings_of(bench):
             values, stamp = figures(ROOT / out / f"{bench}_{crossing}")
             if stamp is not None:
-                results[crossing], stamps[crossing] = values, stamp
+                results[crossing], stamps[crossing] = dict(values, refused=stamp["exit"] > 1), stamp
                 runs.append((block, bench, crossing, stamp))
         held = [row for row in rows if row.bench == judge and row.corners is None]
         held = [wireload.Row(row.name, f"{bench}.{row.figure.split('.', 1)[1]}", row.min, row.max, row.unit, row.stretch)
@@ -156,9 +165,11 @@ def document(config=CONFIG, out=OUT):
         text += [f"## {block.capitalize()}", "", f"Bench `{bench}`."
                  + (f" Its figures are held to the {judge} bench's rows." if judge != bench else ""), ""]
         text += block_table(held, results, crossings_of(bench)) + [""]
-    text += ["## Runs", "", "| Block | Crossing | Commit | Minutes | Exit |", "|---|---|---|---|---|"]
+    text += ["## Runs", "", "| Block | Crossing | Commit | Minutes | Exit | Refused |", "|---|---|---|---|---|---|"]
     for block, bench, crossing, stamp in runs:
-        text.append(f"| {block} | {crossing} | {stamp['commit']} | {stamp['seconds'] / 60:.1f} | {stamp['exit']} |")
+        refused = refusal(ROOT / out / f"{bench}_{crossing}") if stamp["exit"] > 1 else ""
+        text.append(f"| {block} | {crossing} | {stamp['commit']} | {stamp['seconds'] / 60:.1f} | {stamp['exit']} | "
+                    f"{refused} |")
     text += ["", "Each run is `signoff sim signoff/siatick.toml BENCH --corner C --at NAME=VALUE ... -j 1` on its own, "
              "while the machine was shared with other work, so the minutes are wall time of one core. signoff sim exits "
              "1 when any row misses, so an exit of 1 alone is no failed simulation.", ""]
