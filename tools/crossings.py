@@ -53,6 +53,11 @@ BLOCKS = [
 # missing reference edge recovers (One missing reference edge, Fix).
 EXTRA = {"select_short": [wireload.Row("fallback_window", "select_short.fallback_ns", 1.22, 2.1, "ns")]}
 
+# Rows of the judging bench that the shortest case does not measure, with the reason
+UNMEASURED = {"select_short": (("lost_reference", "detuned_starts"),
+                               "The shortest case runs one start on time and one fallback window, so the select "
+                               "bench's lost_reference and detuned_starts rows are not measured here.")}
+
 NUMBER = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.M | re.I)
 
 
@@ -159,11 +164,13 @@ def document(config=CONFIG, out=OUT):
             if stamp is not None:
                 results[crossing], stamps[crossing] = dict(values, refused=stamp["exit"] > 1), stamp
                 runs.append((block, bench, crossing, stamp))
-        held = [row for row in rows if row.bench == judge and row.corners is None]
+        skipped, words = UNMEASURED.get(bench, ((), ""))
+        held = [row for row in rows if row.bench == judge and row.corners is None and row.name not in skipped]
         held = [wireload.Row(row.name, f"{bench}.{row.figure.split('.', 1)[1]}", row.min, row.max, row.unit, row.stretch)
                 for row in held] + EXTRA.get(bench, [])
         text += [f"## {block.capitalize()}", "", f"Bench `{bench}`."
-                 + (f" Its figures are held to the {judge} bench's rows." if judge != bench else ""), ""]
+                 + (f" Its figures are held to the {judge} bench's rows." if judge != bench else "")
+                 + (" " + words if words else ""), ""]
         text += block_table(held, results, crossings_of(bench)) + [""]
     text += ["## Runs", "", "| Block | Crossing | Commit | Minutes | Exit | Refused |", "|---|---|---|---|---|---|"]
     for block, bench, crossing, stamp in runs:

@@ -21,15 +21,15 @@ Bench `line`.
 
 | Row | Limit | Unit | ss devices, -40 C | ff devices, 125 C, 0.665 V | ss devices, R and C x0.85 | ff devices, R and C x1.15 |
 |---|---|---|---|---|---|---|
-| range_low | <= 3 | GHz | 1.06 met | 1.995 met | 1.379 met | not run |
-| range_high | >= 4 | GHz | 5.096 met | 6.6 met | 5.008 met | not run |
-| band_overlap | >= 0.333334 | steps | 3.466 met | 5.821 met | 6.305 met | not run |
-| band_code0_mid | >= 4.03125 | GHz | 4.668 met | 6.087 met | 4.592 met | not run |
-| band_code63_mid | <= 2.96875 | GHz | 1.223 met | 2.259 met | 1.614 met | not run |
-| fine_range | >= 3.9 | % | 19.67 met | 17.86 met | 20.3 met | not run |
-| fine_reach | >= 1 | of the reach | 1.909 met | 2.818 met | 2.906 met | not run |
-| band_carry_low | >= 0.5 | mean steps | 0.7768 met | 0.9929 met | 0.9699 met | not run |
-| band_carry_high | <= 1.5 | mean steps | 1.019 met | 1.202 met | 1.226 met | not run |
+| range_low | <= 3 | GHz | 1.06 met | 1.995 met | 1.379 met | 1.873 met |
+| range_high | >= 4 | GHz | 5.096 met | 6.6 met | 5.008 met | 7.695 met |
+| band_overlap | >= 0.333334 | steps | 3.466 met | 5.821 met | 6.305 met | 2.564 met |
+| band_code0_mid | >= 4.03125 | GHz | 4.668 met | 6.087 met | 4.592 met | 7.202 met |
+| band_code63_mid | <= 2.96875 | GHz | 1.223 met | 2.259 met | 1.614 met | 2.057 met |
+| fine_range | >= 3.9 | % | 19.67 met | 17.86 met | 20.3 met | 13.98 met |
+| fine_reach | >= 1 | of the reach | 1.909 met | 2.818 met | 2.906 met | 1.587 met |
+| band_carry_low | >= 0.5 | mean steps | 0.7768 met | 0.9929 met | 0.9699 met | 0.7665 met |
+| band_carry_high | <= 1.5 | mean steps | 1.019 met | 1.202 met | 1.226 met | 1.014 met |
 
 ## Mux
 
@@ -37,19 +37,17 @@ Bench `mux`.
 
 | Row | Limit | Unit | ss devices, -40 C | ff devices, 125 C, 0.665 V | ss devices, R and C x0.85 | ff devices, R and C x1.15 |
 |---|---|---|---|---|---|---|
-| mux_sel_level | >= 0.9 | of vdd | 1.011 met | 1.011 met | 1.002 met | not run |
-| mux_skew | <= 2 | ps | 9.376 missed | 7.083 missed | 8.514 missed | not run |
+| mux_sel_level | >= 0.9 | of vdd | 1.011 met | 1.011 met | 1.002 met | 1.016 met |
+| mux_skew | <= 2 | ps | 9.376 missed | 7.083 missed | 8.514 missed | 6.826 missed |
 
 ## Select counter
 
-Bench `select_short`. Its figures are held to the select bench's rows.
+Bench `select_short`. Its figures are held to the select bench's rows. The shortest case runs one start on time and one fallback window, so the select bench's lost_reference and detuned_starts rows are not measured here.
 
 | Row | Limit | Unit | ss devices, -40 C | ff devices, 125 C, 0.665 V | ss devices, R and C x0.85 | ff devices, R and C x1.15 | ss devices, -40 C, R and C x0.85 | ff devices, 125 C, 0.665 V, R and C x1.15 |
 |---|---|---|---|---|---|---|---|---|
 | first_pump_error | <= 100 | ps | 13.63 met | 11.26 met | 12.08 met | 11.01 met | 12.54 met | 11.77 met |
 | cycle_count | <= 0 | cycles | 0 met | 0 met | 0 met | 0 met | 0 met | 0 met |
-| lost_reference | >= 20 | edges | no figure | no figure | no figure | no figure | no figure | no figure |
-| detuned_starts | <= 0 | starts | no figure | no figure | no figure | no figure | no figure | no figure |
 | fallback_window | >= 1.22, <= 2.1 | ns | 1.813 met | 1.377 met | 1.33 met | 1.812 met | 1.362 met | 1.893 met |
 
 ## Detector and pump
@@ -58,10 +56,10 @@ Bench `pfd`.
 
 | Row | Limit | Unit | ss devices, -40 C | ff devices, 125 C, 0.665 V | ss devices, R and C x0.85 | ff devices, R and C x1.15 |
 |---|---|---|---|---|---|---|
-| lock_window | >= 16, <= 30 | ps | 22.78 met | 22.78 met | 26.67 met | not run |
-| charge_gain | >= 0.0593, <= 0.21 | mV/ps | 0.0756 met | 0.1501 met | 0.1403 met | not run |
-| one_sided_pulse | <= 160 | ps | 140.8 met | 123.7 met | 133.9 met | not run |
-| linear_range | >= 85 | ps | 25 missed | 85 met | 85 met | not run |
+| lock_window | >= 16, <= 30 | ps | 22.78 met | 22.78 met | 26.67 met | 18.33 met |
+| charge_gain | >= 0.0593, <= 0.21 | mV/ps | 0.0756 met | 0.1501 met | 0.1403 met | 0.08765 met |
+| one_sided_pulse | <= 160 | ps | 140.8 met | 123.7 met | 133.9 met | 132.7 met |
+| linear_range | >= 85 | ps | 25 missed | 85 met | 85 met | 85 met |
 
 ## Divider
 
@@ -69,8 +67,8 @@ Bench `divider`.
 
 | Row | Limit | Unit | ss devices, -40 C | ff devices, 125 C, 0.665 V | ss devices, R and C x0.85 | ff devices, R and C x1.15 |
 |---|---|---|---|---|---|---|
-| logic_clock_divider | <= 0.5 | GHz | 0.5 met | 0.5 met | refused by signoff | not run |
-| prescaler_ratio | <= 0.1 | cycles | 7.215e-05 met | 0.0001181 met | refused by signoff | not run |
+| logic_clock_divider | <= 0.5 | GHz | 0.5 met | 0.5 met | refused by signoff | refused by signoff |
+| prescaler_ratio | <= 0.1 | cycles | 7.215e-05 met | 0.0001181 met | refused by signoff | refused by signoff |
 
 ## Buffer
 
@@ -78,8 +76,8 @@ Bench `buffer`.
 
 | Row | Limit | Unit | ss devices, -40 C | ff devices, 125 C, 0.665 V | ss devices, R and C x0.85 | ff devices, R and C x1.15 |
 |---|---|---|---|---|---|---|
-| buffer_dcd | <= 2 | % | 1.877 met | 1.347 met | 1.765 met | not run |
-| buffer_skew | <= 3 | ps | 4.692 missed | 3.368 missed | 4.414 missed | not run |
+| buffer_dcd | <= 2 | % | 1.877 met | 1.347 met | 1.765 met | 1.429 met |
+| buffer_skew | <= 3 | ps | 4.692 missed | 3.368 missed | 4.414 missed | 3.572 missed |
 
 ## Runs
 
@@ -88,9 +86,11 @@ Bench `buffer`.
 | line | cold_slow | d2b677dfe9fb | 3.6 | 0 |  |
 | line | hot_fast | d2b677dfe9fb | 3.1 | 0 |  |
 | line | passives_low_slow | 1d8375498f28 | 3.4 | 0 |  |
+| line | passives_high_fast | 15ca08ab41ac | 3.8 | 0 |  |
 | mux | cold_slow | d2b677dfe9fb | 1.0 | 1 |  |
 | mux | hot_fast | 1d8375498f28 | 1.0 | 1 |  |
 | mux | passives_low_slow | 1d8375498f28 | 1.1 | 1 |  |
+| mux | passives_high_fast | 15ca08ab41ac+changes | 0.9 | 1 |  |
 | select counter | cold_slow | d1e08e07c843+changes | 0.9 | 0 |  |
 | select counter | hot_fast | d2b677dfe9fb | 0.7 | 0 |  |
 | select counter | passives_low_slow | d2b677dfe9fb | 0.9 | 0 |  |
@@ -100,12 +100,15 @@ Bench `buffer`.
 | detector and pump | cold_slow | d2b677dfe9fb | 2.2 | 1 |  |
 | detector and pump | hot_fast | d2b677dfe9fb+changes | 2.3 | 0 |  |
 | detector and pump | passives_low_slow | 1d8375498f28 | 2.2 | 0 |  |
+| detector and pump | passives_high_fast | 15ca08ab41ac | 2.1 | 0 |  |
 | divider | cold_slow | d2b677dfe9fb | 2.5 | 0 |  |
 | divider | hot_fast | 1d8375498f28 | 3.5 | 0 |  |
 | divider | passives_low_slow | 1d8375498f28 | 0.0 | 2 | the deck of bench divider never uses {cap_scale}, which this row or its corners set |
+| divider | passives_high_fast | 15ca08ab41ac | 0.0 | 2 | the deck of bench divider never uses {cap_scale}, which this row or its corners set |
 | buffer | cold_slow | d2b677dfe9fb | 1.6 | 1 |  |
 | buffer | hot_fast | 1d8375498f28 | 2.3 | 1 |  |
 | buffer | passives_low_slow | 1d8375498f28 | 2.1 | 1 |  |
+| buffer | passives_high_fast | 15ca08ab41ac+changes | 1.9 | 1 |  |
 
 Each run is `signoff sim signoff/siatick.toml BENCH --corner C --at NAME=VALUE ... -j 1` on its own, while the machine was shared with other work, so the minutes are wall time of one core. signoff sim exits 1 when any row misses, so an exit of 1 alone is no failed simulation.
 

@@ -27,7 +27,7 @@ With a fixed capacitor the spread is the resistor's 1.35 and little more, so the
 
 ## Fix
 
-The timer capacitance is now an off device, 32 fins of nmos_lvt with its gate at vss and its source and drain on c. Its overlap, fringe and junction capacitance hardly moves with the threshold or the temperature, and it does not follow cap_scale, so the delay follows the resistor alone. The resistor stays at 1 MOhm. The select bench's shortest case on the new timer (`make crossings`, schematic, commit d1e08e0):
+The timer capacitance is now an off device, 32 fins of nmos_lvt with its gate at vss and its source and drain on c. Its overlap, fringe and junction capacitance hardly moves with the threshold or the temperature, and it does not follow cap_scale, so the delay follows the resistor alone. The resistor stays at 1 MOhm. The select bench's shortest case on the new timer (`make crossings`, schematic, circuits of commit d1e08e0):
 
 | Crossing | Fallback (ns) |
 |---|---|
@@ -38,4 +38,4 @@ The timer capacitance is now an off device, 32 fins of nmos_lvt with its gate at
 | ss devices, -40 C, R and C x0.85 | 1.362 |
 | ff devices, 125 C, 0.665 V, R and C x1.15 | 1.893 |
 
-Every case lies inside 1.22 to 2.1 ns, with 0.11 ns to spare at the short end and 0.21 ns at the long end. The select bench at the corners (`signoff sim signoff/siatick.toml select --corner C`, schematic, commit d1e08e0) gives 1.524 ns at tt, 1.764 ns at ss and 1.320 ns at ff, where the gate gave 1.526, 1.451 and 1.715 ns. The corners now spread like the resistor, ss slowest and ff fastest. A lost reference leaves 25, 24 and 26 ring edges in 10 ns (lost_reference asks for 20), and the bench's other rows read as before.
+Every case lies inside 1.22 to 2.1 ns, with 0.11 ns to spare at the short end and 0.21 ns at the long end. The select bench at the corners (`signoff sim signoff/siatick.toml select --corner C`, schematic, circuits of commit d1e08e0) gives 1.524 ns at tt, 1.764 ns at ss and 1.320 ns at ff, where the gate gave 1.526, 1.451 and 1.715 ns. The corners now spread like the resistor, ss slowest and ff fastest. A lost reference leaves 25, 24 and 26 ring edges in 10 ns (lost_reference asks for 20), and the bench's other rows read as before.

@@ -22,7 +22,7 @@ A shorter stall does not help: the ring still resumes later than the next window
 
 ## Fix
 
-The fallback is now about three times longer (timer resistor 1 MOhm instead of 240 kOhm, 1.45 to 1.72 ns over the corners). A ring stalled by a missing edge then resumes late by more than the reference's high phase, so the sel of the next window rises while the reference is low again, holds the ring's early fb edge, and closes on the reference edge after it, which injects the ring back in phase. The missing edge now costs one empty window and one window read far early, two one-sided kicks instead of four or more, and the loop pulls in from a late error of about 25 to 30 ps, well inside what a late ring reads true (see Late ring edges).
+The fallback is now about three times longer (timer resistor 1 MOhm instead of 240 kOhm, 1.32 to 1.76 ns over the corners with the present timer capacitance, see Fallback timer at the crossings). A ring stalled by a missing edge then resumes late by more than the reference's high phase, so the sel of the next window rises while the reference is low again, holds the ring's early fb edge, and closes on the reference edge after it, which injects the ring back in phase. The missing edge now costs one empty window and one window read far early, two one-sided kicks instead of four or more, and the loop pulls in from a late error of about 25 to 30 ps, well inside what a late ring reads true (see Late ring edges).
 
 This works while the next sel rises after the following reference edge has fallen and early enough that fb comes before the reference edge after it. With sel about 0.11 ns ahead of the replaced edge that holds for a fallback of about 1 ns + 2 x 0.11 ns = 1.22 ns up to 2 ns + 2 x 0.11 ns - 0.125 ns = 2.1 ns. The lost_reference row bounds it from above as well, because every window without a reference edge stalls the ring by the fallback less half a ring period. The architecture asks for about 0.5 ns. The longer fallback still keeps the ring and cnt_clk running when the reference is lost, and the counter still holds eight fb edges in each window over the longer stall, which leaves its dynamic nodes floating for up to 1.7 ns (select bench lost-reference runs at tt, ss and ff).
 
@@ -40,6 +40,7 @@ Runs of attempt 3 (windows after the missing edge in ps, nan for an empty window
 5. Step bench at ff, 1 MOhm: sel retired 1.73 ns after it rose, the next sel rose 0.51 ns after the following reference edge fell, and the windows read nan, -380, +29, +25, +20, +15, +10, +6, +3; vctrl fell from 349.4 to 319.7 mV. `dropout_cycles` = 7.
 6. Step bench at tt, 1 MOhm: fallback 1.55 ns, next sel 0.33 ns after the reference fell, windows nan, -564, +24, +23, +18, +14, +10, +6, +3; vctrl from 326.8 to 304.1 mV. `dropout_cycles` = 8 (14 before).
 7. Step bench at ss, 1 MOhm: fallback 1.48 ns, next sel 0.28 ns after the reference fell, windows nan, -627, +19, +21, +17, +13, +10, +6, +3; vctrl from 295.6 to 276.7 mV. `dropout_cycles` = 8 (16 before).
+8. Step bench at the crossing of ss devices with R and C at 0.85 (`signoff sim signoff/siatick.toml step --corner ss --at res_scale=0.85 --at cap_scale=0.85`, schematic, circuits of commit d1e08e0, fallback 1.33 ns by the select bench's shortest case there): the windows after the missing edge read nan, -756, +43, +30, +25, +17, +9, +2, and the error was back within 16 ps of the -11 ps before it from the seventh window on. `dropout_cycles` = 7.
 
 The step bench's `error_pct` did not change (28.39 % at tt, 39.90 % at ss, 19.73 % at ff), since nothing in the phase step reaches the fallback.
 
@@ -49,4 +50,4 @@ These runs followed the missing edge with the step bench of that time, in the ru
 
 The model still treats a missing edge as one stalled slot with one one-sided kick, while the circuit now gives two (the empty window and the far one). The logic bench uses the model's stall for cnt_clk when the reference is lost, so its reference_stopped case now clears lock 62.9 ns after the stop instead of 44.1 ns (logic bench with the model parameters refitted at tt), within the 100 ns it allows.
 
-The timer spreads more over the crossings of the corner ranges than over the corners. The select bench's shortest case gives 1.17 ns with the ss models at -40 C and R and C 0.85, and 2.16 ns with the ff models at 125 C and 0.665 V and R and C 1.15, both just outside the 1.22 to 2.1 ns that the recovery needs, and at the second a lost reference would leave about 10 ns / (7.5 x 0.25 ns + 2.16 ns) x 8 = 20 ring edges in 10 ns, the row's floor (the same estimate gives 22 to 24 at tt, ss and ff, where the bench counted 24 and 25). The missing edge and the lost reference were not run at the crossings. The spread was 1.45 with 240 kOhm, and our guess is that leakage into node c weighs more against the smaller discharge current of 1 MOhm, so a larger Nct gate with a smaller resistor is the next thing to try.
+The timer spread more over the crossings of the corner ranges than over the corners: with the gate of a 16-fin NMOS as its capacitance, the select bench's shortest case gave 1.09 ns with the ss models and R and C at 0.85, and 2.34 ns with the ff models and R and C at 1.15, outside the 1.22 to 2.1 ns that the recovery needs. The gate's charge follows the threshold. The timer now discharges into an off device's overlap and junction capacitance and gives 1.33 to 1.89 ns over every crossing (see Fallback timer at the crossings).

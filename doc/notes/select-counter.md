@@ -77,6 +77,6 @@ The select bench (`signoff sim signoff/siatick.toml select --corner C`, schemati
 | pfd_en rise after the sel fall (ps) | 22.7 | 31.1 | 17.2 | 27.6 | 21.9 |
 | fallback delay with 240 kOhm (ns) | 0.477 | 0.471 | 0.509 | 0.411 | 0.598 |
 
-With the 1 MOhm timer into a 16-fin gate the select bench gave a fallback delay of 1.526 ns at tt, 1.451 ns at ss and 1.715 ns at ff, and 1.169 and 2.155 ns at the two crossings above. With the off device of 32 fins in place of the gate it gives 1.524 ns at tt, 1.764 ns at ss and 1.320 ns at ff (`signoff sim signoff/siatick.toml select --corner C`, schematic, commit d1e08e0), with 25, 24 and 26 ring edges in 10 ns without reference, and its other rows unchanged. The shortest case gives 1.33 to 1.89 ns over six crossings (`make crossings`, see Crossings of the corner ranges). The longest wait for a real reference edge is in the start with the ring 150 ps early, about 105 + 150 ps after sel rises, so the timer never retires a window that a reference edge would close.
+With the 1 MOhm timer into a 16-fin gate the select bench gave a fallback delay of 1.526 ns at tt, 1.451 ns at ss and 1.715 ns at ff, and 1.169 and 2.155 ns at the two crossings above. With the off device of 32 fins in place of the gate it gives 1.524 ns at tt, 1.764 ns at ss and 1.320 ns at ff (`signoff sim signoff/siatick.toml select --corner C`, schematic, circuits of commit d1e08e0), with 25, 24 and 26 ring edges in 10 ns without reference, and its other rows unchanged. The shortest case gives 1.33 to 1.89 ns over six crossings (`make crossings`, see Crossings of the corner ranges). The longest wait for a real reference edge is in the start with the ring 150 ps early, about 105 + 150 ps after sel rises, so the timer never retires a window that a reference edge would close.
 
 A ring that is early by one step plus one count or by 150 ps, or on time, reads its detuning less the on-time offset within 3.3 ps at every corner run. A late ring is limited by the ring itself (see Late ring edges).

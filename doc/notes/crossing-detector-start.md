@@ -1,0 +1,17 @@
+# Detector bench at ss and -40 C
+
+## What was seen
+
+At the crossing of ss devices and -40 C the detector bench gave linear_to_ps = 25 against the linear_range row's 85 ps, with a charge gain of 0.0756 mV/ps and an offset of -13.4 ps (`make crossings`, bench `pfd`, schematic, commit d2b677d). Every other row of the bench held there, and linear_range held at the three other crossings (85 ps). The gain sweep's windows moved vctrl by +4.14 mV at zero error, +1.98 at +3 ps and +0.52 at -3 ps, where the line fitted over the later windows gives +0.38, +0.60 and +0.16 mV. From -25 ps out the steps lie on one line again, within the slope's own spread.
+
+## Cause
+
+The bench holds vctrl at mid-rail for two reference cycles (4 ns) before the first window, and at ss and -40 C the pump's replica loop takes about 6 ns from power-up to settle (see V-I settling after power-up). The first windows therefore pump up with too little down current to balance it, and the line fitted to them has the wrong offset, so the windows farther out miss it by more than 10 %. In the loop the pump is enabled only after the band search, microseconds after power-up, so the circuit itself is not at fault.
+
+## Check
+
+The same sweep with six reference cycles before the first window (a scratch copy of the bench's gain deck at that crossing, schematic) gave a charge gain of 0.0738 mV/ps, an offset of -5.2 ps and linear_to_ps = 85, and the zero-error window moved vctrl by 0.39 mV against the line's 0.38.
+
+## Fix proposed
+
+The detector bench should hold the preset for four reference cycles or more at every corner before its first window. That adds about 4 ns to each sweep deck, a few seconds a corner.
