@@ -113,3 +113,18 @@ Bench `buffer`.
 Each run is `signoff sim signoff/siatick.toml BENCH --corner C --at NAME=VALUE ... -j 1` on its own, while the machine was shared with other work, so the minutes are wall time of one core. signoff sim exits 1 when any row misses, so an exit of 1 alone is no failed simulation.
 
 <!-- end of the generated section; what follows is kept when the table is made again -->
+
+## What the crossings found
+
+The line, the mux's select level, the counter's first comparison and cycle count, the detector and pump, the divider where it ran, and the buffer's duty cycle hold at every crossing run. The misses are these.
+
+| Block | Row | Crossing | Figure | Cause | Status |
+|---|---|---|---|---|---|
+| select counter | fallback window (1.22 to 2.1 ns) | ss, R and C x0.85; ff, R and C x1.15 | 1.094 and 2.336 ns with the old timer | The timer's capacitance was a gate on c, whose charge follows the threshold, so the devices moved the delay as much as the resistor did (see Fallback timer at the crossings) | mended: an off device's overlap and junction capacitance, 1.33 to 1.89 ns over six crossings |
+| detector and pump | linear_range | ss, -40 C | 25 ps | The bench's two preset cycles end before the pump's replica loop has settled, so the first windows pump up alone (see Detector bench at ss and -40 C) | bench, fix proposed; 85 ps with six preset cycles |
+| mux | mux_skew | all four | 6.8 to 9.4 ps | The reference reaches the mux from a kit buffer with sharp edges while fb comes with the ring's slow edges, as at the corners | open at the corners too |
+| buffer | buffer_skew | all four | 3.37 to 4.69 ps | Mismatch of the two first-stage devices, as at the corners | open at the corners too |
+
+The divider bench is a deck, and signoff refuses `--at res_scale` and `--at cap_scale` on a deck whose own text never names them, although its ring's bank and V-I do. The divider has no resistor or capacitor of its own, so its passive crossings change only the ring that clocks it. They were not run.
+
+The crossing of ss devices with R and C at 0.85 also reaches the loop gain, which is no block bench's row: see Loop gain at the crossings.
