@@ -76,9 +76,9 @@ def command(bench, crossing):
 def run(bench, crossing):
     """One bench at one crossing; its stamp records the commit, the command and the wall time."""
     words = command(bench, crossing)
-    started = time.time()
+    started, tree = time.time(), wireload.commit()
     done = subprocess.run(words, cwd=ROOT, capture_output=True, text=True)
-    stamp = {"command": " ".join(words), "commit": wireload.commit(), "seconds": round(time.time() - started, 1),
+    stamp = {"command": " ".join(words), "commit": tree, "seconds": round(time.time() - started, 1),
              "exit": done.returncode, "summary": [line for line in done.stdout.splitlines() if line.startswith(bench + " ")]}
     (ROOT / folder(bench, crossing)).mkdir(parents=True, exist_ok=True)
     (ROOT / folder(bench, crossing) / "stdout.txt").write_text(done.stdout + done.stderr)

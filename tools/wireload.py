@@ -269,7 +269,7 @@ def simulate(benches_, corners_, jobs, out, doubled):
     words = ["signoff", "sim", CONFIG, *benches_, "--corner", ",".join(corners_), "-j", str(jobs), "--out", str(out)]
     if doubled:
         words += ["--at", f"cwire={DOUBLED:g}"]
-    started = time.time()
+    started, tree = time.time(), commit()
     print("$ " + " ".join(words), flush=True)
     done = subprocess.run(words, cwd=ROOT, capture_output=True, text=True)
     (ROOT / out).mkdir(parents=True, exist_ok=True)
@@ -278,11 +278,21 @@ def simulate(benches_, corners_, jobs, out, doubled):
     # signoff sim exits 1 when a row misses; 2 and more mean it could not run
     if done.returncode > 1 or "Not a sign-off" not in done.stdout:
         raise SystemExit(f"signoff sim failed (exit {done.returncode}); see {out}/stdout.txt")
-    return {"command": " ".join(words), "commit": commit(), "minutes": round((time.time() - started) / 60, 1),
-            "broken": broken}
+    stamp = {"command": " ".join(words), "commit": tree, "minutes": round((time.time() - started) / 60, 1),
+             "broken": broken}
+    (ROOT / out / "stamp.json").write_text(json.dumps(stamp, indent=1) + "\n")
+    return stamp
 
 
-def document(found, sources, command_line):
+def stamp_of(out):
+    """The record of a run made earlier by simulate()."""
+    path = ROOT / out / "stamp.json"
+    if not path.is_file():
+        raise SystemExit(f"{path} is missing: the run was not made by this script")
+    return json.loads(path.read_text())
+
+
+def document(found, sources, command_line, partial=""):
     text = ["# Doubled wire loads", "",
             "Nothing analog is drawn on this kit, so there is no extracted layout to sign off. In its place every "
             "bench is rerun at tt, ss and ff with the estimated load on every local net doubled, from 0.15 fF to "
@@ -296,6 +306,8 @@ def document(found, sources, command_line):
             "Every figure is from the schematic (or the model fitted to it, for the model bench's rows); none is "
             "from an extracted layout.", ""]
     text += [f"- {name}: {words}" for name, words in sources] + [""]
+    if partial:
+        text += [partial, ""]
     text += [table(found), ""]
     return "\n".join(text)
 
@@ -309,6 +321,7 @@ def main(argv=None):
     parser.add_argument("-j", "--jobs", type=int, default=2)
     parser.add_argument("--out", default=str(OUT))
     parser.add_argument("--doc", default=str(DOC), help="the document to write, or - for none")
+    parser.add_argument("--table-only", action="store_true", help="make the table from the runs made before")
     args = parser.parse_args(argv)
 
     configured = benches()
@@ -328,10 +341,12 @@ def main(argv=None):
     else:
         if args.report:
             print(f"the report is not used: {reason}; the estimated load is rerun", flush=True)
-        run = simulate(chosen, corners_, args.jobs, out / "estimated", doubled=False)
+        run = stamp_of(out / "estimated") if args.table_only else \
+            simulate(chosen, corners_, args.jobs, out / "estimated", doubled=False)
         estimated = read_values(out / "estimated")
         source = f"`{run['command']}` on {run['commit']}, {run['minutes']} minutes"
-    run = simulate(chosen, corners_, args.jobs, out / "doubled", doubled=True)
+    run = stamp_of(out / "doubled") if args.table_only else \
+        simulate(chosen, corners_, args.jobs, out / "doubled", doubled=True)
     doubled = read_values(out / "doubled")
 
     skipped = {name: "not rerun, no corner bears on the bench" for name in used if name not in corner_bound}
@@ -343,7 +358,11 @@ def main(argv=None):
         command_line = " ".join(["python3 tools/wireload.py", *(sys.argv[1:] if argv is None else argv)])
         sources = [("At 0.15 fF", source), ("At 0.3 fF", f"`{run['command']}` on {run['commit']}, {run['minutes']} minutes")]
         sources += [("Failed at 0.3 fF", line) for line in run["broken"]]
-        write_doc(ROOT / args.doc, document(found, sources, command_line))
+        partial = ""
+        if args.benches or set(corners_) != set(CORNERS):
+            partial = (f"This table covers the benches {', '.join(chosen)} at {', '.join(corners_)} alone, a trial of "
+                       f"the script; the whole run is `make wireload`.")
+        write_doc(ROOT / args.doc, document(found, sources, command_line, partial))
     failed = [line for line in found if line.needs_listing]
     for line in failed:
         print(f"not met at twice the load and not in signoff/pending: {line.row.name} at {line.corner}: {line.status}")
