@@ -125,6 +125,8 @@ The line, the mux's select level, the counter's first comparison and cycle count
 | mux | mux_skew | all four | 6.8 to 9.4 ps | The reference reaches the mux from a kit buffer with sharp edges while fb comes with the ring's slow edges, as at the corners | open at the corners too |
 | buffer | buffer_skew | all four | 3.37 to 4.69 ps | Mismatch of the two first-stage devices, as at the corners | open at the corners too |
 
+The whole select bench was run once more where the timer is longest, ff devices at 125 C and 0.665 V with R and C at 1.15 (`signoff sim signoff/siatick.toml select --corner ff --at temp=125 --at vdd=0.665 --at res_scale=1.15 --at cap_scale=1.15`, schematic, circuits of commit d1e08e0): fallback 1.87 ns, 25 ring edges in 10 ns without reference (lost_reference asks for 20), first_pump_error 14.5 ps and cycle_count 0. detuned_starts read 4, the late starts that miss at every corner (listed under the row's own key). The step bench's missing-edge run at ss with R and C at 0.85, where the timer is shortest, recovered in 7 cycles (see One missing reference edge).
+
 The divider bench is a deck, and signoff refuses `--at res_scale` and `--at cap_scale` on a deck whose own text never names them, although its ring's bank and V-I do. The divider has no resistor or capacitor of its own, so its passive crossings change only the ring that clocks it. They were not run.
 
 The crossing of ss devices with R and C at 0.85 also reaches the loop gain, which is no block bench's row: see Loop gain at the crossings.
