@@ -39,3 +39,5 @@ The timer capacitance is now an off device, 32 fins of nmos_lvt with its gate at
 | ff devices, 125 C, 0.665 V, R and C x1.15 | 1.893 |
 
 Every case lies inside 1.22 to 2.1 ns, with 0.11 ns to spare at the short end and 0.21 ns at the long end. The select bench at the corners (`signoff sim signoff/siatick.toml select --corner C`, schematic, circuits of commit d1e08e0) gives 1.524 ns at tt, 1.764 ns at ss and 1.320 ns at ff, where the gate gave 1.526, 1.451 and 1.715 ns. The corners now spread like the resistor, ss slowest and ff fastest. A lost reference leaves 25, 24 and 26 ring edges in 10 ns (lost_reference asks for 20), and the bench's other rows read as before.
+
+Where the timer is longest, the whole select bench (ff devices at 125 C and 0.665 V, R and C x1.15) gave 1.87 ns and 25 ring edges in 10 ns without reference. Where it is shortest, the step bench's missing-edge run (ss devices, R and C x0.85) recovered in 7 cycles, and at ff, where the corners' delay is now shortest (1.32 ns), in 8 (see One missing reference edge). Two project rows would keep the two ends in CI: fallback_ns of the shortest case within 1.22 to 2.1 ns at ss with R and C at 0.85, and at ff with 125 C, 0.665 V and R and C at 1.15. A trial copy of the configuration with both rows gave 1.33 and 1.89 ns in 114 s of one core.
