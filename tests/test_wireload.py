@@ -135,3 +135,38 @@ def test_the_text_below_the_generated_section_is_kept(tmp_path):
     text = doc.read_text()
     assert "new" in text and "old" not in text
     assert text.endswith(wireload.END + "\n\n## Findings\n\nkept\n")
+
+
+def git(*words, cwd):
+    import subprocess
+    subprocess.run(["git", "-c", "user.name=test", "-c", "user.email=test@localhost", *words], cwd=cwd,
+                   check=True, capture_output=True)
+
+
+def test_a_report_of_the_same_tree_is_taken_and_one_of_another_is_refused(tmp_path):
+    ran, here = tmp_path / "ran", tmp_path / "here"
+    git("clone", "-q", "--no-hardlinks", str(ROOT), str(ran), cwd=tmp_path)
+    report = ran / "build" / "signoff" / "siatick"
+    report.mkdir(parents=True)
+    digest = wireload.sha256(ran / "spice" / "sia_ctr.sp")
+    (report / "report.json").write_text('{"inputs": {"spice/sia_ctr.sp": "%s"}}' % digest)
+    commit, reason = wireload.check_report(report, root=ran)
+    assert reason is None and len(commit) == 40
+
+    # a later commit that touches documents alone keeps the report
+    git("clone", "-q", str(ran), str(here), cwd=tmp_path)
+    (here / "doc" / "extra.md").write_text("# Extra\n")
+    git("add", "doc/extra.md", cwd=here)
+    git("commit", "-qm", "doc", cwd=here)
+    assert wireload.check_report(report, root=here)[1] is None
+
+    # a circuit change does not, nor does an uncommitted one
+    with open(here / "spice" / "sia_ctr.sp", "a") as stream:
+        stream.write("* changed\n")
+    assert "changes in tracked files" in wireload.check_report(report, root=here)[1]
+    git("commit", "-qam", "circuit", cwd=here)
+    assert "differs from HEAD" in wireload.check_report(report, root=here)[1]
+
+    # nor does a report whose hashed input differs from the tree
+    (report / "report.json").write_text('{"inputs": {"spice/sia_ctr.sp": "%s"}}' % ("0" * 64))
+    assert "sia_ctr.sp differs" in wireload.check_report(report, root=ran)[1]

@@ -8,8 +8,10 @@ A margin is the distance from the figure to the nearer limit in the row's unit, 
 
 Every figure is from the schematic (or the model fitted to it, for the model bench's rows); none is from an extracted layout.
 
-- At 0.15 fF: `signoff sim signoff/siatick.toml mux buffer pfd --corner tt,ff -j 1 --out build/signoff/wireload/estimated` on a14198258c46+changes, 8.5 minutes
-- At 0.3 fF: `signoff sim signoff/siatick.toml mux buffer pfd --corner tt,ff -j 1 --out build/signoff/wireload/doubled --at cwire=3e-16` on f5b42a380e18, 10.8 minutes
+- At 0.15 fF: `signoff sim signoff/siatick.toml mux buffer pfd --corner tt,ff -j 1 --out build/signoff/wireload/estimated` on 57f38f06fc01, 10.9 minutes
+- At 0.3 fF: `signoff sim signoff/siatick.toml mux buffer pfd --corner tt,ff -j 1 --out build/signoff/wireload/doubled --at cwire=3e-16` on a3b1adf00274+changes, 10.0 minutes
+
+This table covers the benches mux, buffer, pfd at tt, ff alone, a trial of the script; the whole run is `make wireload`.
 
 | Row | Limit | Unit | Corner | At 0.15 fF | At 0.3 fF | Margin at 0.15 fF | Margin at 0.3 fF | Move | Status | Pending |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -32,3 +34,20 @@ Every figure is from the schematic (or the model fitted to it, for the model ben
 | buffer_skew | <= 3 | ps | ff | 3.572 | 3.548 | -0.572 | -0.548 | 0.024 | missed at both loads | siatick:spec:buffer_skew |
 
 <!-- end of the generated section; what follows is kept when the table is made again -->
+
+## Runs of single benches
+
+The delay line was rerun at twice the load on its own at ss and ff (`signoff sim signoff/siatick.toml line --corner C --at cwire=3e-16`, schematic, the line's circuits as in the CI run of c661560), and compared with that CI run's figures at the estimated load:
+
+| Row | Limit | Corner | At 0.15 fF | At 0.3 fF | Status |
+|---|---|---|---|---|---|
+| range_high | >= 4 GHz | ss | 4.575 | 4.018 | met, 0.018 GHz to spare |
+| band_code0_mid | >= 4.03125 GHz | ss | 4.180 | 3.668 | missed at twice the load |
+| band_carry_high | <= 1.5 mean steps | ss | 1.029 | 2.039 | missed at twice the load |
+| band_carry_high | <= 1.5 mean steps | ff | 1.218 | 2.745 | missed at twice the load |
+
+The line's other rows hold at both corners. The wire load on each floating switch node is a larger part of the small bank units than of the large ones, so the top carry grows, and the extra load on every stage node slows code 0 at ss below the one count above 4.0 GHz that the band search needs (see Delay line band plan, Wire loads and crossings).
+
+The select bench at twice the load (`signoff sim signoff/siatick.toml select --corner C --at cwire=3e-16`, schematic, circuits of commit d1e08e0) gave no figure at ss: it stopped on "no band reaches a 237.66 ps ring period inside the compliance window", because its early starts at N = 8 need the ring about 5 % faster than 4 GHz and the line reaches only 4.018 GHz there. At ff it gave first_pump_error 12.94 ps, cycle_count 0, lost_reference 26 edges and detuned_starts 3 (2 at the estimated load), with a fallback of 1.298 ns.
+
+The divider bench at twice the load held both rows at ss and ff (logic_clock_divider 0.5 GHz, prescaler_ratio 0.0003 and 0.00001 cycles; `signoff sim signoff/siatick.toml divider --corner C --at cwire=3e-16`, schematic).
