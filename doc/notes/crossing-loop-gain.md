@@ -10,11 +10,11 @@ The loop gain leaves the 8 to 25 MHz bandwidth window at both crossings of passi
 | model bench, `signoff sim signoff/siatick.toml model --corner ff --at temp=125 --at vdd=0.665` | ff devices, 125 C, 0.665 V | 0.227 to 0.241 | 0.192 to 0.277 | 16.97 to 26.22 |
 | step bench, `signoff sim signoff/siatick.toml step --corner ss --at res_scale=0.85 --at cap_scale=0.85` | ss devices, R and C x0.85 | 0.221 to 0.245 (model) | 0.204 to 0.265 (model) | 17.94 to 25.20 (model) |
 
-At the second crossing the transistor loop's own response to the phase step decays with G = 0.344 (transistor_decay_g), which the bandwidth formula turns into 34 MHz, against the model's 0.222, so error_pct reads 44.3 % there. The detector bench's charge_gain row holds at both crossings (0.088 and 0.140 mV/ps), because its limits were derived from the k_rel of the three corners.
+With ss devices and R and C at 0.85 the transistor loop's own response to the phase step decays with G = 0.344 (transistor_decay_g), which the bandwidth formula turns into 34 MHz, against the model's 0.222, so error_pct reads 44.3 % there. The detector bench's charge_gain row holds at the two crossings of passives (0.088 and 0.140 mV/ps), because its limits were derived from the k_rel of the three corners.
 
 ## Cause
 
-G = T_ref k_rel I_cp / C_f. The pump current is a share of the V-I's linear part, vctrl / R1, so it follows 1 / res_scale, and C_f follows cap_scale: R and C move G by 1 / (res_scale cap_scale), 1.83 from one end of their spread to the other. The starving share in k_rel is highest with slow devices. At the corners the two work against each other, because ss comes with R and C at 1.15 and ff with 0.85, and G stays within 0.105 to 0.238. At the crossings they add, and G at the lock points spans 0.087 to 0.245, a factor of 2.8, before the spread across the compliance window. Fast devices at 125 C and a low supply keep the ff corner's small R and C but lose part of the low starving share that a cold, high supply gives, so G rises there too. The window that the specification's bandwidth allows is a factor of 2.8 (0.0956 to 0.2677).
+G = T_ref k_rel I_cp / C_f. The pump current is a share of the V-I's linear part, vctrl / R1, so it follows 1 / res_scale, and C_f follows cap_scale: R and C move G by 1 / (res_scale cap_scale), 1.83 from one end of their spread to the other. The starving share in k_rel is highest with slow devices. At the corners the two work against each other, because ss comes with R and C at 1.15 and ff with 0.85, and G stays within 0.105 to 0.238 (model bench at the corners, see Loop gain over the control window). At the crossings they add, and G at the lock points spans 0.087 to 0.245, a factor of 2.8, before the spread across the compliance window. Fast devices at 125 C and a low supply keep the ff corner's small R and C but lose part of the low starving share that a cold, high supply gives, so G rises there too. The window that the specification's bandwidth allows is a factor of 2.8 (0.0956 to 0.2677).
 
 ## Fix proposed
 
