@@ -129,4 +129,4 @@ The whole select bench was run once more where the timer is longest, ff devices 
 
 The divider bench is a deck, and signoff refuses `--at res_scale` and `--at cap_scale` on a deck whose own text never names them, although its ring's bank and V-I do. The divider has no resistor or capacitor of its own, so its passive crossings change only the ring that clocks it. They were not run.
 
-The crossing of ss devices with R and C at 0.85 also reaches the loop gain, which is no block bench's row: see Loop gain at the crossings.
+The loop gain, which no block bench holds, leaves the 8 to 25 MHz window at three crossings. The model bench gives 5.70 MHz at the low end with ff devices and R and C at 1.15, 26.22 MHz at the high end with ff devices at 125 C and 0.665 V, and 25.20 MHz with ss devices and R and C at 0.85, where the transistor loop decays faster still (G = 0.344). R and C and the devices' starving share pull the gain opposite ways at the corners and the same way at these crossings (see Loop gain at the crossings). This is open.
