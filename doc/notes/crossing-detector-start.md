@@ -15,3 +15,5 @@ The same sweep with six reference cycles before the first window (a scratch copy
 ## Fix proposed
 
 The detector bench should hold the preset for four reference cycles or more at every corner before its first window. That adds about 4 ns to each sweep deck, a few seconds a corner.
+
+The model bench's charge deck has the same start at that crossing. `signoff sim signoff/siatick.toml model --corner ss --at temp=-40` (schematic, circuits of commit d1e08e0) fits late and early charge gains of 0.065 and 0.124 mV/ps with a 17.1 ps offset, and so prints bandwidth_low = 7.21 MHz against the row's 8 MHz. The two sides differ by a factor of 1.9 only because the first compared windows pump up alone, so that figure is not a measure of the loop, and the same longer preset is proposed for the model's charge deck.
