@@ -129,4 +129,4 @@ The whole select bench was run once more where the timer is longest, ff devices 
 
 The divider bench is a deck, and signoff refuses `--at res_scale` and `--at cap_scale` on a deck whose own text never names them, although its ring's bank and V-I do. The divider has no resistor or capacitor of its own, so its passive crossings change only the ring that clocks it. They were not run.
 
-The loop gain, which no block bench holds, leaves the 8 to 25 MHz window at three crossings. The model bench gives 5.70 MHz at the low end with ff devices and R and C at 1.15, 26.22 MHz at the high end with ff devices at 125 C and 0.665 V, and 25.20 MHz with ss devices and R and C at 0.85, where the transistor loop decays faster still (G = 0.344). With ss devices at -40 C the model prints 7.21 MHz, but from a charge fit whose late and early gains differ by 1.9 because the bench starts the same way as the detector bench (see Detector bench at ss and -40 C), so that figure is not a measure of the loop. R and C and the devices' starving share pull the gain opposite ways at the corners and the same way at these crossings (see Loop gain at the crossings). This is open.
+The loop gain, which no block bench holds, leaves the 8 to 25 MHz window at three crossings. The model bench gives 5.70 MHz at the low end with ff devices and R and C at 1.15, 26.22 MHz at the high end with ff devices at 125 C and 0.665 V, and 25.20 MHz with ss devices and R and C at 0.85, where the transistor loop decays faster still (G = 0.344). With ff devices and R and C at 1.15 the transistor loop decays with G = 0.159 (13.8 MHz), inside the window, while the model gives 0.086, so the model's agreement with the transistors misses there too (66 %). With ss devices at -40 C the model prints 7.21 MHz, but from a charge fit whose late and early gains differ by 1.9 because the bench starts the same way as the detector bench (see Detector bench at ss and -40 C), so that figure is not a measure of the loop. R and C and the devices' starving share pull the gain opposite ways at the corners and the same way at these crossings (see Loop gain at the crossings). This is open.

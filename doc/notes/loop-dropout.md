@@ -42,6 +42,7 @@ Runs of attempt 3 (windows after the missing edge in ps, nan for an empty window
 7. Step bench at ss, 1 MOhm: fallback 1.48 ns, next sel 0.28 ns after the reference fell, windows nan, -627, +19, +21, +17, +13, +10, +6, +3; vctrl from 295.6 to 276.7 mV. `dropout_cycles` = 8 (16 before).
 8. Step bench at the crossing of ss devices with R and C at 0.85 (`signoff sim signoff/siatick.toml step --corner ss --at res_scale=0.85 --at cap_scale=0.85`, schematic, circuits of commit d1e08e0, fallback 1.33 ns by the select bench's shortest case there): the windows after the missing edge read nan, -756, +43, +30, +25, +17, +9, +2, and the error was back within 16 ps of the -11 ps before it from the seventh window on. `dropout_cycles` = 7.
 9. Step bench at ff with the same timer (`signoff sim signoff/siatick.toml step --corner ff`, schematic, circuits of commit d1e08e0, fallback 1.32 ns by the select bench): nan, -774, +29, +25, +20, +15, +10, +7, +3, back within 16 ps of the -9 ps before in 8 windows. `dropout_cycles` = 8, as in the CI run of c661560 with the gate timer at 1.72 ns, and `error_pct` = 18.09 as there.
+10. Step bench at the crossing of ff devices with R and C at 1.15 (`signoff sim signoff/siatick.toml step --corner ff --at res_scale=1.15 --at cap_scale=1.15`, schematic, circuits of commit d1e08e0, fallback 1.81 ns by the select bench's shortest case there): nan, -299, +11, +14, +11, +9, +7, +5, +4, and `dropout_cycles` = 9.
 
 The step bench's `error_pct` did not change (28.39 % at tt, 39.90 % at ss, 19.73 % at ff), since nothing in the phase step reaches the fallback.
 
