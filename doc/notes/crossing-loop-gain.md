@@ -10,7 +10,7 @@ The loop gain leaves the 8 to 25 MHz bandwidth window at both crossings of passi
 | model bench, `signoff sim signoff/siatick.toml model --corner ff --at temp=125 --at vdd=0.665` | ff devices, 125 C, 0.665 V | 0.227 to 0.241 | 0.192 to 0.277 | 16.97 to 26.22 |
 | step bench, `signoff sim signoff/siatick.toml step --corner ss --at res_scale=0.85 --at cap_scale=0.85` | ss devices, R and C x0.85 | 0.221 to 0.245 (model) | 0.204 to 0.265 (model) | 17.94 to 25.20 (model) |
 
-The step bench compares the model with the transistor loop on a phase step at N = 8. With ss devices and R and C at 0.85 the transistor loop decays with G = 0.344 (transistor_decay_g, 34 MHz by the bandwidth formula) against the model's 0.222, so error_pct reads 44.3 %. With ff devices and R and C at 1.15 (`signoff sim signoff/siatick.toml step --corner ff --at res_scale=1.15 --at cap_scale=1.15`) it decays with G = 0.159 (13.8 MHz) against the model's 0.086 (7.1 MHz), and error_pct reads 66.4 %. At the ff corner the two were 0.215 and 0.196 (step bench, 18.1 %). So the transistor loop is too fast at the first of these crossings and inside the window at the second, where the model, which the bandwidth rows judge, is too slow. The model's miss at both is as large as the loop's own, and both need the fix below. The detector bench's charge_gain row holds at the two crossings of passives (0.088 and 0.140 mV/ps), because its limits were derived from the k_rel of the three corners.
+The step bench compares the model with the transistor loop on a phase step at N = 8. With ss devices and R and C at 0.85 the transistor loop decays with G = 0.344 (transistor_decay_g, 34 MHz by the bandwidth formula) against the model's 0.222, so error_pct reads 44.3 %. With ff devices and R and C at 1.15 (`signoff sim signoff/siatick.toml step --corner ff --at res_scale=1.15 --at cap_scale=1.15`) it decays with G = 0.159 (13.8 MHz) against the model's 0.086 (7.1 MHz), and error_pct reads 66.4 %. At the ff corner the two were 0.215 and 0.196 (step bench, 18.1 %). So the transistor loop is too fast at the first of these crossings and inside the window at the second, where the model, which the bandwidth rows judge, is too slow. The model also misses the transistor loop by far more than the 20 % that model_agreement allows at both crossings. The detector bench's charge_gain row holds at the two crossings of passives (0.088 and 0.140 mV/ps), because its limits were derived from the k_rel of the three corners.
 
 ## Cause
 
