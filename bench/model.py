@@ -22,6 +22,7 @@ from model import fit  # noqa: E402
 
 # bench/loop.py puts bench/ first on the path, so it is imported after the model package
 import loop  # noqa: E402
+import noise  # noqa: E402
 # the counter's retire after the later edge at each corner, as the detector bench uses it
 from pfd import SEL_LAG, SEL_LAGS  # noqa: E402
 
@@ -737,6 +738,12 @@ def main():
     lock = {}
     ran = cold_start(params_path, lock)
     report(lock)
+
+    # random jitter (rj_ps and its table by source): its rows hold at tt alone, so the noise
+    # runs are left out at ss and ff
+    if corner.name == "tt":
+        report(noise.estimate(corner, kit, params, ring["chosen"][8], corner.dir / "noise",
+                              figures["reset_overlap_ps"] * 1e-12))
     if not ran:
         sys.exit(1)
 

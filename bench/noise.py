@@ -1,0 +1,811 @@
+#!/usr/bin/env python3
+"""Random jitter at the 4 GHz lock point: charge kicks on the ring, .noise at the cycle's bias points."""
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT))
+import spicekit  # noqa: E402
+from measure import crossings  # noqa: E402
+from spicekit import BenchError  # noqa: E402
+
+import model  # noqa: E402
+from model import noise as jitter  # noqa: E402
+
+RATIO = 8
+
+# kicked nodes: the mux output, the four stage outputs, stage 2's starved rails (whose ISF
+# stands for every stage's rails, moved to that stage's own edges) and the mux's inner nodes
+# on the paths that conduct while the ring runs free
+MUX_KICKED = ["na", "nb", "pa1", "pb1"]
+RING_NODES = (["out", "s1", "s2", "s3", "fb", "xline.xstage2.ph", "xline.xstage2.nf"]
+              + [f"xline.xmux.{n}" for n in MUX_KICKED])
+BUFFER_NODES = ["xbuf.a", "xbuf.b", "xbuf.c", "clk_out"]
+STAGE_OUTPUTS = ["s1", "s2", "s3", "fb"]
+STAGE_INPUTS = ["out", "s1", "s2", "s3"]
+MUX_NODES = ["na", "nb", "pa1", "pa2", "pb1", "pb2"]
+BUFFER_INNER = ["a", "b", "c"]
+
+# kicks: 50 aC in a 2 ps triangle, about 1 % of a stage node's charge. One slot every
+# (11 + 17/20) / 11 periods, so each node comes back every 11.85 periods and its 20 kicks fall
+# on the 20 phases of an even grid; the period comes from a short run ahead.
+KICKS = 20
+CHARGE = 50e-18
+KICK_WIDTH = 2e-12
+SLOT = (len(RING_NODES) + 17 / KICKS) / len(RING_NODES)
+SETTLE = 0.9              # periods after a kick before its shift is read on every ring node
+WARMUP = 3e-9             # the bias starts from the period run's levels and settles in 1.5 ns
+REFERENCE = 1.5e-9        # unkicked edges fitted ahead of the first kick
+STEP = 1.25e-12           # 200 steps a period at 4 GHz
+PERIOD_RUN, PERIOD_STEP = 4e-9, 2.5e-12
+# the slow nodes of the V-I and the starving bias, started in the kick run at their levels
+# over the period run's last two cycles
+BIAS_START = ["xvi.vg", "xvi.x", "vbn", "vbp", "vbn_vi", "vbp_vi"]
+
+# period's sensitivity to the starving bias, from steps on vbn and vbp after the kicks
+BIAS_STEP = 2e-3
+BIAS_PERIODS = 5
+
+# .noise: bias points a cycle and the frequencies of the white and flicker fit
+BIAS_POINTS = 20
+FREQS = (1e3, 1e4, 1e5, 1e6, 1e7, 1e8, 1e9)
+
+SAVED_EDGES = ["out", "s1", "s2", "s3", "fb", "clk_out"]
+
+
+def stage_nodes(k):
+    return f"xline.xstage{k}.ph", f"xline.xstage{k}.nf"
+
+
+def saved_bias():
+    nodes = ["vbp", "vbn", "hi", "lo", "ref", "vctrl"]
+    for k in range(1, 5):
+        nodes += list(stage_nodes(k))
+    nodes += [f"xline.xmux.{n}" for n in MUX_NODES]
+    nodes += [f"xbuf.{n}" for n in BUFFER_INNER]
+    return nodes
+
+
+# Kick plan
+
+def kick_plan(period_guess, kicks=KICKS):
+    """(node, time) of every ring and buffer kick, and the time the kicks end.
+
+    Ring kicks go one a slot, the nodes in turn; a buffer kick sits half a slot later, since
+    it moves one output edge and not the ring.
+    """
+    slot = SLOT * period_guess
+    ring, buffer = [], []
+    for j in range(kicks * len(RING_NODES)):
+        t = WARMUP + j * slot
+        ring.append((RING_NODES[j % len(RING_NODES)], t))
+        buffer.append((BUFFER_NODES[j % len(BUFFER_NODES)], t + slot / 2))
+    return ring, buffer, WARMUP + len(ring) * slot
+
+
+def triangles(times, charge=CHARGE, width=KICK_WIDTH):
+    peak = 2 * charge / width
+    points = [(0.0, 0.0)]
+    for t in sorted(times):
+        points += [(t, 0.0), (t + width / 2, peak), (t + width, 0.0)]
+    return "PWL(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in points) + ")"
+
+
+def bias_steps(t_start, period_guess):
+    """PWL of the vbn and vbp steps and the windows over which each one's period is read."""
+    hold = (BIAS_PERIODS + 1) * period_guess
+    edge = 5e-12
+    n_on, n_off = t_start, t_start + hold
+    p_on, p_off = n_off + 2 * period_guess, n_off + 2 * period_guess + hold
+
+    def pwl(on, off):
+        return (f"PWL(0 0 {on:.9g} 0 {on + edge:.9g} {BIAS_STEP:.6g} "
+                f"{off:.9g} {BIAS_STEP:.6g} {off + edge:.9g} 0)")
+
+    windows = {"vbn": (n_on + period_guess, n_off), "vbp": (p_on + period_guess, p_off),
+               "before": (t_start - 4 * period_guess, t_start)}
+    return pwl(n_on, n_off), pwl(p_on, p_off), windows, p_off + 2 * period_guess
+
+
+# Kick deck
+
+def kick_deck(corner, kit, band, vctrl, period_guess, charge=CHARGE, step=STEP, name="noise_kicks",
+              plain=False, start=None):
+    """The ring at the lock point with its kicks and bias steps; `plain` leaves both out and
+    runs PERIOD_RUN alone."""
+    vdd = corner.vdd
+    ring, buffer, end = kick_plan(period_guess)
+    step_n, step_p, windows, t_stop = bias_steps(end + 4 * period_guess, period_guess)
+    if plain:
+        ring, buffer, step_n, step_p, t_stop, step = [], [], "0", "0", PERIOD_RUN, PERIOD_STEP
+    lines = [
+        f"* Siatick random jitter: charge kicks on the free-running ring at {corner.name}",
+        corner.includes().rstrip(),
+        f".include {kit}",
+        f".include {ROOT / 'spice' / 'sia_line.sp'}",
+        ".options method=trap klu abstol=1e-10",
+        "",
+        "* supply and the lock point's control voltage",
+        "Vdd vdd 0 {vdd}",
+        f"Vhold hold 0 {vctrl:.6g}",
+        "Rhold hold vctrl 1k",
+        "",
+        "* static inputs through kit inverters: sel low, selb high, ref low, the band",
+        "Vhi hi_src 0 0",
+        "Xhi 0 vdd hi_src hi INVx1_ASAP7_75t_L",
+        "Vlo lo_src 0 {vdd}",
+        "Xlo 0 vdd lo_src lo INVx1_ASAP7_75t_L",
+        "Vref ref_src 0 {vdd}",
+        "Xref 0 vdd ref_src ref INVx1_ASAP7_75t_L",
+    ]
+    for i in range(6):
+        level = 0 if band >> i & 1 else vdd
+        lines += [f"Vb{i} b{i}_src 0 {level:.6g}", f"Xb{i} 0 vdd b{i}_src b{i} INVx1_ASAP7_75t_L"]
+    lines += [
+        "",
+        "* ring and its bias; the bias steps sit between the V-I and the stages",
+        "Xline ref lo hi out s1 s2 s3 fb vbp vbn b0 b1 b2 b3 b4 b5 vdd 0 sia_line",
+        "Xvi vctrl hi vbp_vi vbn_vi vdd vdd 0 sia_vi",
+        f"Vstepn vbn vbn_vi {step_n}",
+        f"Vstepp vbp vbp_vi {step_p}",
+        "",
+        "* ring loads: output buffer, counter clock, prescaler, detector flop",
+        "Xbuf fb clk_out vdd 0 sia_buf",
+        "Cload clk_out 0 20f",
+        "Xctrload 0 vdd out ctrload INVx1_ASAP7_75t_L",
+        "Xprescload 0 vdd s2 prescload INVx1_ASAP7_75t_L",
+        "Xpfdload 0 vdd fb pfdload INVx1_ASAP7_75t_L",
+        "",
+        "* charge kicks into each node",
+    ]
+    for i, node in enumerate(RING_NODES + BUFFER_NODES):
+        times = [t for n, t in ring + buffer if n == node]
+        if times:
+            lines.append(f"Ikick{i} 0 {node} {triangles(times, charge)}")
+    saved = ["fb"] + BIAS_START if plain else SAVED_EDGES + saved_bias()
+    vectors = " ".join(f"v({n})" for n in saved)
+    lines += [
+        "",
+        ".ic v(out)=0 v(s1)={vdd} v(s2)=0 v(s3)={vdd} v(fb)=0",
+        *([".ic " + " ".join(f"v({n})={v:.6g}" for n, v in start.items())] if start else []),
+        f".save {vectors}",
+        "",
+        ".control",
+        f"tran {step:.4g} {t_stop:.9g} 0 {step:.4g}",
+        f"wrdata {name}.dat {vectors}",
+        spicekit.end_marker().rstrip(),
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]
+    plan = dict(ring=ring, buffer=buffer, end=end, windows=windows, t_stop=t_stop,
+                saved=saved, charge=charge, step=step)
+    return "\n".join(lines), plan
+
+
+def read_columns(path, names):
+    """wrdata columns as a dict, read fast; every vector must span the same times."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    values = np.array(path.read_text().split(), dtype=float)
+    width = 2 * len(names)
+    if values.size == 0 or values.size % width:
+        raise BenchError(f"{path}: {values.size} numbers do not fill rows of {width}")
+    data = values.reshape(-1, width)
+    keep = np.append(np.diff(data[:, 0]) > 0, True)
+    data = data[keep]
+    out = {"time": data[:, 0]}
+    for i, name in enumerate(names):
+        out[name] = data[:, 2 * i + 1]
+    return out
+
+
+# Kick shifts
+
+def edge_series(wave, nodes, level):
+    """Rising and falling crossings of each node, keyed (node, edge)."""
+    return {(n, e): crossings(wave["time"], wave[n], level, e) for n in nodes for e in ("rise", "fall")}
+
+
+def residuals(edges, start, stop):
+    """Each series' edges less the straight line fitted to its edges in [start, stop).
+
+    Returns (times, residuals) pooled over the series, and the fitted period.
+    """
+    times, res, periods = [], [], []
+    for key, t in edges.items():
+        fit = t[(t >= start) & (t < stop)]
+        if fit.size < 4:
+            raise ValueError(f"{key}: {fit.size} unkicked edges to fit, 4 needed")
+        n = np.arange(fit.size)
+        period, t0 = np.polyfit(n, fit, 1)
+        index = np.round((t - t0) / period)
+        times.append(t)
+        res.append(t - (t0 + index * period))
+        periods.append(period)
+    order = np.argsort(np.concatenate(times))
+    return np.concatenate(times)[order], np.concatenate(res)[order], float(np.mean(periods))
+
+
+def kick_shifts(times, res, kicks, period, settle=SETTLE, reference=None):
+    """Phase shift that each kick leaves, from the pooled residuals.
+
+    A kick's shift is the mean residual of the edges from `settle` periods after it up to
+    the next kick, less that of the window before it. `reference` is the window ahead of the
+    first kick (default: the 0.3 periods before it).
+    """
+    kicks = np.asarray(kicks, dtype=float)
+    if kicks.size < 1 or np.any(np.diff(kicks) <= 0):
+        raise ValueError("kick times must increase")
+    if np.any(np.diff(kicks) <= settle * period):
+        raise ValueError("kicks come closer than the settling time")
+    start, stop = reference if reference else (kicks[0] - 0.3 * period, kicks[0])
+    windows = [(start, stop)]
+    ends = np.append(kicks[1:], kicks[-1] + (settle + 0.3) * period)
+    windows += [(k + settle * period, e) for k, e in zip(kicks, ends)]
+    levels = []
+    for a, b in windows:
+        inside = res[(times >= a) & (times < b)]
+        if inside.size == 0:
+            raise ValueError(f"no settled edge between {a:.4g} and {b:.4g} s")
+        levels.append(float(np.mean(inside)))
+    return np.diff(levels)
+
+
+def buffer_shifts(fb_edges, out_edges, kicks, base_window, edge="rise"):
+    """Change of the buffer's delay on the first `edge` output edge after each kick.
+
+    fb_edges and out_edges map "rise" and "fall" to crossing times. The delay of an output
+    edge is measured from the latest input edge of the same kind; its unkicked value is the
+    median over base_window. Kicks that moved an edge of the other kind give 0 here.
+    """
+    a, b = base_window
+    delays, shifts = {}, np.zeros(len(kicks))
+    for kind in ("rise", "fall"):
+        out = out_edges[kind]
+        inputs = fb_edges[kind]
+        index = np.searchsorted(inputs, out) - 1
+        valid = index >= 0
+        delay = np.full(out.shape, np.nan)
+        delay[valid] = out[valid] - inputs[index[valid]]
+        base = delay[(out >= a) & (out < b)]
+        if base.size < 3 or np.any(np.isnan(base)):
+            raise ValueError(f"{kind}: {base.size} unkicked buffer edges")
+        delays[kind] = (out, delay - np.median(base))
+    for j, t in enumerate(kicks):
+        first = {kind: out[out > t] for kind, (out, _) in delays.items()}
+        if any(f.size == 0 for f in first.values()):
+            raise ValueError(f"no buffer edge after the kick at {t:.4g} s")
+        kind = min(first, key=lambda k: first[k][0])
+        if kind == edge:
+            out, delay = delays[kind]
+            shifts[j] = delay[np.searchsorted(out, t, side="right")]
+    if np.any(np.isnan(shifts)):
+        raise ValueError("a buffer edge has no input edge ahead of it")
+    return shifts
+
+
+def node_isf(plan, shifts, node, origin, period, points=BIAS_POINTS, kicks="ring"):
+    """h = dt/dq of one node on an even grid of `points` phases from the origin edge."""
+    entries = [(t, s) for (n, t), s in zip(plan[kicks], shifts) if n == node]
+    if len(entries) < 3:
+        raise ValueError(f"{node}: {len(entries)} kicks")
+    times = np.array([t for t, _ in entries]) + KICK_WIDTH / 2
+    phases = ((times - origin) / period) % 1.0
+    h = np.array([s for _, s in entries]) / plan["charge"]
+    return jitter.on_grid(phases, h, points), phases, h
+
+
+def shift_grid(values, phase):
+    """A grid over one cycle delayed by `phase` (periodic, linear)."""
+    points = len(values)
+    grid = np.arange(points) / points
+    return np.interp((grid - phase) % 1.0, grid, values, period=1.0)
+
+
+# Device copies at the bias points
+
+DEVICE = re.compile(r"^(N\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(nmos_lvt|pmos_lvt)\s+l=(\S+)\s+nfin=(\d+)", re.I)
+
+
+def devices(block):
+    """Devices of one spice/ block: name, drain, gate, source, bulk, model, l, nfin."""
+    path = ROOT / "spice" / f"{block}.sp"
+    found = []
+    for line in path.read_text().splitlines():
+        match = DEVICE.match(line)
+        if match:
+            name, d, g, s, b, kind, length, fins = match.groups()
+            found.append(dict(name=name.lower(), d=d, g=g, s=s, b=b, model=kind,
+                              l=length, nfin=int(fins)))
+    if not found:
+        raise BenchError(f"no devices read from {path}")
+    return found
+
+
+def ring_devices():
+    """(block copy, device, node map) of every device whose noise enters the ring or the buffer."""
+    out = []
+    for k in range(1, 5):
+        ph, nf = stage_nodes(k)
+        nodes = dict(**{"in": STAGE_INPUTS[k - 1], "out": STAGE_OUTPUTS[k - 1]},
+                     ph=ph, nf=nf, vbp="vbp", vbn="vbn", vdd="vdd", vss="0")
+        out += [(f"stage{k}", d, nodes) for d in devices("sia_stage")]
+    nodes = dict(ref="ref", fb="fb", sel="lo", selb="hi", out="out", vdd="vdd", vss="0",
+                 **{n: f"xline.xmux.{n}" for n in MUX_NODES})
+    out += [("mux", d, nodes) for d in devices("sia_mux")]
+    nodes = dict(**{"in": "fb", "out": "clk_out"}, vdd="vdd", vss="0",
+                 **{n: f"xbuf.{n}" for n in BUFFER_INNER})
+    out += [("buffer", d, nodes) for d in devices("sia_buf")]
+    return out
+
+
+def copy_name(block, device, point):
+    return f"n{block}_{device['name']}_{point:02d}"
+
+
+def device_deck(corner, wave, times):
+    """One .noise deck: every ring, mux and buffer device at each bias point, its drain current
+    read through a zero-volt source and summed by a chain of CCVSs."""
+    lines = [
+        f"* Siatick random jitter: drain current noise at the ring's bias points at {corner.name}",
+        corner.includes().rstrip(),
+        "* sparse solver: KLU breaks .noise",
+        ".options abstol=1e-10",
+        "",
+        "* noise input, not connected to any device",
+        "Vin nin 0 dc 0 ac 1",
+        "Rin nin 0 1k",
+        "",
+    ]
+    chain = "0"
+    for block, device, nodes in ring_devices():
+        lines.append(f"* {block} {device['name']}")
+        for m, t in enumerate(times):
+            name = copy_name(block, device, m)
+            volts = {}
+            for port in ("d", "g", "s", "b"):
+                net = nodes[device[port]]
+                volts[port] = 0.0 if net == "0" else (corner.vdd if net == "vdd" else
+                                                      float(np.interp(t, wave["time"], wave[net])))
+            tag = name[1:]
+            lines += [
+                f"Vd_{tag} d_{tag} 0 {volts['d']:.6g}",
+                f"Vm_{tag} d_{tag} dm_{tag} 0",
+                f"Vg_{tag} g_{tag} 0 {volts['g']:.6g}",
+                f"Vs_{tag} s_{tag} 0 {volts['s']:.6g}",
+                f"Vb_{tag} b_{tag} 0 {volts['b']:.6g}",
+                f"{name} dm_{tag} g_{tag} s_{tag} b_{tag} {device['model']} l={device['l']} "
+                f"nfin={device['nfin']}",
+                f"H_{tag} h_{tag} {chain} Vm_{tag} 1",
+            ]
+            chain = f"h_{tag}"
+    low, high = FREQS[0], FREQS[-1]
+    decades = round(math.log10(high / low))
+    lines += [
+        "",
+        ".control",
+        f"noise v({chain}) Vin dec 1 {low:g} {high:g} 1",
+        "setplot noise1",
+        "set filetype=ascii",
+        "write noise_devices.raw",
+        ".endc",
+        ".end",
+        "",
+    ]
+    if decades + 1 != len(FREQS):
+        raise BenchError("the noise frequencies must be whole decades")
+    return "\n".join(lines)
+
+
+def read_raw(path):
+    """Vectors of an ascii raw file (one plot) as a dict of arrays; repeated names keep the first."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    text = path.read_text(errors="replace")
+    head = re.search(r"^No\. Variables:\s*(\d+)\s*$", text, re.M)
+    points = re.search(r"^No\. Points:\s*(\d+)\s*$", text, re.M)
+    start = text.find("Variables:\n")
+    values = text.find("\nValues:\n")
+    if not head or not points or start < 0 or values < 0:
+        raise BenchError(f"{path}: not an ascii raw file")
+    count, rows = int(head.group(1)), int(points.group(1))
+    names = [line.split()[1].lower() for line in text[start:values].splitlines()[1:count + 1]]
+    numbers = text[values + len("\nValues:\n"):].split()
+    if len(names) != count or len(numbers) != rows * (count + 1):
+        raise BenchError(f"{path}: {len(numbers)} values for {rows} points of {count} vectors")
+    table = np.array(numbers, dtype=float).reshape(rows, count + 1)[:, 1:]
+    out = {}
+    for i, name in enumerate(names):
+        out.setdefault(name, table[:, i])
+    return out
+
+
+def device_noise(raw, times):
+    """White density and flicker coefficient of every device at every bias point."""
+    freqs = raw.get("frequency")
+    if freqs is None or freqs.size != len(FREQS):
+        raise BenchError("the device noise run gave no frequency vector of the planned length")
+    table, worst = {}, 0.0
+    for block, device, _ in ring_devices():
+        white, flicker = [], []
+        for m in range(len(times)):
+            name = "onoise_" + copy_name(block, device, m)
+            if name not in raw:
+                raise BenchError(f"{name} is missing from the device noise run")
+            s_w, k, misfit = jitter.fit_flicker(freqs, raw[name] ** 2)
+            white.append(s_w)
+            flicker.append(k)
+            worst = max(worst, misfit)
+        table[(block, device["name"])] = (np.array(white), np.array(flicker))
+    return table, worst
+
+
+# vctrl path and pump
+
+def bias_deck(corner, kit, vctrl, kn, kp, wave, t_bias):
+    """.noise of the V-I onto the period through vbn and vbp, and of the pump with both
+    sides on, at the lock point. The ring's heads and feet load vbp and vbn."""
+    vdd = corner.vdd
+    ph = np.mean([np.interp(t_bias, wave["time"], wave[stage_nodes(k)[0]]) for k in range(1, 5)])
+    nf = np.mean([np.interp(t_bias, wave["time"], wave[stage_nodes(k)[1]]) for k in range(1, 5)])
+    heads = "\n".join(
+        f"Nhead{k} phl vbp vdd vdd pmos_lvt l=40n nfin=40 asej={{jarea(40)}} adej={{jarea(40)}} "
+        f"psej={{jperim(40)}} pdej={{jperim(40)}}\n"
+        f"Nfoot{k} nfl vbn 0 0 nmos_lvt l=40n nfin=40 asej={{jarea(40)}} adej={{jarea(40)}} "
+        f"psej={{jperim(40)}} pdej={{jperim(40)}}" for k in range(1, 5))
+    return f"""* Siatick random jitter: V-I and pump noise at the lock point at {corner.name}
+{corner.includes()}.include {kit}
+.include {ROOT / 'spice' / 'junction.sp'}
+* sparse solver: KLU breaks .noise
+.options abstol=1e-10
+
+* supply and static levels
+Vdd vdd 0 {vdd}
+Vhi hi 0 {vdd}
+Vlo lo 0 0
+
+* V-I at the lock point, its outputs into the four stages' heads and feet
+Vctrl vctrl 0 {vctrl:.6g} ac 1
+Xvi vctrl hi vbp vbn vdd vdd 0 sia_vi
+Vph phl 0 {ph:.6g}
+Vnf nfl 0 {nf:.6g}
+{heads}
+Cvbp vbp 0 {{cwire}}
+Cvbn vbn 0 {{cwire}}
+
+* period per cycle in ps: dT/dvbn vbn + dT/dvbp vbp
+Eperiodn tn 0 vbn 0 {kn * 1e12:.6g}
+Eperiod tper tn vbp 0 {kp * 1e12:.6g}
+
+* pump with both sides on, as in the reset overlap, into vctrl held at the lock point
+Vforce force 0 {vctrl:.6g} ac 1
+Vmeter force vcp 0
+Xvicp force hi vbpcp vbncp icpcp vdd 0 sia_vi
+Xcp hi lo hi lo hi lo icpcp vcp vdd 0 sia_cp
+Hpump hp 0 Vmeter 1
+
+.control
+noise v(tper) Vctrl dec 1 {FREQS[0]:g} {FREQS[-1]:g}
+setplot noise1
+wrdata noise_vi.dat onoise_spectrum inoise_spectrum
+noise v(hp) Vforce dec 1 {FREQS[0]:g} {FREQS[-1]:g}
+setplot noise3
+wrdata noise_pump.dat onoise_spectrum
+.endc
+.end
+"""
+
+
+def run_past_gmin(deck, workdir, name):
+    """As spicekit.run, letting gmin stepping's warnings through when it completed."""
+    try:
+        return spicekit.run(deck, workdir, name)
+    except BenchError:
+        log = (Path(workdir) / f"{name}.log").read_text(errors="replace")
+        bad = [line for line in log.splitlines()
+               if re.search(r"\berror\b|aborted|timestep too small|failed", line, re.I)]
+        if bad or "gmin stepping completed" not in log.lower():
+            raise
+        return log
+
+
+def spectra(path, columns):
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape != (len(FREQS), 2 * columns):
+        raise BenchError(f"{path}: {data.shape} where {len(FREQS)} rows of {2 * columns} were due")
+    return data[:, 0], [data[:, 2 * i + 1] for i in range(columns)]
+
+
+# The estimate
+
+def free_period(corner, deck, plan, workdir):
+    """Period over the second half of the plain run, and the bias levels over its last two cycles."""
+    spicekit.run(deck, workdir, "noise_period", tstop=plan["t_stop"])
+    wave = read_columns(workdir / "noise_period.dat", plan["saved"])
+    rises = crossings(wave["time"], wave["fb"], corner.vdd / 2, "rise")
+    rises = rises[rises > PERIOD_RUN / 2]
+    if rises.size < 4:
+        raise BenchError(f"{rises.size} ring edges in the second half of the period run")
+    last = (wave["time"] >= rises[-3]) & (wave["time"] < rises[-1])
+    return float(np.mean(np.diff(rises))), {n: float(np.mean(wave[n][last])) for n in BIAS_START}
+
+
+def estimate(corner, kit, params, band, workdir, overlap, seed=1):
+    """rj_ps at the lock point of ratio 8 in `band`, a table by source and the phase noise.
+
+    overlap is the detector's reset overlap, for which both pump sides are on each cycle.
+    Returns the figures to print.
+    """
+    figures = {}
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    vctrl = model.lock_vctrl(params, RATIO, band)
+
+    # the free-running period, so that the kicks land on their phases
+    deck, plan = kick_deck(corner, kit, band, vctrl, params.t_ref / RATIO, name="noise_period",
+                           plain=True)
+    guess, start = free_period(corner, deck, plan, workdir)
+    deck, plan = kick_deck(corner, kit, band, vctrl, guess, start=start)
+    spicekit.run(deck, workdir, "noise_kicks", tstop=plan["t_stop"])
+    wave = read_columns(workdir / "noise_kicks.dat", plan["saved"])
+    level = corner.vdd / 2
+
+    # period, origin and the unkicked edges
+    ring_edges = edge_series(wave, ["out", "s1", "s2", "s3", "fb"], level)
+    first = plan["ring"][0][1]
+    times, res, period = residuals(ring_edges, first - REFERENCE, first)
+    fb_rise = ring_edges[("fb", "rise")]
+    origin = float(fb_rise[fb_rise < first][-1])
+    kicks = [t for _, t in plan["ring"]]
+    shifts = kick_shifts(times, res, kicks, period)
+
+    np.savetxt(workdir / "kicks.txt",
+               np.column_stack([[RING_NODES.index(n) for n, _ in plan["ring"]], kicks, shifts]),
+               header="node (index into " + " ".join(RING_NODES) + ") time_s shift_s")
+    isf = {}
+    for node in RING_NODES:
+        isf[node], _, _ = node_isf(plan, shifts, node, origin, period)
+    np.savetxt(workdir / "isf_ring.txt", np.column_stack([np.arange(BIAS_POINTS) / BIAS_POINTS]
+                                                           + [isf[n] * 1e-3 for n in RING_NODES]),
+               header="phase " + " ".join(RING_NODES) + " (ps/fC)")
+
+    clk = {e: crossings(wave["time"], wave["clk_out"], level, e) for e in ("rise", "fall")}
+    fb_edges = {e: ring_edges[("fb", e)] for e in ("rise", "fall")}
+    buffer_kicks = [t for _, t in plan["buffer"]]
+    delays = buffer_shifts(fb_edges, clk, buffer_kicks, (first - REFERENCE, first))
+    for node in BUFFER_NODES:
+        isf[node], _, _ = node_isf(plan, delays, node, origin, period, kicks="buffer")
+
+    # stage k's rails: stage 2's, moved to stage k's own output edges
+    for k in (1, 3, 4):
+        ph, nf = stage_nodes(k)
+        out = STAGE_OUTPUTS[k - 1]
+        for rail, edge in ((ph, "rise"), (nf, "fall")):
+            lag = np.median(ring_edges[(out, edge)][:40] - ring_edges[("s2", edge)][:40])
+            isf[rail] = shift_grid(isf[stage_nodes(2)[0 if rail == ph else 1]], (lag / period) % 1.0)
+    figures["noise_rail_check_mv"] = rail_check(wave, origin, period) * 1e3
+
+    # drain current noise at the bias points of one unkicked cycle
+    bias_times = origin + np.arange(BIAS_POINTS) / BIAS_POINTS * period
+    spicekit.run(device_deck(corner, wave, bias_times), workdir, "noise_devices")
+    noise_table, misfit = device_noise(read_raw(workdir / "noise_devices.raw"), bias_times)
+    figures["noise_fit_misfit_pct"] = misfit * 100
+
+    # period's sensitivity to the starving bias
+    rises = fb_rise
+    def mean_period(window):
+        inside = rises[(rises >= window[0]) & (rises < window[1])]
+        if inside.size < 3:
+            raise BenchError(f"{inside.size} fb edges in a bias-step window")
+        return float(np.mean(np.diff(inside)))
+    before = mean_period(plan["windows"]["before"])
+    kn = (mean_period(plan["windows"]["vbn"]) - before) / BIAS_STEP
+    kp = (mean_period(plan["windows"]["vbp"]) - before) / BIAS_STEP
+
+    run_past_gmin(bias_deck(corner, kit, vctrl, kn, kp, wave, origin), workdir, "noise_bias")
+    freqs, (vi_out, vi_in) = spectra(workdir / "noise_vi.dat", 2)
+    _, (pump,) = spectra(workdir / "noise_pump.dat", 1)
+    gain = float(vi_out[0] / vi_in[0]) * 1e-12
+    slope = model.ring_slope(params, band, vctrl)
+    figures["noise_period_kn_ps_per_mv"] = kn * 1e9
+    figures["noise_period_kp_ps_per_mv"] = kp * 1e9
+    figures["noise_slope_check_pct"] = 100 * (gain / abs(slope) - 1)
+
+    device_rows = []
+    sources, detail = build_sources(isf, noise_table, period, freqs, vi_out, pump, params,
+                                    overlap, device_rows)
+    with open(workdir / "noise_devices.txt", "w") as table:
+        table.write("device white_fs_per_cycle flicker_a_fs\n")
+        for row in device_rows:
+            table.write(f"{row[0]} {row[1]:.4g} {row[2]:.4g}\n")
+    G = model.loop_gain(params, RATIO, band, vctrl)
+    table, total, f, densities = jitter.jitter_by_source(sources, RATIO, G, slope, params.t_ref,
+                                                         seed=seed)
+    write_spectra(workdir / "phase_noise.csv", f, densities, RATIO / params.t_ref)
+
+    figures["noise_period_ps"] = period * 1e12
+    figures["noise_kick_fc"] = CHARGE * 1e15
+    figures["noise_g"] = G
+    for name, value in table.items():
+        figures[f"rj_{name}_ps"] = value * 1e12
+    for name, value in detail.items():
+        figures[name] = value
+    figures["rj_ps"] = total * 1e12
+    return figures
+
+
+def rail_check(wave, origin, period):
+    """Largest difference between stage k's rails and stage 2's moved to stage k's edges."""
+    t = wave["time"]
+    grid = origin + np.linspace(0, period, 200, endpoint=False)
+    worst = 0.0
+    level = float(np.max(wave["s2"])) / 2
+    s2 = {e: crossings(t, wave["s2"], level, e) for e in ("rise", "fall")}
+    for k in (1, 3, 4):
+        out = STAGE_OUTPUTS[k - 1]
+        for i, edge in ((0, "rise"), (1, "fall")):
+            own = crossings(t, wave[out], level, edge)
+            lag = np.median(own[:40] - s2[edge][:40])
+            moved = np.interp(grid - lag, t, wave[stage_nodes(2)[i]])
+            worst = max(worst, float(np.max(np.abs(np.interp(grid, t, wave[stage_nodes(k)[i]]) - moved))))
+    return worst
+
+
+def device_isf(isf, device, nodes):
+    """h of the drain less h of the source.
+
+    Of the mux's inner nodes that were not kicked, pa2 hangs on out through its PMOS held on by
+    the low reference, so it takes out's ISF, and pb2 sits at vdd behind the PMOS that selb
+    holds off, so it takes none.
+    """
+    def h(net):
+        if net in ("0", "vdd", "xline.xmux.pb2"):
+            return np.zeros(BIAS_POINTS)
+        if net == "xline.xmux.pa2":
+            return isf["out"]
+        return isf[net]
+
+    return h(nodes[device["d"]]) - h(nodes[device["s"]])
+
+
+def build_sources(isf, noise_table, period, freqs, vi_period_ps, pump_current, params, overlap,
+                  device_rows):
+    """Noise sources of the loop, each with white and flicker parts."""
+    groups = {"ring_rails": [], "ring_inverters": [], "mux": [], "buffer": []}
+    for block, device, nodes in ring_devices():
+        white, flicker = noise_table[(block, device["name"])]
+        if block == "buffer":
+            # output rising edges only: the kicks that moved a falling edge gave 0
+            h = isf[nodes[device["d"]]]
+            groups["buffer"].append((h, white, flicker))
+            continue
+        h = device_isf(isf, device, nodes)
+        if block == "mux":
+            groups["mux"].append((h, white, flicker))
+        elif device["name"] in ("nhead", "nfoot"):
+            groups["ring_rails"].append((h, white, flicker))
+        else:
+            groups["ring_inverters"].append((h, white, flicker))
+
+    rows = []
+    for block, device, nodes in ring_devices():
+        white, flicker = noise_table[(block, device["name"])]
+        h = isf[nodes[device["d"]]] if block == "buffer" else device_isf(isf, device, nodes)
+        rows.append((f"{block}.{device['name']}", math.sqrt(jitter.white_variance(h, white, period)) * 1e15,
+                     abs(jitter.flicker_gain(h, flicker, period)) * 1e15))
+    device_rows.extend(rows)
+
+    detail, sources = {}, []
+    for name, members in groups.items():
+        white = sum(jitter.white_variance(h, w, period) for h, w, _ in members)
+        flicker = sum(jitter.flicker_gain(h, k, period) ** 2 for h, _, k in members)
+        detail[f"noise_{name}_white_fs"] = math.sqrt(white) * 1e15
+        if white > 0:
+            detail[f"noise_{name}_corner_mhz"] = flicker / white / (2 * period) / 1e6
+        if name == "mux":
+            # the injected edge: one edge of the mux's own noise, half a cycle's worth
+            sources.append(jitter.Source("mux", "injection", white / 2, 0.0))
+            sources.append(jitter.Source("mux_ring", "period", white, flicker))
+        elif name == "buffer":
+            sources.append(jitter.Source(name, "edge", white, flicker))
+        else:
+            sources.append(jitter.Source(name, "period", white, flicker))
+
+    # V-I through vbn and vbp: a period density (s^2/Hz); white part per cycle is S/(2T)
+    s_w, k, _ = jitter.fit_flicker(freqs, (np.asarray(vi_period_ps) * 1e-12) ** 2)
+    sources.append(jitter.Source("vi_bias", "period", s_w / (2 * period), k))
+    detail["noise_vi_white_fs"] = math.sqrt(s_w / (2 * period)) * 1e15
+    detail["noise_vi_corner_mhz"] = k / s_w / 1e6 if s_w > 0 else 0.0
+
+    # pump: both sides on for the reset overlap each reference cycle, onto Cf
+    p_w, p_k, _ = jitter.fit_flicker(freqs, np.asarray(pump_current) ** 2)
+    sources.append(jitter.Source("pump", "vctrl", p_w / 2 * overlap / params.cf ** 2,
+                                 p_k * (overlap / params.cf) ** 2))
+    detail["noise_pump_ua_rms"] = math.sqrt(p_w * 1e9) * 1e6
+    return sources, detail
+
+
+def write_spectra(path, freqs, densities, f_carrier):
+    names = list(densities)
+    total = sum(densities.values())
+    columns = [freqs] + [jitter.phase_noise_dbc(np.maximum(densities[n], 1e-60), f_carrier)
+                         for n in names] + [jitter.phase_noise_dbc(np.maximum(total, 1e-60), f_carrier)]
+    keep = freqs > 0
+    np.savetxt(path, np.column_stack(columns)[keep], delimiter=",", fmt="%.6g",
+               header="frequency_hz," + ",".join(names) + ",total (dBc/Hz, model)", comments="")
+
+
+# Checks of the kicks, run by hand: half the step, twice the charge
+
+def check(corner, kit, params, band, workdir, node, reference, step=STEP, charge=CHARGE):
+    """Shifts of one node's kicks alone at this step and charge, against the full run's shifts
+    (kicks.txt of that run), per unit charge. Prints the worst and rms difference."""
+    workdir = Path(workdir)
+    table = np.loadtxt(reference, ndmin=2)
+    if table.shape[1] != 3:
+        raise BenchError(f"{reference}: not a kick table")
+    vctrl = model.lock_vctrl(params, RATIO, band)
+    deck, plan = kick_deck(corner, kit, band, vctrl, params.t_ref / RATIO, name="noise_period",
+                           plain=True)
+    guess, start = free_period(corner, deck, plan, workdir)
+    deck, plan = kick_deck(corner, kit, band, vctrl, guess, charge=charge, step=step, start=start)
+    mine = [t for n, t in plan["ring"] if n == node]
+    index = RING_NODES.index(node)
+    theirs = table[table[:, 0] == index]
+    if not np.allclose(theirs[:, 1], mine, rtol=0, atol=1e-15):
+        raise BenchError("the reference run kicked at other times; run it with the same period")
+    # keep this node's kicks alone
+    deck = "\n".join(line for line in deck.splitlines()
+                     if not (line.startswith("Ikick") and f"Ikick{index} " not in line))
+    spicekit.run(deck, workdir, "noise_kicks", tstop=plan["t_stop"])
+    wave = read_columns(workdir / "noise_kicks.dat", plan["saved"])
+    edges = edge_series(wave, ["out", "s1", "s2", "s3", "fb"], corner.vdd / 2)
+    first = plan["ring"][0][1]
+    times, res, period = residuals(edges, first - REFERENCE, first)
+    shifts = kick_shifts(times, res, mine, period)
+    per_charge = shifts / charge
+    ref = theirs[:, 2] / CHARGE
+    scale = float(np.sqrt(np.mean(ref ** 2)))
+    print(f"check_node = {index}")
+    print(f"check_step_ps = {step * 1e12:.4g}")
+    print(f"check_charge_fc = {charge * 1e15:.4g}")
+    print(f"check_rms_ratio = {float(np.sqrt(np.mean(per_charge ** 2))) / scale:.4f}")
+    print(f"check_worst_pct_of_rms = {100 * float(np.max(np.abs(per_charge - ref))) / scale:.2f}")
+    np.savetxt(workdir / "check.txt", np.column_stack([mine, ref, per_charge]),
+               header="time_s reference_s_per_c this_run_s_per_c")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("params", help="params.toml of the model bench at this corner")
+    parser.add_argument("band", type=int)
+    parser.add_argument("reference", help="kicks.txt of the model bench's noise run")
+    parser.add_argument("--node", default="out", choices=RING_NODES)
+    parser.add_argument("--half-step", action="store_true")
+    parser.add_argument("--double-charge", action="store_true")
+    args = parser.parse_args()
+    corner = spicekit.Corner()
+    kit = corner.dir / "model_drivers.sp"
+    if not kit.is_file():
+        raise BenchError(f"{kit} is missing: run in a model bench's folder")
+    check(corner, kit, model.Params.load(args.params), args.band, corner.dir, args.node,
+          args.reference, step=STEP / 2 if args.half_step else STEP,
+          charge=2 * CHARGE if args.double_charge else CHARGE)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, OSError) as error:
+        spicekit.fail(str(error))

@@ -1,0 +1,234 @@
+"""Random jitter of the loop from impulse sensitivities, device noise and the sampled loop.
+
+A source's noise current i(t) moves the ring's phase by the impulse sensitivity h(tau) = dt/dq
+(seconds per coulomb, Gamma = 2 pi h q_max / T). White current noise of single-sided density
+S adds (1/2) int h^2 S dtau of variance to every ring period; flicker noise K/f, slow against
+the cycle, moves the period by a = int h sqrt(K) dtau times a unit 1/f process. The loop is
+then run as a seeded time series of its per-cycle equations with each source's noise added.
+"""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from scipy import signal
+
+BAND = (1e6, 250e6)
+WHERE = ("period", "injection", "edge", "vctrl")
+
+
+# Impulse sensitivity
+
+def gamma(h, period, q_max):
+    """Gamma = 2 pi dt/T q_max/q from h = dt/q."""
+    return 2 * math.pi * np.asarray(h, dtype=float) * q_max / period
+
+
+def on_grid(phases, values, points):
+    """Samples at phases in [0, 1) carried onto `points` even phases, linear and periodic."""
+    phases = np.asarray(phases, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if phases.ndim != 1 or phases.shape != values.shape or phases.size < 3:
+        raise ValueError("phases and values must be equal 1-D arrays of three or more")
+    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(values))):
+        raise ValueError("phases or values hold NaN or infinity")
+    if phases.min() < 0 or phases.max() >= 1:
+        raise ValueError("phases must lie in [0, 1)")
+    order = np.argsort(phases)
+    if np.any(np.diff(phases[order]) <= 0):
+        raise ValueError("two samples share a phase")
+    grid = np.arange(points) / points
+    return np.interp(grid, phases[order], values[order], period=1.0)
+
+
+def white_variance(h, s_white, period):
+    """Variance added to one period: (1/2) int_0^T h^2 S dtau, both on an even grid over T.
+
+    S is single-sided (A^2/Hz, as .noise gives it), so the current's autocorrelation is
+    S/2 delta(tau); with h = Gamma T / (2 pi q_max) this is Gamma_rms^2 S T / (2 q_max^2 w0^2).
+    """
+    h, s_white = _grid_pair(h, s_white)
+    if np.any(s_white < 0):
+        raise ValueError("a noise density is negative")
+    return 0.5 * float(np.mean(h ** 2 * s_white)) * period
+
+
+def flicker_gain(h, k_flicker, period):
+    """a = int_0^T h sqrt(K) dtau: the period's step for a unit slow current, K/f its density."""
+    h, k_flicker = _grid_pair(h, k_flicker)
+    if np.any(k_flicker < 0):
+        raise ValueError("a flicker coefficient is negative")
+    return float(np.mean(h * np.sqrt(k_flicker))) * period
+
+
+def _grid_pair(a, b):
+    a = np.asarray(a, dtype=float)
+    b = np.asarray(b, dtype=float)
+    if a.ndim != 1 or a.shape != b.shape or a.size < 3:
+        raise ValueError("sensitivity and noise must be equal 1-D grids over one cycle")
+    if not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))):
+        raise ValueError("sensitivity or noise holds NaN or infinity")
+    return a, b
+
+
+# Device noise
+
+def fit_flicker(freqs, psd):
+    """White level S_w and flicker coefficient K of S(f) = S_w + K/f, fitted in relative error.
+
+    Returns (S_w, K, worst relative misfit); the corner is K / S_w.
+    """
+    f = np.asarray(freqs, dtype=float)
+    s = np.asarray(psd, dtype=float)
+    if f.ndim != 1 or f.shape != s.shape or f.size < 3:
+        raise ValueError("a flicker fit needs three or more frequencies")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(s))) or np.any(f <= 0) or np.any(s <= 0):
+        raise ValueError("frequencies and densities must be positive and finite")
+    A = np.column_stack([1 / s, 1 / (f * s)])
+    (white, k), *_ = np.linalg.lstsq(A, np.ones_like(s), rcond=None)
+    if white < 0 or k < 0:
+        # one part alone: the other would come out negative
+        white, k = max(white, 0.0), max(k, 0.0)
+        A1 = A[:, 0] if white > 0 else A[:, 1]
+        value = float(np.dot(A1, np.ones_like(s)) / np.dot(A1, A1))
+        white, k = (value, 0.0) if white > 0 else (0.0, value)
+    misfit = float(np.max(np.abs((white + k / f) / s - 1)))
+    return float(white), float(k), misfit
+
+
+# Seeded noise
+
+def colored(psd, n, fs, rng):
+    """n samples at rate fs whose single-sided density is psd(f) (a function of f > 0)."""
+    if n < 16 or n % 2:
+        raise ValueError("a noise series needs an even length of 16 or more")
+    f = np.fft.rfftfreq(n, 1 / fs)
+    density = np.zeros_like(f)
+    density[1:] = psd(f[1:])
+    if np.any(density < 0) or not np.all(np.isfinite(density)):
+        raise ValueError("a density is negative or not finite")
+    spectrum = rng.standard_normal(f.size) + 1j * rng.standard_normal(f.size)
+    spectrum *= np.sqrt(density * fs * n / 4)
+    spectrum[-1] = spectrum[-1].real * math.sqrt(2)
+    return np.fft.irfft(spectrum, n)
+
+
+def noise_series(white, flicker, n, fs, rng):
+    """Samples with white variance `white` each and a flicker part of density flicker/f."""
+    out = np.zeros(n)
+    if white < 0 or flicker < 0:
+        raise ValueError("noise levels must not be negative")
+    if white > 0:
+        out += rng.standard_normal(n) * math.sqrt(white)
+    if flicker > 0:
+        out += colored(lambda f: flicker / f, n, fs, rng)
+    return out
+
+
+# The loop
+
+def loop_edges(period_noise, injection, vctrl_noise, G, slope):
+    """Output edge deviations of the injected loop, one row of N edges a reference cycle.
+
+    period_noise[k, n] is the noise of ring period n + 1 of reference cycle k, injection[k]
+    the injected edge's own error and vctrl_noise[k] the step on vctrl after cycle k. Edge 0
+    of each cycle is the injected reference edge; ring edges 1 to N - 1 follow it, and the
+    N-th, which the injection replaces, is what the detector compares:
+
+        e[k]   = injection[k] + sum_n period_noise[k, n] + N slope v[k]
+        v[k+1] = v[k] - g e[k] + vctrl_noise[k],  G = N slope g
+    """
+    p = np.asarray(period_noise, dtype=float)
+    r = np.asarray(injection, dtype=float)
+    c = np.asarray(vctrl_noise, dtype=float)
+    if p.ndim != 2 or r.shape != (p.shape[0],) or c.shape != r.shape:
+        raise ValueError("period noise must be cycles x N, injection and vctrl noise one a cycle")
+    if not 0 < G < 2:
+        raise ValueError(f"G = {G} is no settling loop")
+    if slope == 0 or not math.isfinite(slope):
+        raise ValueError("the ring's slope dT/dv must be finite and non-zero")
+    ratio = p.shape[1]
+    g = G / (ratio * slope)
+    free = r + p.sum(axis=1)
+
+    # v[k+1] = (1 - G) v[k] - g free[k] + c[k]
+    v = signal.lfilter([0.0, 1.0], [1.0, -(1.0 - G)], -g * free + c)
+
+    ramp = np.hstack([np.zeros((p.shape[0], 1)), np.cumsum(p[:, :-1], axis=1)])
+    return r[:, None] + ramp + np.arange(ratio)[None, :] * slope * v[:, None]
+
+
+@dataclass
+class Source:
+    """One noise source: where it enters, its white variance a sample and its flicker K (x/f)."""
+
+    name: str
+    where: str           # period: s per ring cycle; injection, edge: s; vctrl: V per reference cycle
+    white: float
+    flicker: float
+
+    def __post_init__(self):
+        if self.where not in WHERE:
+            raise ValueError(f"{self.name}: where must be one of {WHERE}")
+        for value in (self.white, self.flicker):
+            if not math.isfinite(value) or value < 0:
+                raise ValueError(f"{self.name}: noise levels must be finite and not negative")
+
+
+def source_edges(source, ratio, G, slope, t_ref, cycles, seed):
+    """Output edge deviations (one a ring period, flat) with this source alone."""
+    rng = np.random.default_rng(seed)
+    f_ring = ratio / t_ref
+    p = np.zeros((cycles, ratio))
+    r = np.zeros(cycles)
+    c = np.zeros(cycles)
+    b = np.zeros(cycles * ratio)
+    if source.where == "period":
+        p = noise_series(source.white, source.flicker, cycles * ratio, f_ring, rng).reshape(cycles, ratio)
+    elif source.where == "injection":
+        r = noise_series(source.white, source.flicker, cycles, 1 / t_ref, rng)
+    elif source.where == "vctrl":
+        c = noise_series(source.white, source.flicker, cycles, 1 / t_ref, rng)
+    else:
+        b = noise_series(source.white, source.flicker, cycles * ratio, f_ring, rng)
+    return loop_edges(p, r, c, G, slope).ravel() + b
+
+
+def spectrum(x, fs, segment=2 ** 14):
+    """Single-sided density of a deviation series (s^2/Hz), Welch with Hann windows."""
+    x = np.asarray(x, dtype=float)
+    if x.ndim != 1 or x.size < 2 * segment or not np.all(np.isfinite(x)):
+        raise ValueError(f"a spectrum needs a finite series of at least {2 * segment} samples")
+    return signal.welch(x, fs=fs, nperseg=segment, detrend="constant")
+
+
+def integrated(freqs, density, band=BAND):
+    """rms of the deviation over band, from its single-sided density."""
+    freqs = np.asarray(freqs)
+    low, high = band
+    if not freqs[0] < low < high <= freqs[-1] * (1 + 1e-9):
+        raise ValueError(f"band {low:g} to {high:g} Hz lies outside the spectrum")
+    inside = (freqs >= low) & (freqs <= high)
+    return math.sqrt(float(np.trapezoid(density[inside], freqs[inside])))
+
+
+def phase_noise_dbc(density, f_carrier):
+    """L(f) in dBc/Hz from the edge-time density: (2 pi f0)^2 S_x / 2."""
+    return 10 * np.log10((2 * math.pi * f_carrier) ** 2 * np.asarray(density) / 2)
+
+
+def jitter_by_source(sources, ratio, G, slope, t_ref, cycles=2 ** 17, seed=1, band=BAND):
+    """rms jitter over band for each source alone, their root sum, and each one's density.
+
+    The loop is linear in its noise, so the sources add in power; every source gets its own
+    fixed seed.
+    """
+    fs = ratio / t_ref
+    table, densities = {}, {}
+    for i, source in enumerate(sources):
+        x = source_edges(source, ratio, G, slope, t_ref, cycles, seed + i)
+        freqs, density = spectrum(x, fs)
+        table[source.name] = integrated(freqs, density, band)
+        densities[source.name] = density
+    total = math.sqrt(sum(v ** 2 for v in table.values()))
+    return table, total, freqs, densities

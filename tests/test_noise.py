@@ -1,0 +1,283 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy import signal
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import noise as jitter  # noqa: E402
+
+import noise as bench  # noqa: E402
+from spicekit import BenchError  # noqa: E402
+
+T = 250e-12
+Q_MAX = 3e-15
+W0 = 2 * math.pi / T
+
+
+def cosine_isf(points=64):
+    """Gamma = cos + 0.3, so Gamma_rms^2 = 0.5 + 0.09; as h = dt/dq."""
+    x = np.arange(points) / points
+    gamma = np.cos(2 * math.pi * x) + 0.3
+    return gamma, gamma * T / (2 * math.pi * Q_MAX)
+
+
+# Sensitivity to jitter
+
+def test_white_variance_is_the_hand_formula():
+    gamma, h = cosine_isf()
+    s = 4e-24
+    by_hand = 0.59 * s * T / (2 * Q_MAX ** 2 * W0 ** 2)
+    assert jitter.white_variance(h, np.full(h.size, s), T) == pytest.approx(by_hand, rel=1e-9)
+    assert np.allclose(jitter.gamma(h, T, Q_MAX), gamma)
+
+
+def test_white_variance_matches_a_sampled_current():
+    # white current of single-sided density s, checked with Welch, summed through h each cycle
+    gamma, h = cosine_isf()
+    s, points, cycles = 4e-24, h.size, 20000
+    dt = T / points
+    rng = np.random.default_rng(3)
+    current = rng.standard_normal((cycles, points)) * math.sqrt(s / (2 * dt))
+    _, density = signal.welch(current.ravel(), fs=1 / dt, nperseg=4096)
+    assert np.median(density) == pytest.approx(s, rel=0.03)
+    shifts = (current * h).sum(axis=1) * dt
+    assert np.var(shifts) == pytest.approx(jitter.white_variance(h, np.full(points, s), T), rel=0.04)
+
+
+def test_white_variance_follows_the_noise_over_the_cycle():
+    # noise only while Gamma is high counts for more than noise only while it is low
+    _, h = cosine_isf()
+    high = np.where(np.abs(h) > np.median(np.abs(h)), 1e-24, 0.0)
+    low = 1e-24 - high
+    assert jitter.white_variance(h, high, T) > 3 * jitter.white_variance(h, low, T)
+
+
+def test_flicker_gain_is_the_isf_mean():
+    _, h = cosine_isf()
+    k = np.full(h.size, 1e-17)
+    # only the 0.3 offset of Gamma survives the mean
+    assert jitter.flicker_gain(h, k, T) == pytest.approx(0.3 * T / (2 * math.pi * Q_MAX) * math.sqrt(1e-17) * T)
+    assert jitter.flicker_gain(-h, k, T) < 0
+
+
+def test_bad_grids_fail():
+    _, h = cosine_isf()
+    with pytest.raises(ValueError):
+        jitter.white_variance(h, np.full(h.size - 1, 1e-24), T)
+    with pytest.raises(ValueError):
+        jitter.white_variance(h, np.full(h.size, -1e-24), T)
+    with pytest.raises(ValueError):
+        jitter.flicker_gain(np.append(h[:-1], np.nan), np.ones(h.size), T)
+
+
+def test_on_grid_is_periodic():
+    phases = np.array([0.9, 0.1, 0.5])
+    values = np.array([1.0, 3.0, 2.0])
+    grid = jitter.on_grid(phases, values, 10)
+    # 0.0 lies halfway between 0.9 (1.0) and 1.1 (3.0)
+    assert grid[0] == pytest.approx(2.0)
+    assert grid[1] == pytest.approx(3.0)
+    assert grid[5] == pytest.approx(2.0)
+    with pytest.raises(ValueError):
+        jitter.on_grid([0.1, 0.1, 0.5], [1, 2, 3], 10)
+    with pytest.raises(ValueError):
+        jitter.on_grid([0.1, 1.0, 0.5], [1, 2, 3], 10)
+
+
+# Device noise fit
+
+def test_flicker_fit_finds_the_corner():
+    f = np.array(bench.FREQS)
+    white, k, misfit = jitter.fit_flicker(f, 1e-23 * (1 + 2e6 / f))
+    assert white == pytest.approx(1e-23, rel=1e-6)
+    assert k / white == pytest.approx(2e6, rel=1e-6)
+    assert misfit < 1e-6
+    white, k, _ = jitter.fit_flicker(f, np.full(f.size, 3e-24))
+    assert (white, k) == (pytest.approx(3e-24), 0.0)
+
+
+def test_flicker_fit_refuses_bad_input():
+    with pytest.raises(ValueError):
+        jitter.fit_flicker([1e3, 1e6], [1e-20, 1e-23])
+    with pytest.raises(ValueError):
+        jitter.fit_flicker([1e3, 1e6, 1e9], [1e-20, -1e-23, 1e-23])
+
+
+# Seeded noise and the spectrum
+
+def test_colored_noise_has_its_density():
+    rng = np.random.default_rng(5)
+    fs = 4e9
+    x = jitter.colored(lambda f: 1e-30 / f, 2 ** 18, fs, rng)
+    freqs, density = jitter.spectrum(x, fs)
+    for f0 in (1e6, 1e7, 1e8):
+        near = (freqs > 0.8 * f0) & (freqs < 1.25 * f0)
+        assert np.mean(density[near] * freqs[near]) == pytest.approx(1e-30, rel=0.2)
+
+
+def test_integrated_white_jitter():
+    rng = np.random.default_rng(7)
+    fs, sigma = 4e9, 1e-13
+    x = rng.standard_normal(2 ** 18) * sigma
+    freqs, density = jitter.spectrum(x, fs)
+    expected = sigma * math.sqrt((250e6 - 1e6) / (fs / 2))
+    assert jitter.integrated(freqs, density) == pytest.approx(expected, rel=0.03)
+    with pytest.raises(ValueError):
+        jitter.integrated(freqs, density, (1e6, 3e9))
+
+
+# The loop
+
+def test_injection_resets_the_accumulated_jitter():
+    # with (almost) no loop gain, edge n of every reference cycle holds n periods of noise
+    rng = np.random.default_rng(11)
+    cycles, ratio, sigma = 2 ** 14, 8, 1e-13
+    p = rng.standard_normal((cycles, ratio)) * sigma
+    x = jitter.loop_edges(p, np.zeros(cycles), np.zeros(cycles), 1e-9, -2.5e-10)
+    per_edge = x.var(axis=0) / sigma ** 2
+    assert per_edge == pytest.approx(np.arange(ratio), abs=0.25)
+    assert x.var() == pytest.approx(sigma ** 2 * (ratio - 1) / 2, rel=0.05)
+    # the second half of the run jitters no more than the first
+    assert x[cycles // 2:].var() == pytest.approx(x[:cycles // 2].var(), rel=0.1)
+
+
+def test_loop_cancels_a_static_period_error():
+    cycles, ratio, d = 200, 8, 1e-12
+    p = np.full((cycles, ratio), d)
+    x = jitter.loop_edges(p, np.zeros(cycles), np.zeros(cycles), 0.2, -2.5e-10)
+    assert x[0] == pytest.approx(np.arange(ratio) * d)
+    assert np.max(np.abs(x[-10:])) < 1e-6 * d
+
+
+def test_vctrl_step_moves_the_next_cycle():
+    cycles, ratio, slope, G, c = 50, 8, -2.5e-10, 0.2, 1e-3
+    kick = np.zeros(cycles)
+    kick[0] = c
+    x = jitter.loop_edges(np.zeros((cycles, ratio)), np.zeros(cycles), kick, G, slope)
+    assert np.all(x[0] == 0)
+    assert x[1] == pytest.approx(np.arange(ratio) * slope * c)
+    # the error decays by 1 - G a cycle
+    assert x[2, -1] / x[1, -1] == pytest.approx(1 - G)
+
+
+def test_loop_refuses_an_unstable_gain():
+    with pytest.raises(ValueError):
+        jitter.loop_edges(np.zeros((4, 8)), np.zeros(4), np.zeros(4), 2.1, -2.5e-10)
+
+
+def test_sources_add_in_power():
+    sources = [jitter.Source("a", "period", (1e-13) ** 2, 0.0), jitter.Source("b", "edge", (2e-13) ** 2, 0.0)]
+    table, total, _, _ = jitter.jitter_by_source(sources, 8, 0.18, -2.5e-10, 2e-9, cycles=2 ** 13)
+    assert total == pytest.approx(math.hypot(table["a"], table["b"]))
+    # an output edge's own white noise spreads over 0 to 2 GHz
+    assert table["b"] == pytest.approx(2e-13 * math.sqrt(249e6 / 2e9), rel=0.05)
+    with pytest.raises(ValueError):
+        jitter.Source("c", "elsewhere", 0.0, 0.0)
+
+
+# Kick shifts from edges
+
+def kicked_edges(kicks, shifts, series=4, cycles=60, delay=0.5 * T):
+    """Edges of a few ring nodes, each shifted by every kick that came delay or more before it."""
+    edges = {}
+    for s in range(series):
+        t = np.arange(cycles) * T + s * T / series + 3e-12
+        for k, d in zip(kicks, shifts):
+            t = t + np.where(t >= k + delay, d, 0.0)
+        edges[(f"n{s}", "rise")] = t
+    return edges
+
+
+def test_kick_shifts_recover_each_kick():
+    kicks = 20 * T + np.arange(5) * 1.2 * T
+    shifts = np.array([0.3e-12, -0.1e-12, 0.2e-12, 0.0, 0.05e-12])
+    edges = kicked_edges(kicks, shifts)
+    times, res, period = bench.residuals(edges, 2 * T, 19 * T)
+    assert period == pytest.approx(T)
+    found = bench.kick_shifts(times, res, kicks, period)
+    assert found == pytest.approx(shifts, abs=1e-18)
+
+
+def test_kick_shifts_refuse_crowded_or_unread_kicks():
+    kicks = 20 * T + np.arange(3) * 1.2 * T
+    edges = kicked_edges(kicks, np.zeros(3))
+    times, res, period = bench.residuals(edges, 2 * T, 19 * T)
+    with pytest.raises(ValueError):
+        bench.kick_shifts(times, res, 20 * T + np.arange(3) * 0.5 * T, period)
+    with pytest.raises(ValueError):
+        bench.kick_shifts(times[times < 21 * T], res[times < 21 * T], kicks, period)
+    with pytest.raises(ValueError):
+        bench.residuals({("n0", "rise"): np.arange(3) * T}, 0, 3 * T)
+
+
+def test_buffer_shifts_read_the_first_output_edge():
+    fb = {"rise": np.arange(40) * T, "fall": np.arange(40) * T + T / 2}
+    delay = 20e-12
+    out = {k: v + delay for k, v in fb.items()}
+    kicks = [20 * T + 5e-12, 24 * T + T / 2 + 5e-12, 30 * T - 10e-12]
+    out["rise"][20] += 0.4e-12      # first kick moves a rising edge
+    out["fall"][24] += 0.3e-12      # second moves a falling one, which rising edges ignore
+    out["rise"][30] -= 0.2e-12
+    shifts = bench.buffer_shifts(fb, out, kicks, (2 * T, 15 * T))
+    assert shifts == pytest.approx([0.4e-12, 0.0, -0.2e-12], abs=1e-18)
+    falls = bench.buffer_shifts(fb, out, kicks, (2 * T, 15 * T), edge="fall")
+    assert falls == pytest.approx([0.0, 0.3e-12, 0.0], abs=1e-18)
+    with pytest.raises(ValueError):
+        bench.buffer_shifts(fb, out, [50 * T], (2 * T, 15 * T))
+
+
+def test_shift_grid_moves_later():
+    values = np.zeros(20)
+    values[2] = 1.0
+    assert np.argmax(bench.shift_grid(values, 0.25)) == 7
+
+
+# Raw files
+
+RAW = """Title: test
+Date: today
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 3
+No. Points: 2
+Variables:
+	0	frequency	frequency
+	1	onoise_na	voltage
+	2	onoise_nb	voltage
+Values:
+ 0	1e3
+	2e-10
+	3e-10
+
+ 1	1e9
+	2e-12
+	3e-12
+
+"""
+
+
+def test_read_raw(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_text(RAW)
+    raw = bench.read_raw(path)
+    assert raw["frequency"] == pytest.approx([1e3, 1e9])
+    assert raw["onoise_nb"] == pytest.approx([3e-10, 3e-12])
+
+
+def test_read_raw_refuses_a_short_or_missing_file(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_text(RAW.replace("\t3e-12\n", ""))
+    with pytest.raises(BenchError):
+        bench.read_raw(path)
+    with pytest.raises(BenchError):
+        bench.read_raw(tmp_path / "none.raw")
+
+
+def test_devices_read_from_the_stage():
+    found = {d["name"]: d for d in bench.devices("sia_stage")}
+    assert set(found) == {"nhead", "nfoot", "npinv", "nninv"}
+    assert (found["nhead"]["d"], found["nhead"]["s"], found["nhead"]["nfin"]) == ("ph", "vdd", 40)
