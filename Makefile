@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG = signoff/siatick.toml
 DEPS = build/.requirements
 
-.PHONY: deps loop model model-params line mux select pfd buffer divider logic reset test signoff clean
+.PHONY: deps loop model model-params phase-noise line mux select pfd buffer divider logic reset test signoff clean
 
 # the Python packages that the benches, the model and the tests import
 deps: $(DEPS)
@@ -29,6 +29,15 @@ model-params: $(DEPS)
 	-signoff sim $(CONFIG) model --corner tt
 	test -s $(PARAMS)
 	cp $(PARAMS) model/params_tt.toml
+
+# the random-jitter estimate's phase noise by source, from the model at tt
+NOISE_RUN = build/signoff/siatick.sim.model/spec/model/tt/noise
+phase-noise: $(DEPS)
+	rm -f $(NOISE_RUN)/phase_noise.csv
+	-signoff sim $(CONFIG) model --corner tt
+	test -s $(NOISE_RUN)/phase_noise.csv
+	mkdir -p doc/img
+	$(PYTHON) bench/plot_phase_noise.py $(NOISE_RUN)/phase_noise.csv doc/img/phase_noise.png
 
 line mux select pfd buffer divider: $(DEPS)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)

@@ -44,7 +44,7 @@ SETTLE = 0.9              # periods after a kick before its shift is read on eve
 WARMUP = 3e-9             # the bias starts from the period run's levels and settles in 1.5 ns
 REFERENCE = 1.5e-9        # unkicked edges fitted ahead of the first kick
 STEP = 1.25e-12           # 200 steps a period at 4 GHz
-PERIOD_RUN, PERIOD_STEP = 4e-9, 2.5e-12
+PERIOD_RUN = 4e-9
 # the slow nodes of the V-I and the starving bias, started in the kick run at their levels
 # over the period run's last two cycles
 BIAS_START = ["xvi.vg", "xvi.x", "vbn", "vbp", "vbn_vi", "vbp_vi"]
@@ -75,26 +75,30 @@ def saved_bias():
 
 # Kick plan
 
-def kick_plan(period_guess, kicks=KICKS):
-    """(node, time) of every ring and buffer kick, and the time the kicks end.
+def kick_plan(period_guess, kicks=KICKS, offset=0.0):
+    """(node, time, sign) of every ring and buffer kick, and the time the kicks end.
 
     Ring kicks go one a slot, the nodes in turn; a buffer kick sits half a slot later, since
-    it moves one output edge and not the ring.
+    it moves one output edge and not the ring. A node's kicks alternate in sign, which puts
+    opposite signs on neighbouring phases of its grid, so the shifts nearly cancel and the
+    ring's phase stays close to the plan. `offset` moves every kick by that part of a period.
     """
     slot = SLOT * period_guess
     ring, buffer = [], []
     for j in range(kicks * len(RING_NODES)):
-        t = WARMUP + j * slot
-        ring.append((RING_NODES[j % len(RING_NODES)], t))
-        buffer.append((BUFFER_NODES[j % len(BUFFER_NODES)], t + slot / 2))
+        t = WARMUP + j * slot + offset * period_guess
+        sign = 1 if (j // len(RING_NODES)) % 2 == 0 else -1
+        ring.append((RING_NODES[j % len(RING_NODES)], t, sign))
+        buffer.append((BUFFER_NODES[j % len(BUFFER_NODES)], t + slot / 2, 1))
     return ring, buffer, WARMUP + len(ring) * slot
 
 
-def triangles(times, charge=CHARGE, width=KICK_WIDTH):
+def triangles(kicks, charge=CHARGE, width=KICK_WIDTH):
+    """PWL of (time, sign) kicks of `charge` each, in triangles `width` wide."""
     peak = 2 * charge / width
     points = [(0.0, 0.0)]
-    for t in sorted(times):
-        points += [(t, 0.0), (t + width / 2, peak), (t + width, 0.0)]
+    for t, sign in sorted(kicks):
+        points += [(t, 0.0), (t + width / 2, sign * peak), (t + width, 0.0)]
     return "PWL(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in points) + ")"
 
 
@@ -117,14 +121,14 @@ def bias_steps(t_start, period_guess):
 # Kick deck
 
 def kick_deck(corner, kit, band, vctrl, period_guess, charge=CHARGE, step=STEP, name="noise_kicks",
-              plain=False, start=None):
+              plain=False, start=None, offset=0.0):
     """The ring at the lock point with its kicks and bias steps; `plain` leaves both out and
     runs PERIOD_RUN alone."""
     vdd = corner.vdd
-    ring, buffer, end = kick_plan(period_guess)
+    ring, buffer, end = kick_plan(period_guess, offset=offset)
     step_n, step_p, windows, t_stop = bias_steps(end + 4 * period_guess, period_guess)
     if plain:
-        ring, buffer, step_n, step_p, t_stop, step = [], [], "0", "0", PERIOD_RUN, PERIOD_STEP
+        ring, buffer, step_n, step_p, t_stop = [], [], "0", "0", PERIOD_RUN
     lines = [
         f"* Siatick random jitter: charge kicks on the free-running ring at {corner.name}",
         corner.includes().rstrip(),
@@ -166,9 +170,9 @@ def kick_deck(corner, kit, band, vctrl, period_guess, charge=CHARGE, step=STEP, 
         "* charge kicks into each node",
     ]
     for i, node in enumerate(RING_NODES + BUFFER_NODES):
-        times = [t for n, t in ring + buffer if n == node]
-        if times:
-            lines.append(f"Ikick{i} 0 {node} {triangles(times, charge)}")
+        kicks = [(t, sign) for n, t, sign in ring + buffer if n == node]
+        if kicks:
+            lines.append(f"Ikick{i} 0 {node} {triangles(kicks, charge)}")
     saved = ["fb"] + BIAS_START if plain else SAVED_EDGES + saved_bias()
     vectors = " ".join(f"v({n})" for n in saved)
     lines += [
@@ -294,15 +298,37 @@ def buffer_shifts(fb_edges, out_edges, kicks, base_window, edge="rise"):
     return shifts
 
 
-def node_isf(plan, shifts, node, origin, period, points=BIAS_POINTS, kicks="ring"):
-    """h = dt/dq of one node on an even grid of `points` phases from the origin edge."""
-    entries = [(t, s) for (n, t), s in zip(plan[kicks], shifts) if n == node]
+def kick_phases(times, rises, period):
+    """Phase of each time after the latest rising edge of the kicked ring's own fb.
+
+    The kicks move the ring by many ps in all, so a phase counted from the unkicked edges
+    would drift.
+    """
+    times = np.asarray(times, dtype=float)
+    index = np.searchsorted(rises, times, side="right") - 1
+    if np.any(index < 0):
+        raise ValueError("a kick comes before the first ring edge")
+    return ((times - rises[index]) / period) % 1.0
+
+
+def node_isf(plan, shifts, node, rises, period, points=BIAS_POINTS, kicks="ring"):
+    """h = dt/dq of one node on an even grid of `points` phases from fb's rising edge."""
+    entries = [(t, s * sign) for (n, t, sign), s in zip(plan[kicks], shifts) if n == node]
     if len(entries) < 3:
         raise ValueError(f"{node}: {len(entries)} kicks")
-    times = np.array([t for t, _ in entries]) + KICK_WIDTH / 2
-    phases = ((times - origin) / period) % 1.0
+    phases = kick_phases([t + KICK_WIDTH / 2 for t, _ in entries], rises, period)
     h = np.array([s for _, s in entries]) / plan["charge"]
     return jitter.on_grid(phases, h, points), phases, h
+
+
+def edge_lag(edges, reference, window, period):
+    """How far `edges` trail `reference` within window, as a fraction of the period in [0, 1)."""
+    a = edges[(edges >= window[0]) & (edges < window[1])]
+    b = reference[(reference >= window[0]) & (reference < window[1])]
+    if a.size == 0 or b.size == 0:
+        raise ValueError("no edge to align in the window")
+    angle = 2 * np.pi * (a - b[0]) / period
+    return float((np.angle(np.mean(np.exp(1j * angle))) / (2 * np.pi)) % 1.0)
 
 
 def shift_grid(values, phase):
@@ -507,15 +533,19 @@ wrdata noise_pump.dat onoise_spectrum
 """
 
 
-def run_past_gmin(deck, workdir, name):
-    """As spicekit.run, letting gmin stepping's warnings through when it completed."""
+def run_past_gmin(deck, workdir, name, tstop=None):
+    """As spicekit.run, letting a singular matrix at the operating point through when gmin
+    stepping then completed (the starved rails float until the ring starts)."""
     try:
-        return spicekit.run(deck, workdir, name)
+        return spicekit.run(deck, workdir, name, tstop=tstop)
     except BenchError:
         log = (Path(workdir) / f"{name}.log").read_text(errors="replace")
         bad = [line for line in log.splitlines()
                if re.search(r"\berror\b|aborted|timestep too small|failed", line, re.I)]
         if bad or "gmin stepping completed" not in log.lower():
+            raise
+        end = spicekit.measures(log).get("sia_tend")
+        if tstop is not None and (end is None or end < tstop * (1 - 1e-6)):
             raise
         return log
 
@@ -531,7 +561,7 @@ def spectra(path, columns):
 
 def free_period(corner, deck, plan, workdir):
     """Period over the second half of the plain run, and the bias levels over its last two cycles."""
-    spicekit.run(deck, workdir, "noise_period", tstop=plan["t_stop"])
+    run_past_gmin(deck, workdir, "noise_period", tstop=plan["t_stop"])
     wave = read_columns(workdir / "noise_period.dat", plan["saved"])
     rises = crossings(wave["time"], wave["fb"], corner.vdd / 2, "rise")
     rises = rises[rises > PERIOD_RUN / 2]
@@ -541,7 +571,8 @@ def free_period(corner, deck, plan, workdir):
     return float(np.mean(np.diff(rises))), {n: float(np.mean(wave[n][last])) for n in BIAS_START}
 
 
-def estimate(corner, kit, params, band, workdir, overlap, seed=1):
+def estimate(corner, kit, params, band, workdir, overlap, seed=1, step=STEP, charge=CHARGE,
+             offset=0.0):
     """rj_ps at the lock point of ratio 8 in `band`, a table by source and the phase noise.
 
     overlap is the detector's reset overlap, for which both pump sides are on each cycle.
@@ -554,10 +585,11 @@ def estimate(corner, kit, params, band, workdir, overlap, seed=1):
 
     # the free-running period, so that the kicks land on their phases
     deck, plan = kick_deck(corner, kit, band, vctrl, params.t_ref / RATIO, name="noise_period",
-                           plain=True)
+                           plain=True, step=step)
     guess, start = free_period(corner, deck, plan, workdir)
-    deck, plan = kick_deck(corner, kit, band, vctrl, guess, start=start)
-    spicekit.run(deck, workdir, "noise_kicks", tstop=plan["t_stop"])
+    deck, plan = kick_deck(corner, kit, band, vctrl, guess, start=start, step=step, charge=charge,
+                           offset=offset)
+    run_past_gmin(deck, workdir, "noise_kicks", tstop=plan["t_stop"])
     wave = read_columns(workdir / "noise_kicks.dat", plan["saved"])
     level = corner.vdd / 2
 
@@ -567,34 +599,42 @@ def estimate(corner, kit, params, band, workdir, overlap, seed=1):
     times, res, period = residuals(ring_edges, first - REFERENCE, first)
     fb_rise = ring_edges[("fb", "rise")]
     origin = float(fb_rise[fb_rise < first][-1])
-    kicks = [t for _, t in plan["ring"]]
+    kicks = [t for _, t, _ in plan["ring"]]
     shifts = kick_shifts(times, res, kicks, period)
 
     np.savetxt(workdir / "kicks.txt",
-               np.column_stack([[RING_NODES.index(n) for n, _ in plan["ring"]], kicks, shifts]),
-               header="node (index into " + " ".join(RING_NODES) + ") time_s shift_s")
+               np.column_stack([[RING_NODES.index(n) for n, _, _ in plan["ring"]], kicks,
+                                kick_phases(np.array(kicks) + KICK_WIDTH / 2, fb_rise, period),
+                                [sign * plan["charge"] for _, _, sign in plan["ring"]], shifts]),
+               header="node (index into " + " ".join(RING_NODES) + ") time_s phase charge_c shift_s")
     isf = {}
     for node in RING_NODES:
-        isf[node], _, _ = node_isf(plan, shifts, node, origin, period)
+        isf[node], _, _ = node_isf(plan, shifts, node, fb_rise, period)
     np.savetxt(workdir / "isf_ring.txt", np.column_stack([np.arange(BIAS_POINTS) / BIAS_POINTS]
                                                            + [isf[n] * 1e-3 for n in RING_NODES]),
                header="phase " + " ".join(RING_NODES) + " (ps/fC)")
 
     clk = {e: crossings(wave["time"], wave["clk_out"], level, e) for e in ("rise", "fall")}
     fb_edges = {e: ring_edges[("fb", e)] for e in ("rise", "fall")}
-    buffer_kicks = [t for _, t in plan["buffer"]]
+    buffer_kicks = [t for _, t, _ in plan["buffer"]]
     delays = buffer_shifts(fb_edges, clk, buffer_kicks, (first - REFERENCE, first))
     for node in BUFFER_NODES:
-        isf[node], _, _ = node_isf(plan, delays, node, origin, period, kicks="buffer")
+        isf[node], _, _ = node_isf(plan, delays, node, fb_rise, period, kicks="buffer")
 
-    # stage k's rails: stage 2's, moved to stage k's own output edges
+    # stage k's rails: stage 2's, moved to stage k's own output edges (the head acts on the
+    # rising output, the foot on the falling one)
+    window = (first - REFERENCE, first)
     for k in (1, 3, 4):
-        ph, nf = stage_nodes(k)
         out = STAGE_OUTPUTS[k - 1]
-        for rail, edge in ((ph, "rise"), (nf, "fall")):
-            lag = np.median(ring_edges[(out, edge)][:40] - ring_edges[("s2", edge)][:40])
-            isf[rail] = shift_grid(isf[stage_nodes(2)[0 if rail == ph else 1]], (lag / period) % 1.0)
-    figures["noise_rail_check_mv"] = rail_check(wave, origin, period) * 1e3
+        for i, edge in ((0, "rise"), (1, "fall")):
+            lag = edge_lag(ring_edges[(out, edge)], ring_edges[("s2", edge)], window, period)
+            isf[stage_nodes(k)[i]] = shift_grid(isf[stage_nodes(2)[i]], lag)
+            moved = np.interp(origin + (np.arange(200) / 200 - lag) * period, wave["time"],
+                              wave[stage_nodes(2)[i]])
+            own = np.interp(origin + np.arange(200) / 200 * period, wave["time"],
+                            wave[stage_nodes(k)[i]])
+            figures[f"noise_rail_check_stage{k}_mv"] = max(
+                figures.get(f"noise_rail_check_stage{k}_mv", 0.0), float(np.max(np.abs(own - moved))) * 1e3)
 
     # drain current noise at the bias points of one unkicked cycle
     bias_times = origin + np.arange(BIAS_POINTS) / BIAS_POINTS * period
@@ -643,23 +683,6 @@ def estimate(corner, kit, params, band, workdir, overlap, seed=1):
         figures[name] = value
     figures["rj_ps"] = total * 1e12
     return figures
-
-
-def rail_check(wave, origin, period):
-    """Largest difference between stage k's rails and stage 2's moved to stage k's edges."""
-    t = wave["time"]
-    grid = origin + np.linspace(0, period, 200, endpoint=False)
-    worst = 0.0
-    level = float(np.max(wave["s2"])) / 2
-    s2 = {e: crossings(t, wave["s2"], level, e) for e in ("rise", "fall")}
-    for k in (1, 3, 4):
-        out = STAGE_OUTPUTS[k - 1]
-        for i, edge in ((0, "rise"), (1, "fall")):
-            own = crossings(t, wave[out], level, edge)
-            lag = np.median(own[:40] - s2[edge][:40])
-            moved = np.interp(grid - lag, t, wave[stage_nodes(2)[i]])
-            worst = max(worst, float(np.max(np.abs(np.interp(grid, t, wave[stage_nodes(k)[i]]) - moved))))
-    return worst
 
 
 def device_isf(isf, device, nodes):
@@ -746,62 +769,48 @@ def write_spectra(path, freqs, densities, f_carrier):
                header="frequency_hz," + ",".join(names) + ",total (dBc/Hz, model)", comments="")
 
 
-# Checks of the kicks, run by hand: half the step, twice the charge
+# Checks of the kicks, run by hand: half the step, twice the charge, phases moved
 
-def check(corner, kit, params, band, workdir, node, reference, step=STEP, charge=CHARGE):
-    """Shifts of one node's kicks alone at this step and charge, against the full run's shifts
-    (kicks.txt of that run), per unit charge. Prints the worst and rms difference."""
-    workdir = Path(workdir)
-    table = np.loadtxt(reference, ndmin=2)
-    if table.shape[1] != 3:
-        raise BenchError(f"{reference}: not a kick table")
-    vctrl = model.lock_vctrl(params, RATIO, band)
-    deck, plan = kick_deck(corner, kit, band, vctrl, params.t_ref / RATIO, name="noise_period",
-                           plain=True)
-    guess, start = free_period(corner, deck, plan, workdir)
-    deck, plan = kick_deck(corner, kit, band, vctrl, guess, charge=charge, step=step, start=start)
-    mine = [t for n, t in plan["ring"] if n == node]
-    index = RING_NODES.index(node)
-    theirs = table[table[:, 0] == index]
-    if not np.allclose(theirs[:, 1], mine, rtol=0, atol=1e-15):
-        raise BenchError("the reference run kicked at other times; run it with the same period")
-    # keep this node's kicks alone
-    deck = "\n".join(line for line in deck.splitlines()
-                     if not (line.startswith("Ikick") and f"Ikick{index} " not in line))
-    spicekit.run(deck, workdir, "noise_kicks", tstop=plan["t_stop"])
-    wave = read_columns(workdir / "noise_kicks.dat", plan["saved"])
-    edges = edge_series(wave, ["out", "s1", "s2", "s3", "fb"], corner.vdd / 2)
-    first = plan["ring"][0][1]
-    times, res, period = residuals(edges, first - REFERENCE, first)
-    shifts = kick_shifts(times, res, mine, period)
-    per_charge = shifts / charge
-    ref = theirs[:, 2] / CHARGE
-    scale = float(np.sqrt(np.mean(ref ** 2)))
-    print(f"check_node = {index}")
-    print(f"check_step_ps = {step * 1e12:.4g}")
-    print(f"check_charge_fc = {charge * 1e15:.4g}")
-    print(f"check_rms_ratio = {float(np.sqrt(np.mean(per_charge ** 2))) / scale:.4f}")
-    print(f"check_worst_pct_of_rms = {100 * float(np.max(np.abs(per_charge - ref))) / scale:.2f}")
-    np.savetxt(workdir / "check.txt", np.column_stack([mine, ref, per_charge]),
-               header="time_s reference_s_per_c this_run_s_per_c")
+def compare(reference, kicks):
+    """Per ring node: rms of h against the reference run's, and the rms of the difference kick
+    by kick, both over the reference's rms; and the largest phase mismatch of matched kicks."""
+    a, b = np.loadtxt(reference, ndmin=2), np.loadtxt(kicks, ndmin=2)
+    if a.shape != b.shape or a.shape[1] != 5 or np.any(a[:, 0] != b[:, 0]):
+        raise BenchError(f"{reference} and {kicks} hold different kick plans")
+    out = {}
+    for i, node in enumerate(RING_NODES):
+        x, y = a[a[:, 0] == i], b[b[:, 0] == i]
+        hx, hy = x[:, 4] / x[:, 3], y[:, 4] / y[:, 3]
+        scale = float(np.sqrt(np.mean(hx ** 2)))
+        mismatch = np.abs((x[:, 2] - y[:, 2] + 0.5) % 1.0 - 0.5)
+        out[node] = (float(np.sqrt(np.mean(hy ** 2))) / scale,
+                     float(np.sqrt(np.mean((hy - hx) ** 2))) / scale, float(mismatch.max()))
+    return out
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("params", help="params.toml of the model bench at this corner")
     parser.add_argument("band", type=int)
-    parser.add_argument("reference", help="kicks.txt of the model bench's noise run")
-    parser.add_argument("--node", default="out", choices=RING_NODES)
+    parser.add_argument("overlap", type=float, help="the detector's reset overlap, s")
+    parser.add_argument("--reference", help="kicks.txt of a run to compare with, kick by kick")
     parser.add_argument("--half-step", action="store_true")
     parser.add_argument("--double-charge", action="store_true")
+    parser.add_argument("--offset", type=float, default=0.0, help="kicks moved by this part of a period")
     args = parser.parse_args()
     corner = spicekit.Corner()
     kit = corner.dir / "model_drivers.sp"
     if not kit.is_file():
         raise BenchError(f"{kit} is missing: run in a model bench's folder")
-    check(corner, kit, model.Params.load(args.params), args.band, corner.dir, args.node,
-          args.reference, step=STEP / 2 if args.half_step else STEP,
-          charge=2 * CHARGE if args.double_charge else CHARGE)
+    figures = estimate(corner, kit, model.Params.load(args.params), args.band, corner.dir / "check",
+                       args.overlap, step=STEP / 2 if args.half_step else STEP,
+                       charge=2 * CHARGE if args.double_charge else CHARGE, offset=args.offset)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    if args.reference:
+        for node, (ratio, difference, mismatch) in compare(args.reference, corner.dir / "check" / "kicks.txt").items():
+            print(f"{node}: rms ratio {ratio:.3f}, kick-by-kick difference {difference:.3f} of the rms, "
+                  f"phases within {mismatch:.4f}")
 
 
 if __name__ == "__main__":

@@ -39,7 +39,7 @@ def main():
     freqs = data[:, 0]
 
     # smooth each curve over a tenth of a decade, so the Welch scatter does not hide the sources
-    edges = np.logspace(np.log10(freqs[0]), np.log10(freqs[-1]), 80)
+    edges = np.logspace(np.log10(4 * freqs[0]), np.log10(freqs[-1]), 60)
     centres = np.sqrt(edges[1:] * edges[:-1])
 
     def smooth(column):
@@ -51,12 +51,14 @@ def main():
     fig, ax = plt.subplots(figsize=(6.4, 3.8), dpi=90)
     for i, name in enumerate(names[1:], start=1):
         style = dict(color="black", linewidth=2) if name == "total" else dict(linewidth=1)
-        ax.semilogx(centres, smooth(data[:, i]), label=LABELS.get(name, name), **style)
+        curve = smooth(data[:, i])
+        shown = np.isfinite(curve)
+        ax.semilogx(centres[shown], curve[shown], label=LABELS.get(name, name), **style)
     for f in (1e6, 250e6):
         ax.axvline(f, color="grey", linestyle=":", linewidth=1)
     ax.set_xlabel("offset from 4 GHz (Hz)")
     ax.set_ylabel("L(f) (dBc/Hz)")
-    ax.set_title(f"Phase noise by source, model at tt ({args.run})", fontsize=8)
+    ax.set_title(f"Phase noise by source at tt, estimated (model)\n{args.run}", fontsize=8)
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=7, loc="lower left")
     fig.tight_layout()

@@ -281,3 +281,83 @@ def test_devices_read_from_the_stage():
     found = {d["name"]: d for d in bench.devices("sia_stage")}
     assert set(found) == {"nhead", "nfoot", "npinv", "nninv"}
     assert (found["nhead"]["d"], found["nhead"]["s"], found["nhead"]["nfin"]) == ("ph", "vdd", 40)
+
+
+# A level-1 ring in ngspice: ISF from kicks, then a seeded white current on the same node
+
+LEVEL1_RING = """* five-stage ring of ngspice's level-1 devices, with a current into node a
+.model nch nmos level=1 vto=0.4 kp=200u lambda=0.05
+.model pch pmos level=1 vto=-0.4 kp=100u lambda=0.05
+.subckt inv in out vdd
+Mn out in 0 0 nch w=1u l=0.1u
+Mp out in vdd vdd pch w=2u l=0.1u
+C1 out 0 20f
+.ends
+Vdd vdd 0 1.0
+X1 a b vdd inv
+X2 b c vdd inv
+X3 c d vdd inv
+X4 d e vdd inv
+X5 e a vdd inv
+Iin 0 a {source}
+.ic v(a)=0 v(b)=1 v(c)=0 v(d)=1 v(e)=0
+.options method=trap
+.control
+set num_threads=1
+tran {step} {stop} 0 {step}
+wrdata ring.dat v(a) v(b) v(c) v(d) v(e)
+.endc
+.end
+"""
+NODES = ["a", "b", "c", "d", "e"]
+
+
+def level1_run(folder, source, stop, step=2e-12):
+    import subprocess
+    (folder / "ring.sp").write_text(LEVEL1_RING.replace("{source}", source).format(stop=stop, step=step))
+    done = subprocess.run(["ngspice", "-b", "ring.sp"], cwd=folder, capture_output=True, text=True,
+                          timeout=120)
+    assert done.returncode == 0, done.stdout[-2000:]
+    return bench.read_columns(folder / "ring.dat", NODES)
+
+
+def test_isf_predicts_a_noisy_ring(tmp_path):
+    # period of the plain ring
+    wave = level1_run(tmp_path, "0", 10e-9)
+    rises = bench.crossings(wave["time"], wave["c"], 0.5, "rise")
+    period = float(np.mean(np.diff(rises[rises > 4e-9])))
+
+    # 20 kicks of 0.1 fC on a, alternating in sign, 1.35 periods apart, so that they land on
+    # 20 even phases
+    charge, warmup = 0.1e-15, 20 * period
+    kicks = warmup + np.arange(20) * 1.35 * period
+    stop = kicks[-1] + 2 * period
+    signs = np.where(np.arange(kicks.size) % 2, -1, 1)
+    wave = level1_run(tmp_path, bench.triangles(list(zip(kicks, signs)), charge), stop)
+    edges = bench.edge_series(wave, NODES, 0.5)
+    times, res, fitted = bench.residuals(edges, warmup - 8 * period, warmup)
+    shifts = bench.kick_shifts(times, res, kicks, fitted)
+    phases = bench.kick_phases(kicks + bench.KICK_WIDTH / 2, edges[("a", "rise")], fitted)
+    h = jitter.on_grid(phases, shifts / (signs * charge), 40)
+
+    # white current of density s on a, as samples 1/40 period apart; its predicted period
+    # jitter against the spread of 600 simulated periods
+    cycles, points = 600, 40
+    dt = fitted / points
+    predicted_sigma = 1.5e-12
+    s = predicted_sigma ** 2 / jitter.white_variance(h, np.ones(points), fitted)
+    rng = np.random.default_rng(21)
+    samples = rng.standard_normal(cycles * points + 1) * math.sqrt(s / (2 * dt))
+    t = warmup + np.arange(samples.size) * dt
+    # a PWL source of this length costs time squared in its breakpoints: the samples go
+    # through XSPICE's filesource (linear between samples) and a VCCS instead
+    np.savetxt(tmp_path / "noise.txt", np.column_stack([np.append(0, t), np.append(0, samples) * 1e6]))
+    source = ("0\nAnoise %v([nv]) samples\n"
+              '.model samples filesource (file="noise.txt" amploffset=[0] amplscale=[1] '
+              "timeoffset=0 timescale=1 timerelative=false amplstep=false)\n"
+              "Rnv nv 0 1\nGnoise 0 a nv 0 1u")
+    wave = level1_run(tmp_path, source, t[-1])
+    rises = bench.crossings(wave["time"], wave["c"], 0.5, "rise")
+    periods = np.diff(rises[rises > warmup + period])
+    assert periods.size > 0.9 * cycles
+    assert np.std(periods) == pytest.approx(predicted_sigma, rel=0.12)
