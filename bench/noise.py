@@ -23,35 +23,34 @@ RATIO = 8
 
 # kicked nodes: the mux output, the four stage outputs, stage 2's starved rails (whose ISF
 # stands for every stage's rails, moved to that stage's own edges) and the mux's inner nodes
-# on the paths that conduct while the ring runs free
+# on the paths that conduct while the ring runs free, which get half as many kicks
+MAIN_NODES = ["out", "s1", "s2", "s3", "fb", "xline.xstage2.ph", "xline.xstage2.nf"]
 MUX_KICKED = ["na", "nb", "pa1", "pb1"]
-RING_NODES = (["out", "s1", "s2", "s3", "fb", "xline.xstage2.ph", "xline.xstage2.nf"]
-              + [f"xline.xmux.{n}" for n in MUX_KICKED])
+RING_NODES = MAIN_NODES + [f"xline.xmux.{n}" for n in MUX_KICKED]
 BUFFER_NODES = ["xbuf.a", "xbuf.b", "xbuf.c", "clk_out"]
 STAGE_OUTPUTS = ["s1", "s2", "s3", "fb"]
 STAGE_INPUTS = ["out", "s1", "s2", "s3"]
 MUX_NODES = ["na", "nb", "pa1", "pa2", "pb1", "pb2"]
 BUFFER_INNER = ["a", "b", "c"]
 
-# kicks: 50 aC in a 2 ps triangle, about 1 % of a stage node's charge. One slot every
-# (11 + 17/20) / 11 periods, so each node comes back every 11.85 periods and its 20 kicks fall
-# on the 20 phases of an even grid; the period comes from a short run ahead.
+# kicks: 50 aC in a 2 ps triangle, about 1 % of a stage node's charge. A round holds the
+# main nodes and two of the mux's inner nodes, 9.85 periods in all, so a main node's 20 kicks
+# fall on the 20 phases of an even grid and an inner node's 10 kicks (every other round) on 10;
+# the period comes from a short run ahead.
 KICKS = 20
 CHARGE = 50e-18
 KICK_WIDTH = 2e-12
-SLOT = (len(RING_NODES) + 17 / KICKS) / len(RING_NODES)
+ROUND = len(MAIN_NODES) + 2
+SLOT = (ROUND + 17 / KICKS) / ROUND
 SETTLE = 0.9              # periods after a kick before its shift is read on every ring node
-WARMUP = 3e-9             # the bias starts from the period run's levels and settles in 1.5 ns
-REFERENCE = 1.5e-9        # unkicked edges fitted ahead of the first kick
+WARMUP = 1.5e-9           # the ring starts where the period run left it
+REFERENCE = 1.2e-9        # unkicked edges fitted ahead of the first kick
 STEP = 1.25e-12           # 200 steps a period at 4 GHz
 PERIOD_RUN = 4e-9
-# the slow nodes of the V-I and the starving bias, started in the kick run at their levels
-# over the period run's last two cycles
-BIAS_START = ["xvi.vg", "xvi.x", "vbn", "vbp", "vbn_vi", "vbp_vi"]
 
 # period's sensitivity to the starving bias, from steps on vbn and vbp after the kicks
 BIAS_STEP = 2e-3
-BIAS_PERIODS = 5
+BIAS_PERIODS = 4
 
 # .noise: bias points a cycle and the frequencies of the white and flicker fit
 BIAS_POINTS = 20
@@ -85,11 +84,15 @@ def kick_plan(period_guess, kicks=KICKS, offset=0.0):
     """
     slot = SLOT * period_guess
     ring, buffer = [], []
-    for j in range(kicks * len(RING_NODES)):
-        t = WARMUP + j * slot + offset * period_guess
-        sign = 1 if (j // len(RING_NODES)) % 2 == 0 else -1
-        ring.append((RING_NODES[j % len(RING_NODES)], t, sign))
-        buffer.append((BUFFER_NODES[j % len(BUFFER_NODES)], t + slot / 2, 1))
+    inner = RING_NODES[len(MAIN_NODES):]
+    for r in range(kicks):
+        pair = inner[:2] if r % 2 == 0 else inner[2:]
+        for i, node in enumerate(MAIN_NODES + pair):
+            j = r * ROUND + i
+            t = WARMUP + j * slot + offset * period_guess
+            sign = (1 if r % 2 == 0 else -1) if node in MAIN_NODES else (1 if r % 4 < 2 else -1)
+            ring.append((node, t, sign))
+            buffer.append((BUFFER_NODES[j % len(BUFFER_NODES)], t + slot / 2, 1))
     return ring, buffer, WARMUP + len(ring) * slot
 
 
@@ -107,15 +110,15 @@ def bias_steps(t_start, period_guess):
     hold = (BIAS_PERIODS + 1) * period_guess
     edge = 5e-12
     n_on, n_off = t_start, t_start + hold
-    p_on, p_off = n_off + 2 * period_guess, n_off + 2 * period_guess + hold
+    p_on, p_off = n_off + period_guess, n_off + period_guess + hold
 
     def pwl(on, off):
         return (f"PWL(0 0 {on:.9g} 0 {on + edge:.9g} {BIAS_STEP:.6g} "
                 f"{off:.9g} {BIAS_STEP:.6g} {off + edge:.9g} 0)")
 
     windows = {"vbn": (n_on + period_guess, n_off), "vbp": (p_on + period_guess, p_off),
-               "before": (t_start - 4 * period_guess, t_start)}
-    return pwl(n_on, n_off), pwl(p_on, p_off), windows, p_off + 2 * period_guess
+               "before": (t_start - 3 * period_guess, t_start)}
+    return pwl(n_on, n_off), pwl(p_on, p_off), windows, p_off + period_guess
 
 
 # Kick deck
@@ -126,7 +129,7 @@ def kick_deck(corner, kit, band, vctrl, period_guess, charge=CHARGE, step=STEP, 
     runs PERIOD_RUN alone."""
     vdd = corner.vdd
     ring, buffer, end = kick_plan(period_guess, offset=offset)
-    step_n, step_p, windows, t_stop = bias_steps(end + 4 * period_guess, period_guess)
+    step_n, step_p, windows, t_stop = bias_steps(end + 3 * period_guess, period_guess)
     if plain:
         ring, buffer, step_n, step_p, t_stop = [], [], "0", "0", PERIOD_RUN
     lines = [
@@ -173,17 +176,22 @@ def kick_deck(corner, kit, band, vctrl, period_guess, charge=CHARGE, step=STEP, 
         kicks = [(t, sign) for n, t, sign in ring + buffer if n == node]
         if kicks:
             lines.append(f"Ikick{i} 0 {node} {triangles(kicks, charge)}")
-    saved = ["fb"] + BIAS_START if plain else SAVED_EDGES + saved_bias()
+    saved = ["fb"] if plain else SAVED_EDGES + saved_bias()
     vectors = " ".join(f"v({n})" for n in saved)
+    if start:
+        # every node as the period run left it, so the ring starts in its steady cycle
+        initial = [".ic " + " ".join(f"v({n})={v:.6g}" for n, v in sorted(start.items()))]
+    else:
+        initial = [".ic v(out)=0 v(s1)={vdd} v(s2)=0 v(s3)={vdd} v(fb)=0"]
     lines += [
         "",
-        ".ic v(out)=0 v(s1)={vdd} v(s2)=0 v(s3)={vdd} v(fb)=0",
-        *([".ic " + " ".join(f"v({n})={v:.6g}" for n, v in start.items())] if start else []),
-        f".save {vectors}",
+        *initial,
+        *([] if plain else [f".save {vectors}"]),
         "",
         ".control",
         f"tran {step:.4g} {t_stop:.9g} 0 {step:.4g}",
         f"wrdata {name}.dat {vectors}",
+        *(["set filetype=ascii", f"write {name}.raw"] if plain else []),
         spicekit.end_marker().rstrip(),
         "quit",
         ".endc",
@@ -225,19 +233,42 @@ def residuals(edges, start, stop):
 
     Returns (times, residuals) pooled over the series, and the fitted period.
     """
-    times, res, periods = [], [], []
-    for key, t in edges.items():
+    # one period shared by every series, each with its own offset
+    keys = list(edges)
+    rows, values = [], []
+    for i, key in enumerate(keys):
+        t = edges[key]
         fit = t[(t >= start) & (t < stop)]
         if fit.size < 4:
             raise ValueError(f"{key}: {fit.size} unkicked edges to fit, 4 needed")
-        n = np.arange(fit.size)
-        period, t0 = np.polyfit(n, fit, 1)
+        for n, value in enumerate(fit):
+            rows.append([n] + [1.0 if j == i else 0.0 for j in range(len(keys))])
+            values.append(value)
+    solution, *_ = np.linalg.lstsq(np.array(rows), np.array(values), rcond=None)
+    period, offsets = float(solution[0]), solution[1:]
+    times, res = [], []
+    for t0, key in zip(offsets, keys):
+        t = edges[key]
         index = np.round((t - t0) / period)
         times.append(t)
         res.append(t - (t0 + index * period))
-        periods.append(period)
     order = np.argsort(np.concatenate(times))
-    return np.concatenate(times)[order], np.concatenate(res)[order], float(np.mean(periods))
+    return np.concatenate(times)[order], np.concatenate(res)[order], period
+
+
+def detrend(times, res, start, stop, degree=3):
+    """Residuals less a polynomial in time fitted to all of them from start to stop.
+
+    The ring's period still creeps after the start (floating nodes of the bank settle over
+    hundreds of ns), by 70 fs over the 50 ns of kicks at tt. The kicks' alternating signs keep
+    their own sum from building a trend of that kind.
+    """
+    inside = (times >= start) & (times < stop)
+    if inside.sum() <= degree + 1:
+        raise ValueError("too few edges to fit the drift")
+    scale = stop - start
+    coefficients = np.polyfit((times[inside] - start) / scale, res[inside], degree)
+    return res - np.polyval(coefficients, (times - start) / scale)
 
 
 def kick_shifts(times, res, kicks, period, settle=SETTLE, reference=None):
@@ -311,14 +342,15 @@ def kick_phases(times, rises, period):
     return ((times - rises[index]) / period) % 1.0
 
 
-def node_isf(plan, shifts, node, rises, period, points=BIAS_POINTS, kicks="ring"):
-    """h = dt/dq of one node on an even grid of `points` phases from fb's rising edge."""
+def node_isf(plan, shifts, node, rises, period, points=None, kicks="ring"):
+    """h = dt/dq of one node on an even grid of `points` phases (BIAS_POINTS unless given)
+    from fb's rising edge."""
     entries = [(t, s * sign) for (n, t, sign), s in zip(plan[kicks], shifts) if n == node]
     if len(entries) < 3:
         raise ValueError(f"{node}: {len(entries)} kicks")
     phases = kick_phases([t + KICK_WIDTH / 2 for t, _ in entries], rises, period)
     h = np.array([s for _, s in entries]) / plan["charge"]
-    return jitter.on_grid(phases, h, points), phases, h
+    return jitter.on_grid(phases, h, points or BIAS_POINTS), phases, h
 
 
 def edge_lag(edges, reference, window, period):
@@ -560,15 +592,25 @@ def spectra(path, columns):
 # The estimate
 
 def free_period(corner, deck, plan, workdir):
-    """Period over the second half of the plain run, and the bias levels over its last two cycles."""
+    """Period over the last half of the plain run, and every node voltage at its end."""
     run_past_gmin(deck, workdir, "noise_period", tstop=plan["t_stop"])
     wave = read_columns(workdir / "noise_period.dat", plan["saved"])
     rises = crossings(wave["time"], wave["fb"], corner.vdd / 2, "rise")
     rises = rises[rises > PERIOD_RUN / 2]
     if rises.size < 4:
         raise BenchError(f"{rises.size} ring edges in the second half of the period run")
-    last = (wave["time"] >= rises[-3]) & (wave["time"] < rises[-1])
-    return float(np.mean(np.diff(rises))), {n: float(np.mean(wave[n][last])) for n in BIAS_START}
+    state = read_raw(Path(workdir) / "noise_period.raw")
+    if "time" not in state or abs(state["time"][-1] - plan["t_stop"]) > 1e-15:
+        raise BenchError("the period run's state was not written at its end")
+    # node voltages only, named v(node); the devices' own inner nodes carry a '#'
+    start = {}
+    for name, values in state.items():
+        match = re.fullmatch(r"v\(([^()#]+)\)", name)
+        if match:
+            start[match.group(1)] = float(values[-1])
+    if "fb" not in start or len(start) < 20:
+        raise BenchError(f"the period run's state holds {len(start)} node voltages")
+    return float(np.mean(np.diff(rises))), start
 
 
 def estimate(corner, kit, params, band, workdir, overlap, seed=1, step=STEP, charge=CHARGE,
@@ -600,6 +642,7 @@ def estimate(corner, kit, params, band, workdir, overlap, seed=1, step=STEP, cha
     fb_rise = ring_edges[("fb", "rise")]
     origin = float(fb_rise[fb_rise < first][-1])
     kicks = [t for _, t, _ in plan["ring"]]
+    res = detrend(times, res, first - REFERENCE, plan["end"])
     shifts = kick_shifts(times, res, kicks, period)
 
     np.savetxt(workdir / "kicks.txt",

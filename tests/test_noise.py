@@ -361,3 +361,62 @@ def test_isf_predicts_a_noisy_ring(tmp_path):
     periods = np.diff(rises[rises > warmup + period])
     assert periods.size > 0.9 * cycles
     assert np.std(periods) == pytest.approx(predicted_sigma, rel=0.12)
+
+
+# Kick plan
+
+def test_kick_plan_covers_an_even_grid_with_alternating_signs():
+    ring, buffer, end = bench.kick_plan(T)
+    for node in bench.RING_NODES:
+        kicks = [(t, sign) for n, t, sign in ring if n == node]
+        count = bench.KICKS if node in bench.MAIN_NODES else bench.KICKS // 2
+        assert len(kicks) == count
+        phases = np.array([((t - bench.WARMUP) / T) % 1.0 for t, _ in kicks])
+        order = np.argsort(phases)
+        assert np.diff(phases[order]) == pytest.approx(np.full(count - 1, 1 / count), abs=1e-9)
+        signs = np.array([s for _, s in kicks])[order]
+        assert np.all(signs[1:] == -signs[:-1])
+    times = np.array([t for _, t, _ in ring])
+    assert np.all(np.diff(times) > (bench.SETTLE + 0.15) * T)
+    assert [t for _, t, _ in buffer] == pytest.approx(times + bench.SLOT * T / 2)
+    assert end > times[-1]
+
+
+def test_edge_lag_wraps_round_the_period():
+    reference = np.arange(10) * T
+    assert bench.edge_lag(reference + 0.95 * T, reference, (0, 10 * T), T) == pytest.approx(0.95)
+    assert bench.edge_lag(reference + 0.02 * T, reference, (0, 10 * T), T) == pytest.approx(0.02)
+    mixed = reference + np.where(np.arange(10) % 2, 0.01, -0.01) * T
+    lag = bench.edge_lag(mixed, reference, (-T, 10 * T), T)
+    assert min(lag, 1 - lag) == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(ValueError):
+        bench.edge_lag(reference, reference, (20 * T, 30 * T), T)
+
+
+def test_kick_phases_count_from_the_kicked_ring():
+    rises = np.arange(10) * T + 5e-12       # the ring has moved 5 ps from a grid at 0
+    assert bench.kick_phases([3 * T + 5e-12 + 0.25 * T], rises, T) == pytest.approx([0.25])
+    with pytest.raises(ValueError):
+        bench.kick_phases([0.0], rises, T)
+
+
+def test_detrend_keeps_the_kicks_and_drops_a_slow_drift():
+    # a period creeping by 70 fs over the run, and kicks of alternating sign whose phases step
+    # by 0.85 of a cycle, as one node's kicks do in the bench
+    kicks = 10 * T + np.arange(40) * 1.3 * T
+    phases = (0.85 * np.arange(40)) % 1.0
+    steps = np.where(np.arange(40) % 2, -1, 1) * 200e-15 * (np.cos(2 * math.pi * phases) + 0.3)
+    edges = kicked_edges(kicks, steps, cycles=70)
+    span = 70 * T
+    for key, t in edges.items():
+        x = (t - t[0]) / span
+        edges[key] = t + 70e-15 * 35 * x ** 2
+    times, res, period = bench.residuals(edges, 2 * T, 9.5 * T)
+    plain = bench.kick_shifts(times, res, kicks, period)
+    flat = bench.detrend(times, res, 2 * T, kicks[-1] + 1.3 * T)
+    found = bench.kick_shifts(times, flat, kicks, period)
+    def rms(x):
+        return float(np.sqrt(np.mean(x ** 2)))
+
+    assert rms(found - steps) < 0.3 * rms(plain - steps)
+    assert rms(found - steps) < 0.1 * rms(steps)
