@@ -34,23 +34,25 @@ MUX_NODES = ["na", "nb", "pa1", "pa2", "pb1", "pb2"]
 BUFFER_INNER = ["a", "b", "c"]
 
 # kicks: 50 aC in a 2 ps triangle, about 1 % of a stage node's charge. A round holds the
-# main nodes and two of the mux's inner nodes, 9.85 periods in all, so a main node's 20 kicks
+# main nodes and two of the mux's inner nodes, 8.85 periods in all, so a main node's 20 kicks
 # fall on the 20 phases of an even grid and an inner node's 10 kicks (every other round) on 10;
 # the period comes from a short run ahead.
 KICKS = 20
 CHARGE = 50e-18
 KICK_WIDTH = 2e-12
 ROUND = len(MAIN_NODES) + 2
-SLOT = (ROUND + 17 / KICKS) / ROUND
-SETTLE = 0.9              # periods after a kick before its shift is read on every ring node
+SLOT = (ROUND - 1 + 17 / KICKS) / ROUND
+# periods after a kick before its shift is read: every ring node has moved by then (reading
+# from 0.5 or 0.9 periods gave the same sensitivities within 1 %)
+SETTLE = 0.6
 WARMUP = 1.5e-9           # the ring starts where the period run left it
 REFERENCE = 1.2e-9        # unkicked edges fitted ahead of the first kick
 STEP = 1.25e-12           # 200 steps a period at 4 GHz
-PERIOD_RUN = 4e-9
+PERIOD_RUN = 3e-9
 
 # period's sensitivity to the starving bias, from steps on vbn and vbp after the kicks
 BIAS_STEP = 2e-3
-BIAS_PERIODS = 4
+BIAS_PERIODS = 3
 
 # .noise: bias points a cycle and the frequencies of the white and flicker fit
 BIAS_POINTS = 20
