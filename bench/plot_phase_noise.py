@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+from io import BytesIO
 from pathlib import Path
 
 import matplotlib
@@ -9,6 +10,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from PIL import Image  # noqa: E402
 
 LABELS = {
     "ring_rails": "ring heads and feet",
@@ -48,7 +50,7 @@ def main():
                else np.nan for a, b in zip(edges[:-1], edges[1:])]
         return 10 * np.log10(out)
 
-    fig, ax = plt.subplots(figsize=(6.4, 3.8), dpi=90)
+    fig, ax = plt.subplots(figsize=(6.4, 3.8), dpi=100)
     for i, name in enumerate(names[1:], start=1):
         style = dict(color="black", linewidth=2) if name == "total" else dict(linewidth=1)
         curve = smooth(data[:, i])
@@ -62,7 +64,11 @@ def main():
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=7, loc="lower left")
     fig.tight_layout()
-    fig.savefig(args.png)
+
+    # a palette PNG keeps the committed file small
+    buffer = BytesIO()
+    fig.savefig(buffer, format="png")
+    Image.open(buffer).convert("RGB").quantize(64).save(args.png, optimize=True)
 
 
 if __name__ == "__main__":
