@@ -715,8 +715,8 @@ def estimate(corner, kit, params, band, workdir, overlap, seed=1, step=STEP, cha
         for row in device_rows:
             table.write(f"{row[0]} {row[1]:.4g} {row[2]:.4g}\n")
     G = model.loop_gain(params, RATIO, band, vctrl)
-    table, total, f, densities = jitter.jitter_by_source(sources, RATIO, G, slope, params.t_ref,
-                                                         seed=seed)
+    table, total, f, densities, detector = jitter.jitter_by_source(sources, RATIO, G, slope,
+                                                                   params.t_ref, seed=seed)
     write_spectra(workdir / "phase_noise.csv", f, densities, RATIO / params.t_ref)
 
     figures["noise_period_ps"] = period * 1e12
@@ -726,6 +726,7 @@ def estimate(corner, kit, params, band, workdir, overlap, seed=1, step=STEP, cha
         figures[f"rj_{name}_ps"] = value * 1e12
     for name, value in detail.items():
         figures[name] = value
+    figures["noise_detector_error_ps"] = detector * 1e12
     figures["rj_ps"] = total * 1e12
     return figures
 

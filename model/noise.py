@@ -127,7 +127,7 @@ def noise_series(white, flicker, n, fs, rng):
 
 # The loop
 
-def loop_edges(period_noise, injection, vctrl_noise, G, slope):
+def loop_edges(period_noise, injection, vctrl_noise, G, slope, detector=False):
     """Output edge deviations of the injected loop, one row of N edges a reference cycle.
 
     period_noise[k, n] is the noise of ring period n + 1 of reference cycle k, injection[k]
@@ -137,6 +137,8 @@ def loop_edges(period_noise, injection, vctrl_noise, G, slope):
 
         e[k]   = injection[k] + sum_n period_noise[k, n] + N slope v[k]
         v[k+1] = v[k] - g e[k] + vctrl_noise[k],  G = N slope g
+
+    With `detector`, e is returned as well.
     """
     p = np.asarray(period_noise, dtype=float)
     r = np.asarray(injection, dtype=float)
@@ -155,7 +157,10 @@ def loop_edges(period_noise, injection, vctrl_noise, G, slope):
     v = signal.lfilter([0.0, 1.0], [1.0, -(1.0 - G)], -g * free + c)
 
     ramp = np.hstack([np.zeros((p.shape[0], 1)), np.cumsum(p[:, :-1], axis=1)])
-    return r[:, None] + ramp + np.arange(ratio)[None, :] * slope * v[:, None]
+    edges = r[:, None] + ramp + np.arange(ratio)[None, :] * slope * v[:, None]
+    if detector:
+        return edges, free + ratio * slope * v
+    return edges
 
 
 @dataclass
@@ -176,7 +181,8 @@ class Source:
 
 
 def source_edges(source, ratio, G, slope, t_ref, cycles, seed):
-    """Output edge deviations (one a ring period, flat) with this source alone."""
+    """Output edge deviations (one a ring period, flat) with this source alone, and the
+    detector's error each reference cycle."""
     rng = np.random.default_rng(seed)
     f_ring = ratio / t_ref
     p = np.zeros((cycles, ratio))
@@ -191,7 +197,8 @@ def source_edges(source, ratio, G, slope, t_ref, cycles, seed):
         c = noise_series(source.white, source.flicker, cycles, 1 / t_ref, rng)
     else:
         b = noise_series(source.white, source.flicker, cycles * ratio, f_ring, rng)
-    return loop_edges(p, r, c, G, slope).ravel() + b
+    edges, error = loop_edges(p, r, c, G, slope, detector=True)
+    return edges.ravel() + b, error
 
 
 def spectrum(x, fs, segment=2 ** 14):
@@ -218,17 +225,19 @@ def phase_noise_dbc(density, f_carrier):
 
 
 def jitter_by_source(sources, ratio, G, slope, t_ref, cycles=2 ** 17, seed=1, band=BAND):
-    """rms jitter over band for each source alone, their root sum, and each one's density.
+    """rms jitter over band for each source alone, their root sum, each one's density, and the
+    rms of the detector's error with every source on.
 
     The loop is linear in its noise, so the sources add in power; every source gets its own
     fixed seed.
     """
     fs = ratio / t_ref
-    table, densities = {}, {}
+    table, densities, detector = {}, {}, 0.0
     for i, source in enumerate(sources):
-        x = source_edges(source, ratio, G, slope, t_ref, cycles, seed + i)
+        x, error = source_edges(source, ratio, G, slope, t_ref, cycles, seed + i)
         freqs, density = spectrum(x, fs)
         table[source.name] = integrated(freqs, density, band)
         densities[source.name] = density
+        detector += float(np.var(error))
     total = math.sqrt(sum(v ** 2 for v in table.values()))
-    return table, total, freqs, densities
+    return table, total, freqs, densities, math.sqrt(detector)

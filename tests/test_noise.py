@@ -148,9 +148,11 @@ def test_injection_resets_the_accumulated_jitter():
 def test_loop_cancels_a_static_period_error():
     cycles, ratio, d = 200, 8, 1e-12
     p = np.full((cycles, ratio), d)
-    x = jitter.loop_edges(p, np.zeros(cycles), np.zeros(cycles), 0.2, -2.5e-10)
+    x, e = jitter.loop_edges(p, np.zeros(cycles), np.zeros(cycles), 0.2, -2.5e-10, detector=True)
     assert x[0] == pytest.approx(np.arange(ratio) * d)
+    assert e[0] == pytest.approx(ratio * d)
     assert np.max(np.abs(x[-10:])) < 1e-6 * d
+    assert np.max(np.abs(e[-10:])) < 1e-6 * d
 
 
 def test_vctrl_step_moves_the_next_cycle():
@@ -171,10 +173,14 @@ def test_loop_refuses_an_unstable_gain():
 
 def test_sources_add_in_power():
     sources = [jitter.Source("a", "period", (1e-13) ** 2, 0.0), jitter.Source("b", "edge", (2e-13) ** 2, 0.0)]
-    table, total, _, _ = jitter.jitter_by_source(sources, 8, 0.18, -2.5e-10, 2e-9, cycles=2 ** 13)
+    table, total, _, _, detector = jitter.jitter_by_source(sources, 8, 0.18, -2.5e-10, 2e-9,
+                                                           cycles=2 ** 13)
     assert total == pytest.approx(math.hypot(table["a"], table["b"]))
     # an output edge's own white noise spreads over 0 to 2 GHz
     assert table["b"] == pytest.approx(2e-13 * math.sqrt(249e6 / 2e9), rel=0.05)
+    # the detector sees 8 periods of a's noise, a little more with the loop's own response,
+    # and none of the output buffer's
+    assert detector == pytest.approx(1e-13 * math.sqrt(8), rel=0.1)
     with pytest.raises(ValueError):
         jitter.Source("c", "elsewhere", 0.0, 0.0)
 
