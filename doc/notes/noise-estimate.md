@@ -62,6 +62,8 @@ Model bench at tt, `signoff sim signoff/siatick.toml model --corner tt --out bui
 
 Grouped as the architecture's budget does, the ring gives 0.50 ps (2.0 budgeted), the V-I and the pump 1.08 ps (1.2) and the mux and the buffer 0.23 ps (1.0). The V-I's noise dominates: the stages have no bypass, so every part of the V-I's output current noise moves every stage at once, 1.30 ps of period per mV on vbn and 0.90 ps per mV on vbp, and it is white up to the 1 GHz the deck reaches. The white and flicker fit misses the V-I's period density by at most 2.2 % and the pump's current density by 8.5 % (it rises 6 % from 100 MHz to 1 GHz). The flicker corners of the ring's own devices sit well below the loop's 11 to 17 MHz bandwidth, which takes out what flicker there is. The largest single devices are the feet and heads of the four stages, 90 to 115 fs each a period.
 
+The detector sees more than the output does: the error it compares each reference cycle, with every source on, is 2.52 ps rms (noise_detector_error_ps), because it holds the whole sum over eight periods and no 1 MHz floor. That is the figure to set beside the lock window.
+
 ![Phase noise by source](../img/phase_noise.png)
 
 The plot (`make phase-noise`, or `python3 bench/plot_phase_noise.py RUN/noise/phase_noise.csv doc/img/phase_noise.png` on a model bench run) is the same model estimate, from the run above.
@@ -69,7 +71,7 @@ The plot (`make phase-noise`, or `python3 bench/plot_phase_noise.py RUN/noise/ph
 ## Checks
 
 - The method against a case with a known answer: `tests/test_noise.py` puts a seeded white current (XSPICE filesource through a VCCS) on one node of a five-stage ring of ngspice's level-1 devices, takes that node's ISF from 20 kicks with the bench's own functions, and compares the predicted period jitter, 1.5 ps, with the spread of 600 simulated periods (1.44 ps; the test holds 12 %). The numeric parts (the hand formula, a sampled white current, the injection's reset, the loop's correction of a static period error and of a vctrl step, the integration) are tested without a simulator.
-- Kick size, step and phase grid: the runs in `doc/notes/noise-kick-phases.md` at twice the charge, at half the step and with every kick half a grid step later gave rj_ps within 0.2 % of each other and each group of sources within 10 %.
+- Kick size, step and phase grid: the runs in `doc/notes/noise-kick-phases.md` at twice the charge, at half the step and with every kick half a grid step later gave rj_ps within 0.2 % of each other and each group of sources within 10 %. On the bench's own plan, `python3 bench/noise.py PARAMS 12 33.17e-12 --reference RUN/noise/kicks.txt --double-charge` (run by hand with the model bench run's environment) gave 1.207 ps against 1.209 ps, each node's rms within 5 % (the mux's na within 7 %).
 - The two bias steps against the model: the V-I's gain from vctrl to the period, through the measured dT/dvbn and dT/dvbp, is 0.9 % below the model's dT/dv at the lock point.
 - Stage 2's rails moved to stages 3 and 4 agree with those stages' own rails within 6 mV over the cycle; stage 1's differ by up to 55 mV (below).
 
