@@ -231,11 +231,11 @@ def edge_series(wave, nodes, level):
 
 
 def residuals(edges, start, stop):
-    """Each series' edges less the straight line fitted to its edges in [start, stop).
+    """Each series' edges less a line fitted to the edges in [start, stop): one period shared
+    by every series, and an offset for each.
 
     Returns (times, residuals) pooled over the series, and the fitted period.
     """
-    # one period shared by every series, each with its own offset
     keys = list(edges)
     rows, values = [], []
     for i, key in enumerate(keys):
@@ -419,6 +419,7 @@ def device_deck(corner, wave, times):
     lines = [
         f"* Siatick random jitter: drain current noise at the ring's bias points at {corner.name}",
         corner.includes().rstrip(),
+        f".include {ROOT / 'spice' / 'junction.sp'}",
         "* sparse solver: KLU breaks .noise",
         ".options abstol=1e-10",
         "",
@@ -438,6 +439,7 @@ def device_deck(corner, wave, times):
                 volts[port] = 0.0 if net == "0" else (corner.vdd if net == "vdd" else
                                                       float(np.interp(t, wave["time"], wave[net])))
             tag = name[1:]
+            fins = device["nfin"]
             lines += [
                 f"Vd_{tag} d_{tag} 0 {volts['d']:.6g}",
                 f"Vm_{tag} d_{tag} dm_{tag} 0",
@@ -445,7 +447,8 @@ def device_deck(corner, wave, times):
                 f"Vs_{tag} s_{tag} 0 {volts['s']:.6g}",
                 f"Vb_{tag} b_{tag} 0 {volts['b']:.6g}",
                 f"{name} dm_{tag} g_{tag} s_{tag} b_{tag} {device['model']} l={device['l']} "
-                f"nfin={device['nfin']}",
+                f"nfin={fins} asej={{jarea({fins})}} adej={{jarea({fins})}} "
+                f"psej={{jperim({fins})}} pdej={{jperim({fins})}}",
                 f"H_{tag} h_{tag} {chain} Vm_{tag} 1",
             ]
             chain = f"h_{tag}"

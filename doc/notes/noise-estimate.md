@@ -71,7 +71,7 @@ The plot (`make phase-noise`, or `python3 bench/plot_phase_noise.py RUN/noise/ph
 ## Checks
 
 - The method against a case with a known answer: `tests/test_noise.py` puts a seeded white current (XSPICE filesource through a VCCS) on one node of a five-stage ring of ngspice's level-1 devices, takes that node's ISF from 20 kicks with the bench's own functions, and compares the predicted period jitter, 1.5 ps, with the spread of 600 simulated periods (1.44 ps; the test holds 12 %). The numeric parts (the hand formula, a sampled white current, the injection's reset, the loop's correction of a static period error and of a vctrl step, the integration) are tested without a simulator.
-- Kick size, step and phase grid: the runs in `doc/notes/noise-kick-phases.md` at twice the charge, at half the step and with every kick half a grid step later gave rj_ps within 0.2 % of each other and each group of sources within 10 %. On the bench's own plan, `python3 bench/noise.py PARAMS 12 33.17e-12 --reference RUN/noise/kicks.txt --double-charge` (run by hand with the model bench run's environment) gave 1.207 ps against 1.209 ps, each node's rms within 5 % (the mux's na within 7 %).
+- Kick size, step and phase grid: the runs in `doc/notes/noise-kick-phases.md` at twice the charge, at half the step and with every kick half a grid step later gave rj_ps within 0.2 % of each other and each group of sources within 10 %. On the bench's own plan, `python3 bench/noise.py PARAMS 12 33.17e-12 --reference RUN/noise/kicks.txt --double-charge` (run by hand with the model bench run's environment) gave 1.207 ps against 1.209 ps, each node's rms within 5 % (the mux's na within 7 %), and `--half-step` gave 1.208 ps, each node's rms within 2 % and each kick within 2 to 9 % of its node's rms.
 - The two bias steps against the model: the V-I's gain from vctrl to the period, through the measured dT/dvbn and dT/dvbp, is 0.9 % below the model's dT/dv at the lock point.
 - Stage 2's rails moved to stages 3 and 4 agree with those stages' own rails within 6 mV over the cycle; stage 1's differ by up to 55 mV (below).
 
