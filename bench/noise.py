@@ -34,17 +34,17 @@ MUX_NODES = ["na", "nb", "pa1", "pa2", "pb1", "pb2"]
 BUFFER_INNER = ["a", "b", "c"]
 
 # kicks: 50 aC in a 2 ps triangle, about 1 % of a stage node's charge. A round holds the
-# main nodes and two of the mux's inner nodes, 8.85 periods in all, so a main node's 20 kicks
+# main nodes and two of the mux's inner nodes, 7.85 periods in all, so a main node's 20 kicks
 # fall on the 20 phases of an even grid and an inner node's 10 kicks (every other round) on 10;
 # the period comes from a short run ahead.
 KICKS = 20
 CHARGE = 50e-18
 KICK_WIDTH = 2e-12
 ROUND = len(MAIN_NODES) + 2
-SLOT = (ROUND - 1 + 17 / KICKS) / ROUND
+SLOT = (ROUND - 2 + 17 / KICKS) / ROUND
 # periods after a kick before its shift is read: every ring node has moved by then (reading
 # from 0.5 or 0.9 periods gave the same sensitivities within 1 %)
-SETTLE = 0.6
+SETTLE = 0.5
 WARMUP = 1.5e-9           # the ring starts where the period run left it
 REFERENCE = 1.2e-9        # unkicked edges fitted ahead of the first kick
 STEP = 1.25e-12           # 200 steps a period at 4 GHz
