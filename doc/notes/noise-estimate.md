@@ -8,7 +8,7 @@ The ring runs free (sel low, ref low) at the model's lock point for N = 8, with 
 
 ## Impulse sensitivity from charge kicks
 
-A kick is 50 aC in a 2 ps triangle of current into one node, about 1 % of a stage node's charge. Its ISF is h = dt/dq (Γ = 2π h q_max / T), the phase shift a kick leaves per coulomb. The shift is the mean change of every ring edge (five nodes, rise and fall) from 0.6 periods after the kick to the next kick, against one period fitted to the unkicked edges before the first kick, with a cubic in time taken out for the period's slow creep (`doc/notes/noise-kick-phases.md`).
+A kick is 50 aC in a 2 ps triangle of current into one node, about 1 % of a stage node's charge. Its ISF is h = dt/dq (Γ = 2π h q_max / T), the phase shift a kick leaves per coulomb. The shift is the mean change of every ring edge (five nodes, rise and fall) from half a period after the kick to the next kick, against one period fitted to the unkicked edges before the first kick, with a cubic in time taken out for the period's slow creep (`doc/notes/noise-kick-phases.md`).
 
 | Nodes kicked | Kicks each | Used for |
 |---|---|---|
@@ -17,7 +17,7 @@ A kick is 50 aC in a 2 ps triangle of current into one node, about 1 % of a stag
 | the mux's inner nodes na, nb, pa1, pb1 | 10 | the mux devices in the paths that conduct while the ring runs free |
 | the buffer's nodes a, b, c and clk_out | 55 | the buffer's devices, from the change of its delay on the next rising output edge |
 
-A round kicks the seven main nodes and two of the inner ones, 8.85 periods in all, so each main node's kicks land on the 20 phases of an even grid and each inner node's on 10. A node's kicks alternate in sign from one grid phase to the next, which keeps the ring's phase close to the plan. The phase of a kick is read from the kicked ring's own fb edges. Of the mux's inner nodes that were not kicked, pa2 hangs on out through the PMOS that the low reference holds on, so it takes out's ISF, and pb2 sits at vdd behind the PMOS that selb holds off, so it takes none. The kick run is 49 ns at a 1.25 ps step (200 steps a period).
+A round kicks the seven main nodes and two of the inner ones, 7.85 periods in all, so each main node's kicks land on the 20 phases of an even grid and each inner node's on 10. A node's kicks alternate in sign from one grid phase to the next, which keeps the ring's phase close to the plan. The phase of a kick is read from the kicked ring's own fb edges. Of the mux's inner nodes that were not kicked, pa2 hangs on out through the PMOS that the low reference holds on, so it takes out's ISF, and pb2 sits at vdd behind the PMOS that selb holds off, so it takes none. The kick run is 44 ns at a 1.25 ps step (200 steps a period).
 
 ## Device noise at the cycle's bias points
 
@@ -47,22 +47,22 @@ The injected edge's own error r is the mux's noise over one edge, half of its pe
 
 ## Results
 
-Model bench at tt, `signoff sim signoff/siatick.toml model --corner tt --out build/signoff/noise-tt` on commit 514294a, schematic blocks, model loop: rj_ps = 1.21 ps against the specification's 3.5 ps (stretch 3.0 ps). By source, each alone through the loop, 1 to 250 MHz:
+Model bench at tt, `signoff sim signoff/siatick.toml model --corner tt --out build/signoff/noise-tt-final2` on commit e4763cc, schematic blocks, model loop: rj_ps = 1.19 ps against the specification's 3.5 ps (stretch 3.0 ps). By source, each alone through the loop, 1 to 250 MHz:
 
-| Source | Enters as | White, per ring period (fs rms) | Flicker corner of the period (MHz) | Jitter, 1 to 250 MHz (ps rms) | Budget group (ps rms) |
+| Source | Enters as | White part | Flicker corner (MHz) | Jitter, 1 to 250 MHz (ps rms) | Budget group (ps rms) |
 |---|---|---|---|---|---|
-| V-I onto vbn and vbp | period | 745 | 0.47 | 1.060 | V-I and pump via vctrl: 1.2 |
+| V-I onto vbn and vbp | period | 745 fs a ring period | 0.47 | 1.060 | V-I and pump via vctrl: 1.2 |
 | pump onto vctrl, both sides on for 33.2 ps a cycle | vctrl step | 0.16 mV a reference cycle | 0.04 (of its current) | 0.195 | |
-| stage heads and feet | period | 292 | 0.03 | 0.413 | ring: 2.0 |
-| stage inverters | period | 194 | 0.03 | 0.275 | |
-| mux in the free-running cycles | period | 150 | 0.24 | 0.211 | mux, counter and buffer: 1.0 |
-| mux, injected edge | injected edge | 106 | | 0.094 | |
-| output buffer | output edge | 99 | 0.24 | 0.035 | |
-| all | | | | 1.209 | 2.5 |
+| stage heads and feet | period | 277 fs a ring period | 0.03 | 0.392 | ring: 2.0 |
+| stage inverters | period | 161 fs a ring period | 0.10 | 0.229 | |
+| mux in the free-running cycles | period | 151 fs a ring period | 0.24 | 0.214 | mux, counter and buffer: 1.0 |
+| mux, injected edge | injected edge | 107 fs | | 0.095 | |
+| output buffer | output edge | 102 fs | 0.26 | 0.036 | |
+| all | | | | 1.193 | 2.5 |
 
-Grouped as the architecture's budget does, the ring gives 0.50 ps (2.0 budgeted), the V-I and the pump 1.08 ps (1.2) and the mux and the buffer 0.23 ps (1.0). The V-I's noise dominates: the stages have no bypass, so every part of the V-I's output current noise moves every stage at once, 1.30 ps of period per mV on vbn and 0.90 ps per mV on vbp, and it is white up to the 1 GHz the deck reaches. The white and flicker fit misses the V-I's period density by at most 2.2 % and the pump's current density by 8.5 % (it rises 6 % from 100 MHz to 1 GHz). The flicker corners of the ring's own devices sit well below the loop's 11 to 17 MHz bandwidth, which takes out what flicker there is. The largest single devices are the feet and heads of the four stages, 90 to 115 fs each a period.
+Grouped as the architecture's budget does, the ring gives 0.45 ps (2.0 budgeted), the V-I and the pump 1.08 ps (1.2) and the mux and the buffer 0.24 ps (1.0). The V-I's noise dominates: the stages have no bypass, so every part of the V-I's output current noise moves every stage at once, 1.30 ps of period per mV on vbn and 0.90 ps per mV on vbp, and it is white up to the 1 GHz the deck reaches. The white and flicker fit misses the V-I's period density by at most 2.2 % and the pump's current density by 8.5 % (it rises 6 % from 100 MHz to 1 GHz). The flicker corners of the ring's own devices sit well below the loop's 11 to 17 MHz bandwidth, which takes out what flicker there is. The largest single devices are the feet and heads of the four stages, 89 to 106 fs each a period.
 
-The detector sees more than the output does: the error it compares each reference cycle, with every source on, is 2.52 ps rms (noise_detector_error_ps), because it holds the whole sum over eight periods and no 1 MHz floor. That is the figure to set beside the lock window.
+The detector sees more than the output does: the error it compares each reference cycle, with every source on, is 2.49 ps rms (noise_detector_error_ps), because it holds the whole sum over eight periods and no 1 MHz floor. That is the figure to set beside the lock window.
 
 ![Phase noise by source](../img/phase_noise.png)
 
@@ -71,9 +71,11 @@ The plot (`make phase-noise`, or `python3 bench/plot_phase_noise.py RUN/noise/ph
 ## Checks
 
 - The method against a case with a known answer: `tests/test_noise.py` puts a seeded white current (XSPICE filesource through a VCCS) on one node of a five-stage ring of ngspice's level-1 devices, takes that node's ISF from 20 kicks with the bench's own functions, and compares the predicted period jitter, 1.5 ps, with the spread of 600 simulated periods (1.44 ps; the test holds 12 %). The numeric parts (the hand formula, a sampled white current, the injection's reset, the loop's correction of a static period error and of a vctrl step, the integration) are tested without a simulator.
-- Kick size, step and phase grid: the runs in `doc/notes/noise-kick-phases.md` at twice the charge, at half the step and with every kick half a grid step later gave rj_ps within 0.2 % of each other and each group of sources within 10 %. On the bench's own plan, `python3 bench/noise.py PARAMS 12 33.17e-12 --reference RUN/noise/kicks.txt --double-charge` (run by hand with the model bench run's environment) gave 1.207 ps against 1.209 ps, each node's rms within 5 % (the mux's na within 7 %), and `--half-step` gave 1.208 ps, each node's rms within 2 % and each kick within 2 to 9 % of its node's rms.
+- Kick size and step on the bench's own plan: `python3 bench/noise.py PARAMS 12 33.17e-12 --double-charge` and `--half-step`, run by hand with the model bench run's environment, gave 1.193 ps both, against 1.193 ps. Kick by kick, against the bench's run, every node's rms lies within 7 % at twice the charge and within 3 % at half the step (each kick within 1.4 to 6 % of its node's rms at half the step).
+- Phase grid: with every kick half a grid step later (on the earlier plan of `doc/notes/noise-kick-phases.md`) rj_ps moved by 0.1 % and each group of sources by at most 10 %.
 - The two bias steps against the model: the V-I's gain from vctrl to the period, through the measured dT/dvbn and dT/dvbp, is 0.9 % below the model's dT/dv at the lock point.
 - Stage 2's rails moved to stages 3 and 4 agree with those stages' own rails within 6 mV over the cycle; stage 1's differ by up to 55 mV (below).
+- Under the planted filter-capacitor fault (Cf typed as 15.5 fF) the model bench at tt still runs the noise part and prints rj_ps = 2.21 ps, with G = 1.53 (on commit 514294a, bandwidth_high missed at 250 MHz as the fault intends).
 
 ## What is not modelled
 
@@ -86,4 +88,4 @@ The plot (`make phase-noise`, or `python3 bench/plot_phase_noise.py RUN/noise/ph
 
 ## Cost
 
-At tt the noise part of the model bench took 182 s on the shared machine (load about 7 on 8 cores): the period run 10 s, the kick run 164 s (49 ns at 1.25 ps), the two `.noise` decks 4 s and the series 4 s. The whole model bench took 6.8 minutes at tt. The planted filter-capacitor fault reruns the model bench at every corner, and its tt run carries the noise part too.
+In the run above the noise part of the model bench took 206 s on the shared machine (load 5 to 8 on 8 cores): the period run 14 s, the kick run 184 s (44 ns at 1.25 ps), the two `.noise` decks and the series 8 s. The whole model bench took 7.5 minutes at tt. Earlier runs with a 10 % longer kick run took 182 and 194 s. The planted filter-capacitor fault reruns the model bench at every corner, and its tt run carries the noise part too (184 s on commit 514294a).

@@ -30,4 +30,4 @@ With these changes, on the kick plan of 1.094-period slots read from 0.9 periods
 | 50 aC, every kick half a grid step later | 1.202 | 0.419 | 0.236 | 0.209 |
 | the same shifts read from 0.5 periods after each kick | 1.199 | 0.391 | 0.262 | 0.212 |
 
-Kick by kick, the half-step run's sensitivities differ from the 1.25 ps run's by 2 to 6 % of each node's rms, with the rms within 3.3 %, and the double charge's by 10 to 22 % (its own kicks move the ring's phase twice as far, 0.019 of a cycle apart at the end), with the rms within 5 %. The kick is therefore small enough, 1.25 ps is fine enough, and 20 phases a node leave about 10 % on each group of sources. The bench now reads from 0.6 periods and kicks every 0.98 periods, to save 10 % of the run.
+Kick by kick, the half-step run's sensitivities differ from the 1.25 ps run's by 2 to 6 % of each node's rms, with the rms within 3.3 %, and the double charge's by 10 to 22 % (its own kicks move the ring's phase twice as far, 0.019 of a cycle apart at the end), with the rms within 5 %. The kick is therefore small enough, 1.25 ps is fine enough, and 20 phases a node leave about 10 % on each group of sources. The bench now reads from half a period and kicks every 0.87 periods, to save a fifth of the run; `doc/notes/noise-estimate.md` has the checks on that plan.
