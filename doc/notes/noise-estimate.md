@@ -15,7 +15,7 @@ A kick is 50 aC in a 2 ps triangle of current into one node, about 1 % of a stag
 | out (mux output), s1, s2, s3, fb | 20 | every device whose drain or source is there |
 | stage 2's starved rails ph and nf | 20 | every stage's heads, feet and inverters; stages 1, 3 and 4 take stage 2's ISF moved to their own output edges (rising for ph, falling for nf) |
 | the mux's inner nodes na, nb, pa1, pb1 | 10 | the mux devices in the paths that conduct while the ring runs free |
-| the buffer's nodes a, b, c and clk_out | 55 | the buffer's devices, from the change of its delay on the next rising output edge |
+| the buffer's nodes a, b, c and clk_out | 45 | the buffer's devices, from the change of its delay on the next rising output edge |
 
 A round kicks the seven main nodes and two of the inner ones, 7.85 periods in all, so each main node's kicks land on the 20 phases of an even grid and each inner node's on 10. A node's kicks alternate in sign from one grid phase to the next, which keeps the ring's phase close to the plan. The phase of a kick is read from the kicked ring's own fb edges. Of the mux's inner nodes that were not kicked, pa2 hangs on out through the PMOS that the low reference holds on, so it takes out's ISF, and pb2 sits at vdd behind the PMOS that selb holds off, so it takes none. The kick run is 44 ns at a 1.25 ps step (200 steps a period).
 
