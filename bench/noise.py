@@ -132,6 +132,8 @@ def kick_deck(corner, kit, band, vctrl, period_guess, charge=CHARGE, step=STEP, 
     vdd = corner.vdd
     ring, buffer, end = kick_plan(period_guess, offset=offset)
     step_n, step_p, windows, t_stop = bias_steps(end + 3 * period_guess, period_guess)
+    # a whole number of ps, so that the end time the log prints in six digits reads as reached
+    t_stop = math.ceil(t_stop / 1e-12) * 1e-12
     if plain:
         ring, buffer, step_n, step_p, t_stop = [], [], "0", "0", PERIOD_RUN
     lines = [

@@ -426,3 +426,16 @@ def test_detrend_keeps_the_kicks_and_drops_a_slow_drift():
 
     assert rms(found - steps) < 0.3 * rms(plain - steps)
     assert rms(found - steps) < 0.1 * rms(steps)
+
+
+def test_kick_run_ends_on_a_whole_ps():
+    class Corner:
+        name, vdd = "tt", 0.7
+
+        def includes(self):
+            return ""
+
+    for period in (252.2e-12, 251.97123e-12, 249.3e-12):
+        _, plan = bench.kick_deck(Corner(), "kit.sp", 12, 0.34, period)
+        assert plan["t_stop"] * 1e12 == pytest.approx(round(plan["t_stop"] * 1e12), abs=1e-6)
+        assert float(f"{plan['t_stop']:.6g}") >= plan["t_stop"] * (1 - 1e-6)
