@@ -47,7 +47,7 @@ The injected edge's own error r is the mux's noise over one edge, half of its pe
 
 ## Results
 
-Model bench at tt, `signoff sim signoff/siatick.toml model --corner tt --out build/signoff/noise-tt-final2` on commit e4763cc, schematic blocks, model loop: rj_ps = 1.19 ps against the specification's 3.5 ps (stretch 3.0 ps). By source, each alone through the loop, 1 to 250 MHz:
+Model bench at tt, `signoff sim signoff/siatick.toml model --corner tt --out build/signoff/noise-tt-final2` on commit e4763cc, schematic blocks, model loop: rj_ps = 1.19 ps (the same 1.19314 ps again on 8d8df7b, which only rounds the kick run's end to a whole ps) against the specification's 3.5 ps (stretch 3.0 ps). By source, each alone through the loop, 1 to 250 MHz:
 
 | Source | Enters as | White part | Flicker corner (MHz) | Jitter, 1 to 250 MHz (ps rms) | Budget group (ps rms) |
 |---|---|---|---|---|---|
@@ -75,7 +75,7 @@ The plot (`make phase-noise`, or `python3 bench/plot_phase_noise.py RUN/noise/ph
 - Phase grid: with every kick half a grid step later (on the earlier plan of `doc/notes/noise-kick-phases.md`) rj_ps moved by 0.1 % and each group of sources by at most 10 %.
 - The two bias steps against the model: the V-I's gain from vctrl to the period, through the measured dT/dvbn and dT/dvbp, is 0.9 % below the model's dT/dv at the lock point.
 - Stage 2's rails moved to stages 3 and 4 agree with those stages' own rails within 6 mV over the cycle; stage 1's differ by up to 55 mV (below).
-- Under the planted filter-capacitor fault (Cf typed as 15.5 fF) the model bench at tt still runs the noise part and prints rj_ps = 2.21 ps, with G = 1.53 (on commit 514294a, bandwidth_high missed at 250 MHz as the fault intends).
+- Under the planted filter-capacitor fault (Cf typed as 15.5 fF) the model bench at tt still runs the noise part and prints rj_ps = 2.18 ps, with G = 1.53 and the detector's error at 5.57 ps rms, while bandwidth_high is missed at 250 MHz as the fault intends (commit 8d8df7b, the patch applied to a copy). On e4763cc the same run stopped: the kick run's end time, printed in six digits, read 1 ppm short of its stop time, so the bench refused it and every model row went unmeasured. The kick run now ends on a whole ps.
 
 ## What is not modelled
 
@@ -88,4 +88,12 @@ The plot (`make phase-noise`, or `python3 bench/plot_phase_noise.py RUN/noise/ph
 
 ## Cost
 
-In the run above the noise part of the model bench took 206 s on the shared machine (load 5 to 8 on 8 cores): the period run 14 s, the kick run 184 s (44 ns at 1.25 ps), the two `.noise` decks and the series 8 s. The whole model bench took 7.5 minutes at tt. Earlier runs with a 10 % longer kick run took 182 and 194 s. The planted filter-capacitor fault reruns the model bench at every corner, and its tt run carries the noise part too (184 s on commit 514294a).
+The noise part of the model bench at tt, with the machine shared (load 5 to 8 on 8 cores):
+
+| Commit | Kick run | Noise part | Whole model bench |
+|---|---|---|---|
+| 514294a (49 ns of kicks) | 164 s | 182 s | 6.8 min |
+| e4763cc (44 ns) | 184 s | 206 s | 7.5 min |
+| 8d8df7b (44 ns), beside the fault's run | 217 s | 241 s | 8.8 min |
+
+The rest of the noise part is the period run (about 14 s), the two `.noise` decks and the series (about 8 s). The bench without the noise part took 3.75 minutes at tt in this session. The planted filter-capacitor fault reruns the model bench at every corner, and its tt run carries the noise part too (241 s on 8d8df7b), so CI gains twice the noise part.
