@@ -164,18 +164,21 @@ class Rig:
         return periods
 
     def injection_deck(self, name, code, vctrl, ratio, arrival, windows, lost_span=0.0,
-                       probes=("ref", "fb", "sel", "pfd_en"), late=0.0, step=STEP, options=""):
+                       probes=("ref", "fb", "sel", "pfd_en"), late=0.0, step=STEP, options="", supply=None):
         """Parked ring released by park and inject arriving `arrival` after a reference rise.
 
         The run ends just after the last of `windows` comparisons, later by `late` for a ring
         whose edge comes after the reference; with `lost_span` the reference has no rising
-        edge after that window and the run goes on for that long after its last one."""
+        edge after that window and the run goes on for that long after its last one. `supply`,
+        when given, holds the deck lines that drive the blocks' vdd in place of the ideal source."""
         vdd = self.vdd
         plan = schedule(arrival, windows, lost_span, late, self.lead)
         r = ratio - 6
         ref_high = plan["ref_high_at_start"]
         lines = self._head(f"Siatick {name}, {self.corner.name}, N = {ratio}, band {code}, vctrl {vctrl:.4f} V",
                            options)
+        if supply is not None:
+            lines[lines.index("Vdd vdd 0 {vdd}")] = "\n".join(supply)
         lines += [
             "",
             "* reference, park and inject through kit buffers with 15 ps edges",
@@ -214,10 +217,10 @@ class Rig:
         return "\n".join(lines), plan
 
     def inject(self, name, code, vctrl, ratio, arrival, windows, lost_span=0.0,
-               probes=("ref", "fb", "sel", "pfd_en"), late=0.0):
+               probes=("ref", "fb", "sel", "pfd_en"), late=0.0, supply=None):
         def make(label, step, options):
             return self.injection_deck(label, code, vctrl, ratio, arrival, windows, lost_span, probes,
-                                       late, step, options)[0]
+                                       late, step, options, supply)[0]
 
         plan = schedule(arrival, windows, lost_span, late, self.lead)
         done = self._simulate(make, name, plan["stop"])

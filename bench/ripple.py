@@ -1,0 +1,151 @@
+"""Ring edges under a 5 mVpp 100 MHz ripple on the blocks' supply, injected at N = 6, 7 and 8 with vctrl held."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import edge_jitter  # noqa: E402
+import injection  # noqa: E402
+import measure  # noqa: E402
+import spicekit  # noqa: E402
+
+T_REF = injection.T_REF
+RATIOS = (6, 7, 8)
+ARRIVAL = 0.9e-9
+
+RIPPLE_PP = 5e-3
+RIPPLE_HZ = 100e6
+RIPPLE_SPAN = 20e-9
+
+# The blocks draw their supply from the package plane, where the ripple is, through a few
+# micro-bumps and the on-die grid, and hold it up with the decap placed around the IP (about
+# 5000 um2 of MOS decap). The 1.6 GHz resonance this leaves is damped to Q = 4 and lies far
+# above the ripple, so the pins see about the ripple of the plane.
+R_SUPPLY = 0.5
+L_SUPPLY = 0.2e-9
+C_DECAP = 50e-12
+
+# Injected cycles from the first injection until the ring repeats, then the cycles compared
+# with each other to show that it does.
+SETTLE_CYCLES = 2
+BASE_CYCLES = 2
+# The unrippled run is periodic in the reference period after settling (the bench checks it
+# to PERIODIC), so the cycles before the ripple starts stand for the same run without ripple.
+PERIODIC = 0.05e-12
+
+# The ripple is locked to the reference (five reference cycles a period), so a run samples the
+# error of a cycle at five phases only. Starting it half a reference period after an injection
+# puts those phases 18 degrees either side of its crests, the largest peak-to-peak that a
+# locked ripple can give (0.95 of crest to crest).
+RIPPLE_DELAY = T_REF / 2
+
+PROBES = ("fb", "vdd", "vctrl")
+STEP = 6e-12
+
+
+def supply_lines(start):
+    return [
+        f"* supply: {RIPPLE_PP * 1e3:g} mVpp at {RIPPLE_HZ / 1e6:g} MHz on the package plane from {start * 1e9:.4f} ns",
+        f"Vdd plane 0 sin({{vdd}} {RIPPLE_PP / 2:g} {RIPPLE_HZ:g} {start:.6g})",
+        "* bumps and grid, on-die decap at the blocks' pins",
+        f"Rsupply plane grid {{{R_SUPPLY:g}*res_scale}}",
+        f"Lsupply grid vdd {L_SUPPLY:g}",
+        f"Cdecap vdd 0 {{{C_DECAP:g}*cap_scale}} ic={{vdd}}",
+    ]
+
+
+def tone(t, v, start, stop, hz):
+    """Peak-to-peak of the component of v at hz over [start, stop], a whole number of its periods."""
+    grid = np.linspace(start, stop, 4001)[:-1]
+    sample = np.interp(grid, t, v)
+    phase = 2 * np.pi * hz * grid
+    return 2 * 2 * np.hypot(np.mean(sample * np.sin(phase)), np.mean(sample * np.cos(phase)))
+
+
+def ratio_run(rig, tuning, ratio, home):
+    """Edge differences of one ratio's run, with the pin's ripple."""
+    vdd = rig.vdd
+    code, vctrl = tuning.setting(T_REF / ratio, tuning.slope(home))
+
+    plan = injection.schedule(ARRIVAL, 1, lead=rig.lead)
+    first = plan["first"]
+    ripple_start = first + (SETTLE_CYCLES + BASE_CYCLES) * T_REF + RIPPLE_DELAY
+    # the run stops a little after the span, past the fb edge that closes it
+    whole = int((RIPPLE_DELAY + RIPPLE_SPAN) // T_REF)
+    windows = SETTLE_CYCLES + BASE_CYCLES + whole
+    late = RIPPLE_DELAY + RIPPLE_SPAN - whole * T_REF + 0.3e-9
+    wave, plan = rig.inject(f"ripple_n{ratio}", code, vctrl, ratio, ARRIVAL, windows, probes=PROBES,
+                            late=late, supply=supply_lines(ripple_start))
+    if abs(plan["first"] - first) > 1e-15:
+        raise spicekit.BenchError("the first injection moved between the plan and the run")
+
+    t = wave["time"]
+    fb = measure.crossings(t, wave["fb"], vdd / 2, "rise")
+
+    # cycles cut half a ring period after each injection, away from every edge
+    offset = T_REF / ratio / 2
+    base = first + SETTLE_CYCLES * T_REF + offset
+    spread = edge_jitter.periodicity(fb, base, T_REF, BASE_CYCLES)
+    shape = edge_jitter.cycle(fb, base + (BASE_CYCLES - 1) * T_REF, T_REF)
+    if shape.size != ratio:
+        raise spicekit.BenchError(f"N = {ratio}: {shape.size} fb edges in a reference cycle")
+    if spread > PERIODIC:
+        raise spicekit.BenchError(f"N = {ratio}: the unrippled cycles differ by {spread * 1e12:.3f} ps")
+    reference = edge_jitter.repeat(shape, base + (BASE_CYCLES - 1) * T_REF, T_REF, whole + 3)
+    diff = edge_jitter.differences(fb, reference, ripple_start, ripple_start + RIPPLE_SPAN)
+
+    quiet = (t >= base) & (t < ripple_start)
+    rippled = (t >= ripple_start) & (t <= ripple_start + RIPPLE_SPAN)
+    pin = {
+        "pp": np.ptp(wave["vdd"][rippled]),
+        "tone": tone(t, wave["vdd"], ripple_start, ripple_start + RIPPLE_SPAN, RIPPLE_HZ),
+        "quiet": np.ptp(wave["vdd"][quiet]),
+        "vctrl": np.ptp(wave["vctrl"][rippled]),
+    }
+    print(f"# N = {ratio}: band {code}, vctrl {vctrl:.4f} V, {diff.size} fb edges compared, "
+          f"unrippled cycles repeat within {spread * 1e15:.1f} fs", file=sys.stderr)
+    return diff, pin
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--step", type=float, default=STEP, help="largest time step of the ripple runs, s")
+    parser.add_argument("--ratio", type=int, action="append", choices=RATIOS,
+                        help="run only these ratios (all three by default)")
+    args = parser.parse_args(argv)
+
+    corner = spicekit.Corner()
+    tuning = injection.Tuning(injection.Rig(corner))
+    rig = injection.Rig(corner, step=args.step)
+    ratios = args.ratio or list(RATIOS)
+
+    # band and vctrl for each ratio's ring period, the rings run in as few batches as they can
+    tuning.measure([(c, tuning.mid) for c in (0, 21, 42, 63)], rig.sweep_stop, slow_ok=True)
+    homes = {n: tuning.code_for(T_REF / n) for n in ratios}
+    upper = round(tuning.mid + 0.1 * rig.vdd, 6)
+    tuning.measure([(c, tuning.mid) for h in homes.values() for c in (h - 1, h, h + 1) if 0 <= c <= 63]
+                   + [(h, upper) for h in homes.values()])
+
+    figures = {}
+    for ratio in ratios:
+        diff, pin = ratio_run(rig, tuning, ratio, homes[ratio])
+        figures[ratio] = edge_jitter.peak_to_peak(diff) * 1e12
+        print(f"# N = {ratio}: jitter {figures[ratio]:.3f} ps pp, edges from {diff.min() * 1e12:+.3f} to "
+              f"{diff.max() * 1e12:+.3f} ps", file=sys.stderr)
+        print(f"# N = {ratio}: ripple at the blocks' vdd pin {pin['tone'] * 1e3:.3f} mVpp at 100 MHz, "
+              f"{pin['pp'] * 1e3:.3f} mVpp in all ({pin['quiet'] * 1e3:.3f} mVpp before the ripple), "
+              f"vctrl moves {pin['vctrl'] * 1e3:.3f} mVpp")
+    ratio, value = edge_jitter.worst(figures)
+    print(f"# worst ratio N = {ratio}")
+    return value
+
+
+if __name__ == "__main__":
+    try:
+        value = main()
+    except (spicekit.BenchError, ValueError, OSError) as error:
+        spicekit.fail(str(error))
+    print(f"jitter_pp_ps = {value:.3f}")
