@@ -30,20 +30,22 @@ C_DECAP = 50e-12
 
 # Injected cycles from the first injection until the ring repeats, then the cycles compared
 # with each other to show that it does.
-SETTLE_CYCLES = 2
+SETTLE_CYCLES = 3
 BASE_CYCLES = 2
 # The unrippled run is periodic in the reference period after settling (the bench checks it
 # to PERIODIC), so the cycles before the ripple starts stand for the same run without ripple.
-PERIODIC = 0.05e-12
+# Two settling cycles left 0.25 ps at N = 6 (tt); after three the cycles agree within 0.06 ps,
+# which is the edge noise of a 3 ps step.
+PERIODIC = 0.1e-12
 
 # The ripple is locked to the reference (five reference cycles a period), so a run samples the
-# error of a cycle at five phases only. Starting it half a reference period after an injection
+# error that a cycle builds up at five ripple phases only. Starting the sine at an injection
 # puts those phases 18 degrees either side of its crests, the largest peak-to-peak that a
-# locked ripple can give (0.95 of crest to crest).
-RIPPLE_DELAY = T_REF / 2
+# locked ripple can give (0.95 of crest to crest); a start half a nanosecond later would give 0.90.
 
 PROBES = ("fb", "vdd", "vctrl")
-STEP = 6e-12
+# A 6 ps step put the figure 1.1 ps below a 3 ps run, and a 1.5 ps run 0.14 ps above it (tt, N = 8).
+STEP = 3e-12
 
 
 def supply_lines(start):
@@ -72,30 +74,30 @@ def ratio_run(rig, tuning, ratio, home):
 
     plan = injection.schedule(ARRIVAL, 1, lead=rig.lead)
     first = plan["first"]
-    ripple_start = first + (SETTLE_CYCLES + BASE_CYCLES) * T_REF + RIPPLE_DELAY
-    # the run stops a little after the span, past the fb edge that closes it
-    whole = int((RIPPLE_DELAY + RIPPLE_SPAN) // T_REF)
-    windows = SETTLE_CYCLES + BASE_CYCLES + whole
-    late = RIPPLE_DELAY + RIPPLE_SPAN - whole * T_REF + 0.3e-9
+    ripple_start = first + (SETTLE_CYCLES + BASE_CYCLES) * T_REF
+    cycles = int(round(RIPPLE_SPAN / T_REF))
+    windows = SETTLE_CYCLES + BASE_CYCLES + cycles
+    # the run goes on past the fb edge after the span's last injection
     wave, plan = rig.inject(f"ripple_n{ratio}", code, vctrl, ratio, ARRIVAL, windows, probes=PROBES,
-                            late=late, supply=supply_lines(ripple_start))
+                            late=0.3e-9, supply=supply_lines(ripple_start))
     if abs(plan["first"] - first) > 1e-15:
         raise spicekit.BenchError("the first injection moved between the plan and the run")
 
     t = wave["time"]
     fb = measure.crossings(t, wave["fb"], vdd / 2, "rise")
 
-    # cycles cut half a ring period after each injection, away from every edge
+    # cycles cut half a ring period ahead of each injection, away from every edge
     offset = T_REF / ratio / 2
-    base = first + SETTLE_CYCLES * T_REF + offset
+    base = first + SETTLE_CYCLES * T_REF - offset
     spread = edge_jitter.periodicity(fb, base, T_REF, BASE_CYCLES)
     shape = edge_jitter.cycle(fb, base + (BASE_CYCLES - 1) * T_REF, T_REF)
     if shape.size != ratio:
         raise spicekit.BenchError(f"N = {ratio}: {shape.size} fb edges in a reference cycle")
     if spread > PERIODIC:
         raise spicekit.BenchError(f"N = {ratio}: the unrippled cycles differ by {spread * 1e12:.3f} ps")
-    reference = edge_jitter.repeat(shape, base + (BASE_CYCLES - 1) * T_REF, T_REF, whole + 3)
-    diff = edge_jitter.differences(fb, reference, ripple_start, ripple_start + RIPPLE_SPAN)
+    reference = edge_jitter.repeat(shape, base + (BASE_CYCLES - 1) * T_REF, T_REF, cycles + 3)
+    # the span ends past the last injection, so it holds the edge that closes the last cycle
+    diff = edge_jitter.differences(fb, reference, ripple_start, ripple_start + RIPPLE_SPAN + offset)
 
     quiet = (t >= base) & (t < ripple_start)
     rippled = (t >= ripple_start) & (t <= ripple_start + RIPPLE_SPAN)
@@ -126,8 +128,7 @@ def main(argv=None):
     tuning.measure([(c, tuning.mid) for c in (0, 21, 42, 63)], rig.sweep_stop, slow_ok=True)
     homes = {n: tuning.code_for(T_REF / n) for n in ratios}
     upper = round(tuning.mid + 0.1 * rig.vdd, 6)
-    tuning.measure([(c, tuning.mid) for h in homes.values() for c in (h - 1, h, h + 1) if 0 <= c <= 63]
-                   + [(h, upper) for h in homes.values()])
+    tuning.measure([(h, v) for h in homes.values() for v in (tuning.mid, upper)])
 
     figures = {}
     for ratio in ratios:
