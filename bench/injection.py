@@ -164,13 +164,15 @@ class Rig:
         return periods
 
     def injection_deck(self, name, code, vctrl, ratio, arrival, windows, lost_span=0.0,
-                       probes=("ref", "fb", "sel", "pfd_en"), late=0.0, step=STEP, options="", supply=None):
+                       probes=("ref", "fb", "sel", "pfd_en"), late=0.0, step=STEP, options="",
+                       supply=None, hold=None):
         """Parked ring released by park and inject arriving `arrival` after a reference rise.
 
         The run ends just after the last of `windows` comparisons, later by `late` for a ring
         whose edge comes after the reference; with `lost_span` the reference has no rising
         edge after that window and the run goes on for that long after its last one. `supply`,
-        when given, holds the deck lines that drive the blocks' vdd in place of the ideal source."""
+        when given, holds the deck lines that drive the blocks' vdd in place of the ideal source,
+        and `hold` the lines from vc to vctrl in place of the preset impedance and its capacitor."""
         vdd = self.vdd
         plan = schedule(arrival, windows, lost_span, late, self.lead)
         r = ratio - 6
@@ -191,8 +193,7 @@ class Rig:
             "",
             "* vctrl held through the preset impedance, the filter capacitor on it",
             f"Vc vc 0 {vctrl:.6f}",
-            "Rc vc vctrl {25k*res_scale}",
-            "Cf vctrl 0 {100f*cap_scale}",
+            *(hold if hold is not None else ["Rc vc vctrl {25k*res_scale}", "Cf vctrl 0 {100f*cap_scale}"]),
             "",
             "* ring, bias and select counter",
             f"Xline ref sel selb out s1 s2 s3 fb vbp vbn {' '.join(bits(code))} vdd 0 sia_line",
@@ -217,10 +218,10 @@ class Rig:
         return "\n".join(lines), plan
 
     def inject(self, name, code, vctrl, ratio, arrival, windows, lost_span=0.0,
-               probes=("ref", "fb", "sel", "pfd_en"), late=0.0, supply=None):
+               probes=("ref", "fb", "sel", "pfd_en"), late=0.0, supply=None, hold=None):
         def make(label, step, options):
             return self.injection_deck(label, code, vctrl, ratio, arrival, windows, lost_span, probes,
-                                       late, step, options, supply)[0]
+                                       late, step, options, supply, hold)[0]
 
         plan = schedule(arrival, windows, lost_span, late, self.lead)
         done = self._simulate(make, name, plan["stop"])

@@ -28,14 +28,20 @@ R_SUPPLY = 0.5
 L_SUPPLY = 0.2e-9
 C_DECAP = 50e-12
 
+# vctrl from its source through 10 kOhm onto the loop filter's own capacitor. At 100 MHz the
+# V-I's coupling into vctrl sees 0.7 of the loop's impedance there, and the start-up kick on
+# vctrl settles in 1.6 ns (2 ns at ss). Behind the 25 kOhm preset impedance and 100 fF it took
+# 3.3 ns at ss and left the cycles 0.14 ps apart after three settling cycles.
+HOLD = ["Rhold vc vctrl {10k*res_scale}", "Cloop vctrl 0 {155f*cap_scale}"]
+
 # Injected cycles from the first injection until the ring repeats, then the cycles compared
 # with each other to show that it does.
-SETTLE_CYCLES = 3
+SETTLE_CYCLES = 4
 BASE_CYCLES = 2
 # The unrippled run is periodic in the reference period after settling (the bench checks it
 # to PERIODIC), so the cycles before the ripple starts stand for the same run without ripple.
-# Two settling cycles left 0.25 ps at N = 6 (tt); after three the cycles agree within 0.06 ps,
-# which is the edge noise of a 3 ps step.
+# The floating switch nodes of the banks' open bits settle slowest: after three cycles they
+# still moved the edges 0.11 ps a cycle at ss (N = 6), and after four about half that.
 PERIODIC = 0.1e-12
 
 # The ripple is locked to the reference (five reference cycles a period), so a run samples the
@@ -79,7 +85,7 @@ def ratio_run(rig, tuning, ratio, home):
     windows = SETTLE_CYCLES + BASE_CYCLES + cycles
     # the run goes on past the fb edge after the span's last injection
     wave, plan = rig.inject(f"ripple_n{ratio}", code, vctrl, ratio, ARRIVAL, windows, probes=PROBES,
-                            late=0.3e-9, supply=supply_lines(ripple_start))
+                            late=0.3e-9, supply=supply_lines(ripple_start), hold=HOLD)
     if abs(plan["first"] - first) > 1e-15:
         raise spicekit.BenchError("the first injection moved between the plan and the run")
 
