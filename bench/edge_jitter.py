@@ -107,3 +107,22 @@ def worst(figures):
             raise ValueError(f"figure {key!r} is {value!r}")
     key = max(figures, key=lambda k: figures[k])
     return key, float(figures[key])
+
+
+def tone_pp(t, v, start, stop, hz):
+    """Peak-to-peak of the component of v at hz over [start, stop], which must hold a whole
+    number of its periods."""
+    t = _train(t, "time")
+    v = np.asarray(v, dtype=float)
+    if v.shape != t.shape or not np.all(np.isfinite(v)):
+        raise ValueError("values must be finite and match the times")
+    start, stop = _span(start, stop)
+    if start < t[0] or stop > t[-1]:
+        raise ValueError("the waveform does not cover the span")
+    periods = (stop - start) * hz
+    if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
+        raise ValueError(f"the span holds {periods:.4g} periods, not a whole number")
+    grid = np.linspace(start, stop, 200 * int(round(periods)) + 1)[:-1]
+    sample = np.interp(grid, t, v)
+    phase = 2 * np.pi * hz * grid
+    return float(4 * np.hypot(np.mean(sample * np.sin(phase)), np.mean(sample * np.cos(phase))))

@@ -1,4 +1,4 @@
-"""Ring edges under a 5 mVpp 100 MHz ripple on the blocks' supply, injected at N = 6, 7 and 8 with vctrl held."""
+"""Ring edges under 5 mVpp of 100 MHz ripple on the blocks' supply, injected at N = 6, 7 and 8, vctrl held."""
 
 import argparse
 import sys
@@ -36,12 +36,12 @@ HOLD = ["Rhold vc vctrl {10k*res_scale}", "Cloop vctrl 0 {155f*cap_scale}"]
 
 # Injected cycles from the first injection until the ring repeats, then the cycles compared
 # with each other to show that it does.
-SETTLE_CYCLES = 4
+SETTLE_CYCLES = 6
 BASE_CYCLES = 2
 # The unrippled run is periodic in the reference period after settling (the bench checks it
 # to PERIODIC), so the cycles before the ripple starts stand for the same run without ripple.
-# The floating switch nodes of the banks' open bits settle slowest: after three cycles they
-# still moved the edges 0.11 ps a cycle at ss (N = 6), and after four about half that.
+# The floating switch nodes of the banks' open bits settle slowest, by a factor of about 0.6 a
+# cycle at ss: after four cycles they still moved the edges 0.14 ps a cycle there (N = 8).
 PERIODIC = 0.1e-12
 
 # The ripple is locked to the reference (five reference cycles a period), so a run samples the
@@ -63,14 +63,6 @@ def supply_lines(start):
         f"Lsupply grid vdd {L_SUPPLY:g}",
         f"Cdecap vdd 0 {{{C_DECAP:g}*cap_scale}} ic={{vdd}}",
     ]
-
-
-def tone(t, v, start, stop, hz):
-    """Peak-to-peak of the component of v at hz over [start, stop], a whole number of its periods."""
-    grid = np.linspace(start, stop, 4001)[:-1]
-    sample = np.interp(grid, t, v)
-    phase = 2 * np.pi * hz * grid
-    return 2 * 2 * np.hypot(np.mean(sample * np.sin(phase)), np.mean(sample * np.cos(phase)))
 
 
 def ratio_run(rig, tuning, ratio, home):
@@ -109,7 +101,7 @@ def ratio_run(rig, tuning, ratio, home):
     rippled = (t >= ripple_start) & (t <= ripple_start + RIPPLE_SPAN)
     pin = {
         "pp": np.ptp(wave["vdd"][rippled]),
-        "tone": tone(t, wave["vdd"], ripple_start, ripple_start + RIPPLE_SPAN, RIPPLE_HZ),
+        "tone": edge_jitter.tone_pp(t, wave["vdd"], ripple_start, ripple_start + RIPPLE_SPAN, RIPPLE_HZ),
         "quiet": np.ptp(wave["vdd"][quiet]),
         "vctrl": np.ptp(wave["vctrl"][rippled]),
     }
@@ -121,23 +113,20 @@ def ratio_run(rig, tuning, ratio, home):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--step", type=float, default=STEP, help="largest time step of the ripple runs, s")
-    parser.add_argument("--ratio", type=int, action="append", choices=RATIOS,
-                        help="run only these ratios (all three by default)")
     args = parser.parse_args(argv)
 
     corner = spicekit.Corner()
     tuning = injection.Tuning(injection.Rig(corner))
     rig = injection.Rig(corner, step=args.step)
-    ratios = args.ratio or list(RATIOS)
 
     # band and vctrl for each ratio's ring period, the rings run in as few batches as they can
     tuning.measure([(c, tuning.mid) for c in (0, 21, 42, 63)], rig.sweep_stop, slow_ok=True)
-    homes = {n: tuning.code_for(T_REF / n) for n in ratios}
+    homes = {n: tuning.code_for(T_REF / n) for n in RATIOS}
     upper = round(tuning.mid + 0.1 * rig.vdd, 6)
     tuning.measure([(h, v) for h in homes.values() for v in (tuning.mid, upper)])
 
     figures = {}
-    for ratio in ratios:
+    for ratio in RATIOS:
         diff, pin = ratio_run(rig, tuning, ratio, homes[ratio])
         figures[ratio] = edge_jitter.peak_to_peak(diff) * 1e12
         print(f"# N = {ratio}: jitter {figures[ratio]:.3f} ps pp, edges from {diff.min() * 1e12:+.3f} to "

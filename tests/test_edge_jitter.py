@@ -104,3 +104,19 @@ def test_worst_refuses_a_missing_figure():
         ej.worst({6: 12.0, 7: None})
     with pytest.raises(ValueError):
         ej.worst({})
+
+
+def test_tone_picks_the_ripple_out_of_the_ring_noise():
+    t = np.linspace(0, 40 * NS, 40001)
+    v = 0.7 + 2.5e-3 * np.sin(2 * np.pi * 100e6 * (t - 3 * NS)) + 0.4e-3 * np.sin(2 * np.pi * 4e9 * t)
+    assert ej.tone_pp(t, v, 10 * NS, 30 * NS, 100e6) == pytest.approx(5e-3, rel=1e-3)
+    assert ej.tone_pp(t, v, 10 * NS, 30 * NS, 4e9) == pytest.approx(0.8e-3, rel=1e-2)
+
+
+def test_tone_refuses_a_broken_span():
+    t = np.linspace(0, 40 * NS, 40001)
+    v = 0.7 + 2.5e-3 * np.sin(2 * np.pi * 100e6 * t)
+    with pytest.raises(ValueError, match="whole number"):
+        ej.tone_pp(t, v, 10 * NS, 25 * NS, 100e6)
+    with pytest.raises(ValueError, match="cover"):
+        ej.tone_pp(t, v, 30 * NS, 50 * NS, 100e6)
