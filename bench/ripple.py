@@ -50,19 +50,28 @@ PERIODIC = 0.1e-12
 # locked ripple can give (0.95 of crest to crest); a start half a nanosecond later would give 0.90.
 
 PROBES = ("fb", "vdd", "vctrl")
-# A 6 ps step put the figure 1.1 ps below a 3 ps run, and a 1.5 ps run 0.14 ps above it (tt, N = 8).
+# A 6 ps step read 1.1 ps below a 3 ps run. At 1.5 ps the three ratios read 0.04, 0.02 and 0.27 ps
+# above their 3 ps figures (tt).
 STEP = 3e-12
 
 
-def supply_lines(start):
+def supply_lines(start, ripple=True):
+    source = f"sin({{vdd}} {RIPPLE_PP / 2:g} {RIPPLE_HZ:g} {start:.6g})" if ripple else "{vdd}"
     return [
-        f"* supply: {RIPPLE_PP * 1e3:g} mVpp at {RIPPLE_HZ / 1e6:g} MHz on the package plane from {start * 1e9:.4f} ns",
-        f"Vdd plane 0 sin({{vdd}} {RIPPLE_PP / 2:g} {RIPPLE_HZ:g} {start:.6g})",
+        f"* supply: {RIPPLE_PP * 1e3 if ripple else 0:g} mVpp at {RIPPLE_HZ / 1e6:g} MHz on the package plane "
+        f"from {start * 1e9:.4f} ns",
+        f"Vdd plane 0 {source}",
         "* bumps and grid, on-die decap at the blocks' pins",
         f"Rsupply plane grid {{{R_SUPPLY:g}*res_scale}}",
         f"Lsupply grid vdd {L_SUPPLY:g}",
         f"Cdecap vdd 0 {{{C_DECAP:g}*cap_scale}} ic={{vdd}}",
     ]
+
+
+def retry(rig, name):
+    """The solver retry that a run ended on, 0 for none."""
+    done = [int(path.stem.rsplit("_retry", 1)[1]) for path in rig.corner.dir.glob(f"{name}_retry*.dat")]
+    return max(done, default=0)
 
 
 def ratio_run(rig, tuning, ratio, home):
@@ -76,10 +85,14 @@ def ratio_run(rig, tuning, ratio, home):
     cycles = int(round(RIPPLE_SPAN / T_REF))
     windows = SETTLE_CYCLES + BASE_CYCLES + cycles
     # the run goes on past the fb edge after the span's last injection
-    wave, plan = rig.inject(f"ripple_n{ratio}", code, vctrl, ratio, ARRIVAL, windows, probes=PROBES,
-                            late=0.3e-9, supply=supply_lines(ripple_start), hold=HOLD)
-    if abs(plan["first"] - first) > 1e-15:
-        raise spicekit.BenchError("the first injection moved between the plan and the run")
+    def run(name, ripple):
+        wave, plan = rig.inject(name, code, vctrl, ratio, ARRIVAL, windows, probes=PROBES, late=0.3e-9,
+                                supply=supply_lines(ripple_start, ripple), hold=HOLD)
+        if abs(plan["first"] - first) > 1e-15:
+            raise spicekit.BenchError("the first injection moved between the plan and the run")
+        return wave
+
+    wave = run(f"ripple_n{ratio}", True)
 
     t = wave["time"]
     fb = measure.crossings(t, wave["fb"], vdd / 2, "rise")
@@ -91,9 +104,17 @@ def ratio_run(rig, tuning, ratio, home):
     shape = edge_jitter.cycle(fb, base + (BASE_CYCLES - 1) * T_REF, T_REF)
     if shape.size != ratio:
         raise spicekit.BenchError(f"N = {ratio}: {shape.size} fb edges in a reference cycle")
-    if spread > PERIODIC:
-        raise spicekit.BenchError(f"N = {ratio}: the unrippled cycles differ by {spread * 1e12:.3f} ps")
-    reference = edge_jitter.repeat(shape, base + (BASE_CYCLES - 1) * T_REF, T_REF, cycles + 3)
+    if spread <= PERIODIC:
+        reference = edge_jitter.repeat(shape, base + (BASE_CYCLES - 1) * T_REF, T_REF, cycles + 3)
+    else:
+        # still settling, so the same run without ripple is simulated in full
+        print(f"# N = {ratio}: the unrippled cycles differ by {spread * 1e12:.3f} ps, so the edges are "
+              f"compared with a second run without ripple", file=sys.stderr)
+        quiet_wave = run(f"quiet_n{ratio}", False)
+        # a solver retry runs at a finer step, and the two runs must share theirs
+        if retry(rig, f"ripple_n{ratio}") != retry(rig, f"quiet_n{ratio}"):
+            raise spicekit.BenchError(f"N = {ratio}: the runs with and without ripple ended at different steps")
+        reference = measure.crossings(quiet_wave["time"], quiet_wave["fb"], vdd / 2, "rise")
     # the span ends past the last injection, so it holds the edge that closes the last cycle
     diff = edge_jitter.differences(fb, reference, ripple_start, ripple_start + RIPPLE_SPAN + offset)
 
