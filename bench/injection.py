@@ -191,7 +191,7 @@ class Rig:
             f"Vinject inject_in 0 pwl(0 0 {self.lead:.4g} 0 {self.lead + 15e-12:.4g} {{vdd}})",
             "Xinject 0 vaid inject_in inject BUFx2_ASAP7_75t_L",
             "",
-            "* vctrl held through the preset impedance, the filter capacitor on it",
+            "* vctrl held through a resistor, the filter capacitor on it",
             f"Vc vc 0 {vctrl:.6f}",
             *(hold if hold is not None else ["Rc vc vctrl {25k*res_scale}", "Cf vctrl 0 {100f*cap_scale}"]),
             "",

@@ -1,0 +1,85 @@
+# Supply-ripple bench
+
+The ripple bench (`bench/ripple.py`) runs the ring as it runs in the loop, injected once every N cycles with vctrl held, and puts a 5 mVpp 100 MHz sine on the blocks' supply. It prints `jitter_pp_ps`, the peak-to-peak of the edge-by-edge difference between the rippled fb edges and the same ring without ripple, worst of N = 6, 7 and 8. The rows are supply_jitter (25 ps, every corner) and supply_jitter_stretch (18 ps, printed only). All figures here are from the schematic.
+
+## Fixture
+
+The netlist is the injection rig that the mux and select benches use: the mux, the four starved stages with their banks, the V-I and the select counter, with the loop's loads on their taps (kit inverters for the detector and the output buffer on fb and for the prescaler on s2, the pump's mirror diode on icp, kit inverters on sel and pfd_en). The kit buffers that drive ref, park and inject and the kit inverters that set the band and ratio bits stand for the outside world, so they sit on their own clean supply. The pump is not in the netlist.
+
+vctrl comes from an ideal source through 10 kOhm onto the loop filter's own capacitor (155 fF, both scaled with the corner). At 100 MHz that node has 0.7 of the impedance it has in the loop, so any coupling from the supply into vctrl through the V-I's devices is seen. It moved vctrl by 0.001 to 0.007 mVpp, worth about 0.01 ps.
+
+The blocks' vdd is fed through a supply impedance:
+
+| Element | Value | Reason |
+|---|---|---|
+| Source | vdd + 2.5 mV sin(2π 100 MHz t) | the package plane, where the ripple is |
+| R | 0.5 Ohm x res_scale | a few micro-bumps and the on-die grid to the IP |
+| L | 0.2 nH | bumps and the package route |
+| C | 50 pF x cap_scale | on-die MOS decap around the IP, about 5000 um2 |
+
+The resonance lies at 1.6 GHz with Q = 4, far above the ripple, so the pins see about the ripple of the plane, and the ring's own supply current gives the pins a little noise at its own frequency, which is the same in every reference cycle. The bench prints the 100 MHz component at the pins as a comment line: 5.02 mVpp at every corner, 5.1 to 5.3 mVpp in all, of which 0.1 to 0.3 mVpp is there before the ripple starts.
+
+## Run
+
+Each ratio gets its own band and vctrl for T_ref / N, found as the mux bench finds 4 GHz (`Tuning.setting`, two batches of free-running rings at the corner). The ring is parked while the V-I settles, then injected from the first reference edge after park. Six injected cycles let the ring settle, the next two are compared with each other, and the ripple starts at the next injection and runs for 20 ns (ten reference cycles, two ripple periods).
+
+We measure the rising edges of fb, the last stage. fb is the edge that the output buffer forwards and the detector compares, and it carries the whole error that a reference cycle builds up, while the mux output lags that build-up by four stage delays.
+
+The run without ripple is the same run before the ripple starts. Once settled it repeats every reference period, so the last unrippled cycle, repeated, gives the unrippled edge train for the whole ripple span. The bench checks that the two unrippled cycles agree within 0.1 ps, and at tt, ss and ff they agreed within 4 to 56 fs. This costs about 30 % less than a second run would. Where the two cycles differ by more, the bench simulates the same run without ripple in full, at the same step, and compares the edges with that run instead. The edges are then paired one by one over the span, whose ends move to the middle of a gap between edges. The bench fails if any run fails, if a reference cycle does not hold exactly N fb edges, if the two trains hold different numbers of edges, or if an edge lies a quarter of the shortest gap or more from its partner.
+
+The ripple and the reference are locked (five reference cycles to one ripple period), so a run samples the error of a reference cycle at five ripple phases. Starting the sine at an injection puts them 18 degrees either side of the crests, which gives 0.95 of the crest-to-crest error, the most a locked ripple can give. A start half a nanosecond later would give 0.90. A ripple that drifts against the reference could reach the crests themselves, up to 5 % more than the bench prints.
+
+## Settling
+
+The periodicity check caught three cases before the present settling:
+
+1. Two settling cycles left 0.25 ps between the compared cycles at tt (N = 6), on the fb edge that arrives inside the sel window, since the ring was tuned 14 ps late.
+2. Three cycles left 0.14 ps at ss (N = 6), with vctrl held behind the rig's 25 kOhm and 100 fF. vctrl was still relaxing from its start-up kick with a 3.3 ns time constant. The 10 kOhm and 155 fF hold settles in 2 ns at ss.
+3. Three and four cycles still left 0.11 and 0.14 ps at ss (N = 6 and 8). The bank switch nodes of the open bits float, and their level climbs by a factor of about 0.6 less each cycle (bit 0 of the first bank from 153 to 162 mV over four cycles, its lowest level from -67 to -56 mV), which stretches the ring period a little each cycle. Six cycles bring it under 0.06 ps at the three corners. The figures of the first two ratios at ss moved by 0.01 and 0.02 ps between four and six settling cycles, so the drift hardly touches the figure, but the check holds the bench to it.
+4. At ss and -40 C the drift barely decays (0.11, 0.12, 0.12 and 0.11 ps in cycles four to seven at N = 8), because the switch nodes leak far less when cold, and N = 8 failed the check after six cycles. That case is why the bench falls back to a second run.
+
+## Time step
+
+Timing is the figure, so it was run at several steps (tt, N = 8, one version of the bench with the ripple started 1 ns into a cycle, two settling cycles and vctrl behind 25 kOhm):
+
+| Step (ps) | jitter (ps) |
+|---|---|
+| 6 | 13.02 |
+| 4 | 13.62 |
+| 3 | 14.10 |
+| 1.5 | 14.25 |
+
+A coarse step reads low, because trapezoidal integration at 6 ps damps the ring's response to its supply. The step is 3 ps. The final bench run at tt with `--step 1.5e-12` (wall time 727 s) gave:
+
+| N | 3 ps (ps) | 1.5 ps (ps) |
+|---|---|---|
+| 6 | 14.170 | 14.213 |
+| 7 | 13.977 | 13.993 |
+| 8 | 13.909 | 14.176 |
+| worst | 14.170 | 14.213 |
+
+N = 8 moves by 0.27 ps, just inside the 0.3 ps we allow, and the worst ratio by 0.04 ps. Steps above 3 ps save little: a 4 ps run took only 11 % fewer Newton iterations, because each step then needs more of them.
+
+## Results
+
+`signoff sim signoff/siatick.toml ripple --corner CORNER` (schematic; the machine was shared with other runs, load average 5 to 7 on 8 cores):
+
+| Corner | N = 6 (ps) | N = 7 (ps) | N = 8 (ps) | jitter_pp_ps | 100 MHz at the pins (mVpp) | Wall time (s) |
+|---|---|---|---|---|---|---|
+| tt | 14.170 | 13.977 | 13.909 | 14.170 | 5.018 | 526 |
+| ss | 13.498 | 13.221 | 13.963 | 13.963 | 5.020 | 411 |
+| ff | 13.977 | 13.457 | 13.443 | 13.977 | 5.013 to 5.015 | 507 |
+| ss at -40 C | 18.964 | 18.731 | 19.265 | 19.265 | 5.019 to 5.020 | 645 |
+| ff at 125 C, 0.665 V | 13.479 | 12.862 | 13.033 | 13.479 | 5.014 to 5.015 | 511 |
+
+The crossings were run with `--corner ss --at temp=-40` and `--corner ff --at temp=125 --at vdd=0.665`. At ss and -40 C the N = 8 run failed the periodicity check (0.106 ps), so that figure comes from the comparison with a second run without ripple. Against the last unrippled cycle of its own run it read 19.43 ps, 0.16 ps more, which is the drift of the banks' switch nodes.
+
+Both rows are met at tt, ss and ff, with 44 % margin to 25 ps and 22 % to the 18 ps stretch. The edges move by about +/-7 ps, nearly symmetric about their unrippled times. Slow and cold is the worst case, at 19.3 ps (23 % margin to 25 ps, and over the stretch), as the line bench's S of -1.98 /V there predicted. The design review put most of S on the always-on bypass devices and the mux's own supply (see the line's supply sensitivity note), and we left the blocks unchanged because every case keeps more than 20 % margin.
+
+The line bench's supply sensitivity S at the lock point predicted 2 ns x S x 5 mV, that is 14.8, 14.0 and 14.5 ps at tt, ss and ff, times 0.95 for the ripple phase.
+
+## Cost
+
+A ratio's run is about 39 ns of simulated time at tt (40 ns at ss) at a 3 ps step: 1.2 to 2.2 ns of park while the V-I settles, 1.1 ns to the first injection, 16 ns of settling and compared cycles and the 20 ns span. The deck holds about 290 BSIM-CMG devices, 166 of them in the select counter, and takes about 3.2 Newton iterations a step, which comes to about 3 core-seconds a simulated nanosecond on an idle machine, so about 2 minutes a ratio. The tuning adds 38 to 43 s.
+
+On this machine, shared with other runs at a load average of 6 to 8 on 8 cores, a ratio's run took 114 to 171 s and the bench 411 to 526 s a corner. That is above the 5 core-minutes a block bench may take, and about 6.5 core-minutes a corner should be expected in CI. The span alone, 20 ns at three ratios, is 3 core-minutes. A second run without ripple in place of the settling would cost more (about 55 ns a ratio), and a larger step reads low (above).
