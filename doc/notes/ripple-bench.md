@@ -31,7 +31,7 @@ The ripple and the reference are locked (five reference cycles to one ripple per
 
 ## Settling
 
-The periodicity check caught three cases before the present settling:
+The periodicity check caught four cases on the way to the present settling:
 
 1. Two settling cycles left 0.25 ps between the compared cycles at tt (N = 6), on the fb edge that arrives inside the sel window, since the ring was tuned 14 ps late.
 2. Three cycles left 0.14 ps at ss (N = 6), with vctrl held behind the rig's 25 kOhm and 100 fF. vctrl was still relaxing from its start-up kick with a 3.3 ns time constant. The 10 kOhm and 155 fF hold settles in 2 ns at ss.
@@ -62,7 +62,7 @@ N = 8 moves by 0.27 ps, just inside the 0.3 ps we allow, and the worst ratio by 
 
 ## Results
 
-`signoff sim signoff/siatick.toml ripple --corner CORNER` (schematic; the machine was shared with other runs, load average 5 to 7 on 8 cores):
+`signoff sim signoff/siatick.toml ripple --corner CORNER` (schematic; the machine was shared with other runs, load average 6 to 8 on 8 cores):
 
 | Corner | N = 6 (ps) | N = 7 (ps) | N = 8 (ps) | jitter_pp_ps | 100 MHz at the pins (mVpp) | Wall time (s) |
 |---|---|---|---|---|---|---|
@@ -74,9 +74,7 @@ N = 8 moves by 0.27 ps, just inside the 0.3 ps we allow, and the worst ratio by 
 
 The crossings were run with `--corner ss --at temp=-40` and `--corner ff --at temp=125 --at vdd=0.665`. At ss and -40 C the N = 8 run failed the periodicity check (0.106 ps), so that figure comes from the comparison with a second run without ripple. Against the last unrippled cycle of its own run it read 19.43 ps, 0.16 ps more, which is the drift of the banks' switch nodes.
 
-Both rows are met at tt, ss and ff, with 44 % margin to 25 ps and 22 % to the 18 ps stretch. The edges move by about +/-7 ps, nearly symmetric about their unrippled times. Slow and cold is the worst case, at 19.3 ps (23 % margin to 25 ps, and over the stretch), as the line bench's S of -1.98 /V there predicted. The design review put most of S on the always-on bypass devices and the mux's own supply (see the line's supply sensitivity note), and we left the blocks unchanged because every case keeps more than 20 % margin.
-
-The line bench's supply sensitivity S at the lock point predicted 2 ns x S x 5 mV, that is 14.8, 14.0 and 14.5 ps at tt, ss and ff, times 0.95 for the ripple phase.
+Both rows are met at tt, ss and ff, with 44 % margin to 25 ps and 22 % to the 18 ps stretch. The line bench's supply sensitivity S at the lock point predicted 2 ns x S x 5 mV x 0.95, that is 14.1, 13.3 and 13.8 ps at tt, ss and ff. The edges move by about +/-7 ps, nearly symmetric about their unrippled times. Slow and cold is the worst case, at 19.3 ps (23 % margin to 25 ps, and over the stretch), as the line bench's S of -1.98 /V there predicted. The design review put most of S on the always-on bypass devices and the mux's own supply (see the line's supply sensitivity note), and we left the blocks unchanged because every case keeps more than 20 % margin.
 
 ## Cost
 
