@@ -64,8 +64,11 @@ unless a row says the model or the RTL. Each names the bench that made it, run t
      - high
      - Window of about 20 ps (16 to 30 ps over corners), far held for a whole reference cycle,
        and a lock rule that tolerates far in up to half the cycles (see C1).
-     - Detector bench ``window_ps`` at each corner. Logic bench cases far_one_cycle_in_five and
-       ripple_offset_jitter, each holding lock for 10 us.
+     - Detector bench ``window_ps`` at each corner. Ripple bench ``jitter_pp_ps``: 14.17, 13.96
+       and 13.98 ps at tt, ss and ff against 25 ps (N = 6, 7 and 8, vctrl held, 5 mVpp of
+       100 MHz through the supply impedance), 19.27 ps with slow devices at -40 C. Logic bench
+       cases far_one_cycle_in_five and ripple_offset_jitter, each holding lock for 10 us, and
+       ripple_jitter_hold_100us (100 us, see C1).
    * - R6
      - Logic outputs that change just after a reference edge open the PFD inside a window.
      - high
@@ -83,9 +86,10 @@ unless a row says the model or the RTL. Each names the bench that made it, run t
      - The mux's ref and fb paths see different inner-node charge.
      - medium
      - Two OAI22 halves with opposite stacking. Skews are budgeted as a worst-case sum.
-     - Mux bench ``ref_fb_skew_ps``, loop bench ``injected_error_ps``. The skew is still
-       above its 2 ps budget, because the reference reaches the mux with sharper edges than fb
-       (open).
+     - Mux bench ``ref_fb_skew_ps``: 0.05, 0.29 and 0.05 ps at tt, ss and ff since the
+       reference passes through two ring stages (``sia_refline``) ahead of the mux, the
+       counter and the detector; the worst of 20 mismatch seeds is 1.88 ps. Loop bench
+       ``injected_error_ps`` (see C2).
    * - R9
      - A lost reference stops the ring and freezes lock.
      - high
@@ -115,8 +119,12 @@ unless a row says the model or the RTL. Each names the bench that made it, run t
    * - R13
      - Buffer duty-cycle budget had no margin.
      - low
-     - dcd_pct in points of duty, worst of 20 seeds, input stage at 3 fins.
-     - Buffer bench at tt, ss and ff over 20 seeds.
+     - dcd_pct in points of duty, worst of 20 seeds. A two-stage buffer: an 8/9-fin input
+       stage sized for the seeds' worst draw and a 64/76-fin output stage that narrows the
+       nominal skew's drift over corners. The bench's input edges match the ring's fb node at
+       4 GHz at each corner.
+     - Buffer bench over 20 seeds: skew 2.32, 2.02 and 2.70 ps, dcd 0.93, 0.81 and 1.08 points
+       at tt, ss and ff (``doc/notes/buf-mismatch.md``).
    * - C1
      - The lock window (16 ps at ff) is smaller than ripple, pump offset and 5 sigma of random
        jitter together (about 26 ps), so a healthy loop can report cal_fail.
@@ -125,7 +133,12 @@ unless a row says the model or the RTL. Each names the bench that made it, run t
        and lost when a count that rises by one for each far cycle and falls by three for each
        clean one reaches 32 (``doc/notes/logic-control.md``).
      - Logic bench case ripple_offset_jitter: 16 ps window, 10 ps offset, 12.5 ps of 100 MHz
-       ripple and 1.5 ps rms of jitter, far high in 40 % of cycles, lock held for 10 us.
+       ripple and 1.5 ps rms of jitter, far high in 40 % of cycles, lock held for 10 us. Case
+       ripple_jitter_hold_100us (model at tt): 16 ps window, 20 ps peak to peak of 100 MHz
+       ripple (above the ripple bench's 14.2 ps), 2.5 ps rms of error a reference cycle (the
+       noise estimate gives 2.49 ps at the detector), the fitted 3.3 ps offset; lock at
+       4.07 us, far high in 4.1 % of cycles, held for 100 us, where the plain 4-of-16 rule
+       would have dropped lock 9 times.
    * - C2
      - Injected-cycle error is judged on matched devices, although pump mismatch alone can
        take 3.5 ps at one sigma.
@@ -180,18 +193,20 @@ unless a row says the model or the RTL. Each names the bench that made it, run t
      - Detector bench ``one_sided_ps`` (127.4, 150.4 and 111.9 ps at tt, ss and ff, windows
        held 1.5 ns) and ``linear_to_ps``. Step bench ``dropout_cycles``: one reference edge
        left out while locked, back within the lock window in 8, 8 and 7 cycles at tt, ss and
-       ff (at most 30). At the two crossings the timer gives 1.17 and 2.16 ns, outside the
-       1.22 to 2.1 ns the recovery needs, and the missing edge was not run there
-       (``doc/notes/loop-dropout.md``, open).
+       ff (at most 30). With the timer on an off device's capacitance the fallback is 1.33 to
+       1.89 ns at six crossings, inside the 1.22 to 2.1 ns the recovery needs, and the missing
+       edge recovers in 7 cycles with slow devices and R and C at 0.85 and in 9 with fast
+       devices and R and C at 1.15 (``doc/notes/crossing-fallback-timer.md``).
    * - F4
      - The counter was not the TSPC counter specified, and its mode latches held their level
        through ideal 100 kOhm resistors.
      - medium
      - TSPC Johnson counter, transmission-gate latches with clocked keepers, and a fallback
-       timer of a resistor into a gate capacitance (166 transistors).
-     - Select bench at tt, ss and ff, and its shortest case at the two crossings: fallback
-       delay 1.45 to 1.72 ns at tt, ss and ff, 1.17 and 2.16 ns at the two crossings
-       (``doc/notes/select-counter.md``).
+       timer of a resistor into an off device's overlap and junction capacitance, whose delay
+       follows the resistor rather than the threshold.
+     - Select bench at tt, ss and ff: fallback 1.52, 1.76 and 1.32 ns. Rows fallback_short and
+       fallback_long run the select bench's shortest case at the two crossings where the timer
+       is shortest and longest (1.33 and 1.89 ns, within 1.22 to 2.1 ns).
    * - F5
      - The fixed wire load on each switch node weakened the low bank bits, so binary carries
        were 3 to 5 ordinary steps and ss missed a third of a step of overlap.
