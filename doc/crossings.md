@@ -37,8 +37,8 @@ Bench `mux`.
 
 | Row | Limit | Unit | ss devices, -40 C | ff devices, 125 C, 0.665 V | ss devices, R and C x0.85 | ff devices, R and C x1.15 |
 |---|---|---|---|---|---|---|
-| mux_sel_level | >= 0.9 | of vdd | 1.011 met | 1.011 met | 1.002 met | 1.016 met |
-| mux_skew | <= 2 | ps | 9.376 missed | 7.083 missed | 8.514 missed | 6.826 missed |
+| mux_sel_level | >= 0.9 | of vdd | 0.9818 met | 0.9821 met | 0.9588 met | 0.9916 met |
+| mux_skew | <= 2 | ps | 0.2591 met | 0.1342 met | 0.1858 met | 0.03223 met |
 
 ## Select counter
 
@@ -76,8 +76,8 @@ Bench `buffer`.
 
 | Row | Limit | Unit | ss devices, -40 C | ff devices, 125 C, 0.665 V | ss devices, R and C x0.85 | ff devices, R and C x1.15 |
 |---|---|---|---|---|---|---|
-| buffer_dcd | <= 2 | % | 1.877 met | 1.347 met | 1.765 met | 1.429 met |
-| buffer_skew | <= 3 | ps | 4.692 missed | 3.368 missed | 4.414 missed | 3.572 missed |
+| buffer_dcd | <= 2 | % | 0.7337 met | 1.151 met | 0.8095 met | 1.081 met |
+| buffer_skew | <= 3 | ps | 1.834 met | 2.878 met | 2.024 met | 2.703 met |
 
 ## Runs
 
@@ -87,10 +87,10 @@ Bench `buffer`.
 | line | hot_fast | d2b677dfe9fb | 3.1 | 0 |  |
 | line | passives_low_slow | 1d8375498f28 | 3.4 | 0 |  |
 | line | passives_high_fast | 15ca08ab41ac | 3.8 | 0 |  |
-| mux | cold_slow | d2b677dfe9fb | 1.0 | 1 |  |
-| mux | hot_fast | 1d8375498f28 | 1.0 | 1 |  |
-| mux | passives_low_slow | 1d8375498f28 | 1.1 | 1 |  |
-| mux | passives_high_fast | 15ca08ab41ac+changes | 0.9 | 1 |  |
+| mux | cold_slow | 62b8b720b0e9+changes | 1.3 | 0 |  |
+| mux | hot_fast | e01bc89a4ca7 | 1.1 | 0 |  |
+| mux | passives_low_slow | e01bc89a4ca7 | 1.4 | 0 |  |
+| mux | passives_high_fast | e01bc89a4ca7 | 1.3 | 0 |  |
 | select counter | cold_slow | d1e08e07c843+changes | 0.9 | 0 |  |
 | select counter | hot_fast | d2b677dfe9fb | 0.7 | 0 |  |
 | select counter | passives_low_slow | d2b677dfe9fb | 0.9 | 0 |  |
@@ -105,10 +105,10 @@ Bench `buffer`.
 | divider | hot_fast | 1d8375498f28 | 3.5 | 0 |  |
 | divider | passives_low_slow | 1d8375498f28 | 0.0 | 2 | the deck of bench divider never uses {cap_scale}, which this row or its corners set |
 | divider | passives_high_fast | 15ca08ab41ac | 0.0 | 2 | the deck of bench divider never uses {cap_scale}, which this row or its corners set |
-| buffer | cold_slow | d2b677dfe9fb | 1.6 | 1 |  |
-| buffer | hot_fast | 1d8375498f28 | 2.3 | 1 |  |
-| buffer | passives_low_slow | 1d8375498f28 | 2.1 | 1 |  |
-| buffer | passives_high_fast | 15ca08ab41ac+changes | 1.9 | 1 |  |
+| buffer | cold_slow | e01bc89a4ca7 | 1.6 | 0 |  |
+| buffer | hot_fast | e01bc89a4ca7 | 1.8 | 0 |  |
+| buffer | passives_low_slow | e01bc89a4ca7 | 2.1 | 0 |  |
+| buffer | passives_high_fast | e01bc89a4ca7 | 1.8 | 0 |  |
 
 Each run is `signoff sim signoff/siatick.toml BENCH --corner C --at NAME=VALUE ... -j 1` on its own, while the machine was shared with other work, so the minutes are wall time of one core. signoff sim exits 1 when any row misses, so an exit of 1 alone is no failed simulation.
 
