@@ -3,22 +3,23 @@
 Siatick is a multiplying delay-locked loop (MDLL), delivered as clock IP for the transmit side of a die-to-die link. It multiplies a 500 MHz reference by 6, 7 or 8 and forwards a 3.0, 3.5 or 4.0 GHz clock to the lanes. The design is pre-layout, on ASAP7 low-threshold FinFETs (nmos_lvt, pmos_lvt), at 0.7 V ± 5% from -40 to 125 C.
 
 ```
-            ┌──────────────────────────── ring ─────────────────────────────┐
- ref ──┬───▶│ sia_mux ──▶ sia_stage ──▶ sia_stage ──▶ sia_stage ──▶ sia_stage │──┬──▶ sia_buf ──▶ clk_out (20 fF)
-       │    │  (OAI22)     + sia_bank    + sia_bank    + sia_bank    + sia_bank │  │ fb
-       │    └────▲───────────────▲─────────────▲──────────────────────────────┘  │
-       │  sel    │ selb     vbp, vbn      band[5:0]                             │
-       │   ┌─────┴─────┐  ┌──────┴──────┐                                     │
-       ├──▶│ sia_ctr   │◀─┤ sia_vi      │◀── vctrl ◀── sia_cp (Cf) ◀── sia_pfd ◀┤
-       │   │ TSPC ÷N   │fb└─────────────┘                   up, dn     ▲  far  │
-       │   └─────┬─────┘                                          sel │   │    │
-       │         └── pfd_en ──────────────────────────────────────────┘   │    │
-       │                                      s2 ──▶ sia_presc (÷16) ──▶ cnt_clk
+                                        ┌──────────────────────────── ring ─────────────────────────────┐
+ ref ──┬──▶ sia_refline ──▶ ref_shaped ─┬▶│ sia_mux ──▶ sia_stage ──▶ sia_stage ──▶ sia_stage ──▶ sia_stage │──┬──▶ sia_buf ──▶ clk_out (20 fF)
+       │    (2 x sia_stage              │ │  (OAI22)     + sia_bank    + sia_bank    + sia_bank    + sia_bank │  │ fb
+       │     + sia_bank)                │ └────▲───────────────▲─────────────▲──────────────────────────────┘  │
+       │                                │  sel │ selb     vbp, vbn      band[5:0]                             │
+       │                                │ ┌────┴──────┐  ┌──────┴──────┐                                     │
+       │                                ├▶│ sia_ctr   │◀─┤ sia_vi      │◀── vctrl ◀── sia_cp (Cf) ◀── sia_pfd ◀┤
+       │                                │ │ TSPC ÷N   │fb└─────────────┘                   up, dn     ▲  ▲    │
+       │                                │ └─────┬─────┘                                              │  │far │
+       │                                │       └── sel, pfd_en ─────────────────────────────────────┘  │    │
+       │                                └───────────────────────────────────────────────────────────────┘    │
+       │                                                       s2 ──▶ sia_presc (÷16) ──▶ cnt_clk
        └──▶ sia_div2 ──▶ clk (250 MHz) ──▶ sia_ctrl (RTL) ◀── cnt_clk, far
                                            band, r, park, inject, cp_en, preset, bias_en, lock, irq
 ```
 
-The ring is the injection mux and four current-starved inverters, five inversions in all. Once every N output cycles the select counter switches the mux from the ring's own edge to the reference edge, so the ring restarts from a clean edge and its jitter does not pile up beyond one reference period. The counter launches sel half a ring cycle before the injection and retires it after the later of the reference edge and the replaced ring edge. The gated phase detector compares those two edges, and the charge pump moves vctrl on one filter capacitor until they coincide. Each stage carries a 6-bit switched-capacitor bank for the coarse bands, sized as the switched arrays of wideband LC oscillators ("8.64–11.62 GHz CMOS VCO and divider in a zero-IF 802.11a/b/g WLAN and Bluetooth application", Section 2.2.1). The control logic (`rtl/sia_ctrl.sv`) runs on the reference divided by two: it searches the band by counting the prescaled ring, parks, injects, closes the pump, and judges lock from the detector's lock-window flag.
+The ring is the injection mux and four current-starved inverters, five inversions in all. The reference reaches the mux, the select counter and the detector through two stages like the ring's last two (`sia_refline`), so the two edges the loop compares have the same shape. Once every N output cycles the select counter switches the mux from the ring's own edge to the reference edge, so the ring restarts from a clean edge and its jitter does not pile up beyond one reference period. The counter launches sel half a ring cycle before the injection and retires it after the later of the reference edge and the replaced ring edge. The gated phase detector compares those two edges, and the charge pump moves vctrl on one filter capacitor until they coincide. Each stage carries a 6-bit switched-capacitor bank for the coarse bands, sized as the switched arrays of wideband LC oscillators ("8.64–11.62 GHz CMOS VCO and divider in a zero-IF 802.11a/b/g WLAN and Bluetooth application", Section 2.2.1). The control logic (`rtl/sia_ctrl.sv`) runs on the reference divided by two: it searches the band by counting the prescaled ring, parks, injects, closes the pump, and judges lock from the detector's lock-window flag.
 
 ## Results
 
@@ -89,6 +90,10 @@ Other targets:
 | `make model-params` | Regenerates `model/params_tt.toml`, the typical table that the logic bench runs on |
 | `make line`, `mux`, `select`, `pfd`, `buffer`, `divider` | One block bench at `CORNER` |
 | `make logic`, `make reset` | The logic bench (cocotb on Icarus around the model) and the reset test |
+| `make phase-noise` | The model bench at tt, whose random-jitter estimate writes the phase noise by source, then `doc/img/phase_noise.png` |
+| `make mismatch` | 20 fixed mismatch seeds of the mux and of the detector with the pump at tt, ss and ff, and the table of worst seeds (`bench/mismatch_seeds.toml`) that the loop bench adds to the injected-cycle error |
+| `make wireload` | Every bench at tt, ss and ff with the wire loads doubled, and the table of margins in `doc/wireload.md`; `REPORT=build/signoff/siatick` takes the estimated load from a signoff run of the same commit |
+| `make crossings` | Each block's shortest bench at the crossings of the corner ranges, and the table in `doc/crossings.md` |
 
 The project needs the machine's ngspice (with its vlnggen script), Verilator, Icarus Verilog, Yosys and the ASAP7 kit under `$PDK_ROOT`, and the `signoff` tool, which judges every row of the specification at each corner. `signoff run signoff/siatick.toml` runs it whole, and only `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists what is not met or not built yet, each with its reason. CI (`.ci/run`) runs `make test` and `signoff run signoff/siatick.toml`.
 
