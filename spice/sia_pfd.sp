@@ -27,6 +27,7 @@ Nuqs upq sel uqh vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej=
 Nuqh uqh shd vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}          $ from the hold delay after sel falls, so the clear ends the later pulse and sel never does
 Nuqna upq rck uqa vss nmos_lvt l=20n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)}         $ clock device next to q, so arming never shares charge with it
 Nuqnb uqa sel uqb vss nmos_lvt l=20n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)}         $ set only inside the window, four in series
+Nuqnh uqa shset uqb vss nmos_lvt l=20n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)}         $ and for the hold delay after sel falls, so an early retire never slows the later set
 Nuqnc uqb en uqc vss nmos_lvt l=20n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)}          $ set only while enabled, four in series
 Nuqnd uqc uy vss vss nmos_lvt l=20n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)}          $ set only while armed, four in series
 
@@ -41,6 +42,7 @@ Ndqs dnq sel dqh vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej=
 Ndqh dqh shd vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}          $ same as the up flop
 Ndqna dnq fck dqa vss nmos_lvt l=20n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)}          $ same as the up flop
 Ndqnb dqa sel dqb vss nmos_lvt l=20n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)}         $ same as the up flop
+Ndqnh dqa shset dqb vss nmos_lvt l=20n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)}         $ same as the up flop
 Ndqnc dqb en dqc vss nmos_lvt l=20n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)}          $ same as the up flop
 Ndqnd dqc dy vss vss nmos_lvt l=20n nfin=5 asej={jarea(5)} adej={jarea(5)} psej={jperim(5)} pdej={jperim(5)}          $ same as the up flop
 
@@ -48,7 +50,9 @@ Ndqnd dqc dy vss vss nmos_lvt l=20n nfin=5 asej={jarea(5)} adej={jarea(5)} psej=
 * The counter retires sel about 25 to 45 ps after the later edge, before that edge's pulse has
 * been cleared. The hold and the disarm outside the window follow sel through four slow
 * inverters (52 ps at tt, 71 at ss, 41 at ff, chain alone), so the later pulse always ends by the
-* clear, as in a window held open, and the detector's gain does not step at zero error.
+* clear, as in a window held open, and the detector's gain does not step at zero error. The set
+* stacks stay enabled from a tap on the third inverter until just before the hold takes over,
+* because with ring-like edges the later flop may still be setting when sel falls.
 Nsd1n sd1 sel vss vss nmos_lvt l=80n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}        $ long channel for delay
 Nsd1p sd1 sel vdd vdd pmos_lvt l=80n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}        $ long channel for delay
 Nsd2n sd2 sd1 vss vss nmos_lvt l=80n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}        $ long channel for delay
@@ -57,6 +61,8 @@ Nsd3n shdb sd2 vss vss nmos_lvt l=80n nfin=1 asej={jarea(1)} adej={jarea(1)} pse
 Nsd3p shdb sd2 vdd vdd pmos_lvt l=80n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}       $ long channel for delay
 Nsd4n shd shdb vss vss nmos_lvt l=80n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}       $ long channel for delay
 Nsd4p shd shdb vdd vdd pmos_lvt l=80n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}       $ long channel for delay
+Nssn shset shdb vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}       $ fast tap for the set stacks, falls just ahead of shd
+Nssp shset shdb vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}       $ fast tap for the set stacks, falls just ahead of shd
 
 * clear once both flops are set or once one side has run too long
 Nselbn selb sel vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}       $ light load on sel
@@ -71,10 +77,11 @@ Nrstpa rstp late vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} p
 Nrstpb rstn both rstp vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}     $ release only, series pair
 
 * one-sided cut
-* tm is precharged while sel is low and discharged while either flop is set. It is not
-* recharged inside the window, so once late rises the flops stay reset until sel falls and a
-* second edge after the cut is ignored instead of pumping back.
-Ntmp tm sel vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}             $ precharge between windows
+* tm is precharged while sel and its delayed copy are low and discharged while either flop is
+* set. It is not recharged inside the window, so once late rises the flops stay reset until the
+* hold takes over and a second edge after the cut is ignored instead of pumping back.
+Ntmp tm sel tmh vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}             $ precharge between windows, one fin keeps the load on tm as it was
+Ntmh tmh shd vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}            $ not before the hold delay, so no edge sets a flop again after a cut while the set stacks are still enabled
 Ntmn tm anyp tmr vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}          $ switch, the resistor sets the current
 Rtm tmr vss {20k*res_scale}                                                                                          $ cut delay with the inverter gate, tracks the resistor spread
 Nlatep late tm vdd vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}      $ cut inverter, its gate is the timing capacitance
@@ -172,4 +179,6 @@ Cw42 sd1 0 {cwire}
 Cw43 sd2 0 {cwire}
 Cw44 shdb 0 {cwire}
 Cw45 shd 0 {cwire}
+Cw46 tmh 0 {cwire}
+Cw47 shset 0 {cwire}
 .ends sia_pfd
