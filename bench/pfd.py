@@ -22,6 +22,9 @@ from spicekit import BenchError  # noqa: E402
 REF_PERIOD = 2e-9
 FIRST_EDGE = 0.3e-9
 RING_PERIOD = 250e-12
+# fb pulses a paired window gets: one a ring period ahead of its edge where the previous cycle
+# leaves room, as in the loop, then its edge and the next, which must set nothing after the close
+FB_PULSES = 2
 EDGE = 20e-12
 SEL_LEAD = 60e-12
 # sia_ctr retires sel this long after the later edge at each corner, fb or ref (select bench,
@@ -40,6 +43,10 @@ STEP = 3e-12
 # A window is a phase error in ps (fb after ref is positive), or "ref" or "fb" for that edge alone
 GAIN_CASES = [0, 3, -3, 8, -8, 15, -15, 25, -25, 40, -40, 60, -60, 85, -85, "ref", "fb"]
 GAIN_FIT_PS = 25
+# The run of the stages alone that places the closes: one warm-up cycle and a case near zero and
+# at each end of each sign, between which the close shifts are interpolated
+EDGE_CASES = [0, -3, 85, -85]
+EDGE_PRESET = 1
 LINEAR_TOLERANCE = 0.1
 WINDOW_LIMITS_PS = (16.0, 30.0)
 WINDOW_ROUNDS = 2
@@ -132,8 +139,11 @@ def schedule(cases, preset_cycles, sel_lag=SEL_LAG, ref_lag=None):
             ref_spans.append((ref_rise, ref_rise + REF_PERIOD / 2))
         if case is None or not isinstance(case, str):
             error = 0.0 if case is None else case * 1e-12
+            first = ref_rise + error - RING_PERIOD
+            if k > 0 and fb_spans[-1][1] + 2 * EDGE <= first:
+                fb_spans.append((first, first + RING_PERIOD / 2))
             fb_spans += [(ref_rise + error + j * RING_PERIOD, ref_rise + error + (j + 0.5) * RING_PERIOD)
-                         for j in range(7)]
+                         for j in range(FB_PULSES)]
             if case is not None:
                 lag = sel_lag if error >= 0 or ref_lag is None else ref_lag
                 windows.append((min(ref_rise, ref_rise + error) - SEL_LEAD,
@@ -488,6 +498,23 @@ def edge_plan(corner, drivers, timings, cases, preset_cycles):
     return closes - (span - held)
 
 
+def plan_errors(targets, planned, pins):
+    """Planned errors in ps that should land at the target errors at the pins, interpolated
+    within each sign from the windows run so far."""
+    planned = np.asarray(planned, dtype=float)
+    pins = np.asarray(pins, dtype=float)
+    if planned.shape != pins.shape or not np.all(np.isfinite(pins)):
+        raise BenchError("pin errors and planned errors do not pair up")
+    result = []
+    for target in np.asarray(targets, dtype=float):
+        side = (np.sign(pins) == np.sign(target)) & (np.sign(planned) == np.sign(target))
+        if np.count_nonzero(side) < 2:
+            raise BenchError(f"too few windows of the sign of {target} ps to plan it")
+        order = np.argsort(pins[side])
+        result.append(float(np.interp(target, pins[side][order], planned[side][order])))
+    return np.array(result)
+
+
 def window_edges(errors, far):
     """Per sign, the largest |error| without far and the smallest with it."""
     bounds = {}
@@ -629,8 +656,8 @@ def main():
         # window closes the counter's lag after its later edge.
         paired = np.array([not isinstance(c, str) for c in GAIN_CASES])
         planned = np.array([c for c in GAIN_CASES if not isinstance(c, str)], dtype=float)
-        held = edge_plan(corner, drivers, timings, GAIN_CASES, 2)
-        total = close_corrections(planned, held[paired], *lags(corner))
+        held = edge_plan(corner, drivers, timings, EDGE_CASES, EDGE_PRESET)
+        total = close_corrections(EDGE_CASES, held, *lags(corner))
         delay = float(np.median(total(planned)))
 
         def corrections(cases):
@@ -660,12 +687,15 @@ def main():
 
         # Lock window: split each sign's bracket a few times
         far = far[paired]
+        planned_all = planned
         for round_ in range(WINDOW_ROUNDS):
             bounds = window_edges(errors, far)
             probe = []
             for sign in (1, -1):
                 low, high = bounds[sign]
                 probe += [sign * (low + (high - low) * i / WINDOW_SPLIT) for i in range(1, WINDOW_SPLIT)]
+            # the probes are errors at the pins, planned through the pin errors seen so far
+            probe = list(plan_errors(probe, planned_all, errors))
             name = f"pfd_window{round_ + 1}"
             deck, windows, t_stop = sweep_deck(corner, drivers, name, probe, 2, delay, late=corrections(probe))
             run_deck(deck, corner, name, t_stop, timings)
@@ -674,6 +704,7 @@ def main():
             pin_shift = max(pin_shift, shift)
             lag_error = max(lag_error, lag_miss(probe, held, *lags(corner)))
             errors = np.concatenate([errors, measured])
+            planned_all = np.concatenate([planned_all, probe])
             far = np.concatenate([far, far_more])
         bounds = window_edges(errors, far)
     except (BenchError, ValueError, OSError) as err:

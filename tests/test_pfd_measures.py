@@ -46,7 +46,19 @@ def test_schedule_ring_restarts_after_a_one_sided_window_and_stops_before_the_ne
 
 def test_schedule_overlapping_pulses_fail():
     with pytest.raises(BenchError):
-        pfd.schedule([400, -400], preset_cycles=0)
+        pfd.schedule([900, -900], preset_cycles=0)
+
+
+def test_schedule_fb_runs_a_ring_period_either_side_of_the_window_edge():
+    _, fb, windows = pfd.schedule([0, 10], preset_cycles=1)
+    second = pfd.FIRST_EDGE + 2 * pfd.REF_PERIOD + 10e-12
+    near = [span for span in fb if windows[1][0] - 0.3e-9 < span[0] < windows[1][1] + 0.3e-9]
+    np.testing.assert_allclose(near, [(second - pfd.RING_PERIOD, second - pfd.RING_PERIOD / 2),
+                                      (second, second + pfd.RING_PERIOD / 2),
+                                      (second + pfd.RING_PERIOD, second + 1.5 * pfd.RING_PERIOD)],
+                               rtol=0, atol=1e-15)
+    # the edge after the window comes after the close
+    assert near[2][0] > windows[1][1]
 
 
 def pulses(spans, t):

@@ -61,3 +61,13 @@ def test_lag_miss_known_answer_and_missing_edge():
     assert pfd.lag_miss([5.0, -5.0], [31e-12, 44e-12], 30e-12, 47e-12) == pytest.approx(3e-12)
     with pytest.raises(BenchError):
         pfd.lag_miss([5.0], [np.nan], 30e-12, 47e-12)
+
+
+def test_plan_errors_inverts_the_pin_shift_per_sign():
+    planned = np.array([0.0, 10.0, 20.0, -10.0, -20.0])
+    pins = np.array([0.5, 12.0, 22.0, -10.5, -21.0])
+    assert pfd.plan_errors([17.0, -15.75], planned, pins) == pytest.approx([15.0, -15.0])
+    with pytest.raises(BenchError):
+        pfd.plan_errors([17.0], planned[:2], pins[:1])
+    with pytest.raises(BenchError):
+        pfd.plan_errors([-5.0], planned[:3], pins[:3])
