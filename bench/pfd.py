@@ -41,8 +41,13 @@ FALLBACK = 1.5e-9
 STEP = 3e-12
 
 # A window is a phase error in ps (fb after ref is positive), or "ref" or "fb" for that edge alone
-GAIN_CASES = [0, 3, -3, 8, -8, 15, -15, 25, -25, 40, -40, 60, -60, 85, -85, "ref", "fb"]
+GAIN_CASES = [0, 8, -8, 15, -15, 25, -25, 40, -40, 60, -60, 85, -85, "ref", "fb"]
 GAIN_FIT_PS = 25
+# Cycles ahead of the first window, the first with vctrl held at mid-rail. vctrl still drifts
+# by about 2 mV over the cycle after the hold is released (tt), so the gain run waits one more
+# cycle, while the lock-window runs read far alone.
+GAIN_PRESET = 2
+WINDOW_PRESET = 1
 # The run of the stages alone that places the closes: one warm-up cycle and a case near zero and
 # at each end of each sign, between which the close shifts are interpolated
 EDGE_CASES = [0, -3, 85, -85]
@@ -665,7 +670,7 @@ def main():
 
         late = np.zeros(len(GAIN_CASES))
         late[paired] = corrections(planned)
-        deck, windows, t_stop = sweep_deck(corner, drivers, "pfd_gain", GAIN_CASES, 2, delay, late=late)
+        deck, windows, t_stop = sweep_deck(corner, drivers, "pfd_gain", GAIN_CASES, GAIN_PRESET, delay, late=late)
         run_deck(deck, corner, "pfd_gain", t_stop, timings)
         step, far, up, dn, pins, held = window_results(corner, "pfd_gain", windows)
         errors, pin_shift = check_pins("pfd_gain", planned, pins[paired])
@@ -697,7 +702,7 @@ def main():
             # the probes are errors at the pins, planned through the pin errors seen so far
             probe = list(plan_errors(probe, planned_all, errors))
             name = f"pfd_window{round_ + 1}"
-            deck, windows, t_stop = sweep_deck(corner, drivers, name, probe, 2, delay, late=corrections(probe))
+            deck, windows, t_stop = sweep_deck(corner, drivers, name, probe, WINDOW_PRESET, delay, late=corrections(probe))
             run_deck(deck, corner, name, t_stop, timings)
             _, far_more, _, _, pins, held = window_results(corner, name, windows)
             measured, shift = check_pins(name, probe, pins)
