@@ -36,8 +36,8 @@ REF_LAGS = {"tt": 47.4e-12, "ss": 54.8e-12, "ff": 39.3e-12}
 REF_LAG = min(REF_LAGS.values())
 # sia_ctr retires sel about 1.5 ns after it rose when the later edge never comes
 FALLBACK = 1.5e-9
-# Largest time step of the sweep decks: at 3 ps the figures stay within 0.4 ps and 0.5 % of a
-# 2 ps run (tt)
+# Largest time step of the sweep decks: at 3 ps the figures stay within 0.2 ps and 0.4 % of a
+# 1.5 ps run (tt)
 STEP = 3e-12
 
 # A window is a phase error in ps (fb after ref is positive), or "ref" or "fb" for that edge alone

@@ -62,7 +62,7 @@ Per run at each corner, from the bench's own timings (the machine shared with tw
 | pfd_window2 | 23 | 29 | 26 |
 | whole bench, wall | 184 | 192 | 184 |
 
-The 3 ps step limit was kept; it was not run again at half the step on this bench.
+The 3 ps step limit was kept. A run of the bench as committed at half of it (1.5 ps, tt, the same decks run outside signoff on the same netlist, 287 s) moved every figure by less than 0.3 ps: window 20.37 to 20.45 ps (early side 20.56 to 20.65), gain 0.10703 to 0.10739 mV/ps, one-sided pulse 127.7 ps both, linear to 86 ps both, offset -4.32 to -4.19 ps, dead zone -3.18 to -3.38 ps and reset pulse 34.2 to 34.0 ps. Every lock-window probe gave the same far at both steps.
 
 ## Attempts
 
