@@ -43,7 +43,7 @@ With the old bench and the fix (first runs, same command), the figures were: tt 
 
 The bench took 277 s at tt and 335 s at ff with the stages, against the 5 minutes a block bench may use at a corner. Its transient steps are almost all at the 3 ps step limit (14,814 points over 38.5 ns in the gain run at tt), so its cost follows the time simulated, and the stage chains make each step dearer. Three changes bring it down:
 
-- The run of the stages alone that places the closes takes four cases (0, -3, +85 and -85 ps) and one warm-up cycle instead of the whole sweep. Each close is interpolated from those four within its sign. The closes then land up to about 2.8 ps from the counter's lag (sel_lag_error_ps) instead of 0.65 ps. With the set stacks held through the hold delay this moves no figure beyond the bench's resolution (next table).
+- The run of the stages alone that places the closes takes four cases (0, -3, +85 and -85 ps) and one warm-up cycle instead of the whole sweep. Each close is interpolated from those four within its sign. The closes then land up to about 2.8 ps from the counter's lag (sel_lag_error_ps) instead of 0.65 ps. With the set stacks held through the hold delay this moved the figures little: compare the first runs with the fix, whose closes lay within 0.65 ps of the lag, with the runs in the table above.
 - fb gets one pulse a ring period ahead of the window's edge, that edge and one more pulse, instead of a train of seven from the window's edge on. The pulse ahead gives the stages the same recent edge as in the loop, and the pulse after checks that an edge after the retire sets nothing.
 - The gain sweep drops the ±3 ps cases (on the run at tt the fitted gain moves from 0.10711 to 0.10695 mV/ps without them), and the lock-window runs start after one warm-up cycle instead of two. The gain run keeps two, because with one the zero-error window read a 2.42 mV step instead of 0.54 mV, as vctrl was still settling from the hold.
 
@@ -82,7 +82,7 @@ The planted pump fault (up and down swapped at the pump) still turns the charge 
 
 The select bench does not hold the detector, so the fix cannot move it. At tt on this tree (`signoff sim signoff/siatick.toml select --corner tt`, schematic, 269 s wall) it gave first_error_ps 5.01, count_errors 0, lost_ref_edges 25 and detuned_failures 3, as before.
 
-The loop at ss and N = 8 (`signoff sim signoff/siatick.toml loop --corner ss --at ratio=8`, schematic, 16.0 minutes wall, preset 196 s and loop 741 s) now declares lock: the logic's lock rose at 61.96 ns, the phase settled to 2 ps at 47.95 ns with a settled error of -6.09 ps, and the loop gain was 0.1062. The reference is the later edge there, by about 6 ps, which is the side on which the up flop raced the retire. The injected error was 14.20 ps against 10, of which -13.01 ps is the mismatch shift the bench adds (Mismatch in the injected-cycle error); the matched figure is -1.19 ps. The loop at ss was not run on this tree before the fix, so there is no figure before it to compare.
+The loop at ss and N = 8 (`signoff sim signoff/siatick.toml loop --corner ss --at ratio=8`, schematic, 16.0 minutes wall, preset 196 s and loop 741 s) declares lock: the logic's lock rose at 61.96 ns, the phase settled to 2 ps at 47.95 ns with a settled error (fb less reference) of -6.09 ps, and the loop gain was 0.1062. The reference is the later edge there, by about 6 ps, which is the side on which the up flop raced the retire. The injected error was 14.20 ps against 10, of which -13.01 ps is the mismatch shift the bench adds (Mismatch in the injected-cycle error); the matched figure is -1.19 ps. The loop at ss was not run on this tree before the fix, so there is no figure before it to compare.
 
 ## Open points
 
