@@ -656,9 +656,10 @@ def main():
         log = run_deck(deck, corner, "pfd_pump", t_stop, timings)
         pump = pump_figures(corner, log)
 
-        # Gain sweep and one-sided windows from mid-rail. A run of the stages alone gives where
-        # each edge lands at the pins, since their delay moves with the edges before it, and each
-        # window closes the counter's lag after its later edge.
+        # Gain sweep and one-sided windows from mid-rail. A short run of the stages alone gives
+        # where the edges land at the pins, and each window closes about the counter's lag after
+        # its later edge. The detector's set stacks hold through the hold delay, so a close a few
+        # ps off moves no figure much.
         paired = np.array([not isinstance(c, str) for c in GAIN_CASES])
         planned = np.array([c for c in GAIN_CASES if not isinstance(c, str)], dtype=float)
         held = edge_plan(corner, drivers, timings, EDGE_CASES, EDGE_PRESET)
