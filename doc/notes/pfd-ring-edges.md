@@ -84,6 +84,8 @@ The select bench does not hold the detector, so the fix cannot move it. At tt on
 
 The loop at ss and N = 8 (`signoff sim signoff/siatick.toml loop --corner ss --at ratio=8`, schematic, 16.0 minutes wall, preset 196 s and loop 741 s) declares lock: the logic's lock rose at 61.96 ns, the phase settled to 2 ps at 47.95 ns with a settled error (fb less reference) of -6.09 ps, and the loop gain was 0.1062. The reference is the later edge there, by about 6 ps, which is the side on which the up flop raced the retire. The injected error was 14.20 ps against 10, of which -13.01 ps is the mismatch shift the bench adds (Mismatch in the injected-cycle error); the matched figure is -1.19 ps. The loop at ss was not run on this tree before the fix, so there is no figure before it to compare.
 
+The loop at tt and N = 8 (same command at tt, 14.3 minutes wall, preset 97 s and loop 743 s) locks at 37.96 ns, with the logic's lock at 61.96 ns, a settled error of -5.35 ps, a loop gain of 0.1283, an injected error of 14.83 ps (matched -0.43 ps, mismatch shift -14.41 ps) and 0.3363 mW. Reference stages ahead of the mux and the detector gives 35.96 ns, -3.10 ps, 0.1231 and 0.3113 mW at tt before the fix, from a tree without the mismatch work, so these runs are not a like-for-like comparison of the fix alone.
+
 ## Open points
 
 - The second set device turns on about three of the chain's four stages after sel rises (the chain alone takes 52 ps at tt and 71 ps at ss), and the set stack is stronger once it is on. The bench opens sel 60 ps ahead of the earlier edge and the counter about 104 ps ahead of fb, so near lock both flops set through both devices. With fb late by more than about 50 ps at ss, by this estimate, the up flop may set through one device alone. This was not run in the loop.
