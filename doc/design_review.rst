@@ -145,7 +145,11 @@ unless a row says the model or the RTL. Each names the bench that made it, run t
      - high
      - Fixed-seed mismatch runs of the mux, detector and pump benches, with the worst combined
        offset added to the injected-cycle error.
-     - Not built yet.
+     - ``make mismatch``: 20 seeds of the mux and of the detector with the pump at tt, ss and
+       ff. The mux's skew stays within 1.9 ps, while the detector with the pump spreads its
+       offset by 5 to 7 ps at one sigma. The loop bench adds the worst seeds' shift in the
+       direction of its own error: 14.83 ps at tt and 14.20 ps at ss against 10 ps
+       (``doc/notes/mismatch-runs.md``, open).
    * - C3
      - A band search can leave one step plus one count, more than the 56 ps the select windows
        were sized for. A slow ring then loses an edge at the first injection.
@@ -187,7 +191,7 @@ unless a row says the model or the RTL. Each names the bench that made it, run t
        80 ps.
      - high
      - A timer in the detector cuts any one-sided pulse after about 110 to 150 ps and holds
-       both flops clear until sel falls. The counter's fallback was lengthened to about 1.5 ns
+       both flops clear until the hold delay after sel falls. The counter's fallback was lengthened to about 1.5 ns
        (1 MOhm), so a ring stalled by a missing edge is injected back in phase two windows
        later.
      - Detector bench ``one_sided_ps`` (127.4, 150.4 and 111.9 ps at tt, ss and ff, windows
@@ -255,3 +259,32 @@ unless a row says the model or the RTL. Each names the bench that made it, run t
      - The divider bench is a plain deck. The other benches search or loop (band, window,
        seeds), so they stay short scripts.
      - Read at the next review.
+   * - F11
+     - With ring-like edges on both detector inputs the counter retired sel (29.6 and 47.4 ps
+       after a late fb and a late reference at tt, 38.4 and 54.8 ps at ss) while the later
+       flop was still setting (33 to 44 ps at tt, about 60 ps at ss). The undelayed sel in the
+       set stack slowed or lost the later pulse, so linear_range read 62 ps at tt and far was
+       set at zero error at ss, which would keep lock from being declared there.
+     - high
+     - Each set stack has a second device on a tap of the hold-delay chain, so the later flop
+       sets at full strength until the hold takes over, and the cut timer's precharge waits for
+       the delayed hold as well (``doc/notes/pfd-ring-edges.md``).
+     - Detector bench at tt, ss and ff: lock window 20.37, 29.25 and 19.07 ps, linear to 86,
+       89 and 85 ps. The loop at ss and N = 8 locks from the 10 degree late start.
+   * - F12
+     - The loop gain leaves 8 to 25 MHz at three crossings of the corner ranges, where R and C
+       and the starving share pull the same way: 5.7 MHz with fast devices and R and C at 1.15,
+       26.2 MHz with fast devices at 125 C and 0.665 V, 25.2 MHz with slow devices and R and C
+       at 0.85.
+     - high
+     - Open. The architecture's first remedy, a pump current from a switched-capacitor
+       reference that tracks Cf, with a V-I slope free of res_scale
+       (``doc/notes/crossing-loop-gain.md``).
+     - Model and step benches at those crossings (``make crossings``).
+   * - F13
+     - With every wire load doubled, code 0 at ss falls to 3.67 GHz (below 4.03), the top carry
+       grows past 1.5 steps at ss and ff, and the select bench finds no band for its early
+       starts at ss.
+     - medium
+     - Open.
+     - ``make wireload`` (``doc/wireload.md``).
