@@ -9,7 +9,7 @@ The block holds 75 devices, all our own, and one resistor, with one wire capacit
 Each flop is a clock buffer, a precharged node y and an output stage.
 
 - y is armed (high) while the clock is low. Outside the window a clock edge disarms it through a stack gated by selb, so a clock that is already high when sel rises sets nothing.
-- The output q falls on the clock edge only through a stack of the clock, sel, en and y. sel sits in that stack and holds q high through a pull-up while sel is low, so the window opens armed, with no gate delay between sel and the first edge that counts.
+- The output q falls on the clock edge only through a stack of the clock, sel, en and y. sel sits in that stack and holds q high through a pull-up while sel is low, so the window opens armed, with no gate delay between sel and the first edge that counts. A second device in parallel with the one on sel takes a tap of the hold-delay chain, so a flop still setting when sel falls finishes at full strength (see Detector inputs with ring-like edges).
 - cut (high once both flops are set or once the timer has run out) disarms y, and q rises through its pull-up only after y is low. The clear therefore cannot race the next clock edge.
 
 en low keeps q from falling, so nothing sets while the loop is disabled. Both clock buffers are the same, and each loads its input with one inverter of one fin a side.
@@ -22,7 +22,7 @@ The outputs are ordered for the steering pump as before (see Pump offset from th
 
 ## One-sided cut
 
-tm is precharged while sel is low. While either flop is set, a one-fin switch and a 20 kΩ resistor discharge it into the gate of a 24-fin inverter, whose output late pulls rstn low. tm is not recharged inside the window, so late stays high until sel falls. The cut time is mostly the resistor against the inverter's gate, which moves with res_scale rather than with device speed, so it spreads less over corners than a gate chain would. See One-sided pump pulses for the case that needs it.
+tm is precharged while sel is low. While either flop is set, a one-fin switch and a 20 kΩ resistor discharge it into the gate of a 24-fin inverter, whose output late pulls rstn low. tm is not recharged inside the window, and its precharge waits for the delayed hold, so late stays high until the hold delay after sel falls. The cut time is mostly the resistor against the inverter's gate, which moves with res_scale rather than with device speed, so it spreads less over corners than a gate chain would. See One-sided pump pulses for the case that needs it.
 
 ## Lock window
 
