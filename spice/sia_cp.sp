@@ -28,41 +28,44 @@ Ndnsnk sd gd vss vss nmos_lvt l=40n nfin=12 asej={jarea(12)} adej={jarea(12)} ps
 Ndnon vctrl dn sd vss nmos_lvt l=20n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)}         $ 6 fins keep the sink in saturation at the bottom of compliance
 Ndnoff dump dnb sd vss nmos_lvt l=20n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)}        $ equal to the vctrl switch
 
-* replica branch, its node r is held at vctrl
-Nrsrc sr icp vdd vdd pmos_lvt l=40n nfin=12 asej={jarea(12)} adej={jarea(12)} psej={jperim(12)} pdej={jperim(12)}          $ copy of the up source
-Nrpsw r vss sr vdd pmos_lvt l=20n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)}            $ copy of the closed up switch
-Nrnsw r vdd sdr vss nmos_lvt l=20n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)}           $ copy of the closed down switch
-Nrsnk sdr vbn vss vss nmos_lvt l=40n nfin=12 asej={jarea(12)} adej={jarea(12)} psej={jperim(12)} pdej={jperim(12)}         $ copy of the down sink
-Cc vbn vss {40f*cap_scale}                          $ dominant pole of the replica loop
+* sink bias loop
+Cc vbn comp {100f*cap_scale}                        $ dominant pole of the sink bias loop
+Rz comp vss {20k*res_scale}                         $ zero below the crossover set by the dump capacitor
+Cd dump vss {200f*cap_scale}                        $ integrates up less down between pulses
+
+* start-up bias
+* While preset is high or en is low, a diode-connected copy of the source and sink sets vbn, Rz
+* is shorted so that Cc follows it, and dump is tied to vctrl. The loop then starts near its
+* working point instead of slewing Cc from a rail for some 20 ns.
+Nprn0 preb preset vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}      $ preb = en and not preset
+Nprn1 preb enb vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}        $ preb = en and not preset
+Nprp0 prm preset vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}      $ preb = en and not preset
+Nprp1 preb enb prm vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}        $ preb = en and not preset
+Npbn pre preb vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}         $ pre inverter
+Npbp pre preb vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}         $ pre inverter
+Nrsrc sr icp vdd vdd pmos_lvt l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}          $ copy of the up source
+Nrsnk sr vbn vss vss nmos_lvt l=40n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)}          $ copy of the down sink
+Nrdn vbn pre sr vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}            $ closes the diode
+Nrdp vbn preb sr vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}           $ closes the diode
+Nrzs comp pre vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}          $ shorts Rz
+Nddn dump pre vctrl vss nmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}        $ ties dump to vctrl
+Nddp dump preb vctrl vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}       $ ties dump to vctrl
 
 * amplifier tail bias
-Nbiasp nb icp vdd vdd pmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}         $ a sixth of the pump current for each tail
+Nbiasp nb icp vdd vdd pmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}         $ a sixth of the pump current for the tail
 Nbiasn nb nb vss vss nmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}          $ diode for the NMOS tails
 
-* replica amplifier: vbn rises when r is above vctrl, NMOS and PMOS pairs in parallel for rail-to-rail input
-Nran ran r rtn vss nmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}            $ NMOS pair works at the top of compliance
-Nrbn vbn vctrl rtn vss nmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}        $ NMOS pair
+* sink bias amplifier: vbn rises when dump is above vctrl, NMOS and PMOS pairs in parallel for rail-to-rail input
+Nran ran dump rtn vss nmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}            $ NMOS pair works at the top of compliance
+Nrbn vbn vctrl rtn vss nmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}        $ NMOS pair
 Nrtn rtn nb vss vss nmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}           $ NMOS tail
-Nrla ran ran vdd vdd pmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}          $ mirror load
-Nrlb vbn ran vdd vdd pmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}          $ mirror load
-Nrap rap r rtp vdd pmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}            $ PMOS pair works at the bottom of compliance
-Nrbp vbn vctrl rtp vdd pmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}        $ PMOS pair
+Nrla ran ran vdd vdd pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}          $ mirror load
+Nrlb vbn ran vdd vdd pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}          $ mirror load
+Nrap rap dump rtp vdd pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}            $ PMOS pair works at the bottom of compliance
+Nrbp vbn vctrl rtp vdd pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}        $ PMOS pair
 Nrtp rtp icp vdd vdd pmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}          $ PMOS tail
-Nrlc rap rap vss vss nmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}          $ mirror load
-Nrld vbn rap vss vss nmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}          $ mirror load
-
-* dump buffer: unity gain, same amplifier as the replica
-Nban ban vctrl btn vss nmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}        $ NMOS pair
-Nbbn dump dump btn vss nmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}        $ NMOS pair
-Nbtn btn nb vss vss nmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}           $ NMOS tail
-Nbla ban ban vdd vdd pmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}          $ mirror load
-Nblb dump ban vdd vdd pmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}         $ mirror load
-Nbap bap vctrl btp vdd pmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}        $ PMOS pair
-Nbbp dump dump btp vdd pmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}        $ PMOS pair
-Nbtp btp icp vdd vdd pmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}          $ PMOS tail
-Nblc bap bap vss vss nmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}          $ mirror load
-Nbld dump bap vss vss nmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}         $ mirror load
-Cd dump vss {50f*cap_scale}                         $ holds dump while a steered current briefly exceeds the buffer's tail
+Nrlc rap rap vss vss nmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}          $ mirror load
+Nrld vbn rap vss vss nmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}          $ mirror load
 
 * preset to mid-rail
 Rpa vdd mid {50k*res_scale}                         $ 7 uA divider, settles Cf in a few ns
@@ -80,18 +83,16 @@ Cw4 vbn 0 {cwire}
 Cw5 su 0 {cwire}
 Cw6 sd 0 {cwire}
 Cw7 dump 0 {cwire}
-Cw8 sr 0 {cwire}
-Cw9 r 0 {cwire}
-Cw10 sdr 0 {cwire}
-Cw11 nb 0 {cwire}
-Cw12 ran 0 {cwire}
-Cw13 rtn 0 {cwire}
-Cw14 rap 0 {cwire}
-Cw15 rtp 0 {cwire}
-Cw16 ban 0 {cwire}
-Cw17 btn 0 {cwire}
-Cw18 bap 0 {cwire}
-Cw19 btp 0 {cwire}
-Cw20 mid 0 {cwire}
-Cw21 presetb 0 {cwire}
+Cw8 nb 0 {cwire}
+Cw9 ran 0 {cwire}
+Cw10 rtn 0 {cwire}
+Cw11 rap 0 {cwire}
+Cw12 rtp 0 {cwire}
+Cw13 mid 0 {cwire}
+Cw14 presetb 0 {cwire}
+Cw15 comp 0 {cwire}
+Cw16 sr 0 {cwire}
+Cw17 preb 0 {cwire}
+Cw18 prm 0 {cwire}
+Cw19 pre 0 {cwire}
 .ends sia_cp
