@@ -34,7 +34,8 @@ Ndnoff dump dnb sd vss nmos_lvt l=20n nfin=6 asej={jarea(6)} adej={jarea(6)} pse
 * gives and leaves no source-to-sink mismatch for the detector's offset.
 Cc vbn comp {100f*cap_scale}                        $ integrator of the sink bias loop
 Rz comp vss {20k*res_scale}                         $ zero below the crossover; Cc with Rz settles a pulse's kick within about 2 ns
-Cd dump vss {200f*cap_scale}                        $ sets the crossover, and holds dump within 2 mV over a 25 ps one-sided pulse
+Cdn dump vss {100f*cap_scale}                       $ with Cdp sets the crossover, and holds dump within 2 mV over a 25 ps one-sided pulse
+Cdp dump vdd {100f*cap_scale}                       $ half to vdd, so dump comes up at mid-rail with the supply and the tie to vctrl takes no charge from Cf
 
 * start-up bias
 * While preset is high or en is low, a diode-connected copy of the source and sink sets vbn, Rz
