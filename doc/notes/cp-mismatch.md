@@ -1,0 +1,45 @@
+# Pump mismatch and the detector's static offset
+
+## What set the offset
+
+The fixed-seed runs of `doc/notes/mismatch-runs.md` put the static offset of the detector with the pump at 6.2 ps at one sigma (tt). To find where it came from we shifted one device at a time by one sigma of its own (15 mV/sqrt(nfin), positive) and took the static offset as the detector bench's mismatch mode does: the same two windows at ±5 ps, the same closes and cells, with only the netlist copy changed (a scratch driver outside the tree that calls `bench/pfd.py`'s functions; schematic, tt). The change of offset per sigma, in ps:
+
+| Device | Role | Old pump | New pump |
+|---|---|---|---|
+| Nupsrc | up source, 12 fins | -2.82 | -0.21 |
+| Ndnsnk | down sink, 12 fins | +3.93 | +0.17 |
+| Nrsrc | replica source (old) | +3.03 | |
+| Nrsnk | replica sink (old) | -3.91 | |
+| Npd | bias diode | -0.14 | +0.11 |
+| Nupon, Nupoff | up switches | -0.16, +0.07 | -0.26, +0.23 |
+| Ndnon, Ndnoff | down switches | +0.22, -0.08 | +0.19, -0.06 |
+| Nbiasp | amplifier tail bias | +0.22 | +0.01 |
+| Nrla, Nrlb, Nrlc, Nrld | amplifier loads, 2 fins | not run | -0.43, +0.55, +1.50, -1.08 |
+| Nran, Nrbn, Nrap, Nrbp | amplifier pairs, 2 fins | not run | +0.61, -0.52, -0.88, +1.21 |
+
+The enable switches and the tails gave less than 0.03 ps. The "new pump" column is attempt 3 below, before its amplifier went to 8 fins.
+
+In the old pump the four current devices set the offset: together 6.9 ps at one sigma, about the whole of the seed runs' spread. They run in weak inversion (about 28 /V of gm/I at 16 uA), so one sigma on a 12-fin device (4.3 mV) moves its current by about 10 %, and with both pulses on for the 36 ps reset overlap that is 3 to 4 ps of offset. Wider devices gain only the square root of their fins, and longer ones at the same current leave weak inversion only by eating the 0.2 V left at the top of the window at ss. The replica compares the up source with a copy and the down sink with another copy, so both pairs' mismatch lands on the pulse currents.
+
+The detector's own devices, with the pump matched (12 seeds on `sia_pfd` alone, same driver, tt), give 1.59 ps at one sigma and 3.14 ps at the worst seed. That alone is above the 1.3 ps that the injected-cycle budget leaves the detector with the pump.
+
+## The self-balanced sink
+
+The pump now has no replica. Between pulses both currents are steered into dump, so dump integrates the up current less the down current. The amplifier that drove the replica now compares dump with vctrl and moves the sink gate until they agree, so on average the sink carries exactly the source's current, from the same two devices that later pump vctrl. Their mismatch no longer matters. What is left is the amplifier's offset: dump sits off vctrl by it, and the source and sink see a different drain voltage when they switch to vctrl, about 0.1 ps of offset per mV. The amplifier's pairs and mirror loads therefore have 8 fins.
+
+Cc with Rz in series is the loop's integrator with a zero below the crossover, and the dump capacitance (Cdn and Cdp, 100 fF each) sets the crossover and keeps dump within about 2 mV over a one-sided pulse. Half of it goes to vdd, so dump comes up at about mid-rail with the supply. The loop can no longer hold the sink bias while the pump is off, so while en is low or preset is high a diode-connected copy of the source and sink (24 fins each) sets vbn, Rz is shorted and dump is tied to vctrl. The loop then starts within about 1 mV of its working point and settles in a few ns instead of slewing Cc from a rail for 20 ns (scratch deck of the pump alone, ideal 8 uA bias, tt).
+
+## Attempts
+
+All figures are schematic, from `signoff sim signoff/siatick.toml pfd --corner C` for the rows and from the same bench with MISMATCH_SEEDS=20 for the spread (one sigma and the seed furthest from the matched offset, both as changes from the matched offset); the machine was shared.
+
+| # | Pump | Offset sigma, tt (ps) | Worst seed, tt (ps) | charge_gain, tt (mV/ps) | linear_to, tt (ps) |
+|---|---|---|---|---|---|
+| 0 | replica, as before | 6.2 | 12.95 (seed 6) | 0.1123 | 62 |
+| 1 | self-balanced, Cc 200 fF, Rz 10 kΩ, Cd 200 fF, 2-fin amplifier | not run | | 0.1150 | 62 |
+| 2 | as 1 with 80 nm sources and a 6-fin amplifier, Cd 400 fF | not run | | 0.1116 | 62 |
+| 3 | Cc 100 fF, Rz 20 kΩ, 24-fin start-up copy, 4-fin dump tie, 2-fin amplifier | 2.6 (device sum) | | | |
+| 4 | as 3 with an 8-fin amplifier | 2.29 | 5.50 (seed 16) | 0.1171 | 86 |
+| 5 | as 4 with the dump capacitor split between the rails (committed) | 1.97 | 4.19 (seed 2) | 0.1139 | 86 |
+
+Attempts 1 and 2 started the pump with vbn at a rail, and the bench's two preset cycles were too short for the loop to settle: the amplifier's devices then seemed to move the offset by up to 2.7 ps a sigma, which attempt 3 showed was the start-up transient. Attempt 4 still dragged vctrl from its preset of 0.35 V to 0.24 V at tt, because the tie to vctrl found dump at 0 V on a cold start and shared Cf's charge with it; the bench then took its figures about 0.1 V below mid-rail. With half the dump capacitor on vdd, attempt 5 holds vctrl at 0.37 V through the sweep (0.35 V with the old pump). Row 0's linear range of 62 ps is this tree's detector bench before any pump change, which misses the 85 ps row; attempt 5 reads 86 ps at tt and 85 ps at ff.
