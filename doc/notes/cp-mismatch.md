@@ -43,3 +43,29 @@ All figures are schematic, from `signoff sim signoff/siatick.toml pfd --corner C
 | 5 | as 4 with the dump capacitor split between the rails (committed) | 1.97 | 4.19 (seed 2) | 0.1139 | 86 |
 
 Attempts 1 and 2 started the pump with vbn at a rail, and the bench's two preset cycles were too short for the loop to settle: the amplifier's devices then seemed to move the offset by up to 2.7 ps a sigma, which attempt 3 showed was the start-up transient. Attempt 4 still dragged vctrl from its preset of 0.35 V to 0.24 V at tt, because the tie to vctrl found dump at 0 V on a cold start and shared Cf's charge with it; the bench then took its figures about 0.1 V below mid-rail. With half the dump capacitor on vdd, attempt 5 holds vctrl at 0.37 V through the sweep (0.35 V with the old pump). Row 0's linear range of 62 ps is this tree's detector bench before any pump change, which misses the 85 ps row; attempt 5 reads 86 ps at tt and 85 ps at ff.
+
+## Spread per corner
+
+Static offset of the detector with the pump, change from the matched offset over 20 seeds (`MISMATCH_SEEDS=20 signoff sim signoff/siatick.toml pfd --corner C`, one corner at a time, schematic, 6.9 to 8.2 minutes wall a corner on the shared machine):
+
+| Corner | Matched (ps) | Old pump: sigma, worst (ps) | New pump: sigma (ps) | New pump: least to most (ps) | Worst seed |
+|---|---|---|---|---|---|
+| tt | -4.08 | 6.2, 12.95 | 1.97 | -3.49 to +4.19 | 2 |
+| ss | -4.93 | 4.9, 11.42 | 2.75 | -2.16 to +8.80 | 2 |
+| ff | -3.64 | 6.8, 14.39 | 1.81 | -3.18 to +3.76 | 20 |
+
+Seed 2 at ss is an outlier of the detector. With its shifts on `sia_pfd` alone the offset moves by +5.90 ps, on `sia_cp` alone by +0.30 ps, and on both by +8.80 ps (scratch driver, ss); its detector shifts also halve the slope of vctrl against error about zero, so the two do not add. The same detector shifts give +3.14 ps at tt with the pump matched. The detector's own devices (1.6 ps at one sigma at tt, 12 seeds) are now the larger part of the spread, and the pump's (about 1.3 ps from the device sum of attempt 3 with the amplifier's share halved) the smaller.
+
+`bench/mismatch_seeds.toml` was written by `bench/mismatch_table.py` from these three runs and the mux seed runs of the previous `make mismatch` (the mux and its bench are unchanged since). With the matched loop's -2.43 ps at tt and -1.49 ps at ff, its combined shifts of -5.65 and -5.13 ps give an injected-cycle error of 8.07 ps at tt and 6.62 ps at ff. At ss the combined shift alone is -10.40 ps.
+
+## Gain and compliance
+
+The charge gain stays where it was: 0.1139 mV/ps at tt against 0.1123 with the old pump on the same tree, 0.1516 at ff against 0.1519 in `doc/notes/cp-design.md`. The detector bench stops at ss on this tree with either pump (far is high in its first two windows, at 0 and 3 ps), so at ss we compared the slope of vctrl through the ±5 ps offset windows instead: 0.1328 mV/ps with the new pump against 0.1487 with the old one (scratch driver, ss), 11 % lower. That slope includes the reset overlap and is not charge_gain, so the ss gain needs the full bench once it runs there.
+
+The detector bench's pump deck holds one branch on vctrl for the whole DC sweep, which the sink loop cannot balance, so its up_dn_mismatch_pct, cp_current_ua, cp_per_icp and filter_cap_ff no longer mean what they did (168.8 %, 88.8 uA, 11.2 and 359 fF at tt). The capacitance probe runs with en low, when dump is tied to vctrl, so it reads Cf with the 200 fF of dump added; with en high vctrl sees only Cf. In a scratch deck of the pump alone at ss (ideal 6.7 uA into icp, vctrl forced, 36 ps pulses every 2 ns, 20 cycles averaged) an up pulse alone delivers 0.62 fC at 0.3 vdd and 0.53 fC at 0.7 vdd, and both pulses together leave a net charge equal to 0.0, 0.35, 0.49, 1.0 and 3.7 ps of up pulse at 0.3, 0.4, 0.5, 0.6 and 0.7 vdd, pulling vctrl down. The old pump was not run in that deck.
+
+## Open
+
+- The preset and en paths were run only in the scratch deck (tt): vbn lands within 1 mV and dump within 1.4 mV of their working values when preset falls. The transistor loop runs them in full.
+- The pump's net charge near the top of the window at ss (3.7 ps at 0.7 vdd) wants the old pump in the same deck for comparison.
+- A larger amplifier (16 fins) would take the pump's part down by about another 0.4 ps at one sigma; the detector's part needs its own sizing.
