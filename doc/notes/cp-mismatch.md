@@ -62,10 +62,10 @@ Seed 2 at ss is an outlier of the detector. With its shifts on `sia_pfd` alone t
 
 The charge gain stays where it was: 0.1139 mV/ps at tt against 0.1123 with the old pump on the same tree, 0.1516 at ff against 0.1519 in `doc/notes/cp-design.md`. The detector bench stops at ss on this tree with either pump (far is high in its first two windows, at 0 and 3 ps), so at ss we compared the slope of vctrl through the ±5 ps offset windows instead: 0.1328 mV/ps with the new pump against 0.1487 with the old one (scratch driver, ss), 11 % lower. That slope includes the reset overlap and is not charge_gain, so the ss gain needs the full bench once it runs there.
 
-The detector bench's pump deck holds one branch on vctrl for the whole DC sweep, which the sink loop cannot balance, so its up_dn_mismatch_pct, cp_current_ua, cp_per_icp and filter_cap_ff no longer mean what they did (168.8 %, 88.8 uA, 11.2 and 359 fF at tt). The capacitance probe runs with en low, when dump is tied to vctrl, so it reads Cf with the 200 fF of dump added; with en high vctrl sees only Cf. In a scratch deck of the pump alone at ss (ideal 6.7 uA into icp, vctrl forced, 36 ps pulses every 2 ns, 20 cycles averaged) an up pulse alone delivers 0.62 fC at 0.3 vdd and 0.53 fC at 0.7 vdd, and both pulses together leave a net charge equal to 0.0, 0.35, 0.49, 1.0 and 3.7 ps of up pulse at 0.3, 0.4, 0.5, 0.6 and 0.7 vdd, pulling vctrl down. The old pump was not run in that deck.
+The detector bench's pump deck holds one branch on vctrl for the whole DC sweep, which the sink loop cannot balance, so its up_dn_mismatch_pct, cp_current_ua, cp_per_icp and filter_cap_ff no longer mean what they did (168.8 %, 88.8 uA, 11.2 and 359 fF at tt). The capacitance probe runs with en low, when dump is tied to vctrl, so it reads Cf with the 200 fF of dump added; with en high vctrl sees only Cf. In a scratch deck of the pump alone at ss (ideal 6.7 uA into icp, vctrl forced, 36 ps pulses every 2 ns, 20 cycles averaged) an up pulse alone delivers 0.62 fC at 0.3 vdd and 0.53 fC at 0.7 vdd, and both pulses together leave a net charge of +0.1, -0.8, -1.1, -2.3 and -9.2 % of the up pulse's charge at 0.3, 0.4, 0.5, 0.6 and 0.7 vdd. Near the top of the window at ss the down current therefore wins by several percent, which the old pump's DC sweep (1.6 % at worst at ss) did not show; the old pump was not run in this deck, so we cannot yet say whether the difference is the pump or the deck.
 
 ## Open
 
 - The preset and en paths were run only in the scratch deck (tt): vbn lands within 1 mV and dump within 1.4 mV of their working values when preset falls. The transistor loop runs them in full.
-- The pump's net charge near the top of the window at ss (3.7 ps at 0.7 vdd) wants the old pump in the same deck for comparison.
+- The pump's net charge near the top of the window at ss (9.2 % of a pulse at 0.7 vdd, scratch deck) needs the old pump in the same deck, and a look at the amplifier's offset there, where only its NMOS pair works.
 - A larger amplifier (16 fins) would take the pump's part down by about another 0.4 ps at one sigma; the detector's part needs its own sizing.
