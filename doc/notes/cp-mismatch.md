@@ -58,6 +58,8 @@ Seed 2 at ss is an outlier of the detector. With its shifts on `sia_pfd` alone t
 
 `bench/mismatch_seeds.toml` was written by `bench/mismatch_table.py` from these three runs and the mux seed runs of the previous `make mismatch` (the mux and its bench are unchanged since). With the matched loop's -2.43 ps at tt and -1.49 ps at ff, its combined shifts of -5.65 and -5.13 ps give an injected-cycle error of 8.07 ps at tt and 6.62 ps at ff. At ss the combined shift alone is -10.40 ps.
 
+The loop bench with the new pump (`signoff sim signoff/siatick.toml loop --corner tt --at ratio=8`, schematic, 17.7 minutes wall on the shared machine) gives injected_matched_ps -1.349, mismatch_shift_ps -5.648 and injected_error_ps 7.00 against the 10 ps row, with lock_ns 35.96, loop_gain 0.1325 (0.1231 with the old pump) and power_mw 0.343 (0.311). The start-up copy of the source and sink draws twice the pump current all the time, which is most of the added power.
+
 ## Gain and compliance
 
 The charge gain stays where it was: 0.1139 mV/ps at tt against 0.1123 with the old pump on the same tree, 0.1516 at ff against 0.1519 in `doc/notes/cp-design.md`. The detector bench stops at ss on this tree with either pump (far is high in its first two windows, at 0 and 3 ps), so at ss we compared the slope of vctrl through the ±5 ps offset windows instead: 0.1328 mV/ps with the new pump against 0.1487 with the old one (scratch driver, ss), 11 % lower. That slope includes the reset overlap and is not charge_gain, so the ss gain needs the full bench once it runs there.
@@ -68,4 +70,5 @@ The detector bench's pump deck holds one branch on vctrl for the whole DC sweep,
 
 - The preset and en paths were run only in the scratch deck (tt): vbn lands within 1 mV and dump within 1.4 mV of their working values when preset falls. The transistor loop runs them in full.
 - The pump's net charge near the top of the window at ss (9.2 % of a pulse at 0.7 vdd, scratch deck) needs the old pump in the same deck, and a look at the amplifier's offset there, where only its NMOS pair works.
+- The start-up copy could be switched off while pre is low, to give back about 30 uW.
 - A larger amplifier (16 fins) would take the pump's part down by about another 0.4 ps at one sigma; the detector's part needs its own sizing.
