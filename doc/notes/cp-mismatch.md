@@ -70,5 +70,5 @@ The detector bench's pump deck holds one branch on vctrl for the whole DC sweep,
 
 - The preset and en paths were run only in the scratch deck (tt): vbn lands within 1 mV and dump within 1.4 mV of their working values when preset falls. The transistor loop runs them in full.
 - The pump's net charge near the top of the window at ss (9.2 % of a pulse at 0.7 vdd, scratch deck) needs the old pump in the same deck, and a look at the amplifier's offset there, where only its NMOS pair works.
-- The start-up copy could be switched off while pre is low, to give back about 30 uW.
+- The start-up copy could be switched off while pre is low, to give back about 20 uW (32 uA at 0.7 V).
 - A larger amplifier (16 fins) would take the pump's part down by about another 0.4 ps at one sigma; the detector's part needs its own sizing.
