@@ -170,14 +170,15 @@ class Rig:
 
     def injection_deck(self, name, code, vctrl, ratio, arrival, windows, lost_span=0.0,
                        probes=("ref", "fb", "sel", "pfd_en"), late=0.0, step=STEP, options="",
-                       supply=None, hold=None):
+                       supply=None, hold=None, initial=None):
         """Parked ring released by park and inject arriving `arrival` after a reference rise.
 
         The run ends just after the last of `windows` comparisons, later by `late` for a ring
         whose edge comes after the reference; with `lost_span` the reference has no rising
         edge after that window and the run goes on for that long after its last one. `supply`,
         when given, holds the deck lines that drive the blocks' vdd in place of the ideal source,
-        and `hold` the lines from vc to vctrl in place of the preset impedance and its capacitor."""
+        and `hold` the lines from vc to vctrl in place of the preset impedance and its capacitor.
+        `initial` maps further nodes to their starting voltages."""
         vdd = self.vdd
         plan = schedule(arrival, windows, lost_span, late, self.lead)
         r = ratio - 6
@@ -221,15 +222,16 @@ class Rig:
                    "ref": int(ref_high), "park": 1, "hi": 1}
         levels = {**PARKED, **counter_phase(ref_high), **ring, **drivers, "xctr.fb_n": 1 - ring["fb"]}
         ics = [f"v({node})={level * vdd:.4f}" for node, level in levels.items()]
+        ics += [f"v({node})={volts:.6f}" for node, volts in (initial or {}).items()]
         lines += ["", ".ic " + " ".join(ics) + f" v(vctrl)={vctrl:.6f}"]
         lines += self._tran(plan["stop"], list(probes), name, step)
         return "\n".join(lines), plan
 
     def inject(self, name, code, vctrl, ratio, arrival, windows, lost_span=0.0,
-               probes=("ref", "fb", "sel", "pfd_en"), late=0.0, supply=None, hold=None):
+               probes=("ref", "fb", "sel", "pfd_en"), late=0.0, supply=None, hold=None, initial=None):
         def make(label, step, options):
             return self.injection_deck(label, code, vctrl, ratio, arrival, windows, lost_span, probes,
-                                       late, step, options, supply, hold)[0]
+                                       late, step, options, supply, hold, initial)[0]
 
         plan = schedule(arrival, windows, lost_span, late, self.lead)
         done = self._simulate(make, name, plan["stop"])

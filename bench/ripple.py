@@ -1,6 +1,7 @@
 """Ring edges under 5 mVpp of 100 MHz ripple on the blocks' supply, injected at N = 6, 7 and 8, vctrl held."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -36,13 +37,22 @@ HOLD = ["Rhold vc vctrl {10k*res_scale}", "Cloop vctrl 0 {155f*cap_scale}"]
 
 # Injected cycles from the first injection until the ring repeats, then the cycles compared
 # with each other to show that it does.
-SETTLE_CYCLES = 6
+SETTLE_CYCLES = 2
 BASE_CYCLES = 2
 # The unrippled run is periodic in the reference period after settling (the bench checks it
 # to PERIODIC), so the cycles before the ripple starts stand for the same run without ripple.
 # The floating switch nodes of the banks' open bits settle slowest, by a factor of about 0.6 a
 # cycle at ss: after four cycles they still moved the edges 0.14 ps a cycle there (N = 8).
 PERIODIC = 0.1e-12
+
+# The V-I and the banks' switch nodes start where a short run of the V-I and two banks on
+# square waves leaves them, so the ripple run needs fewer settling cycles. A V-I started from
+# zero kicks vctrl through its input pair, and vctrl then relaxes by a factor of about 0.4 a
+# cycle at ss behind its hold.
+SEED_CYCLES = 10
+SEED_STEP = 10e-12
+# banks on the ring's own nodes, and on the reference's way to the mux
+SWINGS = {"sia_line": "ring", "sia_refline": "reference"}
 
 # The ripple is locked to the reference (five reference cycles a period), so a run samples the
 # error that a cycle builds up at five ripple phases only. Starting the sine at an injection
@@ -68,6 +78,122 @@ def supply_lines(start, ripple=True):
     ]
 
 
+def subckt_nodes(netlist, name):
+    """(ports, internal nodes) of a subcircuit in a netlist file."""
+    ports, nodes, inside = None, [], False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split("$")[0].split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+            ports, inside = words[2:], True
+        elif inside and words[0].lower().startswith(".ends"):
+            break
+        elif inside and words[0][0].upper() in "NRCL":
+            count = 4 if words[0][0].upper() == "N" else 2
+            nodes += [w for w in words[1:1 + count] if w not in nodes]
+    if ports is None:
+        raise spicekit.BenchError(f"no subcircuit {name} in {netlist}")
+    return ports, [n for n in nodes if n not in ports and n != "0"]
+
+
+def banks(deck, library):
+    """{bank instance: (node it loads, swing)} for the banks inside the deck's sia_line and
+    sia_refline, with hierarchical names as ngspice gives them."""
+    subckts, current = {}, None
+    for line in Path(library).read_text().splitlines():
+        words = line.split("$")[0].split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            current = words[1]
+            subckts[current] = (words[2:], [])
+        elif words[0].lower().startswith(".ends"):
+            current = None
+        elif current and words[0][0].upper() == "X":
+            subckts[current][1].append(words)
+    found = {}
+    for line in deck.splitlines():
+        words = line.split()
+        if not words or words[0][0].upper() != "X" or words[-1] not in SWINGS:
+            continue
+        outer = words[0].lower()
+        ports, inner = subckts[words[-1]]
+        nets = dict(zip(ports, words[1:-1]))
+        for call in inner:
+            if call[-1] == "sia_bank":
+                node = call[1]
+                found[f"{outer}.{call[0].lower()}"] = (nets.get(node, f"{outer}.{node}"), SWINGS[words[-1]])
+    if sorted({swing for _, swing in found.values()}) != sorted(SWINGS.values()):
+        raise spicekit.BenchError("the ripple deck's ring or reference path holds no bank")
+    return found
+
+
+def initial_levels(deck):
+    """Node voltages of a deck's .ic lines."""
+    levels = {}
+    for line in deck.splitlines():
+        if line.lower().startswith(".ic"):
+            levels.update((node, float(v)) for node, v in re.findall(r"v\(([^)]+)\)=(\S+)", line))
+    return levels
+
+
+def seeds(rig, name, code, vctrl, ratio, deck):
+    """Starting voltages of the V-I and the banks' switch nodes for a ripple run.
+
+    The V-I runs at the ratio's vctrl, and two banks at its band are driven by square waves, one
+    at the ring period and one at the reference period, for SEED_CYCLES reference cycles. The V-I
+    starts where the run ends, and a switch node at the level its bank reaches on the plateau
+    where its own node is parked."""
+    _, vi_nodes = subckt_nodes(rig.cells, "sia_vi")
+    _, bank_nodes = subckt_nodes(rig.cells, "sia_bank")
+    vi = ["vbp", "vbn", "icp"] + [f"xvi.{n}" for n in vi_nodes]
+    probes = vi + [f"{bank}.{n}" for bank in ("xring", "xrefbank") for n in bank_nodes]
+    ring = T_REF / ratio
+    edge = ring / 4
+    stop = SEED_CYCLES * T_REF
+    bank_bits = " ".join(injection.bits(code))
+    lines = rig._head(f"Siatick {name}, {rig.corner.name}, V-I and banks for N = {ratio}, band {code}, "
+                      f"vctrl {vctrl:.4f} V")
+    lines += [
+        "",
+        "* vctrl held as in the ripple run",
+        f"Vc vc 0 {vctrl:.6f}",
+        *HOLD,
+        "",
+        "* V-I with the pump's mirror diode",
+        "Xvi vctrl hi vbp vbn icp vdd 0 sia_vi",
+        "Nicp icp icp vdd vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}",
+        "",
+        "* banks on a ring node's and a reference node's swing, edges a quarter of a ring period",
+        f"Vring ring 0 pulse(0 {{vdd}} 0 {edge:.4g} {edge:.4g} {ring / 2 - edge:.4g} {ring:.6g})",
+        f"Xring ring {bank_bits} 0 sia_bank",
+        f"Vrefbank refbank 0 pulse(0 {{vdd}} 0 {edge:.4g} {edge:.4g} {T_REF / 2 - edge:.4g} {T_REF:.6g})",
+        f"Xrefbank refbank {bank_bits} 0 sia_bank",
+        "",
+        f".ic v(vctrl)={vctrl:.6f}",
+    ]
+    lines += rig._tran(stop, probes, name, SEED_STEP)
+    spicekit.run("\n".join(lines), rig.corner.dir, name, tstop=stop)
+    wave = spicekit.read_wrdata(rig.corner.dir / f"{name}.dat", probes)
+
+    # mid-plateau times in the last period of each square wave, high and low
+    plateaus = {}
+    for bank, period in (("xring", ring), ("xrefbank", T_REF)):
+        start = stop - period
+        plateaus[bank] = {1: start + (edge + period / 2) / 2, 0: start + period / 2 + (edge + period / 2) / 2}
+    parked = initial_levels(deck)
+    levels = {node: float(wave[node][-1]) for node in vi}
+    for bank, (node, swing) in banks(deck, injection.ROOT / "spice" / "sia_line.sp").items():
+        if node not in parked:
+            raise spicekit.BenchError(f"{node} has no starting level in the ripple deck")
+        source = "xring" if swing == "ring" else "xrefbank"
+        when = plateaus[source][int(parked[node] > 0.5 * rig.vdd)]
+        for n in bank_nodes:
+            levels[f"{bank}.{n}"] = float(np.interp(when, wave["time"], wave[f"{source}.{n}"]))
+    return levels
+
+
 def retry(rig, name):
     """The solver retry that a run ended on, 0 for none."""
     done = [int(path.stem.rsplit("_retry", 1)[1]) for path in rig.corner.dir.glob(f"{name}_retry*.dat")]
@@ -84,10 +210,13 @@ def ratio_run(rig, tuning, ratio, home):
     ripple_start = first + (SETTLE_CYCLES + BASE_CYCLES) * T_REF
     cycles = int(round(RIPPLE_SPAN / T_REF))
     windows = SETTLE_CYCLES + BASE_CYCLES + cycles
+    deck = rig.injection_deck("parked", code, vctrl, ratio, ARRIVAL, windows, hold=HOLD)[0]
+    start = seeds(rig, f"seed_n{ratio}", code, vctrl, ratio, deck)
+
     # the run goes on past the fb edge after the span's last injection
     def run(name, ripple):
         wave, plan = rig.inject(name, code, vctrl, ratio, ARRIVAL, windows, probes=PROBES, late=0.3e-9,
-                                supply=supply_lines(ripple_start, ripple), hold=HOLD)
+                                supply=supply_lines(ripple_start, ripple), hold=HOLD, initial=start)
         if abs(plan["first"] - first) > 1e-15:
             raise spicekit.BenchError("the first injection moved between the plan and the run")
         return wave
@@ -101,6 +230,14 @@ def ratio_run(rig, tuning, ratio, home):
     offset = T_REF / ratio / 2
     base = first + SETTLE_CYCLES * T_REF - offset
     spread = edge_jitter.periodicity(fb, base, T_REF, BASE_CYCLES)
+    settling = []
+    for k in range(SETTLE_CYCLES + BASE_CYCLES - 1):
+        try:
+            settling.append(f"{edge_jitter.periodicity(fb, first + k * T_REF - offset, T_REF, 2) * 1e15:.1f}")
+        except ValueError:
+            settling.append("unequal")
+    print(f"# N = {ratio}: each unrippled cycle against the one before, from the first injection (fs): "
+          + ", ".join(settling), file=sys.stderr)
     shape = edge_jitter.cycle(fb, base + (BASE_CYCLES - 1) * T_REF, T_REF)
     if shape.size != ratio:
         raise spicekit.BenchError(f"N = {ratio}: {shape.size} fb edges in a reference cycle")
