@@ -37,18 +37,17 @@ HOLD = ["Rhold vc vctrl {10k*res_scale}", "Cloop vctrl 0 {155f*cap_scale}"]
 
 # Injected cycles from the first injection until the ring repeats, then the cycles compared
 # with each other to show that it does.
-SETTLE_CYCLES = 2
+SETTLE_CYCLES = 3
 BASE_CYCLES = 2
 # The unrippled run is periodic in the reference period after settling (the bench checks it
 # to PERIODIC), so the cycles before the ripple starts stand for the same run without ripple.
-# The floating switch nodes of the banks' open bits settle slowest, by a factor of about 0.6 a
-# cycle at ss: after four cycles they still moved the edges 0.14 ps a cycle there (N = 8).
+# The stack nodes of the counter and the mux settle within three cycles. The floating switch
+# nodes of the banks' open bits settle slowest, by a factor of about 0.6 a cycle at ss, and
+# from 0 V they still moved the edges 0.18 ps between the fourth and fifth cycles there (N = 8).
 PERIODIC = 0.1e-12
 
-# The V-I and the banks' switch nodes start where a short run of the V-I and two banks on
-# square waves leaves them, so the ripple run needs fewer settling cycles. A V-I started from
-# zero kicks vctrl through its input pair, and vctrl then relaxes by a factor of about 0.4 a
-# cycle at ss behind its hold.
+# The banks' switch nodes, and the V-I with them, start where a short run of the V-I and two
+# banks on square waves at the ratio's periods leaves them, which saves three settling cycles.
 SEED_CYCLES = 10
 SEED_STEP = 10e-12
 # banks on the ring's own nodes, and on the reference's way to the mux
