@@ -21,7 +21,7 @@ The resonance lies at 1.6 GHz with Q = 4, far above the ripple, so the pins see 
 
 ## Run
 
-Each ratio gets its own band and vctrl for T_ref / N, found as the mux bench finds 4 GHz (`Tuning.setting`, two batches of free-running rings at the corner). The ring is parked while the V-I settles, then injected from the first reference edge after park. Six injected cycles let the ring settle, the next two are compared with each other, and the ripple starts at the next injection and runs for 20 ns (ten reference cycles, two ripple periods).
+Each ratio gets its own band and vctrl for T_ref / N, found as the mux bench finds 4 GHz (`Tuning.setting`, two batches of free-running rings at the corner). The ring is parked while the V-I settles, then injected from the first reference edge after park. The V-I and the banks' switch nodes start from a short side run (see Settling). Three injected cycles let the ring settle, the next two are compared with each other, and the ripple starts at the next injection and runs for 20 ns (ten reference cycles, two ripple periods).
 
 We measure the rising edges of fb, the last stage. fb is the edge that the output buffer forwards and the detector compares, and it carries the whole error that a reference cycle builds up, while the mux output lags that build-up by four stage delays.
 
@@ -37,6 +37,18 @@ The periodicity check caught four cases on the way to the present settling:
 2. Three cycles left 0.14 ps at ss (N = 6), with vctrl held behind the rig's 25 kOhm and 100 fF. vctrl was still relaxing from its start-up kick with a 3.3 ns time constant. The 10 kOhm and 155 fF hold settles in 2 ns at ss.
 3. Three and four cycles still left 0.11 and 0.14 ps at ss (N = 6 and 8). The bank switch nodes of the open bits float, and their level climbs by a factor of about 0.6 less each cycle (bit 0 of the first bank from 153 to 162 mV over four cycles, its lowest level from -67 to -56 mV), which stretches the ring period a little each cycle. Six cycles bring it under 0.06 ps at the three corners. The figures of the first two ratios at ss moved by 0.01 and 0.02 ps between four and six settling cycles, so the drift hardly touches the figure, but the check holds the bench to it.
 4. At ss and -40 C the drift barely decays (0.11, 0.12, 0.12 and 0.11 ps in cycles four to seven at N = 8), because the switch nodes leak far less when cold, and N = 8 failed the check after six cycles. That case is why the bench falls back to a second run.
+
+The bench prints every unrippled cycle against the one before, from the first injection, so each run shows how its settling went. From 0 V under uic it has two parts. The first injections disturb the stack nodes inside the counter and the mux, which sit on the select and injection path (a run saving them at ss, N = 6, saw xctr.enkc move 489, 17 and 6 mV in its first three cycles and xline.xmux.pb2 -54, -10 and -1.4 mV). These are gone after three cycles, and nearly all of the change sits on the injected edge (the gap that closes on it went 321.8, 317.3, 316.8 and 316.6 ps while the other five periods held within 0.02 ps). The banks' switch nodes then drift on, and at ss they set the remaining cycles.
+
+The bench therefore starts the banks' switch nodes near their settled levels. A side run holds two banks at the ratio's band on square waves of the ring period and of the reference period (edges a quarter of a ring period) for ten reference cycles, with the V-I at the ratio's vctrl beside them. Each switch node of the ripple run then starts at the level that its bank reached on the plateau where its own node is parked, and the V-I starts where the side run left it. The side run takes about 5 core-seconds a ratio, and is made at the corner, band and vctrl of the run it serves. Against the same cycle of the run without seeds (fs, ss):
+
+| N | 4th to 5th cycle, from 0 V | 4th to 5th cycle, seeded | 7th to 8th cycle, from 0 V (six settling cycles) |
+|---|---|---|---|
+| 6 | 141.1 | 58.5 | 19.7 |
+| 7 | 171.0 | 57.1 | 34.7 |
+| 8 | 177.8 | 48.3 | 45.2 |
+
+With the seeds, three settling cycles pass the check at ss. Two do not, since the counter's and the mux's nodes are still settling (3rd to 4th cycle at ss, N = 6: 0.62 ps from 0 V, 0.48 ps seeded). A shorter lead did not work either. With the V-I seeded and park released 0.25 ns into the run, the ring ran slow for its first cycles at ss (481, 402 and 349 ps against 333 ps), and N = 6 failed with a compared cycle of 5 fb edges. We did not find the cause in the time we had. A likely one is the stage supply nodes, which start at 0 V under uic and can kick vbp and vbn through the head and foot devices, and the bench keeps its lead. Only a run with the counter and the mux in it can give their levels, so a side run cannot take the first three cycles away.
 
 ## Time step
 
@@ -62,7 +74,7 @@ N = 8 moves by 0.27 ps, just inside the 0.3 ps we allow, and the worst ratio by 
 
 ## Results
 
-`signoff sim signoff/siatick.toml ripple --corner CORNER` (schematic; the machine was shared with other runs, load average 6 to 8 on 8 cores):
+`signoff sim signoff/siatick.toml ripple --corner CORNER` (schematic; the machine was shared with other runs, load average 6 to 8 on 8 cores; run before the rig carried the reference stages, see Cost for the present figures):
 
 | Corner | N = 6 (ps) | N = 7 (ps) | N = 8 (ps) | jitter_pp_ps | 100 MHz at the pins (mVpp) | Wall time (s) |
 |---|---|---|---|---|---|---|
@@ -78,6 +90,18 @@ Both rows are met at tt, ss and ff, with 44 % margin to 25 ps and 22 % to the 18
 
 ## Cost
 
-A ratio's run is about 39 ns of simulated time at tt (40 ns at ss) at a 3 ps step: 1.2 to 2.2 ns of park while the V-I settles, 1.1 ns to the first injection, 16 ns of settling and compared cycles and the 20 ns span. The deck holds about 290 BSIM-CMG devices, 166 of them in the select counter, and takes about 3.2 Newton iterations a step, which comes to about 3 core-seconds a simulated nanosecond on an idle machine, so about 2 minutes a ratio. The tuning adds 38 to 43 s.
+A ratio's run is about 33 ns of simulated time at tt (34 ns at ss) at a 3 ps step: 1.2 to 2.2 ns of park while the V-I settles, 1.1 ns to the first injection, 10 ns of settling and compared cycles and the 20 ns span. Six settling cycles made it 39 to 40 ns. The deck holds about 290 BSIM-CMG devices, 166 of them in the select counter, and takes about 3.2 Newton iterations a step, about 3 core-seconds a simulated nanosecond on an idle machine. The tuning adds about 40 s and the side runs about 5 s a ratio.
 
-On this machine, shared with other runs at a load average of 6 to 8 on 8 cores, a ratio's run took 114 to 171 s and the bench 411 to 526 s a corner. That is above the 5 core-minutes a block bench may take, and about 6.5 core-minutes a corner should be expected in CI. The span alone, 20 ns at three ratios, is 3 core-minutes. A second run without ripple in place of the settling would cost more (about 55 ns a ratio), and a larger step reads low (above).
+User CPU time of the whole bench, `time signoff sim signoff/siatick.toml ripple --corner CORNER -j 1` (schematic; the machine was shared with other helpers' runs, load average 4 to 7 on 8 cores):
+
+| Corner | Settling | N = 6 (ps) | N = 7 (ps) | N = 8 (ps) | jitter_pp_ps | User CPU (min) | Wall time (s) |
+|---|---|---|---|---|---|---|---|
+| tt | six cycles from 0 V | 15.052 | 15.239 | 12.614 | 15.239 | 9.47 | 596 |
+| tt | three cycles, seeded | 15.049 | 15.217 | 12.606 | 15.217 | 7.71 | 469 |
+| ss | six cycles from 0 V | 14.087 | 13.930 | 13.352 | 14.087 | 8.04 | 483 |
+| ss | three cycles, seeded | 14.084 | 13.927 | 13.349 | 14.084 | 6.66 | 400 |
+| ff | three cycles, seeded | FF6 | FF7 | FF8 | FFW | FFCPU | FFWALL |
+
+The figures moved by at most FIGMOVE ps. The results table above was run before the injection rig carried the reference stages (sia_refline), and the figures now read up to 1.3 ps higher at tt and ss (worst ratio 15.24 ps at tt, N = 7). Both rows are still met. The bench was not run at ff with six cycles in this round, nor at ss and -40 C with the seeds.
+
+That is still above the 5 core-minutes a block bench may take. The seeds and the shorter settling cut the user time by 17 to 19 %, so on an idle machine the bench should take about 5.3 core-minutes a corner (6.5 with six cycles from 0 V). Even with no settling cycles at all a ratio would take about 27 ns, and the bench about 4.7 core-minutes a corner: the span alone, 20 ns at three ratios, is 3 core-minutes, and the compared cycles, the lead and the tuning take most of the rest. A second run without ripple in place of the settling would cost more (about 55 ns a ratio), and a larger step reads low (above).
