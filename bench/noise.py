@@ -27,11 +27,10 @@ RATIO = 8
 MAIN_NODES = ["out", "s1", "s2", "s3", "fb", "xline.xstage2.ph", "xline.xstage2.nf"]
 MUX_KICKED = ["na", "nb", "pa1", "pb1"]
 RING_NODES = MAIN_NODES + [f"xline.xmux.{n}" for n in MUX_KICKED]
-BUFFER_NODES = ["xbuf.a", "xbuf.b", "xbuf.c", "clk_out"]
 STAGE_OUTPUTS = ["s1", "s2", "s3", "fb"]
 STAGE_INPUTS = ["out", "s1", "s2", "s3"]
 MUX_NODES = ["na", "nb", "pa1", "pa2", "pb1", "pb2"]
-BUFFER_INNER = ["a", "b", "c"]
+
 
 # kicks: 50 aC in a 2 ps triangle, about 1 % of a stage node's charge. A round holds the
 # main nodes and two of the mux's inner nodes, 7.85 periods in all, so a main node's 20 kicks
@@ -392,6 +391,21 @@ def devices(block):
     if not found:
         raise BenchError(f"no devices read from {path}")
     return found
+
+
+def inner_nodes(block, ports):
+    """Nets of one spice/ block's devices other than its ports, in the order they first appear."""
+    nodes = []
+    for device in devices(block):
+        for net in (device["d"], device["g"], device["s"], device["b"]):
+            if net not in ports and net not in nodes:
+                nodes.append(net)
+    return nodes
+
+
+# the buffer's inner nets come from its netlist, so a change of its stages is followed here
+BUFFER_INNER = inner_nodes("sia_buf", ("in", "out", "vdd", "vss"))
+BUFFER_NODES = [f"xbuf.{n}" for n in BUFFER_INNER] + ["clk_out"]
 
 
 def ring_devices():
