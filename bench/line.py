@@ -71,12 +71,11 @@ Xline ref sel selb out s1 s2 s3 fb vbp vbn b0 b1 b2 b3 b4 b5 vline vss sia_line
 Xvi vctrl en vbp vbn icp vbias vss sia_vi
 Npump icp icp vpump vpump pmos_lvt l=40n nfin=6 asej={{jarea(6)}} adej={{jarea(6)}} psej={{jperim(6)}} pdej={{jperim(6)}}
 
-* next stages: counter clock on out, prescaler on s2, detector and the output buffer on fb
+* next stages: counter clock on out, prescaler on s2, detector and buffer on fb
 Xload_ctr vss vkit out load_ctr INVx1_ASAP7_75t_L
 Xload_presc vss vkit s2 load_presc INVx1_ASAP7_75t_L
 Xload_pfd vss vkit fb load_pfd INVx1_ASAP7_75t_L
-Xbuf fb clk_out vline vss sia_buf
-Cout clk_out 0 20f
+Xload_buf vss vkit fb load_buf INVx1_ASAP7_75t_L
 
 .ic v(out)=0 v(s1)={{vdd}} v(s2)=0 v(s3)={{vdd}} v(fb)=0
 .options method=trap abstol=1e-10

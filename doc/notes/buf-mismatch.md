@@ -59,4 +59,4 @@ The margin at ff is 0.30 ps. More input fins would buy more at about 0.4% of the
 
 ## The buffer on the line bench
 
-The line bench loaded fb with a kit inverter standing in for the buffer, which is lighter than the new input stage. It now places sia_buf itself on fb with its 20 fF load. At ss code 0 at mid-rail reads 4.103 GHz (4.180 with the stand-in) against the 4.031 GHz row, and the highest band 4.494 GHz (`signoff sim signoff/siatick.toml line --corner ss`, schematic, 3.7 minutes).
+The line bench loads fb with a kit inverter standing in for the buffer, which is lighter than the new input stage. With sia_buf itself on fb and its 20 fF load, code 0 at mid-rail at ss read 4.103 GHz (4.180 with the stand-in) against the 4.031 GHz row, and the highest band 4.494 GHz (`signoff sim signoff/siatick.toml line --corner ss`, schematic, 3.7 minutes). In the CI run of 052e770 the same bench stopped at ff on code 4 at the top of the window ("timestep too small"), so the stand-in is back until the line bench's runs carry the solver retries that the injection rig has. The stand-in leaves code 0 at ss about 1.8 % faster than the real load would.
