@@ -104,4 +104,4 @@ User CPU time of the whole bench, `time signoff sim signoff/siatick.toml ripple 
 
 At tt and ss the figures moved by at most 0.022 ps (tt, N = 7), and every compared pair of the seeded runs agreed within 3 to 59 fs. At ff the bench cost more than at ss, and its saving there is not measured. The results table above was run before the injection rig carried the reference stages (sia_refline), and the figures now read up to 1.3 ps higher at tt and ss (worst ratio 15.24 ps at tt, N = 7). Both rows are still met. The bench was not run at ff with six cycles in this round, nor at ss and -40 C with the seeds.
 
-That is still above the 5 core-minutes a block bench may take. The seeds and the shorter settling cut the user time by 17 to 19 %, so on an idle machine the bench should take about 5.3 core-minutes a corner (6.5 with six cycles from 0 V). Even with no settling cycles at all a ratio would take about 27 ns, and the bench about 4.7 core-minutes a corner: the span alone, 20 ns at three ratios, is 3 core-minutes, and the compared cycles, the lead and the tuning take most of the rest. A second run without ripple in place of the settling would cost more (about 55 ns a ratio), and a larger step reads low (above).
+That is still above the 5 core-minutes a block bench may take. The seeds and the shorter settling cut the user time by 17 to 19 %, so on an idle machine the bench should take about 5.3 core-minutes a corner (6.5 with six cycles from 0 V). Even with no settling cycles at all a ratio would take about 27 ns, and the bench about 4.7 core-minutes a corner: the span alone, 20 ns at three ratios, is 3 core-minutes, and the compared cycles, the time before the first injection and the tuning take most of the rest. A second run without ripple in place of the settling would cost more (about 55 ns a ratio), and a larger step reads low (above).
