@@ -17,3 +17,7 @@ The same sweep with six reference cycles before the first window (a scratch copy
 The detector bench should hold the preset for four reference cycles or more at every corner before its first window. That adds about 4 ns to each sweep deck, a few seconds a corner.
 
 The model bench's charge deck has the same start at that crossing. `signoff sim signoff/siatick.toml model --corner ss --at temp=-40` (schematic, circuits of commit d1e08e0) fits late and early charge gains of 0.065 and 0.124 mV/ps with a 17.1 ps offset, and so prints bandwidth_low = 7.21 MHz against the row's 8 MHz. The two sides differ by a factor of 1.9 only because the first compared windows pump up alone, so that figure is not a measure of the loop, and the same longer preset is proposed for the model's charge deck.
+
+## With the self-balanced pump
+
+The pump no longer has a replica loop. At the same crossing the detector bench, with its two preset cycles, now stops in its DC pump deck before the gain sweep, and a copy of the bench without that deck gave linear_to_ps = 88 and an offset of -6.34 ps (schematic, commit 80232ac, see Detector pump deck at ss and -40 C). The model's charge deck was not run again.
