@@ -62,6 +62,18 @@ PROBES = ("fb", "vdd", "vctrl")
 # A 6 ps step read 1.1 ps below a 3 ps run. At 1.5 ps the three ratios read 0.04, 0.02 and 0.27 ps
 # above their 3 ps figures (tt).
 STEP = 3e-12
+# Newton tolerances of the ripple and seed runs. Against the defaults they took 5 % fewer iterations
+# and moved the figures by 0.01 to 0.04 ps (tt). A solver retry still tightens them.
+SOLVER = "reltol=5e-3 vntol=1e-5"
+# bands timed at mid-rail to find each ratio's band, all slower than 3 GHz needs at every corner
+SWEEP_CODES = (0, 21, 42)
+
+
+class Rig(injection.Rig):
+    """The injection rig with the ripple bench's own Newton tolerances ahead of any retry's."""
+
+    def _head(self, title, options=""):
+        return super()._head(title, f"{SOLVER} {options}".strip())
 
 
 def supply_lines(start, ripple=True):
@@ -274,10 +286,10 @@ def main(argv=None):
 
     corner = spicekit.Corner()
     tuning = injection.Tuning(injection.Rig(corner))
-    rig = injection.Rig(corner, step=args.step)
+    rig = Rig(corner, step=args.step)
 
     # band and vctrl for each ratio's ring period, the rings run in as few batches as they can
-    tuning.measure([(c, tuning.mid) for c in (0, 21, 42, 63)], rig.sweep_stop, slow_ok=True)
+    tuning.measure([(c, tuning.mid) for c in SWEEP_CODES], rig.sweep_stop, slow_ok=True)
     homes = {n: tuning.code_for(T_REF / n) for n in RATIOS}
     upper = round(tuning.mid + 0.1 * rig.vdd, 6)
     tuning.measure([(h, v) for h in homes.values() for v in (tuning.mid, upper)])
