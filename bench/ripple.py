@@ -65,7 +65,9 @@ STEP = 3e-12
 # Newton tolerances of the ripple and seed runs. Against the defaults they took 5 % fewer iterations
 # and moved the figures by 0.01 to 0.04 ps (tt). A solver retry still tightens them.
 SOLVER = "reltol=5e-3 vntol=1e-5"
-# bands timed at mid-rail to find each ratio's band, all slower than 3 GHz needs at every corner
+# Bands timed at mid-rail to find each ratio's band. Band 63 is left out because the period is close
+# to linear in the code (126, 201 and 276 ps at bands 0, 21 and 42 at ff), and the line through bands
+# 21 and 42 reaches the bands above 42 that ff needs for N = 6 and 7.
 SWEEP_CODES = (0, 21, 42)
 
 

@@ -105,3 +105,40 @@ User CPU time of the whole bench, `time signoff sim signoff/siatick.toml ripple 
 At tt and ss the figures moved by at most 0.022 ps (tt, N = 7), and every compared pair of the seeded runs agreed within 3 to 59 fs. At ff the bench cost more than at ss, and its saving there is not measured. The results table above was run before the injection rig carried the reference stages (sia_refline), and the figures now read up to 1.3 ps higher at tt and ss (worst ratio 15.24 ps at tt, N = 7). Both rows are still met. The bench was not run at ff with six cycles in this round, nor at ss and -40 C with the seeds.
 
 That is still above the 5 core-minutes a block bench may take. The seeds and the shorter settling cut the user time by 17 to 19 %, so on an idle machine the bench should take about 5.3 core-minutes a corner (6.5 with six cycles from 0 V). Even with no settling cycles at all a ratio would take about 27 ns, and the bench about 4.7 core-minutes a corner: the span alone, 20 ns at three ratios, is 3 core-minutes, and the compared cycles, the time before the first injection and the tuning take most of the rest. A second run without ripple in place of the settling would cost more (about 55 ns a ratio), and a larger step reads low (above).
+
+### Where the time goes
+
+ngspice's own accounting (`rusage all` after the run) of the N = 6 run at tt, with the decks of the bench before the changes below, gives 11 222 time points for 33.05 ns, nearly all at the 3 ps limit, and 3.33 Newton iterations a point. Device evaluation took 88.9 of the 96 s of the run, and factoring and solving the matrix 3.7 s. Only one time point was rejected, so the truncation error never sets the step. The whole bench at tt took 16 s for the first tuning batch, 19 s for the second, 4 s for each side run and 80 to 100 s for each ratio's run.
+
+A run's cost is therefore set by its length at 3 ps and by the iterations a point. Options that act on the truncation error (trtol, chgtol) change nothing, and the Newton tolerances move the iteration count only a little, because most points need a third iteration whatever the tolerance. Each change below was made to the bench's N = 6 deck at tt and run by itself with ngspice (user CPU times on a machine shared with other runs, load average 2 to 5, so they scatter by about 10 %; the iteration count is the steadier measure):
+
+| Options added to the N = 6 run (tt) | Newton iterations | User CPU (s) | N = 6 (ps) |
+|---|---|---|---|
+| none | 37 378 | 96.0 | 15.049 |
+| reltol=2e-3 | 36 561 | 91.0 | 15.042 |
+| vntol=1e-5 | 36 811 | 91.3 | 15.053 |
+| abstol=1e-8 (in place of 1e-10) | 37 378 | 85.3 | 15.049 |
+| trtol=14 chgtol=1e-13 | 37 372 | 87.1 | 15.049 |
+| reltol=5e-3 vntol=1e-5 | 35 338 | 76.2 | 15.061 |
+| reltol=1e-2 vntol=1e-5 | 34 849 | 91.8 | 15.058 |
+
+With reltol=5e-3 and vntol=1e-5 the N = 8 run took 36 222 iterations and read 12.641 ps against 12.606 ps. The bench now runs its ripple and side runs with these two tolerances. A solver retry still puts its own tighter ones after them, and ngspice keeps the last value given. The tuning runs keep the defaults, so the bands and vctrl are those of the mux bench's method.
+
+The first tuning batch timed bands 0, 21, 42 and 63 at mid-rail, and now times the first three. At tt band 42 is already slower than 3 GHz needs (434 ps against 333 ps). At ff it is not (276 ps), and the bands for N = 6 and 7 are found on the line through bands 21 and 42, which is close to straight (126, 201 and 276 ps at bands 0, 21 and 42). The batch took 12 s in place of 16 s at tt, and the bands and vctrl came out the same there (26, 18 and 12). At ff the bench chose bands 58, 45 and 35.
+
+The whole bench, `/usr/bin/time -v signoff sim signoff/siatick.toml ripple --corner CORNER -j 1` (schematic, one corner at a time or two side by side, other helpers' runs on the machine):
+
+| Corner | Bench | N = 6 (ps) | N = 7 (ps) | N = 8 (ps) | jitter_pp_ps | User CPU (min) | Wall time (s) |
+|---|---|---|---|---|---|---|---|
+| tt | before, one ngspice run of ours beside it | 15.049 | 15.217 | 12.606 | 15.217 | 6.17 | 371 |
+| tt | tolerances and three sweep bands | 15.050 | 15.226 | 12.609 | 15.226 | 5.10 | 307 |
+| ss | tolerances and three sweep bands, beside the ff run | 14.086 | 13.925 | 13.361 | 14.086 | 6.28 | 382 |
+| ff | tolerances and three sweep bands, beside the ss run | 14.759 | 15.391 | 13.317 | 15.391 | 6.81 | 415 |
+
+Against the last CI run (tt 15.22, ss 14.08 and ff 15.34 ps) the worst ratio moved by 0.01, 0.01 and 0.05 ps, and every compared pair agreed within 4 to 58 fs, so no run fell back to a second run. The ss and ff times were taken two runs at a time with other runs on the machine (load average 4 to 5), which costs each run more user time than an idle core does, so they are not comparable with the tt row. The saving measured at tt is 17 % of the user time, part of which is the lighter load of that run.
+
+The bench is still above 4 core-minutes a corner. The span alone, 20 ns at three ratios and about 2.7 core-seconds a nanosecond, takes about 2.7 core-minutes at tt, and the compared cycles, the tuning and the side runs add about 1.2 more. Even with no park lead and no settling cycles the bench would take about 4 core-minutes at tt, and more at ff. The following were not tried in the time we had:
+
+- A shorter park lead with the stages' supply nodes seeded (about 1.1 ns a ratio, 3 core-seconds). The last attempt without those seeds failed at ss (see Settling).
+- The V-I seeded in the tuning rings, which would shorten each ring run by most of its 0.9 to 2.2 ns of V-I settling (about 15 core-seconds).
+- A coarser step before the compared cycles. ngspice holds one largest step for a whole transient, so this needs a second deck that starts from the first one's node voltages, and a 4 ps step saved only 11 % of the iterations (see Time step).
