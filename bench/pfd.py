@@ -57,11 +57,22 @@ WINDOW_LIMITS_PS = (16.0, 30.0)
 WINDOW_ROUNDS = 2
 WINDOW_SPLIT = 3
 
-# Pump deck: DC sweep points over the compliance window, and the capacitance probe
-COMPLIANCE = np.linspace(0.3, 0.7, 9)
+# Pump decks
+PUMP_WIDTHS = (40e-12, 120e-12)
+PUMP_PRESET = 10e-9
+PUMP_FIRST = 30e-9
+PUMP_GAP = 12e-9
+PUMP_LEAD = 100e-12
+PUMP_TAIL = 1e-9
+PUMP_STEP = 10e-12
+PUMP_HOLD = 200
+PUMP_SETTLE = 6
 PROBE_CURRENT = 2e-6
-PROBE_START, PROBE_STOP = 40e-9, 50e-9
-LEAK_START, LEAK_STOP = 30e-9, 1030e-9
+CAP_PRESET = 32e-9
+PROBE_START, PROBE_STOP = 50e-9, 60e-9
+PROBE_MARGIN = 1e-9
+LEAK_START, LEAK_STOP = 50e-9, 1050e-9
+PACE_STEP, PACE_SPAN = 10e-12, 2e-9
 
 DRIVERS = ["BUFx2_ASAP7_75t_L", "INVx1_ASAP7_75t_L"]
 LINE = Path(__file__).resolve().parent.parent / "spice" / "sia_line.sp"
@@ -240,92 +251,258 @@ wrdata {name}.dat v(vctrl) v(sel) v(up) v(dn) v(far) v(ref_raw) v(ref) v(fb)
     return deck, windows, t_stop
 
 
+def complement(points, vdd):
+    return [(t, vdd - v) for t, v in points]
+
+
+def pump_events():
+    """The pulse deck's events in order, each (kind, width, time of the pulse's rise). A quiet
+    stretch comes first, then up alone, down alone and both together at each width."""
+    events = [("quiet", 0.0)]
+    events += [(kind, width) for kind in ("up", "dn", "pair") for width in PUMP_WIDTHS]
+    return [(kind, width, PUMP_FIRST + k * PUMP_GAP) for k, (kind, width) in enumerate(events)]
+
+
 def pump_deck(corner, drivers):
+    """Single up and down pulses into vctrl, which a source holds at mid-rail through a small
+    resistor, each after the sink loop has settled from the last."""
     vdd = corner.vdd
-    t_stop = LEAK_STOP + 1e-9
-    probe = pwl([(0, 0), (PROBE_START, 0), (PROBE_START + 10e-12, PROBE_CURRENT),
-                 (PROBE_STOP, PROBE_CURRENT), (PROBE_STOP + 10e-12, 0), (t_stop, 0)])
-    preset = f"PWL(0 {vdd} 20n {vdd} 20.02n 0)"
-    deck = f"""* pfd bench: pump currents, filter capacitance and leakage at {corner.name}
+    events = pump_events()
+    t_stop = events[-1][2] + PUMP_GAP
+    waves = {}
+    for branch in ("up", "dn"):
+        points = [(0.0, 0.0)]
+        for kind, width, rise in events:
+            if kind in (branch, "pair"):
+                points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd),
+                           (rise + width - EDGE / 2, vdd), (rise + width + EDGE / 2, 0.0)]
+        points.append((t_stop, 0.0))
+        waves[branch] = points
+    preset = f"PWL(0 {vdd} {PUMP_PRESET:.6g} {vdd} {PUMP_PRESET + EDGE:.6g} 0)"
+
+    # every charge window has the same length, so the held source's own current cancels
+    # between the two widths
+    measures = []
+    for index, (kind, width, rise) in enumerate(events):
+        start, stop = rise - PUMP_LEAD, rise + max(PUMP_WIDTHS) + PUMP_TAIL
+        measures.append(f"meas tran q{index} integ i(vctrl_hold) from={start:.6g} to={stop:.6g}")
+        measures.append(f"print q{index}")
+    quiet = events[0][2]
+    measures.append(f"meas tran iicp avg i(vicp_meter) from={quiet - PUMP_GAP / 2:.6g} to={quiet:.6g}")
+    measures.append("print iicp")
+    measures = "\n".join(measures)
+
+    deck = f"""* pfd bench: pump charge per pulse at {corner.name}
 {corner.includes()}.include {drivers}
-.options method=trap
+.options method=trap klu abstol=1e-10
 
-vsup vdd 0 {vdd}
-vhold hold 0 {vdd / 2}
+* supplies ramp up together from zero
+vsup vdd 0 PWL(0 0 100p {vdd})
+vctrl_hold held 0 PWL(0 0 100p {vdd / 2})
+rheld held vctrl {PUMP_HOLD:g}
+vhold hold 0 PWL(0 0 100p {vdd / 2})
 rhold hold vmid 1k
-{level("hi", vdd)}{level("lo", 0)}
-* up alone and down alone into a forced vctrl
-vforce force 0 {vdd / 2}
-vup_meter vup force 0
-vdn_meter force vdn 0
-vicp_meter icp_up icp_up_vi 0
-Xviu vmid hi vbpu vbnu icp_up_vi vdd 0 sia_vi
-Xcpu hi lo lo hi hi lo icp_up vup vdd 0 sia_cp
-Xvid vmid hi vbpd vbnd icp_dn vdd 0 sia_vi
-Xcpd lo hi hi lo hi lo icp_dn vdn vdd 0 sia_cp
 
-* pump disabled: capacitance probe and leakage
+* pulses through kit buffers, each pin and its complement from the same edges
+vup_src up_src 0 {pwl(waves["up"])}
+vupb_src upb_src 0 {pwl(complement(waves["up"], vdd))}
+vdn_src dn_src 0 {pwl(waves["dn"])}
+vdnb_src dnb_src 0 {pwl(complement(waves["dn"], vdd))}
 vpre_src preset_src 0 {preset}
+Xdup 0 vdd up_src up BUFx2_ASAP7_75t_L
+Xdupb 0 vdd upb_src upb BUFx2_ASAP7_75t_L
+Xddn 0 vdd dn_src dn BUFx2_ASAP7_75t_L
+Xddnb 0 vdd dnb_src dnb BUFx2_ASAP7_75t_L
 Xdpre 0 vdd preset_src preset BUFx2_ASAP7_75t_L
-Xvic vmid hi vbpc vbnc icp_c vdd 0 sia_vi
-Xcpc lo hi lo hi lo preset icp_c vcap vdd 0 sia_cp
-iprobe 0 vcap {probe}
-Xvil vmid hi vbpl vbnl icp_l vdd 0 sia_vi
-Xcpl lo hi lo hi lo preset icp_l vleak vdd 0 sia_cp
-.save v(vcap) v(vleak) i(vup_meter) i(vdn_meter) i(vicp_meter)
+{level("en", vdd)}
+* pump enabled, as in the loop
+vicp_meter icp icp_vi 0
+Xvi vmid en vbp vbn icp_vi vdd 0 sia_vi
+Xcp up upb dn dnb en preset icp vctrl vdd 0 sia_cp
+
+.save i(vctrl_hold) i(vicp_meter) v(xcp.dump) v(xcp.vbn)
+.tran {PUMP_STEP:.3g} {t_stop:.6g} 0 {PUMP_STEP:.3g} uic
 
 .control
-op
-let iup = i(vup_meter)
-let idn = i(vdn_meter)
-let iicp = i(vicp_meter)
-print iup idn iicp
-dc vforce {COMPLIANCE[0] * vdd:.6g} {COMPLIANCE[-1] * vdd + 1e-6:.6g} {(COMPLIANCE[1] - COMPLIANCE[0]) * vdd:.6g}
-wrdata pfd_pump_dc.dat i(vup_meter) i(vdn_meter)
-tran 10p {t_stop:.6g} 0 1n
-meas tran cap_v0 find v(vcap) at={PROBE_START - 1e-9:.6g}
-meas tran cap_v1 find v(vcap) at={PROBE_STOP + 1e-9:.6g}
-meas tran ref_v0 find v(vleak) at={PROBE_START - 1e-9:.6g}
-meas tran ref_v1 find v(vleak) at={PROBE_STOP + 1e-9:.6g}
-meas tran leak_v0 find v(vleak) at={LEAK_START:.6g}
-meas tran leak_v1 find v(vleak) at={LEAK_STOP:.6g}
+run
+{measures}
+wrdata pfd_pump.dat v(xcp.dump) v(xcp.vbn)
 {spicekit.end_marker()}.endc
 .end
 """
     return deck, t_stop
 
 
+def pulse_currents(charges, widths):
+    """Current of each kind of pulse from its charge at two widths, with the sign of the
+    charge into vctrl. The charge of the edges is the same at both widths and drops out."""
+    if len(widths) != 2 or not widths[1] > widths[0] > 0:
+        raise BenchError(f"pulse widths {widths} are not two rising widths")
+    currents = {}
+    for kind in ("up", "dn", "pair"):
+        pair = [charges.get((kind, w)) for w in widths]
+        if any(q is None or not np.isfinite(q) for q in pair):
+            raise BenchError(f"pump deck: no charge for {kind} at every width")
+        currents[kind] = (pair[1] - pair[0]) / (widths[1] - widths[0])
+    return currents
+
+
+def pump_currents(currents, i_icp):
+    """Up and down currents into vctrl and their mismatch in percent, up above down positive.
+
+    The down current is the up current less the net current of both pulses together, as at
+    lock, where the sink loop sees neither. A down pulse alone lifts the dump node, and the
+    loop raises the sink within the pulse, so it is given on its own as down_alone."""
+    i_up, i_pair = currents["up"], currents["pair"]
+    i_dn = i_up - i_pair
+    down_alone = -currents["dn"]
+    if not i_icp > 0 or min(abs(i_up), abs(i_dn), abs(down_alone)) < 0.01 * i_icp:
+        raise BenchError(f"pump deck: currents up {i_up}, down {i_dn}, down alone {down_alone}, icp {i_icp}")
+    # the currents keep their sign, so a pump that steers the wrong way still gives figures
+    return {
+        "up": i_up,
+        "down": i_dn,
+        "down_alone": down_alone,
+        "mismatch_pct": 200 * (i_up - i_dn) / (i_up + i_dn),
+        "per_icp": 0.5 * (i_up + i_dn) / i_icp,
+    }
+
+
+def tail_constant(t, wave, start, stop):
+    """Time constant of the tail of a kick after `start`, which must come back to its level at
+    `start` by `stop`: a third of the time from when it last lies beyond e^-2 of its peak to
+    when it last lies beyond e^-5."""
+    t = np.asarray(t, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise BenchError(f"too few points between {start:.4g} and {stop:.4g} s")
+    times = t[inside]
+    error = np.abs(wave[inside] - np.interp(start, t, wave))
+    peak = error.max()
+    if not peak > 0:
+        raise BenchError(f"no kick after {start:.4g} s")
+    last = []
+    for depth in (2, 5):
+        beyond = np.nonzero(error > peak * np.exp(-depth))[0]
+        if beyond[-1] == times.size - 1:
+            raise BenchError(f"the kick after {start:.4g} s is not back within e^-{depth} of its peak by {stop:.4g} s")
+        last.append(times[beyond[-1]])
+    return (last[1] - last[0]) / 3
+
+
+def quiet_drift(t, wave, start, stop):
+    """Largest move of a wave from its level at `start` up to `stop`."""
+    t = np.asarray(t, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise BenchError(f"too few points between {start:.4g} and {stop:.4g} s")
+    return float(np.max(np.abs(wave[inside] - np.interp(start, t, wave))))
+
+
 def pump_figures(corner, log):
     values = spicekit.measures(log)
-    names = ["iup", "idn", "iicp",
-             "cap_v0", "cap_v1", "ref_v0", "ref_v1", "leak_v0", "leak_v1"]
+    events = pump_events()
+    names = [f"q{k}" for k in range(len(events))] + ["iicp"]
     missing = [n for n in names if n not in values]
     if missing:
         raise BenchError("pump deck: no value for " + ", ".join(missing))
+    charges = {(kind, width): values[f"q{k}"] for k, (kind, width, _) in enumerate(events)}
+    pump = pump_currents(pulse_currents(charges, PUMP_WIDTHS), values["iicp"])
+    pump["i_icp"] = values["iicp"]
 
-    # Up and down currents keep their sign, so a pump that steers the wrong way still gives figures
-    i_up, i_dn, i_icp = values["iup"], values["idn"], values["iicp"]
-    if i_icp <= 0 or min(abs(i_up), abs(i_dn)) < 0.01 * i_icp:
-        raise BenchError(f"pump deck: currents up {i_up}, down {i_dn}, icp {i_icp}")
+    # The sink loop must settle within each gap: its slowest tail, after the longest pulse of
+    # each kind, times six must fit in a gap, and nothing may move in the quiet stretch
+    data = spicekit.read_wrdata(corner.dir / "pfd_pump.dat", ["dump", "vbn"])
+    t = data["time"]
+    tails, kicks, drift = [], [], 0.0
+    for wave in ("dump", "vbn"):
+        for kind, width, rise in events:
+            if kind in ("up", "dn") and width == max(PUMP_WIDTHS):
+                stop = rise + PUMP_GAP - PUMP_LEAD
+                tails.append(tail_constant(t, data[wave], rise - PUMP_LEAD, stop))
+                kicks.append(quiet_drift(t, data[wave], rise - PUMP_LEAD, stop))
+        quiet = events[0][2]
+        drift = max(drift, quiet_drift(t, data[wave], quiet - PUMP_LEAD, quiet + PUMP_GAP - PUMP_LEAD))
+    pump["tail"] = max(tails)
+    if PUMP_GAP < PUMP_SETTLE * pump["tail"]:
+        raise BenchError(f"pump deck: the sink loop's tail of {pump['tail']:.3g} s needs more than the "
+                         f"{PUMP_GAP:.3g} s gap")
+    if drift > np.exp(-PUMP_SETTLE) * min(kicks):
+        raise BenchError(f"pump deck: the pump still moves by {drift:.3g} V before the first pulse")
+    return pump
 
-    data = spicekit.read_wrdata(corner.dir / "pfd_pump_dc.dat", ["up", "dn"])
-    if data["time"].size != COMPLIANCE.size:
-        raise BenchError(f"pump deck: {data['time'].size} DC points, {COMPLIANCE.size} expected")
-    up, dn = data["up"], data["dn"]
-    mismatch = 200 * (up - dn) / (up + dn)
 
-    step = (values["cap_v1"] - values["cap_v0"]) - (values["ref_v1"] - values["ref_v0"])
-    if step <= 0:
-        raise BenchError(f"pump deck: capacitance probe moved vctrl by {step} V")
-    cap = PROBE_CURRENT * (PROBE_STOP - PROBE_START) / step
+def cap_deck(corner, drivers):
+    """Two idle pumps from preset, one of them probed with a known current, for the filter
+    capacitance and the leakage."""
+    vdd = corner.vdd
+    t_stop = LEAK_STOP + 1e-9
+    probe = pwl([(0, 0), (PROBE_START, 0), (PROBE_START + EDGE, PROBE_CURRENT),
+                 (PROBE_STOP, PROBE_CURRENT), (PROBE_STOP + EDGE, 0), (t_stop, 0)])
+    preset = f"PWL(0 {vdd} {CAP_PRESET:.6g} {vdd} {CAP_PRESET + EDGE:.6g} 0)"
+    deck = f"""* pfd bench: filter capacitance and leakage at {corner.name}
+{corner.includes()}.include {drivers}
+.options method=trap klu abstol=1e-10
 
+* supplies ramp up together from zero
+vsup vdd 0 PWL(0 0 100p {vdd})
+vhold hold 0 PWL(0 0 100p {vdd / 2})
+rhold hold vmid 1k
+
+* The source below only sets time points, so that the steps stay short through the supply
+* ramp. With the 1 ns steps of the idle stretch from the start, the cold slow corner stops on vmid.
+vpace pace 0 {pwl([(k * PACE_STEP, 1e-3 * (k % 2)) for k in range(int(round(PACE_SPAN / PACE_STEP)) + 1)])}
+rpace pace 0 1k
+{level("en", vdd)}{level("hi", vdd)}{level("lo", 0)}vpre_src preset_src 0 {preset}
+Xdpre 0 vdd preset_src preset BUFx2_ASAP7_75t_L
+
+* enabled, idle pumps: one probed, one alone
+Xvic vmid en vbpc vbnc icp_c vdd 0 sia_vi
+Xcpc lo hi lo hi en preset icp_c vcap vdd 0 sia_cp
+iprobe 0 vcap {probe}
+Xvil vmid en vbpl vbnl icp_l vdd 0 sia_vi
+Xcpl lo hi lo hi en preset icp_l vleak vdd 0 sia_cp
+
+.save v(vcap) v(vleak)
+.tran 10p {t_stop:.6g} 0 1n uic
+
+.control
+run
+meas tran cap_v0 find v(vcap) at={PROBE_START - PROBE_MARGIN:.6g}
+meas tran cap_v1 find v(vcap) at={PROBE_STOP + PROBE_MARGIN:.6g}
+meas tran ref_v0 find v(vleak) at={PROBE_START - PROBE_MARGIN:.6g}
+meas tran ref_v1 find v(vleak) at={PROBE_STOP + PROBE_MARGIN:.6g}
+meas tran leak_v0 find v(vleak) at={LEAK_START:.6g}
+meas tran leak_v1 find v(vleak) at={LEAK_STOP:.6g}
+wrdata pfd_cap.dat v(vcap) v(vleak)
+{spicekit.end_marker()}.endc
+.end
+"""
+    return deck, t_stop
+
+
+def cap_figures(log):
+    values = spicekit.measures(log)
+    names = ["cap_v0", "cap_v1", "ref_v0", "ref_v1", "leak_v0", "leak_v1"]
+    missing = [n for n in names if n not in values]
+    if missing:
+        raise BenchError("capacitance deck: no value for " + ", ".join(missing))
     return {
-        "i_cp": 0.5 * (i_up + i_dn),
-        "i_icp": i_icp,
-        "mismatch_pct": float(np.max(np.abs(mismatch))),
-        "cap": cap,
+        "cap": probe_capacitance(values["cap_v1"] - values["cap_v0"], values["ref_v1"] - values["ref_v0"]),
         "droop": values["leak_v1"] - values["leak_v0"],
     }
+
+
+def probe_capacitance(probed, alone, charge=None):
+    """Capacitance on vctrl from the probe's charge and the step it makes, less the drift of
+    the pump that is not probed."""
+    charge = PROBE_CURRENT * (PROBE_STOP - PROBE_START) if charge is None else charge
+    step = probed - alone
+    if not np.isfinite(step) or step <= 0:
+        raise BenchError(f"capacitance deck: the probe moved vctrl by {step} V")
+    return charge / step
 
 
 def pulse_widths(t, wave, level, opens, closes, tail=150e-12):
@@ -655,6 +832,9 @@ def main():
         deck, t_stop = pump_deck(corner, drivers)
         log = run_deck(deck, corner, "pfd_pump", t_stop, timings)
         pump = pump_figures(corner, log)
+        deck, t_stop = cap_deck(corner, drivers)
+        log = run_deck(deck, corner, "pfd_cap", t_stop, timings)
+        pump.update(cap_figures(log))
 
         # Gain sweep and one-sided windows from mid-rail. A short run of the stages alone gives
         # where the edges land at the pins, and each window closes about the counter's lag after
@@ -732,8 +912,12 @@ def main():
     print(f"offset_ps = {offset:.2f}")
     print(f"reset_pulse_ps = {min(up[paired][zero], dn[paired][zero]) * 1e12:.1f}")
     print(f"up_dn_mismatch_pct = {pump['mismatch_pct']:.3f}")
-    print(f"cp_current_ua = {pump['i_cp'] * 1e6:.3f}")
-    print(f"cp_per_icp = {pump['i_cp'] / pump['i_icp']:.4f}")
+    print(f"cp_current_ua = {0.5 * (pump['up'] + pump['down']) * 1e6:.3f}")
+    print(f"cp_up_ua = {pump['up'] * 1e6:.3f}")
+    print(f"cp_down_ua = {pump['down'] * 1e6:.3f}")
+    print(f"cp_down_alone_ua = {pump['down_alone'] * 1e6:.3f}")
+    print(f"cp_per_icp = {pump['per_icp']:.4f}")
+    print(f"pump_tail_ns = {pump['tail'] * 1e9:.2f}")
     print(f"filter_cap_ff = {pump['cap'] * 1e15:.1f}")
     print(f"droop_1us_mv = {pump['droop'] * 1e3:.3f}")
     print(f"window_shift_ps = {delay * 1e12:.2f}")

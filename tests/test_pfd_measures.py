@@ -141,3 +141,112 @@ def test_window_results_missing_file_fails(tmp_path):
     corner = SimpleNamespace(dir=tmp_path, vdd=0.7)
     with pytest.raises(BenchError):
         pfd.window_results(corner, "absent", [(0.0, 1e-9)])
+
+
+WIDTHS = (40e-12, 120e-12)
+
+
+def pulse_charges(up, dn, pair, edge=0.3e-15):
+    """Charges into vctrl of pulses of each kind at both widths, each with the same edge charge."""
+    charges = {}
+    for width in WIDTHS:
+        charges[("up", width)] = up * width + edge
+        charges[("dn", width)] = -dn * width + edge
+        charges[("pair", width)] = pair * width + 2 * edge
+    return charges
+
+
+def test_pulse_currents_known_answer_and_edges_drop_out():
+    currents = pfd.pulse_currents(pulse_charges(16e-6, 17e-6, -0.1e-6), WIDTHS)
+    assert currents["up"] == pytest.approx(16e-6, rel=1e-9)
+    assert currents["dn"] == pytest.approx(-17e-6, rel=1e-9)
+    assert currents["pair"] == pytest.approx(-0.1e-6, rel=1e-9)
+
+
+def test_pulse_currents_missing_charge_or_bad_widths_fail():
+    charges = pulse_charges(16e-6, 17e-6, 0.0)
+    del charges[("dn", WIDTHS[1])]
+    with pytest.raises(BenchError):
+        pfd.pulse_currents(charges, WIDTHS)
+    charges = pulse_charges(16e-6, 17e-6, 0.0)
+    charges[("pair", WIDTHS[0])] = float("nan")
+    with pytest.raises(BenchError):
+        pfd.pulse_currents(charges, WIDTHS)
+    with pytest.raises(BenchError):
+        pfd.pulse_currents(pulse_charges(16e-6, 17e-6, 0.0), WIDTHS[::-1])
+
+
+def test_pump_currents_down_from_the_pair_and_mismatch_sign():
+    # the pair leaves 0.4 uA net down, so the down current is 0.4 uA above the up current
+    pump = pfd.pump_currents({"up": 20e-6, "dn": -22e-6, "pair": -0.4e-6}, 10e-6)
+    assert pump["up"] == pytest.approx(20e-6)
+    assert pump["down"] == pytest.approx(20.4e-6)
+    assert pump["down_alone"] == pytest.approx(22e-6)
+    assert pump["mismatch_pct"] == pytest.approx(200 * -0.4 / 40.4)
+    assert pump["per_icp"] == pytest.approx(2.02)
+    # the other way round
+    pump = pfd.pump_currents({"up": 20.4e-6, "dn": -22e-6, "pair": 0.4e-6}, 5e-6)
+    assert pump["mismatch_pct"] == pytest.approx(200 * 0.4 / 40.4)
+    assert pump["per_icp"] == pytest.approx(4.04)
+
+
+def test_pump_currents_keep_the_sign_of_a_swapped_pump():
+    pump = pfd.pump_currents({"up": -20e-6, "dn": 20e-6, "pair": 0.0}, 10e-6)
+    assert pump["up"] < 0 and pump["down"] < 0 and pump["per_icp"] == pytest.approx(-2.0)
+
+
+def test_pump_currents_without_current_fail():
+    with pytest.raises(BenchError):
+        pfd.pump_currents({"up": 20e-6, "dn": -20e-6, "pair": 20e-6}, 10e-6)
+    with pytest.raises(BenchError):
+        pfd.pump_currents({"up": 20e-6, "dn": -20e-6, "pair": 0.0}, 0.0)
+
+
+def kick(t, start, peak, tau):
+    return np.where(t >= start, peak * np.exp(-(t - start) / tau), 0.0)
+
+
+def test_tail_constant_known_answer():
+    t = np.arange(0, 12e-9, 5e-12)
+    assert pfd.tail_constant(t, 0.3 + kick(t, 1e-9, 5e-3, 1.5e-9), 0.9e-9, 11.9e-9) == pytest.approx(1.5e-9, rel=0.02)
+    assert pfd.tail_constant(t, 0.3 - kick(t, 1e-9, 5e-3, 0.75e-9), 0.9e-9, 11.9e-9) == pytest.approx(0.75e-9, rel=0.02)
+
+
+def test_tail_constant_unsettled_or_flat_fails():
+    t = np.arange(0, 12e-9, 5e-12)
+    # a tail of 3 ns is still beyond e^-5 of its peak 11 ns on
+    with pytest.raises(BenchError):
+        pfd.tail_constant(t, kick(t, 1e-9, 5e-3, 3e-9), 0.9e-9, 11.9e-9)
+    with pytest.raises(BenchError):
+        pfd.tail_constant(t, np.full(t.size, 0.3), 1e-9, 11.9e-9)
+    with pytest.raises(BenchError):
+        pfd.tail_constant(t, 0.3 + kick(t, 1e-9, 5e-3, 1e-9), 20e-9, 30e-9)
+
+
+def test_quiet_drift():
+    t = np.arange(0, 10e-9, 10e-12)
+    wave = 0.3 + 1e-3 * np.sin(t / 2e-9)
+    assert pfd.quiet_drift(t, wave, 0.0, np.pi * 1e-9) == pytest.approx(1e-3, rel=1e-3)
+    with pytest.raises(BenchError):
+        pfd.quiet_drift(t, wave, 20e-9, 30e-9)
+
+
+def test_probe_capacitance_known_answer_less_the_drift():
+    charge = pfd.PROBE_CURRENT * (pfd.PROBE_STOP - pfd.PROBE_START)
+    assert pfd.probe_capacitance(charge / 155e-15 + 2e-3, 2e-3) == pytest.approx(155e-15)
+    assert pfd.probe_capacitance(0.1, -0.1, charge=20e-15) == pytest.approx(100e-15)
+
+
+def test_probe_capacitance_no_step_fails():
+    for probed, alone in [(0.0, 0.0), (0.1, 0.2), (float("nan"), 0.0)]:
+        with pytest.raises(BenchError):
+            pfd.probe_capacitance(probed, alone)
+
+
+def test_cap_figures_missing_measure_fails():
+    log = "cap_v0 = 0.35\ncap_v1 = 0.48\nref_v0 = 0.35\nref_v1 = 0.35\nleak_v0 = 0.35\n"
+    with pytest.raises(BenchError):
+        pfd.cap_figures(log)
+    figures = pfd.cap_figures(log + "leak_v1 = 0.3499\n")
+    assert figures["cap"] == pytest.approx(20e-15 / 0.13)
+    assert figures["droop"] == pytest.approx(-1e-4)
