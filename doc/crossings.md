@@ -35,6 +35,8 @@ Bench `line`.
 
 ## Mux
 
+This table is carried over from an earlier version of this document, and Runs gives the commit of each of its runs.
+
 Bench `mux`.
 
 | Row | Limit | Unit | ss devices, -40 C | ff devices, 125 C, 0.665 V | ss devices, R and C x0.85 | ff devices, R and C x1.15 |
@@ -60,10 +62,10 @@ Bench `pfd`.
 
 | Row | Limit | Unit | ss devices, -40 C | ff devices, 125 C, 0.665 V | ss devices, R and C x0.85 | ff devices, R and C x1.15 |
 |---|---|---|---|---|---|---|
-| lock_window | >= 16, <= 30 | ps | no figure | 23.37 met | 27.63 met | 19.56 met |
-| charge_gain | >= 0.0593, <= 0.21 | mV/ps | no figure | 0.1467 met | 0.1352 met | 0.08783 met |
-| one_sided_pulse | <= 160 | ps | no figure | 124 met | 133.9 met | 132.8 met |
-| linear_range | >= 85 | ps | no figure | 86 met | 87 met | 86 met |
+| lock_window | >= 16, <= 30 | ps | 19.89 met | not run | not run | not run |
+| charge_gain | >= 0.0593, <= 0.21 | mV/ps | 0.07546 met | not run | not run | not run |
+| one_sided_pulse | <= 160 | ps | 140.9 met | not run | not run | not run |
+| linear_range | >= 85 | ps | 88 met | not run | not run | not run |
 
 ## Divider
 
@@ -77,6 +79,8 @@ Bench `divider`.
 | prescaler_ratio | <= 0.1 | cycles | 7.215e-05 met | 0.0001181 met | refused by signoff | refused by signoff |
 
 ## Buffer
+
+This table is carried over from an earlier version of this document, and Runs gives the commit of each of its runs.
 
 Bench `buffer`.
 
@@ -112,10 +116,7 @@ Bench `ripple`.
 | select counter | passives_high_fast | d2b677dfe9fb | 0.7 | 0 |  |
 | select counter | cold_slow_passives_low | d2b677dfe9fb | 0.9 | 0 |  |
 | select counter | hot_fast_passives_high | d2b677dfe9fb | 0.7 | 0 |  |
-| detector and pump | cold_slow | 80232aceb11b | 3.7 | 1 | pfd_pump: ngspice exited 1: Error: Transient op failed, timestep too small |
-| detector and pump | hot_fast | 80232aceb11b | 2.0 | 0 |  |
-| detector and pump | passives_low_slow | 80232aceb11b | 2.5 | 0 |  |
-| detector and pump | passives_high_fast | 80232aceb11b | 2.1 | 0 |  |
+| detector and pump | cold_slow | 3d6545c0efab | 3.1 | 0 |  |
 | divider | cold_slow | d2b677dfe9fb | 2.5 | 0 |  |
 | divider | hot_fast | 1d8375498f28 | 3.5 | 0 |  |
 | divider | passives_low_slow | 1d8375498f28 | 0.0 | 2 | the deck of bench divider never uses {cap_scale}, which this row or its corners set |
