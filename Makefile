@@ -13,8 +13,13 @@ $(DEPS): requirements.txt
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	mkdir -p build && touch $@
 
+# signoff keeps the bench's stderr in its log, so the log's progress lines (each probe, then the
+# loop run at each stop) are followed on stderr while the bench runs
+LOOP_LOG = build/signoff/siatick.sim.loop/spec/loop/$(CORNER)_ratio_$(N).0/command.log
 loop: $(DEPS)
-	signoff sim $(CONFIG) loop --corner $(CORNER) --at ratio=$(N)
+	signoff sim $(CONFIG) loop --corner $(CORNER) --at ratio=$(N) & sim=$$!; \
+	tail -n +1 -F --pid=$$sim $(LOOP_LOG) 1>&2 2>/dev/null; \
+	wait $$sim
 
 # the model fitted at each corner, then compared with the transistor loop on a phase step
 model: $(DEPS)

@@ -41,10 +41,18 @@ STEP_SETTLED = 0.1
 # the slow drift of a loop still settling (0.05 mV a cycle at tt) stays above it
 BASELINE_FLOOR = 0.002
 BASELINE_LEAST = 8
-DROP_AFTER = 4
-# Windows followed after the missing edge. A recovery not seen to hold by then counts as none,
-# which is stricter than the dropout_recovery row's 30 cycles (8 and 9 were measured).
+# Windows followed after the missing edge. A recovery not seen to hold for RECOVERY_HOLD windows
+# by then counts as none, which is stricter than the dropout_recovery row's 30 cycles (8 and 9
+# were measured).
 DROP_CYCLES = 16
+RECOVERY_HOLD = 4
+# The loop run stops to look every PAUSE_CYCLES reference cycles, and every DROP_PAUSE after the
+# missing edge. It must have injected by INJECT_BY cycles and hold lock within LOCK_CYCLES of the
+# first injection: the lock rows' 150 ns are 75 cycles, and 20 held cycles follow the lock point.
+PAUSE_CYCLES = 5
+DROP_PAUSE = 2
+INJECT_BY = 15
+LOCK_CYCLES = 95
 LOCK_WINDOW = 16e-12
 STEP = 4e-12
 RETRY_FACTOR = 0.9
@@ -148,10 +156,10 @@ def reference(stop, shift_from=None, shift=0.0, drop=None):
             points += [f"{rise:.6g} 0", f"{rise + 15e-12:.6g} {{vdd}}",
                        f"{rise + T_REF / 2:.6g} {{vdd}}", f"{rise + T_REF / 2 + 15e-12:.6g} 0"]
         cycle += 1
-    return f"Vref ref_src 0 pwl({' '.join(points)})"
+    return f"Vref ref_pwl 0 pwl({' '.join(points)})"
 
 
-def deck(corner, kit, name, controls, stop, extra="", step=STEP, ref=None):
+def deck(corner, kit, name, controls, stop, extra="", step=STEP, ref=None, control=True):
     lines = [
         f"* Siatick {name}, {corner.name}",
         corner.includes().rstrip(),
@@ -164,7 +172,11 @@ def deck(corner, kit, name, controls, stop, extra="", step=STEP, ref=None):
         "Vaid vaid 0 pwl(0 0 100p {vdd})",
         "",
         "* reference through a kit buffer",
+        "* The loop run leaves a pulse out by taking ref_en low while the reference is low, so",
+        "* every run carries the same enable, and the edges the loop compares keep one shape.",
         ref or reference(stop),
+        "Vref_en ref_en 0 dc 1",
+        "Bref ref_src 0 v=v(ref_pwl)*v(ref_en)",
         buffered("ref", kind="BUFx4_ASAP7_75t_L"),
         "",
         controls,
@@ -175,13 +187,15 @@ def deck(corner, kit, name, controls, stop, extra="", step=STEP, ref=None):
         "Cload clk_out 0 20f",
         "",
         f".tran {step:.3g} {stop:.4g} 0 {step:.3g} uic",
-        ".save " + " ".join(f"v({p})" for p in SAVED) + " i(vdd)",
-        ".control",
-        "run",
-        spicekit.end_marker().rstrip(),
-        f"wrdata {name}.dat " + " ".join(f"v({p})" for p in SAVED) + " i(vdd)",
-        ".endc",
-        ".end", ""]
+        ".save " + " ".join(f"v({p})" for p in SAVED) + " i(vdd)"]
+    if control:
+        lines += [
+            ".control",
+            "run",
+            spicekit.end_marker().rstrip(),
+            f"wrdata {name}.dat " + " ".join(f"v({p})" for p in SAVED) + " i(vdd)",
+            ".endc"]
+    lines += [".end", ""]
     return "\n".join(lines)
 
 
@@ -314,6 +328,120 @@ def run_deck(corner, kit, name, controls, stop, workdir, extra="", step=STEP, re
     return spicekit.read_wrdata(workdir / f"{name}.dat", SAVED + ["i(vdd)"])
 
 
+def at_cycle(cycle):
+    """A stop three quarters into reference cycle `cycle`, where the reference is low and the
+    cycle's window has closed."""
+    return REF_START + (cycle + 0.75) * T_REF
+
+
+def progress(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+class CountedRun:
+    """Stops of the loop run: settling until lock has held, then one missing reference edge.
+
+    Each stop reads every window so far. Once lock has held its 20 cycles, the pulse of the next
+    reference cycle is left out (ref_en goes low while the reference is low and comes back after
+    the pulse's place), and the windows after it are followed until the recovery has held."""
+
+    def __init__(self, corner, workdir):
+        self.corner = corner
+        self.path = workdir / "loop.dat"
+        self.cycle = PAUSE_CYCLES
+        self.locked = None
+        self.drop = None
+        self.recovery = None
+        self.worst = None
+        self.wave = None
+
+    @staticmethod
+    def bound():
+        """The last time the run can reach: injection by INJECT_BY, lock held by LOCK_CYCLES
+        after it, the missing edge in the next cycle and DROP_CYCLES windows after that."""
+        return at_cycle(INJECT_BY + LOCK_CYCLES + 2 + DROP_CYCLES) + T_REF / 8
+
+    def first(self):
+        return at_cycle(self.cycle)
+
+    def read(self):
+        return spicekit.read_wrdata(self.path, SAVED + ["i(vdd)"])
+
+    def pause(self, end):
+        if self.drop is None:
+            return self.settling(self.read(), end)
+        if self.cycle == self.drop:
+            self.cycle += DROP_PAUSE
+            return at_cycle(self.cycle), ["alter vref_en dc=1"]
+        return self.following(self.read(), end)
+
+    def settling(self, wave, end):
+        half = self.corner.vdd / 2
+        try:
+            t_start, t_win, errors = compared(self.corner, wave)
+        except spicekit.BenchError:
+            if self.cycle >= INJECT_BY:
+                raise
+            progress(f"loop: {end * 1e9:.1f} ns, no comparison window yet")
+            self.cycle += PAUSE_CYCLES
+            return at_cycle(self.cycle), []
+
+        finite = errors[np.isfinite(errors)]
+        if finite.size:
+            # a run that did not start 10 degrees slow proves nothing about the lock from there
+            start_error = float(finite[0])
+            if abs(start_error - START_ERROR) > START_TOLERANCE * START_ERROR:
+                raise spicekit.BenchError(f"start error {start_error * 1e12:.1f} ps is more than "
+                                          f"{START_TOLERANCE:.0%} from {START_ERROR * 1e12:.1f} ps")
+        bound = t_start + (LOCK_CYCLES + 0.5) * T_REF
+        lock, done = measure.held_lock(t_win, errors, end, bound)
+        last = errors[-1] * 1e12 if errors.size else float("nan")
+        progress(f"loop: {end * 1e9:.1f} ns, {errors.size} windows, last error {last:.2f} ps"
+                 + (f", lock at {(lock - t_start) * 1e9:.2f} ns" if lock is not None else ""))
+        if lock is None and done:
+            raise spicekit.BenchError(f"lock: not settled to 2 ps with 20 cycles after it within "
+                                      f"{LOCK_CYCLES} reference cycles of the first injection")
+        if lock is None:
+            # a run already inside the tolerance stops again just as its 20th window holds
+            ahead = PAUSE_CYCLES
+            if errors.size > 10:
+                tentative = measure.lock_time(t_win, errors, hold=0)
+                if tentative is not None:
+                    held = errors.size - 1 - int(np.searchsorted(t_win, tentative))
+                    ahead = min(ahead, max(1, 20 - held))
+            final = int(np.ceil((bound - REF_START) / T_REF - 0.75))
+            self.cycle = max(min(self.cycle + ahead, final), self.cycle + 1)
+            return at_cycle(self.cycle), []
+
+        self.locked = wave, end
+        self.drop = self.cycle + 1
+        self.cycle = self.drop
+        return at_cycle(self.drop), ["alter vref_en dc=0"]
+
+    def following(self, wave, end):
+        _, t_win, errors = compared(self.corner, wave)
+        t_drop = REF_START + self.drop * T_REF
+        recovery, worst, done = measure.dropout_recovery(t_win, errors, t_drop, T_REF, LOCK_WINDOW,
+                                                         RECOVERY_HOLD, DROP_CYCLES)
+        progress(f"loop: {end * 1e9:.1f} ns, {np.sum(t_win > t_drop - T_REF / 2)} windows after "
+                 f"the missing edge, last error {errors[-1] * 1e12:.2f} ps")
+        if not done and self.cycle >= self.drop + DROP_CYCLES:
+            done = True
+        if done:
+            self.recovery, self.worst, self.wave = recovery, worst, wave
+            return None
+        self.cycle = min(self.cycle + DROP_PAUSE, self.drop + DROP_CYCLES)
+        return at_cycle(self.cycle), []
+
+
+def counted_run(corner, kit, controls, extra, workdir, step=STEP):
+    run = CountedRun(corner, workdir)
+    stop = run.bound()
+    text = deck(corner, kit, "loop", controls, stop, extra, step, control=False)
+    spicekit.run_paused(text, workdir, "loop", stop, run.first(), run.pause)
+    return run
+
+
 def compared(corner, wave):
     """Phase error of every window after the first injection (the park window is no comparison)."""
     half = corner.vdd / 2
@@ -350,6 +478,8 @@ def probe(corner, kit, code, ratio, vctrl, workdir, index, step=STEP, pump=False
     if pump:
         moved = measure.window_step(wave["time"], wave["vctrl"], wave["xcore.sel"], corner.vdd / 2,
                                     t_win[window])
+    progress(f"{name}: vctrl {vctrl:.4f} V, error {errors[window] * 1e12:.2f} ps"
+             + (f", vctrl moved {moved * 1e3:.3f} mV" if pump else ""))
     return float(errors[window]), moved
 
 
@@ -393,18 +523,14 @@ def presets(corner, kit, ratio, workdir, target=START_ERROR, code=None, step=STE
 
 
 def step_response(corner, ratio, band, phase_step, guess, gain, workdir):
-    """The transistor loop's answer to a reference phase step, and in a second run to one
-    missing reference edge.
+    """The transistor loop's answer to a reference phase step.
 
-    Both runs start at the loop's own lock point in `band`, found by probes with the pump on
+    The run starts at the loop's own lock point in `band`, found by probes with the pump on
     from the first guess `guess` and `gain` (the model's offset and charge gain). From the
     reference edge STEP_AFTER cycles after the first injection on, every edge comes `phase_step`
     late; the excursion is vctrl less its locked level, sampled half a reference period after
     each of the STEP_CYCLES compared edges from the step on. The locked level is what the
-    PRE_STEP cycles before the step settle to. In the second run the reference pulse DROP_AFTER
-    cycles after the first injection is left out, and the
-    recovery is the number of windows after it until the error stays within LOCK_WINDOW of its
-    level before the drop (None when it does not by the end of the run)."""
+    PRE_STEP cycles before the step settle to."""
     workdir.mkdir(parents=True, exist_ok=True)
     kit = spicekit.kit_schematics(KIT + LOADS, workdir / "kit.sp")
     preset = presets(corner, kit, ratio, workdir, target=guess, code=band, lock_gain=gain)
@@ -433,26 +559,7 @@ def step_response(corner, ratio, band, phase_step, guess, gain, workdir):
         raise spicekit.BenchError(f"vctrl moved {np.ptp(vctrl[PRE_STEP - 3:PRE_STEP]) * 1e3:.2f} mV in "
                                   "the three cycles before the step, so the loop was not locked")
 
-    # missing edge
-    drop = injected + DROP_AFTER
-    t_drop = REF_START + drop * T_REF
-    stop = t_drop + (DROP_CYCLES + 0.75) * T_REF
-    wave = run_deck(corner, kit, "dropout", controls, stop, workdir, start,
-                    ref=reference(stop, drop=drop))
-    _, t_win, errors = compared(corner, wave)
-    before = errors[(t_win < t_drop - T_REF / 2)][-3:]
-    after = errors[t_win > t_drop - T_REF / 2]
-    if before.size < 3 or not np.all(np.isfinite(before)):
-        raise spicekit.BenchError("the windows before the missing reference edge are incomplete")
-    # a loop thrown out of step gives fewer windows than reference cycles; it has not recovered
-    outside = np.nonzero(~(np.abs(after - before.mean()) <= LOCK_WINDOW))[0]
-    recovery = None
-    if after.size >= DROP_CYCLES - 1 and (outside.size == 0 or outside[-1] < after.size - 1):
-        recovery = int(outside[-1] + 1) if outside.size else 0
-    return {"excursion": excursion, "t_win": t_step_win, "errors": step_errors,
-            "t_drop_win": t_win, "drop_errors": errors,
-            "preset": preset, "recovery": recovery,
-            "drop_worst": float(np.nanmax(np.abs(after - before.mean())))}
+    return {"excursion": excursion, "t_win": t_step_win, "errors": step_errors, "preset": preset}
 
 
 def seed_entry(corner_name, path=SEED_TABLE):
@@ -509,7 +616,6 @@ def mismatched(corner, workdir):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--stop-ns", type=float, default=110.0)
     parser.add_argument("--step-ps", type=float, default=STEP * 1e12)
     parser.add_argument("--seeds", action="store_true",
                         help="the table's worst seeds on the devices instead of its shift on the figure")
@@ -538,22 +644,40 @@ def main():
     preset = presets(corner, kit, ratio, workdir, step=step)
     preset_s = time.monotonic() - started
 
-    # the settling run, the logic parking, injecting and closing the pump
+    # the settling run, the logic parking, injecting and closing the pump, then one missing edge
     started = time.monotonic()
-    stop = args.stop_ns * 1e-9
     extra = f".ic v(vctrl)={preset['v_start']:.6f}"
-    wave = run_deck(corner, kit, "loop", logic_controls(preset["code"], ratio, library), stop,
-                    workdir, extra, step=step)
+    controls = logic_controls(preset["code"], ratio, library)
+    run = retried(lambda factor=1.0: counted_run(corner, kit, controls, extra, workdir, step * factor))
     loop_s = time.monotonic() - started
+    wave, t_locked = run.locked
+    simulated = run.wave["time"][-1]
 
+    # every figure but the dropout's comes from the windows and edges before the missing edge
     half = corner.vdd / 2
     t = wave["time"]
     t_start, t_win, errors = compared(corner, wave)
     np.savetxt(workdir / "errors.txt", np.column_stack([t_win, errors]), header="t_s error_s")
+    _, t_all, all_errors = compared(corner, run.wave)
+    np.savetxt(workdir / "dropout_errors.txt", np.column_stack([t_all, all_errors]), header="t_s error_s")
     finite = errors[np.isfinite(errors)]
-    if finite.size == 0:
-        raise spicekit.BenchError("no window after the first injection holds both edges")
     start_error = float(finite[0])
+    lock = measure.lock_time(t_win, errors)
+    if lock is None:
+        raise spicekit.BenchError("the windows kept at the lock stop do not hold lock")
+    settled = float(np.mean(errors[-10:]))
+    # G is the decay's: the fit starts after the last window that moved away from the settled error
+    decay = measure.decay_start(errors, settled)
+    try:
+        gain = measure.loop_gain(errors[decay:])
+    except ValueError as error:
+        gain = None
+        print(f"loop gain: {error}", file=sys.stderr)
+    t_ref = measure.crossings(t, wave["xcore.ref_shaped"], half, "rise")
+    t_out = measure.crossings(t, wave["clk_out"], half, "fall")
+    injected = measure.injected_error(t_out, t_ref)
+    power = measure.mean_power(t, -wave["i(vdd)"], corner.vdd, t_locked - 10 * T_REF, t_locked)
+    logic_lock = measure.crossings(t, wave["lock"], half, "rise")
 
     print(f"band_code = {preset['code']}")
     print(f"vctrl_start_v = {preset['v_start']:.4f}")
@@ -565,37 +689,17 @@ def main():
     print(f"probe_runs = {preset['probes']}")
     print(f"preset_seconds = {preset_s:.0f}")
     print(f"loop_seconds = {loop_s:.0f}")
-    print(f"sim_ns_per_minute = {args.stop_ns / (loop_s / 60):.2f}")
-
-    # A run that did not start 10 degrees slow proves nothing about the lock from there.
-    if abs(start_error - START_ERROR) > START_TOLERANCE * START_ERROR:
-        raise spicekit.BenchError(f"start error {start_error * 1e12:.1f} ps is more than "
-                                  f"{START_TOLERANCE:.0%} from {START_ERROR * 1e12:.1f} ps")
-
-    lock = measure.lock_time(t_win, errors)
-    logic_lock = measure.crossings(t, wave["lock"], half, "rise")
+    print(f"loop_sim_ns = {simulated * 1e9:.2f}")
+    print(f"lock_stop_ns = {t_locked * 1e9:.2f}")
+    print(f"sim_ns_per_minute = {simulated * 1e9 / (loop_s / 60):.2f}")
     if logic_lock.size:
         print(f"logic_lock_ns = {(logic_lock[0] - t_start) * 1e9:.2f}")
     else:
-        print("logic: lock not declared by the end of the run", file=sys.stderr)
-    if lock is None:
-        # figures of a run that never settled would describe nothing
-        print("lock: not settled to 2 ps with 20 cycles after it", file=sys.stderr)
-        return 0
-
-    settled = float(np.mean(errors[-10:]))
+        print("logic: lock not declared by the missing edge", file=sys.stderr)
     print(f"settled_error_ps = {settled * 1e12:.3f}")
-    # G is the decay's: the fit starts after the last window that moved away from the settled error
-    start = measure.decay_start(errors, settled)
-    print(f"decay_from_window = {start + 1}")
-    try:
-        print(f"loop_gain = {measure.loop_gain(errors[start:]):.4f}")
-    except ValueError as error:
-        print(f"loop gain: {error}", file=sys.stderr)
-    t_ref = measure.crossings(t, wave["xcore.ref_shaped"], half, "rise")
-    t_out = measure.crossings(t, wave["clk_out"], half, "fall")
-    injected = measure.injected_error(t_out, t_ref)
-    power = measure.mean_power(t, -wave["i(vdd)"], corner.vdd, t[-1] - 10 * T_REF, t[-1])
+    print(f"decay_from_window = {decay + 1}")
+    if gain is not None:
+        print(f"loop_gain = {gain:.4f}")
     print(f"lock_ns = {(lock - t_start) * 1e9:.2f}")
     if args.seeds:
         print(f"injected_error_ps = {abs(injected) * 1e12:.3f}")
@@ -605,8 +709,14 @@ def main():
         print(f"injected_matched_ps = {injected * 1e12:.3f}")
         print(f"mismatch_shift_ps = {entry['shift'] * 1e12:.3f}")
     print(f"power_mw = {power * 1e3:.4f}")
+    if run.worst is not None and np.isfinite(run.worst):
+        print(f"dropout_worst_ps = {run.worst * 1e12:.2f}")
+    if run.recovery is None:
+        print(f"missing edge: the error did not hold within {LOCK_WINDOW * 1e12:.0f} ps of its level "
+              f"before for {RECOVERY_HOLD} windows within {DROP_CYCLES}", file=sys.stderr)
+    else:
+        print(f"dropout_cycles = {run.recovery}")
     return 0
-
 
 if __name__ == "__main__":
     try:

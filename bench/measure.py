@@ -159,6 +159,59 @@ def lock_time(t_windows, errors, tolerance=2e-12, tail=10, hold=20):
     return float(t_windows[k])
 
 
+def held_lock(t_windows, errors, covered, bound, tolerance=2e-12, tail=10, hold=20):
+    """lock_time for a run that stops to look now and then: (lock time, done).
+
+    The run is done once the lock point has `hold` windows after it, or, without one, once it
+    covers the time `bound`."""
+    covered = _number(covered, "covered")
+    bound = _number(bound, "bound")
+    lock = lock_time(t_windows, errors, tolerance, tail, hold)
+    if lock is not None:
+        return lock, True
+    return None, covered >= bound
+
+
+def dropout_recovery(t_windows, errors, t_drop, period, window=16e-12, hold=4, cycles=16):
+    """Windows after one missing reference edge until the error stays within `window` of its
+    level before: (recovery, worst distance, done).
+
+    The level before is the mean of the last three windows ahead of the missing edge. A missing
+    window counts as outside. The recovery counts once `hold` windows after it are inside and
+    one reference period apart (a loop thrown out of step gives longer gaps), all within the first
+    `cycles` windows; past those it is None and the run is done."""
+    t_windows = _times(t_windows, "window times")
+    errors = np.asarray(errors, dtype=float)
+    if errors.shape != t_windows.shape:
+        raise ValueError("window times and errors differ in shape")
+    t_drop = _number(t_drop, "t_drop")
+    period = _number(period, "period")
+    window = _number(window, "window")
+    if period <= 0 or window <= 0:
+        raise ValueError("period and window must be positive")
+    hold = _count(hold, "hold", 1)
+    cycles = _count(cycles, "cycles", hold + 1)
+
+    early = t_windows < t_drop - period / 2
+    before = errors[early][-3:]
+    if before.size < 3 or not np.all(np.isfinite(before)):
+        raise ValueError("the windows before the missing reference edge are incomplete")
+    level = before.mean()
+    after = errors[~early][:cycles]
+    t_after = t_windows[~early][:cycles]
+    if after.size == 0:
+        return None, None, False
+    distance = np.abs(after - level)
+    worst = float(np.nanmax(distance)) if np.any(np.isfinite(distance)) else math.inf
+    outside = np.nonzero(~(distance <= window))[0]
+    start = int(outside[-1] + 1) if outside.size else 0
+    gaps = np.diff(t_after[start:])
+    in_step = np.all(np.abs(gaps - period) <= 0.1 * period)
+    if after.size - start >= hold and in_step:
+        return start, worst, True
+    return None, worst, after.size >= cycles
+
+
 def injected_error(t_edges, t_ref, cycles=10):
     """Mean injected period minus mean of the other periods, in seconds."""
     t_edges = _times(t_edges, "output edges")

@@ -653,9 +653,8 @@ def transistor_step(corner, params, ratio, band, phase_step):
 
     Returns what model.step_excursion returns for the model: vctrl minus its locked value
     after each reference cycle, the reference edges coming phase_step later from cycle 0 on.
-    The runs start at the transistor loop's own lock point, which probes find from the fitted
-    static offset and charge gain. A second run leaves out one reference edge, and its recovery
-    is printed as dropout_cycles.
+    The run starts at the transistor loop's own lock point, which probes find from the fitted
+    static offset and charge gain.
     """
     if len(model.step_excursion(params, ratio, band, phase_step)) != loop.STEP_CYCLES:
         raise BenchError("the model and the transistor run cover different cycle counts")
@@ -666,8 +665,6 @@ def transistor_step(corner, params, ratio, band, phase_step):
     excursion = run["excursion"]
     np.savetxt(corner.dir / "step" / "errors.txt", np.column_stack([run["t_win"], run["errors"]]),
                header="t_s error_s")
-    np.savetxt(corner.dir / "step" / "dropout_errors.txt",
-               np.column_stack([run["t_drop_win"], run["drop_errors"]]), header="t_s error_s")
     print(f"transistor_vctrl_start_v = {run['preset']['v_start']:.4f}")
     print(f"transistor_lock_error_ps = {run['preset']['target'] * 1e12:.2f}")
     print(f"transistor_start_error_ps = {run['preset']['probe_error'] * 1e12:.2f}")
@@ -675,12 +672,6 @@ def transistor_step(corner, params, ratio, band, phase_step):
     print(f"transistor_peak_mv = {excursion[np.argmax(np.abs(excursion))] * 1e3:.4g}")
     print(f"transistor_sum_mv = {excursion.sum() * 1e3:.4g}")
     print(f"transistor_decay_g = {model.decay_gain(excursion):.4g}")
-    print(f"dropout_worst_ps = {run['drop_worst'] * 1e12:.2f}")
-    if run["recovery"] is None:
-        print("missing edge: the error was not back in the lock window by the end of the run",
-              file=sys.stderr)
-    else:
-        print(f"dropout_cycles = {run['recovery']}")
     return excursion
 
 

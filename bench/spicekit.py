@@ -184,3 +184,80 @@ def read_wrdata(path, names):
     for i, name in enumerate(names):
         out[name] = data[:, 2 * i + 1]
     return out
+
+
+def run_paused(deck, workdir, name, tstop, first, pause):
+    """Run one deck in ngspice's pipe mode, stopping at times the caller chooses; raise unless
+    every part ran to its stop.
+
+    The deck holds its .tran, with the bound as tstop, and no .control block. At each stop every
+    point so far is written to NAME.dat with the deck's .save vectors, and `pause(time)` returns
+    the next stop and the commands to give before going on (alter lines), or None to end there.
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck_path = workdir / f"{name}.sp"
+    log_path = workdir / f"{name}.log"
+    deck_path.write_text(deck)
+    saved = re.search(r"^\.save\s+(.*)$", deck, re.M)
+    if not saved:
+        raise BenchError(f"{name}: the deck saves no vectors")
+    vectors = saved.group(1).strip()
+
+    proc = subprocess.Popen(["ngspice", "-p"], cwd=workdir, stdin=subprocess.PIPE,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+    marks = 0
+
+    def send(commands, until):
+        # every batch ends on an echo, whose line tells that ngspice has done the batch
+        nonlocal marks
+        marks += 1
+        mark = f"sia_mark_{marks}"
+        proc.stdin.write("\n".join(commands + [end_marker().rstrip(), f"echo {mark}"]) + "\n")
+        proc.stdin.flush()
+        lines = []
+        for line in proc.stdout:
+            log.write(line)
+            if line.strip() == mark:
+                break
+            lines.append(line)
+        else:
+            raise BenchError(f"{name}: ngspice ended before {until:.4g} s; see {log_path}")
+        log.flush()
+        text = "".join(lines)
+        bad = [l for l in lines if re.search(r"\berror\b|aborted|timestep too small|singular matrix", l, re.I)
+               and "no error" not in l.lower()]
+        stalled = any("timestep too small" in l.lower() for l in bad)
+        if bad:
+            raise BenchError(f"{name}: {bad[0].strip()} (see {log_path})", stalled)
+        end = measures(text).get("sia_tend")
+        if end is None or end < until * (1 - 1e-6):
+            raise BenchError(f"{name}: transient stopped at {end} of {until}; see {log_path}")
+        return end
+
+    with log_path.open("w") as log:
+        try:
+            at = first
+            commands = ["set num_threads=1", f"source {deck_path.name}"]
+            go = "run"
+            while at is not None:
+                # a stop that has fired stays set, so each is deleted before the next
+                end = send(commands + [f"stop when time > {at:.6g}", go,
+                                       f"wrdata {name}.dat {vectors}"], min(at, tstop))
+                go = "resume"
+                step = pause(end)
+                if step is None:
+                    break
+                at, extra = step
+                if end >= tstop * (1 - 1e-6) or at >= tstop:
+                    raise BenchError(f"{name}: a stop at {at:.4g} s lies past the bound {tstop:.4g} s")
+                commands = ["delete all", *extra]
+        finally:
+            if proc.poll() is None:
+                try:
+                    proc.stdin.write("quit\n")
+                    proc.stdin.close()
+                except BrokenPipeError:
+                    pass
+                proc.wait()
+    return log_path.read_text(errors="replace")
