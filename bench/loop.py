@@ -47,8 +47,9 @@ BASELINE_LEAST = 8
 DROP_CYCLES = 16
 RECOVERY_HOLD = 4
 # The loop run stops to look every PAUSE_CYCLES reference cycles, and every DROP_PAUSE after the
-# missing edge. It must have injected by INJECT_BY cycles and hold lock within LOCK_CYCLES of the
-# first injection: the lock rows' 150 ns are 75 cycles, and 20 held cycles follow the lock point.
+# missing edge. Its first window must have closed by the stop in cycle INJECT_BY, and lock must
+# hold within LOCK_CYCLES of the first injection: the lock rows' 150 ns are 75 cycles, and 20 held
+# cycles follow the lock point.
 PAUSE_CYCLES = 5
 DROP_PAUSE = 2
 INJECT_BY = 15

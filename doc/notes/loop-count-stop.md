@@ -11,7 +11,7 @@ Stops fall three quarters into a reference cycle, where the reference is low and
 | Setting | Value |
 |---|---|
 | Stop interval while settling | 5 reference cycles |
-| First injection needed by | 15 reference cycles (31.75 ns) |
+| First comparison window needed by | the stop in reference cycle 15 (32.5 ns) |
 | Lock held within | 95 reference cycles of the first injection (150 ns of the lock rows plus 20 held cycles) |
 | Stop interval after the missing edge | 2 reference cycles |
 | Windows followed after the missing edge | at most 16 |

@@ -46,7 +46,7 @@ Runs of attempt 3 (windows after the missing edge in ps, nan for an empty window
 
 The step bench's `error_pct` did not change (28.39 % at tt, 39.90 % at ss, 19.73 % at ff), since nothing in the phase step reaches the fallback.
 
-These runs followed the missing edge with the step bench of that time, in the run of the phase step. The bench now leaves the edge out in a run of its own from the loop's own lock point and follows 16 windows (`doc/notes/step-bench-runs.md`); in the CI run of cd22692 it gave 8, 9 and 8 cycles at tt, ss and ff.
+These runs followed the missing edge with the step bench of that time, in the run of the phase step. The step bench then left the edge out in a run of its own from the loop's own lock point and followed 16 windows (`doc/notes/step-bench-runs.md`); in the CI run of cd22692 it gave 8, 9 and 8 cycles at tt, ss and ff. The edge is now left out in the loop bench's run, once lock has held its 20 cycles, and `loop.dropout_cycles` is read there (see Loop run stopped by count).
 
 ## What follows
 

@@ -1,4 +1,4 @@
-# Step bench: two runs from the loop's own lock point
+# Step bench: runs from the loop's own lock point
 
 ## What was seen
 
@@ -24,3 +24,7 @@ The 30-cycle sum depends on the samples the baseline is fitted to. For the phase
 | ff | -7.87 to -7.89 | -35.8, -36.0, -36.6 |
 
 So the transistor sum carries about 10 % of uncertainty at tt, where vctrl drifts, and about 2 % at ff, where it is flat. The bench fits all 11 samples. The old run gave -28.0 mV at tt and -36.1 mV at ff.
+
+## The missing edge moved to the loop bench
+
+The missing reference edge now runs in the loop bench's own run, after its 20 held cycles (see Loop run stopped by count), so the step bench makes one transistor loop run at each corner: its fit, its probes and the phase step. This saves the 47 ns dropout run, about 4 to 5 core-minutes a corner.
