@@ -377,7 +377,6 @@ class CountedRun:
         return self.following(self.read(), end)
 
     def settling(self, wave, end):
-        half = self.corner.vdd / 2
         try:
             t_start, t_win, errors = compared(self.corner, wave)
         except spicekit.BenchError:

@@ -176,3 +176,68 @@ def test_paused_run_fails_on_an_analysis_that_stops_short(tmp_path):
     broken = RC.replace("R1 a b 1k", "R1 a b 1k\nR2 b c 1k\nVbad c 0 dc 1\nVshort c 0 dc 2")
     with pytest.raises(spicekit.BenchError):
         spicekit.run_paused(broken, tmp_path, "rc", 40 * NS, 8.5 * NS, lambda end: None)
+
+
+class Corner:
+    vdd = 0.7
+
+
+def stub_windows(monkeypatch, t_start, times, errors):
+    monkeypatch.setattr(loop, "compared", lambda corner, wave: (t_start, np.asarray(times), np.asarray(errors)))
+
+
+def start_windows(held):
+    """Windows from 23 ns, one a reference cycle: the 10 degree start falling to zero by
+    window 10, then `held` windows at zero."""
+    errors = [55 - 5.5 * k for k in range(10)] + [0.0] * held
+    times = loop.REF_START + T * (11 + np.arange(len(errors)))
+    return times, np.array(errors) * PS
+
+
+def test_the_run_stops_again_just_as_the_twentieth_window_holds(monkeypatch, tmp_path):
+    # the lock window and 16 after it: four more are needed
+    times, errors = start_windows(17)
+    stub_windows(monkeypatch, 22.5 * NS, times, errors)
+    run = loop.CountedRun(Corner(), tmp_path)
+    run.cycle = 37
+    assert run.settling(None, loop.at_cycle(37)) == (loop.at_cycle(41), [])
+
+
+def test_a_held_lock_leaves_out_the_next_pulse(monkeypatch, tmp_path):
+    times, errors = start_windows(21)
+    stub_windows(monkeypatch, 22.5 * NS, times, errors)
+    run = loop.CountedRun(Corner(), tmp_path)
+    run.cycle = 41
+    assert run.settling("wave", loop.at_cycle(41)) == (loop.at_cycle(42), ["alter vref_en dc=0"])
+    assert run.drop == 42
+    assert run.pause(loop.at_cycle(42)) == (loop.at_cycle(44), ["alter vref_en dc=1"])
+
+
+def test_no_lock_by_the_bound_fails(monkeypatch, tmp_path):
+    times = loop.REF_START + T * (11 + np.arange(96))
+    errors = 6 * PS * (-1) ** np.arange(96)
+    errors[0] = 55 * PS
+    stub_windows(monkeypatch, 22.5 * NS, times, errors)
+    run = loop.CountedRun(Corner(), tmp_path)
+    run.cycle = 100
+    assert run.settling(None, loop.at_cycle(100)) == (loop.at_cycle(105), [])
+    run.cycle = 105
+    with pytest.raises(spicekit.BenchError, match="not settled"):
+        run.settling(None, loop.at_cycle(106))
+
+
+def test_a_start_far_from_ten_degrees_fails(monkeypatch, tmp_path):
+    times, errors = start_windows(0)
+    stub_windows(monkeypatch, 22.5 * NS, times, errors / 2)
+    with pytest.raises(spicekit.BenchError, match="start error"):
+        loop.CountedRun(Corner(), tmp_path).settling(None, loop.at_cycle(25))
+
+
+def test_the_recovery_ends_the_run(monkeypatch, tmp_path):
+    times, errors, t_drop = dropout(RECOVERING)
+    stub_windows(monkeypatch, 1 * NS, times, errors)
+    run = loop.CountedRun(Corner(), tmp_path)
+    run.drop = round((t_drop - loop.REF_START) / T)
+    run.cycle = run.drop + 10
+    assert run.following("wave", loop.at_cycle(run.cycle)) is None
+    assert run.recovery == 7 and run.wave == "wave"
