@@ -31,3 +31,22 @@ Every other figure (`lock_ns`, `loop_gain`, `settled_error_ps`, `injected_error_
 The solver retry still works: a run that stops on a time step too small is repeated whole at 0.9 of the step.
 
 ## Runs
+Each row is `signoff sim signoff/siatick.toml loop --corner C --at ratio=8 -j 1` on this tree (schematic, 4 ps step), ss and ff side by side, the machine shared with other simulations. The figures before them are the CI run of 8259836, whose loop run stopped at 110 ns and whose step bench gave the dropout.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lock_ns | 37.96 (37.96) | 45.95 (45.95) | 27.97 (27.97) |
+| loop_gain | 0.1297 (0.1301) | 0.1074 (0.1064) | 0.1582 (0.1549) |
+| injected_error_ps | 6.176 (6.048) | 11.683 (11.65) | 6.272 (6.406) |
+| settled_error_ps | -5.243 | -5.999 | -3.587 |
+| power_mw | 0.3449 (0.345) | 0.2640 | 0.4839 |
+| dropout_cycles | 8 (8) | 9 (9) | 8 (8) |
+| dropout_worst_ps | 555.94 | 305.40 | 762.12 |
+| Stop where lock held (ns) | 102.5 | 108.5 | 90.5 |
+| Simulated (ns) | 128.5 | 138.5 | 116.5 |
+| Loop run (s) | 702 | 888 | 961 |
+| Bench wall time (min) | 14.3 | 18.2 | 19.5 |
+
+Lock and the dropout are unchanged. The other figures now come from earlier windows (up to the stop where lock held instead of up to 110 ns), and at tt and ss the error still drifts by about 0.3 ps over the last 20 ns before that stop (the floating bank nodes), so the injected-cycle error moves by 0.03 to 0.13 ps and the gain by up to 2 % (ff). The windows after the missing edge read -561, then +31, +21, +13, +6 and +2 ps at tt, as in the step bench's runs.
+
+The step bench at tt (`signoff sim signoff/siatick.toml step --corner tt -j 1`) now makes one transistor loop run and took 11.7 minutes of wall and CPU time, against 19.7 in the CI run. Its figures did not move: `error_pct` 68.987, transistor peak -5.901 mV and sum -23.19 mV. The step bench was not run at ss or ff, and `make loop` was not run, so the progress lines were seen in the bench's log only.
