@@ -17,6 +17,7 @@ $(DEPS): requirements.txt
 # loop run at each stop) are followed on stderr while the bench runs
 LOOP_LOG = build/signoff/siatick.sim.loop/spec/loop/$(CORNER)_ratio_$(N).0/command.log
 loop: $(DEPS)
+	rm -f $(LOOP_LOG)
 	signoff sim $(CONFIG) loop --corner $(CORNER) --at ratio=$(N) & sim=$$!; \
 	tail -n +1 -F --pid=$$sim $(LOOP_LOG) 1>&2 2>/dev/null; \
 	wait $$sim

@@ -143,19 +143,17 @@ def logic_controls(code, ratio, library):
     return "\n".join(lines)
 
 
-def reference(stop, shift_from=None, shift=0.0, drop=None):
+def reference(stop, shift_from=None, shift=0.0):
     """500 MHz reference with 15 ps edges from 1 ns. Edges at or after `shift_from` come `shift`
-    late (a reference phase step), and the pulse of cycle number `drop` is left out. Every run
-    uses this one source, with events or without."""
+    late (a reference phase step). Every run uses this one source, with a step or without."""
     points = ["0 0"]
     cycle = 0
     while REF_START + cycle * T_REF < stop:
         rise = REF_START + cycle * T_REF
         if shift_from is not None and rise >= shift_from:
             rise += shift
-        if cycle != drop:
-            points += [f"{rise:.6g} 0", f"{rise + 15e-12:.6g} {{vdd}}",
-                       f"{rise + T_REF / 2:.6g} {{vdd}}", f"{rise + T_REF / 2 + 15e-12:.6g} 0"]
+        points += [f"{rise:.6g} 0", f"{rise + 15e-12:.6g} {{vdd}}",
+                   f"{rise + T_REF / 2:.6g} {{vdd}}", f"{rise + T_REF / 2 + 15e-12:.6g} 0"]
         cycle += 1
     return f"Vref ref_pwl 0 pwl({' '.join(points)})"
 
@@ -717,6 +715,7 @@ def main():
     else:
         print(f"dropout_cycles = {run.recovery}")
     return 0
+
 
 if __name__ == "__main__":
     try:
