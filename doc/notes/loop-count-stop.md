@@ -49,6 +49,6 @@ Each row is `signoff sim signoff/siatick.toml loop --corner C --at ratio=8 -j 1`
 
 Lock and the dropout are unchanged. The other figures now come from earlier windows (up to the stop where lock held instead of up to 110 ns), and at tt and ss the error still drifts by about 0.3 ps over the last 20 ns before that stop (the floating bank nodes), so the injected-cycle error moves by 0.03 to 0.13 ps and the gain by up to 2 % (ff). The windows after the missing edge read -561, then +31, +21, +13, +6 and +2 ps at tt, as in the step bench's runs.
 
-The tt run above stopped every 5 cycles up to the lock stop. A later `make loop CORNER=tt`, with the stop just as the 20th window holds, stopped at 100.5 ns and simulated 126.5 ns (17.5 minutes of wall time, alone on the loop's side of a shared machine). Its figures were the same but for injected_error_ps 6.207 and settled_error_ps -5.215, so the injected-cycle error at tt follows the stop by about 0.016 ps a ns (6.207, 6.176 and 6.048 ps for stops at 100.5, 102.5 and 110 ns). Its stderr showed each probe and every stop while it ran.
+The tt run above stopped every 5 cycles up to the lock stop. A later `make loop CORNER=tt`, with the stop just as the 20th window holds, stopped at 100.5 ns and simulated 126.5 ns (17.5 minutes of wall time on the shared machine). Its figures were the same but for injected_error_ps 6.207 and settled_error_ps -5.215, so the injected-cycle error at tt follows the stop by about 0.016 ps a ns (6.207, 6.176 and 6.048 ps for stops at 100.5, 102.5 and 110 ns). Its stderr showed each probe and every stop while it ran.
 
 The step bench at tt (`signoff sim signoff/siatick.toml step --corner tt -j 1`) now makes one transistor loop run and took 11.7 minutes of wall and CPU time, against 19.7 in the CI run. Its figures did not move: `error_pct` 68.987, transistor peak -5.901 mV and sum -23.19 mV. The step bench was not run at ss or ff.
