@@ -35,8 +35,6 @@ Bench `line`.
 
 ## Mux
 
-This table is carried over from an earlier version of this document, and Runs gives the commit of each of its runs.
-
 Bench `mux`.
 
 | Row | Limit | Unit | ss devices, -40 C | ff devices, 125 C, 0.665 V | ss devices, R and C x0.85 | ff devices, R and C x1.15 |
@@ -62,10 +60,10 @@ Bench `pfd`.
 
 | Row | Limit | Unit | ss devices, -40 C | ff devices, 125 C, 0.665 V | ss devices, R and C x0.85 | ff devices, R and C x1.15 |
 |---|---|---|---|---|---|---|
-| lock_window | >= 16, <= 30 | ps | 19.89 met | not run | not run | not run |
-| charge_gain | >= 0.0593, <= 0.21 | mV/ps | 0.07546 met | not run | not run | not run |
-| one_sided_pulse | <= 160 | ps | 140.9 met | not run | not run | not run |
-| linear_range | >= 85 | ps | 88 met | not run | not run | not run |
+| lock_window | >= 16, <= 30 | ps | 19.89 met | 23.37 met | 27.63 met | 19.56 met |
+| charge_gain | >= 0.0593, <= 0.21 | mV/ps | 0.07546 met | 0.1467 met | 0.1352 met | 0.08783 met |
+| one_sided_pulse | <= 160 | ps | 140.9 met | 124 met | 133.9 met | 132.8 met |
+| linear_range | >= 85 | ps | 88 met | 86 met | 87 met | 86 met |
 
 ## Divider
 
@@ -80,8 +78,6 @@ Bench `divider`.
 
 ## Buffer
 
-This table is carried over from an earlier version of this document, and Runs gives the commit of each of its runs.
-
 Bench `buffer`.
 
 | Row | Limit | Unit | ss devices, -40 C | ff devices, 125 C, 0.665 V | ss devices, R and C x0.85 | ff devices, R and C x1.15 |
@@ -95,8 +91,8 @@ Bench `ripple`.
 
 | Row | Limit | Unit | ss devices, -40 C | ff devices, 125 C, 0.665 V | ss devices, R and C x0.85 | ff devices, R and C x1.15 |
 |---|---|---|---|---|---|---|
-| supply_jitter | <= 25 | ps | not run | not run | not run | not run |
-| supply_jitter_stretch (stretch) | <= 18 | ps | not run | not run | not run | not run |
+| supply_jitter | <= 25 | ps | 20.73 met | 14.1 met | 13.84 met | 16.41 met |
+| supply_jitter_stretch (stretch) | <= 18 | ps | 20.73 missed | 14.1 met | 13.84 met | 16.41 met |
 
 ## Runs
 
@@ -117,6 +113,9 @@ Bench `ripple`.
 | select counter | cold_slow_passives_low | d2b677dfe9fb | 0.9 | 0 |  |
 | select counter | hot_fast_passives_high | d2b677dfe9fb | 0.7 | 0 |  |
 | detector and pump | cold_slow | 3d6545c0efab | 3.1 | 0 |  |
+| detector and pump | hot_fast | 8f57a58965ef | 2.4 | 0 |  |
+| detector and pump | passives_low_slow | 8f57a58965ef+changes | 2.4 | 0 |  |
+| detector and pump | passives_high_fast | 8f57a58965ef+changes | 2.7 | 0 |  |
 | divider | cold_slow | d2b677dfe9fb | 2.5 | 0 |  |
 | divider | hot_fast | 1d8375498f28 | 3.5 | 0 |  |
 | divider | passives_low_slow | 1d8375498f28 | 0.0 | 2 | the deck of bench divider never uses {cap_scale}, which this row or its corners set |
@@ -125,6 +124,10 @@ Bench `ripple`.
 | buffer | hot_fast | 80232aceb11b | 1.1 | 0 |  |
 | buffer | passives_low_slow | 80232aceb11b | 1.2 | 0 |  |
 | buffer | passives_high_fast | 80232aceb11b | 1.2 | 0 |  |
+| supply ripple | cold_slow | fa8bd9ec2b37 | 6.9 | 0 |  |
+| supply ripple | hot_fast | fa8bd9ec2b37 | 6.4 | 0 |  |
+| supply ripple | passives_low_slow | fa8bd9ec2b37 | 6.2 | 0 |  |
+| supply ripple | passives_high_fast | fa8bd9ec2b37 | 6.1 | 0 |  |
 
 Each run is `signoff sim signoff/siatick.toml BENCH --corner C --at NAME=VALUE ... -j 1` on its own, while the machine was shared with other work, so the minutes are wall time of one core. signoff sim exits 1 when any row misses, so an exit of 1 alone is no failed simulation. A bench that stopped on a failed simulation has its error under Refused or failed, and every row that it left without a figure reads no figure.
 
@@ -132,32 +135,32 @@ Each run is `signoff sim signoff/siatick.toml BENCH --corner C --at NAME=VALUE .
 
 ## What the crossings found
 
-The mux, the detector with the pump and the buffer were run again at the four crossings on commit 80232ac, which has the reference stages, the detector's delayed set device, the self-balanced pump and the two-stage buffer. The line, the select counter and the divider were not run again, and their tables are those of the earlier commits that Runs names. Every row that has a figure is met at every crossing. The detector has no figure at ss devices and -40 C, because its bench stopped there in a deck that feeds no row.
+The mux, the detector with the pump, the buffer and the supply-ripple bench were run at the four crossings on the present circuits, and the line, the select counter and the divider keep their tables from the earlier commits that Runs names (their circuits have not changed since). Every binding row that has a figure is met at every crossing run. The detector runs were made after its pump decks became transient (see Detector pump deck at ss and -40 C), and the "+changes" on three of them is an edit of the pending list, not of a circuit or bench.
 
 | Block | Row | Lowest margin | Figures over the crossings run |
 |---|---|---|---|
 | mux | mux_sel_level | ss, R and C x0.85 | 0.9588 to 0.9916 of vdd |
 | mux | mux_skew | ss, -40 C | 0.032 to 0.259 ps |
-| detector and pump | lock_window | ss, R and C x0.85 | 19.56 to 27.63 ps (three crossings) |
-| detector and pump | charge_gain | ff, R and C x1.15 | 0.0878 to 0.1467 mV/ps (three crossings) |
-| detector and pump | one_sided_pulse | ss, R and C x0.85 | 124.0 to 133.9 ps (three crossings) |
-| detector and pump | linear_range | ff, 125 C, 0.665 V and ff, R and C x1.15 | 86 to 87 ps (three crossings) |
+| detector and pump | lock_window | ss, R and C x0.85 | 19.56 to 27.63 ps |
+| detector and pump | charge_gain | ss, -40 C | 0.0755 to 0.1467 mV/ps |
+| detector and pump | one_sided_pulse | ss, -40 C | 124.0 to 140.9 ps |
+| detector and pump | linear_range | ff, 125 C, 0.665 V and ff, R and C x1.15 | 86 to 88 ps |
 | buffer | buffer_dcd | ff, 125 C, 0.665 V | 0.734 to 1.151 % |
 | buffer | buffer_skew | ff, 125 C, 0.665 V | 1.834 to 2.878 ps |
+| supply ripple | supply_jitter | ss, -40 C | 13.84 to 20.73 ps |
 
-The mux and buffer figures equal those of their earlier runs (commit e01bc89, and 62b8b72 with changes for the mux at ss and -40 C) to four digits, since neither block nor its bench has changed since. The skews that the earlier version of this section listed as misses (mux_skew 6.8 to 9.4 ps, buffer_skew 3.37 to 4.69 ps) came from the mux before its reference stages and the one-stage buffer. Note that linear_range keeps only 1 to 2 ps of margin at the crossings, much as at the corners, where the last CI run gave 85 to 89 ps.
+Slow and cold is the ripple bench's worst case, as the line's supply sensitivity there predicted (see Supply-ripple bench): 20.73 ps keeps 17 % of margin to the 25 ps row and misses the 18 ps stretch row, which gates nothing. Note that linear_range keeps only 1 to 3 ps of margin at the crossings, much as at the corners.
 
-The misses and the rows without a figure are these.
+The detector's linear_range, which read 25 ps at ss devices and -40 C with the old pump, now reads 88 ps there, because the self-balanced pump has no replica loop left to settle. The model bench still stops at that crossing, in its own DC pump deck (listed under pump-dc-decks), so the model's bandwidth there has not been measured with the new pump.
 
 | Block | Row | Crossing | Figure | Cause | Status |
 |---|---|---|---|---|---|
-| detector and pump | every row | ss, -40 C | no figure | The bench's DC pump deck finds no operating point there (gmin and source stepping fail at vmid), so the bench stops before its gain sweep (see Detector pump deck at ss and -40 C) | bench, open; a copy of the bench without that deck met every row, linear_range 88 ps |
-| detector and pump | linear_range | ss, -40 C | 25 ps with the old pump | The bench's two preset cycles ended before the old pump's replica loop had settled (see Detector bench at ss and -40 C) | gone with the self-balanced pump, 88 ps in the copy above with two preset cycles |
-| select counter | fallback window (1.22 to 2.1 ns) | ss, R and C x0.85; ff, R and C x1.15 | 1.094 and 2.336 ns with the old timer | The timer's capacitance was a gate on c, whose charge follows the threshold, so the devices moved the delay as much as the resistor did (see Fallback timer at the crossings) | mended: an off device's overlap and junction capacitance, 1.33 to 1.89 ns over six crossings |
+| supply ripple | supply_jitter_stretch | ss, -40 C | 20.73 ps | The line's supply sensitivity is largest when slow and cold | stretch row, printed only |
+| select counter | fallback window (1.22 to 2.1 ns) | ss, R and C x0.85; ff, R and C x1.15 | 1.094 and 2.336 ns with the old timer | The timer's capacitance was a gate on c, whose charge follows the threshold (see Fallback timer at the crossings) | mended: an off device's overlap and junction capacitance, 1.33 to 1.89 ns over six crossings |
 | divider | both rows | ss, R and C x0.85; ff, R and C x1.15 | refused by signoff | see below | not run |
 
 The whole select bench was run once more where the timer is longest, ff devices at 125 C and 0.665 V with R and C at 1.15 (`signoff sim signoff/siatick.toml select --corner ff --at temp=125 --at vdd=0.665 --at res_scale=1.15 --at cap_scale=1.15`, schematic, circuits of commit d1e08e0): fallback 1.87 ns, 25 ring edges in 10 ns without reference (lost_reference asks for 20), first_pump_error 14.5 ps and cycle_count 0. detuned_starts read 4, the late starts that miss at every corner (listed under the row's own key). The step bench's missing-edge run at ss with R and C at 0.85, where the timer is shortest, recovered in 7 cycles (see One missing reference edge).
 
 The divider bench is a deck, and signoff refuses `--at res_scale` and `--at cap_scale` on a deck whose own text never names them, although its ring's bank and V-I do. The divider has no resistor or capacitor of its own, so its passive crossings change only the ring that clocks it. They were not run.
 
-The loop gain, which no block bench holds, leaves the 8 to 25 MHz window at three crossings. The model bench gives 5.70 MHz at the low end with ff devices and R and C at 1.15, 26.22 MHz at the high end with ff devices at 125 C and 0.665 V, and 25.20 MHz with ss devices and R and C at 0.85, where the transistor loop decays faster still (G = 0.344). With ff devices and R and C at 1.15 the transistor loop decays with G = 0.159 (13.8 MHz), inside the window, while the model gives 0.086, so the model's agreement with the transistors misses there too (66 %). With ss devices at -40 C the model prints 7.21 MHz, but from a charge fit whose late and early gains differ by 1.9 because the bench starts the same way as the detector bench (see Detector bench at ss and -40 C), so that figure is not a measure of the loop. That run predates the self-balanced pump, and the model bench was not run again at that crossing. R and C and the devices' starving share pull the gain opposite ways at the corners and the same way at these crossings (see Loop gain at the crossings). This is open.
+The loop gain, which no block bench holds, leaves the 8 to 25 MHz window at three crossings. The model bench gives 5.70 MHz at the low end with ff devices and R and C at 1.15, 26.22 MHz at the high end with ff devices at 125 C and 0.665 V, and 25.20 MHz with ss devices and R and C at 0.85, where the transistor loop decays faster still (G = 0.344). With ff devices and R and C at 1.15 the transistor loop decays with G = 0.159 (13.8 MHz), inside the window, while the model gives 0.086, so the model's agreement with the transistors misses there too (66 %). With ss devices at -40 C the model prints 7.21 MHz, but from a charge fit whose late and early gains differ by 1.9 because the bench starts the same way as the detector bench (see Detector bench at ss and -40 C), so that figure is not a measure of the loop. That run predates the self-balanced pump. Run again at that crossing on the present circuits, the model bench stopped in its DC pump deck and printed no figure. R and C and the devices' starving share pull the gain opposite ways at the corners and the same way at these crossings (see Loop gain at the crossings). This is open.
