@@ -288,3 +288,104 @@ unless a row says the model or the RTL. Each names the bench that made it, run t
      - medium
      - Open.
      - ``make wireload`` (``doc/wireload.md``).
+   * - F14
+     - At ss and N = 8 the search can end on code 0 with the ring up to about 8 counts slow,
+       which starts 110 to 130 ps late, while the transistors capture only about 55 ps; the
+       model corrects every window and still locks in 4.08 us.
+     - high
+     - Open. Accept a slow code 0 only inside the capture limit, and let the model lose a window
+       that starts past it.
+     - Not built yet: select bench late_capture_ps, logic-bench cases on the ss table.
+   * - F15
+     - Step bench at tt, 69 %. vctrl drifts before the step because the banks' floating switch
+       nodes start at 0 V, and the model's G (0.161) comes from free-running rings, below the
+       loop's (about 0.2).
+     - high
+     - Open. Floating nodes started at their operating point, the ring slope from an injected
+       ring at the lock point, charge points near the offset, the gain re-centred.
+     - Step bench at tt, ss and ff (model_agreement, pending).
+   * - F16
+     - model/params_tt.toml and bench/mismatch_seeds.toml predate the circuits the benches
+       read them with.
+     - high
+     - Open. Each table records a digest of its sources, and a reader refuses a stale one.
+     - Not built yet.
+   * - F17
+     - injected_error at ss, 11.65 ps with the seed table's worst shift (-10.4 ps); the
+       reference stages' dummy load is lighter than the buffer's first stage on fb.
+     - high
+     - Open. Detector and pump sized for matching, the dummy as the real load, the shift
+       measured by the loop bench itself.
+     - Loop bench, injected_error at tt, ss and ff (pending at ss).
+   * - F18
+     - With the wire loads doubled, ss code 0 at mid-rail falls to 3.64 GHz, below 4.03.
+     - high
+     - Open. Resize the ring, the bank, the mux and the reference stages together.
+     - ``make wireload`` (``doc/wireload.md``); line bench rows at twice the load.
+   * - F19
+     - CI at 214.5 core-minutes, with two transistor loop runs a corner.
+     - high
+     - The missing reference edge moved into the loop bench's run after its held cycles, so the
+       step bench makes one transistor run; the ripple bench runs its own decks at looser Newton
+       tolerances (``doc/notes/loop-count-stop.md``, ``doc/notes/ripple-bench.md``).
+     - ``doc/cpu.md`` from the last CI run.
+   * - F20
+     - The model's preset voltage is fitted from a transient that ends before the preset
+       settles (0.3111 against 0.3325 V at ss).
+     - medium
+     - Open. Six time constants, or a fit with the final value free.
+     - Not built yet.
+   * - F21
+     - Lock is declared at a far rate that the loss rule drops within seconds.
+     - medium
+     - Open. Declare lock only at a far rate the loss rule holds.
+     - Not built yet: a logic-bench case between the two rates.
+   * - F22
+     - cp_en, preset, the ratio and the band reach the core unretimed; a reference lost during
+       the search ends in cal_fail with no retry.
+     - medium
+     - Open. Retime every control on one reference edge, retry after a lost reference.
+     - Not built yet: logic-bench cases.
+   * - F23
+     - The V-I's fixed current follows the supply and sets most of the random jitter.
+     - medium
+     - Open. A supply-independent fixed current with the loop gain re-budgeted.
+     - Ripple and model benches.
+   * - F24
+     - The random-jitter estimate counts the mux's edges, not fb's, and leaves out the
+       reference stages.
+     - medium
+     - Open. fb's edges and the reference stages among the sources.
+     - Model bench at tt (random_jitter).
+   * - F25
+     - The counter's fallback timer and the detector's cut rest on capacitance that no corner
+       moves.
+     - medium
+     - Open. A bias current into a capacitor that follows cap_scale.
+     - Fallback rows at both crossings.
+   * - F26
+     - The loop bench stopped at a fixed 110 ns, so a loop settling late would give no lock
+       figure although it locked inside 150 ns.
+     - medium
+     - The run pauses every 5 reference cycles and stops 20 held windows after settling,
+       bounded by 95 reference cycles from the first injection, past which the bench fails
+       (``doc/notes/loop-count-stop.md``).
+     - Loop bench at tt, ss and ff: lock_ns 37.96, 45.95 and 27.97, the stop at 102.5, 108.5
+       and 90.5 ns; ``tests/test_loop_count.py``.
+   * - F27
+     - The detector has grown hold chains and set stacks around a retire race.
+     - low
+     - Not weighed yet.
+     - Detector and select benches.
+   * - F28
+     - The model's tests pass a model without its band-scale slope term and with three signs
+       swapped.
+     - high
+     - Open. Test rings whose band scale moves with vctrl, a nonzero offset, unequal pump sides.
+     - Not built yet.
+   * - F29
+     - The model's ring table is 70 mV apart at the lock points, so G moves 6 to 8.5 % with
+       the interpolation.
+     - medium
+     - Open. Points about 10 mV either side of each lock point.
+     - Model bench against the loop bench's decay.

@@ -36,12 +36,12 @@ Every figure below is from the CI run named in `doc/cpu.md`: `signoff run signof
 | model_agreement | <= 20 | % | 68.99 | 38.18 | 8.236 | missed | step | model against the schematic |
 | random_jitter | <= 3.5 | ps | 1.157 | n/a | n/a | met | model | model fitted to the schematic |
 | random_jitter_stretch | <= 3 | ps | 1.157 | n/a | n/a | met | model | model fitted to the schematic |
-| supply_jitter | <= 25 | ps | 15.22 | 14.08 | 15.34 | met | ripple | schematic |
-| supply_jitter_stretch | <= 18 | ps | 15.22 | 14.08 | 15.34 | met | ripple | schematic |
+| supply_jitter | <= 25 | ps | 15.23 | 14.09 | 15.39 | met | ripple | schematic |
+| supply_jitter_stretch | <= 18 | ps | 15.23 | 14.09 | 15.39 | met | ripple | schematic |
 | lock_transistors_tt | <= 150 | ns | 37.96 | n/a | n/a | met | loop | schematic |
 | lock_transistors | <= 150 | ns | 37.96 | 45.95 | 27.97 | met | loop | schematic |
-| injected_error | <= 10 | ps | 6.048 | 11.65 | 6.406 | missed | loop | schematic |
-| power | <= 8 | mW | 0.345 | n/a | n/a | met | loop | schematic |
+| injected_error | <= 10 | ps | 6.207 | 11.68 | 6.272 | missed | loop | schematic |
+| power | <= 8 | mW | 0.3449 | n/a | n/a | met | loop | schematic |
 | buffer_dcd | <= 2 | % | 0.9271 | 0.8095 | 1.081 | met | buffer | schematic |
 | logic_bench | <= 0 | cases | 0 | n/a | n/a | met | logic | RTL around the model |
 | logic_reset | <= 0 | outputs | 0 | n/a | n/a | met | reset | RTL |
@@ -71,10 +71,10 @@ Every figure below is from the CI run named in `doc/cpu.md`: `signoff run signof
 | buffer_skew | <= 3 | ps | 2.318 | 2.024 | 2.703 | met | buffer | schematic |
 | logic_clock_divider | <= 0.5 | GHz | 0.5 | 0.5 | 0.5 | met | divider | schematic |
 | prescaler_ratio | <= 0.1 | cycles | 8.254e-05 | 0.0002703 | 0.0001664 | met | divider | schematic |
-| dropout_recovery | <= 30 | cycles | 8 | 9 | 8 | met | step | schematic |
-| loop_gain | >= 0.0956, <= 0.2677 |  | 0.1301 | 0.1064 | 0.1549 | met | loop | schematic |
+| dropout_recovery | <= 30 | cycles | 8 | 9 | 8 | met | loop | schematic |
+| loop_gain | >= 0.0956, <= 0.2677 |  | 0.1297 | 0.1074 | 0.1582 | met | loop | schematic |
 
-In short: the loop locks on transistors from a 10 degree late start at every corner (37.96, 45.95 and 27.97 ns at tt, ss and ff), with the control logic co-simulated, and meets its loop gain and power (0.345 mW at tt). The reference now passes through two ring stages ahead of the mux, the counter and the detector, so the mux skew is within 0.3 ps. The ripple bench gives 14 to 15 ps peak to peak against 25 ps, and the random-jitter estimate 1.16 ps rms at tt, which is an estimate from device noise and simulated sensitivities, not a noise simulation. The injected-cycle error, with the worst of 20 mismatch seeds of the mux and of the detector with the pump added, is met at tt and ff and missed at ss (11.65 ps). The model no longer agrees with the transistor loop's phase step at tt and ss, where the detector over-corrects the first window after the step. Open: those two rows, the late detuned starts, the loop gain at three crossings of the corner ranges, the doubled wire loads, and the logic's flow.
+In short: the loop locks on transistors from a 10 degree late start at every corner (37.96, 45.95 and 27.97 ns at tt, ss and ff), with the control logic co-simulated, and meets its loop gain and power (0.345 mW at tt). The loop run stops 20 held cycles after settling, then leaves out one reference edge and recovers within 8, 9 and 8 cycles at tt, ss and ff. The reference passes through two ring stages ahead of the mux, the counter and the detector, so the mux skew is within 0.3 ps. The ripple bench gives 14 to 15 ps peak to peak against 25 ps (20.7 ps at the worst crossing, slow devices at -40 C), and the random-jitter estimate 1.16 ps rms at tt, which is an estimate from device noise and simulated sensitivities, not a noise simulation. The injected-cycle error, with the worst of 20 mismatch seeds of the mux and of the detector with the pump, is met at tt and ff and missed at ss (11.68 ps). The model does not agree with the transistor loop's phase step at tt and ss, because the loop's baseline drifts before the step and the model's gain is low. Open: those two rows, the late detuned starts, the loop gain at three crossings of the corner ranges, the rows that miss with the wire loads doubled, and the logic's flow.
 
 ## Using it
 
@@ -82,7 +82,7 @@ Two commands do the set-up and the work on a fresh machine. Both install the Pyt
 
 | Command | What it does |
 |---|---|
-| `make loop` | The closed loop on transistors at the typical corner and N = 8, with the control logic Verilated and co-simulated through ngspice's d_cosim. `make loop CORNER=ss N=6` picks another corner and ratio. |
+| `make loop` | The closed loop on transistors at the typical corner and N = 8, with the control logic Verilated and co-simulated through ngspice's d_cosim. The run stops 20 held cycles after settling, then leaves out one reference edge and follows the recovery, and shows its progress on stderr. `make loop CORNER=ss N=6` picks another corner and ratio. |
 | `make test` | The project's tests (pytest), which CI runs too. |
 
 Other targets:
