@@ -160,6 +160,12 @@ def test_a_report_of_the_same_tree_is_taken_and_one_of_another_is_refused(tmp_pa
     git("commit", "-qm", "doc", cwd=here)
     assert wireload.check_report(report, root=here)[1] is None
 
+    # and so does one to the table scripts, which no bench reads
+    with open(here / "tools" / "wireload.py", "a") as stream:
+        stream.write("# changed\n")
+    git("commit", "-qam", "tools", cwd=here)
+    assert wireload.check_report(report, root=here)[1] is None
+
     # a circuit change does not, nor does an uncommitted one
     with open(here / "spice" / "sia_ctr.sp", "a") as stream:
         stream.write("* changed\n")
@@ -170,3 +176,35 @@ def test_a_report_of_the_same_tree_is_taken_and_one_of_another_is_refused(tmp_pa
     # nor does a report whose hashed input differs from the tree
     (report / "report.json").write_text('{"inputs": {"spice/sia_ctr.sp": "%s"}}' % ("0" * 64))
     assert "sia_ctr.sp differs" in wireload.check_report(report, root=ran)[1]
+
+
+def logged_run(folder, logs, values="row,where,value,unit,netlist\n"):
+    (folder / "spec").mkdir(parents=True)
+    (folder / "spec" / "values.csv").write_text(values)
+    for (bench, run), text in logs.items():
+        (folder / "spec" / bench / run).mkdir(parents=True)
+        (folder / "spec" / bench / run / "command.log").write_text(text)
+    return folder
+
+
+def test_rows_left_without_a_value_are_read_from_the_corners_that_ran(tmp_path):
+    rows = wireload.rows(CONFIG)
+    folder = logged_run(tmp_path / "run", {
+        ("pfd", "tt_cwire_3e-16"): "# sweep\ngain = 0.11\nother = 3\n",
+        ("pfd", "ff_cwire_3e-16"): "error: the solver stopped\n",
+        ("mux", "tt_cwire_3e-16"): "gain = 0.9\nskew_ps = nan\n",
+        ("loop", "ss_cwire_3e-16_ratio_8"): "power_mw = 0.42\n"})
+    found = wireload.with_logs(wireload.read_values(folder), folder, rows)
+    assert found[("gain", "tt")] == [0.11]
+    assert ("gain", "ff") not in found
+    assert found[("power", "ss")] == [0.42]
+    # a figure of another bench by the same name, and a nan, give nothing
+    assert ("skew", "tt") not in found
+
+
+def test_values_that_signoff_gave_win_over_the_logs(tmp_path):
+    rows = wireload.rows(CONFIG)
+    folder = logged_run(tmp_path / "run", {("pfd", "tt_cwire_3e-16"): "gain = 0.11\n"},
+                        "row,where,value,unit,netlist\ngain,tt cwire=3e-16,0.05,mV/ps,schematic\n")
+    found = wireload.with_logs(wireload.read_values(folder), folder, rows)
+    assert found[("gain", "tt")] == [0.05]
