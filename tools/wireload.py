@@ -23,9 +23,10 @@ ESTIMATED = 0.15e-15
 DOUBLED = 2 * ESTIMATED
 OUT = Path("build/signoff/wireload")
 DOC = Path("doc/wireload.md")
-# A report of another commit serves only if the two differ in these alone. No bench reads them:
-# the documents, these table scripts and the tests (the planted faults' patches are not rerun here).
-DOCUMENTS = ("doc", "README.md", "tools", "tests")
+# A report of another commit serves only if the two differ in these alone. No bench that runs at a
+# corner reads them: the documents, these table scripts, the tests (the planted faults' patches
+# are not rerun here) and the pending list (only the logic bench reads it, and it has no corner).
+DOCUMENTS = ("doc", "README.md", "tools", "tests", "signoff/pending")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -197,7 +198,7 @@ class Line:
     @property
     def needs_listing(self):
         """A binding line that is not met at twice the load and has no pending row that covers it."""
-        if self.row.stretch or self.listed:
+        if self.row.stretch or self.listed or self.skipped.startswith("not rerun"):
             return False
         return not self.status.startswith("met")
 
