@@ -1,0 +1,64 @@
+"""Digests of the netlists and corner parameters that a generated table was made from."""
+
+import hashlib
+import json
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = "signoff/siatick.limits.toml"
+MARK = "# sources "
+
+
+class StaleTable(ValueError):
+    """A table made from netlists or parameters other than the tree's."""
+
+
+def corner_parameters(name, root=ROOT):
+    """The corner's process, supply, temperature and parameters as the locked limits give them."""
+    limits = tomllib.loads((Path(root) / LIMITS).read_text())
+    for corner in limits.get("corner", []):
+        if corner.get("name") == name:
+            return corner
+    raise ValueError(f"{LIMITS} has no corner {name!r}")
+
+
+def digest(parameters, root=ROOT):
+    """sha256 over every netlist in spice/ and the parameters, which must be plain data."""
+    root = Path(root)
+    netlists = sorted((root / "spice").glob("*.sp"))
+    if not netlists:
+        raise ValueError(f"no netlists under {root / 'spice'}")
+    text = hashlib.sha256()
+    for path in netlists:
+        text.update(path.relative_to(root).as_posix().encode() + b"\0")
+        text.update(path.read_bytes() + b"\0")
+    text.update(json.dumps(parameters, sort_keys=True).encode())
+    return text.hexdigest()
+
+
+def line(value):
+    return f"{MARK}{value}"
+
+
+def recorded(text):
+    """The digest in the table's leading comment lines, or None."""
+    for row in text.splitlines():
+        if not row.startswith("#"):
+            break
+        if row.startswith(MARK):
+            return row[len(MARK):].strip()
+    return None
+
+
+def check(path, expected, remedy):
+    """Refuse a table whose recorded digest is missing or differs from the tree's."""
+    path = Path(path)
+    if not path.is_file():
+        raise StaleTable(f"{path} is missing; {remedy} writes it")
+    found = recorded(path.read_text())
+    if found is None:
+        raise StaleTable(f"{path} records no digest of its sources; regenerate it with {remedy}")
+    if found != expected:
+        raise StaleTable(f"{path} was made from other netlists or corner parameters than the tree's "
+                         f"(recorded {found[:12]}, tree {expected[:12]}); regenerate it with {remedy}")
