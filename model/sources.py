@@ -37,6 +37,12 @@ def digest(parameters, root=ROOT):
     return text.hexdigest()
 
 
+def table_digest(corners, root=ROOT, **settings):
+    """Digest of a table made at the named corners with the given settings (plain data)."""
+    parameters = {"corners": [corner_parameters(name, root) for name in corners], **settings}
+    return digest(parameters, root)
+
+
 def line(value):
     return f"{MARK}{value}"
 

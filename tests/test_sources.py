@@ -51,3 +51,8 @@ def test_corner_parameters(tree):
     assert sources.corner_parameters("ss", tree)["vdd"] == pytest.approx(0.665)
     with pytest.raises(ValueError, match="nokit"):
         sources.corner_parameters("nokit", tree)
+
+
+def test_table_digest_names_corners_and_settings(tree):
+    assert sources.table_digest(["tt"], tree) != sources.table_digest(["ss"], tree)
+    assert sources.table_digest(["tt"], tree, seeds=20) != sources.table_digest(["tt"], tree, seeds=10)
