@@ -4,6 +4,7 @@ N ?= 8
 PYTHON ?= python3
 CONFIG = signoff/siatick.toml
 DEPS = build/.requirements
+comma = ,
 
 .PHONY: deps loop model model-params phase-noise line mux select pfd buffer divider logic reset mismatch mismatch-mux mismatch-pfd test signoff wireload crossings clean
 
@@ -26,15 +27,15 @@ loop: $(DEPS)
 model: $(DEPS)
 	signoff sim $(CONFIG) model step --corner tt,ss,ff
 
-# the typical table that the logic bench runs on
-# signoff sim exits 1 while rows such as the jitter rows have no figure, so the table is taken
-# when the bench has written it in this run
-PARAMS = build/signoff/siatick.sim.model/spec/model/tt/params.toml
+# the tables that the logic bench runs on, one a corner, each carrying the digest of the netlists
+# and corner it came from; signoff sim exits 1 while rows such as the jitter rows have no figure,
+# so a table is taken when the bench has written it in this run
+PARAMS_RUN = build/signoff/siatick.sim.model/spec/model
+TABLE_CORNERS = tt ss ff
 model-params: $(DEPS)
-	rm -f $(PARAMS)
-	-signoff sim $(CONFIG) model --corner tt
-	test -s $(PARAMS)
-	cp $(PARAMS) model/params_tt.toml
+	rm -f $(foreach c,$(TABLE_CORNERS),$(PARAMS_RUN)/$(c)/params.toml)
+	-signoff sim $(CONFIG) model --corner $(subst $(eval) ,$(comma),$(TABLE_CORNERS)) -j $(JOBS)
+	$(foreach c,$(TABLE_CORNERS),test -s $(PARAMS_RUN)/$(c)/params.toml && cp $(PARAMS_RUN)/$(c)/params.toml model/params_$(c).toml &&) true
 
 # the random-jitter estimate's phase noise by source, from the model at tt
 NOISE_RUN = build/signoff/siatick.sim.model/spec/model/tt/noise

@@ -18,7 +18,7 @@ from measure import crossings  # noqa: E402
 from spicekit import BenchError  # noqa: E402
 
 import model  # noqa: E402
-from model import fit  # noqa: E402
+from model import fit, sources  # noqa: E402
 
 # bench/loop.py puts bench/ first on the path, so it is imported after the model package
 import loop  # noqa: E402
@@ -707,8 +707,12 @@ def main():
         window_early=charge["window_early"], one_sided_step=charge["one_sided"],
         fallback=FALLBACK, **pump)
     params_path = corner.dir / "params.toml"
+    ran_at = sources.run_corner(corner.name, corner.vdd, corner.temp, res_scale=corner.res_scale,
+                                cap_scale=corner.cap_scale, cwire=corner.cwire,
+                                sigma_vt1=corner.sigma_vt1)
     params.save(params_path, f"bench/model.py at {corner.name} (signoff sim signoff/siatick.toml "
-                             f"model --corner {corner.name}; make model-params keeps the tt table)")
+                             f"model --corner {corner.name}; make model-params keeps the table)",
+                sources.digest({"corners": [ran_at]}))
     ring_checks(params, ring, figures)
     loop_figures(params, ring, figures)
     fits_s = time.monotonic() - started

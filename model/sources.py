@@ -19,7 +19,7 @@ def corner_parameters(name, root=ROOT):
     limits = tomllib.loads((Path(root) / LIMITS).read_text())
     for corner in limits.get("corner", []):
         if corner.get("name") == name:
-            return corner
+            return _floats(corner)
     raise ValueError(f"{LIMITS} has no corner {name!r}")
 
 
@@ -35,6 +35,23 @@ def digest(parameters, root=ROOT):
         text.update(path.read_bytes() + b"\0")
     text.update(json.dumps(parameters, sort_keys=True).encode())
     return text.hexdigest()
+
+
+def run_corner(name, vdd, temp, root=ROOT, **params):
+    """The corner as a bench ran it, in the form of corner_parameters, so that a run at the
+    corner's own values gives the same digest and a run at other values another."""
+    corner = corner_parameters(name, root)
+    return _floats(dict(corner, vdd=vdd, temp=temp, params=dict(corner.get("params", {}), **params)))
+
+
+def _floats(value):
+    if isinstance(value, dict):
+        return {key: _floats(item) for key, item in value.items()}
+    if isinstance(value, list):
+        return [_floats(item) for item in value]
+    if isinstance(value, int) and not isinstance(value, bool):
+        return float(value)
+    return value
 
 
 def table_digest(corners, root=ROOT, **settings):

@@ -56,3 +56,24 @@ def test_corner_parameters(tree):
 def test_table_digest_names_corners_and_settings(tree):
     assert sources.table_digest(["tt"], tree) != sources.table_digest(["ss"], tree)
     assert sources.table_digest(["tt"], tree, seeds=20) != sources.table_digest(["tt"], tree, seeds=10)
+
+
+def test_a_run_at_the_corner_gives_the_table_digest(tree):
+    own = sources.run_corner("ss", 0.665, 125.0, tree, res_scale=1.15, cap_scale=1.15,
+                             cwire=0.15e-15, sigma_vt1=0.015)
+    assert sources.digest({"corners": [own]}, tree) == sources.table_digest(["ss"], tree)
+    doubled = sources.run_corner("ss", 0.665, 125.0, tree, cwire=0.3e-15)
+    assert sources.digest({"corners": [doubled]}, tree) != sources.table_digest(["ss"], tree)
+
+
+def test_the_committed_model_table_is_refused_once_a_netlist_changes(tree):
+    import model
+    from model.params import load_current
+    table = tree / "params_tt.toml"
+    params = model.Params.load(ROOT / "model" / "params_tt.toml")
+    params.save(table, "test", sources.table_digest(["tt"], tree))
+    assert load_current(table, tree).corner == "tt"
+    deck = tree / "spice" / "sia_vi.sp"
+    deck.write_text(deck.read_text().replace("nfin=9 ", "nfin=10 "))
+    with pytest.raises(sources.StaleTable, match="make model-params"):
+        load_current(table, tree)
