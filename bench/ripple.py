@@ -19,7 +19,9 @@ ARRIVAL = 0.9e-9
 
 RIPPLE_PP = 5e-3
 RIPPLE_HZ = 100e6
-RIPPLE_SPAN = 20e-9
+# one ripple period: ripple and reference are locked, so a second period repeats the first
+# (the CI run of 0ff49e3 read within 0.05 ps of its 20 ns figure over its first 10 ns)
+RIPPLE_SPAN = 10e-9
 
 # The blocks draw their supply from the package plane, where the ripple is, through a few
 # micro-bumps and the on-die grid, and hold it up with the decap placed around the IP (about

@@ -21,7 +21,7 @@ The resonance lies at 1.6 GHz with Q = 4, far above the ripple, so the pins see 
 
 ## Run
 
-Each ratio gets its own band and vctrl for T_ref / N, found as the mux bench finds 4 GHz (`Tuning.setting`, two batches of free-running rings at the corner). The ring is parked while the V-I settles, then injected from the first reference edge after park. The V-I and the banks' switch nodes start from a short side run (see Settling). Three injected cycles let the ring settle, the next two are compared with each other, and the ripple starts at the next injection and runs for 20 ns (ten reference cycles, two ripple periods).
+Each ratio gets its own band and vctrl for T_ref / N, found as the mux bench finds 4 GHz (`Tuning.setting`, two batches of free-running rings at the corner). The ring is parked while the V-I settles, then injected from the first reference edge after park. The V-I and the banks' switch nodes start from a short side run (see Settling). Three injected cycles let the ring settle, the next two are compared with each other, and the ripple starts at the next injection and runs for 10 ns (five reference cycles, one ripple period; it ran for two periods before, see Cost).
 
 We measure the rising edges of fb, the last stage. fb is the edge that the output buffer forwards and the detector compares, and it carries the whole error that a reference cycle builds up, while the mux output lags that build-up by four stage delays.
 
@@ -142,3 +142,9 @@ The bench is still above 4 core-minutes a corner. The span alone, 20 ns at three
 - A shorter park lead with the stages' supply nodes seeded (about 1.1 ns a ratio, 3 core-seconds). The last attempt without those seeds failed at ss (see Settling).
 - The V-I seeded in the tuning rings, which would shorten each ring run by most of its 0.9 to 2.2 ns of V-I settling (about 15 core-seconds).
 - A coarser step before the compared cycles. ngspice holds one largest step for a whole transient, so this needs a second deck that starts from the first one's node voltages, and a 4 ps step saved only 11 % of the iterations (see Time step).
+
+### One ripple period
+
+Ripple and reference are locked, five reference cycles to one ripple period, so once the supply network has taken up the sine a second period repeats the first. We read the edges of the CI run of 0ff49e3 again over the first 10, 12 and 14 ns of its 20 ns span (its waveforms, no new simulation). Over the first 10 ns every ratio at tt, ss and ff read within 0.042 ps of the 20 ns figure (tt N = 7 15.184 against 15.226 ps, the largest change), and the worst ratio of each corner within 0.042 ps. The span is now one ripple period, 10 ns.
+
+`signoff sim signoff/siatick.toml ripple --corner tt -j 1` (schematic, the machine loaded with four helpers' runs, load average 6 to 7 on 8 cores) then read 15.050, 15.184 and 12.592 ps at N = 6, 7 and 8 (jitter_pp_ps 15.184, against 15.226 before) in 3.7 minutes, against 5.9 minutes for the same bench in the CI run of 0ff49e3.
