@@ -184,3 +184,45 @@ def least_level(t, out, sel_rise, ref_start, after=0.0, rising=False):
     if not levels:
         raise ValueError("no sel rise is followed by a reference edge")
     return float(min(levels)), len(levels)
+
+
+def capture_verdict(records, windows, ratio, offset, tolerance=5e-12):
+    """Why a late start fails, judged against the detuning its own ring gave, or an empty list."""
+    if not records:
+        return ["no comparison window"]
+    return start_verdict(records, windows, ratio, records[0]["detuning"], offset, tolerance, margin=1.0)
+
+
+def late_bisection(probe, low, high, runs):
+    """Latest late start that reads true, from `runs` probes between `low` and `high`.
+
+    `probe(aim)` runs a start aimed `aim` late and returns (late, ok): how late its ring came
+    (NaN when it gave no detuning to measure) and whether its windows read true. `low` is a
+    start that has read true and `high` one taken to fail. Each probe aims halfway between
+    the latest start that read true and the earliest later one that did not. Returns that
+    latest start and every probe as (aim, late, ok)."""
+    if runs < 1 or not (np.isfinite(low) and np.isfinite(high) and low < high):
+        raise ValueError(f"no bisection from {low!r} to {high!r} in {runs!r} runs")
+    passed, failed, probes = [low], [high], []
+    for _ in range(runs):
+        best = max(passed)
+        above = [late for late in failed if late > best]
+        ceiling = min(above) if above else best + (high - low) / 2
+        aim = (best + ceiling) / 2
+        late, ok = probe(aim)
+        late = float(late)
+        if ok and not np.isfinite(late):
+            raise ValueError(f"a start aimed {aim * 1e12:.1f} ps late read true with no detuning")
+        (passed if ok else failed).append(late if np.isfinite(late) else aim)
+        probes.append((aim, late, bool(ok)))
+    return max(passed), probes
+
+
+def capture_limit(by_ratio):
+    """The smaller capture limit of N = 6 and 8."""
+    if sorted(by_ratio) != [6, 8]:
+        raise ValueError(f"capture limits of N = 6 and 8 are needed, not of {sorted(by_ratio)}")
+    values = [float(by_ratio[ratio]) for ratio in (6, 8)]
+    if not all(np.isfinite(values)):
+        raise ValueError(f"a capture limit is not a number: {values}")
+    return min(values)

@@ -22,6 +22,8 @@ FAR = 150e-12
 # The starts compare edges a few ps apart against 5 ps limits; at 4 ps their figures stay within
 # 0.3 ps of a 3 ps run (tt), for three quarters of the time points.
 STEP = 4e-12
+# bisection runs for the latest late start that reads true, at each ratio
+CAPTURE_RUNS = 4
 
 # Starts for each ratio: name, detuning (in steps plus counts, or in seconds), arrival of
 # park and inject after a reference rise, and windows compared. The late ring one step
@@ -73,6 +75,46 @@ def start(rig, name, ratio, code, vctrl, arrival, windows, lost=0.0, late=0.0):
     return run
 
 
+def late_probe(rig, ratio, setting, offset, arrival, prefix):
+    """probe(aim) for sw.late_bisection: a start with the ring `aim` late over two windows.
+
+    `setting(period)` gives the (code, vctrl) of a ring period, and `offset` is the error less
+    the detuning of the start on time."""
+    runs = []
+
+    def probe(aim):
+        runs.append(aim)
+        name = f"{prefix}_capture{len(runs)}"
+        code, vctrl = setting(injection.period_for(aim, ratio))
+        run = start(rig, name, ratio, code, vctrl, arrival, 2, late=MARGIN * aim)
+        records = run.records[:2]
+        reasons = sw.capture_verdict(records, 2, ratio, offset)
+        for reason in reasons:
+            print(f"# {name} fails: {reason}", file=sys.stderr)
+        return (records[0]["detuning"] if records else np.nan), not reasons
+
+    return probe
+
+
+def late_capture(rig, ratio, setting, offset, arrival, known, runs=CAPTURE_RUNS, span=FAR, prefix=None):
+    """Latest late start that reads true, by bisection from the starts in `known`.
+
+    `known` holds (late, ok) of starts already run, at least one of which read true; where
+    none later failed, the bracket reaches `span` beyond the latest that read true."""
+    passed = [late for late, ok in known if ok and np.isfinite(late)]
+    if not passed:
+        raise spicekit.BenchError(f"N = {ratio}: no start read true to begin the capture bisection")
+    low = max(passed)
+    above = [late for late, ok in known if not ok and np.isfinite(late) and late > low]
+    high = min(above) if above else low + span
+    probe = late_probe(rig, ratio, setting, offset, arrival, prefix or f"n{ratio}")
+    limit, probes = sw.late_bisection(probe, low, high, runs)
+    for aim, late, ok in probes:
+        print(f"# N = {ratio}: capture probe aimed {aim * 1e12:.1f} ps, ring {late * 1e12:.1f} ps late, "
+              f"{'reads true' if ok else 'fails'}", file=sys.stderr)
+    return limit
+
+
 def hit(run, detuning):
     """The ring's detuning reached the target without passing MARGIN times it."""
     got = run.first["detuning"] if run.first else np.nan
@@ -119,9 +161,11 @@ def main():
     first_errors, count_errors, failures, slips = [], 0, 0, []
     timing = {"rise_before_fb": [], "fall_after_ref": [], "fall_after_fb": [], "enable": [], "late": []}
     lost_edges = fallback = None
+    capture = {}
     for ratio in RATIOS:
         slope, reach = plan[ratio]
         offset, scale = None, 1.0
+        known = []
         for tag, multiple, fixed, arrival, windows in STARTS[ratio]:
             detuning = fixed or multiple * reach
             name = f"n{ratio}_{tag}"
@@ -169,6 +213,11 @@ def main():
                         slips.append(abs(record["error"] - got - offset))
                 if detuning > 0 and not reasons:
                     timing["late"] += [r["close"] - r["fb"][0] for r in records]
+                if detuning > 0:
+                    late = got if np.isfinite(got) else AIM * detuning
+                    known.append((late, not sw.capture_verdict(records, windows, ratio, offset)))
+            else:
+                known.append((first["detuning"], True))
 
             if lost:
                 ref_stop = run.ref[-1]
@@ -179,11 +228,18 @@ def main():
                     raise spicekit.BenchError("no select window closed without a reference edge")
                 fallback = float(delays.mean())
 
+        # the latest late start that reads true, bracketed by the starts above
+        arrival = next(entry[3] for entry in STARTS[ratio] if entry[0] == "late_step")
+        capture[ratio] = late_capture(rig, ratio, lambda period, s=scale, k=slope: tuning.setting(period / s, k),
+                                      offset, arrival, known)
+        figures[f"late_capture_ps_n{ratio}"] = capture[ratio] * 1e12
+
     figures.update({
         "first_error_ps": max(first_errors) * 1e12,
         "count_errors": count_errors,
         "detuned_failures": failures,
         "detuned_worst_ps": max(slips) * 1e12 if slips else 0.0,
+        "late_capture_ps": sw.capture_limit(capture) * 1e12,
         "lost_ref_edges": lost_edges,
         "fallback_ns": fallback * 1e9,
         "sel_rise_before_fb_ps": min(timing["rise_before_fb"]) * 1e12,

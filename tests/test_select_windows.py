@@ -303,3 +303,101 @@ def test_schedule_moves_with_its_lead():
     late = injection.schedule(0.9 * NS, 2, lead=2.25 * NS)
     assert late["first"] - early["first"] == pytest.approx(0.8 * NS)
     assert late["stop"] - early["stop"] == pytest.approx(0.8 * NS)
+
+
+# Capture limit of a late ring
+
+def test_capture_verdict_judges_a_late_start_by_its_own_detuning():
+    records, _ = records_for(260 * PS)
+    assert sw.capture_verdict(records, 2, 8, 0.0) == []
+    assert sw.capture_verdict(records, 2, 8, 6 * PS)
+    assert sw.capture_verdict(records, 2, 8, -6 * PS)
+
+
+def test_capture_verdict_fails_a_lost_edge_or_window():
+    records, _ = records_for(260 * PS)
+    broken = dict(records[1], fb=np.array([]), error=np.nan)
+    assert sw.capture_verdict([records[0], broken], 2, 8, 0.0)
+    assert sw.capture_verdict(records[:1], 2, 8, 0.0)
+    assert sw.capture_verdict([dict(records[0], detuning=np.nan)], 1, 8, 0.0)
+    assert sw.capture_verdict([], 2, 8, 0.0)
+
+
+def threshold_probe(limit, lag=0.0):
+    """A ring that comes `lag` later than aimed and reads true up to `limit`."""
+    def probe(aim):
+        return aim + lag, aim + lag <= limit
+    return probe
+
+
+def test_bisection_finds_a_known_limit_within_its_bracket():
+    limit, probes = sw.late_bisection(threshold_probe(56 * PS), 27 * PS, 70 * PS, 4)
+    assert len(probes) == 4
+    assert 56 * PS - (70 - 27) * PS / 16 <= limit <= 56 * PS
+    assert [aim for aim, _, _ in probes][:2] == [pytest.approx(48.5 * PS), pytest.approx(59.25 * PS)]
+
+
+def test_bisection_keeps_the_lateness_the_ring_gave():
+    limit, probes = sw.late_bisection(threshold_probe(56 * PS, lag=2 * PS), 27 * PS, 70 * PS, 4)
+    assert all(late == pytest.approx(aim + 2 * PS) for aim, late, _ in probes)
+    assert limit == max(late for _, late, ok in probes if ok)
+    assert limit <= 56 * PS
+
+
+def test_bisection_that_never_reads_true_returns_its_low_end():
+    limit, probes = sw.late_bisection(threshold_probe(10 * PS), 27 * PS, 70 * PS, 3)
+    assert limit == 27 * PS
+    assert not any(ok for _, _, ok in probes)
+
+
+def test_bisection_takes_the_aim_of_a_start_that_lost_its_ring():
+    def probe(aim):
+        return (np.nan, False) if aim > 50 * PS else (aim, True)
+    limit, probes = sw.late_bisection(probe, 20 * PS, 100 * PS, 3)
+    # 60 fails without a lateness, so the next probes lie below it
+    assert [aim for aim, _, _ in probes] == [pytest.approx(60 * PS), pytest.approx(40 * PS), pytest.approx(50 * PS)]
+    assert limit == pytest.approx(50 * PS)
+
+
+def test_bisection_refuses_garbled_input():
+    with pytest.raises(ValueError):
+        sw.late_bisection(threshold_probe(56 * PS), 70 * PS, 27 * PS, 4)
+    with pytest.raises(ValueError):
+        sw.late_bisection(threshold_probe(56 * PS), 27 * PS, np.nan, 4)
+    with pytest.raises(ValueError):
+        sw.late_bisection(threshold_probe(56 * PS), 27 * PS, 70 * PS, 0)
+    with pytest.raises(ValueError):
+        sw.late_bisection(lambda aim: (np.nan, True), 27 * PS, 70 * PS, 2)
+
+
+@pytest.mark.parametrize("limits, least", [({6: 65 * PS, 8: 55 * PS}, 55 * PS), ({6: 50 * PS, 8: 60 * PS}, 50 * PS)])
+def test_capture_limit_is_the_smaller_ratio(limits, least):
+    assert sw.capture_limit(limits) == least
+
+
+@pytest.mark.parametrize("limits", [{8: 55 * PS}, {6: 65 * PS, 8: np.nan}, {6: 65 * PS, 7: 60 * PS, 8: 55 * PS}, {}])
+def test_capture_limit_refuses_a_missing_ratio_or_figure(limits):
+    with pytest.raises(ValueError):
+        sw.capture_limit(limits)
+
+
+def test_late_capture_brackets_from_the_starts_already_run(monkeypatch):
+    import selection
+    aims = []
+
+    def fake_probe(rig, ratio, setting, offset, arrival, prefix):
+        def probe(aim):
+            aims.append(aim)
+            return aim, aim <= 90 * PS
+        return probe
+
+    monkeypatch.setattr(selection, "late_probe", fake_probe)
+    known = [(0.0, True), (63 * PS, True), (40 * PS, False), (165 * PS, False), (200 * PS, False)]
+    limit = selection.late_capture(None, 6, None, 0.0, 0.9 * NS, known, runs=1)
+    assert aims == [pytest.approx(114 * PS)]
+    assert limit == pytest.approx(63 * PS)
+    aims.clear()
+    selection.late_capture(None, 8, None, 0.0, 0.5 * NS, [(20 * PS, True)], runs=1, span=100 * PS)
+    assert aims == [pytest.approx(70 * PS)]
+    with pytest.raises(spicekit.BenchError):
+        selection.late_capture(None, 8, None, 0.0, 0.5 * NS, [(20 * PS, False), (np.nan, True)], runs=1)
