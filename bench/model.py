@@ -7,8 +7,10 @@ import subprocess
 import sys
 import time
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
+from scipy.optimize import brentq
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
@@ -21,8 +23,10 @@ import model  # noqa: E402
 from model import fit  # noqa: E402
 
 # bench/loop.py puts bench/ first on the path, so it is imported after the model package
+import injection  # noqa: E402
 import loop  # noqa: E402
 import noise  # noqa: E402
+import selection  # noqa: E402
 # the counter's retire after the later edge at each corner, as the detector bench uses it
 from pfd import SEL_LAG, SEL_LAGS  # noqa: E402
 
@@ -61,6 +65,11 @@ LEAK_START, LEAK_STOP = 15e-9, 30e-9
 LEAK_STEP = 20e-12
 
 DRIVERS = ["BUFx2_ASAP7_75t_L", "INVx1_ASAP7_75t_L"]
+
+# late-start bisection at N = 8 up to half a ring period, where the ring has no pulse left
+# behind the injected edge; five runs leave a bracket of about 3 ps
+CAPTURE_RATIO = 8
+CAPTURE_RUNS = 5
 
 
 def pwl(points):
@@ -560,6 +569,50 @@ def fit_pump(corner, kit, charge, figures):
         cf=cf, icp=0.5 * (i_up_mid + i_dn_mid))
 
 
+# Capture limit
+
+def ring_setting(ring, compliance, period, near):
+    """(band, vctrl) nearest `near` whose fitted ring gives `period` inside the compliance window."""
+    table = SimpleNamespace(band_weight=ring["weights"], ring_vctrl=ring["voltages"],
+                            ring_base=ring["base"], ring_scale=ring["scale"])
+    low, high = compliance
+    for band in sorted(range(64), key=lambda b: abs(b - near)):
+        def miss(v, b=band):
+            return model.ring_period(table, b, v) - period
+        if miss(low) * miss(high) <= 0:
+            return band, brentq(miss, low, high, xtol=1e-7)
+    raise BenchError(f"no band reaches a {period * 1e12:.2f} ps ring period in the compliance window")
+
+
+def fit_capture(corner, ring, compliance, figures):
+    """Latest late start at N = 8 that the transistors capture, with the select bench's runs.
+
+    A start on time gives the ring's offset and how far the injected ring lies from the fitted
+    one; the bisection then runs between it and half a ring period."""
+    ratio = CAPTURE_RATIO
+    rig = injection.Rig(corner, selection.STEP)
+    arrival = next(entry[3] for entry in selection.STARTS[ratio] if entry[0] == "late_step")
+    near = ring["chosen"][ratio]
+
+    code, vctrl = ring_setting(ring, compliance, T_REF / ratio, near)
+    run = selection.start(rig, f"n{ratio}_capture_on_time", ratio, code, vctrl, arrival, 1)
+    first = run.first
+    if first is None or not np.isfinite(first["error"]) or not np.isfinite(first["detuning"]):
+        raise BenchError("capture: the start on time has no clean comparison")
+    offset = first["error"] - first["detuning"]
+    scale = first["period"] * ratio / T_REF
+
+    def setting(period):
+        return ring_setting(ring, compliance, period / scale, near)
+
+    span = T_REF / (2 * ratio) - first["detuning"]
+    limit = selection.late_capture(rig, ratio, setting, offset, arrival, [(first["detuning"], True)],
+                                   runs=CAPTURE_RUNS, span=span)
+    figures["capture_offset_ps"] = offset * 1e12
+    figures[f"late_capture_ps_n{ratio}"] = limit * 1e12
+    return limit
+
+
 # Loop figures
 
 def loop_figures(params, ring, figures):
@@ -698,14 +751,16 @@ def main():
     ring = fit_ring(corner, kit, figures)
     charge = fit_charge(corner, kit, figures)
     pump = fit_pump(corner, kit, charge, figures)
+    compliance = [f * corner.vdd for f in COMPLIANCE]
+    capture = fit_capture(corner, ring, compliance, figures)
 
     params = model.Params(
         corner=corner.name, vdd=corner.vdd, t_ref=T_REF,
-        compliance=[f * corner.vdd for f in COMPLIANCE],
+        compliance=compliance,
         ring_vctrl=ring["voltages"], ring_base=ring["base"], ring_scale=ring["scale"],
         band_weight=ring["weights"], window_late=charge["window_late"],
         window_early=charge["window_early"], one_sided_step=charge["one_sided"],
-        fallback=FALLBACK, **pump)
+        fallback=FALLBACK, capture_late=capture, **pump)
     params_path = corner.dir / "params.toml"
     params.save(params_path, f"bench/model.py at {corner.name} (signoff sim signoff/siatick.toml "
                              f"model --corner {corner.name}; make model-params keeps the tt table)")

@@ -16,6 +16,7 @@ class Cycle:
     error: float | None     # fb - ref at the detector, None where no comparison was made
     far: bool               # the detector's lock-window flag for this reference cycle
     ring_cycles: float      # ring periods in this reference slot
+    lost: bool = False      # fb came later than the capture limit, so error went uncorrected
 
 
 class Curve:
@@ -130,7 +131,7 @@ class Mdll:
         # with the bias off the V-I sinks nothing, as at vctrl = 0, and the pump mirrors nothing
         T = ring_period(p, band, v if bias else 0.0)
         pumping = pump and bias
-        error, far, pumped = None, False, False
+        error, far, pumped, lost = None, False, False, False
         dv = droop(p, v, pumping) * p.t_ref
 
         if park:
@@ -145,8 +146,15 @@ class Mdll:
                 far = error > p.window_late or -error > p.window_early
 
                 # v[k+1] = v[k] - (I_cp / C_f) e[k]
-                dv = -pump_gain(p, v, e) * e
-                pumped = True
+                # A ring later than the capture limit loses its pulse behind the injected edge on
+                # transistors, so the window is taken as lost (far set, vctrl left to droop) rather
+                # than corrected.
+                lost = error > p.capture_late
+                if lost:
+                    far = True
+                else:
+                    dv = -pump_gain(p, v, e) * e
+                    pumped = True
         elif inject:
             # The ring waits in the mux until the counter's fallback retires sel.
             stall = max(p.fallback - T / 2, 0.0)
@@ -163,4 +171,4 @@ class Mdll:
         if pumped:
             v_next = min(max(v_next, min(v, p.v_floor)), max(v, p.v_ceiling))
         self.vctrl = min(max(v_next, 0.0), p.vdd)
-        return Cycle(error, far, ring_cycles)
+        return Cycle(error, far, ring_cycles, lost)

@@ -42,6 +42,7 @@ class Params:
     window_early: float         # smallest early error that sets far
     one_sided_step: float       # vctrl step of a window with fb and no reference edge
     fallback: float             # sel retire without a reference edge, after sel rises
+    capture_late: float         # latest ring start behind the reference that the window still reads
     cf: float
     icp: float                  # pump current at mid-rail
 
@@ -79,7 +80,7 @@ class Params:
         if min(self.ring_base) <= 0 or min(self.ring_scale) <= 0:
             raise ValueError("ring periods must be positive")
         for name in ("vdd", "t_ref", "preset_tau", "window_late", "window_early", "fallback",
-                     "cf", "icp"):
+                     "capture_late", "cf", "icp"):
             if getattr(self, name) <= 0:
                 raise ValueError(f"{name} must be positive")
         if not self.v_floor < self.v_ceiling:

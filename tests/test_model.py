@@ -25,7 +25,7 @@ def linear_ring(G=0.5, **changes):
         pump_vctrl=[0.35], pump_late=[pump], pump_early=[pump], e_off=[0.0],
         droop_off=[-1e3], droop_idle=[0.0], v_floor=0.05, v_ceiling=0.65,
         v_preset=0.35, preset_tau=2.5e-9, window_late=25 * PS, window_early=20 * PS,
-        one_sided_step=-0.02, fallback=1.5e-9, cf=100e-15, icp=25e-6)
+        one_sided_step=-0.02, fallback=1.5e-9, capture_late=100 * PS, cf=100e-15, icp=25e-6)
     figures.update(changes)
     return model.Params(**figures)
 
@@ -93,6 +93,39 @@ def test_far_uses_the_window_of_each_side():
     assert loop.step(0).far
 
 
+def test_a_start_past_the_capture_limit_is_lost_and_never_locks():
+    loop = model.Mdll(linear_ring(capture_late=60 * PS), 8)
+    loop.vctrl = 0.28          # 257 ps, so the start is +56 ps
+    cycle = loop.step(0)
+    assert cycle.error == pytest.approx(56 * PS) and not cycle.lost
+    assert loop.step(0).error == pytest.approx(28 * PS)
+
+    loop.vctrl = 0.27          # 258 ps, so +64 ps, past the limit
+    cycles = [loop.step(0) for _ in range(50)]
+    assert all(c.lost and c.far for c in cycles)
+    assert cycles[-1].error == pytest.approx(64 * PS)
+    assert loop.vctrl == pytest.approx(0.27)
+
+
+def test_the_capture_limit_holds_on_the_late_side_only():
+    loop = model.Mdll(linear_ring(capture_late=60 * PS), 8)
+    loop.vctrl = 0.43          # 242 ps, so the start is -64 ps
+    errors = [loop.step(0) for _ in range(3)]
+    assert not any(c.lost for c in errors)
+    np.testing.assert_allclose([c.error for c in errors], [-64 * PS, -32 * PS, -16 * PS], rtol=1e-9)
+
+
+def test_the_capture_limit_reads_the_ring_and_not_the_offset():
+    # e_off moves where the pump balances, not how late the ring's edge comes
+    p = linear_ring(capture_late=60 * PS, e_off=[10 * PS])
+    loop = model.Mdll(p, 8)
+    loop.vctrl = 0.2825        # +54 ps from the ring, +64 ps with the offset
+    assert not loop.step(0).lost
+    loop = model.Mdll(linear_ring(capture_late=60 * PS, e_off=[-10 * PS]), 8)
+    loop.vctrl = 0.27          # +64 ps from the ring, +54 ps with the offset
+    assert loop.step(0).lost
+
+
 def test_a_pump_with_the_wrong_sign_drives_the_error_away():
     loop = model.Mdll(linear_ring(G=-0.2), 8)
     loop.vctrl = 0.34
@@ -132,7 +165,7 @@ def test_pump_off_droops_and_preset_pulls_to_mid_rail():
 
 
 def test_the_pump_stops_at_its_reach():
-    loop = model.Mdll(linear_ring(), 8)
+    loop = model.Mdll(linear_ring(capture_late=600 * PS), 8)
     loop.vctrl = 0.64
     loop.step(0, reference_phase=500 * PS)
     assert loop.vctrl == pytest.approx(0.65)
@@ -260,6 +293,12 @@ def test_params_garbled_file_fails(tmp_path, edit):
     path.write_text(edit(path.read_text()))
     with pytest.raises(ValueError):
         model.Params.load(path)
+
+
+@pytest.mark.parametrize("limit", [0.0, -50 * PS])
+def test_params_refuse_a_capture_limit_that_is_not_positive(limit):
+    with pytest.raises(ValueError):
+        linear_ring(capture_late=limit)
 
 
 def test_params_refuse_an_unordered_voltage_list():
