@@ -67,7 +67,7 @@ LEAK_STEP = 20e-12
 DRIVERS = ["BUFx2_ASAP7_75t_L", "INVx1_ASAP7_75t_L"]
 
 # late-start bisection at N = 8 up to half a ring period, where the ring has no pulse left
-# behind the injected edge; five runs leave a bracket of about 3 ps
+# behind the injected edge; five runs leave a bracket of about 4 ps
 CAPTURE_RATIO = 8
 CAPTURE_RUNS = 5
 
@@ -605,9 +605,8 @@ def fit_capture(corner, ring, compliance, figures):
     def setting(period):
         return ring_setting(ring, compliance, period / scale, near)
 
-    span = T_REF / (2 * ratio) - first["detuning"]
     limit = selection.late_capture(rig, ratio, setting, offset, arrival, [(first["detuning"], True)],
-                                   runs=CAPTURE_RUNS, span=span)
+                                   runs=CAPTURE_RUNS)
     figures["capture_offset_ps"] = offset * 1e12
     figures[f"late_capture_ps_n{ratio}"] = limit * 1e12
     return limit

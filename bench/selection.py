@@ -96,17 +96,20 @@ def late_probe(rig, ratio, setting, offset, arrival, prefix):
     return probe
 
 
-def late_capture(rig, ratio, setting, offset, arrival, known, runs=CAPTURE_RUNS, span=FAR, prefix=None):
+def late_capture(rig, ratio, setting, offset, arrival, known, runs=CAPTURE_RUNS, prefix=None):
     """Latest late start that reads true, by bisection from the starts in `known`.
 
-    `known` holds (late, ok) of starts already run, at least one of which read true; where
-    none later failed, the bracket reaches `span` beyond the latest that read true."""
+    `known` holds (late, ok) of starts already run, at least one of which read true. The
+    bracket ends at the earliest later start that failed, or at half a ring period, where the
+    ring has no pulse left behind the injected edge."""
     passed = [late for late, ok in known if ok and np.isfinite(late)]
     if not passed:
         raise spicekit.BenchError(f"N = {ratio}: no start read true to begin the capture bisection")
     low = max(passed)
-    above = [late for late, ok in known if not ok and np.isfinite(late) and late > low]
-    high = min(above) if above else low + span
+    high = min([late for late, ok in known if not ok and np.isfinite(late) and late > low]
+               + [T_REF / (2 * ratio)])
+    if not high > low:
+        raise spicekit.BenchError(f"N = {ratio}: a start {low * 1e12:.1f} ps late read true, past half a ring period")
     probe = late_probe(rig, ratio, setting, offset, arrival, prefix or f"n{ratio}")
     limit, probes = sw.late_bisection(probe, low, high, runs)
     for aim, late, ok in probes:

@@ -396,8 +396,16 @@ def test_late_capture_brackets_from_the_starts_already_run(monkeypatch):
     limit = selection.late_capture(None, 6, None, 0.0, 0.9 * NS, known, runs=1)
     assert aims == [pytest.approx(114 * PS)]
     assert limit == pytest.approx(63 * PS)
+
+    # no later start failed: the bracket ends at half a ring period, 125 ps at N = 8
     aims.clear()
-    selection.late_capture(None, 8, None, 0.0, 0.5 * NS, [(20 * PS, True)], runs=1, span=100 * PS)
-    assert aims == [pytest.approx(70 * PS)]
+    selection.late_capture(None, 8, None, 0.0, 0.5 * NS, [(25 * PS, True)], runs=1)
+    assert aims == [pytest.approx(75 * PS)]
+    aims.clear()
+    selection.late_capture(None, 8, None, 0.0, 0.5 * NS, [(25 * PS, True), (165 * PS, False)], runs=1)
+    assert aims == [pytest.approx(75 * PS)]
+
     with pytest.raises(spicekit.BenchError):
         selection.late_capture(None, 8, None, 0.0, 0.5 * NS, [(20 * PS, False), (np.nan, True)], runs=1)
+    with pytest.raises(spicekit.BenchError):
+        selection.late_capture(None, 8, None, 0.0, 0.5 * NS, [(130 * PS, True)], runs=1)
