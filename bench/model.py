@@ -59,6 +59,10 @@ PRESET_START = 5e-9
 PROBE_CURRENT, PROBE_START, PROBE_STOP = 2e-6, 10e-9, 11e-9
 LEAK_START, LEAK_STOP = 15e-9, 30e-9
 LEAK_STEP = 20e-12
+# the preset settles with 10 to 15 ns, and its final value is read at the end of the run,
+# so the run goes on to about eight time constants at ss
+PRESET_SPAN = 120e-9
+PRESET_SPANS = 6
 
 DRIVERS = ["BUFx2_ASAP7_75t_L", "INVx1_ASAP7_75t_L"]
 
@@ -466,7 +470,7 @@ wrdata model_pump_dc.dat i(vup_meter) i(vdn_meter)
 
 def leak_deck(corner, kit):
     vdd = corner.vdd
-    t_stop = LEAK_STOP + 0.5e-9
+    t_stop = max(LEAK_STOP, PRESET_START + PRESET_SPAN) + 0.5e-9
     probe = pwl([(0, 0), (PROBE_START, 0), (PROBE_START + 10e-12, PROBE_CURRENT),
                  (PROBE_STOP, PROBE_CURRENT), (PROBE_STOP + 10e-12, 0), (t_stop, 0)])
     return t_stop, f"""* Siatick model fit: preset, filter capacitance and vctrl leakage at {corner.name}
@@ -539,7 +543,10 @@ def fit_pump(corner, kit, charge, figures):
     if moved <= 0:
         raise BenchError(f"leak deck: the capacitance probe moved vctrl by {moved} V")
     cf = PROBE_CURRENT * (PROBE_STOP - PROBE_START) / moved
-    v_preset, tau = fit.preset_settling(t, tran["vpre"], PRESET_START + EDGE)
+    try:
+        v_preset, tau = fit.preset_settling(t, tran["vpre"], PRESET_START + EDGE, PRESET_SPANS)
+    except ValueError as error:
+        raise BenchError(f"leak deck: {error}") from None
 
     figures["cf_ff"] = cf * 1e15
     figures["icp_ua"] = 0.5 * (i_up_mid + i_dn_mid) * 1e6

@@ -119,8 +119,12 @@ def window_edges(errors, far):
     return tuple(result)
 
 
-def preset_settling(times, vctrl, start):
-    """Final voltage and time constant of an exponential settling that begins at `start`."""
+def preset_settling(times, vctrl, start, spans=6):
+    """Final voltage and time constant of an exponential settling that begins at `start`.
+
+    The final voltage is the last sample, so the trace must run on for `spans` time constants
+    after the start; a shorter one reads short of the settled value and is refused.
+    """
     t = np.asarray(times, dtype=float)
     v = np.asarray(vctrl, dtype=float)
     after = t >= start
@@ -135,7 +139,11 @@ def preset_settling(times, vctrl, start):
     slope = np.polyfit(t[use], np.log(gap[use]), 1)[0]
     if slope >= 0:
         raise ValueError("vctrl does not settle under preset")
-    return float(final), float(-1.0 / slope)
+    tau = -1.0 / slope
+    if t[-1] - start < spans * tau:
+        raise ValueError(f"the preset trace ends {(t[-1] - start) / tau:.1f} time constants "
+                         f"after the start, {spans} needed")
+    return float(final), float(tau)
 
 
 def reach(vctrl, current, fraction=0.01):

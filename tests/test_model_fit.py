@@ -130,6 +130,16 @@ def test_preset_settling_recovers_the_time_constant():
     assert tau == pytest.approx(2.9 * NS, rel=1e-3)
 
 
+def test_preset_settling_refuses_an_unfinished_trace():
+    # 12 ns after the start is 4.1 time constants: the last sample reads 2.3 mV short
+    t = np.linspace(0, 32 * NS, 129)
+    v = np.where(t < 20 * NS, 0.21, 0.35 - 0.14 * np.exp(-(t - 20 * NS) / (2.9 * NS)))
+    with pytest.raises(ValueError, match="time constants"):
+        fit.preset_settling(t, v, 20 * NS)
+    final, _ = fit.preset_settling(t, v, 20 * NS, spans=4)
+    assert final == pytest.approx(0.35 - 0.14 * np.exp(-12 / 2.9), abs=1e-9)
+
+
 def test_preset_settling_refuses_a_flat_trace():
     t = np.arange(0, 60 * NS, 0.25 * NS)
     with pytest.raises(ValueError):
