@@ -38,17 +38,17 @@ def decay(G, peak=-5e-3, cycles=30):
 
 def test_ring_period_adds_the_set_bits():
     p = linear_ring()
-    assert model.ring_period(p, 0, 0.35) == pytest.approx(250 * PS, rel=1e-12)
-    assert model.ring_period(p, 0b101001, 0.35) == pytest.approx((250 + 1 + 8 + 32) * PS, rel=1e-12)
-    assert model.ring_period(p, 0, 0.45) == pytest.approx(240 * PS, rel=1e-12)
-    assert model.ring_slope(p, 5, 0.3) == pytest.approx(-100 * PS / 1.0, rel=1e-9)
+    assert model.ring_period(p, 0, 0.35) == pytest.approx(250 * PS, rel=1e-12, abs=0)
+    assert model.ring_period(p, 0b101001, 0.35) == pytest.approx((250 + 1 + 8 + 32) * PS, rel=1e-12, abs=0)
+    assert model.ring_period(p, 0, 0.45) == pytest.approx(240 * PS, rel=1e-12, abs=0)
+    assert model.ring_slope(p, 5, 0.3) == pytest.approx(-100 * PS / 1.0, rel=1e-9, abs=0)
 
 
 def test_ring_period_continues_straight_past_the_fitted_voltages():
     p = linear_ring(ring_vctrl=[0.2, 0.35, 0.5], ring_base=[265 * PS, 250 * PS, 235 * PS],
                     ring_scale=[1.0, 1.0, 1.0])
-    assert model.ring_period(p, 0, 0.6) == pytest.approx(225 * PS, rel=1e-9)
-    assert model.ring_period(p, 0, 0.0) == pytest.approx(285 * PS, rel=1e-9)
+    assert model.ring_period(p, 0, 0.6) == pytest.approx(225 * PS, rel=1e-9, abs=0)
+    assert model.ring_period(p, 0, 0.0) == pytest.approx(285 * PS, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("band", [-1, 64, 2.5, True])
@@ -159,12 +159,12 @@ def test_bandwidth_of_loops_that_do_not_track():
 
 def test_settle_time_worked_by_hand():
     # errors 80, 40, 20, 10, 5, 2.5, 1.25 ps: the last one above 2 ps is cycle 5
-    assert model.settle_time(linear_ring(), 8, 0, 80 * PS) == pytest.approx(6 * T_REF)
+    assert model.settle_time(linear_ring(), 8, 0, 80 * PS) == pytest.approx(6 * T_REF, rel=1e-9, abs=0)
 
 
 def test_settle_time_at_the_bandwidth_floor():
     # 55.6 ps (10 degrees) times 0.9044^k is 2.02 ps at k = 33 and 1.82 ps at k = 34
-    assert model.settle_time(linear_ring(G=0.0956), 8, 0, 55.6 * PS) == pytest.approx(34 * T_REF)
+    assert model.settle_time(linear_ring(G=0.0956), 8, 0, 55.6 * PS) == pytest.approx(34 * T_REF, rel=1e-9, abs=0)
 
 
 def test_step_excursion_matches_the_closed_loop():

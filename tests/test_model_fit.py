@@ -16,8 +16,8 @@ NS = 1e-9
 def test_mean_period_skips_the_settling_cycles():
     # two slow start-up cycles, then 250 ps
     edges = np.concatenate([[0.0, 270 * PS], 530 * PS + 250 * PS * np.arange(5)])
-    assert fit.mean_period(edges, 2, 3) == pytest.approx(250 * PS, rel=1e-12)
-    assert fit.mean_period(edges, 0, 2) == pytest.approx(265 * PS, rel=1e-12)
+    assert fit.mean_period(edges, 2, 3) == pytest.approx(250 * PS, rel=1e-12, abs=0)
+    assert fit.mean_period(edges, 0, 2) == pytest.approx(265 * PS, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("edges", [[0.0, 1e-10, 2e-10], [0.0, 2e-10, 1e-10, 3e-10, 4e-10, 5e-10],
@@ -28,8 +28,8 @@ def test_mean_period_refuses_short_or_garbled_edges(edges):
 
 
 def test_harmonic_mean_of_the_two_reference_states():
-    assert fit.harmonic(300 * PS, 200 * PS) == pytest.approx(240 * PS)
-    assert fit.harmonic(200 * PS, 300 * PS) == pytest.approx(240 * PS)
+    assert fit.harmonic(300 * PS, 200 * PS) == pytest.approx(240 * PS, rel=1e-9, abs=0)
+    assert fit.harmonic(200 * PS, 300 * PS) == pytest.approx(240 * PS, rel=1e-9, abs=0)
     with pytest.raises(ValueError):
         fit.harmonic(250 * PS, 0.0)
 
@@ -38,7 +38,7 @@ def test_band_weights_from_single_bits():
     weights = [4 * PS, 11 * PS, 26 * PS, 57 * PS, 119 * PS, 243 * PS]
     mid = {0: 200 * PS, **{1 << i: 200 * PS + w for i, w in enumerate(weights)}}
     np.testing.assert_allclose(fit.band_weights(mid), weights, rtol=1e-12)
-    assert fit.band_offset(weights, 0b100101) == pytest.approx((4 + 26 + 243) * PS)
+    assert fit.band_offset(weights, 0b100101) == pytest.approx((4 + 26 + 243) * PS, rel=1e-9, abs=0)
     del mid[8]
     with pytest.raises(ValueError):
         fit.band_weights(mid)
@@ -103,14 +103,14 @@ def test_window_edges_are_the_middle_of_each_bracket():
     errors = np.array([16, -16, 22, -22, 28, -28, 40, -40]) * PS
     far = np.abs(errors) >= np.where(errors > 0, 22 * PS, 28 * PS)
     late, early = fit.window_edges(errors, far)
-    assert late == pytest.approx(19 * PS) and early == pytest.approx(25 * PS)
+    assert late == pytest.approx(19 * PS, rel=1e-9, abs=0) and early == pytest.approx(25 * PS, rel=1e-9, abs=0)
     late, early = fit.window_edges(-errors, far)
-    assert late == pytest.approx(25 * PS) and early == pytest.approx(19 * PS)
+    assert late == pytest.approx(25 * PS, rel=1e-9, abs=0) and early == pytest.approx(19 * PS, rel=1e-9, abs=0)
 
 
 def test_window_edges_below_the_smallest_error():
     errors = np.array([16, -16, 22, -22]) * PS
-    assert fit.window_edges(errors, [True] * 4) == pytest.approx((8 * PS, 8 * PS))
+    assert fit.window_edges(errors, [True] * 4) == pytest.approx((8 * PS, 8 * PS), rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("far", [[False] * 6, [True, True, False, False, True, True]])
@@ -127,7 +127,7 @@ def test_preset_settling_recovers_the_time_constant():
     v = np.where(t < 20 * NS, 0.21, 0.35 - 0.14 * np.exp(-(t - 20 * NS) / (2.9 * NS)))
     final, tau = fit.preset_settling(t, v, 20 * NS)
     assert final == pytest.approx(0.35, abs=1e-6)
-    assert tau == pytest.approx(2.9 * NS, rel=1e-3)
+    assert tau == pytest.approx(2.9 * NS, rel=1e-3, abs=0)
 
 
 def test_preset_settling_refuses_an_unfinished_trace():

@@ -31,7 +31,7 @@ def test_white_variance_is_the_hand_formula():
     gamma, h = cosine_isf()
     s = 4e-24
     by_hand = 0.59 * s * T / (2 * Q_MAX ** 2 * W0 ** 2)
-    assert jitter.white_variance(h, np.full(h.size, s), T) == pytest.approx(by_hand, rel=1e-9)
+    assert jitter.white_variance(h, np.full(h.size, s), T) == pytest.approx(by_hand, rel=1e-9, abs=0)
     assert np.allclose(jitter.gamma(h, T, Q_MAX), gamma)
 
 
@@ -43,9 +43,9 @@ def test_white_variance_matches_a_sampled_current():
     rng = np.random.default_rng(3)
     current = rng.standard_normal((cycles, points)) * math.sqrt(s / (2 * dt))
     _, density = signal.welch(current.ravel(), fs=1 / dt, nperseg=4096)
-    assert np.median(density) == pytest.approx(s, rel=0.03)
+    assert np.median(density) == pytest.approx(s, rel=0.03, abs=0)
     shifts = (current * h).sum(axis=1) * dt
-    assert np.var(shifts) == pytest.approx(jitter.white_variance(h, np.full(points, s), T), rel=0.04)
+    assert np.var(shifts) == pytest.approx(jitter.white_variance(h, np.full(points, s), T), rel=0.04, abs=0)
 
 
 def test_white_variance_follows_the_noise_over_the_cycle():
@@ -60,7 +60,7 @@ def test_flicker_gain_is_the_isf_mean():
     _, h = cosine_isf()
     k = np.full(h.size, 1e-17)
     # only the 0.3 offset of Gamma survives the mean
-    assert jitter.flicker_gain(h, k, T) == pytest.approx(0.3 * T / (2 * math.pi * Q_MAX) * math.sqrt(1e-17) * T)
+    assert jitter.flicker_gain(h, k, T) == pytest.approx(0.3 * T / (2 * math.pi * Q_MAX) * math.sqrt(1e-17) * T, rel=1e-9, abs=0)
     assert jitter.flicker_gain(-h, k, T) < 0
 
 
@@ -93,11 +93,11 @@ def test_on_grid_is_periodic():
 def test_flicker_fit_finds_the_corner():
     f = np.array(bench.FREQS)
     white, k, misfit = jitter.fit_flicker(f, 1e-23 * (1 + 2e6 / f))
-    assert white == pytest.approx(1e-23, rel=1e-6)
+    assert white == pytest.approx(1e-23, rel=1e-6, abs=0)
     assert k / white == pytest.approx(2e6, rel=1e-6)
     assert misfit < 1e-6
     white, k, _ = jitter.fit_flicker(f, np.full(f.size, 3e-24))
-    assert (white, k) == (pytest.approx(3e-24), 0.0)
+    assert (white, k) == (pytest.approx(3e-24, rel=1e-9, abs=0), 0.0)
 
 
 def test_flicker_fit_refuses_bad_input():
@@ -116,7 +116,7 @@ def test_colored_noise_has_its_density():
     freqs, density = jitter.spectrum(x, fs)
     for f0 in (1e6, 1e7, 1e8):
         near = (freqs > 0.8 * f0) & (freqs < 1.25 * f0)
-        assert np.mean(density[near] * freqs[near]) == pytest.approx(1e-30, rel=0.2)
+        assert np.mean(density[near] * freqs[near]) == pytest.approx(1e-30, rel=0.2, abs=0)
 
 
 def test_integrated_white_jitter():
@@ -125,7 +125,7 @@ def test_integrated_white_jitter():
     x = rng.standard_normal(2 ** 18) * sigma
     freqs, density = jitter.spectrum(x, fs)
     expected = sigma * math.sqrt((250e6 - 1e6) / (fs / 2))
-    assert jitter.integrated(freqs, density) == pytest.approx(expected, rel=0.03)
+    assert jitter.integrated(freqs, density) == pytest.approx(expected, rel=0.03, abs=0)
     with pytest.raises(ValueError):
         jitter.integrated(freqs, density, (1e6, 3e9))
 
@@ -140,17 +140,17 @@ def test_injection_resets_the_accumulated_jitter():
     x = jitter.loop_edges(p, np.zeros(cycles), np.zeros(cycles), 1e-9, -2.5e-10)
     per_edge = x.var(axis=0) / sigma ** 2
     assert per_edge == pytest.approx(np.arange(ratio), abs=0.25)
-    assert x.var() == pytest.approx(sigma ** 2 * (ratio - 1) / 2, rel=0.05)
+    assert x.var() == pytest.approx(sigma ** 2 * (ratio - 1) / 2, rel=0.05, abs=0)
     # the second half of the run jitters no more than the first
-    assert x[cycles // 2:].var() == pytest.approx(x[:cycles // 2].var(), rel=0.1)
+    assert x[cycles // 2:].var() == pytest.approx(x[:cycles // 2].var(), rel=0.1, abs=0)
 
 
 def test_loop_cancels_a_static_period_error():
     cycles, ratio, d = 200, 8, 1e-12
     p = np.full((cycles, ratio), d)
     x, e = jitter.loop_edges(p, np.zeros(cycles), np.zeros(cycles), 0.2, -2.5e-10, detector=True)
-    assert x[0] == pytest.approx(np.arange(ratio) * d)
-    assert e[0] == pytest.approx(ratio * d)
+    assert x[0] == pytest.approx(np.arange(ratio) * d, rel=1e-9, abs=0)
+    assert e[0] == pytest.approx(ratio * d, rel=1e-9, abs=0)
     assert np.max(np.abs(x[-10:])) < 1e-6 * d
     assert np.max(np.abs(e[-10:])) < 1e-6 * d
 
@@ -161,7 +161,7 @@ def test_vctrl_step_moves_the_next_cycle():
     kick[0] = c
     x = jitter.loop_edges(np.zeros((cycles, ratio)), np.zeros(cycles), kick, G, slope)
     assert np.all(x[0] == 0)
-    assert x[1] == pytest.approx(np.arange(ratio) * slope * c)
+    assert x[1] == pytest.approx(np.arange(ratio) * slope * c, rel=1e-9, abs=0)
     # the error decays by 1 - G a cycle
     assert x[2, -1] / x[1, -1] == pytest.approx(1 - G)
 
@@ -175,12 +175,12 @@ def test_sources_add_in_power():
     sources = [jitter.Source("a", "period", (1e-13) ** 2, 0.0), jitter.Source("b", "edge", (2e-13) ** 2, 0.0)]
     table, total, _, _, detector = jitter.jitter_by_source(sources, 8, 0.18, -2.5e-10, 2e-9,
                                                            cycles=2 ** 13)
-    assert total == pytest.approx(math.hypot(table["a"], table["b"]))
+    assert total == pytest.approx(math.hypot(table["a"], table["b"]), rel=1e-9, abs=0)
     # an output edge's own white noise spreads over 0 to 2 GHz
-    assert table["b"] == pytest.approx(2e-13 * math.sqrt(249e6 / 2e9), rel=0.05)
+    assert table["b"] == pytest.approx(2e-13 * math.sqrt(249e6 / 2e9), rel=0.05, abs=0)
     # the detector sees 8 periods of a's noise, a little more with the loop's own response,
     # and none of the output buffer's
-    assert detector == pytest.approx(1e-13 * math.sqrt(8), rel=0.1)
+    assert detector == pytest.approx(1e-13 * math.sqrt(8), rel=0.1, abs=0)
     with pytest.raises(ValueError):
         jitter.Source("c", "elsewhere", 0.0, 0.0)
 
@@ -203,7 +203,7 @@ def test_kick_shifts_recover_each_kick():
     shifts = np.array([0.3e-12, -0.1e-12, 0.2e-12, 0.0, 0.05e-12])
     edges = kicked_edges(kicks, shifts)
     times, res, period = bench.residuals(edges, 2 * T, 19 * T)
-    assert period == pytest.approx(T)
+    assert period == pytest.approx(T, rel=1e-9, abs=0)
     found = bench.kick_shifts(times, res, kicks, period)
     assert found == pytest.approx(shifts, abs=1e-18)
 
@@ -271,7 +271,7 @@ def test_read_raw(tmp_path):
     path.write_text(RAW)
     raw = bench.read_raw(path)
     assert raw["frequency"] == pytest.approx([1e3, 1e9])
-    assert raw["onoise_nb"] == pytest.approx([3e-10, 3e-12])
+    assert raw["onoise_nb"] == pytest.approx([3e-10, 3e-12], rel=1e-9, abs=0)
 
 
 def test_read_raw_refuses_a_short_or_missing_file(tmp_path):
@@ -366,7 +366,7 @@ def test_isf_predicts_a_noisy_ring(tmp_path):
     rises = bench.crossings(wave["time"], wave["c"], 0.5, "rise")
     periods = np.diff(rises[rises > warmup + period])
     assert periods.size > 0.9 * cycles
-    assert np.std(periods) == pytest.approx(predicted_sigma, rel=0.12)
+    assert np.std(periods) == pytest.approx(predicted_sigma, rel=0.12, abs=0)
 
 
 # Kick plan
@@ -384,7 +384,7 @@ def test_kick_plan_covers_an_even_grid_with_alternating_signs():
         assert np.all(signs[1:] == -signs[:-1])
     times = np.array([t for _, t, _ in ring])
     assert np.all(np.diff(times) > (bench.SETTLE + 0.15) * T)
-    assert [t for _, t, _ in buffer] == pytest.approx(times + bench.SLOT * T / 2)
+    assert [t for _, t, _ in buffer] == pytest.approx(times + bench.SLOT * T / 2, rel=1e-9, abs=0)
     assert end > times[-1]
 
 
