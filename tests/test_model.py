@@ -30,6 +30,18 @@ def linear_ring(G=0.5, **changes):
     return model.Params(**figures)
 
 
+def tilted_ring(**changes):
+    """A ring whose band scale falls with vctrl, with a static offset and unequal pump sides.
+
+    scale(v) = 1.35 - v, so band 16 runs at T = 306.6 ps - 116 ps/V v: 266 ps at 0.35 V and
+    -116 ps/V where band 0 has -100 ps/V. The pump moves vctrl 0.6 mV for a ps late and
+    0.4 mV for a ps early, and nets no charge at -4 ps.
+    """
+    figures = dict(ring_scale=[1.35, 0.65], pump_late=[-6e8], pump_early=[-4e8], e_off=[4 * PS])
+    figures.update(changes)
+    return linear_ring(**figures)
+
+
 def decay(G, peak=-5e-3, cycles=30):
     return peak * (1 - G) ** np.arange(cycles)
 
@@ -51,6 +63,15 @@ def test_ring_period_continues_straight_past_the_fitted_voltages():
     assert model.ring_period(p, 0, 0.0) == pytest.approx(285 * PS, rel=1e-9, abs=0)
 
 
+def test_band_scale_moves_the_slope_with_the_band():
+    p = tilted_ring()
+    assert model.ring_period(p, 16, 0.35) == pytest.approx(266 * PS, rel=1e-12, abs=0)
+    assert model.ring_period(p, 16, 0.5) == pytest.approx(248.6 * PS, rel=1e-12, abs=0)
+    assert model.ring_slope(p, 16, 0.5) == pytest.approx(-116 * PS, rel=1e-9, abs=0)
+    assert model.ring_slope(p, 48, 0.2) == pytest.approx(-148 * PS, rel=1e-9, abs=0)
+    assert model.ring_slope(p, 0, 0.2) == pytest.approx(-100 * PS, rel=1e-9, abs=0)
+
+
 @pytest.mark.parametrize("band", [-1, 64, 2.5, True])
 def test_ring_period_refuses_a_code_that_is_not_one(band):
     with pytest.raises(ValueError):
@@ -63,6 +84,23 @@ def test_loop_gain_follows_the_pump_side():
     assert model.loop_gain(p, 8, 0, 0.35, "early") == pytest.approx(0.25)
     assert model.loop_gain(p, 8, 0, 0.35) == pytest.approx(0.375)
     assert model.loop_gain(p, 6, 0, 0.35, "late") == pytest.approx(0.375)
+
+
+def test_loop_gain_of_a_tilted_band_and_unequal_sides():
+    p = tilted_ring()
+    # 8 x 116 ps/V x 0.6 mV/ps and x 0.4 mV/ps
+    assert model.loop_gain(p, 8, 16, 0.5, "late") == pytest.approx(0.5568, rel=1e-9)
+    assert model.loop_gain(p, 8, 16, 0.5, "early") == pytest.approx(0.3712, rel=1e-9)
+    assert model.loop_gain(p, 8, 16, 0.5) == pytest.approx(0.464, rel=1e-9)
+    assert model.loop_gain(p, 6, 16, 0.5, "late") == pytest.approx(0.4176, rel=1e-9)
+    assert model.pump_gain(p, 0.5, 1 * PS) == -6e8
+    assert model.pump_gain(p, 0.5, -1 * PS) == -4e8
+
+
+def test_lock_vctrl_of_a_tilted_band_with_an_offset():
+    # 8 T - T_ref = -4 ps, so T = 249.5 ps, at (306.6 - 249.5) / 116 V
+    assert model.lock_vctrl(tilted_ring(), 8, 16) == pytest.approx(57.1 / 116, abs=1e-6)
+    assert model.lock_vctrl(tilted_ring(e_off=[-4 * PS]), 8, 16) == pytest.approx(56.1 / 116, abs=1e-6)
 
 
 def test_lock_vctrl_includes_the_offset():
@@ -83,6 +121,41 @@ def test_injected_slot_errors_halve_at_g_one_half():
     loop.vctrl = 0.25          # 260 ps, so the first error is +80 ps
     errors = [loop.step(0).error for _ in range(4)]
     np.testing.assert_allclose(errors, [80 * PS, 40 * PS, 20 * PS, 10 * PS], rtol=1e-9)
+
+
+@pytest.mark.parametrize("vctrl, phase, error, step", [
+    # T = 248.6 ps: e = 1988.8 - 2000 + 4 = -7.2 ps, early side
+    (0.5, 0.0, -11.2 * PS, -0.4e-3 * 7.2),
+    # a reference 10 ps late makes e = +2.8 ps, late side
+    (0.5, 10 * PS, -1.2 * PS, 0.6e-3 * 2.8),
+    # T = 249.76 ps: the detector sees -1.92 ps, but the pump nets e = +2.08 ps on its late side
+    (0.49, 0.0, -1.92 * PS, 0.6e-3 * 2.08),
+])
+def test_a_slot_with_an_offset_worked_by_hand(vctrl, phase, error, step):
+    loop = model.Mdll(tilted_ring(), 8)
+    loop.vctrl = vctrl
+    cycle = loop.step(16, reference_phase=phase)
+    assert cycle.error == pytest.approx(error, abs=1e-18)
+    assert loop.vctrl - vctrl == pytest.approx(step, rel=1e-9)
+    assert not cycle.far
+
+
+def test_far_reads_the_error_without_the_offset():
+    # at 0.5 V the error is phase - 11.2 ps and e = phase - 7.2 ps
+    loop = model.Mdll(tilted_ring(), 8)
+    loop.vctrl = 0.5
+    assert not loop.step(16, reference_phase=34.2 * PS).far      # error +23 ps, window 25 ps
+    loop.vctrl = 0.5
+    assert loop.step(16, reference_phase=-9.8 * PS).far          # error -21 ps, window 20 ps
+
+
+def test_an_offset_loop_settles_at_minus_the_offset():
+    p = tilted_ring()
+    loop = model.Mdll(p, 8)
+    loop.vctrl = 0.45
+    errors = [loop.step(16).error for _ in range(60)]
+    assert errors[-1] == pytest.approx(-4 * PS, abs=1e-18)
+    assert loop.vctrl == pytest.approx(57.1 / 116, abs=1e-9)
 
 
 def test_far_uses_the_window_of_each_side():
@@ -119,6 +192,15 @@ def test_a_missing_reference_edge_pumps_down_once_and_stalls_the_ring():
     assert cycle.ring_cycles == pytest.approx(8 * 2.0 / 3.375)
     assert cycle.far and cycle.error is None
     assert loop.vctrl == pytest.approx(0.33)
+
+
+def test_bias_off_runs_the_ring_at_zero_volts_and_droops():
+    p = linear_ring()
+    loop = model.Mdll(p, 8)
+    loop.vctrl = 0.3
+    cycle = loop.step(0, bias=False, inject=False)
+    assert cycle.ring_cycles == pytest.approx(2000 / 285)
+    assert loop.vctrl == pytest.approx(0.3 - 2e-6)
 
 
 def test_pump_off_droops_and_preset_pulls_to_mid_rail():
@@ -176,6 +258,14 @@ def test_step_excursion_matches_the_closed_loop():
     # a late reference makes fb early, so the pump pulls vctrl down first
     assert excursion[0] == pytest.approx(-pump * -20 * PS)
     assert excursion[0] < 0
+
+
+def test_step_excursion_of_a_tilted_band_with_unequal_sides():
+    # the step's window is early: 20 ps at 0.4 mV/ps pulls vctrl down 8 mV, and every later
+    # window is late, so the excursion decays by 1 - 8 x 116 ps/V x 0.6 mV/ps a cycle
+    excursion = model.step_excursion(tilted_ring(), 8, 16, 20 * PS, cycles=12)
+    np.testing.assert_allclose(excursion, -8e-3 * (1 - 0.5568) ** np.arange(12), rtol=1e-6)
+    assert model.decay_gain(excursion) == pytest.approx(0.5568, rel=1e-6)
 
 
 @pytest.mark.parametrize("G", [0.0956, 0.16, 0.2677])

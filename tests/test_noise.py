@@ -155,6 +155,25 @@ def test_loop_cancels_a_static_period_error():
     assert np.max(np.abs(e[-10:])) < 1e-6 * d
 
 
+def test_an_injected_edge_moves_its_cycle_and_the_loop_answers():
+    cycles, ratio, slope, G, d = 6, 8, -2.5e-10, 0.25, 1e-12
+    late = np.zeros(cycles)
+    late[0] = d
+    x, e = jitter.loop_edges(np.zeros((cycles, ratio)), late, np.zeros(cycles), G, slope,
+                             detector=True)
+    assert x[0] == pytest.approx(np.full(ratio, d), abs=1e-18)
+    assert e[0] == pytest.approx(d, abs=1e-18)
+    # the pump moves vctrl by -G d / (N slope), which moves edge n by -n G d / N
+    assert x[1] == pytest.approx(-np.arange(ratio) * G * d / ratio, abs=1e-18)
+    assert e[1] == pytest.approx(-G * d, abs=1e-18)
+    assert e[2] == pytest.approx(-G * (1 - G) * d, abs=1e-18)
+
+
+def test_phase_noise_of_a_known_density():
+    # (2 pi 4 GHz)^2 x 1e-26 s^2/Hz / 2 = 3.158e-6
+    assert jitter.phase_noise_dbc([1e-26], 4e9) == pytest.approx([-55.005], abs=1e-3)
+
+
 def test_vctrl_step_moves_the_next_cycle():
     cycles, ratio, slope, G, c = 50, 8, -2.5e-10, 0.2, 1e-3
     kick = np.zeros(cycles)
