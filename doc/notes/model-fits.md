@@ -14,7 +14,7 @@ The bench `model` (`bench/model.py`) fits every figure at its own corner from sh
 | Reference state | codes 0 and 32 at mid-rail with ref high, checked at the N = 8 band | see below |
 | Charge gain, offset, lock window, one-sided step | detector, pump and V-I (its input on vctrl) at mid-rail, ten windows with fb - ref of 0, ±16, ±22, ±28 and ±40 ps and one window with fb alone | vctrl over each whole reference cycle, fitted as -g (e + e_off) with one g per side; far read after each window |
 | Pump current over vctrl | up alone and down alone into a forced vctrl from vdd down to vdd/20, V-I following it | scales each side's gain away from mid-rail; the pump's reach is where the current falls to 1 % of mid-rail |
-| Cf, droop, preset | a disabled pump at mid-rail with a 2 fC probe, an idle pump at mid-rail, a preset from 0.3 vdd | probe charge over the step; vctrl slope over 15 ns; exponential fit |
+| Cf, droop, preset | a disabled pump at mid-rail with a 2 fC probe, an idle pump at mid-rail, a preset from 0.3 vdd run for 120 ns | probe charge over the step; vctrl slope over 15 ns; the preset's last sample and an exponential fit for its time constant |
 
 The table at mid-rail is fitted to code 0 and the single bits only. The target bands and code 63 at mid-rail are left out and checked against it (`band_check_error_pct`, `code63_check_error_pct`). At tt the target bands lie within 0.02 % and code 63 within 0.6 %, which is the bits not adding up exactly at the top of the code range.
 
@@ -41,6 +41,20 @@ The lock window is known only to the bracket of the sweep (22 to 28 ps at tt, 28
 ## The reference state
 
 With the reference high the mux has a second pull-down path in parallel, so its output falls sooner and the free-running ring runs faster: 5.9 ps a period at the N = 8 band at tt (2.3 %), 8.2 ps at ss and 4.5 ps at ff. In the loop and in the band search the reference is high for half of every reference period, so the ring's mean period is the harmonic mean of the two. The bench measures the speed-up at codes 0 and 32, takes it as linear in the period, and checks it at the N = 8 band (0.02 ps off at tt, 0.04 ps at ff; at ss that band is code 0, one of the fitted points). A model fitted to ref-low runs alone would be about one and a half counts slow at N = 8.
+
+## Preset voltage
+
+The model's search starts from v_preset, which the leak deck reads as the last sample of a preset from 0.3 vdd. The deck used to stop 25.5 ns after the preset started, while the preset settles with about 10.5 ns at tt and 14.4 ns at ss, so at ss it read 0.3111 V where vctrl settles at 0.3331 V. The fit had also taken the unfinished trace's end as the final value, which made its time constant come out at 8.1 ns instead of 14.4 ns. The deck now runs 120 ns past the preset's start (about 8 time constants at ss), and `fit.preset_settling` refuses a trace that ends less than six fitted time constants after the start.
+
+| Run (ss, schematic) | v_preset (V) | preset_tau (ns) |
+|---|---|---|
+| Old deck, trace cut at 30.5 ns | 0.31111 | 8.12 (refused now, 3.1 time constants) |
+| Model bench, deck to 125.5 ns | 0.33304 | 14.39 |
+| Same deck run by hand to 400.5 ns | 0.33307 | 14.41 |
+
+The bench's figure is 0.03 mV below the long run's, which is what eight time constants leave of a 133 mV step. The long run is the bench's own ss deck from `signoff sim signoff/siatick.toml model --corner ss -j 1` with only its stop time moved, run once with ngspice by hand (75 s). The first row is the same long run cut at 30.5 ns and fitted the old way. At tt the bench now gives 0.3500 V and 10.55 ns.
+
+The longer run costs about 17 s a corner: the leak deck at ss took 22.5 s to 125.5 ns against 5.8 s to 30.5 ns (one core, by hand). Bench times with it were 2.5 minutes at ss and 4.2 minutes at tt (wall, one ngspice at a time, beside other jobs on the machine). With v_preset from the long deck the model bench gives lock_us = 4.0827 at ss and 4.0907 at tt. No model bench was run at ff for this change.
 
 ## Figures that are assumed
 
