@@ -3,7 +3,9 @@
 // After reset, a start, a ratio write or a relock we enable the bias, preset vctrl to mid-rail and
 // search the 6-bit band by counting the prescaled ring (cnt_clk) over 256 reference cycles against
 // 16 N, then park the counter, inject and close the pump. Lock is judged from the detector's far
-// flag, and a watchdog clocked by cnt_clk clears lock and the pump at once if clk stops.
+// flag, and a watchdog clocked by cnt_clk clears lock and the pump at once if clk stops. A second
+// watchdog on the ring side catches clk stopping inside a count window, and the search then starts
+// again.
 
 module sia_ctrl #(
   parameter int unsigned BIAS_WAIT = 25,  // clk cycles of bias settling, 0.1 us at 250 MHz
@@ -49,11 +51,27 @@ module sia_ctrl #(
   // lock timeout, while too narrow fails a band the pump could have pulled in.
   localparam int unsigned FINE_HALF = 14;
 
-  localparam int unsigned BLOCK_FAR_MAX = LOCK_BLOCK / 2;
+  // A slow code 0 starts the ring late after injection, by about one reference period over 16 N
+  // for each count short, and the transistors lose the ring's pulse beyond about 55 ps at N = 8.
+  // A count c can come from a ring of c - 1 counts, so code 0 is accepted only while (short + 1)
+  // counts stay within CAPTURE_PS: 2 counts short at N = 8, 1 at N = 6 and 7.
+  localparam int unsigned CAPTURE_PS = 52;
+  localparam int unsigned REF_PS = 2000;
+  localparam int unsigned SHORT_6 = 96 * CAPTURE_PS / (REF_PS + CAPTURE_PS) - 1;
+  localparam int unsigned SHORT_7 = 112 * CAPTURE_PS / (REF_PS + CAPTURE_PS) - 1;
+  localparam int unsigned SHORT_8 = 128 * CAPTURE_PS / (REF_PS + CAPTURE_PS) - 1;
+
+  // Declared at a far rate of a quarter at most. The loss rule below drops a loop at half in
+  // seconds and at 0.4 in hours, while a quarter holds for far longer than any run.
+  localparam int unsigned BLOCK_FAR_MAX = LOCK_BLOCK / 4;
   localparam int unsigned BLOCK_WIDTH = $clog2(LOCK_BLOCK);
   localparam int unsigned LOSS_LIMIT = 32;
   localparam int unsigned LOSS_CLEAN_STEP = 3;
   localparam int unsigned WATCHDOG_LIMIT = 8;  // cnt_clk cycles without a heartbeat edge
+
+  // The count watchdog runs against a heartbeat edge every 64 ns, so a band as slow as 60 MHz
+  // of cnt_clk still sees every edge. 64 cycles of the fastest band (about 520 MHz) are 120 ns.
+  localparam int unsigned STALL_LIMIT = 64;
 
   localparam int unsigned BIAS_LIMIT = BIAS_WAIT + DONE_TIMEOUT;
   localparam int unsigned TIMER_MAX = (BIAS_LIMIT > LOCK_TIMEOUT) ? BIAS_LIMIT : LOCK_TIMEOUT;
@@ -139,6 +157,10 @@ module sia_ctrl #(
   logic       watchdog_clear_q, watchdog_clear_d;
   logic       heartbeat_q, heartbeat_d;
   logic       heartbeat_phase_q, heartbeat_phase_d;
+  logic [3:0] beat_count_q, beat_count_d;
+  logic       slow_beat_q, slow_beat_d;
+  logic [1:0] stall_sync_q, stall_sync_d;
+  logic       stall_clear_q, stall_clear_d;
 
   // cnt_clk domain
   logic [2:0] window_sync_q, window_sync_d;  // two synchroniser flops, then the last value
@@ -148,6 +170,10 @@ module sia_ctrl #(
   logic [1:0] clear_sync_q, clear_sync_d;
   logic [3:0] watchdog_count_q, watchdog_count_d;
   logic       watchdog_q, watchdog_d;
+  logic [2:0] slow_beat_sync_q, slow_beat_sync_d;
+  logic [1:0] stall_clear_sync_q, stall_clear_sync_d;
+  logic [6:0] stall_count_q, stall_count_d;
+  logic       stall_q, stall_d;
 
   // ---------------------------------------------------------------------------------------------
   // Decoded state and fields
@@ -158,6 +184,10 @@ module sia_ctrl #(
   logic [7:0]  tolerance;
   logic [7:0]  result;
   logic [7:0]  distance;
+  logic [7:0]  short_limit;
+  logic        late_start;
+  logic        end_band_fails;
+  logic        stall_seen;
   logic        far_now;
   logic        busy;  // ring side still counting
   logic        watchdog_seen;
@@ -171,6 +201,20 @@ module sia_ctrl #(
   assign tolerance = 8'(tolerance_product >> 8);
   assign result = seen_busy_q ? ring_count_q : 8'd0;  // a ring that never counted reads 0
   assign distance = (result > target) ? result - target : target - result;
+
+  always_comb begin
+    case (ratio_q)
+      2'd0:    short_limit = 8'(SHORT_6);
+      2'd1:    short_limit = 8'(SHORT_7);
+      default: short_limit = 8'(SHORT_8);
+    endcase
+  end
+
+  // code 0 checked on its slow side against the capture limit, code 63 on the pump's reach
+  assign late_start = result < target && target - result > short_limit;
+  assign end_band_fails = (band_q == 6'd0 && (late_start || distance > tolerance))
+                          || (band_q == 6'd63 && distance > tolerance);
+  assign stall_seen = stall_sync_q[1];
   assign far_now = far_sync_q[1];
   assign busy = busy_sync_q[1];
   assign watchdog_seen = watchdog_sync_q[1];
@@ -256,9 +300,9 @@ module sia_ctrl #(
     end
 
     // lock detector, held in reset while the pump is off
-    // Lock is declared when far was high in at most half of a lock block (64 cycles), and lost when a
-    // count that rises by one for each far cycle and falls by three for each clean one reaches
-    // 32. Ripple and jitter that leave far high in under half the cycles then never drop lock.
+    // Lock is declared when far was high in at most a quarter of a lock block (64 cycles), and lost
+    // when a count that rises by one for each far cycle and falls by three for each clean one
+    // reaches 32.
     if (cp_en_q) begin
       block_d = block_q + 1'b1;
       far_count_d = (block_q == block_t'(LOCK_BLOCK - 1)) ? '0 : far_count_q + far_count_t'(far_now);
@@ -314,7 +358,7 @@ module sia_ctrl #(
             trial_d = trial_q >> 1;
             band_d = band_d | (trial_q >> 1);
             state_d = S_COUNT;
-          end else if ((band_q == 6'd0 || band_q == 6'd63) && distance > tolerance) begin
+          end else if (end_band_fails) begin
             cal_fail_d = 1'b1;
             state_d = S_IDLE;
           end else begin
@@ -359,6 +403,17 @@ module sia_ctrl #(
       if (!relock_q) state_d = S_IDLE;
     end
 
+    // A count window that outlived clk has counted the ring for too long, so its count is
+    // dropped and the search starts again. Without auto_relock the search fails instead.
+    stall_clear_d = stall_seen;
+    if (stall_seen && !stall_clear_q && counting) begin
+      restart = relock_q;
+      if (!relock_q) begin
+        cal_fail_d = 1'b1;
+        state_d = S_IDLE;
+      end
+    end
+
     if (restart) begin
       state_d = S_BIAS;
       timer_d = '0;
@@ -384,6 +439,9 @@ module sia_ctrl #(
   assign heartbeat_sync_d = {heartbeat_sync_q[1:0], heartbeat_q};
   assign arm_sync_d = {arm_sync_q[0], cp_en_q};
   assign clear_sync_d = {clear_sync_q[0], watchdog_clear_q};
+  assign stall_sync_d = {stall_sync_q[0], stall_q};
+  assign slow_beat_sync_d = {slow_beat_sync_q[1:0], slow_beat_q};
+  assign stall_clear_sync_d = {stall_clear_sync_q[0], stall_clear_q};
 
   // Controls are registered from the next state, so the preset never pulses when a warm start
   // (keep_vctrl) is written on the first cycle after reset.
@@ -396,6 +454,8 @@ module sia_ctrl #(
 
     heartbeat_phase_d = !heartbeat_phase_q;
     heartbeat_d = heartbeat_q ^ heartbeat_phase_q;  // toggles every second cycle
+    beat_count_d = beat_count_q + 4'd1;
+    slow_beat_d = slow_beat_q ^ (beat_count_q == '1);  // toggles every 16th cycle
   end
 
   // ---------------------------------------------------------------------------------------------
@@ -407,12 +467,16 @@ module sia_ctrl #(
   logic heartbeat_edge;
   logic armed;
   logic clearing;
+  logic slow_beat_edge;
+  logic stall_clearing;
 
   assign window_now = window_sync_q[1];
   assign window_last = window_sync_q[2];
   assign heartbeat_edge = heartbeat_sync_q[2] ^ heartbeat_sync_q[1];
   assign armed = arm_sync_q[1];
   assign clearing = clear_sync_q[1];
+  assign slow_beat_edge = slow_beat_sync_q[2] ^ slow_beat_sync_q[1];
+  assign stall_clearing = stall_clear_sync_q[1];
 
   always_comb begin
     // count cnt_clk edges while the window is high; restart at its first edge
@@ -430,6 +494,14 @@ module sia_ctrl #(
 
     watchdog_d = watchdog_q || watchdog_count_d == 4'(WATCHDOG_LIMIT);
     if (clearing) watchdog_d = 1'b0;
+
+    // count watchdog, armed while the window is open
+    stall_count_d = stall_count_q;
+    if (!window_now || slow_beat_edge || stall_clearing) stall_count_d = '0;
+    else if (stall_count_q != 7'(STALL_LIMIT)) stall_count_d = stall_count_q + 7'd1;
+
+    stall_d = stall_q || stall_count_d == 7'(STALL_LIMIT);
+    if (stall_clearing) stall_d = 1'b0;
   end
 
   // ---------------------------------------------------------------------------------------------
@@ -514,6 +586,10 @@ module sia_ctrl #(
       watchdog_clear_q <= 1'b0;
       heartbeat_q <= 1'b0;
       heartbeat_phase_q <= 1'b0;
+      beat_count_q <= '0;
+      slow_beat_q <= 1'b0;
+      stall_sync_q <= '0;
+      stall_clear_q <= 1'b0;
     end else begin
       far_sync_q <= far_sync_d;
       busy_sync_q <= busy_sync_d;
@@ -521,6 +597,10 @@ module sia_ctrl #(
       watchdog_clear_q <= watchdog_clear_d;
       heartbeat_q <= heartbeat_d;
       heartbeat_phase_q <= heartbeat_phase_d;
+      beat_count_q <= beat_count_d;
+      slow_beat_q <= slow_beat_d;
+      stall_sync_q <= stall_sync_d;
+      stall_clear_q <= stall_clear_d;
     end
   end
 
@@ -533,6 +613,10 @@ module sia_ctrl #(
       clear_sync_q <= '0;
       watchdog_count_q <= '0;
       watchdog_q <= 1'b0;
+      slow_beat_sync_q <= '0;
+      stall_clear_sync_q <= '0;
+      stall_count_q <= '0;
+      stall_q <= 1'b0;
     end else begin
       window_sync_q <= window_sync_d;
       ring_count_q <= ring_count_d;
@@ -541,6 +625,10 @@ module sia_ctrl #(
       clear_sync_q <= clear_sync_d;
       watchdog_count_q <= watchdog_count_d;
       watchdog_q <= watchdog_d;
+      slow_beat_sync_q <= slow_beat_sync_d;
+      stall_clear_sync_q <= stall_clear_sync_d;
+      stall_count_q <= stall_count_d;
+      stall_q <= stall_d;
     end
   end
 
