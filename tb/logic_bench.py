@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Logic bench: the cases of tb/test_logic.py around the typical corner's loop model."""
+"""Logic bench: the cases of tb/test_logic.py around the loop model at tt, ss and ff."""
 import json
 import os
 import re
@@ -62,12 +62,17 @@ def main():
     expected = case_names(CASES.read_text())
     if not expected:
         sys.exit("no cases found in tb/test_logic.py")
-    params = simulate.params_file()
-    results = simulate.run("test_logic", folder, {"LOGIC_PARAMS": str(params), "LOGIC_FIGURES": str(figures)})
+    try:
+        tables = simulate.params_files()
+    except (OSError, ValueError) as error:
+        sys.exit(f"model tables: {error}")
+    results = simulate.run("test_logic", folder, {"LOGIC_MODEL": str(simulate.ROOT / "model"),
+                                                  "LOGIC_FIGURES": str(figures)})
     misses = listed_misses(PENDING.read_text())
     failures, listed, lines = summary(expected, simulate.outcomes(results), misses)
 
-    print(f"model parameters: {params.relative_to(simulate.ROOT)}")
+    for path in tables.values():
+        print(f"model parameters: {path.relative_to(simulate.ROOT)}")
     for line in lines:
         print(line)
     if figures.exists():

@@ -1,11 +1,13 @@
 """Checks and ring retuning used by the logic bench's cases."""
 import dataclasses
 import math
+from fractions import Fraction
 
 import model
 
 CLK_PS = 4000
 LOCK_CYCLES = 64
+CONTROLS = ("band", "r", "park", "inject", "cp_en", "preset")
 
 
 def first_change(changes, name, value, after_ps=0):
@@ -57,6 +59,51 @@ def four_of_sixteen(samples):
             drops.append(index)
             window = []
     return drops
+
+
+def controls_off_edge(changes, edges, names=CONTROLS):
+    """Changes of the core's controls at a time that is no clk rising edge, as (time, name)."""
+    edges = set(edges)
+    return [(time, name) for time, name, _ in changes if name in names and time not in edges]
+
+
+def search_starts(changes):
+    """Times at which a search began: the band output took the first trial code, 32."""
+    return [time for time, name, value in changes if name == "band" and value == 32]
+
+
+def declaring_blocks(samples, far_max, block=LOCK_CYCLES):
+    """How many whole blocks of far samples, counted from the first, hold at most far_max highs."""
+    whole = len(samples) // block
+    return sum(sum(map(bool, samples[i * block:(i + 1) * block])) <= far_max for i in range(whole))
+
+
+def loss_rule_mean_cycles(rate, up=1, down=3, limit=32):
+    """Mean clk cycles until the loss count (+up for a far sample, -down floored at 0 for a clean
+    one) first reaches limit from 0, with far high at random in a fraction rate of the samples.
+
+    Solved exactly in fractions, because the floats lose every digit below a rate of about 0.3.
+    """
+    if not 0 < rate <= 1:
+        raise ValueError(f"far rate {rate} is not in (0, 1]")
+    high = Fraction(rate).limit_denominator(1_000_000)
+    rows = []
+    for k in range(limit):
+        row = [Fraction(0)] * (limit + 1)
+        row[k] += 1
+        if k + up < limit:
+            row[k + up] -= high
+        row[max(k - down, 0)] -= 1 - high
+        row[limit] = Fraction(1)
+        rows.append(row)
+    for col in range(limit):
+        pivot = next(r for r in range(col, limit) if rows[r][col] != 0)
+        rows[col], rows[pivot] = rows[pivot], rows[col]
+        for r in range(limit):
+            if r != col and rows[r][col] != 0:
+                factor = rows[r][col] / rows[col][col]
+                rows[r] = [a - factor * b for a, b in zip(rows[r], rows[col])]
+    return float(rows[0][limit] / rows[0][0])
 
 
 def retuned(params, band, v_mid, f_mid, v_end=None, f_end=None):

@@ -7,14 +7,25 @@ from cocotb_tools.runner import get_runner
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "sia_ctrl.sv"
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model.params import load_current  # noqa: E402
 
 
-def params_file():
-    """The typical corner's fitted model parameters."""
-    for name in ("params_tt.toml", "params_tt.json"):
-        if (ROOT / "model" / name).is_file():
-            return ROOT / "model" / name
-    raise FileNotFoundError("model/params_tt.toml (or .json) is missing")
+CORNERS = ("tt", "ss", "ff")
+
+
+def params_files(root=ROOT):
+    """The fitted model tables of the three corners, each refused if it is stale or missing."""
+    tables = {}
+    for corner in CORNERS:
+        path = Path(root) / "model" / f"params_{corner}.toml"
+        params = load_current(path, root)
+        if params.corner != corner:
+            raise ValueError(f"{path} holds corner {params.corner!r}")
+        tables[corner] = path
+    return tables
 
 
 def run(test_module, folder, environment):

@@ -1,4 +1,4 @@
-"""Cases of the logic bench: sia_ctrl around the loop model with the typical corner's parameters.
+"""Cases of the logic bench: sia_ctrl around the loop model fitted at tt, ss and ff.
 
 Cases that need a ring other than the fitted one retune it (logic_checks.retuned), which moves
 the fitted ring periods of every band by one factor and stretches their control-voltage
@@ -15,9 +15,11 @@ from cocotb.simtime import get_sim_time
 
 import model
 from closed_loop import SLOT_PS, ClosedLoop
-from logic_checks import counts, four_of_sixteen, lock_too_soon, lock_with_pump_off, retuned, search_bands
+from logic_checks import (controls_off_edge, counts, declaring_blocks, four_of_sixteen, lock_too_soon,
+                          lock_with_pump_off, loss_rule_mean_cycles, retuned, search_bands, search_starts)
+from model.params import load_current
 
-PARAMS = os.environ.get("LOGIC_PARAMS", "model/params_tt.toml")
+TABLES = os.environ.get("LOGIC_MODEL", "model")
 FIGURES = os.environ.get("LOGIC_FIGURES")
 
 CTRL, STATUS, BAND, COUNT = 0, 1, 2, 3
@@ -42,8 +44,9 @@ def note(dut, case, **figures):
             out.write(json.dumps({"case": case, **figures}) + "\n")
 
 
-def fitted():
-    return model.Params.load(PARAMS)
+def fitted(corner="tt"):
+    """The corner's committed table, refused if it no longer matches the netlists."""
+    return load_current(os.path.join(TABLES, f"params_{corner}.toml"))
 
 
 def search_vctrl(loop, after_ps=0):
@@ -73,15 +76,36 @@ async def cold_start(dut, params, ratio, case, limit_slots=COLD_SLOTS):
 
 
 def check_lock_rules(loop):
-    """Lock never high with the pump off, and never declared before 64 cycles of pumping."""
+    """Lock never high with the pump off, never declared before 64 cycles of pumping, and every
+    control to the core changed on a clk rising edge."""
     wrong = lock_with_pump_off(loop.changes)
     assert not wrong, f"lock high with the pump off, {(wrong[0] - loop.released_ps) / US:.3f} us after reset"
     early = lock_too_soon(loop.changes)
     assert not early, f"lock declared within 64 clk cycles of the pump enable, {(early[0] - loop.released_ps) / US:.3f} us after reset"
+    check_control_edges(loop)
 
 
-async def check_cold_start(dut, ratio, case):
-    params = fitted()
+def reference_on(loop, time):
+    """Whether the reference ran at a time, from the slots where it stopped or came back."""
+    on = True
+    for change, running in loop.reference_changes:
+        if change > time:
+            break
+        on = running
+    return on
+
+
+def check_control_edges(loop):
+    """The core's controls change only on clk rising edges. The watchdog's clear of cp_en, with
+    clk stopped, is the one exception."""
+    edges = [time for time, _ in loop.far_samples]
+    stray = [(time, name) for time, name in controls_off_edge(loop.changes, edges)
+             if not (name == "cp_en" and not reference_on(loop, time))]
+    assert not stray, f"{stray[0][1]} changed {(stray[0][0] - loop.released_ps) / 1000:.3f} ns after reset, off a clk edge"
+
+
+async def check_cold_start(dut, ratio, case, corner="tt"):
+    params = fitted(corner)
     loop, lock_us, band = await cold_start(dut, params, ratio, case)
     vctrl = search_vctrl(loop)
     expected = search_bands(params, ratio, vctrl)
@@ -109,16 +133,97 @@ async def cold_start_n8(dut):
     await check_cold_start(dut, 8, "cold_start_n8")
 
 
+@cocotb.test()
+async def cold_start_n6_ss(dut):
+    await check_cold_start(dut, 6, "cold_start_n6_ss", "ss")
+
+
+@cocotb.test()
+async def cold_start_n7_ss(dut):
+    await check_cold_start(dut, 7, "cold_start_n7_ss", "ss")
+
+
+@cocotb.test()
+async def cold_start_n8_ss(dut):
+    """At ss the fitted code 0 counts about 131 at mid-rail, so the search ends on the end band."""
+    await check_cold_start(dut, 8, "cold_start_n8_ss", "ss")
+
+
+@cocotb.test()
+async def cold_start_n6_ff(dut):
+    await check_cold_start(dut, 6, "cold_start_n6_ff", "ff")
+
+
+@cocotb.test()
+async def cold_start_n7_ff(dut):
+    await check_cold_start(dut, 7, "cold_start_n7_ff", "ff")
+
+
+@cocotb.test()
+async def cold_start_n8_ff(dut):
+    await check_cold_start(dut, 8, "cold_start_n8_ff", "ff")
+
+
 # end bands
 
 @cocotb.test()
 async def end_band_code0(dut):
-    """Code 0 at 3.92 GHz with vctrl at mid-rail and 4.04 GHz at the compliance top, N = 8."""
+    """Code 0 at 3.95 GHz with vctrl at mid-rail (126.4 counts, 40 ps late) and 4.04 GHz at the
+    compliance top, N = 8."""
     base = fitted()
-    params, k, s = retuned(base, 0, base.v_preset, 3.92e9, base.compliance[1], 4.04e9)
+    params, k, s = retuned(base, 0, base.v_preset, 3.95e9, base.compliance[1], 4.04e9)
     note(dut, "end_band_code0", retune_k=round(k, 4), retune_s=round(s, 4))
     loop, lock_us, band = await cold_start(dut, params, 8, "end_band_code0")
     assert band == 0, f"band {band}"
+    assert lock_us <= LOCK_LIMIT_US, f"lock after {lock_us:.3f} us"
+
+
+def code0_counting(base, count):
+    """Params whose code 0 counts `count` cnt_clk cycles in 256 reference cycles at mid-rail."""
+    return retuned(base, 0, base.v_preset, count * 16 / (256 * base.t_ref))
+
+
+@cocotb.test()
+async def code0_beyond_capture(dut):
+    """ss, N = 8: code 0 counts 122.5 at mid-rail, so the ring starts about 90 ps late, beyond
+    the capture limit. The search ends in cal_fail and irq with no injection, and because the
+    search is deterministic it is not retried more than once."""
+    base = fitted("ss")
+    params, k, _ = code0_counting(base, 122.5)
+    late_ps = (8 * model.ring_period(params, 0, base.v_preset) - base.t_ref) * 1e12
+    loop = ClosedLoop(dut, params, 8)
+    await loop.start()
+    failed = await loop.wait_for("irq", 1, COLD_SLOTS)
+    await loop.slots(1000)
+    read = await status(loop)
+    count = await loop.read(COUNT)
+    starts = search_starts(loop.changes)
+    note(dut, "code0_beyond_capture", retune_k=round(k, 4), late_start_ps=round(late_ps, 1), count=count,
+         band=loop.outputs["band"], searches=len(starts), status=read)
+    assert failed, "no irq"
+    assert read & (CAL_FAIL | SEARCHING | LOCK) == CAL_FAIL, f"status {read:#04x}"
+    assert loop.outputs["band"] == 0 and count <= 125, f"band {loop.outputs['band']}, COUNT {count}"
+    assert loop.first_change("cp_en", 1) is None, "injected into a band beyond the capture limit"
+    assert 1 <= len(starts) <= 2, f"{len(starts)} searches"
+
+
+@cocotb.test()
+async def code0_inside_capture(dut):
+    """ss, N = 8: code 0 counts 126.5 at mid-rail, about 24 ps late, inside the capture limit.
+    The search ends on code 0 and the loop locks."""
+    base = fitted("ss")
+    params, k, _ = code0_counting(base, 126.5)
+    late_ps = (8 * model.ring_period(params, 0, base.v_preset) - base.t_ref) * 1e12
+    loop = ClosedLoop(dut, params, 8)
+    await loop.start()
+    locked = await loop.wait_for("lock", 1, COLD_SLOTS)
+    lock_us = (loop.first_change("lock", 1) - loop.released_ps) / US if locked else None
+    count = await loop.read(COUNT)
+    note(dut, "code0_inside_capture", retune_k=round(k, 4), late_start_ps=round(late_ps, 1), count=count,
+         band=loop.outputs["band"], lock_us=lock_us)
+    assert loop.outputs["band"] == 0 and count >= 126, f"band {loop.outputs['band']}, COUNT {count}"
+    assert locked, f"no lock; status {await status(loop):#04x}"
+    check_lock_rules(loop)
     assert lock_us <= LOCK_LIMIT_US, f"lock after {lock_us:.3f} us"
 
 
@@ -218,6 +323,10 @@ async def ripple_offset_jitter(dut):
     await loop.start()
     locked = await loop.wait_for("lock", 1, COLD_SLOTS)
     lock_us = (loop.first_change("lock", 1) - loop.released_ps) / US if locked else None
+    if not locked:
+        compared = [entry for entry in loop.trace if entry[3] is not None]
+        note(dut, "ripple_offset_jitter", lock_us=None,
+             far_rate_unlocked=round(sum(entry[4] for entry in compared) / max(len(compared), 1), 3))
     assert locked, "no lock"
     since = get_sim_time("ps")
     await loop.slots(5000)
@@ -273,6 +382,32 @@ async def ripple_jitter_hold_100us(dut):
     assert max(errors) - min(errors) >= 20e-12, "the disturbance did not reach the detector"
     assert dropped is None, f"lock dropped {(dropped - since) / US:.3f} us into the hold"
     assert await status(loop) & LOST == 0, "lock_lost set"
+
+@cocotb.test()
+async def far_rate_between_rules(dut):
+    """far forced at random in 40% of reference cycles from reset, on top of the loop's own. The old
+    rule (at most half of a block) would declare lock in most blocks, and the loss rule would drop
+    such a loop within hours, so lock must not be declared: the lock timeout ends in cal_fail."""
+    draw = random.Random(5)
+    loop = ClosedLoop(dut, fitted(), 8)
+    loop.far_forced = lambda slot: draw.random() < 0.4
+    await loop.start()
+    failed = await loop.wait_for("irq", 1, COLD_SLOTS)
+    pump_on = loop.first_change("cp_en", 1)
+    pump_off = loop.first_change("cp_en", 0, pump_on or 0)
+    sampled = [far for time, far in loop.far_samples if pump_on is not None and pump_on < time <= (pump_off or math.inf)]
+    rate = sum(sampled) / max(len(sampled), 1)
+    old_rule = declaring_blocks(sampled, 32)
+    drop_s = loss_rule_mean_cycles(rate) * 4e-9 if rate > 0 else None
+    note(dut, "far_rate_between_rules", far_rate=round(rate, 3), samples=len(sampled),
+         old_rule_blocks=old_rule, new_rule_blocks=declaring_blocks(sampled, 16), loss_rule_mean_s=drop_s)
+    assert pump_on is not None, "never injected"
+    assert 0.3 < rate < 0.5, f"far rate {rate:.2f} is not between the rules"
+    assert old_rule >= 1, "the old rule would not have declared lock either, so the case shows nothing"
+    assert drop_s < 86400, f"the loss rule would hold this loop for {drop_s:.3g} s"
+    assert loop.first_change("lock", 1) is None, "lock declared"
+    assert failed and await status(loop) & (CAL_FAIL | LOCK) == CAL_FAIL, "no cal_fail at the lock timeout"
+
 
 async def check_lock_loss(dut, case, offset):
     """Lock is dropped under a reference `offset` seconds a cycle off, lock_lost and irq are set,
@@ -336,6 +471,57 @@ async def reference_stopped(dut):
     assert relocked, "no relock under auto_relock"
 
 
+async def reference_lost_in_search(dut, relock):
+    """Stop the reference for 1 us inside the third count of a search, then bring it back."""
+    params = fitted()
+    loop = ClosedLoop(dut, params, 8)
+    await loop.start(hold_write=None if relock else (CTRL, ctrl(8) & ~RELOCK))
+    await loop.slots(25 * 2 + 2 * 270 + 120)
+    loop.reference = False
+    await loop.slots(1)
+    stopped = loop.reference_changes[-1][0]
+    band_at_stop = loop.outputs["band"]
+    await loop.slots(500)
+    loop.reference = True
+    await loop.slots(1)
+    back = loop.reference_changes[-1][0]
+    return loop, params, stopped, back, band_at_stop
+
+
+@cocotb.test()
+async def reference_lost_mid_search(dut):
+    """The reference stops for 1 us during the search's third count. The ring keeps counting
+    while clk is stopped, so the count is dropped and the search starts again under
+    auto_relock. The loop then locks on the band a clean search finds."""
+    loop, params, stopped, back, band_at_stop = await reference_lost_in_search(dut, relock=True)
+    locked = await loop.wait_for("lock", 1, COLD_SLOTS)
+    starts = search_starts(loop.changes)
+    retried = [time for time in starts if time > back]
+    lock_us = (loop.first_change("lock", 1, back) - back) / US if locked else None
+    note(dut, "reference_lost_mid_search", band_at_stop=band_at_stop, searches=len(starts),
+         retry_ns=(retried[0] - back) / 1000 if retried else None, band=loop.outputs["band"], lock_us=lock_us)
+    assert band_at_stop not in (0, 32), f"stopped outside the search, band {band_at_stop}"
+    assert retried, "the search was not started again"
+    assert locked, f"no lock; status {await status(loop):#04x}"
+    check_lock_rules(loop)
+    expected = search_bands(params, 8, search_vctrl(loop, back))
+    assert loop.outputs["band"] in expected, f"band {loop.outputs['band']}, expected {sorted(expected)}"
+    assert await status(loop) & (LOST | CAL_FAIL) == 0
+
+
+@cocotb.test()
+async def reference_lost_mid_search_no_relock(dut):
+    """As reference_lost_mid_search with auto_relock off: the search stops in cal_fail and irq
+    rather than ending on a band from a count that ran too long."""
+    loop, _, _, back, _ = await reference_lost_in_search(dut, relock=False)
+    failed = await loop.wait_for("irq", 1, 200)
+    read = await status(loop)
+    note(dut, "reference_lost_mid_search_no_relock", status=read, searches=len(search_starts(loop.changes)))
+    assert failed, "no irq"
+    assert read & (CAL_FAIL | SEARCHING | LOCK) == CAL_FAIL, f"status {read:#04x}"
+    assert loop.first_change("cp_en", 1) is None, "injected after a count that ran too long"
+
+
 # calibration failures
 
 @cocotb.test()
@@ -358,10 +544,11 @@ async def search_out_of_codes(dut):
 
 @cocotb.test()
 async def end_band_out_of_reach(dut):
-    """Code 0 at 3.82 GHz at mid-rail passes the end-band check but reaches only 3.92 GHz at the
-    pump's ceiling, N = 8: cal_fail and irq 1 us after injection."""
+    """Code 0 at 3.945 GHz at mid-rail (126.2 counts) passes the end-band check but reaches only
+    3.946 GHz at the pump's ceiling, N = 8, so the ring stays 27 ps late, beyond the 25 ps window
+    of the tt table: cal_fail and irq 1 us after injection."""
     base = fitted()
-    params, k, s = retuned(base, 0, base.v_preset, 3.82e9, base.v_ceiling, 3.92e9)
+    params, k, s = retuned(base, 0, base.v_preset, 3.945e9, base.v_ceiling, 3.946e9)
     note(dut, "end_band_out_of_reach", retune_k=round(k, 4), retune_s=round(s, 4))
     loop = ClosedLoop(dut, params, 8)
     await loop.start()
@@ -392,12 +579,19 @@ async def ratio_three_refused(dut):
 
 @cocotb.test()
 async def ratio_change_while_locked(dut):
+    """A ratio write while locked: r, inject, cp_en and preset change on one clk edge, so the
+    counter never runs the new modulus with the loop closed, and the loop relocks at N = 7."""
     loop, _, _ = await cold_start(dut, fitted(), 8, "ratio_change_while_locked")
     written = get_sim_time("ps")
     await loop.write(CTRL, ctrl(7))
     cleared = await loop.wait_for("lock", 0, 8)
     assert cleared, "lock held after the ratio changed"
     assert loop.outputs["r"] == 1
+    opened = {name: loop.first_change(name, value, written)
+              for name, value in (("r", 1), ("inject", 0), ("cp_en", 0), ("preset", 1))}
+    assert len(set(opened.values())) == 1 and None not in opened.values(), \
+        "controls apart: " + ", ".join(f"{name} {None if time is None else (time - written) / 1000} ns"
+                                       for name, time in opened.items())
     relocked = await loop.wait_for("lock", 1, COLD_SLOTS)
     assert relocked, "no lock at N = 7"
     check_lock_rules(loop)

@@ -1,4 +1,5 @@
 """Measurement and retuning code of the logic bench."""
+import shutil
 import sys
 from pathlib import Path
 
@@ -10,9 +11,11 @@ sys.path[:0] = [str(ROOT), str(ROOT / "tb")]
 import model  # noqa: E402
 from cold_start import verdict  # noqa: E402
 from logic_bench import case_names, listed_misses, summary  # noqa: E402
-from logic_checks import (counts, first_change, four_of_sixteen, lock_too_soon,  # noqa: E402
-                          lock_with_pump_off, retuned, search_bands)
-from simulate import outcomes  # noqa: E402
+from logic_checks import (controls_off_edge, counts, declaring_blocks, first_change,  # noqa: E402
+                          four_of_sixteen, lock_too_soon, lock_with_pump_off, loss_rule_mean_cycles,
+                          retuned, search_bands, search_starts)
+from model.sources import StaleTable  # noqa: E402
+from simulate import outcomes, params_files  # noqa: E402
 
 NS = 1000  # ps
 
@@ -183,3 +186,74 @@ def test_cold_start_verdict():
     assert verdict(failed, 5000)[1] == 1 and verdict(failed, 5000)[0][0].startswith("cal_fail")
     assert verdict({"band": 12, "lock_us": None, "status": 8, "count": 0}, 5000)[1] == 1
     assert verdict(None, 5000)[1] == 1
+
+
+# control timing and search starts
+
+def test_controls_off_edge_names_only_core_controls_between_edges():
+    changes = [(4000, "inject", 1), (4000, "r", 1), (5000, "cp_en", 0), (6000, "lock", 1), (8000, "band", 32)]
+    assert controls_off_edge(changes, [4000, 8000]) == [(5000, "cp_en")]
+    assert controls_off_edge(changes, [4000, 5000, 8000]) == []
+
+
+def test_search_starts_at_the_first_trial_code():
+    changes = [(10, "band", 32), (20, "band", 48), (30, "band", 0), (40, "r", 32), (50, "band", 32)]
+    assert search_starts(changes) == [10, 50]
+
+
+# lock rules
+
+def test_declaring_blocks_at_both_bounds_in_either_order():
+    quarter = [1] * 16 + [0] * 48
+    half = [1] * 32 + [0] * 32
+    over = [1] * 33 + [0] * 31
+    for samples in (quarter + half + over, over + half + quarter):
+        assert declaring_blocks(samples, 32) == 2
+        assert declaring_blocks(samples, 16) == 1
+    assert declaring_blocks(half + [0] * 63, 32) == 1, "a part block counted"
+
+
+def test_loss_rule_known_answers():
+    assert loss_rule_mean_cycles(1.0) == pytest.approx(32.0, abs=1e-9)
+    assert loss_rule_mean_cycles(0.5) * 4e-9 == pytest.approx(3.8, rel=0.02)
+    assert loss_rule_mean_cycles(0.4) * 4e-9 == pytest.approx(10739, rel=0.02)
+    assert loss_rule_mean_cycles(0.25) * 4e-9 > 1000 * 86400
+
+
+def test_loss_rule_refuses_a_rate_outside_zero_to_one():
+    for rate in (0.0, -0.2, 1.5):
+        with pytest.raises(ValueError):
+            loss_rule_mean_cycles(rate)
+    with pytest.raises(TypeError):
+        loss_rule_mean_cycles("0.4")
+
+
+# model tables
+
+def copy_tree(tmp_path):
+    for folder in ("spice", "model"):
+        shutil.copytree(ROOT / folder, tmp_path / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(ROOT / "signoff" / "siatick.limits.toml", tmp_path / "signoff")
+    return tmp_path
+
+
+def test_params_files_gives_three_current_tables(tmp_path):
+    tree = copy_tree(tmp_path)
+    assert {corner: path.name for corner, path in params_files(tree).items()} == \
+        {"tt": "params_tt.toml", "ss": "params_ss.toml", "ff": "params_ff.toml"}
+
+
+def test_params_files_refuses_a_changed_netlist(tmp_path):
+    tree = copy_tree(tmp_path)
+    netlist = tree / "spice" / "sia_cp.sp"
+    netlist.write_text(netlist.read_text() + "* changed\n")
+    with pytest.raises(StaleTable):
+        params_files(tree)
+
+
+def test_params_files_refuses_a_missing_table(tmp_path):
+    tree = copy_tree(tmp_path)
+    (tree / "model" / "params_ff.toml").unlink()
+    with pytest.raises(ValueError):
+        params_files(tree)

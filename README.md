@@ -100,6 +100,39 @@ Other targets:
 
 The project needs the machine's ngspice (with its vlnggen script), Verilator, Icarus Verilog, Yosys and the ASAP7 kit under `$PDK_ROOT`, and the `signoff` tool, which judges every row of the specification at each corner. `signoff run signoff/siatick.toml` runs it whole, and only `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists what is not met or not built yet, each with its reason. CI (`.ci/run`) runs `make test` and `signoff run signoff/siatick.toml`.
 
+## Control logic
+
+`sia_ctrl` runs on clk, the reference divided by 2, with a small second domain on cnt_clk (the ring divided by 16). Its sequence, search and lock rules are described in `doc/notes/logic-control.md`.
+
+| Port | Direction | Width | Timing | Function |
+|---|---|---|---|---|
+| clk | in | 1 | | 250 MHz logic clock from sia_div2, rising one divider delay after a reference rising edge |
+| rst_n | in | 1 | asynchronous assert | Reset, released inside on the second clk edge (and the second cnt_clk edge for the ring side) |
+| cnt_clk | in | 1 | | The ring divided by 16 (sia_presc) |
+| far | in | 1 | asynchronous | The detector's lock-window flag, synchronised by two flops |
+| addr, wdata, wen | in | 4, 8, 1 | set up to the clk rising edge | Register write, taken on the clk rising edge with wen high |
+| rdata | out | 8 | combinational from addr | Register read |
+| band | out | 6 | clk rising edge | Band code to the ring's banks |
+| r | out | 2 | clk rising edge | Ratio N - 6 to the select counter |
+| park | out | 1 | clk rising edge | Holds the select counter before injection |
+| inject | out | 1 | clk rising edge | Injection on, the counter switches the mux every N cycles |
+| cp_en | out | 1 | clk rising edge, cleared at once by the watchdog | Charge pump enable |
+| preset | out | 1 | clk rising edge | Holds vctrl at mid-rail |
+| bias_en | out | 1 | clk rising edge | V-I and pump bias enable, high from the first clk edge out of reset |
+| lock | out | 1 | clk rising edge, cleared at once by the watchdog | Lock |
+| irq | out | 1 | clk rising edge, raised at once by the watchdog | lock_lost, cal_fail or the watchdog |
+
+Every control to the core (band, r, park, inject, cp_en, preset) is a flop on clk registered from the next state, so the six change together on one clk rising edge. A ratio write while locked therefore opens the loop (inject and cp_en low, preset high) on the same edge that moves r. In the core, sia_ctr retimes park and inject onto the next reference falling edge, while cp_en, preset, r and band still reach the core straight from the logic, about 0.75 ns ahead of park and inject.
+
+| Address | Register | Bits |
+|---|---|---|
+| 0 | CTRL | 0 start (self-clearing, reads 0), 1 manual_band, 2 auto_relock, 4:3 ratio (N - 6), 5 keep_vctrl |
+| 1 | STATUS | 0 lock, 1 lock_lost, 2 cal_fail, 3 searching, 4 bad_ratio |
+| 2 | BAND | 5:0 search result, or the code used with manual_band |
+| 3 | COUNT | 7:0 last count |
+
+CTRL resets to 0x14 (N = 8, auto_relock on). A CTRL write with ratio 3 is dropped whole and sets bad_ratio. A start, or a write that changes the ratio, restarts the sequence. A restart clears cal_fail but is not counted as a loss of lock. lock_lost, cal_fail and bad_ratio are sticky and cleared by writing 1 to their bits. searching is high from the start of a sequence until lock or a failure. BAND can be written except while a count runs, and the code reaches the band output on the next clk edge. Addresses 4 to 15 read 0, and bits 7:6 of every register are reserved.
+
 ## Layout of the tree
 
 | Folder | Contents |
