@@ -472,11 +472,12 @@ async def reference_stopped(dut):
 
 
 async def reference_lost_in_search(dut, relock):
-    """Stop the reference for 1 us inside the third count of a search, then bring it back."""
+    """Stop the reference for 1 us inside the fourth count of a search, then bring it back. At tt
+    that count tries band 12, whose bit a clean search clears on the way to band 11."""
     params = fitted()
     loop = ClosedLoop(dut, params, 8)
     await loop.start(hold_write=None if relock else (CTRL, ctrl(8) & ~RELOCK))
-    await loop.slots(25 * 2 + 2 * 270 + 120)
+    await loop.slots(25 * 2 + 3 * 266 + 120)
     loop.reference = False
     await loop.slots(1)
     stopped = loop.reference_changes[-1][0]
@@ -490,7 +491,7 @@ async def reference_lost_in_search(dut, relock):
 
 @cocotb.test()
 async def reference_lost_mid_search(dut):
-    """The reference stops for 1 us during the search's third count. The ring keeps counting
+    """The reference stops for 1 us during the search's fourth count. The ring keeps counting
     while clk is stopped, so the count is dropped and the search starts again under
     auto_relock. The loop then locks on the band a clean search finds."""
     loop, params, stopped, back, band_at_stop = await reference_lost_in_search(dut, relock=True)

@@ -50,13 +50,15 @@ Up to the present design lock was declared at p up to one half, which the loss r
 
 The plain rule of the plan (64 clean cycles to lock, 4 of 16 to lose) drops a healthy lock. With far high one reference cycle in five, every 16 clk samples hold 3 or 4 high ones. Our rule declares a loop locked while far is high in at most a quarter of the cycles and drops it only when far is high in more than three quarters of them. A loop that is really out of lock (vctrl at a rail, a wrong band) holds its error beyond the window and keeps far high nearly every cycle.
 
-The logic bench runs both cases on the model with the tt table and replays the plain rule on the far samples that the logic saw (`signoff sim signoff/siatick.toml logic --corner tt`).
+The logic bench runs these cases on the model with the tt table and replays the plain rule on the far samples that the logic saw (`signoff sim signoff/siatick.toml logic`).
 
 | Case | far high | Plain rule drops in 10 us | Our rule |
 |---|---|---|---|
-| `far_one_cycle_in_five`: far forced one reference cycle in five | 20% | 124 | held |
-| `ripple_offset_jitter`: 16 ps window, 10 ps offset, 12.5 ps of 100 MHz ripple, 1.5 ps rms random (30 ps together, 26.7 ps peak error seen) | 40% | 249 | held |
-| `lock_loss_detected`: 300 ps a cycle beyond the ring's reach | nearly all | | lost after 138 ns |
+| `far_one_cycle_in_five`: far forced one reference cycle in five after lock | 20% | 124 | held |
+| `ripple_jitter_hold_100us`: 16 ps window, 20 ps of 100 MHz ripple, 2.5 ps rms random | 6% | 38 (in 100 us) | held for 100 us |
+| `far_rate_between_rules`: far forced at random in 40% of reference cycles from reset | 42% of the samples | | not declared, cal_fail at the lock timeout |
+| `ripple_offset_jitter`: 16 ps window, 10 ps offset, 12.5 ps of 100 MHz ripple, 1.5 ps rms random (30 ps together) | 39% | | not declared (a listed miss) |
+| `lock_loss_out_of_reach`: 600 ps a cycle beyond the ring's reach | nearly all | | lost after 138 ns |
 
 ## Counting the ring
 
