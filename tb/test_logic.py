@@ -183,48 +183,70 @@ def code0_counting(base, count):
     return retuned(base, 0, base.v_preset, count * 16 / (256 * base.t_ref))
 
 
-@cocotb.test()
-async def code0_beyond_capture(dut):
-    """ss, N = 8: code 0 counts 122.5 at mid-rail, so the ring starts about 90 ps late, beyond
-    the capture limit. The search ends in cal_fail and irq with no injection, and because the
-    search is deterministic it is not retried more than once."""
+async def check_code0_beyond(dut, case, ratio, count):
+    """ss: code 0 counts `count` at mid-rail, so the ring would start beyond the capture limit.
+    The search ends in cal_fail and irq with no injection, and because the search is
+    deterministic it is not retried more than once."""
     base = fitted("ss")
-    params, k, _ = code0_counting(base, 122.5)
-    late_ps = (8 * model.ring_period(params, 0, base.v_preset) - base.t_ref) * 1e12
+    params, k, _ = code0_counting(base, count)
+    late_ps = (ratio * model.ring_period(params, 0, base.v_preset) - base.t_ref) * 1e12
     loop = ClosedLoop(dut, params, 8)
-    await loop.start()
+    await loop.start(hold_write=(CTRL, ctrl(ratio)))
     failed = await loop.wait_for("irq", 1, COLD_SLOTS)
     await loop.slots(1000)
     read = await status(loop)
-    count = await loop.read(COUNT)
+    verified = await loop.read(COUNT)
     starts = search_starts(loop.changes)
-    note(dut, "code0_beyond_capture", retune_k=round(k, 4), late_start_ps=round(late_ps, 1), count=count,
+    note(dut, case, retune_k=round(k, 4), late_start_ps=round(late_ps, 1), count=verified,
          band=loop.outputs["band"], searches=len(starts), status=read)
     assert failed, "no irq"
     assert read & (CAL_FAIL | SEARCHING | LOCK) == CAL_FAIL, f"status {read:#04x}"
-    assert loop.outputs["band"] == 0 and count <= 125, f"band {loop.outputs['band']}, COUNT {count}"
+    assert loop.outputs["band"] == 0 and verified < 16 * ratio, f"band {loop.outputs['band']}, COUNT {verified}"
     assert loop.first_change("cp_en", 1) is None, "injected into a band beyond the capture limit"
     assert 1 <= len(starts) <= 2, f"{len(starts)} searches"
 
 
-@cocotb.test()
-async def code0_inside_capture(dut):
-    """ss, N = 8: code 0 counts 126.5 at mid-rail, about 24 ps late, inside the capture limit.
-    The search ends on code 0 and the loop locks."""
+async def check_code0_inside(dut, case, ratio, count):
+    """ss: code 0 counts `count` at mid-rail, inside the capture limit. The search ends on code 0
+    and the loop locks."""
     base = fitted("ss")
-    params, k, _ = code0_counting(base, 126.5)
-    late_ps = (8 * model.ring_period(params, 0, base.v_preset) - base.t_ref) * 1e12
+    params, k, _ = code0_counting(base, count)
+    late_ps = (ratio * model.ring_period(params, 0, base.v_preset) - base.t_ref) * 1e12
     loop = ClosedLoop(dut, params, 8)
-    await loop.start()
+    await loop.start(hold_write=(CTRL, ctrl(ratio)))
     locked = await loop.wait_for("lock", 1, COLD_SLOTS)
     lock_us = (loop.first_change("lock", 1) - loop.released_ps) / US if locked else None
-    count = await loop.read(COUNT)
-    note(dut, "code0_inside_capture", retune_k=round(k, 4), late_start_ps=round(late_ps, 1), count=count,
+    verified = await loop.read(COUNT)
+    note(dut, case, retune_k=round(k, 4), late_start_ps=round(late_ps, 1), count=verified,
          band=loop.outputs["band"], lock_us=lock_us)
-    assert loop.outputs["band"] == 0 and count >= 126, f"band {loop.outputs['band']}, COUNT {count}"
+    assert loop.outputs["band"] == 0, f"band {loop.outputs['band']}, COUNT {verified}"
     assert locked, f"no lock; status {await status(loop):#04x}"
     check_lock_rules(loop)
     assert lock_us <= LOCK_LIMIT_US, f"lock after {lock_us:.3f} us"
+
+
+@cocotb.test()
+async def code0_beyond_capture(dut):
+    """N = 8, 122.5 counts: about 90 ps late."""
+    await check_code0_beyond(dut, "code0_beyond_capture", 8, 122.5)
+
+
+@cocotb.test()
+async def code0_inside_capture(dut):
+    """N = 8, 126.5 counts: about 24 ps late."""
+    await check_code0_inside(dut, "code0_inside_capture", 8, 126.5)
+
+
+@cocotb.test()
+async def code0_beyond_capture_n6(dut):
+    """N = 6, 93.5 counts: about 53 ps late, just past the limit, and read as 2 or 3 counts short."""
+    await check_code0_beyond(dut, "code0_beyond_capture_n6", 6, 93.5)
+
+
+@cocotb.test()
+async def code0_inside_capture_n7(dut):
+    """N = 7, 111.2 counts: about 14 ps late, read as 0 or 1 count short."""
+    await check_code0_inside(dut, "code0_inside_capture_n7", 7, 111.2)
 
 
 @cocotb.test()

@@ -4,12 +4,14 @@ When every band bit is cleared the search ends on code 0, and its verifying coun
 
 Code 0 is now checked on its slow side against a capture limit of 52 ps (CAPTURE_PS in rtl/sia_ctrl.sv). Because a count c can come from a ring of just over c - 1 counts, the search accepts at most 2 counts short at N = 8 (latest start 48.0 ps) and 1 count short at N = 6 and 7 (42.6 and 36.4 ps). The table of the bound is in logic-control.md. A fast code 0 and code 63 keep the 14/256 check, and a failed end band still ends in cal_fail with no retry.
 
-The logic bench runs two cases on the ss table at N = 8, retuned so that code 0 counts a set amount at mid-rail (model, `signoff sim signoff/siatick.toml logic`):
+The logic bench runs four cases on the ss table, retuned so that code 0 counts a set amount at mid-rail (model, `signoff sim signoff/siatick.toml logic`):
 
-| Case | Code-0 count at mid-rail | Start, model | COUNT read | Result |
-|---|---|---|---|---|
-| `code0_beyond_capture` | 122.5 | 89.8 ps late | 122 | cal_fail and irq, one search, no injection |
-| `code0_inside_capture` | 126.5 | 23.7 ps late | 126 | band 0, lock at 4.083 us |
+| Case | N | Code-0 count at mid-rail | Start, model | COUNT read | Result |
+|---|---|---|---|---|---|
+| `code0_beyond_capture` | 8 | 122.5 | 89.8 ps late | 122 | cal_fail and irq, one search, no injection |
+| `code0_inside_capture` | 8 | 126.5 | 23.7 ps late | 126 | band 0, lock at 4.083 us |
+| `code0_beyond_capture_n6` | 6 | 93.5 | 53.5 ps late | 94 | cal_fail and irq, one search, no injection |
+| `code0_inside_capture_n7` | 7 | 111.2 | 14.4 ps late | 111 | band 0, lock at 4.095 us |
 
 With the logic as it was before this change (a copy of the tree with the earlier RTL and the present cases) `code0_beyond_capture` fails, because the model locks on the 89.8 ps late start.
 
