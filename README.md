@@ -90,7 +90,7 @@ Other targets:
 | Command | What it does |
 |---|---|
 | `make model` | The loop model fitted to the block benches at tt, ss and ff, and compared with the transistor loop on a reference phase step |
-| `make model-params` | Regenerates `model/params_tt.toml`, the typical table that the logic bench runs on |
+| `make model-params` | Regenerates `model/params_tt.toml`, `params_ss.toml` and `params_ff.toml`, the tables that the logic bench runs on, each with the digest of the netlists and corner it was fitted from |
 | `make line`, `mux`, `select`, `pfd`, `buffer`, `divider` | One block bench at `CORNER` |
 | `make logic`, `make reset` | The logic bench (cocotb on Icarus around the model) and the reset test |
 | `make phase-noise` | The model bench at tt, whose random-jitter estimate writes the phase noise by source, then `doc/img/phase_noise.png` |
@@ -139,7 +139,7 @@ CTRL resets to 0x14 (N = 8, auto_relock on). A CTRL write with ratio 3 is droppe
 |---|---|
 | `spice/` | One leaf block a file (`sia_mux`, `sia_stage`, `sia_bank`, `sia_vi`, `sia_cp`, `sia_pfd`, `sia_ctr`, `sia_div2`, `sia_buf`), the assemblies `sia_line`, `sia_presc` and `sia_core` that the benches include, and `junction.sp`, the per-fin junction rule every block uses |
 | `rtl/` | The control logic, `sia_ctrl.sv` |
-| `model/` | The sampled loop model (Python package) and its typical table |
+| `model/` | The sampled loop model (Python package) and its tables at tt, ss and ff |
 | `bench/` | Bench decks and scripts, the measurement code (`measure.py`) and the loop bench's d_cosim wrapper of the logic |
 | `tb/` | The logic bench (cocotb on Icarus around the model), the cold-start runner and the reset test |
 | `tests/` | pytest tests and planted faults (`tests/faults/`) |
