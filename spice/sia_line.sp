@@ -30,11 +30,17 @@ Xstage2 ref_n ref vbp vbn vdd vss sia_stage
 Xbank1 ref_n b0 b1 b2 b3 b4 b5 vss sia_bank
 Xbank2 ref b0 b1 b2 b3 b4 b5 vss sia_bank
 
-* gate load that fb carries beyond ref: the output buffer's first stage and one counter fin
-Nloadn load ref vss vss nmos_lvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)}    $ as the buffer's first nmos
-Nloadp load ref vdd vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}    $ the buffer's 3, and the counter's fb input has one pmos fin more than its ref input
+* load that fb carries beyond ref
+* A copy of the output buffer, both stages, so the first stage's input sees the same swing on
+* node a. The counter takes fb on one pmos fin more than ref.
+Nloadn1 load ref vss vss nmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}
+Nloadp1 load ref vdd vdd pmos_lvt l=20n nfin=9 asej={jarea(9)} adej={jarea(9)} psej={jperim(9)} pdej={jperim(9)}
+Nloadn2 load_out load vss vss nmos_lvt l=20n nfin=64 asej={jarea(64)} adej={jarea(64)} psej={jperim(64)} pdej={jperim(64)}
+Nloadp2 load_out load vdd vdd pmos_lvt l=20n nfin=76 asej={jarea(76)} adej={jarea(76)} psej={jperim(76)} pdej={jperim(76)}
+Nloadc vdd ref vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
 
 C1 ref_n 0 {cwire}
 C2 ref 0 {cwire}
 C3 load 0 {cwire}
+C4 load_out 0 {cwire}
 .ends sia_refline
