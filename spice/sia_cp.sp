@@ -62,17 +62,17 @@ Nbiasn nb nb vss vss nmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej=
 * sink bias amplifier
 * vbn rises when dump is above vctrl. NMOS and PMOS pairs work in parallel for rail-to-rail input.
 * Its offset moves dump off vctrl and, through the source and sink output conductance, the
-* pulse currents (about 0.1 ps of detector offset per mV), so pairs and loads have 8 fins.
-Nran ran dump rtn vss nmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}            $ NMOS pair works at the top of compliance; 8 fins for offset
-Nrbn vbn vctrl rtn vss nmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}        $ NMOS pair
+* pulse currents (about 0.1 ps of detector offset per mV), so pairs and loads have 16 fins.
+Nran ran dump rtn vss nmos_lvt l=40n nfin=16 asej={jarea(16)} adej={jarea(16)} psej={jperim(16)} pdej={jperim(16)}            $ NMOS pair works at the top of compliance; 16 fins for offset
+Nrbn vbn vctrl rtn vss nmos_lvt l=40n nfin=16 asej={jarea(16)} adej={jarea(16)} psej={jperim(16)} pdej={jperim(16)}        $ NMOS pair
 Nrtn rtn nb vss vss nmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}           $ NMOS tail
-Nrla ran ran vdd vdd pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}          $ mirror load, 8 fins for offset
-Nrlb vbn ran vdd vdd pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}          $ mirror load, 8 fins for offset
-Nrap rap dump rtp vdd pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}            $ PMOS pair works at the bottom of compliance; 8 fins for offset
-Nrbp vbn vctrl rtp vdd pmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}        $ PMOS pair
+Nrla ran ran vdd vdd pmos_lvt l=40n nfin=16 asej={jarea(16)} adej={jarea(16)} psej={jperim(16)} pdej={jperim(16)}          $ mirror load, 16 fins for offset
+Nrlb vbn ran vdd vdd pmos_lvt l=40n nfin=16 asej={jarea(16)} adej={jarea(16)} psej={jperim(16)} pdej={jperim(16)}          $ mirror load, 16 fins for offset
+Nrap rap dump rtp vdd pmos_lvt l=40n nfin=16 asej={jarea(16)} adej={jarea(16)} psej={jperim(16)} pdej={jperim(16)}            $ PMOS pair works at the bottom of compliance; 16 fins for offset
+Nrbp vbn vctrl rtp vdd pmos_lvt l=40n nfin=16 asej={jarea(16)} adej={jarea(16)} psej={jperim(16)} pdej={jperim(16)}        $ PMOS pair
 Nrtp rtp icp vdd vdd pmos_lvt l=40n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}          $ PMOS tail
-Nrlc rap rap vss vss nmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}          $ mirror load, 8 fins for offset
-Nrld vbn rap vss vss nmos_lvt l=40n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)}          $ mirror load, 8 fins for offset
+Nrlc rap rap vss vss nmos_lvt l=40n nfin=16 asej={jarea(16)} adej={jarea(16)} psej={jperim(16)} pdej={jperim(16)}          $ mirror load, 16 fins for offset
+Nrld vbn rap vss vss nmos_lvt l=40n nfin=16 asej={jarea(16)} adej={jarea(16)} psej={jperim(16)} pdej={jperim(16)}          $ mirror load, 16 fins for offset
 
 * preset to mid-rail
 Rpa vdd mid {50k*res_scale}                         $ 7 uA divider, settles Cf in a few ns

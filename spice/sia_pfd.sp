@@ -3,14 +3,14 @@
 .subckt sia_pfd ref fb sel en up upb dn dnb far vdd vss
 
 * clock inputs, equal on both sides
-Nrcan rcka ref vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}        $ light load on ref
-Nrcap rcka ref vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}        $ light load on ref
-Nrcn rck rcka vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}         $ drives the up flop's three clock gates
-Nrcp rck rcka vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}         $ drives the up flop's three clock gates
-Nfcan fcka fb vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}         $ light load on the ring node
-Nfcap fcka fb vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}         $ light load on the ring node
-Nfcn fck fcka vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}         $ same as the ref side
-Nfcp fck fcka vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}         $ same as the ref side
+Nrcan rcka ref vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}        $ 2 fins for matching on slow ring edges
+Nrcap rcka ref vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}        $ 2 fins for matching on slow ring edges
+Nrcn rck rcka vss vss nmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}         $ twice the first stage, same on both sides
+Nrcp rck rcka vdd vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}         $ twice the first stage, same on both sides
+Nfcan fcka fb vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}        $ 2 fins for matching on slow ring edges
+Nfcap fcka fb vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}        $ 2 fins for matching on slow ring edges
+Nfcn fck fcka vss vss nmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}         $ twice the first stage, same on both sides
+Nfcp fck fcka vdd vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)}         $ twice the first stage, same on both sides
 
 * detector flops
 * y is armed (precharged) while the clock is low. Outside the window a clock edge disarms it and
