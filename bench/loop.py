@@ -1,6 +1,7 @@
 """Closed loop on transistors with the control logic co-simulated: presets from short ring runs, then a settling run."""
 
 import argparse
+import copy
 import shutil
 import subprocess
 import sys
@@ -13,7 +14,11 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import mismatch  # noqa: E402
+import mismatch_table  # noqa: E402
+import mux as mux_bench  # noqa: E402
+import pfd as pfd_bench  # noqa: E402
 import spicekit  # noqa: E402
+from model import sources as model_sources  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 F_REF = 500e6
@@ -560,12 +565,15 @@ def step_response(corner, ratio, band, phase_step, guess, gain, workdir):
     return {"excursion": excursion, "t_win": t_step_win, "errors": step_errors, "preset": preset}
 
 
-def seed_entry(corner_name, path=SEED_TABLE):
-    """The table's entry at a corner: seeds, direction and the worst combined shift in seconds.
+def seed_entry(corner_name, path=SEED_TABLE, root=ROOT):
+    """The table's entry at a corner: seeds, direction and the table's combined shift in seconds.
 
-    A missing table, corner or field is an error."""
-    if not path.is_file():
-        raise spicekit.BenchError(f"{path} is missing; make mismatch writes it")
+    A table made from other netlists than the tree's, or a missing table, corner or field, is an
+    error."""
+    try:
+        model_sources.check(path, mismatch_table.sources_digest(root=root), mismatch_table.REMEDY)
+    except model_sources.StaleTable as error:
+        raise spicekit.BenchError(str(error)) from None
     with path.open("rb") as handle:
         entry = tomllib.load(handle).get(corner_name)
     if not isinstance(entry, dict):
@@ -584,22 +592,55 @@ def seed_entry(corner_name, path=SEED_TABLE):
     return found
 
 
-def worst_seeds(corner_name, path=SEED_TABLE):
+def worst_seeds(corner_name, path=SEED_TABLE, root=ROOT):
     """The table's mux and detector seeds at a corner."""
-    entry = seed_entry(corner_name, path)
+    entry = seed_entry(corner_name, path, root)
     return entry["mux_seed"], entry["pfd_seed"]
 
 
-def with_mismatch(injected, entry):
-    """Injected-cycle error with the table's worst combined shift of mux and detector mismatch.
+def seed_shift(skews, offsets, mux_seed, pfd_seed):
+    """Shift of the injected-cycle error in seconds by the two seeds, from the mux's signed skews
+    (seconds) and the detector's static offsets (ps), each keyed by seed with the matched at None.
 
-    The table's shift runs the way of the matched loop's own error; a table sought the other
-    way would make the sum smaller than the worst seeds can, so it is refused."""
+    The injected edge leaves the mux on the reference's path, so a seed moves the error by its
+    change of skew, and the loop settles where the detector leaves vctrl alone, so by minus its
+    change of offset."""
+    for name, found, seed in (("mux skew", skews, mux_seed), ("detector offset", offsets, pfd_seed)):
+        missing = [key for key in (None, seed) if key not in found]
+        if missing:
+            raise spicekit.BenchError(f"no {name} for " + ", ".join("matched" if k is None else f"seed {k}"
+                                                                   for k in missing))
+        if not np.all(np.isfinite([found[None], found[seed]])):
+            raise spicekit.BenchError(f"the {name} is not a number")
+    mux_shift = skews[mux_seed] - skews[None]
+    pfd_shift = -(offsets[pfd_seed] - offsets[None]) * 1e-12
+    return mux_shift, pfd_shift
+
+
+def with_mismatch(injected, entry, shift):
+    """Injected-cycle error with the worst seeds' measured shift of mux and detector mismatch.
+
+    The table's seeds were sought the way of the matched loop's own error; seeds sought the
+    other way would make the sum smaller than the worst seeds can, so they are refused."""
     if injected * entry["direction"] < 0:
         raise spicekit.BenchError(f"the seed table's direction {entry['direction']:+d} opposes the matched "
                                   f"loop's error {injected * 1e12:+.3f} ps; make mismatch with that error "
                                   "in LOOP_ERRORS")
-    return injected + entry["shift"]
+    return injected + shift
+
+
+def measured_shift(corner, entry):
+    """The table's worst seeds on short mux and detector windows, each against its matched run."""
+    sub = {}
+    for name in ("mux", "pfd"):
+        sub[name] = copy.copy(corner)
+        sub[name].dir = corner.dir / f"mismatch_{name}"
+        sub[name].dir.mkdir(parents=True, exist_ok=True)
+    rig, code, vctrl = mux_bench.matched_point(sub["mux"])
+    skews = {None: mux_bench.windows_run(rig, "inject", code, vctrl)[0]}
+    skews.update(mux_bench.seed_skews(sub["mux"], code, vctrl, [entry["mux_seed"]]))
+    offsets = pfd_bench.offsets(sub["pfd"], [entry["pfd_seed"]])
+    return seed_shift(skews, offsets, entry["mux_seed"], entry["pfd_seed"])
 
 
 def mismatched(corner, workdir):
@@ -626,10 +667,14 @@ def main():
     workdir = corner.dir / "loop"
     workdir.mkdir(parents=True, exist_ok=True)
 
-    # The run is matched, and injected_error_ps adds the seed table's worst combined shift of the
-    # mux and of the detector with the pump. With the worst seeds on the devices the loop at tt
-    # settled too slowly to give a lock time in this run (doc/notes/mismatch-runs.md).
+    # The run is matched, and injected_error_ps adds the shift that the table's worst seeds of the
+    # mux and of the detector with the pump give on short windows of their own benches. With the
+    # worst seeds on the whole loop its gain fell below the floor (doc/notes/mismatch-runs.md).
     entry = seed_entry(corner.name)
+    if not args.seeds:
+        started = time.monotonic()
+        mux_shift, pfd_shift = measured_shift(corner, entry)
+        mismatch_s = time.monotonic() - started
     if args.seeds:
         corner.netlist, mux_seed, pfd_seed = mismatched(corner, workdir)
         print(f"mismatch_mux_seed = {mux_seed}")
@@ -703,9 +748,13 @@ def main():
         print(f"injected_error_ps = {abs(injected) * 1e12:.3f}")
         print(f"injected_signed_ps = {injected * 1e12:.3f}")
     else:
-        print(f"injected_error_ps = {abs(with_mismatch(injected, entry)) * 1e12:.3f}")
+        print(f"injected_error_ps = {abs(with_mismatch(injected, entry, mux_shift + pfd_shift)) * 1e12:.3f}")
         print(f"injected_matched_ps = {injected * 1e12:.3f}")
-        print(f"mismatch_shift_ps = {entry['shift'] * 1e12:.3f}")
+        print(f"mismatch_shift_ps = {(mux_shift + pfd_shift) * 1e12:.3f}")
+        print(f"mismatch_mux_shift_ps = {mux_shift * 1e12:.3f}")
+        print(f"mismatch_pfd_shift_ps = {pfd_shift * 1e12:.3f}")
+        print(f"mismatch_table_shift_ps = {entry['shift'] * 1e12:.3f}")
+        print(f"mismatch_seconds = {mismatch_s:.0f}")
     print(f"power_mw = {power * 1e3:.4f}")
     if run.worst is not None and np.isfinite(run.worst):
         print(f"dropout_worst_ps = {run.worst * 1e12:.2f}")

@@ -54,33 +54,46 @@ def seed_count():
     return int(text)
 
 
-def main():
-    corner = spicekit.Corner()
-    seeds = seed_count()
+def matched_point(corner):
+    """Rig, band and vctrl for 4 GHz free-running at the corner."""
     rig = injection.Rig(corner)
     tuning = injection.Tuning(rig)
-
-    # band and vctrl for 4 GHz, then a start from park with three compared windows
     tuning.measure([(c, tuning.mid) for c in (0, 21, 42, 63)], rig.sweep_stop, slow_ok=True)
     home = tuning.code_for(injection.T_REF / RATIO)
     tuning.measure([(c, tuning.mid) for c in (home - 1, home, home + 1) if 0 <= c <= 63])
     code, vctrl = tuning.setting(injection.T_REF / RATIO, tuning.slope(home))
     print(f"# band {code}, vctrl {vctrl:.4f} V for 4.0 GHz free-running", file=sys.stderr)
+    return rig, code, vctrl
+
+
+def seed_skews(corner, code, vctrl, seeds):
+    """Signed ref-to-fb skew in seconds of each seed of mismatch on the mux, at one band and vctrl."""
+    text = corner.netlist.read_text()
+    skews = {}
+    for seed in seeds:
+        cells = corner.dir / f"cells_seed{seed}.sp"
+        cells.write_text(mismatch.netlist(text, seed, corner.sigma_vt1, MISMATCH_CELLS))
+        seeded = injection.Rig(corner, cells=cells)
+        skews[seed], _ = windows_run(seeded, f"inject_seed{seed}", code, vctrl)
+    return skews
+
+
+def main():
+    corner = spicekit.Corner()
+    seeds = seed_count()
+
+    # band and vctrl for 4 GHz, then a start from park with three compared windows
+    rig, code, vctrl = matched_point(corner)
     skew, level = windows_run(rig, "inject", code, vctrl)
     results = {"ref_fb_skew_ps": abs(skew) * 1e12, "ref_fb_skew_signed_ps": skew * 1e12,
                "least_level_frac": level / rig.vdd}
 
     # mismatch seeds at the same band and vctrl
     if seeds:
-        text = corner.netlist.read_text()
-        skews = {}
         started = time.monotonic()
-        for seed in range(1, seeds + 1):
-            cells = corner.dir / f"cells_seed{seed}.sp"
-            cells.write_text(mismatch.netlist(text, seed, corner.sigma_vt1, MISMATCH_CELLS))
-            seeded = injection.Rig(corner, cells=cells)
-            skews[seed], _ = windows_run(seeded, f"inject_seed{seed}", code, vctrl)
-            results[f"skew_seed{seed}_ps"] = skews[seed] * 1e12
+        skews = seed_skews(corner, code, vctrl, range(1, seeds + 1))
+        for seed, value in skews.items():
+            results[f"skew_seed{seed}_ps"] = value * 1e12
         worst = max(skews, key=lambda s: (abs(skews[s]), -s))
         results["skew_worst_seed"] = worst
         results["skew_worst_ps"] = skews[worst] * 1e12

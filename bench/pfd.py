@@ -782,30 +782,39 @@ def seed_count():
 
 
 def seed_offsets(corner, drivers, delay, timings, seeds, corrections):
-    """Static offset of the matched detector and pump and of each seed, by the same three windows."""
+    """Static offset in ps of the matched detector and pump (key None) and of each seed, by the
+    same two windows."""
     late = corrections(OFFSET_CASES)
-    figures = {"offset_matched_ps": static_offset(corner, drivers, delay, timings, "pfd_offset", late=late)}
+    offsets = {None: static_offset(corner, drivers, delay, timings, "pfd_offset", late=late)}
     text = corner.netlist.read_text()
-    offsets = {}
-    started = time.monotonic()
-    for seed in range(1, seeds + 1):
+    for seed in seeds:
         cells = corner.dir / f"cells_seed{seed}.sp"
         cells.write_text(mismatch.netlist(text, seed, corner.sigma_vt1, MISMATCH_CELLS))
         offsets[seed] = static_offset(corner, drivers, delay, timings, f"pfd_offset_seed{seed}", cells, late)
-        figures[f"offset_seed{seed}_ps"] = offsets[seed]
-    worst = max(offsets, key=lambda s: (abs(offsets[s] - figures["offset_matched_ps"]), -s))
-    figures["offset_worst_seed"] = worst
-    figures["offset_worst_ps"] = offsets[worst]
-    figures["seed_seconds"] = (time.monotonic() - started) / seeds
-    return figures
+    return offsets
 
 
-def offsets_only(corner, drivers, timings, seeds):
+def offsets(corner, seeds, timings=None):
     """The seed runs: closes placed by a run of the stages alone, then the matched and seeded offsets."""
+    timings = {} if timings is None else timings
+    drivers = kit_file(corner)
+    stage_cells(corner)
     held = edge_plan(corner, drivers, timings, OFFSET_CASES, 2)
     total = close_corrections(OFFSET_CASES, held, *lags(corner))
     delay = float(np.median(total(OFFSET_CASES)))
-    figures = seed_offsets(corner, drivers, delay, timings, seeds, lambda cases: total(cases) - delay)
+    return seed_offsets(corner, drivers, delay, timings, seeds, lambda cases: total(cases) - delay)
+
+
+def offsets_only(corner, timings, seeds):
+    started = time.monotonic()
+    found = offsets(corner, range(1, seeds + 1), timings)
+    matched = found.pop(None)
+    figures = {"offset_matched_ps": matched}
+    figures.update({f"offset_seed{seed}_ps": value for seed, value in found.items()})
+    worst = max(found, key=lambda s: (abs(found[s] - matched), -s))
+    figures["offset_worst_seed"] = worst
+    figures["offset_worst_ps"] = found[worst]
+    figures["seed_seconds"] = (time.monotonic() - started) / (seeds + 1)
     for name, value in figures.items():
         print(f"{name} = {value:.0f}" if name.endswith("seed") else f"{name} = {value:.4g}")
     for name, seconds in timings.items():
@@ -824,10 +833,10 @@ def main():
     try:
         corner = spicekit.Corner()
         seeds = seed_count()
+        if seeds:
+            return offsets_only(corner, timings, seeds)
         drivers = kit_file(corner)
         stage_cells(corner)
-        if seeds:
-            return offsets_only(corner, drivers, timings, seeds)
 
         deck, t_stop = pump_deck(corner, drivers)
         log = run_deck(deck, corner, "pfd_pump", t_stop, timings)

@@ -1,12 +1,18 @@
 """Mismatch netlists, worst seeds and the seed table."""
 
+import shutil
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 import loop
 import mismatch
 import mismatch_table
+from model import sources
 from spicekit import BenchError
+
+ROOT = Path(__file__).resolve().parent.parent
 
 NETLIST = """* two cells
 .subckt sia_pfd a b vdd vss
@@ -126,38 +132,101 @@ def test_figures_reads_numbers_and_refuses_garble(tmp_path):
         mismatch_table.figures(tmp_path / "absent.log")
 
 
-def test_table_round_trip_into_the_loop(tmp_path):
-    entry = {"direction": 1, "mux_seed": 7, "mux_shift_ps": 0.3, "pfd_seed": 12, "pfd_shift_ps": 1.1,
-             "combined_shift_ps": 1.4}
+@pytest.fixture
+def tree(tmp_path):
+    """A copy of the netlists and corners that a table's digest is made from."""
+    root = tmp_path / "tree"
+    shutil.copytree(ROOT / "spice", root / "spice")
+    (root / "signoff").mkdir()
+    shutil.copy(ROOT / "signoff" / "siatick.limits.toml", root / "signoff")
+    return root
+
+
+ENTRY = {"direction": 1, "mux_seed": 7, "mux_shift_ps": 0.3, "pfd_seed": 12, "pfd_shift_ps": 1.1,
+         "combined_shift_ps": 1.4}
+
+
+def table_of(tree, entries, seeds=20):
+    return mismatch_table.table(entries, seeds, "make mismatch", mismatch_table.sources_digest(seeds, tree))
+
+
+def test_table_round_trip_into_the_loop(tmp_path, tree):
     path = tmp_path / "seeds.toml"
-    path.write_text(mismatch_table.table({"tt": entry}, 20, "make mismatch"))
-    assert loop.worst_seeds("tt", path) == (7, 12)
-    assert loop.seed_entry("tt", path)["shift"] == pytest.approx(1.4e-12)
-    with pytest.raises(BenchError):
-        loop.worst_seeds("ss", path)
-    with pytest.raises(BenchError):
-        loop.worst_seeds("tt", tmp_path / "absent.toml")
-    path.write_text("[tt]\nmux_seed = 7\n")
-    with pytest.raises(BenchError):
-        loop.worst_seeds("tt", path)
+    path.write_text(table_of(tree, {"tt": ENTRY}))
+    assert loop.worst_seeds("tt", path, tree) == (7, 12)
+    assert loop.seed_entry("tt", path, tree)["shift"] == pytest.approx(1.4e-12)
+    with pytest.raises(BenchError, match="no seeds for ss"):
+        loop.worst_seeds("ss", path, tree)
+    with pytest.raises(BenchError, match="missing"):
+        loop.worst_seeds("tt", tmp_path / "absent.toml", tree)
+    text = path.read_text()
+    path.write_text(text[:text.index("[tt]")] + "[tt]\nmux_seed = 7\n")
+    with pytest.raises(BenchError, match="pfd_seed"):
+        loop.worst_seeds("tt", path, tree)
+
+
+def test_table_records_its_sources_among_the_first_comments(tree):
+    text = table_of(tree, {"tt": ENTRY})
+    head = [line for line in text.splitlines()[:8] if line.startswith("#")]
+    assert sources.line(mismatch_table.sources_digest(20, tree)) in head
+    assert mismatch_table.sources_digest(20, tree) != mismatch_table.sources_digest(10, tree)
+
+
+def test_loop_refuses_a_table_from_other_netlists(tmp_path, tree):
+    path = tmp_path / "seeds.toml"
+    path.write_text(table_of(tree, {"tt": ENTRY}))
+    assert loop.worst_seeds("tt", path, tree) == (7, 12)
+    deck = tree / "spice" / "sia_pfd.sp"
+    deck.write_text(deck.read_text().replace("nfin=5", "nfin=6", 1))
+    with pytest.raises(BenchError, match="regenerate it with make mismatch"):
+        loop.seed_entry("tt", path, tree)
+    # a table of another seed count, or with no digest, is refused as well
+    path.write_text(table_of(tree, {"tt": ENTRY}, seeds=10))
+    with pytest.raises(BenchError, match="make mismatch"):
+        loop.seed_entry("tt", path, tree)
+    path.write_text("[tt]\nmux_seed = 7\npfd_seed = 12\ndirection = 1\ncombined_shift_ps = 1.4\n")
+    with pytest.raises(BenchError, match="no digest"):
+        loop.seed_entry("tt", path, tree)
+
+
+def test_seed_shift_adds_skew_and_minus_offset():
+    skews = {None: 0.5e-12, 3: 1.7e-12, 4: -0.1e-12}
+    offsets = {None: -4.0, 9: -6.5, 2: -1.0}
+    mux_shift, pfd_shift = loop.seed_shift(skews, offsets, 3, 9)
+    assert mux_shift == pytest.approx(1.2e-12)
+    assert pfd_shift == pytest.approx(2.5e-12)
+    mux_shift, pfd_shift = loop.seed_shift(skews, offsets, 4, 2)
+    assert mux_shift == pytest.approx(-0.6e-12)
+    assert pfd_shift == pytest.approx(-3.0e-12)
+
+
+def test_seed_shift_missing_or_garbled_fails():
+    skews = {None: 0.5e-12, 3: 1.7e-12}
+    offsets = {None: -4.0, 9: -6.5}
+    with pytest.raises(BenchError, match="seed 4"):
+        loop.seed_shift(skews, offsets, 4, 9)
+    with pytest.raises(BenchError, match="matched"):
+        loop.seed_shift({3: 1.7e-12}, offsets, 3, 9)
+    with pytest.raises(BenchError, match="not a number"):
+        loop.seed_shift(skews, {None: -4.0, 9: float("nan")}, 3, 9)
 
 
 def test_with_mismatch_adds_the_shift_the_loop_error_way():
-    late = {"direction": 1, "shift": 1.4e-12}
-    assert loop.with_mismatch(2.0e-12, late) == pytest.approx(3.4e-12)
-    early = {"direction": -1, "shift": -14.4e-12}
-    assert loop.with_mismatch(-2.4e-12, early) == pytest.approx(-16.8e-12)
-    # a table sought the other way is refused rather than let shrink the error
+    late = {"direction": 1}
+    assert loop.with_mismatch(2.0e-12, late, 1.4e-12) == pytest.approx(3.4e-12)
+    early = {"direction": -1}
+    assert loop.with_mismatch(-2.4e-12, early, -5.6e-12) == pytest.approx(-8.0e-12)
+    # seeds sought the other way are refused rather than let shrink the error
     with pytest.raises(BenchError):
-        loop.with_mismatch(2.0e-12, early)
+        loop.with_mismatch(2.0e-12, early, -5.6e-12)
     with pytest.raises(BenchError):
-        loop.with_mismatch(-2.0e-12, late)
+        loop.with_mismatch(-2.0e-12, late, 1.4e-12)
 
 
-def test_seed_entry_refuses_a_shift_against_its_direction(tmp_path):
+def test_seed_entry_refuses_a_shift_against_its_direction(tmp_path, tree):
     path = tmp_path / "seeds.toml"
-    path.write_text("[tt]\nmux_seed = 7\npfd_seed = 12\ndirection = 1\ncombined_shift_ps = -1.5\n")
-    with pytest.raises(BenchError):
-        loop.seed_entry("tt", path)
-    path.write_text("[tt]\nmux_seed = 7\npfd_seed = 12\ndirection = 1\ncombined_shift_ps = 1.5\n")
-    assert loop.seed_entry("tt", path)["shift"] == pytest.approx(1.5e-12)
+    path.write_text(table_of(tree, {"tt": {**ENTRY, "combined_shift_ps": -1.5}}))
+    with pytest.raises(BenchError, match="combined_shift_ps"):
+        loop.seed_entry("tt", path, tree)
+    path.write_text(table_of(tree, {"tt": {**ENTRY, "combined_shift_ps": 1.5}}))
+    assert loop.seed_entry("tt", path, tree)["shift"] == pytest.approx(1.5e-12)
