@@ -49,14 +49,17 @@ line mux select pfd buffer divider: $(DEPS)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # 20 fixed mismatch seeds of the mux and of the detector with the pump at each corner, one
-# ngspice run at a time in each, then the table of worst seeds that the loop bench applies.
-# signoff sim exits 1 on any row missed, so the table script judges the runs by their figures.
+# ngspice run at a time in each, then the table of worst seeds whose shift the loop bench measures.
+# The table records a digest of the netlists and corners, and the loop bench refuses it once
+# they change. signoff sim exits 1 on any row missed, so the table script judges the runs by
+# their figures.
 SEEDS = 20
 MISMATCH_OUT = build/signoff/mismatch
 # the matched loop's signed injected-cycle error (loop bench with --matched, N = 8), which sets
 # the direction in which the worst seeds are sought; a corner without one takes the worse way
 LOOP_ERRORS = tt=-2.426 ff=-1.488
 mismatch-mux mismatch-pfd: mismatch-%: $(DEPS)
+	rm -rf $(MISMATCH_OUT)-$*
 	-MISMATCH_SEEDS=$(SEEDS) signoff sim $(CONFIG) $* --corner tt,ss,ff -j 1 --out $(MISMATCH_OUT)-$*
 
 mismatch: mismatch-mux mismatch-pfd

@@ -748,13 +748,14 @@ def main():
         print(f"injected_error_ps = {abs(injected) * 1e12:.3f}")
         print(f"injected_signed_ps = {injected * 1e12:.3f}")
     else:
-        print(f"injected_error_ps = {abs(with_mismatch(injected, entry, mux_shift + pfd_shift)) * 1e12:.3f}")
+        # the matched error goes first, so that a refused table still shows which way to seek
         print(f"injected_matched_ps = {injected * 1e12:.3f}")
         print(f"mismatch_shift_ps = {(mux_shift + pfd_shift) * 1e12:.3f}")
         print(f"mismatch_mux_shift_ps = {mux_shift * 1e12:.3f}")
         print(f"mismatch_pfd_shift_ps = {pfd_shift * 1e12:.3f}")
         print(f"mismatch_table_shift_ps = {entry['shift'] * 1e12:.3f}")
         print(f"mismatch_seconds = {mismatch_s:.0f}")
+        print(f"injected_error_ps = {abs(with_mismatch(injected, entry, mux_shift + pfd_shift)) * 1e12:.3f}")
     print(f"power_mw = {power * 1e3:.4f}")
     if run.worst is not None and np.isfinite(run.worst):
         print(f"dropout_worst_ps = {run.worst * 1e12:.2f}")
