@@ -579,7 +579,7 @@ def seed_entry(corner_name, path=SEED_TABLE, root=ROOT):
     if not isinstance(entry, dict):
         raise spicekit.BenchError(f"{path} has no seeds for {corner_name}")
     found = {}
-    for key in ("mux_seed", "pfd_seed", "direction"):
+    for key in ("mux_seed", "pfd_seed", "direction", "other_mux_seed", "other_pfd_seed"):
         value = entry.get(key)
         if not isinstance(value, int) or isinstance(value, bool) or value == 0 or \
                 (key != "direction" and value < 1) or (key == "direction" and value not in (1, -1)):
@@ -617,30 +617,30 @@ def seed_shift(skews, offsets, mux_seed, pfd_seed):
     return mux_shift, pfd_shift
 
 
-def with_mismatch(injected, entry, shift):
-    """Injected-cycle error with the worst seeds' measured shift of mux and detector mismatch.
+def with_mismatch(injected, shifts):
+    """Injected-cycle error with the measured shift of each pair of seeds, the largest in size.
 
-    The table's seeds were sought the way of the matched loop's own error; seeds sought the
-    other way would make the sum smaller than the worst seeds can, so they are refused."""
-    if injected * entry["direction"] < 0:
-        raise spicekit.BenchError(f"the seed table's direction {entry['direction']:+d} opposes the matched "
-                                  f"loop's error {injected * 1e12:+.3f} ps; make mismatch with that error "
-                                  "in LOOP_ERRORS")
-    return injected + shift
+    The table's seeds move the error furthest either way, and with a small matched error either
+    way can end furthest from zero, so both are taken."""
+    if not shifts or not np.all(np.isfinite(list(shifts))):
+        raise spicekit.BenchError(f"no measured mismatch shift among {shifts!r}")
+    return max((injected + shift for shift in shifts), key=abs)
 
 
 def measured_shift(corner, entry):
-    """The table's worst seeds on short mux and detector windows, each against its matched run."""
+    """Shifts in seconds of the table's seed pairs, this way and the other, on short mux and
+    detector windows, each against its own matched run."""
     sub = {}
     for name in ("mux", "pfd"):
         sub[name] = copy.copy(corner)
         sub[name].dir = corner.dir / f"mismatch_{name}"
         sub[name].dir.mkdir(parents=True, exist_ok=True)
+    pairs = [(entry["mux_seed"], entry["pfd_seed"]), (entry["other_mux_seed"], entry["other_pfd_seed"])]
     rig, code, vctrl = mux_bench.matched_point(sub["mux"])
     skews = {None: mux_bench.windows_run(rig, "inject", code, vctrl)[0]}
-    skews.update(mux_bench.seed_skews(sub["mux"], code, vctrl, [entry["mux_seed"]]))
-    offsets = pfd_bench.offsets(sub["pfd"], [entry["pfd_seed"]])
-    return seed_shift(skews, offsets, entry["mux_seed"], entry["pfd_seed"])
+    skews.update(mux_bench.seed_skews(sub["mux"], code, vctrl, sorted({m for m, _ in pairs})))
+    offsets = pfd_bench.offsets(sub["pfd"], sorted({d for _, d in pairs}))
+    return [seed_shift(skews, offsets, mux_seed, pfd_seed) for mux_seed, pfd_seed in pairs]
 
 
 def mismatched(corner, workdir):
@@ -668,12 +668,13 @@ def main():
     workdir.mkdir(parents=True, exist_ok=True)
 
     # The run is matched, and injected_error_ps adds the shift that the table's worst seeds of the
-    # mux and of the detector with the pump give on short windows of their own benches. With the
-    # worst seeds on the whole loop its gain fell below the floor (doc/notes/mismatch-runs.md).
+    # mux and of the detector with the pump give on short windows of their own benches, either
+    # way. With the worst seeds on the whole loop its gain fell below the floor
+    # (doc/notes/mismatch-runs.md).
     entry = seed_entry(corner.name)
     if not args.seeds:
         started = time.monotonic()
-        mux_shift, pfd_shift = measured_shift(corner, entry)
+        (mux_shift, pfd_shift), (other_mux, other_pfd) = measured_shift(corner, entry)
         mismatch_s = time.monotonic() - started
     if args.seeds:
         corner.netlist, mux_seed, pfd_seed = mismatched(corner, workdir)
@@ -748,14 +749,15 @@ def main():
         print(f"injected_error_ps = {abs(injected) * 1e12:.3f}")
         print(f"injected_signed_ps = {injected * 1e12:.3f}")
     else:
-        # the matched error goes first, so that a refused table still shows which way to seek
+        shifts = [mux_shift + pfd_shift, other_mux + other_pfd]
+        print(f"injected_error_ps = {abs(with_mismatch(injected, shifts)) * 1e12:.3f}")
         print(f"injected_matched_ps = {injected * 1e12:.3f}")
-        print(f"mismatch_shift_ps = {(mux_shift + pfd_shift) * 1e12:.3f}")
+        print(f"mismatch_shift_ps = {shifts[0] * 1e12:.3f}")
         print(f"mismatch_mux_shift_ps = {mux_shift * 1e12:.3f}")
         print(f"mismatch_pfd_shift_ps = {pfd_shift * 1e12:.3f}")
         print(f"mismatch_table_shift_ps = {entry['shift'] * 1e12:.3f}")
+        print(f"mismatch_other_shift_ps = {shifts[1] * 1e12:.3f}")
         print(f"mismatch_seconds = {mismatch_s:.0f}")
-        print(f"injected_error_ps = {abs(with_mismatch(injected, entry, mux_shift + pfd_shift)) * 1e12:.3f}")
     print(f"power_mw = {power * 1e3:.4f}")
     if run.worst is not None and np.isfinite(run.worst):
         print(f"dropout_worst_ps = {run.worst * 1e12:.2f}")

@@ -74,10 +74,13 @@ def corner_entry(mux, pfd, count, loop_error=None):
         chosen = picks(1 if loop_error > 0 else -1)
     else:
         raise ValueError(f"the matched loop's error {loop_error!r} gives no direction")
+    # A small matched error can end further out the other way, so those seeds are kept as well
+    other = picks(-chosen["direction"])
     entry = {"matched_skew_ps": skew, "matched_offset_ps": offset}
     if loop_error is not None:
         entry["matched_loop_error_ps"] = loop_error
-    return {**entry, **chosen}
+    return {**entry, **chosen, "other_mux_seed": other["mux_seed"], "other_pfd_seed": other["pfd_seed"],
+            "other_combined_shift_ps": other["combined_shift_ps"]}
 
 
 def table(entries, count, command, digest):
@@ -85,7 +88,8 @@ def table(entries, count, command, digest):
              "# and of the detector with the pump, at each corner); not edited by hand. Per corner: the",
              "# matched figures, the direction of the matched loop's injected-cycle error, and for each",
              "# block the seed that moves that error furthest that way, with the shift in ps. The loop",
-             "# bench measures the shift of mux_seed on sia_mux and of pfd_seed on sia_pfd and sia_cp.",
+             "# bench measures the shift of mux_seed on sia_mux and of pfd_seed on sia_pfd and sia_cp, and",
+             "# of the other_ seeds, which move the error furthest the other way.",
              model.sources.line(digest),
              f"seeds = {count}", ""]
     for corner, entry in entries.items():

@@ -93,11 +93,14 @@ def test_corner_entry_follows_the_loop_error():
     assert entry["mux_shift_ps"] == pytest.approx(0.9)
     assert entry["pfd_shift_ps"] == pytest.approx(1.5)
     assert entry["combined_shift_ps"] == pytest.approx(2.4)
+    assert (entry["other_mux_seed"], entry["other_pfd_seed"]) == (3, 1)
+    assert entry["other_combined_shift_ps"] == pytest.approx(-2.4)
     # an early loop picks the other ends
     early = mismatch_table.corner_entry(mux, pfd, 3, -2.5)
     assert early["direction"] == -1
     assert (early["mux_seed"], early["pfd_seed"]) == (3, 1)
     assert early["combined_shift_ps"] == pytest.approx(-1.4 - 1.0)
+    assert (early["other_mux_seed"], early["other_pfd_seed"]) == (2, 2)
     with pytest.raises(ValueError):
         mismatch_table.corner_entry(mux, pfd, 3, 0.0)
 
@@ -143,7 +146,7 @@ def tree(tmp_path):
 
 
 ENTRY = {"direction": 1, "mux_seed": 7, "mux_shift_ps": 0.3, "pfd_seed": 12, "pfd_shift_ps": 1.1,
-         "combined_shift_ps": 1.4}
+         "combined_shift_ps": 1.4, "other_mux_seed": 3, "other_pfd_seed": 5, "other_combined_shift_ps": -2.0}
 
 
 def table_of(tree, entries, seeds=20):
@@ -163,6 +166,10 @@ def test_table_round_trip_into_the_loop(tmp_path, tree):
     path.write_text(text[:text.index("[tt]")] + "[tt]\nmux_seed = 7\n")
     with pytest.raises(BenchError, match="pfd_seed"):
         loop.worst_seeds("tt", path, tree)
+    no_other = {key: value for key, value in ENTRY.items() if key != "other_pfd_seed"}
+    path.write_text(table_of(tree, {"tt": no_other}))
+    with pytest.raises(BenchError, match="other_pfd_seed"):
+        loop.seed_entry("tt", path, tree)
 
 
 def test_table_records_its_sources_among_the_first_comments(tree):
@@ -211,16 +218,16 @@ def test_seed_shift_missing_or_garbled_fails():
         loop.seed_shift(skews, {None: -4.0, 9: float("nan")}, 3, 9)
 
 
-def test_with_mismatch_adds_the_shift_the_loop_error_way():
-    late = {"direction": 1}
-    assert loop.with_mismatch(2.0e-12, late, 1.4e-12) == pytest.approx(3.4e-12)
-    early = {"direction": -1}
-    assert loop.with_mismatch(-2.4e-12, early, -5.6e-12) == pytest.approx(-8.0e-12)
-    # seeds sought the other way are refused rather than let shrink the error
+def test_with_mismatch_takes_the_pair_that_ends_furthest_out():
+    # the matched error's own way
+    assert loop.with_mismatch(-2.4e-12, [-5.6e-12, 4.0e-12]) == pytest.approx(-8.0e-12)
+    # a small matched error ends further out the other way, in either order of the pairs
+    assert loop.with_mismatch(-0.5e-12, [-5.6e-12, 9.1e-12]) == pytest.approx(8.6e-12)
+    assert loop.with_mismatch(-0.5e-12, [9.1e-12, -5.6e-12]) == pytest.approx(8.6e-12)
     with pytest.raises(BenchError):
-        loop.with_mismatch(2.0e-12, early, -5.6e-12)
+        loop.with_mismatch(-0.5e-12, [])
     with pytest.raises(BenchError):
-        loop.with_mismatch(-2.0e-12, late, 1.4e-12)
+        loop.with_mismatch(-0.5e-12, [1e-12, float("nan")])
 
 
 def test_seed_entry_refuses_a_shift_against_its_direction(tmp_path, tree):
