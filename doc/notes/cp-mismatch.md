@@ -66,9 +66,49 @@ The charge gain stays where it was: 0.1139 mV/ps at tt against 0.1123 with the o
 
 The detector bench's pump deck holds one branch on vctrl for the whole DC sweep, which the sink loop cannot balance, so its up_dn_mismatch_pct, cp_current_ua, cp_per_icp and filter_cap_ff no longer mean what they did (168.8 %, 88.8 uA, 11.2 and 359 fF at tt). The capacitance probe runs with en low, when dump is tied to vctrl, so it reads Cf with the 200 fF of dump added; with en high vctrl sees only Cf. In a scratch deck of the pump alone at ss (ideal 6.7 uA into icp, vctrl forced, 36 ps pulses every 2 ns, 20 cycles averaged) an up pulse alone delivers 0.62 fC at 0.3 vdd and 0.53 fC at 0.7 vdd, and both pulses together leave a net charge of +0.1, -0.8, -1.1, -2.3 and -9.2 % of the up pulse's charge at 0.3, 0.4, 0.5, 0.6 and 0.7 vdd. Near the top of the window at ss the down current therefore wins by several percent, which the old pump's DC sweep (1.6 % at worst at ss) did not show; the old pump was not run in this deck, so we cannot yet say whether the difference is the pump or the deck.
 
+## Sizes for matching
+
+The pump's amplifier pairs and mirror loads went from 8 to 16 fins, and the detector's clock inputs from 1 and 2 fins to 2 and 4 fins on both sides. The pump's source and its bias diode stay as they were, since with the self-balanced sink their mismatch moves the pump current and not the offset. The source and sink were left alone for the same reason.
+
+Detector bench rows after the change (`signoff sim signoff/siatick.toml pfd --corner C -j 1`, schematic, 1.7 minutes wall at tt), against the last CI run in the README:
+
+| Figure | tt before / after | ss before / after | ff before / after | Limit |
+|---|---|---|---|---|
+| lock_window (ps) | 20.37 / 24.33 | 29.25 / 29.62 | 19.07 / 19.13 | 16 to 30 |
+| charge_gain (mV/ps) | 0.1081 / 0.10825 | 0.07606 / 0.07534 | 0.1571 / 0.15261 | 0.0593 to 0.21 |
+| one_sided_pulse (ps) | 127.6 / 127.5 | 150.4 / 150.5 | 112 / 112 | at most 160 |
+| linear_range (ps) | 86 / 87 | 89 / 89 | 85 / 85 | at least 85 |
+| cp_current_ua (after) | 15.68 | 13.34 | 19.05 | |
+
+Every row holds at the three corners. The charge gain moved by +0.1, -0.9 and -2.9 %. The lock window at ss is 0.4 ps inside its limit and at tt it rose by 4 ps; the bench's search mixes two latch histories (`doc/notes/pfd-window-spread.md`), and we did not trace which part of the 4 ps is that.
+
+The spread of the static offset over the 20 seeds of `make mismatch` on this tree (change from the matched offset, ps):
+
+| Corner | Matched | One sigma | Least (seed) | Most (seed) |
+|---|---|---|---|---|
+| tt | -4.31 | 1.93 | -4.73 (3) | +3.24 (2) |
+| ss | -5.01 | 3.28 | -9.14 (3) | +5.21 (5) |
+| ff | -3.74 | 1.45 | -3.61 (3) | +2.15 (5) |
+
+That is well under the 5 to 7 ps of the replica pump, but at tt it is no better than the 1.97 ps of the self-balanced pump in the table above, and at ss it is wider (2.75 ps there). Those seeds ran on the tree before the detector's delayed set device, and the seeds were not run on this tree just before the sizes changed, so this note cannot split the change between the two.
+
+To see what sets seed 3 at ss we used the scratch driver of the first section again (`bench/pfd.py`'s edge plan and static offset on the ss run folder of `make mismatch-pfd`, schematic, 3.4 minutes wall). Seed 3 on `sia_pfd` alone moves the offset by -9.13 ps, on `sia_cp` alone by -1.24 ps, and on both by -9.14 ps (the seed run). The detector's own devices set it, and one sigma of each device's own gives (ps):
+
+| Device | Role | Fins | Offset per sigma |
+|---|---|---|---|
+| Nrcan, Nfcan | clock input nmos, ref and fb | 2 | -1.27, +1.10 |
+| Nrcap, Nfcap | clock input pmos | 2 | +0.30, -0.28 |
+| Nupxnb, Ndnnb | end of the up and dn pulses, gated by cut | 1 | +1.00, -0.89 |
+| Nupxpa, Ndnpa | the same gates' pmos | 2 | -0.21, +0.15 |
+| Nuqna, Ndqna | flop clock devices | 5 | -0.18, +0.16 |
+| Nupxna, Ndnna | start of the pulses | 1 | +0.08, -0.07 |
+| Nuynk, Ndynk | disarm | 1 | +0.02, +0.00 |
+
+Four devices set most of it: the nmos of each clock input, which starts the flop's clock edge from the slow ring edge, and the one-fin device of each output stage that ends its pulse on cut, which is weak on purpose and so switches slowly. Their sum in quadrature is 2.1 ps at ss. Halving it takes 8-fin clock input nmos, which load ref and fb with 6 fins more each (about 2.4 % of the ring's speed at ss, where code 0 has 2.8 % of headroom), and 4-fin end devices with a cut driver scaled to keep the overlap. Neither was tried.
+
 ## Open
 
 - The preset and en paths were run only in the scratch deck (tt): vbn lands within 1 mV and dump within 1.4 mV of their working values when preset falls. The transistor loop runs them in full.
 - The pump's net charge near the top of the window at ss (9.2 % of a pulse at 0.7 vdd, scratch deck) needs the old pump in the same deck, and a look at the amplifier's offset there, where only its NMOS pair works.
 - The start-up copy could be switched off while pre is low, to give back about 20 uW (32 uA at 0.7 V).
-- A larger amplifier (16 fins) would take the pump's part down by about another 0.4 ps at one sigma; the detector's part needs its own sizing.
+- The detector's clock input nmos and the one-fin devices that end its pulses on cut (previous section).

@@ -10,41 +10,37 @@ ASAP7 has no mismatch models, so mismatch is a fixed-seed threshold shift (`delv
 - the detector bench with `MISMATCH_SEEDS=20`: instead of its sweep it places two windows at ±5 ps (closed the counter's lag after the later edge, from a run of the reference stages alone) and takes the static offset as the zero of the line through their vctrl steps, for the matched detector and pump and for each seed of `sia_pfd` and `sia_cp`;
 - `bench/mismatch_table.py`, which writes `bench/mismatch_seeds.toml` from the two benches' output.
 
-A seed moves the injected-cycle error by its change of mux skew (reference path less ring path) and by minus its change of static offset (fb less reference), because the injected edge leaves the mux on the reference's path and the loop settles where the detector and pump leave vctrl alone. The table keeps, per corner and block, the seed that moves the error furthest in the direction of the matched loop's own error. That direction comes from the matched loop bench at tt and ff (-2.426 and -1.488 ps, the injected cycle short at both; see `doc/notes/mux-ref-stage.md`), passed to the table script by the Makefile's LOOP_ERRORS. The loop was not run at ss, so there the table takes the direction in which the two blocks' worst seeds together move the error further.
+The table's first comment lines record a sha256 digest of every netlist in spice/ and of the three corners' parameters and the seed count (`model/sources.py`). The loop bench computes the same digest from the tree and refuses a table whose digest differs, so any netlist change means a fresh `make mismatch` before the loop bench runs again. The mux and detector halves take about 25 and 19 minutes wall and can run side by side.
 
-The loop bench runs matched and adds the table's combined shift at its corner to the injected cycle's signed error before it prints injected_error_ps, so the figure holds the matched loop's error and the worst shift of both blocks' mismatch in the same direction. It refuses a table whose direction opposes the loop's own error at that corner, since adding that shift would shrink the figure. With `--seeds` it puts the table's seeds on the devices instead, in every deck of the run, presets too; that was the first plan, and the next section shows why it is not the default.
+A seed moves the injected-cycle error by its change of mux skew (reference path less ring path) and by minus its change of static offset (fb less reference), because the injected edge leaves the mux on the reference's path and the loop settles where the detector and pump leave vctrl alone. The table keeps, per corner and block, the seed that moves the error furthest in the direction of the matched loop's own error, and under `other_` the seeds that move it furthest the other way. That direction comes from the matched loop bench, passed to the table script by the Makefile's LOOP_ERRORS. A corner without one takes the direction in which the two blocks' worst seeds together move the error further.
+
+The loop bench runs the loop matched. Before the loop run it reruns the mux bench's three compared windows at its own 4 GHz band and vctrl, matched and with each table seed on `sia_mux`, and the detector bench's two offset windows, matched and with each table seed on `sia_pfd` and `sia_cp` (the same functions as `make mismatch`, in subfolders of its run folder). It adds each pair's measured shift to the matched loop's signed injected-cycle error and prints the larger in size as injected_error_ps, with injected_matched_ps, the measured shifts and the table's own shift beside it. Both ways are taken because a matched error of a ps or less can end further from zero the other way. The table thus only chooses the seeds, and the figure comes from simulations of the tree it runs on. The short windows take about 3 minutes a corner. With `--seeds` the bench puts the table's seeds on the devices of the whole loop instead; the section on the loop with the worst seeds shows why that is not the default.
 
 ## Figures
 
-`make mismatch` on this tree (schematic, `MISMATCH_SEEDS=20`, the detector bench with sia_stage and sia_bank among its cells), the machine shared with up to eight other simulations. The mux runs took 35.1 minutes wall for the three corners (28 to 38 s a seed), the detector runs 22.1 minutes (17 to 25 s a seed).
+`make mismatch` on this tree (schematic, `MISMATCH_SEEDS=20`), the two halves side by side on a machine shared with other simulations: the mux half took 25.5 minutes wall (21 to 25 s a seed), the detector half about 15 minutes within a 18.9-minute job that also ran the detector bench at ss and ff. Changes from the matched figure, in ps:
 
-Mux ref-to-fb skew (reference path less ring path), in ps:
+| Corner | Mux skew, matched | Mux sigma | Mux least, most (seed) | Offset, matched | Offset sigma | Offset least, most (seed) |
+|---|---|---|---|---|---|---|
+| tt | 0.219 | 0.67 | -1.50 (18), +1.36 (6) | -4.31 | 1.93 | -4.73 (3), +3.24 (2) |
+| ss | 0.149 | 0.71 | -1.66 (18), +1.35 (6) | -5.01 | 3.28 | -9.14 (3), +5.21 (5) |
+| ff | 0.192 | 0.62 | -1.37 (18), +1.29 (6) | -3.74 | 1.45 | -3.61 (3), +2.15 (5) |
 
-| Corner | Matched | Seeds, least to most | Standard deviation | Worst seed |
-|---|---|---|---|---|
-| tt | -0.049 | -1.506 to 1.264 | 0.66 | 18 (-1.506) |
-| ss | -0.286 | -1.883 to 0.980 | 0.69 | 18 (-1.883) |
-| ff | 0.051 | -1.319 to 1.308 | 0.62 | 18 (-1.319) |
+The mux stays within its 2 ps budget at every corner and seed. The detector with the pump spreads 1.5 to 3.3 ps at one sigma, against 5 to 7 ps with the replica pump of the first runs, and still over the 2.5 ps that the budget gives the detector's input skew and the pump's mismatch together. Seed 3 at ss is set by the detector's own devices (`doc/notes/cp-mismatch.md`).
 
-Static offset of the detector with the pump (fb less reference at which a window leaves vctrl alone), in ps:
+The table, written with the LOOP_ERRORS then in the Makefile (the matched loop short at tt and ff, none at ss), holds:
 
-| Corner | Matched | Seeds, least to most | Standard deviation | Worst seed |
-|---|---|---|---|---|
-| tt | -3.73 | -14.32 to 9.22 | 6.2 | 6 (9.22) |
-| ss | -4.60 | -13.34 to 6.82 | 4.9 | 6 (6.82) |
-| ff | -3.08 | -17.47 to 10.22 | 6.8 | 16 (-17.47) |
+| Corner | Direction | Seeds that way (mux, detector) | Shift (ps) | Seeds the other way | Shift (ps) |
+|---|---|---|---|---|---|
+| tt | short | 18, 2 | -4.74 | 6, 3 | +6.08 |
+| ss | long, the worse way | 6, 3 | +10.49 | 18, 5 | -6.87 |
+| ff | short | 18, 5 | -3.52 | 6, 3 | +4.90 |
 
-The mux stays within its 2 ps budget at every corner and seed. The detector with the pump does not stay within the 2.5 ps that the budget gives the detector's input skew and the pump's mismatch together: its offset spreads by 5 to 7 ps at one sigma. The review estimated 3.5 ps at one sigma from the pump's mismatch alone; these runs put mismatch on the detector and the pump together and do not separate the two.
+LOOP_RESULTS
 
-The table (`bench/mismatch_seeds.toml`) then holds:
+## The loop with the worst seeds (replica pump)
 
-| Corner | Direction | Mux seed (shift, ps) | Detector seed (shift, ps) | Together (ps) |
-|---|---|---|---|---|
-| tt | short, from the matched loop | 18 (-1.46) | 6 (-12.95) | -14.41 |
-| ss | short, the worse way | 18 (-1.60) | 6 (-11.42) | -13.01 |
-| ff | short, from the matched loop | 18 (-1.37) | 6 (-13.30) | -14.66 |
-
-## The loop with the worst seeds
+These runs were made on an earlier tree, with the replica pump and the table of its seeds (mux seed 18, detector seed 6, combined shifts of -13 to -15 ps).
 
 ### Worst seeds on the devices
 
@@ -58,4 +54,6 @@ The loop bench as committed, at tt and N = 8 (`signoff sim signoff/siatick.toml 
 
 ## What follows
 
-The mux's mismatch is small (at most 1.9 ps of skew), and the injected-cycle error with mismatch is set by the detector with the pump. Larger or longer pump current devices, or a pump whose up and down currents are trimmed against each other, would be the first remedies, and the detector's flops on slow edges would need a look of their own; none was tried here.
+The mux's mismatch is small (at most 1.7 ps of skew), and the injected-cycle error with mismatch is set by the detector. The self-balanced pump took the pump's part down, and at ss the detector's clock input nmos and the one-fin devices that end its pulses on cut are now most of the spread; `doc/notes/cp-mismatch.md` gives their figures and the sizes that would halve them.
+
+The table goes stale whenever a netlist changes, and the loop bench then refuses it, so `make mismatch` must run again after every netlist change that lands.
