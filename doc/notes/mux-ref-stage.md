@@ -6,7 +6,7 @@ The mux bench gave a ref-to-fb fall skew of 7.9 ps at tt, 8.8 at ss and 6.7 at f
 
 ## Fix
 
-The reference now passes through two ring stages before it reaches anything that compares it with fb. The assembly `sia_refline` in `spice/sia_line.sp` holds two `sia_stage` instances on the ring's own vbp and vbn, each with a `sia_bank` at the ring's band code, as the ring's third and fourth stages. The second stage drives the reference's net exactly as stage 4 drives fb. We load it with the bank at the same code rather than a fixed capacitor because the bank is most of a ring node's load and changes with the band, so only the same code gives the same edge at every band, corner and ratio. What fb carries beyond the reference, the output buffer and one more pmos fin of the counter, hangs on the reference as a copy of `sia_buf`'s two stages (8 and 9 fins, then 64 and 76 fins into a wire load) and a one-fin pmos gate. The first version had a 3 and 4 fin gate load there, about 11 fins short of the buffer's input, which neither the mux bench (kit inverters on both inputs) nor the detector bench (both inputs through the reference stages) could see.
+The reference now passes through two ring stages before it reaches anything that compares it with fb. The assembly `sia_refline` in `spice/sia_line.sp` holds two `sia_stage` instances on the ring's own vbp and vbn, each with a `sia_bank` at the ring's band code, as the ring's third and fourth stages. The second stage drives the reference's net exactly as stage 4 drives fb. We load it with the bank at the same code rather than a fixed capacitor because the bank is most of a ring node's load and changes with the band, so only the same code gives the same edge at every band, corner and ratio. What fb carries beyond the reference, the output buffer and one more pmos fin of the counter, hangs on the reference as a copy of `sia_buf`'s two stages (8 and 9 fins, then 64 and 76 fins into a wire load) and a one-fin pmos gate. The first version had a 3 and 4 fin gate load there, about 11 fins short of the buffer's input, which neither the mux bench (kit inverters on both inputs) nor the detector bench (both inputs through the reference stages) could see. With the buffer copy the mux bench at tt (`signoff sim signoff/siatick.toml mux --corner tt -j 1`, schematic, 32 s wall) reads a skew of +0.219 ps and a sel-rise level of 0.9856, against -0.049 ps before. Note that its rig still loads fb with a kit inverter in place of the buffer, so in that bench the reference is now the heavier input.
 
 `sia_core` places `sia_refline` between the core's reference pin and the mux, the select counter and the detector, so the counter retimes park and inject on the shaped reference's falling edge and retires sel after the later of the shaped reference and fb. The divider that makes the logic clock stays on the kit-driven reference. The injection rig of the mux, select and model benches (`bench/injection.py`) builds the same stages and adds a kit inverter on the shaped reference for the detector's pin, as it does on fb. The loop and step benches read the reference where the blocks take it (`xcore.ref_shaped`).
 
