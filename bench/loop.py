@@ -720,7 +720,9 @@ def main():
     t_ref = measure.crossings(t, wave["xcore.ref_shaped"], half, "rise")
     t_out = measure.crossings(t, wave["clk_out"], half, "fall")
     injected = measure.injected_error(t_out, t_ref)
-    power = measure.mean_power(t, -wave["i(vdd)"], corner.vdd, t_locked - 10 * T_REF, t_locked)
+    # ngspice prints the stop time to six digits, which can round past the last sample
+    t_power = min(t_locked, t[-1])
+    power = measure.mean_power(t, -wave["i(vdd)"], corner.vdd, t_power - 10 * T_REF, t_power)
     logic_lock = measure.crossings(t, wave["lock"], half, "rise")
 
     print(f"band_code = {preset['code']}")
