@@ -90,7 +90,7 @@ The spread of the static offset over the 20 seeds of `make mismatch` on this tre
 | ss | -5.01 | 3.28 | -9.14 (3) | +5.21 (5) |
 | ff | -3.74 | 1.45 | -3.61 (3) | +2.15 (5) |
 
-That is well under the 5 to 7 ps of the replica pump, but at tt it is no better than the 1.97 ps of the self-balanced pump in the table above, and at ss it is wider (2.75 ps there). Those seeds ran on the tree before the detector's delayed set device, and the seeds were not run on this tree just before the sizes changed, so this note cannot split the change between the two.
+That is well under the 5 to 7 ps of the replica pump, but at tt it is no better than the 1.97 ps of the self-balanced pump in the table above, and at ss it is wider (2.75 ps there). Those seeds ran on the tree before the detector's delayed set device. On this tree with the old sizes (the same 20 seeds at ss through the scratch driver below, with the previous `sia_pfd` and `sia_cp` put back into the run folder's netlist, 4.1 minutes wall) the spread is 3.78 ps at one sigma, from -10.15 (seed 3) to +6.36 ps (seed 5), so the new sizes took it down by 13 % at ss. The old sizes were not run at tt or ff.
 
 To see what sets seed 3 at ss we used the scratch driver of the first section again (`bench/pfd.py`'s edge plan and static offset on the ss run folder of `make mismatch-pfd`, schematic, 3.4 minutes wall). Seed 3 on `sia_pfd` alone moves the offset by -9.13 ps, on `sia_cp` alone by -1.24 ps, and on both by -9.14 ps (the seed run). The detector's own devices set it, and one sigma of each device's own gives (ps):
 
@@ -104,7 +104,7 @@ To see what sets seed 3 at ss we used the scratch driver of the first section ag
 | Nupxna, Ndnna | start of the pulses | 1 | +0.08, -0.07 |
 | Nuynk, Ndynk | disarm | 1 | +0.02, +0.00 |
 
-Four devices set most of it: the nmos of each clock input, which starts the flop's clock edge from the slow ring edge, and the one-fin device of each output stage that ends its pulse on cut, which is weak on purpose and so switches slowly. Their sum in quadrature is 2.1 ps at ss. Halving it takes 8-fin clock input nmos, which load ref and fb with 6 fins more each (about 2.4 % of the ring's speed at ss, where code 0 has 2.8 % of headroom), and 4-fin end devices with a cut driver scaled to keep the overlap. Neither was tried.
+Four devices set most of it: the nmos of each clock input, which starts the flop's clock edge from the slow ring edge, and the one-fin device of each output stage that ends its pulse on cut, which is weak on purpose and so switches slowly. Their sum in quadrature is 2.1 ps at ss. As a trial we gave the two clock input nmos 8 fins and the two end devices 4 fins in the run folder's netlist at ss, nothing else changed, and ran the same 20 seeds through the scratch driver (4.6 minutes wall). The spread fell from 3.28 to 2.10 ps at one sigma (-4.25 ps at seed 3, +3.48 ps at seed 5), and the matched offset moved from -5.01 to -1.52 ps, because the clock inputs now fall faster than they rise and the heavier cut load lengthens the overlap. The detector bench's rows were not run with these sizes. The 8-fin nmos load ref and fb with 6 fins more each, about 2.4 % of the ring's speed at ss, where code 0 has 2.8 % of headroom, so the trial is not committed. A cut driver scaled with its load would keep the overlap where it is.
 
 ## Open
 
