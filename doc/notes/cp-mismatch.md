@@ -68,7 +68,7 @@ The detector bench's pump deck holds one branch on vctrl for the whole DC sweep,
 
 ## Sizes for matching
 
-The pump's amplifier pairs and mirror loads went from 8 to 16 fins, and the detector's clock inputs from 1 and 2 fins to 2 and 4 fins on both sides. The pump's source and its bias diode stay as they were, since with the self-balanced sink their mismatch moves the pump current and not the offset. The source and sink were left alone for the same reason.
+The pump's amplifier pairs and mirror loads went from 8 to 16 fins, and the detector's clock inputs from 1 and 2 fins to 2 and 4 fins on both sides. The pump's source, sink and bias diode stay as they were, because with the self-balanced sink their mismatch moves the pump current and not the offset.
 
 Detector bench rows after the change (`signoff sim signoff/siatick.toml pfd --corner C -j 1`, schematic, 1.7 minutes wall at tt), against the last CI run in the README:
 
@@ -104,7 +104,7 @@ To see what sets seed 3 at ss we used the scratch driver of the first section ag
 | Nupxna, Ndnna | start of the pulses | 1 | +0.08, -0.07 |
 | Nuynk, Ndynk | disarm | 1 | +0.02, +0.00 |
 
-Four devices set most of it: the nmos of each clock input, which starts the flop's clock edge from the slow ring edge, and the one-fin device of each output stage that ends its pulse on cut, which is weak on purpose and so switches slowly. Their sum in quadrature is 2.1 ps at ss. As a trial we gave the two clock input nmos 8 fins and the two end devices 4 fins in the run folder's netlist at ss, nothing else changed, and ran the same 20 seeds through the scratch driver (4.6 minutes wall). The spread fell from 3.28 to 2.10 ps at one sigma (-4.25 ps at seed 3, +3.48 ps at seed 5), and the matched offset moved from -5.01 to -1.52 ps, because the clock inputs now fall faster than they rise and the heavier cut load lengthens the overlap. The detector bench's rows were not run with these sizes. The 8-fin nmos load ref and fb with 6 fins more each, about 2.4 % of the ring's speed at ss, where code 0 has 2.8 % of headroom, so the trial is not committed. A cut driver scaled with its load would keep the overlap where it is.
+Four devices set most of it: the nmos of each clock input, which starts the flop's clock edge from the slow ring edge, and the one-fin device of each output stage that ends its pulse on cut, which is weak on purpose and so switches slowly. Their sum in quadrature is 2.1 ps at ss. As a trial we gave the two clock input nmos 8 fins and the two end devices 4 fins in the run folder's netlist at ss, nothing else changed, and ran the same 20 seeds through the scratch driver (4.6 minutes wall). The spread fell from 3.28 to 2.10 ps at one sigma (-4.25 ps at seed 3, +3.48 ps at seed 5), and the matched offset moved from -5.01 to -1.52 ps, which we did not trace. The detector bench's rows were not run with these sizes. The 8-fin nmos load ref and fb with 6 fins more each, about 2.4 % of the ring's speed at ss by the output buffer's figure of 0.4 % a fin, where code 0 has 2.8 % of headroom, so the trial is not committed. The end devices' larger gates also load cut, whose driver is weak on purpose to set the overlap, so that driver would need scaling with them.
 
 ## Open
 

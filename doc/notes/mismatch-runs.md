@@ -36,7 +36,16 @@ The table, written with the LOOP_ERRORS then in the Makefile (the matched loop s
 | ss | long, the worse way | 6, 3 | +10.49 | 18, 5 | -6.87 |
 | ff | short | 18, 5 | -3.52 | 6, 3 | +4.90 |
 
-LOOP_RESULTS
+The loop bench on this tree (`signoff sim signoff/siatick.toml loop --corner C --at ratio=8 -j 1`, with `--out` for the second corner run beside the first; schematic, matched loop, the shifts from its own short windows), in ps:
+
+| Corner | Matched error | Shift that way | Shift the other way | injected_error_ps | Wall time (short windows) |
+|---|---|---|---|---|---|
+| tt | -0.671 | -4.736 | +6.083 | 5.412 | 13.0 min (2.0 min) |
+| ss | -1.229 | +10.487 | -6.868 | 9.259 | 12.9 min (2.0 min) |
+
+The shifts that the loop bench measures agree with the table's to within 0.01 ps, because they are the same decks at the same corner. At ss the figure comes from the way opposite to the matched error, and the matched error's own way alone would give 8.10 ps. At tt the two ways give 5.407 and 5.412 ps. The same runs give lock_ns 35.96 and 45.95, loop_gain 0.1287 and 0.104, power_mw 0.3527 and 0.2716, dropout_cycles 8 and 9 at tt and ss; the power at tt is 2 % over the last CI run's 0.345 mW, which is about what the buffer copy on the reference adds.
+
+LOOP_FF
 
 ## The loop with the worst seeds (replica pump)
 
