@@ -55,9 +55,10 @@ line mux select pfd buffer divider: $(DEPS)
 # their figures.
 SEEDS = 20
 MISMATCH_OUT = build/signoff/mismatch
-# the matched loop's signed injected-cycle error (loop bench with --matched, N = 8), which sets
-# the direction in which the worst seeds are sought; a corner without one takes the worse way
-LOOP_ERRORS = tt=-2.426 ff=-1.488
+# the matched loop's signed injected-cycle error (the loop bench's injected_matched_ps, N = 8),
+# which names the table's own way; the table keeps the worst seeds the other way too, and a
+# corner without an error takes the worse way as its own
+LOOP_ERRORS = tt=-0.671 ss=-1.229 ff=-0.406
 mismatch-mux mismatch-pfd: mismatch-%: $(DEPS)
 	rm -rf $(MISMATCH_OUT)-$*
 	-MISMATCH_SEEDS=$(SEEDS) signoff sim $(CONFIG) $* --corner tt,ss,ff -j 1 --out $(MISMATCH_OUT)-$*

@@ -28,13 +28,15 @@ The loop bench runs the loop matched. Before the loop run it reruns the mux benc
 
 The mux stays within its 2 ps budget at every corner and seed. The detector with the pump spreads 1.5 to 3.3 ps at one sigma, against 5 to 7 ps with the replica pump of the first runs, and still over the 2.5 ps that the budget gives the detector's input skew and the pump's mismatch together. Seed 3 at ss is set by the detector's own devices (`doc/notes/cp-mismatch.md`).
 
-The table, written with the LOOP_ERRORS then in the Makefile (the matched loop short at tt and ff, none at ss), holds:
+The table, written with the matched errors of the loop runs below in LOOP_ERRORS, holds:
 
 | Corner | Direction | Seeds that way (mux, detector) | Shift (ps) | Seeds the other way | Shift (ps) |
 |---|---|---|---|---|---|
 | tt | short | 18, 2 | -4.74 | 6, 3 | +6.08 |
-| ss | long, the worse way | 6, 3 | +10.49 | 18, 5 | -6.87 |
+| ss | short | 18, 5 | -6.87 | 6, 3 | +10.49 |
 | ff | short | 18, 5 | -3.52 | 6, 3 | +4.90 |
+
+The loop runs were made with the first table of these runs, which had the old LOOP_ERRORS (none at ss, so ss took the long way as its own). Both tables hold the same seed pairs at every corner, and the loop bench measures both pairs, so the figures below hold for either.
 
 The loop bench on this tree (`signoff sim signoff/siatick.toml loop --corner C --at ratio=8 -j 1`, with `--out` for the second corner run beside the first; schematic, matched loop, the shifts from its own short windows), in ps:
 
@@ -42,10 +44,11 @@ The loop bench on this tree (`signoff sim signoff/siatick.toml loop --corner C -
 |---|---|---|---|---|---|
 | tt | -0.671 | -4.736 | +6.083 | 5.412 | 13.0 min (2.0 min) |
 | ss | -1.229 | +10.487 | -6.868 | 9.259 | 12.9 min (2.0 min) |
+| ff | -0.406 | -3.525 | +4.902 | 4.496 | 16.0 min (2.0 min) |
 
-The shifts that the loop bench measures agree with the table's to within 0.01 ps, because they are the same decks at the same corner. At ss the figure comes from the way opposite to the matched error, and the matched error's own way alone would give 8.10 ps. At tt the two ways give 5.407 and 5.412 ps. The same runs give lock_ns 35.96 and 45.95, loop_gain 0.1287 and 0.104, power_mw 0.3527 and 0.2716, dropout_cycles 8 and 9 at tt and ss; the power at tt is 2 % over the last CI run's 0.345 mW, which is about what the buffer copy on the reference adds.
+The shifts that the loop bench measures agree with the table's to within 0.01 ps, because they are the same decks at the same corner. At ss the figure comes from the way opposite to the matched error, and the matched error's own way alone would give 8.10 ps. At tt the two ways give 5.407 and 5.412 ps, and at ff 3.93 and 4.50 ps. Every corner meets the 10 ps row, ss with 0.74 ps to spare. The same runs give lock_ns 35.96, 45.95 and 29.97, loop_gain 0.1287, 0.104 and 0.1652, power_mw 0.3527, 0.2716 and 0.4933, and dropout_cycles 8, 9 and 8 at tt, ss and ff; the power at tt is 2 % over the last CI run's 0.345 mW, most likely the buffer copy on the reference, whose share was not measured.
 
-LOOP_FF
+The first ff run stopped after the loop had locked, on its power figure: ngspice prints the stop time to six digits, and at 92.5 ns that rounded past the last sample (92.50036 ns printed as 92.5004 ns), so the power window ended outside the data. The bench now ends that window at the last sample, and the ff figures above are from the rerun.
 
 ## The loop with the worst seeds (replica pump)
 
