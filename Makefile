@@ -50,11 +50,12 @@ line mux select pfd buffer divider: $(DEPS)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # 20 fixed mismatch seeds of the mux and of the detector with the pump at each corner, one
-# ngspice run at a time in each, then the table of worst seeds whose shift the loop bench measures.
+# ngspice run at a time in each (the corners side by side with MISMATCH_JOBS=3), then the table of worst seeds whose shift the loop bench measures.
 # The table records a digest of the netlists and corners, and the loop bench refuses it once
 # they change. signoff sim exits 1 on any row missed, so the table script judges the runs by
 # their figures.
 SEEDS = 20
+MISMATCH_JOBS ?= 1
 MISMATCH_OUT = build/signoff/mismatch
 # the matched loop's signed injected-cycle error (the loop bench's injected_matched_ps, N = 8),
 # which names the table's own way; the table keeps the worst seeds the other way too, and a
@@ -62,7 +63,7 @@ MISMATCH_OUT = build/signoff/mismatch
 LOOP_ERRORS = tt=-0.671 ss=-1.229 ff=-0.406
 mismatch-mux mismatch-pfd: mismatch-%: $(DEPS)
 	rm -rf $(MISMATCH_OUT)-$*
-	-MISMATCH_SEEDS=$(SEEDS) signoff sim $(CONFIG) $* --corner tt,ss,ff -j 1 --out $(MISMATCH_OUT)-$*
+	-MISMATCH_SEEDS=$(SEEDS) signoff sim $(CONFIG) $* --corner tt,ss,ff -j $(MISMATCH_JOBS) --out $(MISMATCH_OUT)-$*
 
 mismatch: mismatch-mux mismatch-pfd
 	$(PYTHON) bench/mismatch_table.py $(MISMATCH_OUT)-mux/spec $(MISMATCH_OUT)-pfd/spec --seeds $(SEEDS) --loop $(LOOP_ERRORS) > bench/mismatch_seeds.toml.new
