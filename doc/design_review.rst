@@ -293,9 +293,16 @@ unless a row says the model or the RTL. Each names the bench that made it, run t
        which starts 110 to 130 ps late, while the transistors capture only about 55 ps; the
        model corrects every window and still locks in 4.08 us.
      - high
-     - Open. Accept a slow code 0 only inside the capture limit, and let the model lose a window
-       that starts past it.
-     - Not built yet: select bench late_capture_ps, logic-bench cases on the ss table.
+     - The search accepts a slow code 0 only while its latest start, the bound plus one count,
+       stays within 52 ps (2 counts short at N = 8, 1 at N = 6 and 7; doc/notes/logic-capture-limit.md). The select bench prints late_capture_ps, the largest late start at N = 6 and 8
+       whose windows read true, as the project row late_capture (at least 52 ps). The model
+       loses a window that starts later than its own bench's measured capture limit (far set, no
+       correction), so a start the chip would lose ends at the lock timeout in the model too
+       (doc/notes/select-capture-limit.md).
+     - Select bench at tt, ss and ff (late_capture 53.8, 55.5 and 56.8 ps in the helpers' runs);
+       logic-bench cases code0_beyond_capture (count 122.5, cal_fail, one search),
+       code0_inside_capture (126.5, lock), and the same at N = 6 and 7 on the ss table; model
+       tests of a start past the limit.
    * - F15
      - Step bench at tt, 69 %. vctrl drifts before the step because the banks' floating switch
        nodes start at 0 V, and the model's G (0.161) comes from free-running rings, below the
@@ -308,15 +315,25 @@ unless a row says the model or the RTL. Each names the bench that made it, run t
      - model/params_tt.toml and bench/mismatch_seeds.toml predate the circuits the benches
        read them with.
      - high
-     - Open. Each table records a digest of its sources, and a reader refuses a stale one.
-     - Not built yet.
+     - model/params_tt.toml, params_ss.toml, params_ff.toml and bench/mismatch_seeds.toml record
+       a sha256 of every netlist and of the corner parameters they were made from
+       (model/sources.py). The logic bench and the loop bench refuse a table whose digest
+       differs from the tree's and name the make target that regenerates it. The logic bench
+       runs the three tables.
+     - tests/test_sources.py and tests/test_mismatch.py edit a netlist in a copy of the tree and
+       see the refusal; the logic bench at every CI run.
    * - F17
      - injected_error at ss, 11.65 ps with the seed table's worst shift (-10.4 ps); the
        reference stages' dummy load is lighter than the buffer's first stage on fb.
      - high
-     - Open. Detector and pump sized for matching, the dummy as the real load, the shift
-       measured by the loop bench itself.
-     - Loop bench, injected_error at tt, ss and ff (pending at ss).
+     - The reference stages carry a copy of both stages of the output buffer and the counter's
+       extra fb fin as their load. The detector's clock inputs went to 2 and 4 fins and the
+       pump's bias-loop amplifier to 16 fins (doc/notes/cp-mismatch.md). The loop run stays
+       matched, and the loop bench measures the shift of the seed table's worst mux and detector
+       seeds itself on short mux and detector windows, both ways, and adds the one that ends
+       furthest out (doc/notes/mismatch-runs.md).
+     - Loop bench at tt, ss and ff, injected_error with mismatch (5.41, 9.26 and 4.50 ps in the
+       helper's runs); make mismatch for the seeds.
    * - F18
      - With the wire loads doubled, ss code 0 at mid-rail falls to 3.64 GHz, below 4.03.
      - high
@@ -333,19 +350,29 @@ unless a row says the model or the RTL. Each names the bench that made it, run t
      - The model's preset voltage is fitted from a transient that ends before the preset
        settles (0.3111 against 0.3325 V at ss).
      - medium
-     - Open. Six time constants, or a fit with the final value free.
-     - Not built yet.
+     - The leak deck runs 120 ns past the preset, about eight time constants at ss, and the fit
+       refuses a trace shorter than six (doc/notes/model-fits.md).
+     - Model bench at ss: v_preset 0.33304 V against 0.33307 V from a run to 400 ns;
+       tests/test_model_fit.py.
    * - F21
      - Lock is declared at a far rate that the loss rule drops within seconds.
      - medium
-     - Open. Declare lock only at a far rate the loss rule holds.
-     - Not built yet: a logic-bench case between the two rates.
+     - Lock is declared only with far high in at most a quarter of a 64-cycle block; the loss
+       rule keeps such a loop for about 2200 years on average (doc/notes/logic-lock-rate.md).
+     - Logic-bench case far_rate_between_rules (far in 41.6 % of the samples: no lock, cal_fail
+       at the timeout).
    * - F22
      - cp_en, preset, the ratio and the band reach the core unretimed; a reference lost during
        the search ends in cal_fail with no retry.
      - medium
-     - Open. Retime every control on one reference edge, retry after a lost reference.
-     - Not built yet: logic-bench cases.
+     - Every control to the core is a flop on clk, so band, r, park, inject, cp_en and preset
+       change together on one clk edge, and a ratio write while locked opens the loop on the
+       edge that moves r. A second watchdog restarts a search whose count window outlived clk
+       (doc/notes/logic-lost-reference.md). Still open: in the core, sia_ctr retimes park and
+       inject onto the reference's falling edge while the other controls arrive about 0.75 ns
+       earlier; cp_en falls with r, so no window with the new modulus pumps.
+     - Logic-bench cases ratio_change_while_locked, reference_lost_mid_search (with and without
+       auto_relock); the core's retiming is pending (review-F22).
    * - F23
      - The V-I's fixed current follows the supply and sets most of the random jitter.
      - medium
@@ -381,8 +408,11 @@ unless a row says the model or the RTL. Each names the bench that made it, run t
      - The model's tests pass a model without its band-scale slope term and with three signs
        swapped.
      - high
-     - Open. Test rings whose band scale moves with vctrl, a nonzero offset, unequal pump sides.
-     - Not built yet.
+     - Test rings whose band scale falls with vctrl, a static offset and unequal pump sides,
+       with known answers worked by hand. 78 planted errors (a factor of 2 or a swapped sign in
+       each term of the model's equations, the review's 21 and the five it named among them) are
+       each applied to a copy of model/ and fail a model test (doc/notes/model-tests.md).
+     - tests/test_model_mutations.py.
    * - F29
      - The model's ring table is 70 mV apart at the lock points, so G moves 6 to 8.5 % with
        the interpolation.
