@@ -58,6 +58,15 @@ LOCK_WINDOW = 16e-12
 STEP = 4e-12
 RETRY_FACTOR = 0.9
 OPTIONS = ".options method=trap reltol=1e-3 abstol=1e-10 klu"
+# Floating switch nodes of the banks' off bits. Under uic they would start at 0 V and then sink
+# for tens of ns through the off switch, which moves the ring's period and vctrl slowly. Two short
+# runs of the line find the level, at the ring node's low, at which each node holds.
+FLOATING_TRIALS = (-0.02, -0.08)
+FLOATING_RUN = 6e-9
+FLOATING_SETTLE = 1.5e-9
+FLOATING_RANGE = (-0.25, 0.05)
+BANKS = ["xline.xbank1", "xline.xbank2", "xline.xbank3", "xline.xbank4",
+         "xrefline.xbank1", "xrefline.xbank2"]
 KIT = ["BUFx2_ASAP7_75t_L", "BUFx4_ASAP7_75t_L"]
 LOADS = ["INVx1_ASAP7_75t_L"]
 ASSEMBLIES = ["sia_line.sp", "sia_presc.sp", "sia_core.sp"]
@@ -82,6 +91,79 @@ def buffered(net, level=None, kind="BUFx2_ASAP7_75t_L"):
     if level is not None:
         lines.insert(0, f"V{net} {net}_src 0 {{{level}*vdd}}")
     return "\n".join(lines)
+
+
+def floating_ic(code, levels, prefix="xcore."):
+    """.ic of every off bit's switch node in the core's six banks, at its level for the ring node's low."""
+    nodes = [f"v({prefix}{bank}.x{bit})={levels[bit]:.5f}" for bank in BANKS
+             for bit in range(6) if not code >> bit & 1]
+    return ".ic " + " ".join(nodes) if nodes else ""
+
+
+def floating_drift(t, node, x, settle=FLOATING_SETTLE):
+    """Drift of a switch node's level at each low of its ring node, in V/s."""
+    t, node, x = np.asarray(t, float), np.asarray(node, float), np.asarray(x, float)
+    if t.ndim != 1 or t.shape != node.shape or t.shape != x.shape or t.size < 3:
+        raise ValueError("times and levels must be equal sequences")
+    level = 0.5 * (node.max() + node.min())
+    rises = measure.crossings(t, node, level, "rise")
+    rises = rises[rises > settle]
+    if rises.size < 4:
+        raise ValueError(f"{rises.size} ring cycles after {settle * 1e9:.1f} ns, 4 needed")
+    lows = [x[(t >= a) & (t < b)].min() for a, b in zip(rises[:-1], rises[1:])]
+    return float(np.polyfit(rises[:-1], lows, 1)[0])
+
+
+def floating_levels(corner, kit, code, vctrl, workdir, step=STEP):
+    """Level of each off bit's switch node at which it holds, by secant on two short line runs."""
+    off = [bit for bit in range(6) if not code >> bit & 1]
+    levels = {bit: 0.0 for bit in range(6)}
+    if not off:
+        return levels
+    vdd = corner.vdd
+    static = {"en": 1, "sel": 0, "selb": 1, "ref": 0, **{f"b{i}": (code >> i) & 1 for i in range(6)}}
+    watched = [f"xline.xbank1.x{bit}" for bit in off]
+    drifts = []
+    for index, trial in enumerate(FLOATING_TRIALS):
+        name = f"floating{index + 1}"
+        text = "\n".join([
+            f"* Siatick bank switch nodes, {corner.name}, band {code}",
+            corner.includes().rstrip(),
+            f".include {kit}",
+            f".include {ROOT / 'spice' / 'sia_line.sp'}",
+            OPTIONS,
+            "Vdd vdd 0 pwl(0 0 100p {vdd})",
+            "Vaid vaid 0 pwl(0 0 100p {vdd})",
+            f"Vhold vhold 0 {vctrl:.6f}",
+            "Rhold vhold vctrl 1k",
+            *[buffered(net, level) for net, level in static.items()],
+            "Xline ref sel selb out s1 s2 s3 fb vbp vbn b0 b1 b2 b3 b4 b5 vdd 0 sia_line",
+            "Xvi vctrl en vbp vbn icp vdd 0 sia_vi",
+            "Npump icp icp vdd vdd pmos_lvt l=40n nfin=3",
+            "Xload1 0 vaid s1 load1 INVx1_ASAP7_75t_L",
+            "Xload2 0 vaid s2 load2 INVx1_ASAP7_75t_L",
+            "Xload3 0 vaid fb load3 INVx1_ASAP7_75t_L",
+            floating_ic(code, {bit: trial for bit in range(6)}, prefix=""),
+            f".tran {step:.3g} {FLOATING_RUN:.4g} 0 {step:.3g} uic",
+            ".save v(s1) " + " ".join(f"v({n})" for n in watched),
+            ".control",
+            "run",
+            spicekit.end_marker().rstrip(),
+            f"wrdata {name}.dat v(s1) " + " ".join(f"v({n})" for n in watched),
+            ".endc",
+            ".end", ""])
+        retried(lambda factor=1.0, text=text: spicekit.run(text, workdir, name, tstop=FLOATING_RUN))
+        wave = spicekit.read_wrdata(workdir / f"{name}.dat", ["s1"] + watched)
+        drifts.append([floating_drift(wave["time"], wave["s1"], wave[n]) for n in watched])
+
+    (low, high), (d0, d1) = FLOATING_TRIALS, drifts
+    for bit, a, b in zip(off, d0, d1):
+        if a == b:
+            raise spicekit.BenchError(f"bank bit {bit}: the switch node drifts alike from both starts")
+        level = low + (high - low) * a / (a - b)
+        levels[bit] = min(max(level, FLOATING_RANGE[0]), FLOATING_RANGE[1])
+    progress("bank switch nodes: " + ", ".join(f"x{bit} {levels[bit] * 1e3:.1f} mV" for bit in off))
+    return levels
 
 
 def control(net, steps):
@@ -458,7 +540,7 @@ def compared(corner, wave):
     return first[0], t_win[keep], errors[keep]
 
 
-def probe(corner, kit, code, ratio, vctrl, workdir, index, step=STEP, pump=False):
+def probe(corner, kit, code, ratio, vctrl, workdir, index, step=STEP, pump=False, start=""):
     """First comparison window of the whole core started at vctrl, pump off: its error.
 
     With the pump on, the second window instead, with how far it moved vctrl. The first window
@@ -468,7 +550,7 @@ def probe(corner, kit, code, ratio, vctrl, workdir, index, step=STEP, pump=False
     window = 1 if pump else 0
     stop = REF_START + (first_injection(RELEASE) + 1 + window) * T_REF + PROBE_MARGIN
     wave = run_deck(corner, kit, name, bench_controls(code, ratio, pump), stop,
-                    workdir, f".ic v(vctrl)={vctrl:.6f}", step)
+                    workdir, f".ic v(vctrl)={vctrl:.6f}\n{start}", step)
     _, t_win, errors = compared(corner, wave)
     if errors.size <= window or not np.all(np.isfinite(errors[:window + 1])):
         raise spicekit.BenchError(f"{name} at {vctrl:.4f} V lost a comparison window")
@@ -481,26 +563,33 @@ def probe(corner, kit, code, ratio, vctrl, workdir, index, step=STEP, pump=False
     return float(errors[window]), moved
 
 
-def presets(corner, kit, ratio, workdir, target=START_ERROR, code=None, step=STEP, lock_gain=None):
+def presets(corner, kit, ratio, workdir, target=START_ERROR, code=None, step=STEP, lock_gain=None,
+            guess=None):
     """Band at mid-rail (unless given), then the vctrl that starts the whole core's ring `target`
     slow a cycle.
 
     With lock_gain (vctrl moved a window per second of error, a first guess) the probes run with
     the pump on and the target becomes the loop's own lock point, the error at which a window
-    moves vctrl by nothing; `target` is only the first guess of it."""
+    moves vctrl by nothing; `target` is only the first guess of it. guess, a vctrl and the error
+    per volt there, replaces the line's runs as the probes' start."""
     ring = Ring(corner, kit, workdir, step)
     if code is None:
         code = ring.band(ratio * F_REF)
     f_start = ratio / (T_REF + target)
-    vctrl, slope = ring.vctrl_for(code, f_start)
-
-    # The line alone runs a few percent off the loaded core, so short runs of the whole core
-    # correct vctrl by secant, starting from the line's own gain.
-    error_per_volt = -ratio * slope / f_start ** 2
+    if guess is None:
+        vctrl, slope = ring.vctrl_for(code, f_start)
+        # The line alone runs a few percent off the loaded core, so short runs of the whole core
+        # correct vctrl by secant, starting from the line's own gain.
+        error_per_volt = -ratio * slope / f_start ** 2
+    else:
+        vctrl, error_per_volt = guess
+        slope = -error_per_volt * f_start ** 2 / ratio
+    floating = floating_ic(code, floating_levels(corner, kit, code, vctrl, workdir, step))
     gain = lock_gain
     points = []
     for index in range(PROBES_MAX):
-        error, moved = probe(corner, kit, code, ratio, vctrl, workdir, index + 1, step, pump=gain is not None)
+        error, moved = probe(corner, kit, code, ratio, vctrl, workdir, index + 1, step,
+                             pump=gain is not None, start=floating)
         points.append((vctrl, error, moved))
         if gain is not None:
             if len(points) > 1 and abs(points[-1][1] - points[-2][1]) > LOCK_TOLERANCE:
@@ -517,10 +606,10 @@ def presets(corner, kit, ratio, workdir, target=START_ERROR, code=None, step=STE
         raise spicekit.BenchError(f"{PROBES_MAX} probes of the whole core did not find a "
                                   f"{target * 1e12:.1f} ps start: {points}")
     return {"code": code, "slope": slope, "v_start": vctrl, "probe_error": error, "target": target,
-            "probes": len(points), "ring_runs": ring.runs}
+            "probes": len(points), "ring_runs": ring.runs, "floating": floating}
 
 
-def step_response(corner, ratio, band, phase_step, guess, gain, workdir):
+def step_response(corner, ratio, band, phase_step, guess, gain, workdir, start=None):
     """The transistor loop's answer to a reference phase step.
 
     The run starts at the loop's own lock point in `band`, found by probes with the pump on
@@ -531,8 +620,8 @@ def step_response(corner, ratio, band, phase_step, guess, gain, workdir):
     PRE_STEP cycles before the step settle to."""
     workdir.mkdir(parents=True, exist_ok=True)
     kit = spicekit.kit_schematics(KIT + LOADS, workdir / "kit.sp")
-    preset = presets(corner, kit, ratio, workdir, target=guess, code=band, lock_gain=gain)
-    start = f".ic v(vctrl)={preset['v_start']:.6f}"
+    preset = presets(corner, kit, ratio, workdir, target=guess, code=band, lock_gain=gain, guess=start)
+    start = f".ic v(vctrl)={preset['v_start']:.6f}\n{preset['floating']}"
     controls = bench_controls(band, ratio, True)
     injected = first_injection(RELEASE)
 
@@ -644,7 +733,7 @@ def main():
 
     # the settling run, the logic parking, injecting and closing the pump, then one missing edge
     started = time.monotonic()
-    extra = f".ic v(vctrl)={preset['v_start']:.6f}"
+    extra = f".ic v(vctrl)={preset['v_start']:.6f}\n{preset['floating']}"
     controls = logic_controls(preset["code"], ratio, library)
     run = retried(lambda factor=1.0: counted_run(corner, kit, controls, extra, workdir, step * factor))
     loop_s = time.monotonic() - started

@@ -43,8 +43,11 @@ STEPS_PER_PERIOD = 100
 # steps of 3 ps and more stall the solver on vctrl at ff
 MAX_STEP = 2.5e-12
 
-# detector and pump windows, in ps; None is a window with fb and no reference edge
-ERRORS_PS = [0, 16, -16, 22, -22, 28, -28, 40, -40, None]
+# detector and pump windows, in ps; None is a window with fb and no reference edge. The small
+# errors bracket the static offset (about -4 ps), where the loop works once it has settled.
+ERRORS_PS = [0, 16, -16, 22, -22, 28, -28, 40, -40, None, -2, -4, -6, -8, -12, 4, 8]
+# windows within this of the offset give the gains the loop sees near lock
+NEAR_OFFSET_PS = 9.0
 PRESET_CYCLES = 2
 FIRST_EDGE = 0.5e-9
 RING_PERIOD = 250e-12
@@ -61,6 +64,12 @@ LEAK_START, LEAK_STOP = 15e-9, 30e-9
 LEAK_STEP = 20e-12
 
 DRIVERS = ["BUFx2_ASAP7_75t_L", "INVx1_ASAP7_75t_L"]
+
+# injected ring: vctrl either side of the lock points, and free-running points left out near them
+INJECT_KIT = ["BUFx2_ASAP7_75t_L", "BUFx4_ASAP7_75t_L", "INVx1_ASAP7_75t_L"]
+INJECT_SPAN = 10e-3
+INJECT_KEEP = 15e-3
+INJECT_SWITCH = 0.15e-9
 
 
 def pwl(points):
@@ -279,6 +288,156 @@ def fit_ring(corner, kit, figures):
                 periods=periods, checks=checks, chosen=chosen)
 
 
+# Injected ring
+
+def injected_times(count):
+    """Reference edges of the windows read, one voltage each, and the run's stop.
+
+    The window after each change of vctrl is skipped, because the V-I is still settling while
+    its ring runs. The first window after park reads a few ps early, so it is skipped too."""
+    first = loop.REF_START + loop.first_injection(loop.RELEASE) * T_REF
+    reads = [first + (2 * k + 2) * T_REF for k in range(count)]
+    return reads, reads[-1] + loop.PROBE_MARGIN
+
+
+def injected_deck(corner, kit, ratio, band, voltages, floating, step):
+    """Ring, reference stages, counter and V-I as in the core, injected every reference cycle
+    with the pump left out and vctrl stepped through `voltages`."""
+    reads, stop = injected_times(len(voltages))
+    points = [(0.0, voltages[0])]
+    for at, v in zip(reads[:-1], voltages[1:]):
+        points += [(at + INJECT_SWITCH, points[-1][1]), (at + INJECT_SWITCH + EDGE, v)]
+    points.append((stop, voltages[-1]))
+    return stop, "\n".join([
+        f"* Siatick model fit: injected ring, ratio {ratio}, band {band} at {corner.name}",
+        corner.includes().rstrip(),
+        f".include {kit}",
+        f".include {ROOT / 'spice' / 'sia_line.sp'}",
+        loop.OPTIONS,
+        "",
+        "Vdd vdd 0 pwl(0 0 100p {vdd})",
+        "Vaid vaid 0 pwl(0 0 100p {vdd})",
+        "",
+        "* reference through a kit buffer and the reference stages",
+        loop.reference(stop),
+        "Xrefbuf 0 vaid ref_pwl ref BUFx4_ASAP7_75t_L",
+        "",
+        loop.bench_controls(band, ratio, False),
+        "",
+        "* vctrl held by the bench",
+        f"Vvctrl vctrl 0 {pwl(points)}",
+        "",
+        "Xline ref_shaped sel selb out s1 s2 s3 fb vbp vbn b0 b1 b2 b3 b4 b5 vdd 0 sia_line",
+        "Xrefline ref ref_shaped vbp vbn b0 b1 b2 b3 b4 b5 vdd 0 sia_refline",
+        "Xvi vctrl bias_en vbp vbn icp vdd 0 sia_vi",
+        "Xctr out ref_shaped fb park inject r0 r1 sel selb pfd_en vdd 0 sia_ctr",
+        "Xbuf fb clk_out vdd 0 sia_buf",
+        "Cload clk_out 0 20f",
+        "",
+        "* pump bias, detector and prescaler inputs",
+        "Npump icp icp vdd vdd pmos_lvt l=40n nfin=6",
+        "Xrefload 0 vdd ref_shaped refload INVx1_ASAP7_75t_L",
+        "Xfbload 0 vdd fb fbload INVx1_ASAP7_75t_L",
+        "Xselload 0 vdd sel selload INVx1_ASAP7_75t_L",
+        "Xprescload 0 vdd s2 prescload INVx1_ASAP7_75t_L",
+        *[f"Cw{k} {net} 0 {{cwire}}" for k, net in enumerate(["sel", "selb", "pfd_en", "icp", "vbp", "vbn", "ref"])],
+        floating,
+        "",
+        f".tran {step:.3g} {stop:.4g} 0 {step:.3g} uic",
+        ".save v(ref_shaped) v(fb) v(sel) v(inject)",
+        ".control",
+        "run",
+        spicekit.end_marker().rstrip(),
+        "wrdata injected.dat v(ref_shaped) v(fb) v(sel) v(inject)",
+        ".endc",
+        ".end", ""])
+
+
+def injected_errors(corner, kit, ratio, band, voltages, floating, workdir):
+    """Window error of the injected ring at each voltage."""
+    name = f"injected_n{ratio}"
+
+    def simulate(factor=1.0):
+        stop, text = injected_deck(corner, kit, ratio, band, voltages, floating, loop.STEP * factor)
+        spicekit.run(text.replace("injected.dat", f"{name}.dat"), workdir, name, tstop=stop)
+
+    loop.retried(simulate)
+    wave = spicekit.read_wrdata(workdir / f"{name}.dat", ["ref_shaped", "fb", "sel", "inject"])
+    wave = {"time": wave["time"], "inject": wave["inject"], "xcore.ref_shaped": wave["ref_shaped"],
+            "xcore.fb": wave["fb"], "xcore.sel": wave["sel"]}
+    _, t_win, errors = loop.compared(corner, wave)
+    reads, _ = injected_times(len(voltages))
+    found = []
+    for at in reads:
+        pick = np.abs(t_win - at) < 0.25 * T_REF
+        if np.count_nonzero(pick) != 1 or not np.isfinite(errors[pick][0]):
+            raise BenchError(f"{name}: no comparison window at {at * 1e9:.2f} ns")
+        found.append(float(errors[pick][0]))
+    return found
+
+
+def injected_points(locks, span=INJECT_SPAN):
+    """vctrl of the injected runs, `span` below the lowest lock point and above the highest."""
+    if not locks:
+        raise ValueError("no lock point to measure the ring at")
+    return [min(locks) - span, max(locks) + span]
+
+
+def injected_table(points, weights, bands, locks, voltages, errors, periods, kept=None, keep=INJECT_KEEP):
+    """Ring table with the injected ring's slope around the lock points.
+
+    For each ratio N the band's table period at each injected voltage is the free-running period
+    at its lock point plus the change of the injected error over N, so the lock points stay where
+    the free-running ring puts them and dT/dv is the injected ring's. Free-running points closer
+    than `keep` to the injected ones are left out, except those in `kept`."""
+    low, high = min(voltages), max(voltages)
+    table = {key: T for key, T in points.items() if not low - keep < key[1] < high + keep}
+    table.update(kept or {})
+    for N, band in bands.items():
+        e = np.asarray(errors[N], dtype=float)
+        e_lock = float(np.polyval(np.polyfit(voltages, e, 1), locks[N]))
+        for v, e_v in zip(voltages, e):
+            table[(band, v)] = periods[N] + (e_v - e_lock) / N
+    return fit.ring_table(table, weights)
+
+
+def fit_injected(corner, params, ring, figures, ratios=RATIOS):
+    """The ring table again, with dT/dv from the injected ring at the loop's lock points.
+
+    The bands of ratios left out of `ratios` keep the free-running ring's periods there."""
+    locks, bands = {}, {}
+    for N, band in ring["chosen"].items():
+        try:
+            locks[N] = model.lock_vctrl(params, N, band)
+            bands[N] = band
+        except ValueError as error:
+            print(f"injected ring, ratio {N}: {error}", file=sys.stderr)
+    if len(locks) < 2:
+        raise BenchError("fewer than two ratios lock in the free-running table")
+    voltages = injected_points(list(locks.values()))
+    workdir = corner.dir / "injected"
+    workdir.mkdir(parents=True, exist_ok=True)
+    kit = spicekit.kit_schematics(INJECT_KIT, workdir / "kit.sp")
+    levels = loop.floating_levels(corner, kit, 0, float(np.mean(voltages)), workdir)
+    errors, periods = {}, {}
+    for N, band in bands.items():
+        if N not in ratios:
+            continue
+        floating = loop.floating_ic(band, levels, prefix="")
+        errors[N] = injected_errors(corner, kit, N, band, voltages, floating, workdir)
+        periods[N] = model.ring_period(params, band, locks[N])
+        slope = np.polyfit(voltages, errors[N], 1)[0] / N
+        figures[f"injected_slope_n{N}_ps_per_mv"] = -slope * 1e9
+        figures[f"free_slope_n{N}_ps_per_mv"] = -model.ring_slope(params, band, locks[N]) * 1e9
+    table = {key: T for key, T in ring["periods"].items() if key not in ring["checks"]}
+    free = {(band, v): model.ring_period(params, band, v)
+            for N, band in bands.items() if N not in errors for v in voltages}
+    figures["injected_runs"] = len(errors)
+    run = {N: band for N, band in bands.items() if N in errors}
+    result = injected_table(table, ring["weights"], run, locks, voltages, errors, periods, free)
+    return result, dict(voltages=voltages, errors=errors, bands=run)
+
+
 # Detector and pump
 
 def window_plan(sel_lag=SEL_LAG):
@@ -385,7 +544,10 @@ def fit_charge(corner, kit, figures):
 
     compared = np.array([e is not None for e in plan])
     errors = np.array([e if e is not None else np.nan for e in plan]) * 1e-12
-    late, early, e_off = fit.charge_fit(errors[compared], steps[compared])
+    wide_late, wide_early, wide_off = fit.charge_fit(errors[compared], steps[compared])
+    near = compared & (np.abs(np.nan_to_num(errors) + wide_off) <= NEAR_OFFSET_PS * 1e-12)
+    late, early, shift = fit.charge_fit(errors[near] + wide_off, steps[near])
+    e_off = wide_off + shift
     window_late, window_early = fit.window_edges(errors[compared & (errors != 0)],
                                                  far[compared & (errors != 0)])
     one_sided = float(steps[~compared][0])
@@ -403,6 +565,9 @@ def fit_charge(corner, kit, figures):
 
     figures["charge_late_mv_per_ps"] = -late * 1e-9
     figures["charge_early_mv_per_ps"] = -early * 1e-9
+    figures["charge_wide_late_mv_per_ps"] = -wide_late * 1e-9
+    figures["charge_wide_early_mv_per_ps"] = -wide_early * 1e-9
+    figures["near_windows"] = int(np.count_nonzero(near))
     figures["offset_ps"] = e_off * 1e12
     figures["window_late_ps"] = window_late * 1e12
     figures["window_early_ps"] = window_early * 1e12
@@ -648,20 +813,33 @@ def cold_start(params_path, figures):
 
 # Transistor side of the step comparison
 
-def transistor_step(corner, params, ratio, band, phase_step):
+def lock_guess(injected, ratio, target):
+    """vctrl at which the injected ring's window error is `target`, and the error per volt there."""
+    if injected["bands"].get(ratio) is None:
+        raise BenchError(f"no injected ring at ratio {ratio}")
+    v = np.asarray(injected["voltages"], dtype=float)
+    e = np.asarray(injected["errors"][ratio], dtype=float)
+    slope, intercept = np.polyfit(v, e, 1)
+    if not abs(slope) > 1e-12:
+        raise BenchError("the injected ring's error does not move with vctrl")
+    return float((target - intercept) / slope), float(slope)
+
+
+def transistor_step(corner, params, ratio, band, phase_step, injected):
     """vctrl excursion of the transistor loop over the 30 cycles after a reference phase step.
 
     Returns what model.step_excursion returns for the model: vctrl minus its locked value
     after each reference cycle, the reference edges coming phase_step later from cycle 0 on.
     The run starts at the transistor loop's own lock point, which probes find from the fitted
-    static offset and charge gain.
+    static offset and charge gain, starting where the injected ring's error meets that offset.
     """
     if len(model.step_excursion(params, ratio, band, phase_step)) != loop.STEP_CYCLES:
         raise BenchError("the model and the transistor run cover different cycle counts")
     offset = -float(np.mean(params.e_off))
     v_lock = model.lock_vctrl(params, ratio, band)
     gain = abs(0.5 * (model.pump_gain(params, v_lock, 1.0) + model.pump_gain(params, v_lock, -1.0)))
-    run = loop.step_response(corner, ratio, band, phase_step, offset, gain, corner.dir / "step")
+    start = lock_guess(injected, ratio, offset)
+    run = loop.step_response(corner, ratio, band, phase_step, offset, gain, corner.dir / "step", start)
     excursion = run["excursion"]
     np.savetxt(corner.dir / "step" / "errors.txt", np.column_stack([run["t_win"], run["errors"]]),
                header="t_s error_s")
@@ -699,13 +877,20 @@ def main():
     charge = fit_charge(corner, kit, figures)
     pump = fit_pump(corner, kit, charge, figures)
 
-    params = model.Params(
-        corner=corner.name, vdd=corner.vdd, t_ref=T_REF,
-        compliance=[f * corner.vdd for f in COMPLIANCE],
-        ring_vctrl=ring["voltages"], ring_base=ring["base"], ring_scale=ring["scale"],
-        band_weight=ring["weights"], window_late=charge["window_late"],
-        window_early=charge["window_early"], one_sided_step=charge["one_sided"],
-        fallback=FALLBACK, **pump)
+    def fitted(voltages, base, scale):
+        return model.Params(
+            corner=corner.name, vdd=corner.vdd, t_ref=T_REF,
+            compliance=[f * corner.vdd for f in COMPLIANCE],
+            ring_vctrl=voltages, ring_base=base, ring_scale=scale,
+            band_weight=ring["weights"], window_late=charge["window_late"],
+            window_early=charge["window_early"], one_sided_step=charge["one_sided"],
+            fallback=FALLBACK, **pump)
+
+    # the free-running table places the lock points, where the injected ring then gives dT/dv
+    free = fitted(ring["voltages"], ring["base"], ring["scale"])
+    # the step compares at N = 8 alone, so it runs the injected ring at that ratio only
+    table, injected = fit_injected(corner, free, ring, figures, (8,) if args.step else RATIOS)
+    params = fitted(*table)
     params_path = corner.dir / "params.toml"
     params.save(params_path, f"bench/model.py at {corner.name} (signoff sim signoff/siatick.toml "
                              f"model --corner {corner.name}; make model-params keeps the tt table)")
@@ -721,7 +906,7 @@ def main():
         figures["model_sum_mv"] = excursion.sum() * 1e3
         figures["model_decay_g"] = model.decay_gain(excursion)
         report(figures)
-        transistors = transistor_step(corner, params, 8, band, START_ERROR)
+        transistors = transistor_step(corner, params, 8, band, START_ERROR, injected)
         print(f"error_pct = {model.error_pct(excursion, transistors):.3f}")
         return
 
