@@ -293,10 +293,10 @@ def fit_ring(corner, kit, figures):
 def injected_times(count):
     """Reference edges of the windows read, one voltage each, and the run's stop.
 
-    The window after each change of vctrl is skipped, because the V-I is still settling while
-    its ring runs. The first window after park reads a few ps early, so it is skipped too."""
+    The first window after park reads a few ps early, so the second is read. The V-I settles
+    more slowly after a step of vctrl at ss, so two windows are skipped after each change."""
     first = loop.REF_START + loop.first_injection(loop.RELEASE) * T_REF
-    reads = [first + (2 * k + 2) * T_REF for k in range(count)]
+    reads = [first + (3 * k + 2) * T_REF for k in range(count)]
     return reads, reads[-1] + loop.PROBE_MARGIN
 
 
@@ -376,35 +376,35 @@ def injected_errors(corner, kit, ratio, band, voltages, floating, workdir):
     return found
 
 
-def injected_points(locks, span=INJECT_SPAN):
-    """vctrl of the injected runs, `span` below the lowest lock point and above the highest."""
-    if not locks:
-        raise ValueError("no lock point to measure the ring at")
-    return [min(locks) - span, max(locks) + span]
+def injected_points(lock, span=INJECT_SPAN):
+    """vctrl of a band's injected runs, `span` either side of its lock point."""
+    return [lock - span, lock + span]
 
 
-def injected_table(points, weights, bands, locks, voltages, errors, periods, kept=None, keep=INJECT_KEEP):
-    """Ring table with the injected ring's slope around the lock points.
+def injected_table(points, weights, bands, locks, periods, slopes, span=INJECT_SPAN, keep=INJECT_KEEP):
+    """Ring table with each band's own slope around the lock points.
 
-    For each ratio N the band's table period at each injected voltage is the free-running period
-    at its lock point plus the change of the injected error over N, so the lock points stay where
-    the free-running ring puts them and dT/dv is the injected ring's. Free-running points closer
-    than `keep` to the injected ones are left out, except those in `kept`."""
-    low, high = min(voltages), max(voltages)
+    Around every lock point each ratio's band runs straight through its free-running period at
+    its lock point with its slope from `slopes` (the injected ring's, where it was run), so the
+    lock points stay where the free-running ring puts them. Free-running points closer than
+    `keep` to that stretch are left out."""
+    voltages = sorted({round(v, 4) for N in bands for v in injected_points(locks[N], span)})
+    merged = [voltages[0]]
+    for v in voltages[1:]:
+        if v - merged[-1] >= 2e-3:
+            merged.append(v)
+    low, high = merged[0], merged[-1]
     table = {key: T for key, T in points.items() if not low - keep < key[1] < high + keep}
-    table.update(kept or {})
     for N, band in bands.items():
-        e = np.asarray(errors[N], dtype=float)
-        e_lock = float(np.polyval(np.polyfit(voltages, e, 1), locks[N]))
-        for v, e_v in zip(voltages, e):
-            table[(band, v)] = periods[N] + (e_v - e_lock) / N
+        for v in merged:
+            table[(band, v)] = periods[N] + slopes[N] * (v - locks[N])
     return fit.ring_table(table, weights)
 
 
 def fit_injected(corner, params, ring, figures, ratios=RATIOS):
     """The ring table again, with dT/dv from the injected ring at the loop's lock points.
 
-    The bands of ratios left out of `ratios` keep the free-running ring's periods there."""
+    The bands of ratios left out of `ratios` keep the free-running ring's slope there."""
     locks, bands = {}, {}
     for N, band in ring["chosen"].items():
         try:
@@ -414,28 +414,27 @@ def fit_injected(corner, params, ring, figures, ratios=RATIOS):
             print(f"injected ring, ratio {N}: {error}", file=sys.stderr)
     if len(locks) < 2:
         raise BenchError("fewer than two ratios lock in the free-running table")
-    voltages = injected_points(list(locks.values()))
     workdir = corner.dir / "injected"
     workdir.mkdir(parents=True, exist_ok=True)
     kit = spicekit.kit_schematics(INJECT_KIT, workdir / "kit.sp")
-    levels = loop.floating_levels(corner, kit, 0, float(np.mean(voltages)), workdir)
-    errors, periods = {}, {}
+    levels = loop.floating_levels(corner, kit, 0, float(np.mean(list(locks.values()))), workdir)
+    voltages, errors, periods, slopes = {}, {}, {}, {}
     for N, band in bands.items():
+        periods[N] = model.ring_period(params, band, locks[N])
+        slopes[N] = model.ring_slope(params, band, locks[N])
+        figures[f"free_slope_n{N}_ps_per_mv"] = -slopes[N] * 1e9
         if N not in ratios:
             continue
+        voltages[N] = injected_points(locks[N])
         floating = loop.floating_ic(band, levels, prefix="")
-        errors[N] = injected_errors(corner, kit, N, band, voltages, floating, workdir)
-        periods[N] = model.ring_period(params, band, locks[N])
-        slope = np.polyfit(voltages, errors[N], 1)[0] / N
-        figures[f"injected_slope_n{N}_ps_per_mv"] = -slope * 1e9
-        figures[f"free_slope_n{N}_ps_per_mv"] = -model.ring_slope(params, band, locks[N]) * 1e9
-    table = {key: T for key, T in ring["periods"].items() if key not in ring["checks"]}
-    free = {(band, v): model.ring_period(params, band, v)
-            for N, band in bands.items() if N not in errors for v in voltages}
+        errors[N] = injected_errors(corner, kit, N, band, voltages[N], floating, workdir)
+        slopes[N] = (errors[N][1] - errors[N][0]) / (voltages[N][1] - voltages[N][0]) / N
+        figures[f"injected_slope_n{N}_ps_per_mv"] = -slopes[N] * 1e9
+        figures[f"injected_error_n{N}_ps"] = float(np.mean(errors[N])) * 1e12
     figures["injected_runs"] = len(errors)
-    run = {N: band for N, band in bands.items() if N in errors}
-    result = injected_table(table, ring["weights"], run, locks, voltages, errors, periods, free)
-    return result, dict(voltages=voltages, errors=errors, bands=run)
+    table = {key: T for key, T in ring["periods"].items() if key not in ring["checks"]}
+    result = injected_table(table, ring["weights"], bands, locks, periods, slopes)
+    return result, dict(voltages=voltages, errors=errors, bands={N: bands[N] for N in errors})
 
 
 # Detector and pump
@@ -817,7 +816,7 @@ def lock_guess(injected, ratio, target):
     """vctrl at which the injected ring's window error is `target`, and the error per volt there."""
     if injected["bands"].get(ratio) is None:
         raise BenchError(f"no injected ring at ratio {ratio}")
-    v = np.asarray(injected["voltages"], dtype=float)
+    v = np.asarray(injected["voltages"][ratio], dtype=float)
     e = np.asarray(injected["errors"][ratio], dtype=float)
     slope, intercept = np.polyfit(v, e, 1)
     if not abs(slope) > 1e-12:

@@ -56,12 +56,9 @@ def test_only_off_bits_of_all_six_banks_start_at_their_level():
 
 # injected points and table
 
-def test_injected_points_span_every_lock_point_in_either_order():
-    assert bench.injected_points([0.36, 0.355]) == pytest.approx([0.345, 0.37])
-    assert bench.injected_points([0.355, 0.36]) == pytest.approx([0.345, 0.37])
-    assert bench.injected_points([0.34, 0.362, 0.35]) == pytest.approx([0.33, 0.372])
-    with pytest.raises(ValueError):
-        bench.injected_points([])
+def test_injected_points_lie_either_side_of_the_lock_point():
+    assert bench.injected_points(0.36) == pytest.approx([0.35, 0.37])
+    assert bench.injected_points(0.36, span=0.02) == pytest.approx([0.34, 0.38])
 
 
 WEIGHTS = [1 * PS, 2 * PS, 4 * PS, 8 * PS, 16 * PS, 32 * PS]
@@ -73,32 +70,36 @@ def free_ring(code, v):
         model.band_offset(type("P", (), {"band_weight": WEIGHTS})(), code)
 
 
-def test_injected_table_keeps_the_lock_period_and_takes_the_injected_slope():
-    voltages_free = [0.21, 0.28, 0.35, 0.42, 0.49]
-    bands = {6: 30, 8: 12}
-    points = {(b, v): free_ring(b, v) for b in (0, 12, 30, 63) for v in voltages_free}
-    locks = {6: 0.35, 8: 0.36}
-    injected = [0.34, 0.37]
-    # the injected ring answers 1.2 times as strongly as the free-running one
-    errors = {N: [N * 1.2 * (free_ring(b, v) - free_ring(b, locks[N])) + 3 * PS for v in injected]
-              for N, b in bands.items()}
+def params_from(table):
+    v, base, scale = table
+    return model.Params(corner="tt", vdd=0.7, t_ref=2 * NS, compliance=[0.21, 0.49], ring_vctrl=v,
+                        ring_base=base, ring_scale=scale, band_weight=WEIGHTS, pump_vctrl=[0.2, 0.5],
+                        pump_late=[-1e8, -1e8], pump_early=[-1e8, -1e8], e_off=[0, 0],
+                        droop_off=[0, 0], droop_idle=[0, 0], v_floor=0.1, v_ceiling=0.6,
+                        v_preset=0.35, preset_tau=1 * NS, window_late=20 * PS, window_early=20 * PS,
+                        one_sided_step=0.01, fallback=1.5 * NS, cf=100e-15, icp=10e-6)
+
+
+def free_slope(band, v):
+    return (free_ring(band, v + 1e-4) - free_ring(band, v - 1e-4)) / 2e-4
+
+
+@pytest.mark.parametrize("locks", [{6: 0.35, 7: 0.34, 8: 0.362}, {6: 0.362, 7: 0.35, 8: 0.34}])
+def test_injected_table_keeps_the_lock_periods_and_takes_each_band_slope(locks):
+    points = {(b, v): free_ring(b, v) for b in (0, 12, 20, 30, 63) for v in (0.21, 0.28, 0.35, 0.42, 0.49)}
+    bands = {6: 30, 7: 20, 8: 12}
+    factors = {6: 1.12, 7: 1.10, 8: 1.06}
     periods = {N: free_ring(b, locks[N]) for N, b in bands.items()}
-    v, base, scale = bench.injected_table(points, WEIGHTS, bands, locks, injected, errors, periods)
-    assert 0.35 not in v and 0.34 in v and 0.37 in v and 0.28 in v
-    p = model.Params(corner="tt", vdd=0.7, t_ref=2 * NS, compliance=[0.21, 0.49], ring_vctrl=v,
-                     ring_base=base, ring_scale=scale, band_weight=WEIGHTS, pump_vctrl=[0.2, 0.5],
-                     pump_late=[-1e8, -1e8], pump_early=[-1e8, -1e8], e_off=[0, 0],
-                     droop_off=[0, 0], droop_idle=[0, 0], v_floor=0.1, v_ceiling=0.6,
-                     v_preset=0.35, preset_tau=1 * NS, window_late=20 * PS, window_early=20 * PS,
-                     one_sided_step=0.01, fallback=1.5 * NS, cf=100e-15, icp=10e-6)
+    slopes = {N: factors[N] * free_slope(b, locks[N]) for N, b in bands.items()}
+    p = params_from(bench.injected_table(points, WEIGHTS, bands, locks, periods, slopes))
+    assert 0.28 in p.ring_vctrl and 0.42 in p.ring_vctrl and 0.33 in p.ring_vctrl
     for N, b in bands.items():
-        assert model.ring_period(p, b, locks[N]) == pytest.approx(periods[N], rel=1e-4)
-        free_slope = (free_ring(b, 0.37) - free_ring(b, 0.34)) / 0.03
-        assert model.ring_slope(p, b, locks[N]) == pytest.approx(1.2 * free_slope, rel=0.06)
+        assert model.ring_period(p, b, locks[N]) == pytest.approx(periods[N], rel=1e-3)
+        assert model.ring_slope(p, b, locks[N]) == pytest.approx(slopes[N], rel=0.02)
 
 
 def test_lock_guess_meets_the_target_error():
-    injected = {"voltages": [0.34, 0.37], "bands": {8: 12},
+    injected = {"voltages": {8: [0.34, 0.37]}, "bands": {8: 12},
                 "errors": {8: [10 * PS, -14 * PS]}}
     v, per_volt = bench.lock_guess(injected, 8, -4 * PS)
     assert per_volt == pytest.approx(-24 * PS / 0.03)
@@ -108,19 +109,3 @@ def test_lock_guess_meets_the_target_error():
     flat = dict(injected, errors={8: [1 * PS, 1 * PS]})
     with pytest.raises(bench.BenchError):
         bench.lock_guess(flat, 8, 0.0)
-
-
-def test_bands_left_out_keep_their_free_running_periods():
-    voltages_free = [0.21, 0.28, 0.35, 0.42, 0.49]
-    points = {(b, v): free_ring(b, v) for b in (0, 12, 30, 63) for v in voltages_free}
-    injected = [0.34, 0.37]
-    kept = {(30, v): free_ring(30, v) for v in injected}
-    errors = {8: [8 * 2.0 * (free_ring(12, v) - free_ring(12, 0.355)) for v in injected]}
-    v, base, scale = bench.injected_table(points, WEIGHTS, {8: 12}, {8: 0.355}, injected, errors,
-                                          {8: free_ring(12, 0.355)}, kept)
-    at = v.index(0.37)
-    x12 = sum(WEIGHTS[i] for i in range(6) if 12 >> i & 1)
-    x30 = sum(WEIGHTS[i] for i in range(6) if 30 >> i & 1)
-    assert base[at] + scale[at] * x30 == pytest.approx(free_ring(30, 0.37), rel=1e-6)
-    doubled = free_ring(12, 0.355) + 2.0 * (free_ring(12, 0.37) - free_ring(12, 0.355))
-    assert base[at] + scale[at] * x12 == pytest.approx(doubled, rel=1e-6)
