@@ -381,24 +381,43 @@ def injected_points(lock, span=INJECT_SPAN):
     return [lock - span, lock + span]
 
 
-def injected_table(points, weights, bands, locks, periods, slopes, span=INJECT_SPAN, keep=INJECT_KEEP):
-    """Ring table with each band's own slope around the lock points.
+def injected_table(points, weights, bands, locks, slopes, ratios, span=INJECT_SPAN, keep=INJECT_KEEP):
+    """Ring table with the injected ring's slope.
 
-    Around every lock point each ratio's band runs straight through its free-running period at
-    its lock point with its slope from `slopes` (the injected ring's, where it was run), so the
-    lock points stay where the free-running ring puts them. Free-running points closer than
-    `keep` to that stretch are left out."""
-    voltages = sorted({round(v, 4) for N in bands for v in injected_points(locks[N], span)})
-    merged = [voltages[0]]
-    for v in voltages[1:]:
+    The free-running table's dependence on vctrl is stretched about the mean lock point by the
+    mean ratio of the injected slope to the free-running one over the bands in `ratios`, every
+    voltage but 0 V (the bias switched off). Around every lock point each ratio's band then runs
+    straight with its own slope from `slopes`, through the stretched period at its lock point;
+    stretched points closer than `keep` to that stretch are left out."""
+    voltages, base, scale = fit.ring_table(points, weights)
+    base_curve, scale_curve = model.loop.Curve(voltages, base), model.loop.Curve(voltages, scale)
+    free = {N: base_curve(locks[N], True) + scale_curve(locks[N], True) * fit.band_offset(weights, b)
+            for N, b in bands.items()}
+    ratio = float(np.mean([slopes[N] / free[N] for N in bands if N in ratios]))
+    centre = float(np.mean(list(locks.values())))
+    base_c, scale_c = base_curve(centre), scale_curve(centre)
+    stretched = {v: (b if v == 0 else base_c + ratio * (b - base_c),
+                     s if v == 0 else scale_c + ratio * (s - scale_c))
+                 for v, b, s in zip(voltages, base, scale)}
+    base_curve = model.loop.Curve(voltages, [stretched[v][0] for v in voltages])
+    scale_curve = model.loop.Curve(voltages, [stretched[v][1] for v in voltages])
+
+    def period(code, v):
+        return base_curve(v) + scale_curve(v) * fit.band_offset(weights, code)
+
+    local = sorted({round(v, 4) for N in bands for v in injected_points(locks[N], span)})
+    merged = [local[0]]
+    for v in local[1:]:
         if v - merged[-1] >= 2e-3:
             merged.append(v)
     low, high = merged[0], merged[-1]
-    table = {key: T for key, T in points.items() if not low - keep < key[1] < high + keep}
+    table = {(code, v): period(code, v) for code, v in points
+             if v == 0 or not low - keep < v < high + keep}
     for N, band in bands.items():
+        slope = slopes[N] if N in ratios else ratio * free[N]
         for v in merged:
-            table[(band, v)] = periods[N] + slopes[N] * (v - locks[N])
-    return fit.ring_table(table, weights)
+            table[(band, v)] = period(band, locks[N]) + slope * (v - locks[N])
+    return fit.ring_table(table, weights), ratio
 
 
 def fit_injected(corner, params, ring, figures, ratios=RATIOS):
@@ -418,9 +437,8 @@ def fit_injected(corner, params, ring, figures, ratios=RATIOS):
     workdir.mkdir(parents=True, exist_ok=True)
     kit = spicekit.kit_schematics(INJECT_KIT, workdir / "kit.sp")
     levels = loop.floating_levels(corner, kit, 0, float(np.mean(list(locks.values()))), workdir)
-    voltages, errors, periods, slopes = {}, {}, {}, {}
+    voltages, errors, slopes = {}, {}, {}
     for N, band in bands.items():
-        periods[N] = model.ring_period(params, band, locks[N])
         slopes[N] = model.ring_slope(params, band, locks[N])
         figures[f"free_slope_n{N}_ps_per_mv"] = -slopes[N] * 1e9
         if N not in ratios:
@@ -433,7 +451,8 @@ def fit_injected(corner, params, ring, figures, ratios=RATIOS):
         figures[f"injected_error_n{N}_ps"] = float(np.mean(errors[N])) * 1e12
     figures["injected_runs"] = len(errors)
     table = {key: T for key, T in ring["periods"].items() if key not in ring["checks"]}
-    result = injected_table(table, ring["weights"], bands, locks, periods, slopes)
+    result, ratio = injected_table(table, ring["weights"], bands, locks, slopes, list(errors))
+    figures["injected_slope_ratio"] = ratio
     return result, dict(voltages=voltages, errors=errors, bands={N: bands[N] for N in errors})
 
 

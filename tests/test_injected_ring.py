@@ -85,17 +85,30 @@ def free_slope(band, v):
 
 
 @pytest.mark.parametrize("locks", [{6: 0.35, 7: 0.34, 8: 0.362}, {6: 0.362, 7: 0.35, 8: 0.34}])
-def test_injected_table_keeps_the_lock_periods_and_takes_each_band_slope(locks):
+def test_injected_table_takes_each_band_slope_and_stretches_the_rest(locks):
     points = {(b, v): free_ring(b, v) for b in (0, 12, 20, 30, 63) for v in (0.21, 0.28, 0.35, 0.42, 0.49)}
+    points[(0, 0.0)], points[(12, 0.0)] = 900 * PS, 918 * PS
     bands = {6: 30, 7: 20, 8: 12}
-    factors = {6: 1.12, 7: 1.10, 8: 1.06}
-    periods = {N: free_ring(b, locks[N]) for N, b in bands.items()}
+    factors = {6: 1.12, 7: 1.10, 8: 1.08}
     slopes = {N: factors[N] * free_slope(b, locks[N]) for N, b in bands.items()}
-    p = params_from(bench.injected_table(points, WEIGHTS, bands, locks, periods, slopes))
-    assert 0.28 in p.ring_vctrl and 0.42 in p.ring_vctrl and 0.33 in p.ring_vctrl
+    table, ratio = bench.injected_table(points, WEIGHTS, bands, locks, slopes, [6, 7, 8])
+    assert ratio == pytest.approx(1.10, abs=0.01)
+    p = params_from(table)
+    assert 0.28 in p.ring_vctrl and 0.42 in p.ring_vctrl and 0.0 in p.ring_vctrl
+    assert model.ring_period(p, 12, 0.0) == pytest.approx(918 * PS, rel=1e-6)
     for N, b in bands.items():
-        assert model.ring_period(p, b, locks[N]) == pytest.approx(periods[N], rel=1e-3)
         assert model.ring_slope(p, b, locks[N]) == pytest.approx(slopes[N], rel=0.02)
+        assert model.ring_slope(p, b, 0.46) == pytest.approx(ratio * free_slope(b, 0.46), rel=0.05)
+
+
+def test_bands_left_out_take_the_mean_stretch():
+    points = {(b, v): free_ring(b, v) for b in (0, 12, 20, 30, 63) for v in (0.21, 0.28, 0.35, 0.42, 0.49)}
+    bands, locks = {6: 30, 8: 12}, {6: 0.35, 8: 0.36}
+    slopes = {6: free_slope(30, 0.35), 8: 1.2 * free_slope(12, 0.36)}
+    table, ratio = bench.injected_table(points, WEIGHTS, bands, locks, slopes, [8])
+    assert ratio == pytest.approx(1.2, rel=0.01)
+    p = params_from(table)
+    assert model.ring_slope(p, 30, 0.35) == pytest.approx(1.2 * free_slope(30, 0.35), rel=0.02)
 
 
 def test_lock_guess_meets_the_target_error():
