@@ -1,38 +1,70 @@
 # Model against transistors on a reference phase step
 
+The step bench (`signoff sim signoff/siatick.toml step --corner C -j 1`) fits the loop model at corner C, then runs the transistor loop at N = 8 from its own lock point and steps the reference 10 degrees late. Both sides give vctrl less its locked level after each of the 30 windows that follow, and error_pct compares the two. The row model_agreement allows 20 %.
+
 ## What was seen
 
-The step bench (`signoff sim signoff/siatick.toml step --corner C`, schematic against the model fitted at C) gave, on this tree:
+On the tree before this change the step bench gave 68.99 % at tt, 38.18 % at ss and 8.24 % at ff (CI run). We reran it at tt on this machine and got the same 68.987 % (schematic):
+
+| | Peak (mV) | 30-cycle sum (mV) | Decay G |
+|---|---|---|---|
+| model | -6.33 | -39.19 | 0.161 |
+| transistors | -5.90 | -23.19 | 0.218 |
+
+The transistor loop answers as it should. The first window after the step reads about -55 ps, and the errors after it decay with the same sign (+8.9, +8.3, +6.6 ps). An earlier reading of these runs blamed an over-correction by the detector, which was wrong.
+
+## Causes
+
+There are two causes, one on each side of the comparison.
+
+- The transistor baseline drifts. The banks' off switch nodes started at 0 V under `uic` and sank for tens of ns, so vctrl still rose by 0.02 to 0.07 mV a cycle before the step. The bench fits its baseline to the cycles before the step, which levelled off too early, and the excursion turned positive from cycle 14. `doc/notes/loop-bank-switch-nodes.md` has the cause and the fix.
+- The model's gain is low. It took dT/dv from free-running rings at fixed vctrl, in a table whose points lay 70 mV apart where the loops lock, and its charge deck had no window closer than 16 ps to the offset. The loop's ring is injected every reference cycle and answers vctrl more strongly, and near the offset the pump gives more charge per ps than the straight line through ±16 to ±40 ps.
+
+## What was changed
+
+- Every loop deck starts the off switch nodes at their holding level (`bench/loop.py`).
+- The model bench runs an injected ring for each ratio's band: the line, the reference stages, the counter, the V-I and the output buffer as in the core, with the pump left out and vctrl held by the bench 10 mV either side of the band's lock point. The window error at each voltage gives dT/dv there. The free-running table still places the lock points. Its dependence on vctrl is stretched about the mean lock point by the mean ratio of the injected slope to the free-running slope, and within the lock points' span each band runs straight with its own injected slope. The step bench runs the injected ring at N = 8 only.
+- The charge deck has seven more windows, at -12, -8, -6, -4, -2, 4 and 8 ps. The pump gains and the offset are now fitted to the windows within 9 ps of the offset found from all windows. The fit over all windows is still printed (charge_wide_late_mv_per_ps, charge_wide_early_mv_per_ps).
+- The step bench starts its probes where the injected ring's error meets the model's offset, instead of from short runs of the line alone.
+
+Injected against free-running slope at the lock points (model bench, schematic):
+
+| Corner | N = 6 | N = 7 | N = 8 | Mean ratio |
+|---|---|---|---|---|
+| tt | | | 0.210 / 0.182 ps/mV (step bench) | 1.153 |
+| ss | 0.323 / 0.292 | 0.235 / 0.222 | 0.220 / 0.192 | 1.102 |
+| ff | 0.259 / 0.222 | 0.214 / 0.184 | 0.188 / 0.167 | 1.151 |
+
+Pump gain near the offset against the fit over all windows, mV/ps: late 0.181 against 0.163 and early 0.153 against 0.159 at ff, late 0.085 against 0.085 and early 0.077 against 0.078 at ss.
+
+A first version stepped vctrl across the span of all three lock points in one run. At ss that put the N = 7 band 40 mV from its lock point, where its ring ran 72 ps a cycle late and past the injection's capture, so that run's slope was meaningless. Each band now stays within 10 mV of its own lock point, and two windows are left to settle after each step of vctrl, because at ss the V-I had not settled one window after a 50 mV step.
+
+## Figures after the change
+
+Step bench after the change (`signoff sim signoff/siatick.toml step --corner C -j 1`, schematic, Cf = 155 fF):
 
 | Corner | Peak, model / transistors (mV) | 30-cycle sum, model / transistors (mV) | Decay G, model / transistors | error_pct |
 |---|---|---|---|---|
-| tt | -5.71 / -5.37 | -36.0 / -28.0 | 0.158 / 0.184 | 28.4 |
-| ss | -4.21 / -3.89 | -34.3 / -24.5 | 0.120 / 0.178 | 39.9 |
-| ff | -8.46 / -7.86 | -43.2 / -36.1 | 0.196 / (not printed) | about 19.7 |
+| tt | -6.45 / -5.87 | -32.71 / -24.44 | 0.198 / 0.226 | 33.8 |
+| ss | -4.19 / -4.23 | -29.96 / -30.39 | 0.138 / 0.128 | 1.43 |
+| ff | FF_ROW |
 
-The ff figures come from that run's waveform reread with the bench's present baseline, after its first attempt stopped on the noise of a settled vctrl.
+Before the step vctrl now moves by 0.0075 mV a cycle at tt, against 0.02 to 0.07 before. At ss the row is now met. At tt it still misses, for two reasons:
 
-## Causes found
+- The baseline. The bench treats any change under 0.2 % of the peak a cycle (0.012 mV at tt) as noise. The remaining drift of 0.0075 mV a cycle falls under that, so the baseline came out flat at the mean of the cycles before the step (352.064 mV), below the last of them (352.096 mV). We reread the run's waveform in a scratch script. Against a baseline that follows 0.0075 mV a cycle from the last sample, the transistor sum is -28.89 mV and the peak -5.91 mV, which would give 13.2 %. Against a flat baseline at the last sample the sum is -25.41 mV (28.7 %). The floor sits in the step run's baseline code, which this change did not touch.
+- The pump's charge is not linear in the error. The step's first window (-60 ps) gives the transistors 0.106 mV/ps. The decay after it, a few ps off the offset, needs about 0.134 mV/ps (G = 0.226 with 1.68 ps/mV of ring). The model has one gain a side, fitted within 9 ps of the offset (0.118 mV/ps at tt), so it overestimates the peak by 10 % and underestimates G by 12 %.
 
-- Before the step, vctrl at tt and ss still rose by about 0.05 mV a cycle 48 ns into the run. A 60 ns rerun of the tt deck with the bank's switch nodes saved showed the floating nodes of the bits that are off (x5, x4 and x0 of the first bank) falling by about 0.4 mV/ns from 290 mV: they start from zero under `uic`, are lifted by the ring's swing through their capacitors and leak away through the off switches, which moves the ring's period slowly. At ff (-40 C) the leakage is small and vctrl was flat within 3 uV. The step run now measures the excursion against the exponential that the 12 cycles before the step follow.
-- The error after each window moves by about 1.8 ps per mV of vctrl at tt (the decay after the step, pairing each window's error with vctrl after the window before), where the model's ring table, from free-running rings at fixed vctrl, gives 1.5 ps/mV at the lock point. The charge per window agrees with the detector bench (0.109 against 0.105 mV/ps). Why the loop's ring answers vctrl more strongly than the free-running ring is not known yet.
+The step bench's cost grew. At tt it took 11.1 minutes against 9.5 before, and at ss 10.7 minutes, on this machine with other simulations beside it. The injected ring adds about 40 s and the switch-node runs about 30 s. The probes' start from the injected ring did not save a probe. The injected deck has no detector or pump loading ref_shaped and fb, and it read 10 ps (tt) and 21 ps (ss) away from the whole core, so three probes were needed at tt and ss, as before. Before this change tt took one probe, because the line alone happened to land within tolerance.
 
-## Attempts so far
+## Loop gain
 
-1. The detector's hold and disarm now follow sel through a delay (`doc/notes/pfd-sel-retire.md`), which took the loop's decay G at tt from 0.30 to 0.16 (loop bench) and removed a step of about 11 ps in the detector's characteristic.
-2. The model's charge deck closes its windows as the counter does at each corner, so the model sees the same detector timing as the loop.
-3. The step run settles 24 cycles before the step and takes its baseline from the settling, so the start-up drift no longer enters the sum. The first step run at tt on the line with the op-amp V-I, before the detector was mended, took its level from the three cycles before a step at cycle 12 and gave 1186 %.
+The corrected model reads G higher over the whole compliance window. Model bench, schematic, Cf = 155 fF as before:
 
-## Attempt 4: a transistor run from its own lock point
+| Corner | G least | G greatest | bandwidth_low | bandwidth_high |
+|---|---|---|---|---|
+| ss | 0.1071 | 0.1630 | 9.02 MHz | 14.19 MHz |
+| ff | 0.2047 | 0.3153 | 18.30 MHz | 30.51 MHz |
 
-The first three attempts left the step run starting at the model's static offset, about 6 ps from where the transistor loop settles, so the 12 cycles that gave the baseline still held part of that settling and the drift of the floating bank nodes together, and a single exponential fitted them poorly. The step bench now starts the transistor run at the loop's own lock point, found by probes with the pump on (`doc/notes/step-bench-runs.md`), and fits the baseline to vctrl after every window before the step, from the last stretch that settles one way. Before the step vctrl then moves only with the slow drift, about 0.05 mV a cycle at tt and ss and nothing at ff.
+Before the change the CI run gave 8.31 MHz at ss and 23.42 MHz at ff. At ff the greatest G sits at the top of the compliance window (0.5145 V, N = 6, the late side). There it carries the stretch (1.15) and the near-offset late gain (1.11 times the fit over all windows). The loop bench's loop_gain at ss was 0.1074 in the CI run.
 
-The waveforms of the first CI run with the new bench (schematic, the phase-step run at each corner), read with the bench's baseline, gave:
-
-| Corner | Peak, model / transistors (mV) | 30-cycle sum, model / transistors (mV) | error_pct |
-|---|---|---|---|
-| tt | -5.71 / -5.39 | -36.0 / -32.7 | 10.2 |
-| ss | -4.21 / -3.91 | -34.3 / -30.0 | 14.2 |
-| ff | -8.46 / -7.89 | -43.2 / -36.6 | 18.1 |
-
-The model did not change, so the row is now met by a better measurement of the transistor loop, not by a better model. The transistor sum still depends on the baseline by about 10 % at tt (`doc/notes/step-bench-runs.md`), and the model's ring still answers vctrl more weakly than the loop's (1.5 against 1.8 ps/mV). A ring deck for the model in which the ring is injected every reference cycle, as in the loop, is the next step if the margin at ff (18.1 % against 20 %) gets smaller.
+Cf or the V-I's pump share scales every G by the same factor s. bandwidth_high at ff needs s at most 0.2697 / 0.3153 = 0.855. loop_gain at ss needs s of at least 0.0956 / 0.1074 = 0.890. No s meets both, so the gain was not re-centred and Cf stays at 155 fF. The greatest G at ff over the least at ss is 2.94, where the 8 to 25 MHz window allows 2.82. This confirms the spread that `doc/notes/crossing-loop-gain.md` found at the crossings, now at the corners themselves. The remedy lies there too: a pump current that tracks Cf, and a V-I slope free of res_scale. Whether the stretch holds at the ends of the compliance window was not checked, because the injected ring was run only around the lock points. An injected ring at the window's ends would settle that.
