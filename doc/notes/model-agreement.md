@@ -31,11 +31,11 @@ Injected against free-running slope at the lock points (model bench, schematic):
 
 | Corner | N = 6 | N = 7 | N = 8 | Mean ratio |
 |---|---|---|---|---|
-| tt | | | 0.210 / 0.182 ps/mV (step bench) | 1.153 |
+| tt | 0.299 / 0.266 | 0.240 / 0.228 | 0.210 / 0.182 | 1.110 |
 | ss | 0.323 / 0.292 | 0.235 / 0.222 | 0.220 / 0.192 | 1.102 |
 | ff | 0.259 / 0.222 | 0.214 / 0.184 | 0.188 / 0.167 | 1.151 |
 
-Pump gain near the offset against the fit over all windows, mV/ps: late 0.181 against 0.163 and early 0.153 against 0.159 at ff, late 0.085 against 0.085 and early 0.077 against 0.078 at ss.
+The slopes are ps of ring period per mV. Pump gain near the offset against the fit over all windows, in mV/ps: late 0.118 against 0.113 and early 0.117 against 0.115 at tt, late 0.085 against 0.085 and early 0.077 against 0.078 at ss, late 0.181 against 0.163 and early 0.153 against 0.159 at ff. The random-jitter estimate's own check of the ring slope (noise_slope_check_pct, model bench at tt) now reads -11.3 %, because its deck runs the ring free.
 
 A first version stepped vctrl across the span of all three lock points in one run. At ss that put the N = 7 band 40 mV from its lock point, where its ring ran 72 ps a cycle late and past the injection's capture, so that run's slope was meaningless. Each band now stays within 10 mV of its own lock point, and two windows are left to settle after each step of vctrl, because at ss the V-I had not settled one window after a 50 mV step.
 
@@ -47,12 +47,14 @@ Step bench after the change (`signoff sim signoff/siatick.toml step --corner C -
 |---|---|---|---|---|
 | tt | -6.45 / -5.87 | -32.71 / -24.44 | 0.198 / 0.226 | 33.8 |
 | ss | -4.19 / -4.23 | -29.96 / -30.39 | 0.138 / 0.128 | 1.43 |
-| ff | FF_ROW |
+| ff | -8.32 / -8.42 | -33.18 / -44.35 | 0.252 / 0.163 | 25.2 |
 
 Before the step vctrl now moves by 0.0075 mV a cycle at tt, against 0.02 to 0.07 before. At ss the row is now met. At tt it still misses, for two reasons:
 
 - The baseline. The bench treats any change under 0.2 % of the peak a cycle (0.012 mV at tt) as noise. The remaining drift of 0.0075 mV a cycle falls under that, so the baseline came out flat at the mean of the cycles before the step (352.064 mV), below the last of them (352.096 mV). We reread the run's waveform in a scratch script. Against a baseline that follows 0.0075 mV a cycle from the last sample, the transistor sum is -28.89 mV and the peak -5.91 mV, which would give 13.2 %. Against a flat baseline at the last sample the sum is -25.41 mV (28.7 %). The floor sits in the step run's baseline code, which this change did not touch.
 - The pump's charge is not linear in the error. The step's first window (-60 ps) gives the transistors 0.106 mV/ps. The decay after it, a few ps off the offset, needs about 0.134 mV/ps (G = 0.226 with 1.68 ps/mV of ring). The model has one gain a side, fitted within 9 ps of the offset (0.118 mV/ps at tt), so it overestimates the peak by 10 % and underestimates G by 12 %.
+
+At ff the probes stopped 0.8 ps from the lock point (-3.17 against -3.96 ps), inside the 1.5 ps they then allowed. vctrl was still settling by 0.13 to 0.02 mV a cycle before the step, and the exponential fitted to those cycles ran on to 353.25 mV, while the loop came back to 352.98 mV after the step. That inflated the transistor sum and took the decay G read from it to 0.163, although the errors after the step decay with G of about 0.2 to 0.25. The probes now seek the lock point within 0.5 ps and may take five runs. The tt and ss runs above ended within 0.21 and 0.07 ps, so they are unchanged by this. FF_RERUN
 
 The step bench's cost grew. At tt it took 11.1 minutes against 9.5 before, and at ss 10.7 minutes, on this machine with other simulations beside it. The injected ring adds about 40 s and the switch-node runs about 30 s. The probes' start from the injected ring did not save a probe. The injected deck has no detector or pump loading ref_shaped and fb, and it read 10 ps (tt) and 21 ps (ss) away from the whole core, so three probes were needed at tt and ss, as before. Before this change tt took one probe, because the line alone happened to land within tolerance.
 
@@ -65,6 +67,6 @@ The corrected model reads G higher over the whole compliance window. Model bench
 | ss | 0.1071 | 0.1630 | 9.02 MHz | 14.19 MHz |
 | ff | 0.2047 | 0.3153 | 18.30 MHz | 30.51 MHz |
 
-Before the change the CI run gave 8.31 MHz at ss and 23.42 MHz at ff. At ff the greatest G sits at the top of the compliance window (0.5145 V, N = 6, the late side). There it carries the stretch (1.15) and the near-offset late gain (1.11 times the fit over all windows). The loop bench's loop_gain at ss was 0.1074 in the CI run.
+At tt the model bench gave G from 0.159 to 0.228 (13.79 to 20.73 MHz), with random jitter 1.16 ps. Before the change the CI run gave 8.31 MHz at ss and 23.42 MHz at ff. At ff the greatest G sits at the top of the compliance window (0.5145 V, N = 6, the late side). There it carries the stretch (1.15) and the near-offset late gain (1.11 times the fit over all windows). The loop bench's loop_gain at ss was 0.1074 in the CI run, and 0.1053 with the switch nodes started at their level (`signoff sim signoff/siatick.toml loop --corner ss --at ratio=8 -j 1`, schematic).
 
-Cf or the V-I's pump share scales every G by the same factor s. bandwidth_high at ff needs s at most 0.2697 / 0.3153 = 0.855. loop_gain at ss needs s of at least 0.0956 / 0.1074 = 0.890. No s meets both, so the gain was not re-centred and Cf stays at 155 fF. The greatest G at ff over the least at ss is 2.94, where the 8 to 25 MHz window allows 2.82. This confirms the spread that `doc/notes/crossing-loop-gain.md` found at the crossings, now at the corners themselves. The remedy lies there too: a pump current that tracks Cf, and a V-I slope free of res_scale. Whether the stretch holds at the ends of the compliance window was not checked, because the injected ring was run only around the lock points. An injected ring at the window's ends would settle that.
+Cf or the V-I's pump share scales every G by the same factor s. bandwidth_high at ff needs s at most 0.2697 / 0.3153 = 0.855. loop_gain at ss needs s of at least 0.0956 / 0.1053 = 0.908. No s meets both, so the gain was not re-centred and Cf stays at 155 fF. The greatest G at ff over the least at ss is 2.94, where the 8 to 25 MHz window allows 2.82. This confirms the spread that `doc/notes/crossing-loop-gain.md` found at the crossings, now at the corners themselves. The remedy lies there too: a pump current that tracks Cf, and a V-I slope free of res_scale. Whether the stretch holds at the ends of the compliance window was not checked, because the injected ring was run only around the lock points. An injected ring at the window's ends would settle that.
