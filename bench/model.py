@@ -293,8 +293,8 @@ def fit_ring(corner, kit, figures):
 def injected_times(count):
     """Reference edges of the windows read, one voltage each, and the run's stop.
 
-    The first window after park reads a few ps early, so the second is read. The V-I settles
-    more slowly after a step of vctrl at ss, so two windows are skipped after each change."""
+    The first window after park reads a few ps early, so the second is read. Two windows are
+    skipped after each change of vctrl while the V-I settles."""
     first = loop.REF_START + loop.first_injection(loop.RELEASE) * T_REF
     reads = [first + (3 * k + 2) * T_REF for k in range(count)]
     return reads, reads[-1] + loop.PROBE_MARGIN

@@ -37,7 +37,7 @@ Injected against free-running slope at the lock points (model bench, schematic):
 
 The slopes are ps of ring period per mV. Pump gain near the offset against the fit over all windows, in mV/ps: late 0.118 against 0.113 and early 0.117 against 0.115 at tt, late 0.085 against 0.085 and early 0.077 against 0.078 at ss, late 0.181 against 0.163 and early 0.153 against 0.159 at ff. The random-jitter estimate's own check of the ring slope (noise_slope_check_pct, model bench at tt) now reads -11.3 %, because its deck runs the ring free.
 
-A first version stepped vctrl across the span of all three lock points in one run. At ss that put the N = 7 band 40 mV from its lock point, where its ring ran 72 ps a cycle late and past the injection's capture, so that run's slope was meaningless. Each band now stays within 10 mV of its own lock point, and two windows are left to settle after each step of vctrl, because at ss the V-I had not settled one window after a 50 mV step.
+A first version stepped vctrl across the span of all three lock points in one run. At ss that put the N = 7 band 40 mV from its lock point, where its ring ran 72 ps a cycle late and past the injection's capture, so that run's slope was meaningless. Each band now stays within 10 mV of its own lock point. Two windows are left for the V-I to settle after each step of vctrl. That is a precaution, and it was not measured on its own.
 
 ## Figures after the change
 
