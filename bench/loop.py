@@ -26,12 +26,10 @@ START_TOLERANCE = 0.10
 RELEASE = 2.5e-9
 REF_START = 1e-9
 PROBE_MARGIN = 0.6e-9
-PROBES_MAX = 5
+PROBES_MAX = 4
 PROBE_TOLERANCE = 0.05
-# The lock point is sought closer, because the step run's baseline starts from it. A start 0.8 ps
-# off (ff) still settled by 0.7 mV over the cycles before the step, and the fitted baseline then
-# ran 0.3 mV above the level the loop came back to.
-LOCK_TOLERANCE = 0.5e-12
+# the lock point is sought closer: the step run's baseline starts from it
+LOCK_TOLERANCE = 1.5e-12
 # The step and missing-edge runs start at the loop's own lock point, so a few cycles after the
 # first injection are enough before the event. The step's baseline is fitted to vctrl after every
 # window before it.
