@@ -54,7 +54,7 @@ Before the step vctrl now moves by 0.0075 mV a cycle at tt, against 0.02 to 0.07
 - The baseline. The bench treats any change under 0.2 % of the peak a cycle (0.012 mV at tt) as noise. The remaining drift of 0.0075 mV a cycle falls under that, so the baseline came out flat at the mean of the cycles before the step (352.064 mV), below the last of them (352.096 mV). We reread the run's waveform in a scratch script. Against a baseline that follows 0.0075 mV a cycle from the last sample, the transistor sum is -28.89 mV and the peak -5.91 mV, which would give 13.2 %. Against a flat baseline at the last sample the sum is -25.41 mV (28.7 %). The floor sits in the step run's baseline code, which this change did not touch.
 - The pump's charge is not linear in the error. The step's first window (-60 ps) gives the transistors 0.106 mV/ps. The decay after it, a few ps off the offset, needs about 0.134 mV/ps (G = 0.226 with 1.68 ps/mV of ring). The model has one gain a side, fitted within 9 ps of the offset (0.118 mV/ps at tt), so it overestimates the peak by 10 % and underestimates G by 12 %.
 
-At ff the probes stopped 0.8 ps from the lock point (-3.17 against -3.96 ps), inside the 1.5 ps they then allowed. vctrl was still settling by 0.13 to 0.02 mV a cycle before the step, and the exponential fitted to those cycles ran on to 353.25 mV, while the loop came back to 352.98 mV after the step. That inflated the transistor sum and took the decay G read from it to 0.163, although the errors after the step decay with G of about 0.2 to 0.25. The probes now seek the lock point within 0.5 ps and may take five runs. The tt and ss runs above ended within 0.21 and 0.07 ps, so they are unchanged by this. FF_RERUN
+At ff the probes stopped 0.8 ps from the lock point (-3.17 against -3.96 ps), inside the 1.5 ps they then allowed. vctrl was still settling by 0.13 to 0.02 mV a cycle before the step, and the exponential fitted to those cycles ran on to 353.25 mV, while the loop came back to 352.98 mV after the step. That inflated the transistor sum and took the decay G read from it to 0.163, although the errors after the step decay with G of about 0.2 to 0.25. We reran ff with the probes seeking the lock point within 0.5 ps. Four probes ended 0.27 ps from it, and vctrl before the step stayed within 0.15 mV, yet error_pct read 27.96 % (transistor sum -46.06 mV, peak -8.47 mV) and the bench took 14.0 minutes. The loop comes back after the step to 352.98 mV, 0.27 mV below where it stood before (353.25 mV). Against the level it returns to, the transistor sum is -36.52 mV, 9 % from the model. At tt it returns 0.15 mV above. So the locked level moves across the step, and a baseline taken from the cycles before the step cannot see that. We did not find why it moves. The tolerance went back to 1.5 ps.
 
 The step bench's cost grew. At tt it took 11.1 minutes against 9.5 before, and at ss 10.7 minutes, on this machine with other simulations beside it. The injected ring adds about 40 s and the switch-node runs about 30 s. The probes' start from the injected ring did not save a probe. The injected deck has no detector or pump loading ref_shaped and fb, and it read 10 ps (tt) and 21 ps (ss) away from the whole core, so three probes were needed at tt and ss, as before. Before this change tt took one probe, because the line alone happened to land within tolerance.
 
