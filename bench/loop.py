@@ -41,6 +41,14 @@ STEP_SETTLED = 0.1
 # the slow drift of a loop still settling (0.05 mV a cycle at tt) stays above it
 BASELINE_FLOOR = 0.002
 BASELINE_LEAST = 8
+# The loop can still drift slowly at the step (0.25 mV over 30 cycles at ff, in a twin run without
+# the step), which the cycles before the step alone do not show. The run goes on STEP_TAIL cycles
+# past the compared ones, and the baseline also passes through the last TAIL_FIT of them, where the
+# excursion has died out (about 1 % of the peak at ss, G = 0.13). The excursion left there must
+# stay within TAIL_SHARE of its peak.
+STEP_TAIL = 8
+TAIL_FIT = 5
+TAIL_SHARE = 0.02
 # Windows followed after the missing edge. A recovery not seen to hold for RECOVERY_HOLD windows
 # by then counts as none, which is stricter than the dropout_recovery row's 30 cycles (8 and 9
 # were measured).
@@ -616,8 +624,9 @@ def step_response(corner, ratio, band, phase_step, guess, gain, workdir, start=N
     from the first guess `guess` and `gain` (the model's offset and charge gain). From the
     reference edge STEP_AFTER cycles after the first injection on, every edge comes `phase_step`
     late; the excursion is vctrl less its locked level, sampled half a reference period after
-    each of the STEP_CYCLES compared edges from the step on. The locked level is what the
-    PRE_STEP cycles before the step settle to."""
+    each of the STEP_CYCLES compared edges from the step on. The locked level follows the loop's
+    own trajectory through the PRE_STEP cycles before the step and the run's last cycles
+    (measure.drift_baseline)."""
     workdir.mkdir(parents=True, exist_ok=True)
     kit = spicekit.kit_schematics(KIT + LOADS, workdir / "kit.sp")
     preset = presets(corner, kit, ratio, workdir, target=guess, code=band, lock_gain=gain, guess=start)
@@ -627,25 +636,37 @@ def step_response(corner, ratio, band, phase_step, guess, gain, workdir, start=N
 
     # phase step
     t_step = REF_START + (injected + STEP_AFTER) * T_REF
-    stop = t_step + phase_step + (STEP_CYCLES + 0.75) * T_REF
+    stop = t_step + phase_step + (STEP_CYCLES + STEP_TAIL + 0.75) * T_REF
     wave = run_deck(corner, kit, "step", controls, stop, workdir, start,
                     ref=reference(stop, shift_from=t_step, shift=phase_step))
     _, t_step_win, step_errors = compared(corner, wave)
-    samples = t_step + phase_step + (np.arange(-PRE_STEP, STEP_CYCLES) + 0.5) * T_REF
+    samples = t_step + phase_step + (np.arange(-PRE_STEP, STEP_CYCLES + STEP_TAIL) + 0.5) * T_REF
+    if samples[-1] > wave["time"][-1]:
+        raise spicekit.BenchError("the step run ended before its last sample")
     vctrl = np.interp(samples, wave["time"], wave["vctrl"])
-    peak = np.abs(vctrl[PRE_STEP:] - vctrl[PRE_STEP - 1]).max()
+    before, after = vctrl[:PRE_STEP], vctrl[PRE_STEP:]
+    peak = np.abs(after - before[-1]).max()
     floor = BASELINE_FLOOR * peak
     # the first windows can still carry the start's own kick, which runs the other way
-    first = measure.settling_start(vctrl[:PRE_STEP], floor)
+    first = measure.settling_start(before, floor)
     if PRE_STEP - first < BASELINE_LEAST:
         raise spicekit.BenchError(f"only {PRE_STEP - first} cycles before the step settle one way")
-    baseline = measure.settling_baseline(vctrl[first:PRE_STEP], STEP_CYCLES, floor=floor)
-    excursion = vctrl[PRE_STEP:] - baseline
+    try:
+        baseline = measure.drift_baseline(before[first:], after, TAIL_FIT, floor=floor,
+                                          tolerance=TAIL_SHARE * peak)
+    except ValueError as error:
+        raise spicekit.BenchError(f"step baseline: {error}")
+    excursion = after - baseline
     peak = abs(excursion).max()
-    if np.ptp(vctrl[PRE_STEP - 3:PRE_STEP]) > STEP_SETTLED * peak:
-        raise spicekit.BenchError(f"vctrl moved {np.ptp(vctrl[PRE_STEP - 3:PRE_STEP]) * 1e3:.2f} mV in "
+    left = np.abs(excursion[-TAIL_FIT:]).max()
+    if left > TAIL_SHARE * peak:
+        raise spicekit.BenchError(f"the excursion is still {left * 1e3:.3f} mV in the baseline's tail")
+    if np.ptp(before[-3:]) > STEP_SETTLED * peak:
+        raise spicekit.BenchError(f"vctrl moved {np.ptp(before[-3:]) * 1e3:.2f} mV in "
                                   "the three cycles before the step, so the loop was not locked")
+    print(f"transistor_tail_share_pct = {100 * left / peak:.3g}")
 
+    excursion = excursion[:STEP_CYCLES]
     return {"excursion": excursion, "t_win": t_step_win, "errors": step_errors, "preset": preset}
 
 

@@ -357,6 +357,58 @@ def settling_baseline(samples, count, noise=0.02, floor=0.0):
     return a + b * r ** ahead
 
 
+def drift_baseline(before, after, tail, floor=0.0, tolerance=0.0, last=3, ratio=3.0):
+    """vctrl's own trajectory under the samples `after` a disturbance, from the samples `before`
+    it and the last `tail` samples after it, where the disturbance has died out.
+
+    Where what the samples before settle to (settling_baseline) meets the tail within
+    `tolerance`, that is the baseline. Otherwise a drift that the last `last` samples before already show, and that the tail continues the
+    same way at no more than `ratio` times or less than 1/`ratio` of that rate, is followed by a
+    straight line fitted to those samples and the tail. Where the samples before show no drift
+    that would move the level by more than `floor` up to the tail, a level that differs in the
+    tail is the disturbance's own, so the baseline is what the samples before settle to. A tail
+    that moves against the drift or far off its rate raises ValueError."""
+    v = np.asarray(before, dtype=float)
+    w = np.asarray(after, dtype=float)
+    last = _count(last, "last", 2)
+    tail = _count(tail, "tail", 2)
+    floor = _number(floor, "floor")
+    tolerance = _number(tolerance, "tolerance")
+    ratio = _number(ratio, "ratio")
+    if v.ndim != 1 or v.size < max(4, last) or not np.all(np.isfinite(v)):
+        raise ValueError(f"at least {max(4, last)} finite samples are needed before")
+    if w.ndim != 1 or w.size <= tail or not np.all(np.isfinite(w)):
+        raise ValueError(f"more than {tail} finite samples are needed after")
+    if floor < 0 or tolerance < 0:
+        raise ValueError("floor and tolerance must not be negative")
+    if not ratio >= 1:
+        raise ValueError("ratio must be at least 1")
+
+    # a steady drift is no settling, and only the line below can follow it
+    try:
+        held = settling_baseline(v, w.size, floor=floor)
+    except ValueError:
+        held = None
+    if held is not None and np.abs(w[-tail:] - held[-tail:]).max() <= tolerance:
+        return held
+
+    # drift before, carried to the middle of the tail
+    k_before = np.arange(-last, 0)
+    k_tail = np.arange(w.size - tail, w.size)
+    slope_before = np.polyfit(k_before, v[-last:], 1)[0]
+    if abs(slope_before) * (k_tail.mean() + 1) <= floor:
+        if held is None:
+            raise ValueError("the samples before neither settle nor drift")
+        return held
+
+    k = np.concatenate([k_before, k_tail])
+    slope, level = np.polyfit(k, np.concatenate([v[-last:], w[-tail:]]), 1)
+    if slope * slope_before <= 0 or not 1 / ratio <= slope / slope_before <= ratio:
+        raise ValueError(f"the level after moves {slope:.3g} a sample against {slope_before:.3g} "
+                         "before, which is no continued drift")
+    return level + slope * np.arange(w.size)
+
+
 def settling_start(samples, floor=0.0):
     """Index from which the steps of `samples` keep one sign: the start of the settling that
     the last samples belong to. Steps under `floor` take either sign."""
