@@ -242,8 +242,10 @@ def reference(stop, shift_from=None, shift=0.0):
         rise = REF_START + cycle * T_REF
         if shift_from is not None and rise >= shift_from:
             rise += shift
-        points += [f"{rise:.6g} 0", f"{rise + 15e-12:.6g} {{vdd}}",
-                   f"{rise + T_REF / 2:.6g} {{vdd}}", f"{rise + T_REF / 2 + 15e-12:.6g} 0"]
+        # Write times to 0.01 fs: six digits cut a shifted edge past 100 ns to 1 ps, which
+        # the step run's tail showed as a 0.46 ps kick.
+        points += [f"{rise:.11g} 0", f"{rise + 15e-12:.11g} {{vdd}}",
+                   f"{rise + T_REF / 2:.11g} {{vdd}}", f"{rise + T_REF / 2 + 15e-12:.11g} 0"]
         cycle += 1
     return f"Vref ref_pwl 0 pwl({' '.join(points)})"
 

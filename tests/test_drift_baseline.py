@@ -89,3 +89,16 @@ def test_a_drift_above_the_floor_is_followed():
     line = 0.353 + 8e-6 * AFTER
     baseline = drift_baseline(level, line + _decay(), 5, floor=0.0, tolerance=1.6e-4)
     assert baseline == pytest.approx(line, abs=1e-7)
+
+
+def test_a_shifted_reference_keeps_its_shift_past_100_ns():
+    from loop import REF_START, T_REF, reference
+    shift = 10 / 360 * T_REF
+    tokens = reference(110e-9, shift_from=29e-9, shift=shift).split("pwl(")[1].rstrip(")").split()
+    times = np.array([float(t) for t in tokens[0::2]])
+    rises = times[1::4]
+    ideal = REF_START + np.arange(rises.size) * T_REF
+    late = rises - ideal
+    assert rises.size == 55
+    assert late[ideal < 29e-9] == pytest.approx(0.0, abs=1e-18)
+    assert late[ideal >= 29e-9] == pytest.approx(np.full((ideal >= 29e-9).sum(), shift), abs=1e-17)
