@@ -54,9 +54,56 @@ Before the step vctrl now moves by 0.0075 mV a cycle at tt, against 0.02 to 0.07
 - The baseline. The bench treats any change under 0.2 % of the peak a cycle (0.012 mV at tt) as noise. The remaining drift of 0.0075 mV a cycle falls under that, so the baseline came out flat at the mean of the cycles before the step (352.064 mV), below the last of them (352.096 mV). We reread the run's waveform in a scratch script. Against a baseline that follows 0.0075 mV a cycle from the last sample, the transistor sum is -28.89 mV and the peak -5.91 mV, which would give 13.2 %. Against a flat baseline at the last sample the sum is -25.41 mV (28.7 %). The floor sits in the step run's baseline code, which this change did not touch.
 - The pump's charge is not linear in the error. The step's first window (-60 ps) gives the transistors 0.106 mV/ps. The decay after it, a few ps off the offset, needs about 0.134 mV/ps (G = 0.226 with 1.68 ps/mV of ring). The model has one gain a side, fitted within 9 ps of the offset (0.118 mV/ps at tt), so it overestimates the peak by 10 % and underestimates G by 12 %.
 
-At ff the probes stopped 0.8 ps from the lock point (-3.17 against -3.96 ps), inside the 1.5 ps they then allowed. vctrl was still settling by 0.13 to 0.02 mV a cycle before the step, and the exponential fitted to those cycles ran on to 353.25 mV, while the loop came back to 352.98 mV after the step. That inflated the transistor sum and took the decay G read from it to 0.163, although the errors after the step decay with G of about 0.2 to 0.25. We reran ff with the probes seeking the lock point within 0.5 ps. Four probes ended 0.27 ps from it, and vctrl before the step stayed within 0.15 mV, yet error_pct read 27.96 % (transistor sum -46.06 mV, peak -8.47 mV) and the bench took 14.0 minutes. The loop comes back after the step to 352.98 mV, 0.27 mV below where it stood before (353.25 mV). Against the level it returns to, the transistor sum is -36.52 mV, 9 % from the model. At tt it returns 0.15 mV above. So the locked level moves across the step, and a baseline taken from the cycles before the step cannot see that. We did not find why it moves. The tolerance went back to 1.5 ps.
+At ff the probes stopped 0.8 ps from the lock point (-3.17 against -3.96 ps), inside the 1.5 ps they then allowed. vctrl was still settling by 0.13 to 0.02 mV a cycle before the step, and the exponential fitted to those cycles ran on to 353.25 mV, while the loop came back to 352.98 mV after the step. That inflated the transistor sum and took the decay G read from it to 0.163, although the errors after the step decay with G of about 0.2 to 0.25. We reran ff with the probes seeking the lock point within 0.5 ps. Four probes ended 0.27 ps from it, and vctrl before the step stayed within 0.15 mV, yet error_pct read 27.96 % (transistor sum -46.06 mV, peak -8.47 mV) and the bench took 14.0 minutes. The loop comes back after the step to 352.98 mV, 0.27 mV below where it stood before (353.25 mV). Against the level it returns to, the transistor sum would be -36.52 mV, 9 % from the model, but that level is reached gradually, so the figure is too low (see the twin runs below). At tt it returns 0.15 mV above. The tolerance went back to 1.5 ps.
 
 The step bench's cost grew. At tt it took 11.1 minutes against 9.5 before, and at ss 10.7 minutes, on this machine with other simulations beside it. The injected ring adds about 40 s and the switch-node runs about 30 s. The probes' start from the injected ring did not save a probe. The injected deck has no detector or pump loading ref_shaped and fb, and it read 10 ps (tt) and 21 ps (ss) away from the whole core, so three probes were needed at tt and ss, as before. Before this change tt took one probe, because the line alone happened to land within tolerance.
+
+## Drift across the step
+
+The level does not move because of the step. We reran the ff step run from the 0.5 ps probes without the phase step, from the same deck and lock point (scratch copy of the bench's step deck with the reference unshifted, ngspice in batch mode, schematic, 6.3 minutes, 376 s CPU). vctrl samples half a reference period after each window, in mV:
+
+| Cycle from the step | -11 | -4 | -1 | 9 | 19 | 29 |
+|---|---|---|---|---|---|---|
+| Without the step | 353.108 | 353.263 | 353.251 | 353.152 | 353.064 | 352.998 |
+| With the step | 353.108 | 353.263 | 353.251 | 352.050 | 352.912 | 352.984 |
+
+Before the step the two runs agree to 1 uV. Without the step vctrl falls by 0.254 mV over the 30 cycles, against 0.267 mV with it, so the loop itself still drifts slowly (0.008 to 0.011 mV a cycle) after a peak four cycles before the step. We ran a second twin from the ff start that the 1.5 ps probes reach (0.3318 V, 8.0 minutes, 479 s CPU). There vctrl rises to 353.179 mV three cycles after the step time and then falls by 0.16 mV over the next 27 cycles. Against the twins, the transistor excursion at ff is:
+
+| Start | Peak (mV) | 30-cycle sum (mV) | error_pct against the model (-8.32, -33.18) |
+|---|---|---|---|
+| 0.3336 V (0.5 ps probes) | -8.430 | -40.25 | 17.6 |
+| 0.3318 V (1.5 ps probes) | -8.418 | -40.16 | 17.4 |
+
+So at ff the model meets the row by this measure, and the level step of the earlier reading was drift, which the cycles before the step do not show.
+
+## The step baseline
+
+The step run now goes on 8 cycles past the 30 that are compared (STEP_TAIL), and `measure.drift_baseline` fits the locked level. It takes the pre-step settling fit as before if that meets the run's last 5 cycles within 2 % of the peak. Otherwise, if the last 3 cycles before the step drift the same way as a straight line through them and the last 5 cycles, at between a third and three times that line's rate, the line is the baseline. If the cycles before the step show no drift that could reach the tail, the level of the tail is the step's own and stays in the excursion. A tail against the drift is refused, so the bench fails instead of printing a figure. The excursion left in the tail must stay under 2 % of the peak. Tests with known answers are in `tests/test_drift_baseline.py`.
+
+Extending the run past 100 ns showed a bench fault. The reference source wrote its edge times with six digits, so from 100 ns on the 55.56 ps shift became 56 ps, and vctrl jumped by 0.08 mV at 101 ns. Edge times are now written to 0.01 fs. Runs ending before 100 ns were not affected.
+
+Rereads of the step runs of the section above (30 cycles after the step only, with the last 5 of them as the tail, scratch script):
+
+| Run | Peak (mV) | 30-cycle sum (mV) | error_pct |
+|---|---|---|---|
+| tt | -5.906 | -27.81 | 17.6 |
+| ss | refused | | |
+| ff, 1.5 ps probes | refused | | |
+| ff, 0.5 ps probes | -8.424 | -40.08 | 17.2 (twin: 17.6) |
+
+At ss vctrl still settles up before the step and the excursion has not died out by cycles 25 to 29 (G = 0.13), so that run has no usable tail. Whether the bench's own tail at cycles 33 to 37 is enough at ss was not checked. At ff from 0.3318 V the line rule refuses the run, because vctrl still rises before the step and falls after it.
+
+Step bench on this branch (`signoff sim signoff/siatick.toml step --corner C -j 1`, schematic):
+
+| Corner | Result | Wall time | CPU |
+|---|---|---|---|
+| tt, six-digit edges | error_pct 20.22 (peak -5.905, sum -27.21 mV, decay G 0.213) | 11.97 min | 717 s |
+| tt | error_pct 18.77 (peak -5.90, sum -27.54 mV, decay G 0.212, tail 0.075 % of the peak) | 12.47 min | 749 s |
+| ff, six-digit edges | refused: tail against the drift before the step | 12.25 min | 733 s |
+
+The first tt run carried the 100 ns fault in its last two tail cycles. The model gave a peak of -6.45 mV and a sum of -32.71 mV in both, so at tt the row is now met, with the sum setting the figure. ff was not rerun after the fix, because its start still settles up before the step and the line rule refuses it either way. ss was not run.
+
+A baseline that handles both ff starts is the pre-step settling fit plus a ramp from the step, fitted to the tail's difference from it. On the two ff runs it followed the twins within 0.021 and 0.037 mV, and moved the sum by 0.36 and 0.50 mV against theirs (scratch script). It is not in the bench yet. With it the ff figures would sit near the twins' 17.4 to 17.6 %.
 
 ## Loop gain
 
