@@ -101,7 +101,7 @@ Step bench on this branch (`signoff sim signoff/siatick.toml step --corner C -j 
 | tt | error_pct 18.77 (peak -5.90, sum -27.54 mV, decay G 0.212, tail 0.075 % of the peak) | 12.47 min | 749 s |
 | ff, six-digit edges | refused: tail against the drift before the step | 12.25 min | 733 s |
 
-The first tt run carried the 100 ns fault in its last two tail cycles. The model gave a peak of -6.45 mV and a sum of -32.71 mV in both, so at tt the row is now met, with the sum setting the figure. ff was not rerun after the fix, because its start still settles up before the step and the line rule refuses it either way. ss was not run.
+The first tt run carried the 100 ns fault in its last two tail cycles. The model gave a peak of -6.45 mV and a sum of -32.71 mV in both, so at tt the row is now met, with the sum setting the figure. ff was not rerun after the fix. Its start still settles up before the step, so we expect the line rule to refuse it again. ss was not run.
 
 A baseline that handles both ff starts is the pre-step settling fit plus a ramp from the step, fitted to the tail's difference from it. On the two ff runs it followed the twins within 0.021 and 0.037 mV, and moved the sum by 0.36 and 0.50 mV against theirs (scratch script). It is not in the bench yet. With it the ff figures would sit near the twins' 17.4 to 17.6 %.
 
