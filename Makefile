@@ -6,7 +6,7 @@ CONFIG = signoff/siatick.toml
 DEPS = build/.requirements
 comma = ,
 
-.PHONY: deps loop model model-params phase-noise line mux select pfd buffer divider logic reset mismatch mismatch-mux mismatch-pfd test signoff wireload crossings clean
+.PHONY: deps loop model model-params phase-noise line mux select pfd buffer divider logic reset mismatch mismatch-mux mismatch-pfd model-injected test signoff wireload crossings clean
 
 # the Python packages that the benches, the model and the tests import
 deps: $(DEPS)
@@ -36,6 +36,12 @@ model-params: $(DEPS)
 	rm -f $(foreach c,$(TABLE_CORNERS),$(PARAMS_RUN)/$(c)/params.toml)
 	-signoff sim $(CONFIG) model --corner $(subst $(eval) ,$(comma),$(TABLE_CORNERS)) -j $(JOBS)
 	$(foreach c,$(TABLE_CORNERS),test -s $(PARAMS_RUN)/$(c)/params.toml && cp $(PARAMS_RUN)/$(c)/params.toml model/params_$(c).toml &&) true
+
+# the model fitted with the injected ring's dT/dv at the lock points and the pump's gain near the
+# offset, with its bandwidth rows and step comparison at each corner: a recorded run, since the
+# rows read the free-running fit (signoff sim exits 1 on a missed row, so its figures are read)
+model-injected: $(DEPS)
+	-MODEL_FIT=injected signoff sim $(CONFIG) model step --corner tt,ss,ff -j $(JOBS) --out build/signoff/model-injected
 
 # the random-jitter estimate's phase noise by source, from the model at tt
 NOISE_RUN = build/signoff/siatick.sim.model/spec/model/tt/noise

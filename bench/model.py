@@ -2,6 +2,7 @@
 """Sampled loop model at one corner: short block runs, the fitted parameters and the loop figures."""
 
 import argparse
+import os
 import re
 import subprocess
 import sys
@@ -47,8 +48,11 @@ STEPS_PER_PERIOD = 100
 # steps of 3 ps and more stall the solver on vctrl at ff
 MAX_STEP = 2.5e-12
 
-# detector and pump windows, in ps; None is a window with fb and no reference edge
-ERRORS_PS = [0, 16, -16, 22, -22, 28, -28, 40, -40, None]
+# detector and pump windows, in ps; None is a window with fb and no reference edge. The small
+# errors bracket the static offset (about -4 ps), where the loop works once it has settled.
+ERRORS_PS = [0, 16, -16, 22, -22, 28, -28, 40, -40, None, -2, -4, -6, -8, -12, 4, 8]
+# windows within this of the offset give the gains the loop sees near lock
+NEAR_OFFSET_PS = 9.0
 PRESET_CYCLES = 2
 FIRST_EDGE = 0.5e-9
 RING_PERIOD = 250e-12
@@ -74,6 +78,18 @@ DRIVERS = ["BUFx2_ASAP7_75t_L", "INVx1_ASAP7_75t_L"]
 # behind the injected edge; five runs leave a bracket of about 4 ps
 CAPTURE_RATIO = 8
 CAPTURE_RUNS = 5
+
+# injected ring: vctrl either side of the lock points, and free-running points left out near them
+INJECT_KIT = ["BUFx2_ASAP7_75t_L", "BUFx4_ASAP7_75t_L", "INVx1_ASAP7_75t_L"]
+INJECT_SPAN = 10e-3
+INJECT_KEEP = 15e-3
+INJECT_SWITCH = 0.15e-9
+
+# The rows read the model fitted to free-running rings and to the pump's charge over every
+# window. MODEL_FIT=injected (make model-injected) fits dT/dv from the injected ring at the lock
+# points and the pump's gain near the offset instead; that model reads G 10 to 20 % higher, and
+# its bandwidth at ff leaves the 25 MHz row (doc/notes/model-agreement.md).
+FITS = ("free", "injected")
 
 
 def pwl(points):
@@ -292,6 +308,174 @@ def fit_ring(corner, kit, figures):
                 periods=periods, checks=checks, chosen=chosen)
 
 
+# Injected ring
+
+def injected_times(count):
+    """Reference edges of the windows read, one voltage each, and the run's stop.
+
+    The first window after park reads a few ps early, so the second is read. Two windows are
+    skipped after each change of vctrl while the V-I settles."""
+    first = loop.REF_START + loop.first_injection(loop.RELEASE) * T_REF
+    reads = [first + (3 * k + 2) * T_REF for k in range(count)]
+    return reads, reads[-1] + loop.PROBE_MARGIN
+
+
+def injected_deck(corner, kit, ratio, band, voltages, floating, step):
+    """Ring, reference stages, counter and V-I as in the core, injected every reference cycle
+    with the pump left out and vctrl stepped through `voltages`."""
+    reads, stop = injected_times(len(voltages))
+    points = [(0.0, voltages[0])]
+    for at, v in zip(reads[:-1], voltages[1:]):
+        points += [(at + INJECT_SWITCH, points[-1][1]), (at + INJECT_SWITCH + EDGE, v)]
+    points.append((stop, voltages[-1]))
+    return stop, "\n".join([
+        f"* Siatick model fit: injected ring, ratio {ratio}, band {band} at {corner.name}",
+        corner.includes().rstrip(),
+        f".include {kit}",
+        f".include {ROOT / 'spice' / 'sia_line.sp'}",
+        loop.OPTIONS,
+        "",
+        "Vdd vdd 0 pwl(0 0 100p {vdd})",
+        "Vaid vaid 0 pwl(0 0 100p {vdd})",
+        "",
+        "* reference through a kit buffer and the reference stages",
+        loop.reference(stop),
+        "Xrefbuf 0 vaid ref_pwl ref BUFx4_ASAP7_75t_L",
+        "",
+        loop.bench_controls(band, ratio, False),
+        "",
+        "* vctrl held by the bench",
+        f"Vvctrl vctrl 0 {pwl(points)}",
+        "",
+        "Xline ref_shaped sel selb out s1 s2 s3 fb vbp vbn b0 b1 b2 b3 b4 b5 vdd 0 sia_line",
+        "Xrefline ref ref_shaped vbp vbn b0 b1 b2 b3 b4 b5 vdd 0 sia_refline",
+        "Xvi vctrl bias_en vbp vbn icp vdd 0 sia_vi",
+        "Xctr out ref_shaped fb park inject r0 r1 sel selb pfd_en vdd 0 sia_ctr",
+        "Xbuf fb clk_out vdd 0 sia_buf",
+        "Cload clk_out 0 20f",
+        "",
+        "* pump bias, detector and prescaler inputs",
+        "Npump icp icp vdd vdd pmos_lvt l=40n nfin=6",
+        "Xrefload 0 vdd ref_shaped refload INVx1_ASAP7_75t_L",
+        "Xfbload 0 vdd fb fbload INVx1_ASAP7_75t_L",
+        "Xselload 0 vdd sel selload INVx1_ASAP7_75t_L",
+        "Xprescload 0 vdd s2 prescload INVx1_ASAP7_75t_L",
+        *[f"Cw{k} {net} 0 {{cwire}}" for k, net in enumerate(["sel", "selb", "pfd_en", "icp", "vbp", "vbn", "ref"])],
+        floating,
+        "",
+        f".tran {step:.3g} {stop:.4g} 0 {step:.3g} uic",
+        ".save v(ref_shaped) v(fb) v(sel) v(inject)",
+        ".control",
+        "run",
+        spicekit.end_marker().rstrip(),
+        "wrdata injected.dat v(ref_shaped) v(fb) v(sel) v(inject)",
+        ".endc",
+        ".end", ""])
+
+
+def injected_errors(corner, kit, ratio, band, voltages, floating, workdir):
+    """Window error of the injected ring at each voltage."""
+    name = f"injected_n{ratio}"
+
+    def simulate(factor=1.0):
+        stop, text = injected_deck(corner, kit, ratio, band, voltages, floating, loop.STEP * factor)
+        spicekit.run(text.replace("injected.dat", f"{name}.dat"), workdir, name, tstop=stop)
+
+    loop.retried(simulate)
+    wave = spicekit.read_wrdata(workdir / f"{name}.dat", ["ref_shaped", "fb", "sel", "inject"])
+    wave = {"time": wave["time"], "inject": wave["inject"], "xcore.ref_shaped": wave["ref_shaped"],
+            "xcore.fb": wave["fb"], "xcore.sel": wave["sel"]}
+    _, t_win, errors = loop.compared(corner, wave)
+    reads, _ = injected_times(len(voltages))
+    found = []
+    for at in reads:
+        pick = np.abs(t_win - at) < 0.25 * T_REF
+        if np.count_nonzero(pick) != 1 or not np.isfinite(errors[pick][0]):
+            raise BenchError(f"{name}: no comparison window at {at * 1e9:.2f} ns")
+        found.append(float(errors[pick][0]))
+    return found
+
+
+def injected_points(lock, span=INJECT_SPAN):
+    """vctrl of a band's injected runs, `span` either side of its lock point."""
+    return [lock - span, lock + span]
+
+
+def injected_table(points, weights, bands, locks, slopes, ratios, span=INJECT_SPAN, keep=INJECT_KEEP):
+    """Ring table with the injected ring's slope.
+
+    The free-running table's dependence on vctrl is stretched about the mean lock point by the
+    mean ratio of the injected slope to the free-running one over the bands in `ratios`, every
+    voltage but 0 V (the bias switched off). Around every lock point each ratio's band then runs
+    straight with its own slope from `slopes`, through the stretched period at its lock point;
+    stretched points closer than `keep` to that stretch are left out."""
+    voltages, base, scale = fit.ring_table(points, weights)
+    base_curve, scale_curve = model.loop.Curve(voltages, base), model.loop.Curve(voltages, scale)
+    free = {N: base_curve(locks[N], True) + scale_curve(locks[N], True) * fit.band_offset(weights, b)
+            for N, b in bands.items()}
+    ratio = float(np.mean([slopes[N] / free[N] for N in bands if N in ratios]))
+    centre = float(np.mean(list(locks.values())))
+    base_c, scale_c = base_curve(centre), scale_curve(centre)
+    stretched = {v: (b if v == 0 else base_c + ratio * (b - base_c),
+                     s if v == 0 else scale_c + ratio * (s - scale_c))
+                 for v, b, s in zip(voltages, base, scale)}
+    base_curve = model.loop.Curve(voltages, [stretched[v][0] for v in voltages])
+    scale_curve = model.loop.Curve(voltages, [stretched[v][1] for v in voltages])
+
+    def period(code, v):
+        return base_curve(v) + scale_curve(v) * fit.band_offset(weights, code)
+
+    local = sorted({round(v, 4) for N in bands for v in injected_points(locks[N], span)})
+    merged = [local[0]]
+    for v in local[1:]:
+        if v - merged[-1] >= 2e-3:
+            merged.append(v)
+    low, high = merged[0], merged[-1]
+    table = {(code, v): period(code, v) for code, v in points
+             if v == 0 or not low - keep < v < high + keep}
+    for N, band in bands.items():
+        slope = slopes[N] if N in ratios else ratio * free[N]
+        for v in merged:
+            table[(band, v)] = period(band, locks[N]) + slope * (v - locks[N])
+    return fit.ring_table(table, weights), ratio
+
+
+def fit_injected(corner, params, ring, figures, ratios=RATIOS):
+    """The ring table again, with dT/dv from the injected ring at the loop's lock points.
+
+    The bands of ratios left out of `ratios` keep the free-running ring's slope there."""
+    locks, bands = {}, {}
+    for N, band in ring["chosen"].items():
+        try:
+            locks[N] = model.lock_vctrl(params, N, band)
+            bands[N] = band
+        except ValueError as error:
+            print(f"injected ring, ratio {N}: {error}", file=sys.stderr)
+    if len(locks) < 2:
+        raise BenchError("fewer than two ratios lock in the free-running table")
+    workdir = corner.dir / "injected"
+    workdir.mkdir(parents=True, exist_ok=True)
+    kit = spicekit.kit_schematics(INJECT_KIT, workdir / "kit.sp")
+    levels = loop.floating_levels(corner, kit, 0, float(np.mean(list(locks.values()))), workdir)
+    voltages, errors, slopes = {}, {}, {}
+    for N, band in bands.items():
+        slopes[N] = model.ring_slope(params, band, locks[N])
+        figures[f"free_slope_n{N}_ps_per_mv"] = -slopes[N] * 1e9
+        if N not in ratios:
+            continue
+        voltages[N] = injected_points(locks[N])
+        floating = loop.floating_ic(band, levels, prefix="")
+        errors[N] = injected_errors(corner, kit, N, band, voltages[N], floating, workdir)
+        slopes[N] = (errors[N][1] - errors[N][0]) / (voltages[N][1] - voltages[N][0]) / N
+        figures[f"injected_slope_n{N}_ps_per_mv"] = -slopes[N] * 1e9
+        figures[f"injected_error_n{N}_ps"] = float(np.mean(errors[N])) * 1e12
+    figures["injected_runs"] = len(errors)
+    table = {key: T for key, T in ring["periods"].items() if key not in ring["checks"]}
+    result, ratio = injected_table(table, ring["weights"], bands, locks, slopes, list(errors))
+    figures["injected_slope_ratio"] = ratio
+    return result, dict(voltages=voltages, errors=errors, bands={N: bands[N] for N in errors})
+
+
 # Detector and pump
 
 def window_plan(sel_lag=SEL_LAG):
@@ -360,7 +544,7 @@ wrdata model_charge.dat v(vctrl) v(sel) v(up) v(dn) v(far)
 """
 
 
-def fit_charge(corner, kit, figures):
+def fit_charge(corner, kit, figures, near_offset=False):
     """Charge gain of each sign, offset, lock window and the one-sided step, at mid-rail."""
     vdd = corner.vdd
     _, _, windows, plan, t_stop = window_plan(SEL_LAGS.get(corner.name, SEL_LAG))
@@ -398,7 +582,13 @@ def fit_charge(corner, kit, figures):
 
     compared = np.array([e is not None for e in plan])
     errors = np.array([e if e is not None else np.nan for e in plan]) * 1e-12
-    late, early, e_off = fit.charge_fit(errors[compared], steps[compared])
+    wide_late, wide_early, wide_off = fit.charge_fit(errors[compared], steps[compared])
+    near = compared & (np.abs(np.nan_to_num(errors) + wide_off) <= NEAR_OFFSET_PS * 1e-12)
+    if near_offset:
+        late, early, shift = fit.charge_fit(errors[near] + wide_off, steps[near])
+        e_off = wide_off + shift
+    else:
+        late, early, e_off = wide_late, wide_early, wide_off
     window_late, window_early = fit.window_edges(errors[compared & (errors != 0)],
                                                  far[compared & (errors != 0)])
     one_sided = float(steps[~compared][0])
@@ -416,6 +606,9 @@ def fit_charge(corner, kit, figures):
 
     figures["charge_late_mv_per_ps"] = -late * 1e-9
     figures["charge_early_mv_per_ps"] = -early * 1e-9
+    figures["charge_wide_late_mv_per_ps"] = -wide_late * 1e-9
+    figures["charge_wide_early_mv_per_ps"] = -wide_early * 1e-9
+    figures["near_windows"] = int(np.count_nonzero(near))
     figures["offset_ps"] = e_off * 1e12
     figures["window_late_ps"] = window_late * 1e12
     figures["window_early_ps"] = window_early * 1e12
@@ -707,20 +900,33 @@ def cold_start(params_path, figures):
 
 # Transistor side of the step comparison
 
-def transistor_step(corner, params, ratio, band, phase_step):
+def lock_guess(injected, ratio, target):
+    """vctrl at which the injected ring's window error is `target`, and the error per volt there."""
+    if injected["bands"].get(ratio) is None:
+        raise BenchError(f"no injected ring at ratio {ratio}")
+    v = np.asarray(injected["voltages"][ratio], dtype=float)
+    e = np.asarray(injected["errors"][ratio], dtype=float)
+    slope, intercept = np.polyfit(v, e, 1)
+    if not abs(slope) > 1e-12:
+        raise BenchError("the injected ring's error does not move with vctrl")
+    return float((target - intercept) / slope), float(slope)
+
+
+def transistor_step(corner, params, ratio, band, phase_step, injected):
     """vctrl excursion of the transistor loop over the 30 cycles after a reference phase step.
 
     Returns what model.step_excursion returns for the model: vctrl minus its locked value
     after each reference cycle, the reference edges coming phase_step later from cycle 0 on.
     The run starts at the transistor loop's own lock point, which probes find from the fitted
-    static offset and charge gain.
+    static offset and charge gain, starting where the injected ring's error meets that offset.
     """
     if len(model.step_excursion(params, ratio, band, phase_step)) != loop.STEP_CYCLES:
         raise BenchError("the model and the transistor run cover different cycle counts")
     offset = -float(np.mean(params.e_off))
     v_lock = model.lock_vctrl(params, ratio, band)
     gain = abs(0.5 * (model.pump_gain(params, v_lock, 1.0) + model.pump_gain(params, v_lock, -1.0)))
-    run = loop.step_response(corner, ratio, band, phase_step, offset, gain, corner.dir / "step")
+    start = lock_guess(injected, ratio, offset)
+    run = loop.step_response(corner, ratio, band, phase_step, offset, gain, corner.dir / "step", start)
     excursion = run["excursion"]
     np.savetxt(corner.dir / "step" / "errors.txt", np.column_stack([run["t_win"], run["errors"]]),
                header="t_s error_s")
@@ -754,19 +960,31 @@ def main():
     kit = drivers(corner)
     figures = {}
 
+    fit_kind = os.environ.get("MODEL_FIT") or "free"
+    if fit_kind not in FITS:
+        raise BenchError(f"MODEL_FIT is {fit_kind!r}, not one of {', '.join(FITS)}")
+    print(f"# model fit: {fit_kind}", file=sys.stderr)
     ring = fit_ring(corner, kit, figures)
-    charge = fit_charge(corner, kit, figures)
+    charge = fit_charge(corner, kit, figures, near_offset=fit_kind == "injected")
     pump = fit_pump(corner, kit, charge, figures)
     compliance = [f * corner.vdd for f in COMPLIANCE]
     capture = fit_capture(corner, ring, compliance, figures)
 
-    params = model.Params(
-        corner=corner.name, vdd=corner.vdd, t_ref=T_REF,
-        compliance=compliance,
-        ring_vctrl=ring["voltages"], ring_base=ring["base"], ring_scale=ring["scale"],
-        band_weight=ring["weights"], window_late=charge["window_late"],
-        window_early=charge["window_early"], one_sided_step=charge["one_sided"],
-        fallback=FALLBACK, capture_late=capture, **pump)
+    def fitted(voltages, base, scale):
+        return model.Params(
+            corner=corner.name, vdd=corner.vdd, t_ref=T_REF,
+            compliance=compliance,
+            ring_vctrl=voltages, ring_base=base, ring_scale=scale,
+            band_weight=ring["weights"], window_late=charge["window_late"],
+            window_early=charge["window_early"], one_sided_step=charge["one_sided"],
+            fallback=FALLBACK, capture_late=capture, **pump)
+
+    # the free-running table places the lock points, where the injected ring gives dT/dv; the
+    # step bench starts its transistor loop from the injected ring with either fit, and compares
+    # at N = 8 alone, so it runs the injected ring at that ratio only
+    free = fitted(ring["voltages"], ring["base"], ring["scale"])
+    table, injected = fit_injected(corner, free, ring, figures, (8,) if args.step else RATIOS)
+    params = fitted(*table) if fit_kind == "injected" else free
     params_path = corner.dir / "params.toml"
     ran_at = sources.run_corner(corner.name, corner.vdd, corner.temp, res_scale=corner.res_scale,
                                 cap_scale=corner.cap_scale, cwire=corner.cwire,
@@ -786,7 +1004,7 @@ def main():
         figures["model_sum_mv"] = excursion.sum() * 1e3
         figures["model_decay_g"] = model.decay_gain(excursion)
         report(figures)
-        transistors = transistor_step(corner, params, 8, band, START_ERROR)
+        transistors = transistor_step(corner, params, 8, band, START_ERROR, injected)
         print(f"error_pct = {model.error_pct(excursion, transistors):.3f}")
         return
 

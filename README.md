@@ -91,6 +91,7 @@ Other targets:
 |---|---|
 | `make model` | The loop model fitted to the block benches at tt, ss and ff, and compared with the transistor loop on a reference phase step |
 | `make model-params` | Regenerates `model/params_tt.toml`, `params_ss.toml` and `params_ff.toml`, the tables that the logic bench runs on, each with the digest of the netlists and corner it was fitted from |
+| `make model-injected` | The model fitted with the injected ring's slope at the lock points and the pump's gain near the offset, at tt, ss and ff with its step comparison; a recorded run, since the rows read the free-running fit |
 | `make line`, `mux`, `select`, `pfd`, `buffer`, `divider` | One block bench at `CORNER` |
 | `make logic`, `make reset` | The logic bench (cocotb on Icarus around the model) and the reset test |
 | `make phase-noise` | The model bench at tt, whose random-jitter estimate writes the phase noise by source, then `doc/img/phase_noise.png` |
