@@ -117,3 +117,7 @@ The corrected model reads G higher over the whole compliance window. Model bench
 At tt the model bench gave G from 0.159 to 0.228 (13.79 to 20.73 MHz), with random jitter 1.16 ps. Before the change the CI run gave 8.31 MHz at ss and 23.42 MHz at ff. At ff the greatest G sits at the top of the compliance window (0.5145 V, N = 6, the late side). There it carries the stretch (1.15) and the near-offset late gain (1.11 times the fit over all windows). The loop bench's loop_gain at ss was 0.1074 in the CI run, and 0.1053 with the switch nodes started at their level (`signoff sim signoff/siatick.toml loop --corner ss --at ratio=8 -j 1`, schematic).
 
 Cf or the V-I's pump share scales every G by the same factor s. bandwidth_high at ff needs s at most 0.2697 / 0.3153 = 0.855. loop_gain at ss needs s of at least 0.0956 / 0.1053 = 0.908. No s meets both, so the gain was not re-centred and Cf stays at 155 fF. The greatest G at ff over the least at ss is 2.94, where the 8 to 25 MHz window allows 2.82. This confirms the spread that `doc/notes/crossing-loop-gain.md` found at the crossings, now at the corners themselves. The remedy lies there too: a pump current that tracks Cf, and a V-I slope free of res_scale. Whether the stretch holds at the ends of the compliance window was not checked, because the injected ring was run only around the lock points. An injected ring at the window's ends would settle that.
+
+## What the rows read
+
+The injected ring's slope and the pump's gain near the offset bring the model close to the transistors at N = 8, but they put the model's bandwidth at ff over 25 MHz, and no re-centring of the gain that we tried keeps both that row and loop_gain at ss (doc/notes/loop-gain-share.md). The rows therefore still read the model fitted to free-running rings and over every charge window, and the injected fit runs with `MODEL_FIT=injected`, which `make model-injected` sets for the model and step benches at tt, ss and ff. The loop decks' switch-node start, the step run's tail and its drift baseline, and the step's start from the injected ring hold for both fits. So model_agreement is read against the free-running model and stays in signoff/pending, with the injected fit's figures beside it, until the loop gain's spread is mended.
