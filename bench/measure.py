@@ -364,7 +364,10 @@ def drift_baseline(before, after, tail, floor=0.0, tolerance=0.0, last=3, ratio=
     Where what the samples before settle to (settling_baseline) meets the tail within
     `tolerance`, that is the baseline. Otherwise a drift that the last `last` samples before already show, and that the tail continues the
     same way at no more than `ratio` times or less than 1/`ratio` of that rate, is followed by a
-    straight line fitted to those samples and the tail. Where the samples before show no drift
+    straight line fitted to those samples and the tail. Where the samples before still settle
+    (their last steps shrink) and the tail departs from that settling, a straight line from the
+    disturbance through the tail's departure is added to it, if no steeper than `ratio` times
+    the last step before. Where the samples before show no drift
     that would move the level by more than `floor` up to the tail, a level that differs in the
     tail is the disturbance's own, so the baseline is what the samples before settle to. A tail
     that moves against the drift or far off its rate raises ValueError."""
@@ -391,6 +394,19 @@ def drift_baseline(before, after, tail, floor=0.0, tolerance=0.0, last=3, ratio=
         held = None
     if held is not None and np.abs(w[-tail:] - held[-tail:]).max() <= tolerance:
         return held
+
+    # A settling that turns over, as the twin runs without the step showed at ff: the settling
+    # fit, and from the disturbance on a straight line through the tail's departure from it, no
+    # steeper than `ratio` times the last step before.
+    steps = np.abs(np.diff(v[-last - 1:]))
+    if held is not None and steps[-1] < 0.9 * steps[0]:
+        k_after = np.arange(1, w.size + 1)
+        gap = w[-tail:] - held[-tail:]
+        ramp = float(np.dot(gap, k_after[-tail:]) / np.dot(k_after[-tail:], k_after[-tail:]))
+        if abs(ramp) > ratio * steps[-1]:
+            raise ValueError(f"the level after departs {ramp:.3g} a sample from the settling before, "
+                             f"whose last step is {steps[-1]:.3g}, which is no continued drift")
+        return held + ramp * k_after
 
     # drift before, carried to the middle of the tail
     k_before = np.arange(-last, 0)

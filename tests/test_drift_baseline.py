@@ -102,3 +102,22 @@ def test_a_shifted_reference_keeps_its_shift_past_100_ns():
     assert rises.size == 55
     assert late[ideal < 29e-9] == pytest.approx(0.0, abs=1e-18)
     assert late[ideal >= 29e-9] == pytest.approx(np.full((ideal >= 29e-9).sum(), shift), abs=1e-17)
+
+
+def _settling_then_turn(turn):
+    k = np.arange(49)
+    settling = 0.353 + 0.4e-3 * (1 - 0.8 ** k)
+    return settling, settling[11:] + turn * np.arange(1, AFTER.size + 1)
+
+
+def test_a_settling_that_turns_over_is_followed():
+    settling, own = _settling_then_turn(-8e-6)
+    baseline = drift_baseline(settling[:11], own + _decay(), 5, floor=2e-5, tolerance=1.6e-4)
+    assert baseline == pytest.approx(own, abs=2e-6)
+    assert (own + _decay() - baseline).sum() == pytest.approx(_decay().sum(), rel=0.01)
+
+
+def test_a_turn_far_steeper_than_the_settling_is_refused():
+    settling, own = _settling_then_turn(-1e-4)
+    with pytest.raises(ValueError, match="no continued drift"):
+        drift_baseline(settling[:11], own + _decay(), 5, floor=2e-5, tolerance=1.6e-4)

@@ -121,3 +121,7 @@ Cf or the V-I's pump share scales every G by the same factor s. bandwidth_high a
 ## What the rows read
 
 The injected ring's slope and the pump's gain near the offset bring the model close to the transistors at N = 8, but they put the model's bandwidth at ff over 25 MHz, and no re-centring of the gain that we tried keeps both that row and loop_gain at ss (doc/notes/loop-gain-share.md). The rows therefore still read the model fitted to free-running rings and over every charge window, and the injected fit runs with `MODEL_FIT=injected`, which `make model-injected` sets for the model and step benches at tt, ss and ff. The loop decks' switch-node start, the step run's tail and its drift baseline, and the step's start from the injected ring hold for both fits. So model_agreement is read against the free-running model and stays in signoff/pending, with the injected fit's figures beside it, until the loop gain's spread is mended.
+
+## A settling that turns over
+
+At ff the start the bench reaches still settles upward before the step, and the twin run without the step turns over and falls by about 0.16 mV over the 38 cycles after it, so neither the settling fit nor the straight line through the last cycles follows it, and the bench refused the run. Where the samples before the step still settle (their last steps shrink), the baseline is now that settling fit plus a straight line from the step through the tail's departure from it, refused if steeper than three times the last step before (`measure.drift_baseline`). Read again on the ff step run of this work (the bench's own start, 1.5 ps probes, its waveform, no new simulation), it gives a 30-cycle sum of -40.21 mV and a peak of -8.414 mV, against -40.16 and -8.418 mV from its twin run without the step.
