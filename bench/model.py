@@ -982,9 +982,12 @@ def main():
     # the free-running table places the lock points, where the injected ring gives dT/dv; the
     # step bench starts its transistor loop from the injected ring with either fit, and compares
     # at N = 8 alone, so it runs the injected ring at that ratio only
-    free = fitted(ring["voltages"], ring["base"], ring["scale"])
-    table, injected = fit_injected(corner, free, ring, figures, (8,) if args.step else RATIOS)
-    params = fitted(*table) if fit_kind == "injected" else free
+    params = free = fitted(ring["voltages"], ring["base"], ring["scale"])
+    injected = None
+    if fit_kind == "injected" or args.step:
+        table, injected = fit_injected(corner, free, ring, figures, (8,) if args.step else RATIOS)
+        if fit_kind == "injected":
+            params = fitted(*table)
     params_path = corner.dir / "params.toml"
     ran_at = sources.run_corner(corner.name, corner.vdd, corner.temp, res_scale=corner.res_scale,
                                 cap_scale=corner.cap_scale, cwire=corner.cwire,
