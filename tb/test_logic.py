@@ -407,12 +407,15 @@ async def ripple_jitter_hold_100us(dut):
 
 @cocotb.test()
 async def far_rate_between_rules(dut):
-    """far forced at random in 40% of reference cycles from reset, on top of the loop's own. The old
+    """far forced at random in 44% of reference cycles from reset, on top of the loop's own. The old
     rule (at most half of a block) would declare lock in most blocks, and the loss rule would drop
-    such a loop within hours, so lock must not be declared: the lock timeout ends in cal_fail."""
+    such a loop within hours, so lock must not be declared: the lock timeout ends in cal_fail.
+
+    The loss rule drops a loop within a day from a far rate of about 0.38, so the forced rate sits in
+    the middle of 0.38 to 0.5. At 40 % the same draws sampled 0.36 on a later table, below the band."""
     draw = random.Random(5)
     loop = ClosedLoop(dut, fitted(), 8)
-    loop.far_forced = lambda slot: draw.random() < 0.4
+    loop.far_forced = lambda slot: draw.random() < 0.44
     await loop.start()
     failed = await loop.wait_for("irq", 1, COLD_SLOTS)
     pump_on = loop.first_change("cp_en", 1)
