@@ -308,9 +308,20 @@ unless a row says the model or the RTL. Each names the bench that made it, run t
        nodes start at 0 V, and the model's G (0.161) comes from free-running rings, below the
        loop's (about 0.2).
      - high
-     - Open. Floating nodes started at their operating point, the ring slope from an injected
-       ring at the lock point, charge points near the offset, the gain re-centred.
-     - Step bench at tt, ss and ff (model_agreement, pending).
+     - Partly. Every loop deck starts the banks' off switch nodes at their holding level from
+       two short runs of the line (doc/notes/loop-bank-switch-nodes.md). The step run carries 8
+       cycles of tail, and its baseline follows a drift or a settling that turns over through
+       that tail, which twin runs without the step confirmed at ff within 0.05 mV. The step
+       starts from the injected ring. The model fit with dT/dv from a ring injected at the lock
+       points (10 mV either side) and the pump's gain near the offset is built
+       (MODEL_FIT=injected, make model-injected) and brings the model close to the transistors,
+       but it reads G from 0.107 at ss to 0.315 at ff, and three attempts to re-centre the gain
+       did not keep bandwidth_high at ff and loop_gain at ss together
+       (doc/notes/loop-gain-share.md). The rows therefore keep the free-running fit, and
+       model_agreement stays open until the gain's spread is mended (pending).
+     - Step bench at tt, ss and ff on the free-running fit (model_agreement, pending); make
+       model-injected for the injected fit; tests/test_drift_baseline.py,
+       tests/test_injected_ring.py.
    * - F16
      - model/params_tt.toml and bench/mismatch_seeds.toml predate the circuits the benches
        read them with.
@@ -417,5 +428,6 @@ unless a row says the model or the RTL. Each names the bench that made it, run t
      - The model's ring table is 70 mV apart at the lock points, so G moves 6 to 8.5 % with
        the interpolation.
      - medium
-     - Open. Points about 10 mV either side of each lock point.
-     - Model bench against the loop bench's decay.
+     - Partly. The injected fit places points 10 mV either side of each lock point; the rows'
+       free-running fit keeps its 70 mV table until it gives way to the injected fit (pending).
+     - make model-injected; model bench.
