@@ -125,3 +125,13 @@ The injected ring's slope and the pump's gain near the offset bring the model cl
 ## A settling that turns over
 
 At ff the start the bench reaches still settles upward before the step, and the twin run without the step turns over and falls by about 0.16 mV over the 38 cycles after it, so neither the settling fit nor the straight line through the last cycles follows it, and the bench refused the run. Where the samples before the step still settle (their last steps shrink), the baseline is now that settling fit plus a straight line from the step through the tail's departure from it, refused if steeper than three times the last step before (`measure.drift_baseline`). Read again on the ff step run of this work (the bench's own start, 1.5 ps probes, its waveform, no new simulation), it gives a 30-cycle sum of -40.21 mV and a peak of -8.414 mV, against -40.16 and -8.418 mV from its twin run without the step.
+
+Both fits on the merged tree (schematic; `signoff sim signoff/siatick.toml step --corner tt,ss,ff -j 3` for the free-running fit and `make model-injected JOBS=5` for the injected one, run side by side):
+
+| Corner | Transistor decay G | Free fit: model G, error_pct | Injected fit: model G, error_pct |
+|---|---|---|---|
+| tt | 0.189 | 0.160, 28.56 % | 0.183, 17.00 % |
+| ss | 0.147 | 0.125, 15.01 % | 0.139, 4.88 % |
+| ff | 0.289 | 0.202, 37.77 % | 0.242, 6.23 % |
+
+The injected fit meets model_agreement at every corner, and its model bench reads bandwidth_low 8.80 MHz at ss and bandwidth_high 29.34 MHz at ff. The transistors' own decay at ff (G = 0.289 at N = 8) points the same way, so the loop's bandwidth at ff lies above 25 MHz on the schematic, and the free-running fit's 22.07 MHz reads low.
