@@ -30,18 +30,18 @@ Every figure below is from the CI run named in `doc/cpu.md`: `signoff run signof
 | range_low | <= 3 | GHz | 1.535 | 0.9866 | 2.52 | met | line | schematic |
 | range_high | >= 4 | GHz | 6.177 | 4.575 | 8.371 | met | line | schematic |
 | band_overlap | >= 0.333334 | steps | 4.298 | 3.836 | 5.135 | met | line | schematic |
-| lock_time | <= 5 | us | 4.083 | 4.095 | 4.071 | met | model | model fitted to the schematic |
-| bandwidth_low | >= 8 | MHz | 11.73 | 8.31 | 13.84 | met | model | model fitted to the schematic |
-| bandwidth_high | <= 25 | MHz | 17.77 | 12.78 | 23.42 | met | model | model fitted to the schematic |
-| model_agreement | <= 20 | % | 68.99 | 38.18 | 8.236 | missed | step | model against the schematic |
-| random_jitter | <= 3.5 | ps | 1.157 | n/a | n/a | met | model | model fitted to the schematic |
-| random_jitter_stretch | <= 3 | ps | 1.157 | n/a | n/a | met | model | model fitted to the schematic |
-| supply_jitter | <= 25 | ps | 15.23 | 14.09 | 15.39 | met | ripple | schematic |
-| supply_jitter_stretch | <= 18 | ps | 15.23 | 14.09 | 15.39 | met | ripple | schematic |
-| lock_transistors_tt | <= 150 | ns | 37.96 | n/a | n/a | met | loop | schematic |
-| lock_transistors | <= 150 | ns | 37.96 | 45.95 | 27.97 | met | loop | schematic |
-| injected_error | <= 10 | ps | 6.207 | 11.68 | 6.272 | missed | loop | schematic |
-| power | <= 8 | mW | 0.3449 | n/a | n/a | met | loop | schematic |
+| lock_time | <= 5 | us | 4.091 | 4.083 | 4.075 | met | model | model fitted to the schematic |
+| bandwidth_low | >= 8 | MHz | 11.69 | 8.208 | 13.9 | met | model | model fitted to the schematic |
+| bandwidth_high | <= 25 | MHz | 17.58 | 12.62 | 22.07 | met | model | model fitted to the schematic |
+| model_agreement | <= 20 | % | 28.56 | 15.01 | 37.77 | missed | step | model against the schematic |
+| random_jitter | <= 3.5 | ps | 1.158 | n/a | n/a | met | model | model fitted to the schematic |
+| random_jitter_stretch | <= 3 | ps | 1.158 | n/a | n/a | met | model | model fitted to the schematic |
+| supply_jitter | <= 25 | ps | 15.09 | 13.94 | 14.98 | met | ripple | schematic |
+| supply_jitter_stretch | <= 18 | ps | 15.09 | 13.94 | 14.98 | met | ripple | schematic |
+| lock_transistors_tt | <= 150 | ns | 35.96 | n/a | n/a | met | loop | schematic |
+| lock_transistors | <= 150 | ns | 35.96 | 45.95 | 29.97 | met | loop | schematic |
+| injected_error | <= 10 | ps | 5.578 | 9.263 | 4.509 | met | loop | schematic |
+| power | <= 8 | mW | 0.3528 | n/a | n/a | met | loop | schematic |
 | buffer_dcd | <= 2 | % | 0.9271 | 0.8095 | 1.081 | met | buffer | schematic |
 | logic_bench | <= 0 | cases | 0 | n/a | n/a | met | logic | RTL around the model |
 | logic_reset | <= 0 | outputs | 0 | n/a | n/a | met | reset | RTL |
@@ -54,27 +54,28 @@ Every figure below is from the CI run named in `doc/cpu.md`: `signoff run signof
 | fine_reach | >= 1 | of the reach | 2.256 | 2.022 | 2.628 | met | line | schematic |
 | band_carry_low | >= 0.5 | mean steps | 0.9674 | 0.7707 | 0.946 | met | line | schematic |
 | band_carry_high | <= 1.5 | mean steps | 1.015 | 1.029 | 1.218 | met | line | schematic |
-| mux_sel_level | >= 0.9 | of vdd | 0.9879 | 0.9654 | 0.9943 | met | mux | schematic |
-| mux_skew | <= 2 | ps | 0.04926 | 0.2859 | 0.05063 | met | mux | schematic |
+| mux_sel_level | >= 0.9 | of vdd | 0.9856 | 0.9608 | 0.9923 | met | mux | schematic |
+| mux_skew | <= 2 | ps | 0.219 | 0.1492 | 0.1923 | met | mux | schematic |
 | fallback_short | >= 1.22, <= 2.1 | ns | n/a | 1.33 | n/a | met | select_short | schematic |
-| fallback_long | >= 1.22, <= 2.1 | ns | n/a | n/a | 1.892 | met | select_short | schematic |
-| first_pump_error | <= 100 | ps | 5.01 | 5.85 | 4.571 | met | select | schematic |
+| fallback_long | >= 1.22, <= 2.1 | ns | n/a | n/a | 1.893 | met | select_short | schematic |
+| first_pump_error | <= 100 | ps | 5.034 | 5.435 | 4.777 | met | select | schematic |
 | cycle_count | <= 0 | cycles | 0 | 0 | 0 | met | select | schematic |
 | lost_reference | >= 20 | edges | 25 | 25 | 26 | met | select | schematic |
 | detuned_starts | <= 0 | starts | 3 | 4 | 2 | missed | select | schematic |
-| lock_window | >= 16, <= 30 | ps | 20.37 | 29.25 | 19.07 | met | pfd | schematic |
-| charge_gain | >= 0.0593, <= 0.21 | mV/ps | 0.1081 | 0.07606 | 0.1571 | met | pfd | schematic |
-| bandwidth_high_tt | <= 25 | MHz | 17.77 | n/a | n/a | met | model | model fitted to the schematic |
-| pump_direction | >= 0 | mV/ps | 0.1081 | n/a | n/a | met | pfd | schematic |
-| one_sided_pulse | <= 160 | ps | 127.6 | 150.4 | 112 | met | pfd | schematic |
-| linear_range | >= 85 | ps | 86 | 89 | 85 | met | pfd | schematic |
+| late_capture | >= 52 | ps | 53.95 | 55.28 | 52.62 | met | select | schematic |
+| lock_window | >= 16, <= 30 | ps | 24.33 | 29.62 | 19.13 | met | pfd | schematic |
+| charge_gain | >= 0.0593, <= 0.21 | mV/ps | 0.1082 | 0.07534 | 0.1526 | met | pfd | schematic |
+| bandwidth_high_tt | <= 25 | MHz | 17.58 | n/a | n/a | met | model | model fitted to the schematic |
+| pump_direction | >= 0 | mV/ps | 0.1082 | n/a | n/a | met | pfd | schematic |
+| one_sided_pulse | <= 160 | ps | 127.5 | 150.5 | 112 | met | pfd | schematic |
+| linear_range | >= 85 | ps | 87 | 89 | 85 | met | pfd | schematic |
 | buffer_skew | <= 3 | ps | 2.318 | 2.024 | 2.703 | met | buffer | schematic |
 | logic_clock_divider | <= 0.5 | GHz | 0.5 | 0.5 | 0.5 | met | divider | schematic |
 | prescaler_ratio | <= 0.1 | cycles | 8.254e-05 | 0.0002703 | 0.0001664 | met | divider | schematic |
 | dropout_recovery | <= 30 | cycles | 8 | 9 | 8 | met | loop | schematic |
-| loop_gain | >= 0.0956, <= 0.2677 |  | 0.1297 | 0.1074 | 0.1582 | met | loop | schematic |
+| loop_gain | >= 0.0956, <= 0.2677 |  | 0.1296 | 0.103 | 0.1522 | met | loop | schematic |
 
-In short: the loop locks on transistors from a 10 degree late start at every corner (37.96, 45.95 and 27.97 ns at tt, ss and ff), with the control logic co-simulated, and meets its loop gain and power (0.345 mW at tt). The loop run stops 20 held cycles after settling, then leaves out one reference edge and recovers within 8, 9 and 8 cycles at tt, ss and ff. The reference passes through two ring stages ahead of the mux, the counter and the detector, so the mux skew is within 0.3 ps. The ripple bench gives 14 to 15 ps peak to peak against 25 ps (20.7 ps at the worst crossing, slow devices at -40 C), and the random-jitter estimate 1.16 ps rms at tt, which is an estimate from device noise and simulated sensitivities, not a noise simulation. The injected-cycle error, with the worst of 20 mismatch seeds of the mux and of the detector with the pump, is met at tt and ff and missed at ss (11.68 ps). The model does not agree with the transistor loop's phase step at tt and ss, because the loop's baseline drifts before the step and the model's gain is low. Open: those two rows, the late detuned starts, the loop gain at three crossings of the corner ranges, the rows that miss with the wire loads doubled, and the logic's flow.
+In short: the loop locks on transistors from a 10 degree late start at every corner (35.96, 45.95 and 29.97 ns at tt, ss and ff), with the control logic co-simulated, and meets its loop gain and power (0.353 mW at tt). The loop run stops 20 held cycles after settling, then leaves out one reference edge and recovers within 8, 9 and 8 cycles. The injected-cycle error is met at every corner (5.58, 9.26 and 4.51 ps): the loop bench adds to the matched loop's error the shift that it measures itself for the worst mux and detector seeds of a table whose digest it checks against the netlists. The late start that the ring still captures is 54.0, 55.3 and 52.6 ps, above the 52 ps that the band search can leave. The ripple bench gives 14 to 15 ps peak to peak against 25 ps, and the random-jitter estimate 1.16 ps rms at tt, which is an estimate from device noise and simulated sensitivities, not a noise simulation. The model that the rows read is fitted to free-running rings and reads the loop gain low against the transistor loop, so model agreement is missed; fitted with the injected ring's slope (make model-injected) it agrees within 17 % at every corner but then puts the bandwidth at ff at 29.3 MHz, over 25, as the transistors' own step response does. Open: that gain spread, the late detuned starts, the loop gain at three crossings of the corner ranges, the rows that miss with the wire loads doubled, the core's retiming of four controls, and the logic's flow.
 
 ## Using it
 
