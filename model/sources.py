@@ -7,7 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = "signoff/siatick.limits.toml"
-MARK = "# sources "
+MARK = "# sources digest "
 
 
 class StaleTable(ValueError):
