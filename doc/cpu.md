@@ -54,7 +54,7 @@ Against the budget:
 - Wall time 16.4 minutes for the whole of `.ci/run`, within 45.
 - 94.2 core-minutes of bench runs and 94.6 minutes of user CPU time, within 200. The three CI runs before (of 52f854c, d943408 and 0ff49e3) took 171.6, 151.0 and 159.2 core-minutes for a smaller set of runs. Most of the drop is the machine's: the divider bench, whose deck and cells did not change between those runs and this one, took 1.2 to 1.3 minutes a corner here against 2.1 to 2.6 in the run of 0ff49e3, so this machine ran the same simulations about 1.8 times as fast. Scaled by that factor this run would have taken about 170 core-minutes there.
 - Our own changes that moved the cost: the ripple bench follows one ripple period instead of two (about 1.4 core-minutes a corner less, doc/notes/ripple-bench.md); the loop bench adds short mux and detector windows for the worst seeds (about 2 minutes a corner on the earlier machine); the step bench runs the injected ring at N = 8 and two short line runs for the switch nodes' start, and its step run carries 8 cycles of tail; the select bench bisects the latest late start with 4 runs a ratio; the model bench adds the capture bisection (5 runs at N = 8) and a leak deck four times as long.
-- The loop bench's transistor runs took 5.2 to 5.8 minutes (about 10 to 11 on the earlier machine, by the factor below), within the 15 minutes of a transistor loop run. Every block bench is within 5 minutes a corner.
+- The loop bench's transistor runs took 5.2 to 5.8 minutes (about 10 to 11 on the earlier machine, by the factor of 1.8 above), within the 15 minutes of a transistor loop run. Every block bench is within 5 minutes a corner.
 - The logic's flow is not built yet. A trial of the kit's stock OpenROAD flow on `rtl/sia_ctrl.sv` (a scratch configuration outside the tree, asap7, CORNERS slow and fast, NUM_CORES = 1, to the end of the flow) took 4.6 minutes and 4.65 minutes of CPU time on this machine while it carried other simulations, so the flow adds about 5 core-minutes to CI.
 - On a 2-core machine like the earlier one, the roughly 175 core-minutes of the bench runs and the flow would need about 90 minutes, within the 120 that CI has; no run on 2 cores was made.
 
