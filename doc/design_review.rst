@@ -299,7 +299,7 @@ unless a row says the model or the RTL. Each names the bench that made it, run t
        loses a window that starts later than its own bench's measured capture limit (far set, no
        correction), so a start the chip would lose ends at the lock timeout in the model too
        (doc/notes/select-capture-limit.md).
-     - Select bench at tt, ss and ff (late_capture 53.8, 55.5 and 56.8 ps in the helpers' runs);
+     - Select bench at tt, ss and ff (late_capture 53.95, 55.28 and 52.62 ps in the CI run of 11ac2cb);
        logic-bench cases code0_beyond_capture (count 122.5, cal_fail, one search),
        code0_inside_capture (126.5, lock), and the same at N = 6 and 7 on the ss table; model
        tests of a start past the limit.
@@ -343,8 +343,7 @@ unless a row says the model or the RTL. Each names the bench that made it, run t
        matched, and the loop bench measures the shift of the seed table's worst mux and detector
        seeds itself on short mux and detector windows, both ways, and adds the one that ends
        furthest out (doc/notes/mismatch-runs.md).
-     - Loop bench at tt, ss and ff, injected_error with mismatch (5.41, 9.26 and 4.50 ps in the
-       helper's runs); make mismatch for the seeds.
+     - Loop bench at tt, ss and ff, injected_error with mismatch (5.58, 9.26 and 4.51 ps in the CI run of 11ac2cb); make mismatch for the seeds.
    * - F18
      - With the wire loads doubled, ss code 0 at mid-rail falls to 3.64 GHz, below 4.03.
      - high

@@ -92,7 +92,7 @@ Both rows are met at tt, ss and ff, with 44 % margin to 25 ps and 22 % to the 18
 
 A ratio's run is about 33 ns of simulated time at tt (34 ns at ss) at a 3 ps step: 1.2 to 2.2 ns of park while the V-I settles, 1.1 ns to the first injection, 10 ns of settling and compared cycles and the 20 ns span. Six settling cycles made it 39 to 40 ns. The deck holds about 290 BSIM-CMG devices, 166 of them in the select counter, and takes about 3.2 Newton iterations a step, about 3 core-seconds a simulated nanosecond on an idle machine. The tuning adds about 40 s and the side runs about 5 s a ratio.
 
-User CPU time of the whole bench, `time signoff sim signoff/siatick.toml ripple --corner CORNER -j 1` (schematic; the machine was shared with other helpers' runs, load average 4 to 7 on 8 cores):
+User CPU time of the whole bench, `time signoff sim signoff/siatick.toml ripple --corner CORNER -j 1` (schematic; the machine was shared with other simulation jobs, load average 4 to 7 on 8 cores):
 
 | Corner | Settling | N = 6 (ps) | N = 7 (ps) | N = 8 (ps) | jitter_pp_ps | User CPU (min) | Wall time (s) |
 |---|---|---|---|---|---|---|---|
@@ -126,7 +126,7 @@ With reltol=5e-3 and vntol=1e-5 the N = 8 run took 36 222 iterations and read 12
 
 The first tuning batch timed bands 0, 21, 42 and 63 at mid-rail, and now times the first three. At tt band 42 is already slower than 3 GHz needs (434 ps against 333 ps). At ff it is not (276 ps), and the bands for N = 6 and 7 are found on the line through bands 21 and 42, which is close to straight (126, 201 and 276 ps at bands 0, 21 and 42). The batch took 12 s in place of 16 s at tt, and the bands and vctrl came out the same there (26, 18 and 12). At ff the bench chose bands 58, 45 and 35.
 
-The whole bench, `/usr/bin/time -v signoff sim signoff/siatick.toml ripple --corner CORNER -j 1` (schematic, one corner at a time or two side by side, other helpers' runs on the machine):
+The whole bench, `/usr/bin/time -v signoff sim signoff/siatick.toml ripple --corner CORNER -j 1` (schematic, one corner at a time or two side by side, other simulation jobs on the machine):
 
 | Corner | Bench | N = 6 (ps) | N = 7 (ps) | N = 8 (ps) | jitter_pp_ps | User CPU (min) | Wall time (s) |
 |---|---|---|---|---|---|---|---|
@@ -147,4 +147,4 @@ The bench is still above 4 core-minutes a corner. The span alone, 20 ns at three
 
 Ripple and reference are locked, five reference cycles to one ripple period, so once the supply network has taken up the sine a second period repeats the first. We read the edges of the CI run of 0ff49e3 again over the first 10, 12 and 14 ns of its 20 ns span (its waveforms, no new simulation). Over the first 10 ns every ratio at tt, ss and ff read within 0.042 ps of the 20 ns figure (tt N = 7 15.184 against 15.226 ps, the largest change), and the worst ratio of each corner within 0.042 ps. The span is now one ripple period, 10 ns.
 
-`signoff sim signoff/siatick.toml ripple --corner tt -j 1` (schematic, the machine loaded with four helpers' runs, load average 6 to 7 on 8 cores) then read 15.050, 15.184 and 12.592 ps at N = 6, 7 and 8 (jitter_pp_ps 15.184, against 15.226 before) in 3.7 minutes, against 5.9 minutes for the same bench in the CI run of 0ff49e3.
+`signoff sim signoff/siatick.toml ripple --corner tt -j 1` (schematic, the machine loaded with four other simulation jobs, load average 6 to 7 on 8 cores) then read 15.050, 15.184 and 12.592 ps at N = 6, 7 and 8 (jitter_pp_ps 15.184, against 15.226 before) in 3.7 minutes, against 5.9 minutes for the same bench in the CI run of 0ff49e3.
