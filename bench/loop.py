@@ -133,13 +133,12 @@ def floating_levels(corner, kit, code, vctrl, workdir, step=STEP):
     levels = {bit: 0.0 for bit in range(6)}
     if not off:
         return levels
-    vdd = corner.vdd
     static = {"en": 1, "sel": 0, "selb": 1, "ref": 0, **{f"b{i}": (code >> i) & 1 for i in range(6)}}
     watched = [f"xline.xbank1.x{bit}" for bit in off]
     drifts = []
-    for index, trial in enumerate(FLOATING_TRIALS):
-        name = f"floating{index + 1}"
-        text = "\n".join([
+
+    def deck(name, trial, run_step):
+        return "\n".join([
             f"* Siatick bank switch nodes, {corner.name}, band {code}",
             corner.includes().rstrip(),
             f".include {kit}",
@@ -157,7 +156,7 @@ def floating_levels(corner, kit, code, vctrl, workdir, step=STEP):
             "Xload2 0 vaid s2 load2 INVx1_ASAP7_75t_L",
             "Xload3 0 vaid fb load3 INVx1_ASAP7_75t_L",
             floating_ic(code, {bit: trial for bit in range(6)}, prefix=""),
-            f".tran {step:.3g} {FLOATING_RUN:.4g} 0 {step:.3g} uic",
+            f".tran {run_step:.3g} {FLOATING_RUN:.4g} 0 {run_step:.3g} uic",
             ".save v(s1) " + " ".join(f"v({n})" for n in watched),
             ".control",
             "run",
@@ -165,7 +164,11 @@ def floating_levels(corner, kit, code, vctrl, workdir, step=STEP):
             f"wrdata {name}.dat v(s1) " + " ".join(f"v({n})" for n in watched),
             ".endc",
             ".end", ""])
-        retried(lambda factor=1.0, text=text: spicekit.run(text, workdir, name, tstop=FLOATING_RUN))
+
+    for index, trial in enumerate(FLOATING_TRIALS):
+        name = f"floating{index + 1}"
+        retried(lambda factor=1.0, trial=trial, name=name: spicekit.run(
+            deck(name, trial, step * factor), workdir, name, tstop=FLOATING_RUN))
         wave = spicekit.read_wrdata(workdir / f"{name}.dat", ["s1"] + watched)
         drifts.append([floating_drift(wave["time"], wave["s1"], wave[n]) for n in watched])
 
