@@ -5,7 +5,9 @@
 
 One line per row of the specification and of the project, in the configuration's order: the
 limit, the figure each bench printed at tt, ss and ff, whether every printed figure lies within
-the limit, the bench that made it and whether it is a schematic, model or RTL figure. Figures
+the limit, the bench that made it and whether it is a schematic, model or RTL figure. With
+--datasheet the table also gives the least margin over the corners and the command that reruns
+the row's bench. Figures
 are read from each run's log (command.log for a script, run.log for a deck), so a corner that
 printed one still shows when another corner gave none. A row with no figure says so.
 """
@@ -19,6 +21,9 @@ CORNERS = ("tt", "ss", "ff")
 # figures that are not transistor figures, by figure or by bench
 KINDS = {"step.error_pct": "model against the schematic", "model": "model fitted to the schematic",
          "logic": "RTL around the model", "reset": "RTL"}
+# benches that no corner bears on, and the settings the CI run gives a bench
+NO_CORNERS = ("logic", "reset", "flow")
+AT = {"loop": {"ratio": 8}}
 NUMBER = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 
@@ -34,8 +39,38 @@ def rows(config):
         if "max" in spec:
             parts.append(f"<= {spec['max']:g}")
         out.append((spec["name"], spec["figure"], ", ".join(parts), spec.get("unit", ""),
-                    spec.get("min"), spec.get("max"), spec.get("corners", list(CORNERS))))
+                    spec.get("min"), spec.get("max"), spec.get("corners", list(CORNERS)),
+                    spec.get("at", {})))
     return out
+
+
+def margin(values, low, high):
+    """Least distance of the printed figures inside the limits, negative when one lies outside;
+    as a share of the limit where the limit is not zero, else in the row's unit."""
+    printed = [v for v in values if v is not None]
+    if not printed:
+        return None
+    distances = []
+    if low is not None:
+        distances.append((min(printed) - low, low))
+    if high is not None:
+        distances.append((high - max(printed), high))
+    if not distances:
+        return None
+    distance, limit = min(distances, key=lambda d: d[0] / abs(d[1]) if d[1] else d[0])
+    if limit:
+        return f"{100 * distance / abs(limit):+.1f} %"
+    return f"{distance:+.4g}"
+
+
+def command(bench, corners, at, config="signoff/siatick.toml"):
+    """The signoff command that reruns the bench of a row at its corners."""
+    text = f"signoff sim {config} {bench}"
+    if bench not in NO_CORNERS:
+        text += " --corner " + ",".join(c for c in CORNERS if c in corners)
+    settings = dict(AT.get(bench, {}), **at)
+    text += "".join(f" --at {name}={value:g}" for name, value in settings.items())
+    return f"`{text}`"
 
 
 def figures(build):
@@ -54,11 +89,15 @@ def figures(build):
     return found
 
 
-def main(build, config="signoff/siatick.toml"):
+def main(build, config="signoff/siatick.toml", datasheet=False):
     found = figures(build)
-    lines = ["| Row | Limit | Unit | tt | ss | ff | Status | Bench | Kind |",
-             "|---|---|---|---|---|---|---|---|---|"]
-    for name, figure, limit, unit, low, high, corners in rows(config):
+    if datasheet:
+        lines = ["| Row | Limit | Unit | tt | ss | ff | Margin | Status | Kind | Command |",
+                 "|---|---|---|---|---|---|---|---|---|---|"]
+    else:
+        lines = ["| Row | Limit | Unit | tt | ss | ff | Status | Bench | Kind |",
+                 "|---|---|---|---|---|---|---|---|---|"]
+    for name, figure, limit, unit, low, high, corners, at in rows(config):
         bench, key = figure.split(".", 1)
         values = {c: found.get((bench, c), {}).get(key.lower()) for c in CORNERS if c in corners}
         cells = ["n/a" if c not in corners else "-" if values[c] is None else f"{values[c]:.4g}"
@@ -73,11 +112,17 @@ def main(build, config="signoff/siatick.toml"):
         else:
             status = "missed"
         kind = KINDS.get(figure, KINDS.get(bench, "schematic" if ran else "not run"))
+        if datasheet:
+            least = margin(values.values(), low, high) or "-"
+            lines.append(f"| {name} | {limit} | {unit} | " + " | ".join(cells)
+                         + f" | {least} | {status} | {kind} | {command(bench, corners, at, config)} |")
+            continue
         lines.append(f"| {name} | {limit} | {unit} | " + " | ".join(cells) + f" | {status} | {bench} | {kind} |")
     return "\n".join(lines)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) not in (2, 3):
-        raise SystemExit("usage: results_table.py BUILD_FOLDER [CONFIG]")
-    print(main(*sys.argv[1:]))
+    arguments = [a for a in sys.argv[1:] if a != "--datasheet"]
+    if len(arguments) not in (1, 2):
+        raise SystemExit("usage: results_table.py [--datasheet] BUILD_FOLDER [CONFIG]")
+    print(main(*arguments, datasheet="--datasheet" in sys.argv[1:]))

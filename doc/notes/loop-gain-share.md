@@ -104,3 +104,17 @@ So the pump share alone does not re-centre the gain with margin, and neither var
 - find why the pump's transistor gain at ss falls further than the model's when the pump current moves (0.81 of the model's G before, 0.77 now);
 - the remedies of Loop gain at the crossings (Fix proposed), a pump current that tracks Cf and a V-I slope free of res_scale;
 - the loop bench at ff on this circuit (loop_gain at most 0.2677), which was not run.
+
+## A pump current that tracks Cf, estimated
+
+The pump current today is a share of vctrl / R1, so G goes as 1 / (res_scale² cap_scale) through the pump, the ring's slope and Cf. A current of f_ref C_sc vctrl from a switched capacitor of the same kind as Cf keeps the share's rise with vctrl, which flattens G across the window, and leaves G with 1 / res_scale from the ring's slope alone. We scaled the injected-ring fit of `make model-injected` (tree of ca47787, model fitted to the schematic) by res_scale cap_scale at each corner, over the same grid as the bandwidth rows (every ratio, the lock band and its neighbours, 21 points across the window, both pump sides). This is arithmetic on the fitted tables, not a simulation of such a pump.
+
+| Corner | G now | Bandwidth now (MHz) | G with the pump tracking Cf | Bandwidth (MHz) |
+|---|---|---|---|---|
+| ss | 0.1030 to 0.1684 | 8.66 to 14.72 | 0.1362 to 0.2227 | 11.67 to 20.16 |
+| tt | 0.1473 to 0.2315 | 12.71 to 21.07 | 0.1473 to 0.2315 | 12.71 to 21.07 |
+| ff | 0.1978 to 0.3056 | 17.61 to 29.34 | 0.1429 to 0.2208 | 12.30 to 19.95 |
+
+The spread of G over the three corners falls from 2.97 to 1.70, against the 2.80 that the bandwidth rows allow (G of 0.0956 to 0.2677). With C_f re-centred, about 28 % would be left at each end, and the loop bench's loop_gain at ss would rise by about the same factor as the model's G there.
+
+What stops it in the present benches is the start. A switched-capacitor resistor has no DC path, so the operating point that every pump deck starts from has no pump current, and the amplifier that holds the capacitor's node at vctrl must then slew its gate from off. With the node's capacitor five times C_sc, to keep the ripple near a tenth of vctrl, the node's pole sits near f_ref / 30 and the loop around it settles in some 60 ns, while the loop, detector and model decks start pumping within two reference cycles. So the pump's gate must be preset in each of those decks from a short run of the pump alone, as the loop decks already start the banks' switch nodes, or the reference needs a start-up path. This belongs with the V-I's supply-independent fixed current (design review, F23), which re-budgets the same gain.
