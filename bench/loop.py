@@ -85,6 +85,13 @@ LOADS = ["INVx1_ASAP7_75t_L"]
 ASSEMBLIES = ["sia_line.sp", "sia_presc.sp", "sia_core.sp"]
 # The reference is read where the mux, counter and detector take it, after its two ring stages
 SAVED = ["xcore.ref_shaped", "xcore.fb", "xcore.sel", "inject", "vctrl", "clk_out", "far", "lock"]
+# controls at the core's inputs and after its retiming, park and inject inside the counter
+RETIMED = {"park": "xcore.xctr.hold", "inject": "xcore.xctr.injr", "cp_en": "xcore.cp_en_sync",
+           "preset": "xcore.preset_sync", "r0": "xcore.r0_sync", "r1": "xcore.r1_sync",
+           **{f"b{i}": f"xcore.b{i}_sync" for i in range(6)}}
+SYNC_CLOSE = "xcore.xsync.ref_d"
+LOOP_SAVED = SAVED + [n for n in RETIMED if n not in SAVED] + list(RETIMED.values()) + ["clk", "ref", SYNC_CLOSE]
+LAUNCH_WINDOW = T_REF / 4
 WRAPPER = ROOT / "bench" / "sia_ctrl_loop.v"
 RTL = ROOT / "rtl" / "sia_ctrl.sv"
 # worst mismatch seeds of the mux and of the detector with the pump, per corner (make mismatch)
@@ -258,7 +265,7 @@ def reference(stop, shift_from=None, shift=0.0):
     return f"Vref ref_pwl 0 pwl({' '.join(points)})"
 
 
-def deck(corner, kit, name, controls, stop, extra="", step=STEP, ref=None, control=True):
+def deck(corner, kit, name, controls, stop, extra="", step=STEP, ref=None, control=True, saved=SAVED):
     lines = [
         f"* Siatick {name}, {corner.name}",
         corner.includes().rstrip(),
@@ -286,13 +293,13 @@ def deck(corner, kit, name, controls, stop, extra="", step=STEP, ref=None, contr
         "Cload clk_out 0 20f",
         "",
         f".tran {step:.3g} {stop:.4g} 0 {step:.3g} uic",
-        ".save " + " ".join(f"v({p})" for p in SAVED) + " i(vdd)"]
+        ".save " + " ".join(f"v({p})" for p in saved) + " i(vdd)"]
     if control:
         lines += [
             ".control",
             "run",
             spicekit.end_marker().rstrip(),
-            f"wrdata {name}.dat " + " ".join(f"v({p})" for p in SAVED) + " i(vdd)",
+            f"wrdata {name}.dat " + " ".join(f"v({p})" for p in saved) + " i(vdd)",
             ".endc"]
     lines += [".end", ""]
     return "\n".join(lines)
@@ -464,7 +471,7 @@ class CountedRun:
         return at_cycle(self.cycle)
 
     def read(self):
-        return spicekit.read_wrdata(self.path, SAVED + ["i(vdd)"])
+        return spicekit.read_wrdata(self.path, LOOP_SAVED + ["i(vdd)"])
 
     def pause(self, end):
         if self.drop is None:
@@ -535,7 +542,7 @@ class CountedRun:
 def counted_run(corner, kit, controls, extra, workdir, step=STEP):
     run = CountedRun(corner, workdir)
     stop = run.bound()
-    text = deck(corner, kit, "loop", controls, stop, extra, step, control=False)
+    text = deck(corner, kit, "loop", controls, stop, extra, step, control=False, saved=LOOP_SAVED)
     spicekit.run_paused(text, workdir, "loop", stop, run.first(), run.pause)
     return run
 
@@ -556,6 +563,23 @@ def compared(corner, wave):
     if not np.any(keep):
         raise spicekit.BenchError("no comparison window after the first injection")
     return first[0], t_win[keep], errors[keep]
+
+
+def retiming(corner, wave):
+    """Launched control moves of the whole run with their retimed copies, and the figures on them."""
+    half = corner.vdd / 2
+    t = wave["time"]
+    try:
+        moves, unlaunched = measure.control_moves(
+            t, wave["clk"], {n: wave[n] for n in RETIMED}, {n: wave[c] for n, c in RETIMED.items()},
+            half, LAUNCH_WINDOW)
+        skew = measure.control_skew(moves)
+        delays = measure.control_delays(moves, measure.crossings(t, wave["ref"], half, "fall"))
+        latched = [m for m in moves if m[0] not in ("park", "inject")]
+        hold = measure.hold_margin(latched, measure.crossings(t, wave[SYNC_CLOSE], half, "rise"))
+    except ValueError as error:
+        raise spicekit.BenchError(f"control retiming: {error}") from None
+    return {"moves": moves, "unlaunched": unlaunched, "skew": skew, "delays": delays, "hold": hold}
 
 
 def probe(corner, kit, code, ratio, vctrl, workdir, index, step=STEP, pump=False, start=""):
@@ -839,6 +863,10 @@ def main():
     t_power = min(t_locked, t[-1])
     power = measure.mean_power(t, -wave["i(vdd)"], corner.vdd, t_power - 10 * T_REF, t_power)
     logic_lock = measure.crossings(t, wave["lock"], half, "rise")
+    timing = retiming(corner, run.wave)
+    np.savetxt(workdir / "control_moves.txt",
+               [(launch, t_in, t_out) for _, launch, t_in, t_out in timing["moves"]],
+               header="launch_s input_s retimed_s, controls " + " ".join(m[0] for m in timing["moves"]))
 
     print(f"band_code = {preset['code']}")
     print(f"vctrl_start_v = {preset['v_start']:.4f}")
@@ -876,6 +904,12 @@ def main():
         print(f"mismatch_other_shift_ps = {shifts[1] * 1e12:.3f}")
         print(f"mismatch_seconds = {mismatch_s:.0f}")
     print(f"power_mw = {power * 1e3:.4f}")
+    print(f"control_moves = {len(timing['moves'])}")
+    print(f"control_unlaunched = {timing['unlaunched']}")
+    print(f"control_skew_ps = {timing['skew'] * 1e12:.2f}")
+    print(f"control_delay_min_ps = {timing['delays'].min() * 1e12:.2f}")
+    print(f"control_delay_max_ps = {timing['delays'].max() * 1e12:.2f}")
+    print(f"control_hold_ps = {timing['hold'] * 1e12:.2f}")
     if run.worst is not None and np.isfinite(run.worst):
         print(f"dropout_worst_ps = {run.worst * 1e12:.2f}")
     if run.recovery is None:

@@ -238,6 +238,81 @@ def injected_error(t_edges, t_ref, cycles=10):
     return float(periods[injected - 1].mean() - periods[inside].mean())
 
 
+def control_moves(t, clk, inputs, outputs, level, window):
+    """Each move of a control at the core's input that a clk rising edge launched, with its
+    retimed copy: a list of (name, launch, t_in, t_out), and the count of moves after the first
+    clk edge that no edge launched (the watchdog's clear of cp_en).
+
+    A move within `window` after a clk rising edge was launched by it, and its copy is the
+    output's first crossing the same way after it. Moves before the first clk edge are the
+    power-up's and are left out."""
+    t, clk = _series(t, clk)
+    level = _number(level, "level")
+    window = _number(window, "window")
+    if window <= 0:
+        raise ValueError("window must be positive")
+    if not inputs or set(inputs) != set(outputs):
+        raise ValueError("inputs and outputs must name the same controls")
+    launches = crossings(t, clk, level, "rise")
+    if launches.size == 0:
+        raise ValueError("clk never rose")
+    moves, unlaunched = [], 0
+    for name in sorted(inputs):
+        for edge in ("rise", "fall"):
+            copies = crossings(t, outputs[name], level, edge)
+            for t_in in crossings(t, inputs[name], level, edge):
+                if t_in <= launches[0]:
+                    continue
+                launch = launches[launches < t_in][-1]
+                if t_in - launch > window:
+                    unlaunched += 1
+                    continue
+                later = copies[copies > t_in]
+                if later.size == 0:
+                    raise ValueError(f"{name} moved at {t_in:.4g} s and its retimed copy never followed")
+                moves.append((name, float(launch), float(t_in), float(later[0])))
+    return moves, unlaunched
+
+
+def control_skew(moves):
+    """Largest spread of the retimed copies of the moves that one clk edge launched."""
+    groups = {}
+    for _, launch, _, t_out in moves:
+        groups.setdefault(launch, []).append(t_out)
+    spreads = [max(times) - min(times) for times in groups.values() if len(times) > 1]
+    if not spreads:
+        raise ValueError("no clk edge launched two controls")
+    return float(max(spreads))
+
+
+def control_delays(moves, ref_falls):
+    """Time of each retimed copy after the first reference falling edge after its launch."""
+    ref_falls = _times(ref_falls, "reference falling edges")
+    if not moves:
+        raise ValueError("no control moves")
+    delays = []
+    for name, launch, _, t_out in moves:
+        after = ref_falls[ref_falls > launch]
+        if after.size == 0:
+            raise ValueError(f"no reference falling edge after the launch of {name}")
+        delays.append(t_out - after[0])
+    return np.array(delays)
+
+
+def hold_margin(moves, closes):
+    """Least time from a latch's closing edge to a launched move at its input."""
+    closes = _times(closes, "closing edges")
+    if not moves:
+        raise ValueError("no control moves")
+    margins = []
+    for name, _, t_in, _ in moves:
+        before = closes[closes < t_in]
+        if before.size == 0:
+            raise ValueError(f"no closing edge before {name} moved")
+        margins.append(t_in - before[-1])
+    return float(min(margins))
+
+
 def mean_power(t, current, vdd, t_start, t_stop):
     """Mean of vdd * current over [t_start, t_stop], trapezoidal.
 
