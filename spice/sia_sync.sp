@@ -12,8 +12,9 @@ Nrfdn ref_d ref_n vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} 
 * latches, transparent while ref is low
 * The logic moves its outputs while ref is high, so each new level passes on the falling edge, the
 * edge on which sia_ctr takes park and inject. The hold side is the rising edge: the latches close
-* two inverters after it, while the logic's outputs move a sia_div2 delay and the logic's own
-* clock-to-output after it. Every latch is static, so it holds with the reference stopped.
+* two inverters after it, and the logic's outputs move a sia_div2 delay and the logic's own
+* clock-to-output after it, 32 ps after the close at tt and 34 ps at ss in the loop deck.
+* Every latch is static, so it holds with the reference stopped at either level.
 Npresetin preset_m ref_n preset vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ pass, minimum
 Npresetip preset_m ref_d preset vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ pass, minimum
 Npresetmp preset_mn preset_m vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ minimum
