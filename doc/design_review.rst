@@ -378,11 +378,15 @@ unless a row says the model or the RTL. Each names the bench that made it, run t
      - Every control to the core is a flop on clk, so band, r, park, inject, cp_en and preset
        change together on one clk edge, and a ratio write while locked opens the loop on the
        edge that moves r. A second watchdog restarts a search whose count window outlived clk
-       (doc/notes/logic-lost-reference.md). Still open: in the core, sia_ctr retimes park and
-       inject onto the reference's falling edge while the other controls arrive about 0.75 ns
-       earlier; cp_en falls with r, so no window with the new modulus pumps.
+       (doc/notes/logic-lost-reference.md). In the core, sia_sync latches cp_en, preset, r and
+       band onto the reference falling edge on which sia_ctr takes park and inject, and a low on
+       cp_en passes at once, so the watchdog's clear reaches the pump with the reference stopped
+       (doc/notes/core-retiming.md).
      - Logic-bench cases ratio_change_while_locked, reference_lost_mid_search (with and without
-       auto_relock); the core's retiming is pending (review-F22).
+       auto_relock). Loop bench at tt and ss, N = 8: control_skew_ps 57.90 and 55.81 (project
+       row control_skew, at most 250 ps), every control 37 to 112 ps after the falling edge,
+       hold 32 and 34 ps; lock, injected error, loop gain and recovery as before. A short run
+       of sia_sync alone at tt with the reference stopped high and low.
    * - F23
      - The V-I's fixed current follows the supply and sets most of the random jitter.
      - medium

@@ -75,7 +75,7 @@ Every figure below is from the CI run named in `doc/cpu.md`: `signoff run signof
 | dropout_recovery | <= 30 | cycles | 8 | 9 | 8 | met | loop | schematic |
 | loop_gain | >= 0.0956, <= 0.2677 |  | 0.1296 | 0.103 | 0.1522 | met | loop | schematic |
 
-In short: the loop locks on transistors from a 10 degree late start at every corner (35.96, 45.95 and 29.97 ns at tt, ss and ff), with the control logic co-simulated, and meets its loop gain and power (0.353 mW at tt). The loop run stops 20 held cycles after settling, then leaves out one reference edge and recovers within 8, 9 and 8 cycles. The injected-cycle error is met at every corner (5.58, 9.26 and 4.51 ps): the loop bench adds to the matched loop's error the shift that it measures itself for the worst mux and detector seeds of a table whose digest it checks against the netlists. The late start that the ring still captures is 54.0, 55.3 and 52.6 ps, above the 52 ps that the band search can leave. The ripple bench gives 14 to 15 ps peak to peak against 25 ps, and the random-jitter estimate 1.16 ps rms at tt, which is an estimate from device noise and simulated sensitivities, not a noise simulation. The model that the rows read is fitted to free-running rings and reads the loop gain low against the transistor loop, so model agreement is missed; fitted with the injected ring's slope (make model-injected) it agrees within 17 % at every corner but then puts the bandwidth at ff at 29.3 MHz, over 25, as the transistors' own step response does. Open: that gain spread, the late detuned starts, the loop gain at three crossings of the corner ranges, the rows that miss with the wire loads doubled, the core's retiming of four controls, and the logic's flow.
+In short: the loop locks on transistors from a 10 degree late start at every corner (35.96, 45.95 and 29.97 ns at tt, ss and ff), with the control logic co-simulated, and meets its loop gain and power (0.353 mW at tt). The loop run stops 20 held cycles after settling, then leaves out one reference edge and recovers within 8, 9 and 8 cycles. The injected-cycle error is met at every corner (5.58, 9.26 and 4.51 ps): the loop bench adds to the matched loop's error the shift that it measures itself for the worst mux and detector seeds of a table whose digest it checks against the netlists. The late start that the ring still captures is 54.0, 55.3 and 52.6 ps, above the 52 ps that the band search can leave. The ripple bench gives 14 to 15 ps peak to peak against 25 ps, and the random-jitter estimate 1.16 ps rms at tt, which is an estimate from device noise and simulated sensitivities, not a noise simulation. The model that the rows read is fitted to free-running rings and reads the loop gain low against the transistor loop, so model agreement is missed; fitted with the injected ring's slope (make model-injected) it agrees within 17 % at every corner but then puts the bandwidth at ff at 29.3 MHz, over 25, as the transistors' own step response does. Open: that gain spread, the late detuned starts, the loop gain at three crossings of the corner ranges, the rows that miss with the wire loads doubled, and the logic's flow.
 
 ## Using it
 
@@ -114,17 +114,17 @@ The project needs the machine's ngspice (with its vlnggen script), Verilator, Ic
 | far | in | 1 | asynchronous | The detector's lock-window flag, synchronised by two flops |
 | addr, wdata, wen | in | 4, 8, 1 | set up to the clk rising edge | Register write, taken on the clk rising edge with wen high |
 | rdata | out | 8 | combinational from addr | Register read |
-| band | out | 6 | clk rising edge | Band code to the ring's banks |
-| r | out | 2 | clk rising edge | Ratio N - 6 to the select counter |
-| park | out | 1 | clk rising edge | Holds the select counter before injection |
-| inject | out | 1 | clk rising edge | Injection on, the counter switches the mux every N cycles |
-| cp_en | out | 1 | clk rising edge, cleared at once by the watchdog | Charge pump enable |
-| preset | out | 1 | clk rising edge | Holds vctrl at mid-rail |
+| band | out | 6 | clk rising edge, retimed in the core on the next reference falling edge | Band code to the ring's banks |
+| r | out | 2 | clk rising edge, retimed in the core on the next reference falling edge | Ratio N - 6 to the select counter |
+| park | out | 1 | clk rising edge, retimed in the core on the next reference falling edge | Holds the select counter before injection |
+| inject | out | 1 | clk rising edge, retimed in the core on the next reference falling edge | Injection on, the counter switches the mux every N cycles |
+| cp_en | out | 1 | clk rising edge, retimed in the core on the next reference falling edge; cleared at once by the watchdog, and the clear reaches the pump at once | Charge pump enable |
+| preset | out | 1 | clk rising edge, retimed in the core on the next reference falling edge | Holds vctrl at mid-rail |
 | bias_en | out | 1 | clk rising edge | V-I and pump bias enable, high from the first clk edge out of reset |
 | lock | out | 1 | clk rising edge, cleared at once by the watchdog | Lock |
 | irq | out | 1 | clk rising edge, raised at once by the watchdog | lock_lost, cal_fail or the watchdog |
 
-Every control to the core (band, r, park, inject, cp_en, preset) is a flop on clk registered from the next state, so the six change together on one clk rising edge. A ratio write while locked therefore opens the loop (inject and cp_en low, preset high) on the same edge that moves r. In the core, sia_ctr retimes park and inject onto the next reference falling edge, while cp_en, preset, r and band still reach the core straight from the logic, about 0.75 ns ahead of park and inject.
+Every control to the core (band, r, park, inject, cp_en, preset) is a flop on clk registered from the next state, so the six change together on one clk rising edge. A ratio write while locked therefore opens the loop (inject and cp_en low, preset high) on the same edge that moves r. The core retimes all six onto the next reference falling edge, about 1 ns after the clk edge, so its blocks see them change together. sia_ctr takes park and inject on that edge with its own flops, and `sia_sync` passes cp_en, preset, r and band through latches that are transparent while the reference is low. A low on cp_en also goes around its latch, so the watchdog's clear reaches the pump at once even with the reference stopped (`doc/notes/core-retiming.md`).
 
 | Address | Register | Bits |
 |---|---|---|
@@ -139,7 +139,7 @@ CTRL resets to 0x14 (N = 8, auto_relock on). A CTRL write with ratio 3 is droppe
 
 | Folder | Contents |
 |---|---|
-| `spice/` | One leaf block a file (`sia_mux`, `sia_stage`, `sia_bank`, `sia_vi`, `sia_cp`, `sia_pfd`, `sia_ctr`, `sia_div2`, `sia_buf`), the assemblies `sia_line`, `sia_presc` and `sia_core` that the benches include, and `junction.sp`, the per-fin junction rule every block uses |
+| `spice/` | One leaf block a file (`sia_mux`, `sia_stage`, `sia_bank`, `sia_vi`, `sia_cp`, `sia_pfd`, `sia_ctr`, `sia_div2`, `sia_buf`, `sia_sync`), the assemblies `sia_line`, `sia_presc` and `sia_core` that the benches include, and `junction.sp`, the per-fin junction rule every block uses |
 | `rtl/` | The control logic, `sia_ctrl.sv` |
 | `model/` | The sampled loop model (Python package) and its tables at tt, ss and ff |
 | `bench/` | Bench decks and scripts, the measurement code (`measure.py`) and the loop bench's d_cosim wrapper of the logic |

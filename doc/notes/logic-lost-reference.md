@@ -12,4 +12,4 @@ The logic bench stops the reference for 1 us inside the fourth count at tt, whic
 | `reference_lost_mid_search_no_relock` | present | cal_fail and irq, no injection |
 | `reference_lost_mid_search` | earlier RTL, on a copy | no restart, the search kept bit 2 and ended on band 12 |
 
-Every control to the core (band, r, park, inject, cp_en, preset) is a flop on clk registered from the next state. The bench checks in every case that calls the lock checks that none of them changes off a clk rising edge (the watchdog's asynchronous clear of cp_en with the reference stopped excepted), and `ratio_change_while_locked` checks that r, inject, cp_en and preset change on the same edge. In the core, sia_ctr retimes park and inject onto the reference's falling edge while cp_en, preset, r and band reach the core straight, about 0.75 ns earlier. Retiming those four in the core as well is a netlist change, and it is not made here.
+Every control to the core (band, r, park, inject, cp_en, preset) is a flop on clk registered from the next state. The bench checks in every case that calls the lock checks that none of them changes off a clk rising edge (the watchdog's asynchronous clear of cp_en with the reference stopped excepted), and `ratio_change_while_locked` checks that r, inject, cp_en and preset change on the same edge. In the core, sia_ctr retimes park and inject onto the reference's falling edge, and sia_sync now retimes cp_en, preset, r and band onto the same edge (doc/notes/core-retiming.md).
