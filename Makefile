@@ -6,7 +6,7 @@ CONFIG = signoff/siatick.toml
 DEPS = build/.requirements
 comma = ,
 
-.PHONY: deps loop model model-params phase-noise line mux select pfd buffer divider logic reset mismatch mismatch-mux mismatch-pfd model-injected test signoff wireload crossings clean
+.PHONY: deps sw bringup loop model model-params phase-noise line mux select pfd buffer divider logic reset mismatch mismatch-mux mismatch-pfd model-injected test signoff wireload crossings clean
 
 # the Python packages that the benches, the model and the tests import
 deps: $(DEPS)
@@ -78,7 +78,19 @@ mismatch: mismatch-mux mismatch-pfd
 logic reset: $(DEPS)
 	signoff sim $(CONFIG) $@
 
-test: $(DEPS)
+# the bring-up driver, a shared library that tb/bringup.py loads through ctypes
+SW_LIB = build/sw/libsia_driver.so
+SW_FLAGS = -std=c++17 -O2 -fPIC -Wall -Wextra -Werror
+sw: $(SW_LIB)
+$(SW_LIB): sw/sia_driver.cpp sw/sia_driver.h
+	mkdir -p $(@D)
+	$(CXX) $(SW_FLAGS) -shared -o $@ sw/sia_driver.cpp
+
+# the driver's cold start at ratio N against the RTL around the model at tt
+bringup: $(DEPS) $(SW_LIB)
+	$(PYTHON) tb/bringup.py --ratio $(N)
+
+test: $(DEPS) $(SW_LIB)
 	$(PYTHON) -m pytest -q tests
 
 signoff: $(DEPS)
