@@ -95,12 +95,14 @@ Other targets:
 | `make model-injected` | The model fitted with the injected ring's slope at the lock points and the pump's gain near the offset, at tt, ss and ff with its step comparison; a recorded run, since the rows read the free-running fit |
 | `make line`, `mux`, `select`, `pfd`, `buffer`, `divider` | One block bench at `CORNER` |
 | `make logic`, `make reset` | The logic bench (cocotb on Icarus around the model) and the reset test |
+| `make bringup N=7` | The bring-up driver's cold start at N against the logic around the model at tt, which prints the band and the lock time (see "Bring-up driver" below) |
+| `make sw` | The bring-up driver's library, `build/sw/libsia_driver.so` |
 | `make phase-noise` | The model bench at tt, whose random-jitter estimate writes the phase noise by source, then `doc/img/phase_noise.png` |
 | `make mismatch` | 20 fixed mismatch seeds of the mux and of the detector with the pump at tt, ss and ff, and the table of worst seeds (`bench/mismatch_seeds.toml`) that the loop bench adds to the injected-cycle error |
 | `make wireload` | Every bench at tt, ss and ff with the wire loads doubled, and the table of margins in `doc/wireload.md`; `REPORT=build/signoff/siatick` takes the estimated load from a signoff run of the same commit |
 | `make crossings` | Each block's shortest bench at the crossings of the corner ranges, and the table in `doc/crossings.md` |
 
-The project needs the machine's ngspice (with its vlnggen script), Verilator, Icarus Verilog, Yosys and the ASAP7 kit under `$PDK_ROOT`, and the `signoff` tool, which judges every row of the specification at each corner. `signoff run signoff/siatick.toml` runs it whole, and only `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists what is not met or not built yet, each with its reason. CI (`.ci/run`) runs `make test` and `signoff run signoff/siatick.toml`.
+The project needs the machine's ngspice (with its vlnggen script), Verilator, Icarus Verilog, Yosys, g++ and the ASAP7 kit under `$PDK_ROOT`, and the `signoff` tool, which judges every row of the specification at each corner. `signoff run signoff/siatick.toml` runs it whole, and only `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists what is not met or not built yet, each with its reason. CI (`.ci/run`) runs `make test` and `signoff run signoff/siatick.toml`.
 
 ## Control logic
 
@@ -135,6 +137,43 @@ Every control to the core (band, r, park, inject, cp_en, preset) is a flop on cl
 
 CTRL resets to 0x14 (N = 8, auto_relock on). A CTRL write with ratio 3 is dropped whole and sets bad_ratio. A start, or a write that changes the ratio, restarts the sequence. A restart clears cal_fail but is not counted as a loss of lock. lock_lost, cal_fail and bad_ratio are sticky and cleared by writing 1 to their bits. searching is high from the start of a sequence until lock or a failure. BAND can be written except while a count runs, and the code reaches the band output on the next clk edge. Addresses 4 to 15 read 0, and bits 7:6 of every register are reserved.
 
+## Bring-up driver
+
+The driver in `sw/` brings the loop up through the register port alone. It is written in C++ with a C interface, and `make sw` builds it with g++ into `build/sw/libsia_driver.so` (`-O2 -fPIC -Wall -Wextra -Werror`). The caller opens a device on a bus of three callbacks, each passed the caller's own context pointer: a register read, a register write, and a wait of a number of reference cycles. No call prints or exits, and each returns a status. `sw/shim.py` loads the library through ctypes and takes the callbacks as Python functions. A Python callback raises `BusError` for a failed access, and any other exception in a callback is raised again once the driver call returns.
+
+| Call | What it does | Can return |
+|---|---|---|
+| `sia_open(bus)` | Copies the bus and returns a device, or null if a callback is missing | |
+| `sia_close(device)` | Frees the device | |
+| `sia_reset(device)` | Clears lock_lost, cal_fail and bad_ratio, writes CTRL back to 0x14 and reads it back. Only rst_n resets the logic itself. | OK, BUS_ERROR |
+| `sia_set_ratio(device, n)` | Writes the ratio field for N = 6, 7 or 8 and keeps the other CTRL bits. A new ratio restarts the sequence in the logic. | OK, BAD_RATIO, BUS_ERROR |
+| `sia_band_search(device, &band, &count)` | Clears manual_band, clears lock_lost and cal_fail, starts the sequence, and returns the band code and the last count once the search is over | OK, CAL_FAIL, LOCK_LOST, TIMEOUT, BUS_ERROR |
+| `sia_wait_lock(device, timeout, &waited)` | Reads STATUS every 16 reference cycles until lock, for at most `timeout` reference cycles, and gives the cycles waited | OK, LOCK_LOST, CAL_FAIL, TIMEOUT, BUS_ERROR |
+
+| Code | Status | Meaning |
+|---|---|---|
+| 0 | `SIA_OK` | Done |
+| 1 | `SIA_BAD_RATIO` | N is not 6, 7 or 8 (refused before any access), or the logic set bad_ratio after the write, which the driver then clears |
+| 2 | `SIA_CAL_FAIL` | cal_fail is set: the search ran out of codes, or the loop did not lock within 1 us of injection |
+| 3 | `SIA_TIMEOUT` | No lock within the wait, or the logic idle at the end of a search |
+| 4 | `SIA_LOCK_LOST` | lock_lost was set. The driver clears it, so the next wait reports the relock. |
+| 5 | `SIA_BUS_ERROR` | A callback failed, a read was outside 0 to 255 or had a reserved bit set, or CTRL did not read back as written |
+| 6 | `SIA_BAD_ARGUMENT` | No device |
+
+The registers do not show where a search ends, only how it ends, because searching stays high until lock. So `sia_band_search` reads STATUS every 16 reference cycles until lock or cal_fail, for at most the longest search that the logic's timers allow (2866 reference cycles, with the bias wait and every done timeout at its limit). In a normal start it returns at lock, and the `sia_wait_lock` after it returns at once. The logic's lock timeout can fall inside that wait, so a cal_fail from `sia_band_search` can be either failure. Waits are counted by the wait callback and not by reads, and bus time comes on top, so a timeout is a lower bound.
+
+`make bringup N=7` builds the library and runs `tb/bringup.py`. cocotb drives sia_ctrl in Icarus around the model fitted at tt (`model/params_tt.toml`, refused when stale), releases rst_n, and runs the driver in a thread of its own. Each callback does its access on the simulated clock through cocotb's bridge between blocking code and coroutines (`bridge` and `resume` in `cocotb.task`). The driver calls `sia_reset`, `sia_set_ratio`, `sia_band_search` and `sia_wait_lock`, and the script prints the band and the lock time from reset release to the lock output's rise. This is a model run, in model time:
+
+```
+$ make bringup N=7
+band = 17
+lock_us = 4.1348
+```
+
+The run takes about 4 s. N = 6 gives band 24 and 4.1387 us, and N = 8 band 11 and 4.1227 us. The logic bench's cold start (`tb/cold_start.py`), which writes CTRL once, locks about 50 ns earlier at each ratio (4.0907, 4.0788 and 4.0708 us), because the driver makes ten register accesses before the write that starts its search.
+
+`tests/test_bringup.py` runs the driver against a small register map in Python, then the cases of `tb/bringup.py` against the logic around the model. These are a cold start at N = 6 and 8, a bad ratio (N = 5 and 9, and a bus that turns the ratio field into 3), a search that runs out of codes (code 0 at 3.5 GHz, as in the logic bench), a wait that times out after exactly 100 reference cycles, and a lock lost under a reference 300 ps a cycle off and regained under auto_relock.
+
 ## Layout of the tree
 
 | Folder | Contents |
@@ -143,7 +182,8 @@ CTRL resets to 0x14 (N = 8, auto_relock on). A CTRL write with ratio 3 is droppe
 | `rtl/` | The control logic, `sia_ctrl.sv` |
 | `model/` | The sampled loop model (Python package) and its tables at tt, ss and ff |
 | `bench/` | Bench decks and scripts, the measurement code (`measure.py`) and the loop bench's d_cosim wrapper of the logic |
-| `tb/` | The logic bench (cocotb on Icarus around the model), the cold-start runner and the reset test |
+| `sw/` | The bring-up driver (`sia_driver.h`, `sia_driver.cpp`) and its ctypes shim (`shim.py`) |
+| `tb/` | The logic bench (cocotb on Icarus around the model), the cold-start runner, the bring-up run and the reset test |
 | `tests/` | pytest tests and planted faults (`tests/faults/`) |
 | `doc/` | Design review table, CPU record, design notes (`doc/notes/`) and plots |
 | `signoff/` | The configuration, the locked limits and the pending list |
