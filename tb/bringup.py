@@ -202,16 +202,16 @@ async def lock_lost_regained(dut):
         return dropped, get_sim_time("ps")
 
     def run():
-        driver.reset()
-        driver.band_search()
+        opening = (driver.reset(), driver.band_search()[0])
         locked = driver.wait_lock(LOCK_TIMEOUT)
         dropped, since = resume(disturb)()
-        return locked, dropped, since, driver.wait_lock(LOCK_TIMEOUT), driver.wait_lock(LOCK_TIMEOUT)
+        return opening, locked, dropped, since, driver.wait_lock(LOCK_TIMEOUT), driver.wait_lock(LOCK_TIMEOUT)
 
-    (locked, _), dropped, since, (lost, _), (regained, waited) = await bridge(run)()
+    opening, (locked, _), dropped, since, (lost, _), (regained, waited) = await bridge(run)()
     relock = loop.first_change("lock", 1, since)
     record(dut, "lock_lost_regained", first=locked.name, second=lost.name, third=regained.name,
            relock_us=None if relock is None else (relock - since) / US, band=loop.outputs["band"])
+    assert opening == (Status.OK, Status.OK), f"{opening[0].name}, {opening[1].name}"
     assert locked == Status.OK, locked.name
     assert dropped, "lock held through the disturbance"
     assert lost == Status.LOCK_LOST, lost.name

@@ -249,9 +249,14 @@ def test_verdict():
 def simulated(case, folder, ratio=8):
     """(outcome, recorded figures) of one case of tb/bringup.py."""
     figures = folder / "figures.jsonl"
-    results = simulate.run("bringup", folder, {"BRINGUP_RATIO": str(ratio), "BRINGUP_RESULT": str(figures),
-                                               "COCOTB_TEST_FILTER": rf"\.{case}$"})
-    outcome = simulate.outcomes(results)
+
+    # under pytest the runner exits on a failed case, so its message is read from the results file
+    try:
+        simulate.run("bringup", folder, {"BRINGUP_RATIO": str(ratio), "BRINGUP_RESULT": str(figures),
+                                         "COCOTB_TEST_FILTER": rf"\.{case}$"})
+    except SystemExit:
+        pass
+    outcome = simulate.outcomes(folder / "results.xml")
     assert list(outcome) == [case], f"cases run: {list(outcome)}"
     entries = [json.loads(line) for line in figures.read_text().splitlines()] if figures.exists() else []
     return outcome[case], {entry.pop("case"): entry for entry in entries}.get(case)
