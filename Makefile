@@ -6,7 +6,7 @@ CONFIG = signoff/siatick.toml
 DEPS = build/.requirements
 comma = ,
 
-.PHONY: deps loop model model-params phase-noise line mux select pfd buffer divider logic reset mismatch mismatch-mux mismatch-pfd model-injected test signoff wireload crossings clean
+.PHONY: deps loop model model-params phase-noise line mux select pfd buffer divider logic reset flow mismatch mismatch-mux mismatch-pfd model-injected test signoff wireload crossings clean
 
 # the Python packages that the benches, the model and the tests import
 deps: $(DEPS)
@@ -77,6 +77,13 @@ mismatch: mismatch-mux mismatch-pfd
 
 logic reset: $(DEPS)
 	signoff sim $(CONFIG) $@
+
+# the control logic through the stock OpenROAD flow in build/flow/sia_ctrl, then the picture of the
+# routed block
+PYTHON_EXE ?= /opt/eda/bin/python3
+flow:
+	signoff sim $(CONFIG) flow
+	$(PYTHON_EXE) flow/layout_png.py build/flow/sia_ctrl doc/img/sia_ctrl_layout.png
 
 test: $(DEPS)
 	$(PYTHON) -m pytest -q tests
