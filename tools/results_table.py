@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff")
 # figures that are not transistor figures, by figure or by bench
 KINDS = {"step.error_pct": "model against the schematic", "model": "model fitted to the schematic",
-         "logic": "RTL around the model", "reset": "RTL"}
+         "logic": "RTL around the model", "reset": "RTL", "flow": "logic layout, stock flow"}
 NUMBER = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 

@@ -95,12 +95,13 @@ Other targets:
 | `make model-injected` | The model fitted with the injected ring's slope at the lock points and the pump's gain near the offset, at tt, ss and ff with its step comparison; a recorded run, since the rows read the free-running fit |
 | `make line`, `mux`, `select`, `pfd`, `buffer`, `divider` | One block bench at `CORNER` |
 | `make logic`, `make reset` | The logic bench (cocotb on Icarus around the model) and the reset test |
+| `make flow` | The control logic through the stock OpenROAD flow on asap7 (the flow bench), then `doc/img/sia_ctrl_layout.png` |
 | `make phase-noise` | The model bench at tt, whose random-jitter estimate writes the phase noise by source, then `doc/img/phase_noise.png` |
 | `make mismatch` | 20 fixed mismatch seeds of the mux and of the detector with the pump at tt, ss and ff, and the table of worst seeds (`bench/mismatch_seeds.toml`) that the loop bench adds to the injected-cycle error |
 | `make wireload` | Every bench at tt, ss and ff with the wire loads doubled, and the table of margins in `doc/wireload.md`; `REPORT=build/signoff/siatick` takes the estimated load from a signoff run of the same commit |
 | `make crossings` | Each block's shortest bench at the crossings of the corner ranges, and the table in `doc/crossings.md` |
 
-The project needs the machine's ngspice (with its vlnggen script), Verilator, Icarus Verilog, Yosys and the ASAP7 kit under `$PDK_ROOT`, and the `signoff` tool, which judges every row of the specification at each corner. `signoff run signoff/siatick.toml` runs it whole, and only `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists what is not met or not built yet, each with its reason. CI (`.ci/run`) runs `make test` and `signoff run signoff/siatick.toml`.
+The project needs the machine's ngspice (with its vlnggen script), Verilator, Icarus Verilog, Yosys, OpenROAD with the stock flow in `$FLOW_HOME`, KLayout's Python module in `$PYTHON_EXE` and the ASAP7 kit under `$PDK_ROOT`, and the `signoff` tool, which judges every row of the specification at each corner. `signoff run signoff/siatick.toml` runs it whole, and only `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists what is not met or not built yet, each with its reason. CI (`.ci/run`) runs `make test` and `signoff run signoff/siatick.toml`.
 
 ## Control logic
 
@@ -135,12 +136,35 @@ Every control to the core (band, r, park, inject, cp_en, preset) is a flop on cl
 
 CTRL resets to 0x14 (N = 8, auto_relock on). A CTRL write with ratio 3 is dropped whole and sets bad_ratio. A start, or a write that changes the ratio, restarts the sequence. A restart clears cal_fail but is not counted as a loss of lock. lock_lost, cal_fail and bad_ratio are sticky and cleared by writing 1 to their bits. searching is high from the start of a sequence until lock or a failure. BAND can be written except while a count runs, and the code reaches the band output on the next clk edge. Addresses 4 to 15 read 0, and bits 7:6 of every register are reserved.
 
+## Logic flow
+
+`sia_ctrl` is taken from RTL to a routed block by the stock OpenROAD flow (ORFS in `$FLOW_HOME`, platform asap7) on the kit's low-threshold cells. `flow/config.mk` holds the settings and `flow/sia_ctrl.sdc` the constraints, and `python3 flow/run.py` runs the whole flow on one core in `build/flow/sia_ctrl`, which it empties first. Synthesis maps to the slow library, and every later step times the slow (SS, 0.63 V, 100 C) and fast (FF, 0.77 V, 25 C) libraries together, with a derate of 0.95 on early and 1.05 on late paths at both. Hold is repaired to 25 ps rather than to zero.
+
+The constraints time clk at 4 ns and cnt_clk at 1.9 ns. The line bench's fastest band (code 0 at ff, 8.37 GHz) gives 523 MHz after the prescaler, so 1.9 ns covers every band. The two clocks are asynchronous, and the first flop of each of the ten synchronisers has its input left untimed, as has every path from far and rst_n. Data inputs and outputs carry the delay of the kit's BUFx2 that meets the analog core, read from its Liberty at 20 ps input slew and 5.76 fF: 36 ps at SS (max) and 19 ps at FF (min).
+
+After the final stage the driver reads the router's DRC count from the flow's metrics, and the worst setup and hold slack of each corner from a report that the flow's final step writes for us (`flow/corner_slack.tcl`). The worse corner is checked against the flow's own worst slack and printed in ns. A missing or unreadable report stops the bench with no figure. The run below is `signoff sim signoff/siatick.toml flow -j 1` on commit 5ecbef5.
+
+| Row | Figure | Limit | Corner |
+|---|---|---|---|
+| logic_route | 0 violations | <= 0 | |
+| logic_setup | 1.490 ns | >= 0 | slow, cnt_clk |
+| logic_hold | 0.025 ns | >= 0 | fast, reset removal |
+
+The block holds 1,034 cells (122 flops) on 114 um2 in a 19.8 um square die, at 47% utilisation. The run took 3 minutes 57 seconds of wall time and 3.97 CPU minutes.
+
+![sia_ctrl after routing, M2 to M7](doc/img/sia_ctrl_layout.png)
+
+The picture is made by `$PYTHON_EXE flow/layout_png.py build/flow/sia_ctrl doc/img/sia_ctrl_layout.png`, which `make flow` runs after the bench.
+
+The flow's own `make lvs` fails as installed, so it is not used, and no LVS or KLayout DRC of the block has been run. The planted fault `tests/faults/cnt_clk_period_in_ns.patch` writes the cnt_clk period in ns, and under it logic_setup fails at -0.353 ns. The constraints, the figures and the fault are described in `doc/notes/logic-flow.md`.
+
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
 | `spice/` | One leaf block a file (`sia_mux`, `sia_stage`, `sia_bank`, `sia_vi`, `sia_cp`, `sia_pfd`, `sia_ctr`, `sia_div2`, `sia_buf`), the assemblies `sia_line`, `sia_presc` and `sia_core` that the benches include, and `junction.sp`, the per-fin junction rule every block uses |
 | `rtl/` | The control logic, `sia_ctrl.sv` |
+| `flow/` | The control logic's flow settings, constraints and driver, and the picture's generator |
 | `model/` | The sampled loop model (Python package) and its tables at tt, ss and ff |
 | `bench/` | Bench decks and scripts, the measurement code (`measure.py`) and the loop bench's d_cosim wrapper of the logic |
 | `tb/` | The logic bench (cocotb on Icarus around the model), the cold-start runner and the reset test |
