@@ -142,7 +142,7 @@ CTRL resets to 0x14 (N = 8, auto_relock on). A CTRL write with ratio 3 is droppe
 
 The constraints time clk at 4 ns and cnt_clk at 1.9 ns. The line bench's fastest band (code 0 at ff, 8.37 GHz) gives 523 MHz after the prescaler, so 1.9 ns covers every band. The two clocks are asynchronous, and the first flop of each of the ten synchronisers has its input left untimed, as has every path from far and rst_n. Data inputs and outputs carry the delay of the kit's BUFx2 that meets the analog core, read from its Liberty at 20 ps input slew and 5.76 fF: 36 ps at SS (max) and 19 ps at FF (min).
 
-After the final stage the driver reads the router's DRC count from the flow's metrics, and the worst setup and hold slack of each corner from a report that the flow's final step writes for us (`flow/corner_slack.tcl`). The worse corner is checked against the flow's own worst slack and printed in ns. A missing or unreadable report stops the bench with no figure. The run below is `signoff sim signoff/siatick.toml flow -j 1` on commit 5ecbef5.
+After the final stage the driver reads the router's DRC count from the flow's metrics, and the worst setup and hold slack of each corner from a report that the flow's final step writes for us (`flow/corner_slack.tcl`). The worse corner is checked against the flow's own worst slack and printed in ns. A missing or unreadable report stops the bench with no figure. The run below is `signoff sim signoff/siatick.toml flow -j 1` on commit df92f51.
 
 | Row | Figure | Limit | Corner |
 |---|---|---|---|
@@ -150,7 +150,7 @@ After the final stage the driver reads the router's DRC count from the flow's me
 | logic_setup | 1.490 ns | >= 0 | slow, cnt_clk |
 | logic_hold | 0.025 ns | >= 0 | fast, reset removal |
 
-The block holds 1,034 cells (122 flops) on 114 um2 in a 19.8 um square die, at 47% utilisation. The run took 3 minutes 57 seconds of wall time and 3.97 CPU minutes.
+The block holds 1,034 cells (122 flops) on 114 um2 in a 19.8 um square die, at 47% utilisation. The run took 3 minutes 51 seconds of wall time and 3.9 CPU minutes.
 
 ![sia_ctrl after routing, M2 to M7](doc/img/sia_ctrl_layout.png)
 

@@ -21,7 +21,7 @@ OpenSTA 3.1 in this OpenROAD has no `-corner` option on `report_worst_slack`, an
 
 ## Figures
 
-From `signoff sim signoff/siatick.toml flow -j 1` (layout after the stock flow, parasitics from OpenRCX):
+From `signoff sim signoff/siatick.toml flow -j 1` on commit df92f51 (layout after the stock flow, parasitics from OpenRCX). An earlier run of the same flow files gave the same figures.
 
 | Figure | slow | fast |
 |---|---|---|
@@ -29,7 +29,7 @@ From `signoff sim signoff/siatick.toml flow -j 1` (layout after the stock flow, 
 | Worst hold slack | 44.8 ps (clk) | 25.2 ps (reset removal) |
 | DRC after routing | 0 | |
 
-The router went from 141 violations after its first pass to 0 after its third. The block has 1,034 cells with 122 flops, 114 um2 of cells in a 241 um2 core, and no antenna violations. The run took 3 min 57 s of wall time and 238 s of CPU (223 s user, 15 s system), 0.97 GB at most.
+The router went from 141 violations after its first pass to 0 after its third. The block has 1,034 cells with 122 flops, 114 um2 of cells in a 241 um2 core, and no antenna violations. The run took 3 min 51 s of wall time and 232 s of CPU (217 s user, 15 s system), 0.97 GB at most.
 
 ## Planted fault
 
