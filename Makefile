@@ -6,7 +6,7 @@ CONFIG = signoff/siatick.toml
 DEPS = build/.requirements
 comma = ,
 
-.PHONY: deps sw bringup loop model model-params phase-noise line mux select pfd buffer divider logic reset mismatch mismatch-mux mismatch-pfd model-injected test signoff wireload crossings clean
+.PHONY: deps sw bringup loop model model-params phase-noise line mux select pfd buffer divider logic reset flow mismatch mismatch-mux mismatch-pfd model-injected test signoff wireload crossings clean
 
 # the Python packages that the benches, the model and the tests import
 deps: $(DEPS)
@@ -89,6 +89,13 @@ $(SW_LIB): sw/sia_driver.cpp sw/sia_driver.h
 # the driver's cold start at ratio N against the RTL around the model at tt
 bringup: $(DEPS) $(SW_LIB)
 	$(PYTHON) tb/bringup.py --ratio $(N)
+
+# the control logic through the stock OpenROAD flow in build/flow/sia_ctrl, then the picture of the
+# routed block
+PYTHON_EXE ?= /opt/eda/bin/python3
+flow:
+	signoff sim $(CONFIG) flow
+	$(PYTHON_EXE) flow/layout_png.py build/flow/sia_ctrl doc/img/sia_ctrl_layout.png
 
 test: $(DEPS) $(SW_LIB)
 	$(PYTHON) -m pytest -q tests

@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff")
 # figures that are not transistor figures, by figure or by bench
 KINDS = {"step.error_pct": "model against the schematic", "model": "model fitted to the schematic",
-         "logic": "RTL around the model", "reset": "RTL"}
+         "logic": "RTL around the model", "reset": "RTL", "flow": "logic layout, stock flow"}
 # benches that no corner bears on, and the settings the CI run gives a bench
 NO_CORNERS = ("logic", "reset", "flow")
 AT = {"loop": {"ratio": 8}}

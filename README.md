@@ -97,12 +97,13 @@ Other targets:
 | `make logic`, `make reset` | The logic bench (cocotb on Icarus around the model) and the reset test |
 | `make bringup N=7` | The bring-up driver's cold start at N against the logic around the model at tt, which prints the band and the lock time (see "Bring-up driver" below) |
 | `make sw` | The bring-up driver's library, `build/sw/libsia_driver.so` |
+| `make flow` | The control logic through the stock OpenROAD flow on asap7 (the flow bench), then `doc/img/sia_ctrl_layout.png` |
 | `make phase-noise` | The model bench at tt, whose random-jitter estimate writes the phase noise by source, then `doc/img/phase_noise.png` |
 | `make mismatch` | 20 fixed mismatch seeds of the mux and of the detector with the pump at tt, ss and ff, and the table of worst seeds (`bench/mismatch_seeds.toml`) that the loop bench adds to the injected-cycle error |
 | `make wireload` | Every bench at tt, ss and ff with the wire loads doubled, and the table of margins in `doc/wireload.md`; `REPORT=build/signoff/siatick` takes the estimated load from a signoff run of the same commit |
 | `make crossings` | Each block's shortest bench at the crossings of the corner ranges, and the table in `doc/crossings.md` |
 
-The project needs the machine's ngspice (with its vlnggen script), Verilator, Icarus Verilog, Yosys, g++ and the ASAP7 kit under `$PDK_ROOT`, and the `signoff` tool, which judges every row of the specification at each corner. `signoff run signoff/siatick.toml` runs it whole, and only `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists what is not met or not built yet, each with its reason. CI (`.ci/run`) runs `make test` and `signoff run signoff/siatick.toml`.
+The project needs the machine's ngspice (with its vlnggen script), Verilator, Icarus Verilog, Yosys, g++, OpenROAD with the stock flow in `$FLOW_HOME`, KLayout's Python module in `$PYTHON_EXE` and the ASAP7 kit under `$PDK_ROOT`, and the `signoff` tool, which judges every row of the specification at each corner. `signoff run signoff/siatick.toml` runs it whole, and only `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists what is not met or not built yet, each with its reason. CI (`.ci/run`) runs `make test` and `signoff run signoff/siatick.toml`.
 
 ## Control logic
 
@@ -174,12 +175,35 @@ The run takes about 4 s. N = 6 gives band 24 and 4.1387 us, and N = 8 band 11 an
 
 `tests/test_bringup.py` runs the driver against a small register map in Python, then the cases of `tb/bringup.py` against the logic around the model. These are a cold start at N = 6 and 8, a bad ratio (N = 5 and 9, and a bus that turns the ratio field into 3), a search that runs out of codes (code 0 at 3.5 GHz, as in the logic bench), a wait that times out after exactly 100 reference cycles, and a lock lost under a reference 300 ps a cycle off and regained under auto_relock.
 
+## Logic flow
+
+`sia_ctrl` is taken from RTL to a routed block by the stock OpenROAD flow (ORFS in `$FLOW_HOME`, platform asap7) on the kit's low-threshold cells. `flow/config.mk` holds the settings and `flow/sia_ctrl.sdc` the constraints, and `python3 flow/run.py` runs the whole flow on one core in `build/flow/sia_ctrl`, which it empties first. Synthesis maps to the slow library, and every later step times the slow (SS, 0.63 V, 100 C) and fast (FF, 0.77 V, 25 C) libraries together, with a derate of 0.95 on early and 1.05 on late paths at both. Hold is repaired to 25 ps rather than to zero.
+
+The constraints time clk at 4 ns and cnt_clk at 1.9 ns. The line bench's fastest band (code 0 at ff, 8.37 GHz) gives 523 MHz after the prescaler, so 1.9 ns covers every band. The two clocks are asynchronous, and the first flop of each of the ten synchronisers has its input left untimed, as has every path from far and rst_n. Data inputs and outputs carry the delay of the kit's BUFx2 that meets the analog core, read from its Liberty at 20 ps input slew and 5.76 fF: 36 ps at SS (max) and 19 ps at FF (min).
+
+After the final stage the driver reads the router's DRC count from the flow's metrics, and the worst setup and hold slack of each corner from a report that the flow's final step writes for us (`flow/corner_slack.tcl`). The worse corner is checked against the flow's own worst slack and printed in ns. A missing or unreadable report stops the bench with no figure. The run below is `signoff sim signoff/siatick.toml flow -j 1` on commit df92f51.
+
+| Row | Figure | Limit | Corner |
+|---|---|---|---|
+| logic_route | 0 violations | <= 0 | |
+| logic_setup | 1.490 ns | >= 0 | slow, cnt_clk |
+| logic_hold | 0.025 ns | >= 0 | fast, reset removal |
+
+The block holds 1,034 cells (122 flops) on 114 um2 in a 19.8 um square die, at 47% utilisation. The run took 3 minutes 51 seconds of wall time and 3.9 CPU minutes.
+
+![sia_ctrl after routing, M2 to M7](doc/img/sia_ctrl_layout.png)
+
+The picture is made by `$PYTHON_EXE flow/layout_png.py build/flow/sia_ctrl doc/img/sia_ctrl_layout.png`, which `make flow` runs after the bench.
+
+The flow's own `make lvs` fails as installed, so it is not used, and no LVS or KLayout DRC of the block has been run. The planted fault `tests/faults/cnt_clk_period_in_ns.patch` writes the cnt_clk period in ns, and under it logic_setup fails at -0.353 ns. The constraints, the figures and the fault are described in `doc/notes/logic-flow.md`.
+
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
 | `spice/` | One leaf block a file (`sia_mux`, `sia_stage`, `sia_bank`, `sia_vi`, `sia_cp`, `sia_pfd`, `sia_ctr`, `sia_div2`, `sia_buf`, `sia_sync`), the assemblies `sia_line`, `sia_presc` and `sia_core` that the benches include, and `junction.sp`, the per-fin junction rule every block uses |
 | `rtl/` | The control logic, `sia_ctrl.sv` |
+| `flow/` | The control logic's flow settings, constraints and driver, and the picture's generator |
 | `model/` | The sampled loop model (Python package) and its tables at tt, ss and ff |
 | `bench/` | Bench decks and scripts, the measurement code (`measure.py`) and the loop bench's d_cosim wrapper of the logic |
 | `sw/` | The bring-up driver (`sia_driver.h`, `sia_driver.cpp`) and its ctypes shim (`shim.py`) |
