@@ -118,3 +118,15 @@ The pump current today is a share of vctrl / R1, so G goes as 1 / (res_scale² c
 The spread of G over the three corners falls from 2.97 to 1.70, against the 2.80 that the bandwidth rows allow (G of 0.0956 to 0.2677). With C_f re-centred, about 28 % would be left at each end, and the loop bench's loop_gain at ss would rise by about the same factor as the model's G there.
 
 What stops it in the present benches is the start. A switched-capacitor resistor has no DC path, so the operating point that every pump deck starts from has no pump current, and the amplifier that holds the capacitor's node at vctrl must then slew its gate from off. With the node's capacitor five times C_sc, to keep the ripple near a tenth of vctrl, the node's pole sits near f_ref / 30 and the loop around it settles in some 60 ns, while the loop, detector and model decks start pumping within two reference cycles. So the pump's gate must be preset in each of those decks from a short run of the pump alone, as the loop decks already start the banks' switch nodes, or the reference needs a start-up path. This belongs with the V-I's supply-independent fixed current (design review, F23), which re-budgets the same gain.
+
+### Fourth attempt: a switched-capacitor pump reference, simulated alone
+
+We drew one in a scratch deck outside the tree: the V-I's two-pair amplifier holds a node y at vctrl through a 28-fin PMOS (l = 80 nm), a 43 fF capacitor is charged from y and emptied to ground on non-overlapping phases of a 500 MHz clock (two NOR gates), y carries 200 fF, the amplifier's gate node 200 fF, and a copy of the PMOS gives the pump's bias current. All capacitors take cap_scale. Run on its own for 400 ns from its operating point at each corner (schematic, ngspice, fixed vctrl), its current against f_ref C_sc vctrl was:
+
+| vctrl | tt | ss | ff |
+|---|---|---|---|
+| 0.20 V | 0.986 | 0.976 | 0.991 |
+| 0.35 V | 0.985 | 0.958 | 0.996 |
+| 0.50 V | 1.020 | 1.014 | 1.025 |
+
+So the current tracks C_sc within 4 % over the corners and the window, where vctrl / R1 moves by 1.15 either way. It settles within 1 % in about 100 ns from its operating point, where the capacitor draws nothing. Started in a deck as the pump decks start (supply ramped over 100 ps under uic), with every node of the reference set to its value at the same clock phase of a 300 ns run and the gate node's coupling to the ramping supply taken out, the current at tt and 0.35 V still read 1.38, 1.26, 0.84 and 0.97 of its final value over the 2 ns windows ending at 2.5, 4.5, 6.5 and 10.5 ns, and came within 2 % after 20 ns. The gate sets the current exponentially (weak inversion), so the 15 mV that the amplifier moves it by while its own nodes settle is a 40 % error. The loop deck pumps from its first reference cycle and the detector and model decks after two, so their figures would carry that error. We did not put the reference into sia_cp. A source follower in place of the PMOS would make the current follow y linearly, but at ss the window's top (0.465 V on 0.665 V) leaves no room for the follower and the diode that copies its current. This is the fourth attempt at the gain spread; it stays with the bias rework of F23.
