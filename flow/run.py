@@ -24,15 +24,20 @@ class ReportError(Exception):
     pass
 
 
-def route_violations(path):
-    """Detailed routing's DRC count from the flow's metrics of that step."""
-    path = Path(path)
+def read_metrics(path):
+    """The flow's metrics file of one step, as parsed JSON."""
     if not path.is_file():
         raise ReportError(f"{path} is missing")
     try:
-        metrics = json.loads(path.read_text())
+        return json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise ReportError(f"{path}: {error}")
+
+
+def route_violations(path):
+    """Detailed routing's DRC count from the flow's metrics of that step."""
+    path = Path(path)
+    metrics = read_metrics(path)
     value = metrics.get("detailedroute__route__drc_errors") if isinstance(metrics, dict) else None
     if isinstance(value, bool) or not isinstance(value, int) or value < 0:
         raise ReportError(f"{path}: no DRC count (detailedroute__route__drc_errors is {value!r})")
@@ -79,12 +84,7 @@ def corner_slacks(path):
 def flow_worst(path):
     """{check: worst slack in ps} over both corners from the flow's final metrics."""
     path = Path(path)
-    if not path.is_file():
-        raise ReportError(f"{path} is missing")
-    try:
-        metrics = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise ReportError(f"{path}: {error}")
+    metrics = read_metrics(path)
     worst = {}
     for check in CHECKS:
         value = metrics.get(f"finish__timing__{check}__ws") if isinstance(metrics, dict) else None
