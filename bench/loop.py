@@ -570,9 +570,12 @@ def retiming(corner, wave):
     half = corner.vdd / 2
     t = wave["time"]
     try:
+        ref_rises = measure.crossings(t, wave["ref"], half, "rise")
+        if ref_rises.size == 0:
+            raise ValueError("the reference never rose")
         moves, unlaunched = measure.control_moves(
             t, wave["clk"], {n: wave[n] for n in RETIMED}, {n: wave[c] for n, c in RETIMED.items()},
-            half, LAUNCH_WINDOW)
+            half, LAUNCH_WINDOW, start=ref_rises[0])
         skew = measure.control_skew(moves)
         delays = measure.control_delays(moves, measure.crossings(t, wave["ref"], half, "fall"))
         latched = [m for m in moves if m[0] not in ("park", "inject")]

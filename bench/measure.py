@@ -238,14 +238,15 @@ def injected_error(t_edges, t_ref, cycles=10):
     return float(periods[injected - 1].mean() - periods[inside].mean())
 
 
-def control_moves(t, clk, inputs, outputs, level, window):
+def control_moves(t, clk, inputs, outputs, level, window, start=None):
     """Each move of a control at the core's input that a clk rising edge launched, with its
     retimed copy: a list of (name, launch, t_in, t_out), and the count of moves after the first
     clk edge that no edge launched (the watchdog's clear of cp_en).
 
     A move within `window` after a clk rising edge was launched by it, and its copy is the
     output's first crossing the same way after it. Moves before the first clk edge are the
-    power-up's and are left out."""
+    power-up's and are left out, and so are clk edges before `start`, when the reference has not
+    yet run (the divider's output can cross mid-swing while the supply ramps)."""
     t, clk = _series(t, clk)
     level = _number(level, "level")
     window = _number(window, "window")
@@ -254,6 +255,8 @@ def control_moves(t, clk, inputs, outputs, level, window):
     if not inputs or set(inputs) != set(outputs):
         raise ValueError("inputs and outputs must name the same controls")
     launches = crossings(t, clk, level, "rise")
+    if start is not None:
+        launches = launches[launches > _number(start, "start")]
     if launches.size == 0:
         raise ValueError("clk never rose")
     moves, unlaunched = [], 0

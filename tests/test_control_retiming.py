@@ -95,6 +95,18 @@ def test_hold_takes_the_least_either_way(first, second):
     assert hold_margin(picked, CLOSES) == pytest.approx(min(first - 5.02, second - 9.02) * NS, abs=0.01 * PS)
 
 
+def test_clk_edges_before_the_reference_are_the_power_up():
+    glitch = np.maximum(CLK, level([(0.2 * NS, 1), (0.25 * NS, 0)]))
+    inputs, outputs = controls()
+    counted, _ = control_moves(T, glitch, inputs, outputs, VDD / 2, 0.5 * NS)
+    assert ("r1", 200, 300, 320) in {(n, round(a / PS), round(b / PS), round(c / PS)) for n, a, b, c in counted}
+    found, unlaunched = control_moves(T, glitch, inputs, outputs, VDD / 2, 0.5 * NS, start=0.5 * NS)
+    assert {name for name, *_ in found} == {"park", "b2", "inject", "cp_en"}
+    assert unlaunched == 1
+    with pytest.raises(ValueError):
+        control_moves(T, CLK, inputs, outputs, VDD / 2, 0.5 * NS, start=20 * NS)
+
+
 def test_a_copy_that_never_follows_fails():
     inputs, outputs = controls()
     outputs["inject"] = level([])
