@@ -12,7 +12,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicekit  # noqa: E402
-from loop import SAVED  # noqa: E402
+from loop import LOOP_SAVED  # noqa: E402
 
 
 def main():
@@ -24,7 +24,7 @@ def main():
 
     run = Path(args.run)
     errors = np.loadtxt(run / "errors.txt", ndmin=2)
-    wave = spicekit.read_wrdata(run / "loop.dat", SAVED + ["i(vdd)"])
+    wave = spicekit.read_wrdata(run / "loop.dat", LOOP_SAVED + ["i(vdd)"])
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
     top.plot(errors[:, 0] * 1e9, errors[:, 1] * 1e12, "o-", markersize=3)

@@ -316,8 +316,10 @@ unless a row says the model or the RTL. Each names the bench that made it, run t
        points (10 mV either side) and the pump's gain near the offset is built
        (MODEL_FIT=injected, make model-injected) and brings the model close to the transistors,
        but it reads G from 0.107 at ss to 0.315 at ff, and three attempts to re-centre the gain
-       did not keep bandwidth_high at ff and loop_gain at ss together
-       (doc/notes/loop-gain-share.md). The rows therefore keep the free-running fit, and
+       did not keep bandwidth_high at ff and loop_gain at ss together. A fourth, a
+       switched-capacitor pump reference simulated alone, tracks its capacitor within 4 % but
+       settles too slowly for the pump decks' start (doc/notes/loop-gain-share.md). The rows
+       therefore keep the free-running fit, and
        model_agreement stays open until the gain's spread is mended (pending).
      - Step bench at tt, ss and ff on the free-running fit (model_agreement, pending); make
        model-injected for the injected fit; tests/test_drift_baseline.py,
@@ -385,7 +387,8 @@ unless a row says the model or the RTL. Each names the bench that made it, run t
      - Logic-bench cases ratio_change_while_locked, reference_lost_mid_search (with and without
        auto_relock). Loop bench at tt and ss, N = 8: control_skew_ps 57.90 and 55.81 (project
        row control_skew, at most 250 ps), every control 37 to 112 ps after the falling edge,
-       hold 32 and 34 ps; lock, injected error, loop gain and recovery as before. A short run
+       hold 32 and 34 ps; lock, injected error, loop gain and recovery as before. The CI run
+       named in doc/cpu.md gives the figures at all three corners. A short run
        of sia_sync alone at tt with the reference stopped high and low.
    * - F23
      - The V-I's fixed current follows the supply and sets most of the random jitter.
