@@ -50,7 +50,7 @@ After reset the logic starts the sequence by itself at N = 8. It turns the bias 
 | Event | What the logic does |
 |---|---|
 | start bit, or a write that changes the ratio | restarts the sequence; the loop opens on the clock edge that moves the ratio |
-| lock lost (32 net cycles out of the window) | sets lock_lost and irq, and restarts under auto_relock |
+| lock lost: a count that rises by one for each cycle with far high and falls by three for each clean one reaches 32 | sets lock_lost and irq, and restarts under auto_relock |
 | reference stopped while locked | the watchdog clears lock and the pump at once and raises irq; the sequence restarts when the reference returns |
 | reference stopped during a count | the count is dropped and the search restarts under auto_relock, or stops in cal_fail |
 | end band fails its check, or no lock within 1 us | sets cal_fail and irq and stops, since the same ring would fail the same way |
