@@ -419,8 +419,16 @@ unless a row says the model or the RTL. Each names the bench that made it, run t
    * - F27
      - The detector has grown hold chains and set stacks around a retire race.
      - low
-     - Not weighed yet.
-     - Detector and select benches.
+     - Weighed and not taken. Without the hold chain and the set devices on shset the
+       detector has 75 devices, not about 55, because the cut timer and the disarm stacks
+       stay. The counter would retire from ``both`` and keep the ref and fb NAND while
+       pfd_en is low. That places sel's fall on the detector's clear, about 80 ps after the
+       later edge at tt and 103 to 105 ps at ss, past fb's fall for a ring on time at ss.
+       The select and mux benches would also need the detector
+       (``doc/notes/pfd-own-clear.md``).
+     - Detector bench on a prototype with closes after its clear: every row met at tt,
+       linear_range 62 ps at ss (89 today). Select bench with the retire delayed by 40 ps
+       (tt) and 57 ps (ss): late_capture 61.10 ps at tt and 26.88 ps at ss against 52.
    * - F28
      - The model's tests pass a model without its band-scale slope term and with three signs
        swapped.
