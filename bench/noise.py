@@ -49,6 +49,18 @@ REFERENCE = 1.2e-9        # unkicked edges fitted ahead of the first kick
 STEP = 1.25e-12           # 200 steps a period at 4 GHz
 PERIOD_RUN = 3e-9
 
+# kicks on the starving bias after the ring's: vbn and vbp in turn, 1.55 periods apart so that
+# each node's kicks fall on an even grid of 10 phases. A kick on the bias dies away through
+# the V-I's diodes with a time constant of about 40 ps, so its shift is read from 1.1 periods
+# on. The bias moves every stage's current at once, so its kick is about a ring node's: 60 aC
+# is about 2 mV on vbn. At 2 fC the reference stages' edge moved by up to 24 ps, far from
+# linear, and at 20 aC the ring's shifts for vbp scattered by half their mean.
+BIAS_NODES = ["vbn", "vbp"]
+BIAS_KICKS = 10
+BIAS_CHARGE = 60e-18
+BIAS_SPACING = 1.5 + 1 / (2 * BIAS_KICKS)
+BIAS_SETTLE = 1.1
+
 # period's sensitivity to the starving bias, from steps on vbn and vbp after the kicks
 BIAS_STEP = 2e-3
 BIAS_PERIODS = 3
@@ -76,7 +88,8 @@ def saved_bias():
 # Kick plan
 
 def kick_plan(period_guess, kicks=KICKS, offset=0.0):
-    """(node, time, sign) of every ring and buffer kick, and the time the kicks end.
+    """(node, time, sign) of every ring, buffer and bias kick, the time the ring's kicks end
+    and the time the bias kicks end.
 
     Ring kicks go one a slot, the nodes in turn; a buffer kick sits half a slot later, since
     it moves one output edge and not the ring. A node's kicks alternate in sign, which puts
@@ -94,7 +107,13 @@ def kick_plan(period_guess, kicks=KICKS, offset=0.0):
             sign = (1 if r % 2 == 0 else -1) if node in MAIN_NODES else (1 if r % 4 < 2 else -1)
             ring.append((node, t, sign))
             buffer.append((BUFFER_NODES[j % len(BUFFER_NODES)], t + slot / 2, 1))
-    return ring, buffer, WARMUP + len(ring) * slot
+    end = WARMUP + len(ring) * slot
+    bias = []
+    for j in range(len(BIAS_NODES) * BIAS_KICKS):
+        node = BIAS_NODES[j % len(BIAS_NODES)]
+        sign = 1 if (j // len(BIAS_NODES)) % 2 == 0 else -1
+        bias.append((node, end + period_guess + (j * BIAS_SPACING + offset) * period_guess, sign))
+    return ring, buffer, bias, end, bias[-1][1] + BIAS_SPACING * period_guess
 
 
 def triangles(kicks, charge=CHARGE, width=KICK_WIDTH):
@@ -129,12 +148,12 @@ def kick_deck(corner, kit, band, vctrl, period_guess, charge=CHARGE, step=STEP, 
     """The ring at the lock point with its kicks and bias steps; `plain` leaves both out and
     runs PERIOD_RUN alone."""
     vdd = corner.vdd
-    ring, buffer, end = kick_plan(period_guess, offset=offset)
-    step_n, step_p, windows, t_stop = bias_steps(end + 3 * period_guess, period_guess)
+    ring, buffer, bias, end, bias_end = kick_plan(period_guess, offset=offset)
+    step_n, step_p, windows, t_stop = bias_steps(bias_end + 3 * period_guess, period_guess)
     # a whole number of ps, so that the end time the log prints in six digits reads as reached
     t_stop = math.ceil(t_stop / 1e-12) * 1e-12
     if plain:
-        ring, buffer, step_n, step_p, t_stop = [], [], "0", "0", PERIOD_RUN
+        ring, buffer, bias, step_n, step_p, t_stop = [], [], [], "0", "0", PERIOD_RUN
     lines = [
         f"* Siatick random jitter: charge kicks on the free-running ring at {corner.name}",
         corner.includes().rstrip(),
@@ -175,10 +194,11 @@ def kick_deck(corner, kit, band, vctrl, period_guess, charge=CHARGE, step=STEP, 
         "",
         "* charge kicks into each node",
     ]
-    for i, node in enumerate(RING_NODES + BUFFER_NODES):
-        kicks = [(t, sign) for n, t, sign in ring + buffer if n == node]
+    charges = {node: charge * BIAS_CHARGE / CHARGE for node in BIAS_NODES}
+    for i, node in enumerate(RING_NODES + BUFFER_NODES + BIAS_NODES):
+        kicks = [(t, sign) for n, t, sign in ring + buffer + bias if n == node]
         if kicks:
-            lines.append(f"Ikick{i} 0 {node} {triangles(kicks, charge)}")
+            lines.append(f"Ikick{i} 0 {node} {triangles(kicks, charges.get(node, charge))}")
     saved = ["fb"] if plain else SAVED_EDGES + saved_bias()
     vectors = " ".join(f"v({n})" for n in saved)
     if start:
@@ -201,8 +221,8 @@ def kick_deck(corner, kit, band, vctrl, period_guess, charge=CHARGE, step=STEP, 
         ".end",
         "",
     ]
-    plan = dict(ring=ring, buffer=buffer, end=end, windows=windows, t_stop=t_stop,
-                saved=saved, charge=charge, step=step)
+    plan = dict(ring=ring, buffer=buffer, bias=bias, end=end, bias_end=bias_end, windows=windows,
+                t_stop=t_stop, saved=saved, charge=charge, charges=charges, step=step)
     return "\n".join(lines), plan
 
 
@@ -352,7 +372,7 @@ def node_isf(plan, shifts, node, rises, period, points=None, kicks="ring"):
     if len(entries) < 3:
         raise ValueError(f"{node}: {len(entries)} kicks")
     phases = kick_phases([t + KICK_WIDTH / 2 for t, _ in entries], rises, period)
-    h = np.array([s for _, s in entries]) / plan["charge"]
+    h = np.array([s for _, s in entries]) / plan["charges"].get(node, plan["charge"])
     return jitter.on_grid(phases, h, points or BIAS_POINTS), phases, h
 
 
@@ -425,13 +445,25 @@ def ring_devices():
     return out
 
 
+def refline_devices():
+    """(block copy, device, node map) of the two reference stages."""
+    out = []
+    chain = ["ref", "xrefline.ref_n", "ref_shaped"]
+    for k in (1, 2):
+        nodes = dict(**{"in": chain[k - 1], "out": chain[k]}, ph=f"xrefline.xstage{k}.ph",
+                     nf=f"xrefline.xstage{k}.nf", vbp="vbp", vbn="vbn", vdd="vdd", vss="0")
+        out += [(f"refstage{k}", d, nodes) for d in devices("sia_stage")]
+    return out
+
+
 def copy_name(block, device, point):
     return f"n{block}_{device['name']}_{point:02d}"
 
 
-def device_deck(corner, wave, times):
-    """One .noise deck: every ring, mux and buffer device at each bias point, its drain current
-    read through a zero-volt source and summed by a chain of CCVSs."""
+def device_deck(corner, wave, times, members=None, raw_name="noise_devices"):
+    """One .noise deck: every ring, mux and buffer device (or `members`) at each bias point, its
+    drain current read through a zero-volt source and summed by a chain of CCVSs."""
+    members = ring_devices() if members is None else members
     lines = [
         f"* Siatick random jitter: drain current noise at the ring's bias points at {corner.name}",
         corner.includes().rstrip(),
@@ -445,7 +477,7 @@ def device_deck(corner, wave, times):
         "",
     ]
     chain = "0"
-    for block, device, nodes in ring_devices():
+    for block, device, nodes in members:
         lines.append(f"* {block} {device['name']}")
         for m, t in enumerate(times):
             name = copy_name(block, device, m)
@@ -476,7 +508,7 @@ def device_deck(corner, wave, times):
         f"noise v({chain}) Vin dec 1 {low:g} {high:g} 1",
         "setplot noise1",
         "set filetype=ascii",
-        "write noise_devices.raw",
+        f"write {raw_name}.raw",
         ".endc",
         ".end",
         "",
@@ -510,13 +542,14 @@ def read_raw(path):
     return out
 
 
-def device_noise(raw, times):
+def device_noise(raw, times, members=None):
     """White density and flicker coefficient of every device at every bias point."""
+    members = ring_devices() if members is None else members
     freqs = raw.get("frequency")
     if freqs is None or freqs.size != len(FREQS):
         raise BenchError("the device noise run gave no frequency vector of the planned length")
     table, worst = {}, 0.0
-    for block, device, _ in ring_devices():
+    for block, device, _ in members:
         white, flicker = [], []
         for m in range(len(times)):
             name = "onoise_" + copy_name(block, device, m)
@@ -532,10 +565,15 @@ def device_noise(raw, times):
 
 # vctrl path and pump
 
-def bias_deck(corner, kit, vctrl, kn, kp, wave, t_bias):
-    """.noise of the V-I onto the period through vbn and vbp, and of the pump with both
-    sides on, at the lock point. The ring's heads and feet load vbp and vbn."""
+WIDE_FREQS = (1e3, 1e11, 5)     # from, to, points a decade
+
+
+def bias_deck(corner, kit, vctrl, kn, kp, wave, t_bias, held):
+    """.noise of the V-I onto the period through vbn and vbp, of the V-I's own noise as
+    currents into vbn and vbp held at `held` (their mean levels over the cycle), and of the
+    pump with both sides on, at the lock point. The ring's heads and feet load vbp and vbn."""
     vdd = corner.vdd
+    low, high, per = WIDE_FREQS
     ph = np.mean([np.interp(t_bias, wave["time"], wave[stage_nodes(k)[0]]) for k in range(1, 5)])
     nf = np.mean([np.interp(t_bias, wave["time"], wave[stage_nodes(k)[1]]) for k in range(1, 5)])
     heads = "\n".join(
@@ -574,6 +612,13 @@ Xvicp force hi vbpcp vbncp icpcp vdd 0 sia_vi
 Xcp hi lo hi lo hi lo icpcp vcp vdd 0 sia_cp
 Hpump hp 0 Vmeter 1
 
+* V-I's noise as currents into vbn and vbp, both held at their levels
+Xvin vctrl hi vbpheld vbnheld vdd vdd 0 sia_vi
+Vbnheld vbnheld 0 {held["vbn"]:.6g}
+Vbpheld vbpheld 0 {held["vbp"]:.6g}
+Hvbn hvbn 0 Vbnheld 1
+Hvbp hvbp 0 Vbpheld 1
+
 .control
 noise v(tper) Vctrl dec 1 {FREQS[0]:g} {FREQS[-1]:g}
 setplot noise1
@@ -581,9 +626,202 @@ wrdata noise_vi.dat onoise_spectrum inoise_spectrum
 noise v(hp) Vforce dec 1 {FREQS[0]:g} {FREQS[-1]:g}
 setplot noise3
 wrdata noise_pump.dat onoise_spectrum
+noise v(hvbn) Vctrl dec {per} {low:g} {high:g}
+setplot noise5
+wrdata noise_vin.dat onoise_spectrum
+noise v(hvbp) Vctrl dec {per} {low:g} {high:g}
+setplot noise7
+wrdata noise_vip.dat onoise_spectrum
 .endc
 .end
 """
+
+
+# Reference stages
+
+# The reference stages are a driven delay line, so a kick moves one edge and nothing after it.
+# Every reference cycle takes one kick at a set time after the source's edge, and the change
+# of ref_shaped's rising edge gives h at that time. The stage nodes' grid spans the kit driver,
+# both stages and the output crossing; the bias grid starts 120 ps ahead, as a kick on the
+# bias takes up to 200 ps to die away. The reference runs at 1 GHz to halve the run; its
+# first two cycles run at 500 MHz, and the delay there is printed beside the 1 GHz delay.
+# The unkicked delay creeps by up to 4 fs a cycle as the banks' floating switch nodes settle,
+# so every REF_EVERY-th cycle goes unkicked and the shifts are read against those.
+REF_NODES = ["xrefline.ref_n", "ref_shaped", "xrefline.xstage1.ph", "xrefline.xstage1.nf",
+             "xrefline.xstage2.ph", "xrefline.xstage2.nf"]
+REF_GRID = np.arange(10) * 10e-12
+REF_BIAS_GRID = -120e-12 + np.arange(14) * 15e-12
+REF_PERIOD = 1e-9
+REF_SLOW = 2            # cycles at 500 MHz
+REF_QUIET = 4           # unkicked cycles at 1 GHz ahead of the kicks
+REF_EDGE = 20e-12
+REF_EVERY = 8
+
+
+def refline_plan():
+    """(node, offset) of each kick, the kick of every cycle after the 500 MHz ones (None where
+    a cycle goes unkicked), and the source's falling edges, which launch ref_shaped's rising
+    edges."""
+    kicks = [(n, t) for n in REF_NODES for t in REF_GRID]
+    kicks += [(n, t) for n in BIAS_NODES for t in REF_BIAS_GRID]
+    cycles = [None] * REF_QUIET
+    for i, kick in enumerate(kicks):
+        if i % (REF_EVERY - 1) == 0 and i:
+            cycles.append(None)
+        cycles.append(kick)
+    cycles.append(None)
+    start = 2 * REF_PERIOD
+    edges = list(start + np.arange(REF_SLOW) * 2 * REF_PERIOD)
+    first = edges[-1] + 2 * REF_PERIOD
+    edges += list(first + np.arange(len(cycles)) * REF_PERIOD)
+    return kicks, cycles, np.array(edges)
+
+
+def refline_source(edges, vdd):
+    """PWL of the reference source, high between cycles: it falls at each edge and rises half
+    the cycle later (half of 1 ns or of 2 ns)."""
+    points = [(0.0, vdd)]
+    for i, t in enumerate(edges):
+        half = (edges[i + 1] - t) / 2 if i + 1 < len(edges) else REF_PERIOD / 2
+        points += [(t, vdd), (t + REF_EDGE, 0.0), (t + half, 0.0), (t + half + REF_EDGE, vdd)]
+    return "PWL(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in points) + ")"
+
+
+def time_grid(edges):
+    """A PWL of zeros with a point at every kick's start, peak and end in every cycle."""
+    offsets = np.union1d(REF_GRID, REF_BIAS_GRID)
+    corners = np.concatenate([offsets - KICK_WIDTH / 2, offsets, offsets + KICK_WIDTH / 2])
+    times = np.sort((np.asarray(edges)[:, None] + corners[None, :]).ravel())
+    return "PWL(0 0 " + " ".join(f"{t:.9g} 0" for t in times) + ")"
+
+
+def refline_deck(corner, kit, band, vctrl, wave, t_bias, charge=CHARGE, step=STEP):
+    """The reference stages at the lock point, with their loads and one kick a cycle."""
+    vdd = corner.vdd
+    kicks, cycles, edges = refline_plan()
+    ph = np.mean([np.interp(t_bias, wave["time"], wave[stage_nodes(k)[0]]) for k in range(1, 5)])
+    nf = np.mean([np.interp(t_bias, wave["time"], wave[stage_nodes(k)[1]]) for k in range(1, 5)])
+    heads = "\n".join(
+        f"Nhead{k} phl vbp vdd vdd pmos_lvt l=40n nfin=40 asej={{jarea(40)}} adej={{jarea(40)}} "
+        f"psej={{jperim(40)}} pdej={{jperim(40)}}\n"
+        f"Nfoot{k} nfl vbn 0 0 nmos_lvt l=40n nfin=40 asej={{jarea(40)}} adej={{jarea(40)}} "
+        f"psej={{jperim(40)}} pdej={{jperim(40)}}" for k in range(1, 5))
+    lines = [
+        f"* Siatick random jitter: charge kicks on the reference stages at {corner.name}",
+        corner.includes().rstrip(),
+        f".include {kit}",
+        f".include {ROOT / 'spice' / 'sia_line.sp'}",
+        ".options method=trap klu abstol=1e-10",
+        "",
+        "* supply, the lock point's control voltage and the static levels",
+        "Vdd vdd 0 {vdd}",
+        f"Vhold hold 0 {vctrl:.6g}",
+        "Rhold hold vctrl 1k",
+        "Vhi hi_src 0 0",
+        "Xhi 0 vdd hi_src hi INVx1_ASAP7_75t_L",
+        "Vlo lo_src 0 {vdd}",
+        "Xlo 0 vdd lo_src lo INVx1_ASAP7_75t_L",
+    ]
+    for i in range(6):
+        level = 0 if band >> i & 1 else vdd
+        lines += [f"Vb{i} b{i}_src 0 {level:.6g}", f"Xb{i} 0 vdd b{i}_src b{i} INVx1_ASAP7_75t_L"]
+    lines += [
+        "",
+        "* bias, loaded by the ring's heads and feet at the cycle's mean rails",
+        "Xvi vctrl hi vbp vbn vdd vdd 0 sia_vi",
+        f"Vph phl 0 {ph:.6g}",
+        f"Vnf nfl 0 {nf:.6g}",
+        heads,
+        "Cvbp vbp 0 {2*cwire}",
+        "Cvbn vbn 0 {2*cwire}",
+        "",
+        "* kit-driven reference with the retiming latches and the divider as kit inverter loads",
+        f"Vrefsrc refsrc 0 {refline_source(edges, vdd)}",
+        "Xrefdrv 0 vdd refsrc ref INVx1_ASAP7_75t_L",
+        "Xsyncload 0 vdd ref syncload INVx1_ASAP7_75t_L",
+        "Xdivload 0 vdd ref divload INVx1_ASAP7_75t_L",
+        "Cref ref 0 {cwire}",
+        "Xrefline ref ref_shaped vbp vbn b0 b1 b2 b3 b4 b5 vdd 0 sia_refline",
+        "",
+        "* ref_shaped's loads: the mux while it injects, the counter and the detector",
+        "Xmux ref_shaped lo hi lo muxout vdd 0 sia_mux",
+        "Xmuxload 0 vdd muxout muxload INVx1_ASAP7_75t_L",
+        "Xctrload 0 vdd ref_shaped ctrload INVx1_ASAP7_75t_L",
+        "Xpfdload 0 vdd ref_shaped pfdload INVx1_ASAP7_75t_L",
+        "",
+        "* every cycle gets the time points of every kick, so that the solver's steps near the",
+        "* edge do not depend on which node is kicked or on the cycle's length (without this the",
+        "* kicks read 0.1 ps apart wherever they overlapped the driver's edge)",
+        f"Vgrid grid 0 {time_grid(edges)}",
+        "Rgrid grid 0 1k",
+        "",
+        "* one charge kick a cycle",
+    ]
+    charges = {node: charge * BIAS_CHARGE / CHARGE for node in BIAS_NODES}
+    for i, node in enumerate(REF_NODES + BIAS_NODES):
+        times = [(t0 + kick[1] - KICK_WIDTH / 2, 1) for kick, t0 in zip(cycles, edges[REF_SLOW:])
+                 if kick and kick[0] == node]
+        lines.append(f"Ikick{i} 0 {node} {triangles(times, charges.get(node, charge))}")
+    saved = ["ref", "xrefline.ref_n", "ref_shaped", "vbp", "vbn"] + REF_NODES[2:]
+    vectors = " ".join(f"v({n})" for n in saved)
+    t_stop = math.ceil((edges[-1] + REF_PERIOD / 2) / 1e-12) * 1e-12
+    lines += [
+        "",
+        f".save {vectors}",
+        ".control",
+        f"tran {step:.4g} {t_stop:.9g} 0 {8 * step:.4g}",
+        f"wrdata noise_refline.dat {vectors}",
+        spicekit.end_marker().rstrip(),
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]
+    plan = dict(kicks=kicks, cycles=cycles, edges=edges, saved=saved, t_stop=t_stop,
+                charge=charge, charges=charges)
+    return "\n".join(lines), plan
+
+
+def refline_shifts(rises, plan):
+    """The first unkicked 1 GHz delay of ref_shaped's rising edge after its source edge, the
+    shift each kick left (in the order of plan["kicks"]), the 500 MHz delay less the 1 GHz one
+    and the baseline's largest bend. Each shift is read against the unkicked delay interpolated
+    between unkicked cycles."""
+    edges = plan["edges"]
+    index = np.searchsorted(rises, edges)
+    if np.any(index >= rises.size):
+        raise ValueError("a reference edge has no rising ref_shaped edge after it")
+    delays = rises[index] - edges
+    if np.any(delays > REF_PERIOD / 2):
+        raise ValueError("a rising ref_shaped edge came more than half a cycle late")
+    fast, cycles = delays[REF_SLOW:], plan["cycles"]
+    if len(cycles) != fast.size:
+        raise ValueError(f"{fast.size} cycles at 1 GHz where the plan has {len(cycles)}")
+    # the first 1 GHz cycle follows a 500 MHz one, so it is left out of the baseline
+    quiet = np.array([i for i, kick in enumerate(cycles) if kick is None and i > 0])
+    if quiet.size < 3:
+        raise ValueError("three unkicked cycles are needed for the baseline")
+    # each unkicked delay against the line through its neighbours, a bound on the baseline's
+    # own error
+    share = (quiet[1:-1] - quiet[:-2]) / (quiet[2:] - quiet[:-2])
+    line = fast[quiet[:-2]] + share * (fast[quiet[2:]] - fast[quiet[:-2]])
+    bend = float(np.max(np.abs(fast[quiet[1:-1]] - line)))
+    if bend > 10e-15:
+        raise ValueError(f"the unkicked delay bends by {bend * 1e15:.3g} fs between unkicked cycles")
+    base = np.interp(np.arange(fast.size), quiet, fast[quiet])
+    shifts = {kick: fast[i] - base[i] for i, kick in enumerate(cycles) if kick is not None}
+    first = float(fast[quiet[0]])
+    return (first, np.array([shifts[k] for k in plan["kicks"]]), float(delays[REF_SLOW - 1] - first),
+            bend)
+
+
+def refline_isf(plan, shifts):
+    """h = dt/dq of each kicked node on its grid of offsets after the source's edge."""
+    isf = {}
+    for node in REF_NODES + BIAS_NODES:
+        values = [s for (n, _), s in zip(plan["kicks"], shifts) if n == node]
+        isf[node] = np.array(values) / plan["charges"].get(node, plan["charge"])
+    return isf
 
 
 def run_past_gmin(deck, workdir, name, tstop=None):
@@ -601,6 +839,18 @@ def run_past_gmin(deck, workdir, name, tstop=None):
         if tstop is not None and (end is None or end < tstop * (1 - 1e-6)):
             raise
         return log
+
+
+def wide_spectrum(path):
+    """Frequencies and density (A^2/Hz) of a current noise run over WIDE_FREQS."""
+    low, high, per = WIDE_FREQS
+    points = round(math.log10(high / low) * per) + 1
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape != (points, 2):
+        raise BenchError(f"{path}: {data.shape} where {points} rows of 2 were due")
+    if not np.all(np.isfinite(data)) or np.any(data[:, 1] <= 0):
+        raise BenchError(f"{path}: a density is not positive and finite")
+    return data[:, 0], data[:, 1] ** 2
 
 
 def spectra(path, columns):
@@ -663,8 +913,11 @@ def estimate(corner, kit, params, band, workdir, overlap, seed=1, step=STEP, cha
     fb_rise = ring_edges[("fb", "rise")]
     origin = float(fb_rise[fb_rise < first][-1])
     kicks = [t for _, t, _ in plan["ring"]]
-    res = detrend(times, res, first - REFERENCE, plan["end"])
+    res = detrend(times, res, first - REFERENCE, plan["bias_end"])
     shifts = kick_shifts(times, res, kicks, period)
+    bias_kicks = [t for _, t, _ in plan["bias"]]
+    bias_shifts = kick_shifts(times, res, bias_kicks, period, settle=BIAS_SETTLE,
+                              reference=(kicks[-1] + SETTLE * period, bias_kicks[0]))
 
     np.savetxt(workdir / "kicks.txt",
                np.column_stack([[RING_NODES.index(n) for n, _, _ in plan["ring"]], kicks,
@@ -677,6 +930,13 @@ def estimate(corner, kit, params, band, workdir, overlap, seed=1, step=STEP, cha
     np.savetxt(workdir / "isf_ring.txt", np.column_stack([np.arange(BIAS_POINTS) / BIAS_POINTS]
                                                            + [isf[n] * 1e-3 for n in RING_NODES]),
                header="phase " + " ".join(RING_NODES) + " (ps/fC)")
+
+    for node in BIAS_NODES:
+        isf[node], _, _ = node_isf(plan, bias_shifts, node, fb_rise, period, points=BIAS_KICKS,
+                                   kicks="bias")
+    np.savetxt(workdir / "isf_bias.txt", np.column_stack([np.arange(BIAS_KICKS) / BIAS_KICKS]
+                                                           + [isf[n] * 1e-3 for n in BIAS_NODES]),
+               header="phase " + " ".join(BIAS_NODES) + " (ps/fC)")
 
     clk = {e: crossings(wave["time"], wave["clk_out"], level, e) for e in ("rise", "fall")}
     fb_edges = {e: ring_edges[("fb", e)] for e in ("rise", "fall")}
@@ -717,9 +977,34 @@ def estimate(corner, kit, params, band, workdir, overlap, seed=1, step=STEP, cha
     kn = (mean_period(plan["windows"]["vbn"]) - before) / BIAS_STEP
     kp = (mean_period(plan["windows"]["vbp"]) - before) / BIAS_STEP
 
-    run_past_gmin(bias_deck(corner, kit, vctrl, kn, kp, wave, origin), workdir, "noise_bias")
+    cycle = origin + np.arange(BIAS_POINTS) / BIAS_POINTS * period
+    held = {n: float(np.mean(np.interp(cycle, wave["time"], wave[n]))) for n in BIAS_NODES}
+    run_past_gmin(bias_deck(corner, kit, vctrl, kn, kp, wave, origin, held), workdir, "noise_bias")
     freqs, (vi_out, vi_in) = spectra(workdir / "noise_vi.dat", 2)
     _, (pump,) = spectra(workdir / "noise_pump.dat", 1)
+    currents = {n: wide_spectrum(workdir / f"noise_vi{n[2]}.dat") for n in BIAS_NODES}
+
+    # reference stages: one kick a cycle, then their devices' noise at the kick grid's times
+    deck, ref_plan = refline_deck(corner, kit, band, vctrl, wave, origin, charge=charge, step=step)
+    run_past_gmin(deck, workdir, "noise_refline", tstop=ref_plan["t_stop"])
+    ref_wave = read_columns(workdir / "noise_refline.dat", ref_plan["saved"])
+    ref_rises = crossings(ref_wave["time"], ref_wave["ref_shaped"], level, "rise")
+    ref_delay, ref_shifts, rate_check, bend = refline_shifts(ref_rises, ref_plan)
+    figures["noise_refline_baseline_bend_fs"] = bend * 1e15
+    ref_isf = refline_isf(ref_plan, ref_shifts)
+    np.savetxt(workdir / "isf_refline.txt",
+               np.column_stack([[(REF_NODES + BIAS_NODES).index(n) for n, _ in ref_plan["kicks"]],
+                                [t for _, t in ref_plan["kicks"]], ref_shifts]),
+               header="node (index into " + " ".join(REF_NODES + BIAS_NODES) + ") offset_s shift_s")
+    figures["noise_refline_delay_ps"] = ref_delay * 1e12
+    figures["noise_refline_rate_check_fs"] = rate_check * 1e15
+    ref_times = ref_plan["edges"][REF_SLOW + 1] + REF_GRID
+    ref_members = refline_devices()
+    spicekit.run(device_deck(corner, ref_wave, ref_times, ref_members, "noise_refline_devices"),
+                 workdir, "noise_refline_devices")
+    ref_table, ref_misfit = device_noise(read_raw(workdir / "noise_refline_devices.raw"), ref_times,
+                                         ref_members)
+    figures["noise_fit_misfit_pct"] = max(misfit, ref_misfit) * 100
     gain = float(vi_out[0] / vi_in[0]) * 1e-12
     slope = model.ring_slope(params, band, vctrl)
     figures["noise_period_kn_ps_per_mv"] = kn * 1e9
@@ -729,6 +1014,10 @@ def estimate(corner, kit, params, band, workdir, overlap, seed=1, step=STEP, cha
     device_rows = []
     sources, detail = build_sources(isf, noise_table, period, freqs, vi_out, pump, params,
                                     overlap, device_rows)
+    sources += reference_sources(ref_isf, ref_table, device_rows)
+    vi_sources, vi_detail = bias_sources(isf, ref_isf, currents, period, freqs, vi_out)
+    sources += vi_sources
+    detail.update(vi_detail)
     with open(workdir / "noise_devices.txt", "w") as table:
         table.write("device white_fs_per_cycle flicker_a_fs\n")
         for row in device_rows:
@@ -810,11 +1099,10 @@ def build_sources(isf, noise_table, period, freqs, vi_period_ps, pump_current, p
         else:
             sources.append(jitter.Source(name, "period", white, flicker))
 
-    # V-I through vbn and vbp: a period density (s^2/Hz); white part per cycle is S/(2T)
-    s_w, k, _ = jitter.fit_flicker(freqs, (np.asarray(vi_period_ps) * 1e-12) ** 2)
-    sources.append(jitter.Source("vi_bias", "period", s_w / (2 * period), k))
-    detail["noise_vi_white_fs"] = math.sqrt(s_w / (2 * period)) * 1e15
-    detail["noise_vi_corner_mhz"] = k / s_w / 1e6 if s_w > 0 else 0.0
+    # the V-I's own sources come from the bias kicks (bias_sources); the steps' static figure
+    # is kept beside them
+    s_w, _, _ = jitter.fit_flicker(freqs, (np.asarray(vi_period_ps) * 1e-12) ** 2)
+    detail["noise_vi_static_white_fs"] = math.sqrt(s_w / (2 * period)) * 1e15
 
     # pump: both sides on for the reset overlap each reference cycle, onto Cf
     p_w, p_k, _ = jitter.fit_flicker(freqs, np.asarray(pump_current) ** 2)
@@ -822,6 +1110,62 @@ def build_sources(isf, noise_table, period, freqs, vi_period_ps, pump_current, p
                                  p_k * (overlap / params.cf) ** 2))
     detail["noise_pump_ua_rms"] = math.sqrt(p_w * 1e9) * 1e6
     return sources, detail
+
+
+def reference_sources(ref_isf, ref_table, device_rows):
+    """The reference stages' own devices on the injected edge, white and flicker."""
+    step = REF_GRID[1] - REF_GRID[0]
+    white = flicker = 0.0
+
+    def h(net):
+        return np.zeros(REF_GRID.size) if net in ("0", "vdd") else ref_isf[net]
+
+    for block, device, nodes in refline_devices():
+        s_w, k = ref_table[(block, device["name"])]
+        h_dev = h(nodes[device["d"]]) - h(nodes[device["s"]])
+        w = 0.5 * float(np.sum(h_dev ** 2 * s_w)) * step
+        a = float(np.sum(h_dev * np.sqrt(k))) * step
+        device_rows.append((f"{block}.{device['name']}", math.sqrt(w) * 1e15, abs(a) * 1e15))
+        white += w
+        flicker += a ** 2
+    return [jitter.Source("reference_stages", "reference", white, flicker)]
+
+
+def bias_sources(isf, ref_isf, currents, period, freqs, vi_period_ps):
+    """The V-I's noise, as currents into vbn and vbp, on the ring's periods and on the
+    reference stages' edge.
+
+    The ring's white part folds the current's density at the cycle's harmonics through the
+    bias kicks' sensitivity, which is why the current noise runs to 100 GHz. The two currents
+    come from different devices (vbn's from the mirror, the fixed part and its diode, vbp's
+    from the second diode and its mirror), so they add in power. The ring's and the reference
+    stages' shares of the same currents are taken as independent.
+    """
+    detail = {}
+    ring_white = ring_flicker = ref_white = ref_flicker = static = 0.0
+    harmonics = BIAS_KICKS // 2 - 1
+    step = REF_BIAS_GRID[1] - REF_BIAS_GRID[0]
+    for node in BIAS_NODES:
+        f, density = currents[node]
+        low = f <= 1e9 * (1 + 1e-9)
+        s_w, k, _ = jitter.fit_flicker(f[low], density[low])
+        at = np.exp(np.interp(np.log(np.arange(1, harmonics + 1) / period), np.log(f), np.log(density)))
+        ring_white += jitter.folded_variance(isf[node], s_w, at, period)
+        ring_flicker += jitter.flicker_gain(isf[node], np.full(BIAS_KICKS, k), period) ** 2
+        white_part = np.maximum(density - k / f, density * 1e-6)
+        ref_white += jitter.edge_variance(ref_isf[node], step, f, white_part)
+        ref_flicker += (float(np.sum(ref_isf[node])) * step) ** 2 * k
+        static += (float(np.mean(isf[node])) * period) ** 2 * s_w
+        detail[f"noise_{node}_current_pa"] = math.sqrt(s_w) * 1e12
+        detail[f"noise_{node}_harmonics_pct"] = 100 * (at[-1] / s_w - 1)
+    s_static, _, _ = jitter.fit_flicker(freqs, (np.asarray(vi_period_ps) * 1e-12) ** 2)
+    # the kicks' mean sensitivity with the currents against the steps' period density, at low f
+    detail["noise_vi_kick_check_pct"] = 100 * (static / s_static - 1)
+    detail["noise_vi_white_fs"] = math.sqrt(ring_white) * 1e15
+    detail["noise_vi_corner_mhz"] = ring_flicker / ring_white / (2 * period) / 1e6
+    detail["noise_vi_reference_white_fs"] = math.sqrt(ref_white) * 1e15
+    return [jitter.Source("vi_bias", "period", ring_white, ring_flicker),
+            jitter.Source("vi_reference", "reference", ref_white, ref_flicker)], detail
 
 
 def write_spectra(path, freqs, densities, f_carrier):

@@ -17,7 +17,9 @@ LABELS = {
     "ring_inverters": "ring inverters",
     "mux": "mux, injected edge",
     "mux_ring": "mux, free-running edges",
-    "vi_bias": "V-I onto vbn and vbp",
+    "vi_bias": "V-I onto vbn and vbp, ring",
+    "vi_reference": "V-I onto vbn and vbp, reference stages",
+    "reference_stages": "reference stages",
     "pump": "pump onto vctrl",
     "buffer": "output buffer",
 }

@@ -14,7 +14,7 @@ import numpy as np
 from scipy import signal
 
 BAND = (1e6, 250e6)
-WHERE = ("period", "injection", "edge", "vctrl")
+WHERE = ("period", "injection", "reference", "edge", "vctrl")
 
 
 # Impulse sensitivity
@@ -51,6 +51,57 @@ def white_variance(h, s_white, period):
     if np.any(s_white < 0):
         raise ValueError("a noise density is negative")
     return 0.5 * float(np.mean(h ** 2 * s_white)) * period
+
+
+def folded_variance(h, s_low, s_harmonics, period):
+    """Variance added to one period by a stationary current whose density is not white out to
+    the harmonics of the cycle: (T/2) sum_n |H_n|^2 S(|n| f0), H_n the Fourier coefficients of h.
+
+    s_low is the white level under the loop's band (n = 0), s_harmonics[n - 1] the density at
+    n f0. The grid of h must hold every harmonic given (len(h) > 2 len(s_harmonics)). A white
+    density gives white_variance's figure.
+    """
+    h = np.asarray(h, dtype=float)
+    s = np.concatenate([[s_low], np.asarray(s_harmonics, dtype=float)])
+    if h.ndim != 1 or h.size < 3 or not np.all(np.isfinite(h)):
+        raise ValueError("the sensitivity must be a finite 1-D grid over one cycle")
+    if s.size < 1 or not np.all(np.isfinite(s)) or np.any(s < 0):
+        raise ValueError("densities must be finite and not negative")
+    if h.size <= 2 * (s.size - 1):
+        raise ValueError(f"a grid of {h.size} holds no harmonic {s.size - 1}")
+    coefficients = np.fft.fft(h) / h.size
+    harmonic = np.abs(np.fft.fftfreq(h.size, 1.0 / h.size)).astype(int)
+    # harmonics above the last one given carry its density
+    folded = np.sum(np.abs(coefficients) ** 2 * s[np.minimum(harmonic, s.size - 1)])
+    return 0.5 * period * float(folded)
+
+
+def edge_variance(h, step, freqs, density):
+    """Variance of one edge's time from a stationary current: int_0^inf |H(f)|^2 S(f) df.
+
+    h (s/C) is the edge's sensitivity on an even time grid `step` apart, zero outside it, and
+    S the single-sided density at `freqs`, interpolated in log-log and held flat past its
+    ends. A white S gives (1/2) S sum h^2 step.
+    """
+    h = np.asarray(h, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if h.ndim != 1 or h.size < 2 or not np.all(np.isfinite(h)) or step <= 0:
+        raise ValueError("the edge sensitivity must be a finite 1-D grid with a positive step")
+    if freqs.ndim != 1 or freqs.shape != density.shape or freqs.size < 2:
+        raise ValueError("frequencies and densities must be equal 1-D arrays")
+    if not (np.all(np.isfinite(freqs)) and np.all(np.isfinite(density))) \
+            or np.any(freqs <= 0) or np.any(density <= 0) or np.any(np.diff(freqs) <= 0):
+        raise ValueError("frequencies must rise and densities be positive")
+    points = 64 * max(64, h.size)
+    transform = np.fft.rfft(h, points) * step
+    f = np.fft.rfftfreq(points, step)
+    s = np.exp(np.interp(np.log(np.maximum(f, freqs[0])), np.log(freqs), np.log(density)))
+    weights = np.full(f.size, 1.0 / (points * step))
+    weights[0] /= 2
+    if points % 2 == 0:
+        weights[-1] /= 2
+    return float(np.sum(np.abs(transform) ** 2 * s * weights))
 
 
 def flicker_gain(h, k_flicker, period):
@@ -127,37 +178,42 @@ def noise_series(white, flicker, n, fs, rng):
 
 # The loop
 
-def loop_edges(period_noise, injection, vctrl_noise, G, slope, detector=False):
+def loop_edges(period_noise, injection, vctrl_noise, G, slope, detector=False, reference=None):
     """Output edge deviations of the injected loop, one row of N edges a reference cycle.
 
-    period_noise[k, n] is the noise of ring period n + 1 of reference cycle k, injection[k]
-    the injected edge's own error and vctrl_noise[k] the step on vctrl after cycle k. Edge 0
-    of each cycle is the injected reference edge; ring edges 1 to N - 1 follow it, and the
-    N-th, which the injection replaces, is what the detector compares:
+    The output is fb buffered, so edge n of cycle k (n = 1 to N) is fb's n-th rising edge after
+    the injected edge and carries ring periods 1 to n; the N-th is the edge the detector
+    compares with the next reference edge, and the injection replaces it in the ring.
+    period_noise[k, n - 1] is the noise of ring period n of cycle k, injection[k] the mux's own
+    error on the injected edge, reference[k] the reference stages' error on reference edge k
+    and vctrl_noise[k] the step on vctrl after cycle k:
 
-        e[k]   = injection[k] + sum_n period_noise[k, n] + N slope v[k]
-        v[k+1] = v[k] - g e[k] + vctrl_noise[k],  G = N slope g
+        edge[k, n] = reference[k] + injection[k] + sum_{m <= n} period_noise[k, m] + n slope v[k]
+        e[k]       = edge[k, N] - reference[k + 1]
+        v[k+1]     = v[k] - g e[k] + vctrl_noise[k],  G = N slope g
 
     With `detector`, e is returned as well.
     """
     p = np.asarray(period_noise, dtype=float)
     r = np.asarray(injection, dtype=float)
     c = np.asarray(vctrl_noise, dtype=float)
-    if p.ndim != 2 or r.shape != (p.shape[0],) or c.shape != r.shape:
-        raise ValueError("period noise must be cycles x N, injection and vctrl noise one a cycle")
+    q = np.zeros(r.shape) if reference is None else np.asarray(reference, dtype=float)
+    if p.ndim != 2 or r.shape != (p.shape[0],) or c.shape != r.shape or q.shape != r.shape:
+        raise ValueError("period noise must be cycles x N, the edge errors and vctrl noise one a cycle")
     if not 0 < G < 2:
         raise ValueError(f"G = {G} is no settling loop")
     if slope == 0 or not math.isfinite(slope):
         raise ValueError("the ring's slope dT/dv must be finite and non-zero")
     ratio = p.shape[1]
     g = G / (ratio * slope)
-    free = r + p.sum(axis=1)
+    # the detector's reference input is the next cycle's edge; the run's last one is taken as clean
+    free = q + r + p.sum(axis=1) - np.append(q[1:], 0.0)
 
     # v[k+1] = (1 - G) v[k] - g free[k] + c[k]
     v = signal.lfilter([0.0, 1.0], [1.0, -(1.0 - G)], -g * free + c)
 
-    ramp = np.hstack([np.zeros((p.shape[0], 1)), np.cumsum(p[:, :-1], axis=1)])
-    edges = r[:, None] + ramp + np.arange(ratio)[None, :] * slope * v[:, None]
+    ramp = np.cumsum(p, axis=1)
+    edges = (q + r)[:, None] + ramp + np.arange(1, ratio + 1)[None, :] * slope * v[:, None]
     if detector:
         return edges, free + ratio * slope * v
     return edges
@@ -168,7 +224,7 @@ class Source:
     """One noise source: where it enters, its white variance a sample and its flicker K (x/f)."""
 
     name: str
-    where: str           # period: s per ring cycle; injection, edge: s; vctrl: V per reference cycle
+    where: str           # period: s per ring cycle; injection, reference, edge: s; vctrl: V per reference cycle
     white: float
     flicker: float
 
@@ -187,17 +243,20 @@ def source_edges(source, ratio, G, slope, t_ref, cycles, seed):
     f_ring = ratio / t_ref
     p = np.zeros((cycles, ratio))
     r = np.zeros(cycles)
+    q = np.zeros(cycles)
     c = np.zeros(cycles)
     b = np.zeros(cycles * ratio)
     if source.where == "period":
         p = noise_series(source.white, source.flicker, cycles * ratio, f_ring, rng).reshape(cycles, ratio)
     elif source.where == "injection":
         r = noise_series(source.white, source.flicker, cycles, 1 / t_ref, rng)
+    elif source.where == "reference":
+        q = noise_series(source.white, source.flicker, cycles, 1 / t_ref, rng)
     elif source.where == "vctrl":
         c = noise_series(source.white, source.flicker, cycles, 1 / t_ref, rng)
     else:
         b = noise_series(source.white, source.flicker, cycles * ratio, f_ring, rng)
-    edges, error = loop_edges(p, r, c, G, slope, detector=True)
+    edges, error = loop_edges(p, r, c, G, slope, detector=True, reference=q)
     return edges.ravel() + b, error
 
 

@@ -133,14 +133,14 @@ def test_integrated_white_jitter():
 # The loop
 
 def test_injection_resets_the_accumulated_jitter():
-    # with (almost) no loop gain, edge n of every reference cycle holds n periods of noise
+    # with (almost) no loop gain, fb's n-th rising edge after the injection holds n periods
     rng = np.random.default_rng(11)
     cycles, ratio, sigma = 2 ** 14, 8, 1e-13
     p = rng.standard_normal((cycles, ratio)) * sigma
     x = jitter.loop_edges(p, np.zeros(cycles), np.zeros(cycles), 1e-9, -2.5e-10)
     per_edge = x.var(axis=0) / sigma ** 2
-    assert per_edge == pytest.approx(np.arange(ratio), abs=0.25)
-    assert x.var() == pytest.approx(sigma ** 2 * (ratio - 1) / 2, rel=0.05, abs=0)
+    assert per_edge == pytest.approx(np.arange(1, ratio + 1), abs=0.25)
+    assert x.var() == pytest.approx(sigma ** 2 * (ratio + 1) / 2, rel=0.05, abs=0)
     # the second half of the run jitters no more than the first
     assert x[cycles // 2:].var() == pytest.approx(x[:cycles // 2].var(), rel=0.1, abs=0)
 
@@ -149,8 +149,9 @@ def test_loop_cancels_a_static_period_error():
     cycles, ratio, d = 200, 8, 1e-12
     p = np.full((cycles, ratio), d)
     x, e = jitter.loop_edges(p, np.zeros(cycles), np.zeros(cycles), 0.2, -2.5e-10, detector=True)
-    assert x[0] == pytest.approx(np.arange(ratio) * d, rel=1e-9, abs=0)
+    assert x[0] == pytest.approx(np.arange(1, ratio + 1) * d, rel=1e-9, abs=0)
     assert e[0] == pytest.approx(ratio * d, rel=1e-9, abs=0)
+    assert x[0, -1] == e[0]
     assert np.max(np.abs(x[-10:])) < 1e-6 * d
     assert np.max(np.abs(e[-10:])) < 1e-6 * d
 
@@ -163,8 +164,8 @@ def test_an_injected_edge_moves_its_cycle_and_the_loop_answers():
                              detector=True)
     assert x[0] == pytest.approx(np.full(ratio, d), abs=1e-18)
     assert e[0] == pytest.approx(d, abs=1e-18)
-    # the pump moves vctrl by -G d / (N slope), which moves edge n by -n G d / N
-    assert x[1] == pytest.approx(-np.arange(ratio) * G * d / ratio, abs=1e-18)
+    # the pump moves vctrl by -G d / (N slope), which moves fb's edge n by -n G d / N
+    assert x[1] == pytest.approx(-np.arange(1, ratio + 1) * G * d / ratio, abs=1e-18)
     assert e[1] == pytest.approx(-G * d, abs=1e-18)
     assert e[2] == pytest.approx(-G * (1 - G) * d, abs=1e-18)
 
@@ -180,7 +181,7 @@ def test_vctrl_step_moves_the_next_cycle():
     kick[0] = c
     x = jitter.loop_edges(np.zeros((cycles, ratio)), np.zeros(cycles), kick, G, slope)
     assert np.all(x[0] == 0)
-    assert x[1] == pytest.approx(np.arange(ratio) * slope * c, rel=1e-9, abs=0)
+    assert x[1] == pytest.approx(np.arange(1, ratio + 1) * slope * c, rel=1e-9, abs=0)
     # the error decays by 1 - G a cycle
     assert x[2, -1] / x[1, -1] == pytest.approx(1 - G)
 
@@ -188,6 +189,100 @@ def test_vctrl_step_moves_the_next_cycle():
 def test_loop_refuses_an_unstable_gain():
     with pytest.raises(ValueError):
         jitter.loop_edges(np.zeros((4, 8)), np.zeros(4), np.zeros(4), 2.1, -2.5e-10)
+
+
+def test_one_period_error_moves_fb_edges_from_its_own_on():
+    # a late third period moves fb's third to eighth edges and none before
+    cycles, ratio, d = 3, 8, 1e-12
+    p = np.zeros((cycles, ratio))
+    p[0, 2] = d
+    x = jitter.loop_edges(p, np.zeros(cycles), np.zeros(cycles), 1e-9, -2.5e-10)
+    assert x[0] == pytest.approx([0, 0, d, d, d, d, d, d], abs=1e-24)
+
+
+def test_reference_edge_reaches_the_output_and_the_detector_twice():
+    # the reference stages' error on edge k moves cycle k's fb edges, and the detector compares
+    # cycle k - 1's last fb edge with it
+    cycles, ratio, slope, G, d = 5, 8, -2.5e-10, 0.25, 1e-12
+    late = np.zeros(cycles)
+    late[1] = d
+    x, e = jitter.loop_edges(np.zeros((cycles, ratio)), np.zeros(cycles), np.zeros(cycles), G,
+                             slope, detector=True, reference=late)
+    assert np.all(x[0] == 0)
+    assert e[0] == pytest.approx(-d, abs=1e-24)
+    # the pump answers the early reading: vctrl moves by +G d / (N slope)
+    assert x[1] == pytest.approx(d + np.arange(1, ratio + 1) * G * d / ratio, abs=1e-24)
+    assert e[1] == pytest.approx(d + G * d, abs=1e-24)
+    with pytest.raises(ValueError):
+        jitter.loop_edges(np.zeros((cycles, ratio)), np.zeros(cycles), np.zeros(cycles), G,
+                          slope, reference=np.zeros(cycles - 1))
+
+
+def test_white_reference_noise_passes_to_the_output():
+    # without loop gain the reference stages' white error stands on all of fb's edges alike
+    sources = [jitter.Source("q", "reference", (1e-13) ** 2, 0.0)]
+    table, _, _, _, detector = jitter.jitter_by_source(sources, 8, 1e-6, -2.5e-10, 2e-9,
+                                                       cycles=2 ** 13)
+    # eight equal edges a cycle: a 500 MHz white series held over eight 4 GHz edges, whose
+    # density is 2 sigma^2 / f_ref times the hold's |sin(8 pi f / fs) / (8 sin(pi f / fs))|^2
+    f = np.linspace(1e6, 250e6, 20001)
+    hold = np.sin(8 * math.pi * f / 4e9) / (8 * np.sin(math.pi * f / 4e9))
+    expected = 1e-13 * math.sqrt(np.trapezoid(2 / 500e6 * hold ** 2, f))
+    assert expected == pytest.approx(0.88e-13, rel=0.01)
+    assert table["q"] == pytest.approx(expected, rel=0.05, abs=0)
+    # the detector reads the difference of two edges
+    assert detector == pytest.approx(math.sqrt(2) * 1e-13, rel=0.05, abs=0)
+
+
+def test_folded_variance_of_a_white_current_is_the_white_variance():
+    _, h = cosine_isf(20)
+    s = 4e-24
+    white = jitter.white_variance(h, np.full(h.size, s), T)
+    assert jitter.folded_variance(h, s, [s, s], T) == pytest.approx(white, rel=1e-9, abs=0)
+
+
+def test_folded_variance_weighs_each_harmonic_by_its_density():
+    # h = A cos: only the first harmonic, (T/2) 2 (A/2)^2 S1 = T A^2 S1 / 4
+    amplitude = 3e3
+    h = amplitude * np.cos(2 * math.pi * np.arange(20) / 20)
+    assert jitter.folded_variance(h, 1e-20, [4e-24, 0.0], T) == pytest.approx(
+        T * amplitude ** 2 * 4e-24 / 4, rel=1e-9, abs=0)
+    # a constant h sees the low-frequency level alone
+    flat = np.full(20, amplitude)
+    assert jitter.folded_variance(flat, 4e-24, [1e-20, 1e-20], T) == pytest.approx(
+        T * amplitude ** 2 * 4e-24 / 2, rel=1e-9, abs=0)
+
+
+def test_folded_variance_refuses_bad_input():
+    h = np.ones(10)
+    with pytest.raises(ValueError):
+        jitter.folded_variance(h, 1e-24, [1e-24] * 5, T)     # no 5th harmonic on 10 points
+    with pytest.raises(ValueError):
+        jitter.folded_variance(h, -1e-24, [1e-24], T)
+    with pytest.raises(ValueError):
+        jitter.folded_variance(np.append(h, np.nan), 1e-24, [1e-24], T)
+
+
+def test_edge_variance_of_a_white_current():
+    # a white S through a window h gives (1/2) S sum h^2 step
+    step, s = 50e-12, 4e-24
+    h = np.array([0.0, 1.0, 2.0, 3.0, 2.0, 1.0]) * 1e3
+    assert jitter.edge_variance(h, step, [1e3, 1e11], [s, s]) == pytest.approx(
+        0.5 * s * float(np.sum(h ** 2)) * step, rel=1e-6, abs=0)
+
+
+def test_edge_variance_follows_a_falling_density():
+    # a slow window sees the low density, so a density that falls past 1 GHz counts far less
+    # for a short window than for the same density held flat
+    step, s = 10e-12, 4e-24
+    short = np.array([1.0, -1.0]) * 1e3
+    falling = jitter.edge_variance(short, step, [1e3, 1e9, 1e11], [s, s, s / 1e4])
+    flat = jitter.edge_variance(short, step, [1e3, 1e11], [s, s])
+    assert falling < 0.2 * flat
+    with pytest.raises(ValueError):
+        jitter.edge_variance(short, step, [1e9, 1e3], [s, s])
+    with pytest.raises(ValueError):
+        jitter.edge_variance(short, step, [1e3, 1e11], [s, 0.0])
 
 
 def test_sources_add_in_power():
@@ -391,7 +486,7 @@ def test_isf_predicts_a_noisy_ring(tmp_path):
 # Kick plan
 
 def test_kick_plan_covers_an_even_grid_with_alternating_signs():
-    ring, buffer, end = bench.kick_plan(T)
+    ring, buffer, bias, end, bias_end = bench.kick_plan(T)
     for node in bench.RING_NODES:
         kicks = [(t, sign) for n, t, sign in ring if n == node]
         count = bench.KICKS if node in bench.MAIN_NODES else bench.KICKS // 2
@@ -405,6 +500,16 @@ def test_kick_plan_covers_an_even_grid_with_alternating_signs():
     assert np.all(np.diff(times) > (bench.SETTLE + 0.15) * T)
     assert [t for _, t, _ in buffer] == pytest.approx(times + bench.SLOT * T / 2, rel=1e-9, abs=0)
     assert end > times[-1]
+    # the bias kicks follow, each node's on an even grid of its own, far enough apart to settle
+    bias_times = np.array([t for _, t, _ in bias])
+    assert bias_times[0] > end and bias_end > bias_times[-1]
+    assert np.all(np.diff(bias_times) > (bench.BIAS_SETTLE + 0.3) * T)
+    for node in bench.BIAS_NODES:
+        kicks = [(t, sign) for n, t, sign in bias if n == node]
+        assert len(kicks) == bench.BIAS_KICKS
+        phases = np.array([((t - bias_times[0]) / T) % 1.0 for t, _ in kicks])
+        order = np.argsort(phases)
+        assert np.diff(phases[order]) == pytest.approx(np.full(bench.BIAS_KICKS - 1, 1 / bench.BIAS_KICKS), abs=1e-9)
 
 
 def test_edge_lag_wraps_round_the_period():
@@ -458,3 +563,42 @@ def test_kick_run_ends_on_a_whole_ps():
         _, plan = bench.kick_deck(Corner(), "kit.sp", 12, 0.34, period)
         assert plan["t_stop"] * 1e12 == pytest.approx(round(plan["t_stop"] * 1e12), abs=1e-6)
         assert float(f"{plan['t_stop']:.6g}") >= plan["t_stop"] * (1 - 1e-6)
+
+
+# Reference stages
+
+def test_reference_stage_shifts_are_read_against_the_unkicked_delay():
+    kicks, cycles, edges = bench.refline_plan()
+    plan = dict(kicks=kicks, cycles=cycles, edges=edges)
+    planted = dict(zip(kicks, np.linspace(-2e-13, 3e-13, len(kicks))))
+    # the unkicked delay creeps by 0.3 fs a cycle, and the 500 MHz cycle runs 7 fs late
+    delays = 60e-12 + np.arange(edges.size) * 0.3e-15
+    delays[bench.REF_SLOW - 1] = 60e-12 + 7e-15
+    for i, kick in enumerate(cycles):
+        if kick is not None:
+            delays[bench.REF_SLOW + i] += planted[kick]
+    base, shifts, rate, bend = bench.refline_shifts(edges + delays, plan)
+    assert bend == pytest.approx(0.0, abs=1e-19)
+    assert base == pytest.approx(60e-12 + (bench.REF_SLOW + 1) * 0.3e-15, abs=1e-19)
+    assert shifts == pytest.approx([planted[k] for k in kicks], abs=1e-19)
+    assert rate == pytest.approx(7e-15 - (bench.REF_SLOW + 1) * 0.3e-15, abs=1e-19)
+    # a lost output edge or an unkicked delay that jumps by 100 fs fails
+    with pytest.raises(ValueError):
+        bench.refline_shifts((edges + delays)[:-1], plan)
+    moved = delays.copy()
+    moved[bench.REF_SLOW + 3] += 1e-13
+    with pytest.raises(ValueError):
+        bench.refline_shifts(edges + moved, plan)
+
+
+def test_reference_stage_plan_kicks_every_node_on_its_grid():
+    kicks, cycles, edges = bench.refline_plan()
+    for node in bench.REF_NODES:
+        assert [t for n, t in kicks if n == node] == pytest.approx(list(bench.REF_GRID))
+    for node in bench.BIAS_NODES:
+        assert [t for n, t in kicks if n == node] == pytest.approx(list(bench.REF_BIAS_GRID))
+    assert np.diff(edges[bench.REF_SLOW:]) == pytest.approx(np.full(edges.size - bench.REF_SLOW - 1, bench.REF_PERIOD))
+    assert len(cycles) == edges.size - bench.REF_SLOW
+    assert sorted(k for k in cycles if k is not None) == sorted(kicks)
+    # a bias kick lands after the previous cycle's rising edge has passed
+    assert bench.REF_BIAS_GRID[0] > -bench.REF_PERIOD / 2
