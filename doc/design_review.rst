@@ -399,8 +399,15 @@ unless a row says the model or the RTL. Each names the bench that made it, run t
      - The random-jitter estimate counts the mux's edges, not fb's, and leaves out the
        reference stages.
      - medium
-     - Open. fb's edges and the reference stages among the sources.
-     - Model bench at tt (random_jitter).
+     - The output edges are fb's, 1 to N ring periods after the injected edge, and the
+       detector compares the N-th with the next reference edge. The two reference stages are
+       kicked node by node in their own transient and their devices' noise lands on the
+       injected edge, as does their share of the V-I's noise. The V-I's noise is taken as
+       currents into vbn and vbp to 100 GHz, through sensitivities from kicks on vbn and vbp
+       (``doc/notes/noise-estimate.md``).
+     - Model bench at tt: rj_ps 1.430 ps (random_jitter, at most 3.5 ps), an estimate from device
+       noise and simulated sensitivities; ``tests/test_noise.py`` holds fb's edge pattern, and
+       the mutation tests plant the mux's pattern.
    * - F25
      - The counter's fallback timer and the detector's cut rest on capacitance that no corner
        moves.
