@@ -143,6 +143,18 @@ def bias_steps(t_start, period_guess):
 
 # Kick deck
 
+
+def static_levels(band, vdd):
+    """hi, lo and the band bits through kit inverters."""
+    lines = ["Vhi hi_src 0 0",
+             "Xhi 0 vdd hi_src hi INVx1_ASAP7_75t_L",
+             "Vlo lo_src 0 {vdd}",
+             "Xlo 0 vdd lo_src lo INVx1_ASAP7_75t_L"]
+    for i in range(6):
+        level = 0 if band >> i & 1 else vdd
+        lines += [f"Vb{i} b{i}_src 0 {level:.6g}", f"Xb{i} 0 vdd b{i}_src b{i} INVx1_ASAP7_75t_L"]
+    return lines
+
 def kick_deck(corner, kit, band, vctrl, period_guess, charge=CHARGE, step=STEP, name="noise_kicks",
               plain=False, start=None, offset=0.0):
     """The ring at the lock point with its kicks and bias steps; `plain` leaves both out and
@@ -167,16 +179,10 @@ def kick_deck(corner, kit, band, vctrl, period_guess, charge=CHARGE, step=STEP, 
         "Rhold hold vctrl 1k",
         "",
         "* static inputs through kit inverters: sel low, selb high, ref low, the band",
-        "Vhi hi_src 0 0",
-        "Xhi 0 vdd hi_src hi INVx1_ASAP7_75t_L",
-        "Vlo lo_src 0 {vdd}",
-        "Xlo 0 vdd lo_src lo INVx1_ASAP7_75t_L",
+        *static_levels(band, vdd),
         "Vref ref_src 0 {vdd}",
         "Xref 0 vdd ref_src ref INVx1_ASAP7_75t_L",
     ]
-    for i in range(6):
-        level = 0 if band >> i & 1 else vdd
-        lines += [f"Vb{i} b{i}_src 0 {level:.6g}", f"Xb{i} 0 vdd b{i}_src b{i} INVx1_ASAP7_75t_L"]
     lines += [
         "",
         "* ring and its bias; the bias steps sit between the V-I and the stages",
@@ -568,12 +574,10 @@ def device_noise(raw, times, members=None):
 WIDE_FREQS = (1e3, 1e11, 5)     # from, to, points a decade
 
 
-def bias_deck(corner, kit, vctrl, kn, kp, wave, t_bias, held):
-    """.noise of the V-I onto the period through vbn and vbp, of the V-I's own noise as
-    currents into vbn and vbp held at `held` (their mean levels over the cycle), and of the
-    pump with both sides on, at the lock point. The ring's heads and feet load vbp and vbn."""
-    vdd = corner.vdd
-    low, high, per = WIDE_FREQS
+
+def stage_loads(wave, t_bias):
+    """The ring's four heads and feet as static devices on vbp and vbn, at the stages' mean rails
+    (phl, nfl) over the cycle."""
     ph = np.mean([np.interp(t_bias, wave["time"], wave[stage_nodes(k)[0]]) for k in range(1, 5)])
     nf = np.mean([np.interp(t_bias, wave["time"], wave[stage_nodes(k)[1]]) for k in range(1, 5)])
     heads = "\n".join(
@@ -581,6 +585,15 @@ def bias_deck(corner, kit, vctrl, kn, kp, wave, t_bias, held):
         f"psej={{jperim(40)}} pdej={{jperim(40)}}\n"
         f"Nfoot{k} nfl vbn 0 0 nmos_lvt l=40n nfin=40 asej={{jarea(40)}} adej={{jarea(40)}} "
         f"psej={{jperim(40)}} pdej={{jperim(40)}}" for k in range(1, 5))
+    return ph, nf, heads
+
+def bias_deck(corner, kit, vctrl, kn, kp, wave, t_bias, held):
+    """.noise of the V-I onto the period through vbn and vbp, of the V-I's own noise as
+    currents into vbn and vbp held at `held` (their mean levels over the cycle), and of the
+    pump with both sides on, at the lock point. The ring's heads and feet load vbp and vbn."""
+    vdd = corner.vdd
+    low, high, per = WIDE_FREQS
+    ph, nf, heads = stage_loads(wave, t_bias)
     return f"""* Siatick random jitter: V-I and pump noise at the lock point at {corner.name}
 {corner.includes()}.include {kit}
 .include {ROOT / 'spice' / 'junction.sp'}
@@ -699,13 +712,7 @@ def refline_deck(corner, kit, band, vctrl, wave, t_bias, charge=CHARGE, step=STE
     """The reference stages at the lock point, with their loads and one kick a cycle."""
     vdd = corner.vdd
     kicks, cycles, edges = refline_plan()
-    ph = np.mean([np.interp(t_bias, wave["time"], wave[stage_nodes(k)[0]]) for k in range(1, 5)])
-    nf = np.mean([np.interp(t_bias, wave["time"], wave[stage_nodes(k)[1]]) for k in range(1, 5)])
-    heads = "\n".join(
-        f"Nhead{k} phl vbp vdd vdd pmos_lvt l=40n nfin=40 asej={{jarea(40)}} adej={{jarea(40)}} "
-        f"psej={{jperim(40)}} pdej={{jperim(40)}}\n"
-        f"Nfoot{k} nfl vbn 0 0 nmos_lvt l=40n nfin=40 asej={{jarea(40)}} adej={{jarea(40)}} "
-        f"psej={{jperim(40)}} pdej={{jperim(40)}}" for k in range(1, 5))
+    ph, nf, heads = stage_loads(wave, t_bias)
     lines = [
         f"* Siatick random jitter: charge kicks on the reference stages at {corner.name}",
         corner.includes().rstrip(),
@@ -717,14 +724,8 @@ def refline_deck(corner, kit, band, vctrl, wave, t_bias, charge=CHARGE, step=STE
         "Vdd vdd 0 {vdd}",
         f"Vhold hold 0 {vctrl:.6g}",
         "Rhold hold vctrl 1k",
-        "Vhi hi_src 0 0",
-        "Xhi 0 vdd hi_src hi INVx1_ASAP7_75t_L",
-        "Vlo lo_src 0 {vdd}",
-        "Xlo 0 vdd lo_src lo INVx1_ASAP7_75t_L",
+        *static_levels(band, vdd),
     ]
-    for i in range(6):
-        level = 0 if band >> i & 1 else vdd
-        lines += [f"Vb{i} b{i}_src 0 {level:.6g}", f"Xb{i} 0 vdd b{i}_src b{i} INVx1_ASAP7_75t_L"]
     lines += [
         "",
         "* bias, loaded by the ring's heads and feet at the cycle's mean rails",
