@@ -452,3 +452,9 @@ unless a row says the model or the RTL. Each names the bench that made it, run t
      - Partly. The injected fit places points 10 mV either side of each lock point; the rows'
        free-running fit keeps its 70 mV table until it gives way to the injected fit (pending).
      - make model-injected; model bench.
+   * - F30
+     - injected_error and buffer_dcd were printed without their edges and their driver.
+     - low
+     - The datasheet and README name both: falling edges, against the other periods; a kit
+       inverter trimmed to 50 % duty.
+     - None; documents only.

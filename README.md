@@ -76,7 +76,7 @@ Every figure below is from the CI run named in `doc/cpu.md`: `signoff run signof
 | loop_gain | >= 0.0956, <= 0.2677 |  | 0.1282 | 0.1034 | 0.1641 | met | loop | schematic |
 | control_skew | <= 250 | ps | 57.9 | 55.81 | 58.83 | met | loop | schematic |
 
-In short: the loop locks on transistors from a 10 degree late start at every corner (35.96, 45.95 and 29.97 ns at tt, ss and ff), with the control logic co-simulated, and meets its loop gain and power (0.354 mW at tt). Every control that the logic sends to the core now changes on one reference falling edge, within 59 ps of each other. The loop run stops 20 held cycles after settling, then leaves out one reference edge and recovers within 8, 9 and 8 cycles. The injected-cycle error is met at every corner (5.41, 9.31 and 4.56 ps): the loop bench adds to the matched loop's error the shift that it measures itself for the worst mux and detector seeds of a table whose digest it checks against the netlists. The late start that the ring still captures is 54.0, 55.3 and 52.6 ps, above the 52 ps that the band search can leave. The ripple bench gives 14 to 15 ps peak to peak against 25 ps, and the random-jitter estimate 1.43 ps rms at tt, now over fb's edges with the reference stages among the sources, which is an estimate from device noise and simulated sensitivities, not a noise simulation. The control logic routes cleanly through the stock OpenROAD flow with 1.49 ns of setup and 25 ps of hold slack, and the C++ bring-up driver locks the model at N = 7 on band 17 in 4.13 us. The model that the rows read is fitted to free-running rings and reads the loop gain low against the transistor loop, so model agreement is missed (26.7, 15.8 and 34.2 %); fitted with the injected ring's slope (make model-injected) it agrees within 17 % at every corner but then puts the bandwidth at ff at 29.3 MHz, over 25, as the transistors' own step response does. Open: that gain spread, the late detuned starts, the loop gain at three crossings of the corner ranges, and the rows that miss with the wire loads doubled. The datasheet is `doc/datasheet.md`.
+In short: the loop locks on transistors from a 10 degree late start at every corner (35.96, 45.95 and 29.97 ns at tt, ss and ff), with the control logic co-simulated, and meets its loop gain and power (0.354 mW at tt). Every control that the logic sends to the core now changes on one reference falling edge, within 59 ps of each other. The loop run stops 20 held cycles after settling, then leaves out one reference edge and recovers within 8, 9 and 8 cycles. The injected-cycle error is met at every corner (5.41, 9.31 and 4.56 ps). It is read on clk_out's falling edges, the injected edge's polarity, as the period that ends on the injected edge less the mean of the other periods; the rising-edge period that holds the injected edge is longer, and is not given. The loop bench adds to the matched loop's error the shift that it measures itself for the worst mux and detector seeds of a table whose digest it checks against the netlists. buffer_dcd is the buffer bench's figure, with a kit inverter trimmed to 50 % duty driving the buffer; with the ring's own fb as the driver the buffer adds more, which the project does not measure. The late start that the ring still captures is 54.0, 55.3 and 52.6 ps, above the 52 ps that the band search can leave. The ripple bench gives 14 to 15 ps peak to peak against 25 ps, and the random-jitter estimate 1.43 ps rms at tt, now over fb's edges with the reference stages among the sources, which is an estimate from device noise and simulated sensitivities, not a noise simulation. The control logic routes cleanly through the stock OpenROAD flow with 1.49 ns of setup and 25 ps of hold slack, and the C++ bring-up driver locks the model at N = 7 on band 17 in 4.13 us. The model that the rows read is fitted to free-running rings and reads the loop gain low against the transistor loop, so model agreement is missed (26.7, 15.8 and 34.2 %); fitted with the injected ring's slope (make model-injected) it agrees within 17 % at every corner but then puts the bandwidth at ff at 29.3 MHz, over 25, as the transistors' own step response does. Open: that gain spread, the late detuned starts, the loop gain at three crossings of the corner ranges, and the rows that miss with the wire loads doubled. The datasheet is `doc/datasheet.md`.
 
 ## Using it
 
