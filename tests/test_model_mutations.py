@@ -1,5 +1,6 @@
 """Planted errors in a copy of model/, each of which the model's tests must catch."""
 
+import compileall
 import json
 import os
 import re
@@ -37,7 +38,15 @@ def copy_tree(folder):
 
 
 def plant(patch, folder):
-    """The copy's model/ restored from the tree, then `patch` applied to it."""
+    """The copy's model/ restored from the tree, then `patch` applied to it.
+
+    The bytecode that the last run in this folder wrote is removed first: Python takes a cached
+    module whose source has the same size and the same whole second of change, so a patch that
+    swaps a sign, planted within a second of that run, would otherwise go untested.
+    """
+    cache = folder / "model" / "__pycache__"
+    if cache.exists():
+        shutil.rmtree(cache)
     for source in (ROOT / "model").glob("*.py"):
         shutil.copy(source, folder / "model" / source.name)
     if patch is None:
@@ -126,6 +135,16 @@ def test_every_patch_says_it_is_a_deliberate_bug():
         lines = patch.read_text().splitlines()
         assert lines[0].startswith(HEADER), patch.name
         assert "--- a/model/" in patch.read_text(), patch.name
+
+
+def test_planting_drops_the_last_run_bytecode(tmp_path):
+    copy_tree(tmp_path)
+    plant(None, tmp_path)
+    assert compileall.compile_dir(str(tmp_path / "model"), quiet=1)
+    assert any((tmp_path / "model" / "__pycache__").glob("noise.*.pyc"))
+    plant(PATCHES / "noise_detector_sign.patch", tmp_path)
+    assert not (tmp_path / "model" / "__pycache__").exists()
+    assert "free - ratio * slope * v" in (tmp_path / "model" / "noise.py").read_text()
 
 
 def test_every_planted_error_fails_a_model_test():
